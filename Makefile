@@ -1,0 +1,48 @@
+# ============================================================================
+# Makefile    Cuplin benches, tests and sign-off
+# ============================================================================
+
+CONFIG  := signoff/cuplin.toml
+CORNER  ?= tt
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+
+BLOCKS  := bias pfd cp lf vco buf presc div clkgen dly scsw ota vcwin duty
+
+.PHONY: loop loop-full linear test unit signoff benches lock $(addprefix bench-,$(BLOCKS))
+
+# ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+loop:
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+loop-full:
+	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER)
+
+linear:
+	$(PYTHON) scripts/linear_check.py --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Block benches
+# ----------------------------------------------------------------------------
+$(addprefix bench-,$(BLOCKS)): bench-%:
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
+
+benches: $(addprefix bench-,$(BLOCKS))
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+test: unit
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -1,0 +1,82 @@
+* ============================================================================
+* bias.spice    Beta-multiplier bias, V/R pump current, reference ladder
+* ============================================================================
+
+.subckt bias vdd vss en ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th
+
+* ----------------------------------------------------------------------------
+* Enable inverter
+* ----------------------------------------------------------------------------
+XMenp   enb       en        vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.24   as=0.24   pd=2.26    ps=2.26
+XMenn   enb       en        vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42    ps=1.42
+
+* ----------------------------------------------------------------------------
+* Beta-multiplier core
+* ----------------------------------------------------------------------------
+XMn1    ibias_n   ibias_n   vss      vss  sky130_fd_pr__nfet_01v8  w=2     l=1           ad=0.58   as=0.58   pd=4.58    ps=4.58    $ reference diode for every NMOS mirror
+XMn2    ibias_p   ibias_n   degen    vss  sky130_fd_pr__nfet_01v8  w=8     l=1     nf=4  ad=2.32   as=2.32   pd=18.32   ps=18.32   $ K = 4
+XMp3    ibias_p   ibias_p   vdd      vdd  sky130_fd_pr__pfet_01v8  w=4     l=1           ad=1.16   as=1.16   pd=8.58    ps=8.58    $ reference diode for every PMOS mirror
+XMp4    ibias_n   ibias_p   vdd      vdd  sky130_fd_pr__pfet_01v8  w=4     l=1           ad=1.16   as=1.16   pd=8.58    ps=8.58
+XRs     degen     vss       vss           sky130_fd_pr__res_high_po  w=0.69  l=18                                          $ 9 kohm, 10 uA per branch
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* The weak pull-up holds kick high until the NMOS diode conducts, and kick
+* then pulls the PMOS gates down to leave the zero-current state.
+XMs1    kick      enb       vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=8           ad=0.12   as=0.12   pd=1.42    ps=1.42    $ about 0.5 uA
+XMs2    kick      ibias_n   vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=1           ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMs3    ibias_p   kick      vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMs4    kick      enb       vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.12   as=0.12   pd=1.42    ps=1.42
+
+* ----------------------------------------------------------------------------
+* Disable clamps
+* ----------------------------------------------------------------------------
+XMoffn  ibias_n   enb       vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15        ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMoffp  ibias_p   en        vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15        ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMoffg  amp_out   en        vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15        ad=0.29   as=0.29   pd=2.58    ps=2.58
+
+* ----------------------------------------------------------------------------
+* Pump current reference
+* ----------------------------------------------------------------------------
+* The amplifier holds rset at vdd/2 across two R2-sized resistors, so Icp*R2
+* follows the supply ratio and not the resistor corner.
+XRh1    vdd       vhalf     vss           sky130_fd_pr__res_high_po  w=0.69  l=126                                         $ 60 kohm, own divider keeps Icp off the vref cap
+XRh2    vhalf     half_foot vss           sky130_fd_pr__res_high_po  w=0.69  l=126
+XMhft   half_foot en        vss      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15        ad=0.58   as=0.58   pd=4.58    ps=4.58
+
+XMa5    tail      ibias_n   vss      vss  sky130_fd_pr__nfet_01v8  w=2     l=1           ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMa1    amp_d     rset      tail     vss  sky130_fd_pr__nfet_01v8  w=4     l=1           ad=1.16   as=1.16   pd=8.58    ps=8.58
+XMa2    amp_out   vhalf     tail     vss  sky130_fd_pr__nfet_01v8  w=4     l=1           ad=1.16   as=1.16   pd=8.58    ps=8.58
+XMa3    amp_d     amp_d     vdd      vdd  sky130_fd_pr__pfet_01v8  w=2     l=1           ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMa4    amp_out   amp_d     vdd      vdd  sky130_fd_pr__pfet_01v8  w=2     l=1           ad=0.58   as=0.58   pd=4.58    ps=4.58
+XMcc    vdd       amp_out   vdd      vdd  sky130_fd_pr__pfet_01v8  w=10    l=10          ad=2.9    as=2.9    pd=20.58   ps=20.58   $ 0.75 pF, dominant pole on the pass gates
+
+XMpass  rset      amp_out   vdd      vdd  sky130_fd_pr__pfet_01v8  w=16    l=1     nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ 25 uA
+XMout   icp_ref   amp_out   vdd      vdd  sky130_fd_pr__pfet_01v8  w=32    l=1     nf=4  ad=9.28   as=9.28   pd=66.32   ps=66.32   $ 1:2, 50 uA out
+XRset1  rset      rmid      vss           sky130_fd_pr__res_high_po  w=0.69  l=37.1                                        $ 18 kohm, same geometry as R2
+XRset2  rmid      vss       vss           sky130_fd_pr__res_high_po  w=0.69  l=37.1
+
+* ----------------------------------------------------------------------------
+* Reference ladder
+* ----------------------------------------------------------------------------
+XRl1    vdd       lad1      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5                                         $ 5 kohm units, 12 in all
+XRl2    lad1      lad2      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
+XRl3    lad2      lad3      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
+XRl4    lad3      lad4      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
+XRl5    lad4      vc_hi_th  vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
+XRl6    vc_hi_th  vref      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
+XRl7    vref      vc_lo_th  vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
+XRl8    vc_lo_th  lad8      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
+XRl9    lad8      lad9      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
+XRl10   lad9      lad10     vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
+XRl11   lad10     lad11     vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
+XRl12   lad11     lad_foot  vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
+XMfoot  lad_foot  en        vss      vss  sky130_fd_pr__nfet_01v8  w=24    l=0.15  nf=6  ad=6.96   as=6.96   pd=51.48   ps=51.48   $ 30 ohm, under 1 mV on vref
+
+* ----------------------------------------------------------------------------
+* Reference decoupling
+* ----------------------------------------------------------------------------
+XMcref  vss       vref      vss      vss  sky130_fd_pr__nfet_01v8  w=800   l=20    nf=40 ad=232    as=232    pd=1623.2  ps=1623.2  $ 120 pF inverted gate, pole near 90 kHz
+
+.ends bias

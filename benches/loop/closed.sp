@@ -1,0 +1,41 @@
+Cuplin closed loop on transistors, ten reference cycles
+* ============================================================================
+* closed.sp    Whole transistor loop from the settled state
+* ============================================================================
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/analog/scint.spice
+.include @ROOT@/analog/cuplin.spice
+
+* ----------------------------------------------------------------------------
+* Supply, controls, reference
+* ----------------------------------------------------------------------------
+vsup    vdd      0  {vdd}
+ven     en       0  {vdd}
+vcpen   cpen     0  pwl(0 0 @CPEN_AT@ 0 @CPEN_ON@ {vdd})
+vpre    preset   0  0
+vnsel2  nsel2    0  @NSEL2@
+vnsel1  nsel1    0  @NSEL1@
+vnsel0  nsel0    0  @NSEL0@
+vband3  band3    0  @BAND3@
+vband2  band2    0  @BAND2@
+vband1  band1    0  @BAND1@
+vband0  band0    0  @BAND0@
+vrefclk ref_src  0  pwl(@REF_PWL@)
+rref    ref_src  ref  100
+
+* ----------------------------------------------------------------------------
+* Loop
+* ----------------------------------------------------------------------------
+xdut    vdd 0 ref en cpen preset nsel2 nsel1 nsel0 band3 band2 band1 band0
++       clk_out vc_lo vc_hi                                        cuplin
+cout    clk_out  0  20f
+
+.ic @IC@
+.tran 5p @STOP@ 0 @MAXSTEP@
+.control
+run
+wrdata @OUT@ v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) v(xdut.vc) i(vsup) @PROBES@
+.endc
+.end

@@ -1,0 +1,105 @@
+ota bench: gain, bandwidth, range, noise, settling and power
+* ============================================================================
+* ota.sp    Integrator OTA open-loop and settling figures
+* ============================================================================
+
+.param vdd=1.8
+.param vref={vdd/2}
+
+* supplies, with the OTA on its own source for power
+Vdd   vdd   0  {vdd}
+Vdda  vdda  0  {vdd}
+Vss   vss   0  0
+
+* bias stand-in for the bias block diode (10 uA into nfet W=2 L=1)
+Ibias vdd   ibias  10u
+XMD   ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Open loop: DC through 1 Gohm, the feedback cap as AC load
+* ----------------------------------------------------------------------------
+Vref  vref  0  dc {vref} ac 1
+Voff  inn   innx dc 0
+Rdc   out   innx 1e9
+Cdc   innx  0  1
+XA    vdda vss vref inn ibias out ota
+XC3A  out   innx sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+
+* coarse filter stand-in (R_vc and C_vc of lf)
+Rvca  out   vca  10k
+Cvca  vca   0    50p
+
+* ----------------------------------------------------------------------------
+* Open loop DC transfer: - input held at the reference
+* ----------------------------------------------------------------------------
+Vdcp  dcp   0  {vref}
+Vdcn  dcn   0  {vref}
+XD    vdd vss dcp dcn ibias dout ota
+
+* ----------------------------------------------------------------------------
+* Integrator: 7 Cs charge dumped onto the virtual ground
+* ----------------------------------------------------------------------------
+Vrefi refi  0  {vref}
+XI    vdd vss refi vg ibias vo ota
+XC3I  vo    vg   sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+Rvci  vo    vci  10k
+Cvci  vci   0    50p
+Cvg   vg    0    30f    $ wire
+Rvg   vo    vg   1e12   $ DC path for the operating point only
+Vkick kick  0  pulse(0 0.15 5n 100p 100p 1 2)
+Rkick kick  kickr 200
+XCS   kickr vg   sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
+
+.control
+* operating point and power
+op
+let power_mw = -1e3*i(vdda)*v(vdda)
+echo "power_mw = $&power_mw"
+
+* gain against output level: sweep the + input through the high-gain region
+dc Vdcp 0.88 0.92 10u
+let gain = abs(deriv(v(dout)))
+meas dc vlo find v(dout) when gain=1000 cross=1
+meas dc vhi find v(dout) when gain=1000 cross=last
+let out_lo_v = vlo
+let out_hi_v = vhi
+if vlo > vhi
+  let out_lo_v = vhi
+  let out_hi_v = vlo
+end
+echo "out_lo_v = $&out_lo_v"
+echo "out_hi_v = $&out_hi_v"
+
+* open-loop response with the feedback cap as load
+ac dec 20 1 1e9
+let adb = db(v(out)/(v(vref)-v(inn)))
+let aph = 180/pi*cph(v(out)/(v(vref)-v(inn)))
+meas ac dc_gain_db find adb at=10
+meas ac ugf when adb=0 fall=1
+meas ac phase_ugf find aph when adb=0 fall=1
+let ugf_mhz = ugf/1e6
+let phase_margin_deg = 180+phase_ugf
+echo "dc_gain_db = $&dc_gain_db"
+echo "ugf_mhz = $&ugf_mhz"
+echo "phase_margin_deg = $&phase_margin_deg"
+
+* input-referred noise, 10 points a decade from 1 kHz
+noise v(out) Vref dec 10 1e3 1e8
+setplot noise1
+let noise_nv_10khz = 1e9*inoise_spectrum[10]
+let noise_nv_1mhz = 1e9*inoise_spectrum[30]
+echo "noise_nv_10khz = $&noise_nv_10khz"
+echo "noise_nv_1mhz = $&noise_nv_1mhz"
+
+* integrator settling after a 7 Cs dump of 150 mV
+tran 10p 30n
+let vc3 = v(vo)-v(vg)
+meas tran vc3_0 find vc3 at=4.9n
+meas tran vc3_9 find vc3 at=14n
+meas tran vc3_f find vc3 at=30n
+let settle_err_pct = 100*abs((vc3_f-vc3_9)/(vc3_f-vc3_0))
+let step_mv = 1e3*(vc3_f-vc3_0)
+echo "settle_err_pct = $&settle_err_pct"
+echo "step_mv = $&step_mv"
+.endc
+.end

@@ -1,0 +1,107 @@
+Cuplin phase-frequency detector bench
+* ============================================================================
+* pfd.sp    PFD width transfer through zero phase
+* ============================================================================
+
+.param tper=20n tedge=100p dt=0
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+* The PFD has its own supply, so its power is read alone.
+vdda   vdd     0       {vdd}
+vbias  vddb    0       {vdd}
+
+* ----------------------------------------------------------------------------
+* Reference and feedback drive
+* ----------------------------------------------------------------------------
+* Each input comes through 100 ohm and a pair of inverters. A positive dt
+* delays fb, so UP is the wider pulse.
+vrefg  refg    0       pulse(0 {vdd} 3n        {tedge} {tedge} {tper/2-tedge} {tper})
+vfbg   fbg     0       pulse(0 {vdd} {3n+dt}   {tedge} {tedge} {tper/2-tedge} {tper})
+rrefg  refg    refs    100
+rfbg   fbg     fbs     100
+
+xr1p   refm    refs    vddb vddb  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xr1n   refm    refs    0    0    sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xr2p   ref     refm    vddb vddb  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xr2n   ref     refm    0    0    sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xf1p   fbm     fbs     vddb vddb  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xf1n   fbm     fbs     0    0    sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xf2p   fb      fbm     vddb vddb  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xf2n   fb      fbm     0    0    sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ----------------------------------------------------------------------------
+* PFD and its loads
+* ----------------------------------------------------------------------------
+xdut   vdd 0 ref fb up upb dn dnb pfd
+
+* Stand-in for the switched-capacitor block's XOR input
+cxu    up      0       5f
+cxd    dn      0       5f
+
+* Charge pump with a 50 uA bias stand-in, output held at mid-rail
+ibref  pbias   0       10u
+xbd    pbias   pbias vddb  vddb  sky130_fd_pr__pfet_01v8  w=4   l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xba    icp     pbias vddb  vddb  sky130_fd_pr__pfet_01v8  w=20  l=1  nf=5  ad=5.8  as=5.8  pd=43.1  ps=43.1
+vout   out     0       {vdd/2}
+xcp    vddb 0 up upb dn dnb vddb icp out cp
+
+* ----------------------------------------------------------------------------
+* Offset sweep
+* ----------------------------------------------------------------------------
+* Widths come from the area under each output over two cycles, so they need
+* no edge search and hold for either sign of offset.
+.control
+set offsets = ( -1n -0.3n -0.1n -0.03n 0 0.03n 0.1n 0.3n 1n )
+set tags    = ( m1000 m300 m100 m30 0 p30 p100 p300 p1000 )
+let width_diffs = vector(9)
+let charges     = vector(9)
+let k = 1
+while k <= 9
+  set offset = $offsets[$&k]
+  set tag = $tags[$&k]
+  alterparam dt = $offset
+  reset
+  tran 5p 63n 0 10p
+
+  meas tran area_up_vs integ v(up) from=23n to=63n
+  meas tran area_dn_vs integ v(dn) from=23n to=63n
+  meas tran charge_c integ i(vout) from=23n to=63n
+  meas tran supply_a avg i(vdda) from=23n to=63n
+  let supply = v(vdd)[0]
+  let up_width = area_up_vs / supply / 2 * 1e12
+  let dn_width = area_dn_vs / supply / 2 * 1e12
+  let width_diff = up_width - dn_width
+  let charge_fc = charge_c / 2 * 1e15
+  echo "width_diff_ps_$tag = $&width_diff"
+  echo "qnet_fc_$tag = $&charge_fc"
+
+  if k = 5
+    let min_pulse_ps = up_width
+    if dn_width < up_width
+      let min_pulse_ps = dn_width
+    end
+    let power_mw = -supply_a * supply * 1e3
+    echo "up_width_ps_0 = $&up_width"
+    echo "dn_width_ps_0 = $&dn_width"
+    echo "min_pulse_ps = $&min_pulse_ps"
+    echo "power_mw = $&power_mw"
+  end
+  let width_diffs[k-1] = width_diff
+  let charges[k-1] = charge_fc
+  let k = k + 1
+end
+
+* Slope within 100 ps of zero against the slope over 1 ns
+let slope_zero = (width_diffs[6] - width_diffs[2]) / 200
+let slope_wide = (width_diffs[8] - width_diffs[0]) / 2000
+let slope_ratio = slope_zero / slope_wide
+let charge_slope_zero = (charges[6] - charges[2]) / 200
+let charge_slope_wide = (charges[8] - charges[0]) / 2000
+let charge_slope_ratio = charge_slope_zero / charge_slope_wide
+echo "slope_ratio = $&slope_ratio"
+echo "charge_slope_ratio = $&charge_slope_ratio"
+.endc
+
+.end

@@ -1,0 +1,120 @@
+scsw bench: adaptive integrator steps against phase error
+* ============================================================================
+* scsw.sp    Integrator step and effective Cs for early and late feedback
+* ============================================================================
+
+.param vdd=1.8
+.include analog/scint.spice
+
+* supplies
+Vdd   vdd   0  {vdd}
+Vss   vss   0  0
+
+* bias stand-in for the bias block diode (10 uA into nfet W=2 L=1)
+Ibias vdd   ibias  10u
+XMD   ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference tap with its decoupling, and vin held 20 mV above it
+Vrs   vrs   0  {vdd/2}
+Rrs   vrs   vref 100
+Cref  vref  0  100p
+Vis   vis   0  {vdd/2+0.02}
+Ris   vis   vin  100
+Cin   vin   0  1p
+
+* 50 MHz reference, rising at 13 ns, through 150 ohm
+Vref  refs  0  pulse(0 {vdd} 13n 80p 80p 9.92n 20n)
+Rref  refs  ref 150
+
+* PFD stand-in: up and dn through 150 ohm, altered for each case below
+Vup   ups   0  pulse(0 {vdd} 13.1n 80p 80p 0.2n 20n)
+Rup   ups   up  150
+Vdn   dns   0  pulse(0 {vdd} 13.1n 80p 80p 0.2n 20n)
+Rdn   dns   dn  150
+
+* preset for the first cycle
+Vpre  pre   0  pwl(0 {vdd} 30n {vdd} 30.1n 0)
+Rpre  pre   preset 150
+
+XDUT  vdd vss ref up dn vin vref ibias preset vc_int scint
+
+* coarse filter stand-in (R_vc and C_vc of lf)
+Rvc   vc_int vc  10k
+Cvc   vc     0   50p
+
+.control
+op
+let vs = v(vdd)
+let t0 = 13n
+let tr = 80p
+
+* Steps are read on the voltage across C3, which holds the integrated charge,
+* because vc_int itself carries the virtual-ground transient of the R_vc load.
+* The ratio uses the half difference of the steps at vin = vref +- 20 mV, which
+* removes the switch injection (printed as an input offset) from the capacitance.
+
+* cases: positive error is a late feedback (up leads), negative an early one
+foreach err 1 3 6 12 -1 -3 -6 -12
+  if $err > 0
+    let e = $err*1n
+    let dup = t0+0.1n
+    let wup = e+0.2n
+    let ddn = t0+e+0.1n
+    let wdn = 0.2n
+    let tag = $err
+  else
+    let e = -$err*1n
+    let ddn = t0-e
+    let wdn = e+0.3n
+    let dup = t0+0.1n
+    let wup = 0.2n
+  end
+  alter @vup[pulse] = [ 0 $&vs $&dup $&tr $&tr $&wup 20n ]
+  alter @vdn[pulse] = [ 0 $&vs $&ddn $&tr $&tr $&wdn 20n ]
+
+  * vin 20 mV above vref, then 20 mV below it
+  let vinp = vs/2+0.02
+  alter @vis[dc] = $&vinp
+  tran 20p 103n
+  let vc3 = v(vc_int)-v(xdut.vg)
+  meas tran va find vc3 at=42.5n
+  meas tran vb find vc3 at=102.5n
+  meas tran ca find vc3 at=62.5n
+  meas tran cb find vc3 at=73.5n
+  meas tran cc find vc3 at=82.5n
+  let step = 1e3*(vb-va)/3
+  let settle = 100*abs((cc-cb)/(cc-ca))
+  set stepp = "$&step"
+  set settlev = "$&settle"
+  destroy tran1
+  let vinm = vs/2-0.02
+  alter @vis[dc] = $&vinm
+  tran 20p 103n
+  let vc3 = v(vc_int)-v(xdut.vg)
+  meas tran vma find vc3 at=42.5n
+  meas tran vmb find vc3 at=102.5n
+  let stepm = 1e3*(vmb-vma)/3
+  let stepd = ( $stepp - stepm )/2
+  let offset = 20*( $stepp + stepm )/( $stepp - stepm )
+
+  if $err > 0
+    set name = p$err
+  else
+    let m = -$err
+    set name = m$&m
+  end
+  echo "step_mv_$name = $stepp"
+  echo "offset_mv_$name = $&offset"
+  if abs($err) = 12
+    echo "settle_err_pct_$name = $settlev"
+  end
+  if abs($err) = 1
+    set base = "$&stepd"
+  else
+    let ratio = stepd/$base
+    echo "cs_ratio_$name = $&ratio"
+  end
+  destroy tran1
+end
+.endc
+.end

@@ -1,0 +1,90 @@
+.. ============================================================================
+.. failures.rst    Design failures met, with cause and fix
+.. ============================================================================
+
+Design failures
+===============
+
+Each note gives the symptom, its cause and the fix. All were met on the schematic at
+the typical corner unless the note names another corner.
+
+1. Oscillator
+-------------
+
+1.1 Tuning gain too low
+   K/f came out near 1.5 /V, so Kof was about 75 MHz/V at 1 GHz. The tail node sat near
+   0.2 V with the tails in triode, and the swing grew with the current. An lvt input pair
+   and a cross-coupled load at least as strong as the diode load fixed it.
+
+1.2 Fine gain fell under the real buffer
+   Kof fell from 126 to 107 MHz/V when the buffer replaced the estimated load. The
+   cross-coupled PMOS was raised to 4/3 of the diode, for 148 MHz/V at tt and 113 MHz/V at ss.
+
+1.3 No 800 MHz band at ff
+   The lowest band sat at 884 MHz at ff, because the low-capacitance corner shrinks the
+   band ratio. The unit MIM was raised by 18% and the tails by 10%.
+
+2. Prescaler and divider
+------------------------
+
+2.1 Modulus control one cycle late
+   The first decode assumed that mc in counter state k sets the length of cycle k. The
+   prescaler samples mc on the edge that starts its next period, so the divide-by-3 cycles
+   straddled the fb edge and a change from 20 to 16 gave a 17-count period. The mc-high
+   states were moved to k4 to k7.
+
+2.2 Divide ratio loaded too early
+   Loading the swallow count on entry to k0 kept the old N for two periods after a
+   change. The count is now loaded on entry to k3, one prescaler cycle before fb rises, so
+   every period is exactly the old or the new N.
+
+2.3 TSPC output dips
+   A TSPC output that stays high across a clock edge dipped by up to 0.9 V. fb and the
+   load clock are taken through static inverters from stages whose dips stay above 1.25 V.
+
+3. Phase detector and charge pump
+---------------------------------
+
+3.1 Cascode bias resistor too small
+   The res_high_po sheet is about 320 ohm/sq, not the value first assumed, so the
+   cascode bias drop was a sixth of its design value and the sources ran at 0.11 V.
+   The resistor was lengthened.
+
+3.2 UP current fell at the top of the range
+   UP fell by 10% at 1.3 V because the lvt PMOS source had too much overdrive and its
+   cascode entered triode. The PMOS devices and the steering switch were widened.
+
+3.3 Offset at zero phase
+   The reset NAND's delay depended on which input arrived last, and the pump switches
+   loaded UP and DN unequally, for -0.94 fC at zero phase. A symmetric reset gate and
+   equal switch gate areas brought it to +0.05 fC.
+
+3.4 Mismatch at fast, hot and low supply
+   UP and DN differed by 4 to 6% at ff, 125 C, 1.71 V, where the lvt PMOS threshold is
+   about 0.18 V and the reference cascode entered triode. Regular-threshold PMOS sources
+   under lvt cascodes on one shared gate brought it to 1.1%.
+
+3.5 Dummy node collapse
+   A replica buffer with a 25 uA tail could not carry a whole Icp, so the dummy node ran
+   to a rail and leakage reached the output when hot. The tail is now 60 uA.
+
+4. Bias, filter and comparators
+-------------------------------
+
+4.1 Slow pump current start-up
+   Icp crept up over about 10 us after the supply ramp, because its V/R amplifier took
+   its reference from the heavily decoupled V_ref tap. The amplifier has its own divider.
+
+4.2 Pump reference headroom
+   The V/R amplifier's output sat at 0.43 V, leaving its output device near triode. The
+   pass and mirror devices were widened.
+
+4.3 V_ref offset
+   V_ref was 1.4 mV high from the on-resistance of the ladder's foot switch, which was
+   widened.
+
+4.4 Comparator kickback and offset
+   A bare StrongARM latch on the integrator output drew 8.6 fC a decision, and its offset
+   under mismatch was about 10 mV (one sigma), from the L = 0.15 latch devices. A
+   resistor-loaded preamplifier, L = 0.3 latch devices and buffered latch nodes brought
+   the kick to 0.9 fC and the offset to about 3.5 mV on four seeds.

@@ -1,0 +1,202 @@
+# ============================================================================
+# measure.py    Edge, phase, spur and search measurements
+# ============================================================================
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Read an ngspice `wrdata` file of len(names) vectors against time."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path} holds no data")
+
+    width = 2 * len(names)
+    rows = []
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {width}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("crossings need two equal vectors of two or more points")
+
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edges_between(edges, start, stop):
+    edges = np.asarray(edges)
+    return edges[(edges >= start) & (edges < stop)]
+
+
+def mean_period(rising_edges):
+    if len(rising_edges) < 2:
+        raise MeasureError("a period needs two rising edges")
+    return (rising_edges[-1] - rising_edges[0]) / (len(rising_edges) - 1)
+
+
+def frequency(rising_edges):
+    return 1.0 / mean_period(rising_edges)
+
+
+def duty_cycle(rising_edges, falling_edges):
+    """High time over period, in percent, over whole periods only."""
+    rising_edges = np.asarray(rising_edges)
+    falling_edges = np.asarray(falling_edges)
+    if len(rising_edges) < 2:
+        raise MeasureError("duty needs two rising edges")
+
+    high = []
+    for start, stop in zip(rising_edges[:-1], rising_edges[1:]):
+        inside = falling_edges[(falling_edges > start) & (falling_edges < stop)]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling edges in the period from {start:.4g} s")
+        high.append((inside[0] - start) / (stop - start))
+    return 100.0 * float(np.mean(high))
+
+
+# ----------------------------------------------------------------------------
+# Loop figures
+# ----------------------------------------------------------------------------
+
+def phase_errors(ref_edges, fb_edges, period):
+    """fb minus ref for each ref edge that has an fb edge within half a period (late fb > 0)."""
+    fb_edges = np.asarray(fb_edges)
+    if len(fb_edges) == 0:
+        raise MeasureError("no feedback edges")
+    times, errors = [], []
+    for edge in ref_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        if abs(nearest - edge) < period / 2:
+            times.append(edge)
+            errors.append(nearest - edge)
+    if not errors:
+        raise MeasureError("no feedback edge lies within half a period of a reference edge")
+    return np.array(times), np.array(errors)
+
+
+def paired_errors(ref_edges, fb_edges):
+    """fb minus ref edge by edge in order, for errors beyond half a period."""
+    count = min(len(ref_edges), len(fb_edges))
+    if count == 0:
+        raise MeasureError("pairing needs reference and feedback edges")
+    return np.asarray(fb_edges[:count]) - np.asarray(ref_edges[:count])
+
+
+def counts_per_cycle(ref_edges, vco_edges):
+    """Oscillator rising edges in each reference cycle [ref_k, ref_k+1)."""
+    vco_edges = np.asarray(vco_edges)
+    return [int(np.count_nonzero((vco_edges >= start) & (vco_edges < stop)))
+            for start, stop in zip(ref_edges[:-1], ref_edges[1:])]
+
+
+def drift(times, errors, window):
+    """Change of the fitted phase error over the last `window` seconds."""
+    times = np.asarray(times)
+    errors = np.asarray(errors)
+    keep = times >= times[-1] - window
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError("a drift needs three phase errors in its window")
+    slope = np.polyfit(times[keep], errors[keep], 1)[0]
+    return abs(slope) * window
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick from")
+    return max(values, key=abs)
+
+
+# ----------------------------------------------------------------------------
+# Spectrum
+# ----------------------------------------------------------------------------
+
+def spur_dbc(time, value, carrier, offset, points=8192):
+    """Worst sideband at carrier +- offset against the carrier, Hann window."""
+    time = np.asarray(time, dtype=float)
+    span = time[-1] - time[0]
+    if span * offset < 4:
+        raise MeasureError("the record must hold four offset periods or more")
+
+    uniform = np.linspace(time[0], time[-1], points, endpoint=False)
+    samples = np.interp(uniform, time, value)
+    samples = samples - samples.mean()
+    spectrum = np.abs(np.fft.rfft(samples * np.hanning(points)))
+    bin_hz = 1.0 / (uniform[1] - uniform[0]) / points
+
+    def peak(frequency_hz):
+        centre = int(round(frequency_hz / bin_hz))
+        if centre < 2 or centre + 2 >= len(spectrum):
+            raise MeasureError(f"{frequency_hz:.4g} Hz lies outside the spectrum")
+        return spectrum[centre - 2:centre + 3].max()
+
+    carrier_level = peak(carrier)
+    sideband = max(peak(carrier - offset), peak(carrier + offset))
+    return 20.0 * math.log10(sideband / carrier_level)
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def bisect(function, low, high, target, tolerance, steps=40):
+    """x in [low, high] where the monotonic function meets target within tolerance."""
+    f_low = function(low) - target
+    f_high = function(high) - target
+    if f_low * f_high > 0:
+        raise MeasureError(f"target {target:.6g} is not bracketed by [{low:.6g}, {high:.6g}]")
+
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        f_middle = function(middle) - target
+        if abs(f_middle) <= tolerance:
+            return middle, f_middle + target
+        if f_middle * f_low > 0:
+            low, f_low = middle, f_middle
+        else:
+            high = middle
+    raise MeasureError(f"no point within {tolerance:.3g} after {steps} steps")

@@ -1,0 +1,71 @@
+# ============================================================================
+# test_linear.py    Known-answer tests of the linear loop model
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import linear  # noqa: E402
+
+SECOND_ORDER = dict(icp=50e-6, kof=175e6, koc=0.0, r2=18e3, c2=50e-12, c1=1e-18,
+                    r4=0.0, c4=0.0, cs=25e-15, c3=80e-12, fref=50e6,
+                    rvc=10e3, cvc=50e-12, divide=18)
+
+
+def second_order_bandwidth(values):
+    wn = math.sqrt(values["icp"] * values["kof"] / (values["divide"] * values["c2"]))
+    zeta = values["r2"] * values["c2"] * wn / 2
+    a = 1 + 2 * zeta ** 2
+    return wn * math.sqrt(a + math.sqrt(a * a + 1)) / (2 * math.pi)
+
+
+def test_second_order_bandwidth_matches_closed_form():
+    result = linear.figures(SECOND_ORDER)
+    assert result["bandwidth_hz"] == pytest.approx(second_order_bandwidth(SECOND_ORDER), rel=0.01)
+
+
+def test_pump_current_moves_bandwidth():
+    double = dict(SECOND_ORDER, icp=2 * SECOND_ORDER["icp"])
+    assert linear.figures(double)["bandwidth_hz"] == pytest.approx(
+        second_order_bandwidth(double), rel=0.01)
+    assert linear.figures(double)["bandwidth_hz"] > 1.5 * linear.figures(SECOND_ORDER)["bandwidth_hz"]
+
+
+def test_small_c1_costs_little_phase():
+    wide = dict(SECOND_ORDER, c1=SECOND_ORDER["c2"] / 30)
+    narrow = dict(SECOND_ORDER, c1=SECOND_ORDER["c2"] / 5)
+    assert linear.figures(wide)["phase_margin_deg"] > linear.figures(narrow)["phase_margin_deg"]
+    assert linear.figures(wide)["peaking_db"] < linear.figures(narrow)["peaking_db"]
+
+
+def test_coarse_margin_ratio():
+    values = dict(SECOND_ORDER, koc=20 * SECOND_ORDER["kof"])
+    r3c3 = 80e-12 / (25e-15 * 50e6)
+    assert linear.coarse_margin(values) == pytest.approx(r3c3 / (20 * 18e3 * 50e-12))
+
+
+def test_worst_case_in_both_orders():
+    forward = linear.worst_case(SECOND_ORDER, [16, 20])
+    backward = linear.worst_case(SECOND_ORDER, [20, 16])
+    assert forward == backward
+    assert forward["bandwidth_max_hz"] == pytest.approx(
+        linear.figures(dict(SECOND_ORDER, divide=16))["bandwidth_hz"])
+    assert forward["bandwidth_min_hz"] == pytest.approx(
+        linear.figures(dict(SECOND_ORDER, divide=20))["bandwidth_hz"])
+
+
+@pytest.mark.parametrize("change", [{"icp": None}, {"r2": -1.0}, {"c2": float("nan")},
+                                    {"kof": "175e6"}, {"divide": 0}])
+def test_garbled_values_fail(change):
+    values = dict(SECOND_ORDER)
+    for key, value in change.items():
+        if value is None:
+            del values[key]
+        else:
+            values[key] = value
+    with pytest.raises(linear.LinearError):
+        linear.figures(values)

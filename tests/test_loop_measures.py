@@ -1,0 +1,69 @@
+# ============================================================================
+# test_loop_measures.py    Known-answer tests of the loop bench's own measures
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+PERIOD = loop.PERIOD
+
+
+def enables(edges, levels, points=20):
+    """Enable vectors holding levels[i] = (en1, en2, en3) through cycle i."""
+    t = np.linspace(edges[0], edges[-1] + PERIOD, points * (len(edges) + 1))
+    v = {f"en{k}": np.zeros_like(t) for k in (1, 2, 3)}
+    for edge, level in zip(edges, levels):
+        inside = (t >= edge) & (t < edge + PERIOD)
+        for k in (1, 2, 3):
+            v[f"en{k}"][inside] = 1.8 * level[k - 1]
+    return t, v
+
+
+def test_late_pulse_sets_the_next_cycle():
+    edges = np.arange(4) * PERIOD
+    errors = [14e-9, 7e-9, 3.5e-9, 0.0]
+    t, v = enables(edges, [(0, 0, 0), (1, 1, 1), (1, 1, 0), (1, 0, 0)])
+    used, expected = loop.sampling_capacitance(t, v, edges, errors, 0.9)
+    assert used == [1, 7, 5, 3]
+    assert expected == [1, 7, 5, 3]
+
+
+def test_early_pulse_sets_its_own_cycle():
+    edges = np.arange(3) * PERIOD
+    errors = [-14e-9, -7e-9, 0.0]
+    t, v = enables(edges, [(1, 1, 1), (1, 1, 0), (0, 0, 0)])
+    used, expected = loop.sampling_capacitance(t, v, edges, errors, 0.9)
+    assert used == [7, 5, 1]
+    assert expected == [7, 5, 1]
+
+
+def test_width_near_a_threshold_has_no_expectation():
+    edges = np.arange(2) * PERIOD
+    t, v = enables(edges, [(0, 0, 0), (0, 0, 0)])
+    _, expected = loop.sampling_capacitance(t, v, edges, [-5.2e-9, 0.0], 0.9)
+    assert expected == [None, 1]
+
+
+def test_stuck_enable_shows_as_a_mismatch():
+    edges = np.arange(3) * PERIOD
+    t, v = enables(edges, [(0, 0, 0), (0, 0, 0), (0, 0, 0)])
+    used, expected = loop.sampling_capacitance(t, v, edges, [14e-9, 0.0, 0.0], 0.9)
+    assert used == [1, 1, 1]
+    assert expected == [1, 7, 1]
+
+
+def test_reference_edges_land_where_asked():
+    edges = [1e-9, 21e-9, 27e-9, 47e-9]
+    text = loop.reference_pwl(edges, 1.8, 60e-9)
+    values = np.array([float(x) for x in text.split()]).reshape(-1, 2)
+    rising = measure.crossings(values[:, 0], values[:, 1], 0.9)
+    assert rising == pytest.approx(np.array(edges) + 50e-12, abs=1e-13)
+    falling = measure.crossings(values[:, 0], values[:, 1], 0.9, rising=False)
+    assert np.all(falling[:3] < np.array(edges[1:]))
