@@ -88,3 +88,59 @@ the typical corner unless the note names another corner.
    under mismatch was about 10 mV (one sigma), from the L = 0.15 latch devices. A
    resistor-loaded preamplifier, L = 0.3 latch devices and buffered latch nodes brought
    the kick to 0.9 fC and the offset to about 3.5 mV on four seeds.
+
+4.5 Comparator decisions disturbed by the input step
+   With the hold capacitors in place, the comparators failed at ±10 mV. The latch nodes
+   are now buffered by inverters and the hold capacitors are gone.
+
+5. Output buffer
+----------------
+
+5.1 Duty cycle of 49.1% at tt
+   With every inverter at a P:N ratio of 2:1, both paths lost the same share of high
+   time, and the cross-coupled pair cannot correct an error that the two paths share.
+   The chain now runs at 3:1 and the clk_out driver at 4:1.
+
+5.2 Slow and cold crossing under mismatch
+   At ss and -40 C one sample of twenty fell to 46.5%, because the first inverter's edges
+   were slow. Doubling the first inverters gave 47.7% to 49.9% over the twenty samples.
+
+6. Adaptive integrator
+----------------------
+
+6.1 Folding sinks near triode
+   The OTA's gain was 57 dB because the folding sinks, mirrored straight from the bias,
+   had only 0.23 V across them. A lower-density local diode with its own mirror gave 67.6 dB.
+
+6.2 Folding sinks dominated the noise
+   Input noise was 26 nV/rtHz at 1 MHz. Sinks at L = 4 with a high saturation voltage, a
+   200/1 lvt input pair and a larger tail brought it to 9.6 nV/rtHz.
+
+6.3 Integrator ringing
+   With C3 and the input capacitance as its only load, the integrator rang with an 8 ns
+   period. A 2 pF MIM capacitor on the OTA output damps it.
+
+6.4 Charge left on the sampling capacitors
+   Regular NMOS switches of W = 0.5 at 0.9 V left 5% of the charge at the end of phi2.
+   The switches are lvt transmission gates.
+
+6.5 Injection skewed the capacitance ratios
+   The effective ratios came out as 2.5, 3.8 and 5.2 instead of 3, 5 and 7. The top-plate
+   switch now opens first and the driven plate follows on a late copy, and the switch
+   widths scale with their capacitors.
+
+7. Closed loop
+--------------
+
+7.1 Oscillator frequency drifted after start-up
+   The open-loop chain ran 0.2% fast after 400 ns and was still moving, so the V_C found by
+   the bisection missed the divided frequency by 0.135%. The bottom plates of the band
+   capacitors that were switched off floated and pumped themselves up through the switch
+   junctions. A weak PMOS now holds every off plate at vdd, and the frequency is steady
+   to 0.004% from 15 ns on.
+
+7.2 Integrator output jumped at the start of the settling run
+   The integrator output stepped by 0.37 V in the first nanosecond and the loop lost lock
+   for microseconds. The deck used ``uic``, so every node without an initial condition,
+   the bias among them, started at 0 V. The operating point is now solved with the preset
+   values held.

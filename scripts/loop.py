@@ -27,7 +27,7 @@ SIM_TIMEOUT_S = 1500
 
 # Settling run
 PHASE_ERROR_S = 2e-9
-SETTLE_STOP_S = 4e-6
+SETTLE_STOP_S = 8e-6
 SETTLE_WINDOW_S = 0.5e-6
 SETTLE_DRIFT_S = 5e-12
 
@@ -163,15 +163,15 @@ class Bench:
     # Whole loop on transistors
     # ------------------------------------------------------------------------
 
-    def closed(self, name, band, ic, ref_edges, cpen_at, stop, probes=()):
+    def closed(self, name, band, ic, ref_edges, pump_on, stop, probes=(), maxstep="10p"):
         bits = {f"BAND{bit}": self.vdd * ((band >> bit) & 1) for bit in range(4)}
         nsel = DIVIDE - 16
         bits.update({f"NSEL{bit}": self.vdd * ((nsel >> bit) & 1) for bit in range(3)})
         path, seconds = self.simulate("closed.sp", name, dict(
             bits, REF_PWL=reference_pwl(ref_edges, self.vdd, stop),
-            CPEN_AT=cpen_at, CPEN_ON=cpen_at + 100e-12,
+            CPEN="{vdd}" if pump_on else "0",
             IC=" ".join(f"v(xdut.{node})={value:.6f}" for node, value in ic.items()),
-            STOP=stop, MAXSTEP="10p", PROBES=" ".join(vector for _, vector in probes)))
+            STOP=stop, MAXSTEP=maxstep, PROBES=" ".join(vector for _, vector in probes)))
         names = ["ref", "fb", "clk_out", "vctrl", "vc", "isup"] + [name for name, _ in probes]
         t, v = measure.read_wrdata(path, names)
         return t, v, seconds
@@ -199,6 +199,7 @@ def sampling_capacitance(t, v, ref_edges, errors, vref):
 def reference_pwl(edges, vdd, stop, edge=100e-12):
     """Rising edges at `edges`, high for half the gap to the next edge, at most 10 ns."""
     points = [(0.0, 0.0)]
+    edges = list(edges)
     for index, rise in enumerate(edges):
         after = edges[index + 1] if index + 1 < len(edges) else rise + PERIOD
         high = min(PERIOD / 2, (after - rise) / 2)
@@ -234,15 +235,26 @@ def preset(bench):
     return band, vc0, kof, koc, preset_error
 
 
-def align(bench, band, ic, name, offset):
-    """Reference edges that meet the divided clock `offset` early, found with the pump off."""
-    pilot_edges = list(np.arange(0.0, PILOT_S, PERIOD))
-    t, v, seconds = bench.closed(name, band, ic, pilot_edges, PILOT_S, PILOT_S)
+def align(bench, band, ic, name):
+    """Divided-clock edges of the loop held open, and the first one after start-up.
+
+    The reference is held low and the pump is off, so nothing moves the controls and
+    the ten-cycle runs, fed reference edges at these times, repeat this run's edges."""
+    t, v, seconds = bench.closed(name, band, ic, [], False, PILOT_S)
     fb = measure.crossings(t, v["fb"], bench.vref)
     later = fb[fb >= ALIGN_AFTER_S]
     if len(later) == 0:
         raise RuntimeError(f"{name}: no divided edge after start-up")
-    return later[0] - offset, seconds
+    return fb, later[0], seconds
+
+
+def reference_edges(fb, anchor_fb, offset, count):
+    """Reference edges on every divided edge before the anchor, then `offset` early from it."""
+    edges = []
+    for edge in fb[fb < anchor_fb - 1e-9]:
+        if edge > 1e-9 and (not edges or edge - edges[-1] > 2e-9):
+            edges.append(float(edge))
+    return edges + [anchor_fb - offset + index * PERIOD for index in range(count)]
 
 
 def full(bench):
@@ -250,10 +262,12 @@ def full(bench):
     band, vc0, _, _, _ = preset(bench)
     ic = {"vctrl": bench.vref, "cp_out": bench.vref, "c2": bench.vref, "vc_int": vc0, "vc": vc0,
           "xscint.vg": bench.vref}
-    anchor, _ = align(bench, band, ic, "full_align", PHASE_ERROR_S)
+    fb, anchor_fb, _ = align(bench, band, ic, "full_align")
+    anchor = anchor_fb - PHASE_ERROR_S
     stop = anchor + SETTLE_STOP_S
-    edges = list(np.arange(anchor - PERIOD * np.floor(anchor / PERIOD), stop, PERIOD))
-    t, v, seconds = bench.closed("full", band, ic, edges, anchor - PERIOD / 2, stop)
+    edges = reference_edges(fb, anchor_fb, PHASE_ERROR_S, int(SETTLE_STOP_S / PERIOD))
+    # 50 steps an oscillator cycle, the least that holds frequency, to keep it near two hours
+    t, v, seconds = bench.closed("full", band, ic, edges, True, stop, maxstep="20p")
     ref = measure.crossings(t, v["ref"], bench.vref)
     times, errors = measure.phase_errors(measure.edges_between(ref, anchor - 1e-9, stop),
                                          measure.crossings(t, v["fb"], bench.vref), PERIOD)
@@ -285,24 +299,23 @@ def main():
 
     # Pilot of the whole transistor loop, pump off, for alignment
     ic = dict(final)
-    anchor, pilot_s = align(bench, band, ic, "pilot", static_phase)
+    pilot_fb, anchor_fb, pilot_s = align(bench, band, ic, "pilot")
+    anchor = anchor_fb - static_phase
     projection = pilot_s * (SETTLE_STOP_S / PILOT_S) / 60
     figure("pilot_projection_min", projection, "pilot")
 
     # Ten-cycle runs: locked, late and early steps
-    first = anchor - PERIOD * np.floor(anchor / PERIOD)
-    base = list(np.arange(first, anchor + (CYCLES + 2) * PERIOD, PERIOD))
-    start_index = base.index(min(base, key=lambda e: abs(e - anchor)))
-    cpen_at = anchor - PERIOD / 2
+    base = reference_edges(pilot_fb, anchor_fb, static_phase, CYCLES + 2)
+    first = len(base) - (CYCLES + 2)
     stop = anchor + (CYCLES + 1) * PERIOD + 2e-9
 
     def shifted(step):
-        return [e + (step if i > start_index else 0.0) for i, e in enumerate(base)]
+        return [edge + (step if index > first else 0.0) for index, edge in enumerate(base)]
 
     cases = {"locked": 0.0, "late": -STEP_S, "early": STEP_S}
     with ThreadPoolExecutor(max_workers=3) as pool:
         futures = {case: pool.submit(bench.closed, f"ten_{case}", band, ic, shifted(step),
-                                     cpen_at, stop + max(step, 0.0), ENABLES)
+                                     True, stop + max(step, 0.0), ENABLES)
                    for case, step in cases.items()}
         results = {case: future.result() for case, future in futures.items()}
 
@@ -316,7 +329,7 @@ def main():
     f_locked = measure.frequency(inside)
     frequency_error = 100 * (f_locked - TARGET) / TARGET
     keep = (t >= window[0]) & (t <= window[-1])
-    power = -float(np.trapz(v["isup"][keep], t[keep]) / (t[keep][-1] - t[keep][0])) * bench.vdd
+    power = -measure.time_average(t[keep], v["isup"][keep]) * bench.vdd
     spur = measure.spur_dbc(t[keep], v["clk_out"][keep], TARGET, FREF)
     _, locked_errors = measure.phase_errors(window, measure.crossings(t, v["fb"], bench.vref), PERIOD)
     log(f"counts per reference cycle (run ten_locked): {counts}")

@@ -143,6 +143,15 @@ def drift(times, errors, window):
     return abs(slope) * window
 
 
+def time_average(time, value):
+    """Mean of a waveform over its own span, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time[-1] <= time[0]:
+        raise MeasureError("an average needs a span of time")
+    return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+
+
 def worst_magnitude(values):
     """The value of largest magnitude, sign kept."""
     values = list(values)

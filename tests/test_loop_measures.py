@@ -67,3 +67,16 @@ def test_reference_edges_land_where_asked():
     assert rising == pytest.approx(np.array(edges) + 50e-12, abs=1e-13)
     falling = measure.crossings(values[:, 0], values[:, 1], 0.9, rising=False)
     assert np.all(falling[:3] < np.array(edges[1:]))
+
+
+def test_reference_edges_follow_the_open_loop_edges():
+    fb = np.array([0.5e-9, 5.6e-9, 6.6e-9, 10.6e-9, 30.6e-9, 50.6e-9])
+    edges = loop.reference_edges(fb, 50.6e-9, 80e-12, 3)
+    assert edges[:3] == pytest.approx([5.6e-9, 10.6e-9, 30.6e-9])
+    assert edges[3:] == pytest.approx([50.52e-9, 70.52e-9, 90.52e-9])
+
+
+def test_reference_edges_for_a_late_divided_clock():
+    fb = np.array([10e-9, 30e-9, 50e-9])
+    edges = loop.reference_edges(fb, 50e-9, 2e-9, 2)
+    assert edges == pytest.approx([10e-9, 30e-9, 48e-9, 68e-9])

@@ -99,6 +99,13 @@ def test_drift_of_a_ramp():
     assert measure.drift(times, errors[::-1], 0.5e-6) == pytest.approx(10e-12, rel=1e-6)
 
 
+def test_time_average_weights_by_time():
+    assert measure.time_average([0.0, 1.0, 3.0], [2.0, 2.0, 2.0]) == pytest.approx(2.0)
+    assert measure.time_average([0.0, 1.0, 3.0], [0.0, 2.0, 2.0]) == pytest.approx(5.0 / 3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.time_average([1.0], [1.0])
+
+
 def test_worst_magnitude_in_both_orders():
     assert measure.worst_magnitude([3.0, -7.0, 5.0]) == -7.0
     assert measure.worst_magnitude([5.0, -7.0, 3.0]) == -7.0

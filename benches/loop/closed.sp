@@ -13,7 +13,7 @@ Cuplin closed loop on transistors, ten reference cycles
 * ----------------------------------------------------------------------------
 vsup    vdd      0  {vdd}
 ven     en       0  {vdd}
-vcpen   cpen     0  pwl(0 0 @CPEN_AT@ 0 @CPEN_ON@ {vdd})
+vcpen   cpen     0  @CPEN@
 vpre    preset   0  0
 vnsel2  nsel2    0  @NSEL2@
 vnsel1  nsel1    0  @NSEL1@
