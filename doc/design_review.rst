@@ -68,3 +68,37 @@ the first review and rows 8 to 11 from the second.
      - major
      - A done toggle returns through two reference flip-flops and the count is read after it.
      - Logic bench with an unrelated divided clock (not built yet, pending).
+   * - 8
+     - The loop runs never switched the extra capacitors in. A width latch read at the
+       reference edge catches an early fb but misses a late one, and nothing would show it.
+     - major
+     - The decisions load as phi2 falls and the width latches clear afterwards, so a pulse
+       that ends at the reference edge and one that starts there are both caught.
+     - ``scsw`` bench (3, 5 and 7 Cs at 3, 6 and 12 ns in both directions); ``loop`` bench
+       ten-cycle runs with 14 ns steps in both directions, ``step_late_cs_max``,
+       ``step_early_cs_max`` and ``step_*_cs_mismatches`` against the pulse widths. The
+       comparison with the model waits for the model.
+   * - 9
+     - The static phase was to be read in the first ten-cycle run, while the loop still
+       answered the V_C preset error. The hand-off is slower still: the loop bench's
+       settling deck at tt (schematic), run by hand to 10 us, read 77 ps at 4 us and
+       -22 ps once settled after 7 us.
+     - major
+     - ``static_phase_ps`` comes from the end of an 8 us settling run on the transistor
+       pump, filter and integrator, after its drift test.
+     - ``loop`` bench ``static_phase_ps`` and ``settle_drift_ps`` (run ``settle``).
+   * - 10
+     - A band search whose divided clock has stopped waits for a done toggle that never
+       comes, with the search flag set and no failure flag.
+     - major
+     - The wait for done will time out in reference cycles, take the count as zero and
+       reset the fb-side counter and toggles asynchronously before the next band.
+     - Logic bench case with a stopped divided clock (not built yet, pending).
+   * - 11
+     - After a divide change inside the V_C window no search runs, so the old band stays
+       and Kof/N moves by up to 25%. Loop gain then leaves the -20% to +33% range that the
+       bandwidth and peaking rows were judged on.
+     - major
+     - The model bench will judge bandwidth and peaking at every N for every band that
+       the window monitor leaves in place, including bands found at N = 16 and N = 20.
+     - Model bench (not built yet, pending).

@@ -5,6 +5,7 @@
 
 import argparse
 import re
+from pathlib import Path
 import subprocess
 import sys
 
@@ -15,35 +16,55 @@ DIVIDES = (16, 17, 18, 19, 20)
 SPREAD = (0.8, 1.33)
 FREF = 50e6
 SCSW_INPUT_V = 0.02
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def bench_figures(config, bench, corner):
-    """Run one block bench and read its 'bench corner: name=value, ...' line."""
+    """Run one block bench and read the figures that its deck printed."""
     result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner],
                             capture_output=True, text=True, timeout=1800)
-    prefix = f"{bench} {corner}: "
-    lines = [line for line in result.stdout.splitlines() if line.startswith(prefix)]
-    if result.returncode != 0 or len(lines) != 1:
-        raise SystemExit(f"bench {bench} at {corner} gave no figures:\n{result.stdout}{result.stderr}")
+    if result.returncode != 0:
+        raise SystemExit(f"bench {bench} at {corner} failed:\n{result.stdout}{result.stderr}")
+    name = Path(config).stem
+    log = Path("build/signoff") / f"{name}.sim.{bench}" / "spec" / bench / corner / "run.log"
+    return parse_log(log.read_text(errors="replace"), bench)
+
+
+def parse_log(text, bench):
+    """Lines 'name = number'; a name printed twice reads as None."""
     figures = {}
-    for item in lines[0][len(prefix):].split(", "):
-        match = re.fullmatch(r"([a-z0-9_]+)=([-+0-9.eE]+)", item.strip())
-        if not match:
-            raise SystemExit(f"bench {bench}: cannot read '{item}'")
-        figures[match.group(1)] = float(match.group(2))
+    for line in text.splitlines():
+        match = re.fullmatch(rf"\s*([a-z][a-z0-9_]*)\s*=\s*({NUMBER})\s*", line)
+        if match:
+            name = match.group(1)
+            figures[name] = None if name in figures else float(match.group(2))
+    if not figures:
+        raise ValueError(f"bench {bench} printed no figures")
     return figures
 
 
+def pick(figures, bench, name):
+    value = figures[bench].get(name)
+    if value is None:
+        raise SystemExit(f"bench {bench} printed no single value of {name}")
+    return value
+
+
 def loop_values(figures):
-    bias, pump, filt, vco, scsw = (figures[name] for name in BENCHES)
-    icp = 0.5 * (pump["icp_up_ua_0p9"] + pump["icp_dn_ua_0p9"]) * 1e-6 * bias["icp_ua"] / 50
-    cs_over_c3 = scsw["step_mv_p1"] * 1e-3 / SCSW_INPUT_V
+    def get(bench, name):
+        return pick(figures, bench, name)
+
+    icp = (0.5 * (get("cp", "icp_up_ua_0p9") + get("cp", "icp_dn_ua_0p9")) * 1e-6
+           * get("bias", "icp_ua") / 50)
+    cs_over_c3 = get("scsw", "step_mv_p1") * 1e-3 / SCSW_INPUT_V
     c3 = 80e-12
-    return dict(icp=icp, kof=vco["kof_mhz_per_v"] * 1e6, koc=vco["koc_mhz_per_v"] * 1e6,
-                r2=filt["r2_kohm"] * 1e3, c2=filt["c2_pf"] * 1e-12, c1=filt["c1_pf"] * 1e-12,
-                r4=filt["r4_kohm"] * 1e3, c4=filt["c4_pf"] * 1e-12 + 25e-15,
-                cs=cs_over_c3 * c3, c3=c3, fref=FREF, rvc=filt["rvc_kohm"] * 1e3,
-                cvc=filt["cvc_pf"] * 1e-12, divide=18)
+    return dict(icp=icp, kof=get("vco", "kof_mhz_per_v") * 1e6,
+                koc=get("vco", "koc_mhz_per_v") * 1e6, r2=get("lf", "r2_kohm") * 1e3,
+                c2=get("lf", "c2_pf") * 1e-12, c1=get("lf", "c1_pf") * 1e-12,
+                # C4 gains the oscillator's fine gates and the V_ctrl wire, about 25 fF
+                r4=get("lf", "r4_kohm") * 1e3, c4=get("lf", "c4_pf") * 1e-12 + 25e-15,
+                cs=cs_over_c3 * c3, c3=c3, fref=FREF, rvc=get("lf", "rvc_kohm") * 1e3,
+                cvc=get("lf", "cvc_pf") * 1e-12, divide=18)
 
 
 def main():

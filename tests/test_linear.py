@@ -69,3 +69,31 @@ def test_garbled_values_fail(change):
             values[key] = value
     with pytest.raises(linear.LinearError):
         linear.figures(values)
+
+
+# ----------------------------------------------------------------------------
+# Bench summaries
+# ----------------------------------------------------------------------------
+
+import linear_check  # noqa: E402
+
+
+def test_printed_figures_are_read():
+    text = "Circuit: cp\nicp_up_ua_0p9 = 49.51\ntpd = 1e-9 targ= 2e-9\nicp_dn_ua_0p9 = 4.955e+01\n"
+    figures = linear_check.parse_log(text, "cp")
+    assert figures == {"icp_up_ua_0p9": 49.51, "icp_dn_ua_0p9": 49.55}
+
+
+def test_figure_printed_twice_reads_as_none():
+    figures = linear_check.parse_log("r2_kohm = 18.0\nedge = 1e-9\nedge = 2e-9\n", "lf")
+    assert figures["edge"] is None
+    with pytest.raises(SystemExit):
+        linear_check.pick({"lf": figures}, "lf", "edge")
+    with pytest.raises(SystemExit):
+        linear_check.pick({"lf": figures}, "lf", "c2_pf")
+
+
+@pytest.mark.parametrize("text", ["", "icp = one\n", "Circuit only\n"])
+def test_missing_or_garbled_log_fails(text):
+    with pytest.raises(ValueError):
+        linear_check.parse_log(text, "cp")
