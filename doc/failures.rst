@@ -144,3 +144,10 @@ the typical corner unless the note names another corner.
    for microseconds. The deck used ``uic``, so every node without an initial condition,
    the bias among them, started at 0 V. The operating point is now solved with the preset
    values held.
+
+7.3 Loop gain below its target
+   The linear check from the tt block benches (``make linear``) gave a unity-gain
+   frequency of 1.07 MHz at N = 18 and a bandwidth of 1.51 MHz at N = 20, on the lower
+   limit, because the measured Kof is 145 MHz/V where 175 MHz/V was planned. R2 was
+   raised from 18 to 21.6 kohm, which puts fz at fc/10 and the tt bandwidth near 2.1 MHz,
+   the middle of the range in gain that the corners span.

@@ -24,6 +24,7 @@ DIVIDE = 20
 TARGET = DIVIDE * FREF
 WINDOW_V = 0.15
 SIM_TIMEOUT_S = 1500
+FULL_TIMEOUT_S = 6 * 3600
 
 # Settling run
 PHASE_ERROR_S = 2e-9
@@ -67,7 +68,7 @@ class Bench:
     # Simulation
     # ------------------------------------------------------------------------
 
-    def simulate(self, template, name, values):
+    def simulate(self, template, name, values, timeout=SIM_TIMEOUT_S):
         text = (DECKS / template).read_text()
         values = dict(values, HEADER=self.header, NETLIST=self.netlist, ROOT=str(ROOT),
                       OUT=f"{name}.dat")
@@ -81,7 +82,7 @@ class Bench:
 
         start = time.monotonic()
         result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", deck.name],
-                                cwd=self.dir, timeout=SIM_TIMEOUT_S,
+                                cwd=self.dir, timeout=timeout,
                                 stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
         seconds = time.monotonic() - start
         log_text = (self.dir / f"{name}.log").read_text(errors="replace")
@@ -163,15 +164,19 @@ class Bench:
     # Whole loop on transistors
     # ------------------------------------------------------------------------
 
-    def closed(self, name, band, ic, ref_edges, pump_on, stop, probes=(), maxstep="10p"):
+    def closed(self, name, band, ic, ref_edges, pump_on, stop, probes=(), maxstep="10p",
+               timeout=SIM_TIMEOUT_S):
         bits = {f"BAND{bit}": self.vdd * ((band >> bit) & 1) for bit in range(4)}
         nsel = DIVIDE - 16
         bits.update({f"NSEL{bit}": self.vdd * ((nsel >> bit) & 1) for bit in range(3)})
+        # The ring nodes start apart, which also gives the operating point a foothold
+        ic = dict(ic, outp=1.3, outn=0.5)
         path, seconds = self.simulate("closed.sp", name, dict(
             bits, REF_PWL=reference_pwl(ref_edges, self.vdd, stop),
             CPEN="{vdd}" if pump_on else "0",
             IC=" ".join(f"v(xdut.{node})={value:.6f}" for node, value in ic.items()),
-            STOP=stop, MAXSTEP=maxstep, PROBES=" ".join(vector for _, vector in probes)))
+            STOP=stop, MAXSTEP=maxstep, PROBES=" ".join(vector for _, vector in probes)),
+            timeout)
         names = ["ref", "fb", "clk_out", "vctrl", "vc", "isup"] + [name for name, _ in probes]
         t, v = measure.read_wrdata(path, names)
         return t, v, seconds
@@ -267,7 +272,8 @@ def full(bench):
     stop = anchor + SETTLE_STOP_S
     edges = reference_edges(fb, anchor_fb, PHASE_ERROR_S, int(SETTLE_STOP_S / PERIOD))
     # 50 steps an oscillator cycle, the least that holds frequency, to keep it near two hours
-    t, v, seconds = bench.closed("full", band, ic, edges, True, stop, maxstep="20p")
+    t, v, seconds = bench.closed("full", band, ic, edges, True, stop, maxstep="20p",
+                                 timeout=FULL_TIMEOUT_S)
     ref = measure.crossings(t, v["ref"], bench.vref)
     times, errors = measure.phase_errors(measure.edges_between(ref, anchor - 1e-9, stop),
                                          measure.crossings(t, v["fb"], bench.vref), PERIOD)

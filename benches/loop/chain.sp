@@ -31,6 +31,8 @@ cout    clk_out  0  20f
 cw_div  clk_div  0  4f
 cfb     fb       0  8f
 
+* Ring nodes start apart, which starts the ring and helps the operating point
+.ic v(outp)=1.3 v(outn)=0.5
 .tran 5p @STOP@ 0 @MAXSTEP@
 .control
 run
