@@ -31,6 +31,10 @@ cout    clk_out  0  20f
 cw_div  clk_div  0  4f
 cfb     fb       0  8f
 
+* The TSPC divider's dynamic nodes leave the operating point singular at ff,
+* -40 C. A 10 Gohm shunt on every node lets source stepping converge and
+* draws under 0.2 nA.
+.options rshunt=1e10
 * Ring nodes start apart, which starts the ring and helps the operating point
 .ic v(outp)=1.3 v(outn)=0.5
 .tran 5p @STOP@ 0 @MAXSTEP@

@@ -32,6 +32,10 @@ xdut    vdd 0 ref en cpen preset nsel2 nsel1 nsel0 band3 band2 band1 band0
 +       clk_out vc_lo vc_hi                                        cuplin
 cout    clk_out  0  20f
 
+* The TSPC divider's dynamic nodes leave the operating point singular at ff,
+* -40 C. A 10 Gohm shunt on every node lets source stepping converge and
+* draws under 0.2 nA.
+.options rshunt=1e10
 .ic @IC@
 .tran 5p @STOP@ 0 @MAXSTEP@
 .control
