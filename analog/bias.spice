@@ -39,7 +39,7 @@ XMoffg  amp_out   en        vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.1
 * ----------------------------------------------------------------------------
 * Pump current reference
 * ----------------------------------------------------------------------------
-* The amplifier holds rset at vdd/2 across two resistors of R2's width and type, so Icp*R2
+* The amplifier holds rset at vdd/2 across two R2-sized resistors, so Icp*R2
 * follows the supply ratio and not the resistor corner.
 XRh1    vdd       vhalf     vss           sky130_fd_pr__res_high_po  w=0.69  l=126                                         $ 60 kohm, own divider keeps Icp off the vref cap
 XRh2    vhalf     half_foot vss           sky130_fd_pr__res_high_po  w=0.69  l=126
@@ -54,7 +54,7 @@ XMcc    vdd       amp_out   vdd      vdd  sky130_fd_pr__pfet_01v8  w=10    l=10 
 
 XMpass  rset      amp_out   vdd      vdd  sky130_fd_pr__pfet_01v8  w=16    l=1     nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ 25 uA
 XMout   icp_ref   amp_out   vdd      vdd  sky130_fd_pr__pfet_01v8  w=32    l=1     nf=4  ad=9.28   as=9.28   pd=66.32   ps=66.32   $ 1:2, 50 uA out
-XRset1  rset      rmid      vss           sky130_fd_pr__res_high_po  w=0.69  l=37.1                                        $ 18 kohm, same width and type as R2
+XRset1  rset      rmid      vss           sky130_fd_pr__res_high_po  w=0.69  l=37.1                                        $ 18 kohm, same geometry as R2
 XRset2  rmid      vss       vss           sky130_fd_pr__res_high_po  w=0.69  l=37.1
 
 * ----------------------------------------------------------------------------

@@ -78,9 +78,11 @@ let fhi  = vector(16)*0
 * frequency of every band at the centre and edges of the window
 * Each run's step and length follow the band's expected period, taken from
 * the previous band, so that every run costs about the same number of steps.
-* The first band starts from a generous guess that holds at every corner.
+* The first band starts from a generous guess that holds at every corner. The
+* window holds a band at 0.3 of the previous one, so bands out of order (a
+* miswired band bit) still measure and are judged rather than voided.
 let fguess = 3000
-let slow = 0.35
+let slow = 0.3
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach d 0 -0.15 0.15
     if $d = 0
@@ -119,7 +121,6 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if $d = 0
       let fmid[$c] = $fv
       let fguess = $fv
-      let slow = 0.7
     end
     if $d > 0
       let fhi[$c] = $fv

@@ -148,6 +148,9 @@ the typical corner unless the note names another corner.
 7.3 Loop gain below its target
    The linear check from the tt block benches (``make linear``) gave a unity-gain
    frequency of 1.07 MHz at N = 18 and a bandwidth of 1.51 MHz at N = 20, on the lower
-   limit, because the measured Kof is 145 MHz/V where 175 MHz/V was planned. R2 was
-   raised from 18 to 21.6 kohm, which puts fz at fc/10 and the tt bandwidth near 2.1 MHz,
-   the middle of the range in gain that the corners span.
+   limit, because the measured Kof is 145 MHz/V where 175 MHz/V was planned. Raising R2
+   from 18 to 21.6 kohm was tried and undone: it also lowers the coarse margin, and the
+   loop bench's settling run at ss went from 9 ps to 52 ps of drift over its last 0.5 us,
+   with the hand-off ringing at about 125 kHz. The fine gain will be raised through Icp,
+   which leaves the coarse margin where it is. Until then bandwidth and peaking stand
+   open, and the settling run at ss does not pass its drift test in 8 us.

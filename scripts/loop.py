@@ -299,7 +299,10 @@ def main():
     static_phase = float(np.mean(errors[last]))
     settled = drift < SETTLE_DRIFT_S
     figure("settle_drift_ps", drift * 1e12, "settle")
-    figure("static_phase_ps", abs(static_phase) * 1e12, "settle")
+    if settled:
+        figure("static_phase_ps", abs(static_phase) * 1e12, "settle")
+    else:
+        log(f"static phase not given: the settling run still drifts, mean {static_phase * 1e12:.1f} ps")
     figure("settle_minutes", settle_s / 60, "settle")
     log(f"settled state: " + ", ".join(f"{k} {v:.4f} V" for k, v in final.items()))
 
@@ -344,7 +347,10 @@ def main():
     figure("frequency_error_pct", frequency_error, "ten_locked")
     figure("locked_phase_ps", measure.worst_magnitude(locked_errors) * 1e12, "ten_locked")
     figure("power_mw", power * 1e3, "ten_locked")
-    figure("spur_dbc", spur, "ten_locked")
+    if settled:
+        figure("spur_dbc", spur, "ten_locked")
+    else:
+        log(f"spur not given: the loop had not settled, {spur:.1f} dBc in run ten_locked")
 
     # Step runs: the correction must have the right sign
     corrects = {}
