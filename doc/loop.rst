@@ -9,8 +9,8 @@ Closed-loop bench
 ---------
 
 The ``loop`` bench (``scripts/loop.py``, decks in ``benches/loop/``) runs at each corner
-with every analog block on transistors. The whole transistor loop takes about 2 ms of CPU
-for each nanosecond of settling, so the settling is run with a fitted oscillator and
+with every analog block on transistors. The whole transistor loop takes about 2 s of CPU
+for each nanosecond simulated, so the settling is run with a fitted oscillator and
 divider, and the whole transistor loop is run for ten reference cycles from the settled
 state. Every figure names its run in the bench's log. The runs are these.
 
@@ -91,4 +91,72 @@ notes 7.1 and 7.2 of the design failures.
 3. Records
 ----------
 
-RECORDS
+The figures below come from the clean-clone CI run of commit a27966c (``signoff run
+signoff/cuplin.toml``), schematic netlists with estimated wire loads, under the load of
+the whole sign-off run on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - preset band, V_C (V)
+     - 4, 0.8886
+     - 2, 0.8673
+     - 10, 0.9424
+   * - Kof, Koc (MHz/V)
+     - 145, 3024
+     - 102, 2298
+     - 166, 3416
+   * - ``settle_drift_ps``
+     - 0.21
+     - 9.4 (fails the 5 ps test)
+     - 0.30
+   * - ``static_phase_ps``
+     - 21.8
+     - not given
+     - 1.4, voided with the corner
+   * - counts per cycle in ``ten_locked``
+     - 20 in all ten
+     - 19, then 20
+     - pilot timed out
+   * - ``power_mw``
+     - 4.06
+     - 3.34
+     - pilot timed out
+   * - ``spur_dbc``
+     - -61.0
+     - not given (-74.2 unsettled)
+     - pilot timed out
+   * - extra capacitance in the 14 ns steps
+     - 7 Cs, both directions
+     - 7 Cs, both directions
+     - pilot timed out
+   * - ``pilot_projection_min``
+     - 270
+     - 299
+     - pilot timed out
+   * - ``bench_minutes``
+     - 25.9
+     - 25.9
+     - timed out
+
+At ff the operating point of the whole transistor loop does not converge: gmin and
+source stepping fail and ngspice falls back to its slow transient operating point, so the
+pilot runs out of time. The cause found so far is the initial condition on the
+integrator's virtual ground, which fights the OTA: on the ff pilot deck without it,
+source stepping converges. The virtual ground would then start wherever the operating
+point leaves it, and any start away from V_ref moves the integrator output by the same
+step through C3, so the condition stays until the operating point is seeded another way.
+
+At tt the first locked cycles still carry the start of the ten-cycle run: the phase error
+moves from -50 ps to 316 ps over the first 90 ns and returns to 63 ps by the tenth cycle,
+as the fitted oscillator's settled controls meet the transistor oscillator, which runs
+0.07% apart.
+
+The full transistor settling run (``make loop-full``) was started at tt on commit
+a27966c. The pilot projects about 270 minutes for it under load, and it had not finished
+when this record was written, so its result is still open.

@@ -15,7 +15,7 @@ and IV.B.
 
 ## 1. Block diagram
 
-```
+``
  ref ──┬──────────► PFD ──UP/DN──► CP ──► LF (C1, R2+C2, R4/C4) ──V_ctrl──┐
        │             ▲  └─XOR─┐                     │ C2 node              │
        │             │fb      ▼                     ▼                      ▼
@@ -25,7 +25,7 @@ and IV.B.
        │        pulse-swallow counters ◄── TSPC 2/3 prescaler ◄──────── buffer ◄────────────┘
        │                                                                  └──► clk_out (20 fF)
        └──► bias: beta multiplier, V/R pump current, V_ref and window ladder
-```
+``
 
 Every block is a hand-written SPICE subcircuit in `analog/`, one block a file, on the
 kit's devices. The table lists them.
@@ -50,16 +50,59 @@ kit's devices. The table lists them.
 
 ## 2. Results
 
-RESULTS
+The table below is `build/signoff/cuplin/spec/table.md` of the clean-clone CI run of
+commit a27966c (`signoff run signoff/cuplin.toml`, last line `SIGNOFF OPEN`). Every
+figure in it comes from the schematic with estimated wire loads. Nothing is extracted yet,
+and no figure comes from the model, which is not built yet. A row that is not measured has
+its reason in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| lowest frequency covered by the bands over the V_C window (transistors) | at most 800 | 319.04 | MHz | ff | 121.58 | 319.04 | met on the schematic |
+| highest frequency covered by the bands over the V_C window (transistors) | at least 1000 | 1588.7 | MHz | ss | 1588.7 | 2846 | met on the schematic |
+| worst overlap of neighbouring bands, as a share of the narrower span (transistors) | at least 10 | 78.029 | % | ff | 78.029 | 83.861 | met on the schematic |
+| relock after a divide step from 18 to 19, to 0.1% in frequency and 1 ns of phase (model) | at most 10 |  | us |  |  |  | not measured |
+| relock after a divide step from 18 to 19, stretch goal (model) | at most 5 |  | us |  |  |  | not measured (stretch) |
+| fine-loop -3 dB bandwidth at every divide ratio from 16 to 20 (model) | at least 1.5, at most 3 |  | MHz |  |  |  | not measured |
+| closed-loop jitter peaking at every divide ratio from 16 to 20 (model) | at most 1.5 |  | dB |  |  |  | not measured |
+| R3C3 over (Koc/Kof) R2C2 with Cs alone, from block benches (model) | at least 1 |  |  |  |  |  | not measured |
+| start-up, band search and lock from reset at every divide ratio, logic around the model | at least 1 |  |  |  |  |  | not measured |
+| closed loop locks from preset V_C with a phase error, typical corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| closed loop locks from preset V_C with a phase error at every corner (transistors) | at least 1 |  |  |  |  |  | not measured |
+| magnitude of the static phase error at the PFD in lock (transistors) | at most 150 |  | ps |  |  |  | not measured |
+| model against transistors on the response to the same phase step | at most 20 |  | % |  |  |  | not measured |
+| supply power in lock at 1.0 GHz (transistors) | at most 14 | 4.0622 | mW | tt | 4.0622 | 4.0622 | met on the schematic |
+| reference spur in lock at 1.0 GHz, extracted oscillator (transistors) | at most -35 |  | dBc |  |  |  | not measured |
+| output duty cycle at 1.0 GHz into 20 fF, mismatch samples (VCO and buffer bench) | at least 47, at most 53 | 50.971 | % | tt sample 4 | 49.842 | 50.971 | met on the schematic |
+| output duty cycle at 1.0 GHz into 20 fF at every corner (VCO and buffer bench) | at least 47, at most 53 | 50.97 | % | ff | 50.335 | 50.97 | met on the schematic |
+| rms jitter from 10 kHz to 25 MHz at 1.0 GHz, estimated from the noise budget | at most 12 |  | ps |  |  |  | not measured |
+| rms jitter from 10 kHz to 25 MHz at 1.0 GHz, stretch goal (noise budget) | at most 10 |  | ps |  |  |  | not measured (stretch) |
+| failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
+| cases run by the logic bench | at least 8 |  |  |  |  |  | not measured |
+| a band search that cannot succeed ends with its failure flag set, and nothing hangs | at least 1 |  |  |  |  |  | not measured |
+| outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing, DRC and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+
+The loop bench's own figures at each corner, from the same run, are recorded in
+`doc/loop.rst`. At tt the loop locks, with a static phase error of 21.8 ps, 4.06 mW and a
+reference spur of -61 dBc (schematic). At ss the settling run still drifts by 9.4 ps over
+its last 0.5 us, and at ff the whole transistor loop's operating point does not converge,
+so the lock row at every corner stays open.
+
+The linear loop check from the tt block benches (`make linear` on commit 4f93b49,
+schematic) gives a bandwidth of 1.51 to 1.93 MHz and at most 1.19 dB of peaking over
+N = 16 to 20, with a coarse margin of 3.05.
 
 ## 3. Use
 
 Two commands set up and check everything on a fresh machine:
 
-```
+``
 make loop      # the closed loop at the typical corner, printing its figures
 make test      # the unit tests and the whole sign-off run
-```
+``
 
 `.ci/run` installs the packages that these need and runs `make test`. Each block's own
 testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or `make benches`),
