@@ -15,7 +15,7 @@ and IV.B.
 
 ## 1. Block diagram
 
-``
+```
  ref ──┬──────────► PFD ──UP/DN──► CP ──► LF (C1, R2+C2, R4/C4) ──V_ctrl──┐
        │             ▲  └─XOR─┐                     │ C2 node              │
        │             │fb      ▼                     ▼                      ▼
@@ -25,7 +25,7 @@ and IV.B.
        │        pulse-swallow counters ◄── TSPC 2/3 prescaler ◄──────── buffer ◄────────────┘
        │                                                                  └──► clk_out (20 fF)
        └──► bias: beta multiplier, V/R pump current, V_ref and window ladder
-``
+```
 
 Every block is a hand-written SPICE subcircuit in `analog/`, one block a file, on the
 kit's devices. The table lists them.
@@ -99,16 +99,16 @@ N = 16 to 20, with a coarse margin of 3.05.
 
 Two commands set up and check everything on a fresh machine:
 
-``
+```
 make loop      # the closed loop at the typical corner, printing its figures
 make test      # the unit tests and the whole sign-off run
-``
+```
 
 `.ci/run` installs the packages that these need and runs `make test`. Each block's own
 testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or `make benches`),
 `make linear` gives the loop's bandwidth and peaking from the measured block values, and
-`make loop-full` runs the whole transistor loop through its settling, which takes about
-two hours at the typical corner. `CORNER=ss` or `CORNER=ff` selects another corner.
+`make loop-full` runs the whole transistor loop through its settling, which the pilot run
+projects at about four and a half hours at the typical corner. `CORNER=ss` or `CORNER=ff` selects another corner.
 
 The project needs these tools on the machine:
 
