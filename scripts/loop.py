@@ -271,7 +271,7 @@ def full(bench):
     anchor = anchor_fb - PHASE_ERROR_S
     stop = anchor + SETTLE_STOP_S
     edges = reference_edges(fb, anchor_fb, PHASE_ERROR_S, int(SETTLE_STOP_S / PERIOD))
-    # 50 steps an oscillator cycle, the least that holds frequency, to keep it near two hours
+    # 50 steps an oscillator cycle, the least that holds frequency, to keep it to hours
     t, v, seconds = bench.closed("full", band, ic, edges, True, stop, maxstep="20p",
                                  timeout=FULL_TIMEOUT_S)
     ref = measure.crossings(t, v["ref"], bench.vref)
