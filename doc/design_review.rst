@@ -24,7 +24,8 @@ the first review and rows 8 to 11 from the second.
      - Covering test or run
    * - 1
      - Filter ratios of the first plan (fz = fc/5, C1 = C2/12, third pole at 4 fc) gave
-       3.4 dB of peaking at tt, N = 18, against the 1.5 dB limit.
+       3.4 dB of peaking at tt, N = 18, against the 1.5 dB limit (the reviewers' linear
+       loop model, not a simulation of this design).
      - blocker
      - fc near 1.4 MHz, fz at fc/8 or below, C1 near C2/30, R4 C4 pole at 10 fc or more,
        C3 rescaled for a coarse margin near 3.5.

@@ -6,7 +6,10 @@ Design failures
 ===============
 
 Each note gives the symptom, its cause and the fix. All were met on the schematic at
-the typical corner unless the note names another corner.
+the typical corner unless the note names another corner. The figures in sections 1 to 6
+come from each block's own bench (``make bench-BLOCK``, decks in ``benches/``) on the
+version of the block then current; those in section 7 name the loop bench runs that made
+them.
 
 1. Oscillator
 -------------
