@@ -1,0 +1,618 @@
+// ============================================================================
+// logic_tb.sv    Self-checking logic bench around the loop model
+// ============================================================================
+
+`timescale 1ps/1fs
+
+`define WAIT_UNTIL(condition, limit) \
+    waited = 0; \
+    while (!(condition) && waited < (limit)) begin \
+        @(negedge ref_clk); \
+        waited++; \
+    end
+
+module logic_tb;
+
+    // ------------------------------------------------------------------------
+    // Bench constants
+    // ------------------------------------------------------------------------
+
+    localparam int  HALF_PS       = 10000;
+    localparam real FREF_HZ       = 50.0e6;
+    localparam int  TARGET        = 64;
+    localparam real BAND_SLACK    = 2.0;          // counts, one of quantisation each way
+    localparam real FREQ_TOL      = 1.0e-3;
+    localparam int  START_LIMIT   = 20000;        // reference cycles, each bound below
+    localparam int  RELOCK_LIMIT  = 6000;
+    localparam int  FAIL_LIMIT    = 6000;
+    localparam int  LOSS_LIMIT    = 200;
+    localparam int  DRIFT_LIMIT   = 40000;
+    localparam int  SEARCH_ONE    = 1000;
+    localparam int  SETTLE        = 256;
+    localparam int  HOLD          = 256;          // window monitor
+    localparam int  STRETCH_PS    = 5000;
+    localparam int  STRETCHES     = 16;
+    localparam real DRIFT_STEP    = 4.0e-5;       // fscale change each reference cycle
+    localparam real DRIFT_FLOOR   = 0.3;
+    localparam real DRIFT_CEILING = 3.0;
+
+    localparam logic [3:0] CONTROL   = 4'h0;
+    localparam logic [3:0] DIVIDE    = 4'h1;
+    localparam logic [3:0] BAND      = 4'h2;
+    localparam logic [3:0] STATUS    = 4'h3;
+    localparam logic [3:0] COUNT     = 4'h4;
+    localparam logic [3:0] COUNT_TOP = 4'h5;
+    localparam logic [3:0] TOLERANCE = 4'h6;
+    localparam logic [3:0] TABLE     = 4'h8;
+
+    // ------------------------------------------------------------------------
+    // Reference with an optional stretch of its low phase
+    // ------------------------------------------------------------------------
+
+    logic ref_clk = 1'b0;
+    int   stretch = 0;
+
+    initial forever begin
+        #(HALF_PS) ref_clk = 1'b1;
+        #(HALF_PS) ref_clk = 1'b0;
+        if (stretch > 0) begin
+            stretch--;
+            #(STRETCH_PS);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Logic and model, with the divided clock held where a case asks
+    // ------------------------------------------------------------------------
+
+    logic       rst_n     = 1'b0;
+    logic       reg_we    = 1'b0;
+    logic [3:0] reg_addr  = '0;
+    logic [7:0] reg_wdata = '0;
+    logic [7:0] reg_rdata;
+
+    logic       en, cpen, preset, up, dn, perr, vc_lo, vc_hi;
+    logic       fb_model, fb_logic;
+    logic       fb_held  = 1'b0;
+    logic       fb_level = 1'b0;
+    logic [2:0] nsel;
+    logic [3:0] band;
+    logic       locked, lost, cal_fail, searching;
+
+    assign fb_logic = fb_held ? fb_level : fb_model;
+
+    cuplin_ctrl ctrl (
+        .clk (ref_clk), .rst_n, .fb (fb_logic), .vc_lo, .vc_hi, .perr,
+        .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+        .en, .cpen, .preset, .nsel, .band, .locked, .lost, .cal_fail, .searching
+    );
+
+    cuplin_model model (
+        .ref_clk, .en, .cpen, .preset, .nsel, .band,
+        .fb (fb_model), .up, .dn, .perr, .vc_lo, .vc_hi
+    );
+
+    // ------------------------------------------------------------------------
+    // Parameter file, for the expected bands
+    // ------------------------------------------------------------------------
+
+    localparam int POINTS = 64;
+
+    real p_fscale, p_vref, p_vc_lo_th, p_vc_hi_th;
+    int  p_vc_count, p_ctrl_count;
+    real p_vc    [POINTS];
+    real p_ctrl  [POINTS];
+    real p_fctrl [POINTS];
+    real p_fband [16 * POINTS];
+
+    function automatic string strip_comment(input string line);
+        for (int i = 0; i < line.len(); i++)
+            if (line[i] == "#") return line.substr(0, i - 1);
+        return line;
+    endfunction
+
+    function automatic string spaced_name(input string name);
+        string spaced;
+        spaced = name;
+        for (int i = 0; i < spaced.len(); i++)
+            if (spaced[i] == "_") spaced[i] = " ";
+        return spaced;
+    endfunction
+
+    task automatic read_params(input string path);
+        int    fd, fields, b, k;
+        string line, name, spaced;
+        real   value;
+
+        p_fscale = 1.0;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "logic_tb: cannot open %s", path);
+        while (!$feof(fd)) begin
+            line = "";
+            void'($fgets(line, fd));
+            line = strip_comment(line);
+            name = "";
+            fields = $sscanf(line, "%s %g", name, value);
+            if (fields != 2) continue;
+            spaced = spaced_name(name);
+            if (name == "fscale")           p_fscale     = value;
+            else if (name == "vref")        p_vref       = value;
+            else if (name == "vc_lo_th")    p_vc_lo_th   = value;
+            else if (name == "vc_hi_th")    p_vc_hi_th   = value;
+            else if (name == "vc_points")   p_vc_count   = $rtoi(value);
+            else if (name == "ctrl_points") p_ctrl_count = $rtoi(value);
+            else if (name.substr(0, 5) == "fband_" && $sscanf(spaced, "fband %d %d", b, k) == 2)
+                p_fband[b * POINTS + k] = value;
+            else if (name.substr(0, 2) == "vc_" && $sscanf(spaced, "vc %d", k) == 1)
+                p_vc[k] = value;
+            else if (name.substr(0, 4) == "ctrl_" && $sscanf(spaced, "ctrl %d", k) == 1)
+                p_ctrl[k] = value;
+            else if (name.substr(0, 5) == "fctrl_" && $sscanf(spaced, "fctrl %d", k) == 1)
+                p_fctrl[k] = value;
+        end
+        $fclose(fd);
+        if (p_vc_count < 2 || p_ctrl_count < 2)
+            $fatal(1, "logic_tb: %s holds no oscillator tables", path);
+    endtask
+
+    function automatic real band_at_vref(input int b);
+        if (p_vref <= p_vc[0]) return p_fband[b * POINTS];
+        for (int k = 0; k < p_vc_count - 1; k++)
+            if (p_vref < p_vc[k + 1])
+                return p_fband[b * POINTS + k] + (p_vref - p_vc[k]) / (p_vc[k + 1] - p_vc[k]) *
+                       (p_fband[b * POINTS + k + 1] - p_fband[b * POINTS + k]);
+        return p_fband[b * POINTS + p_vc_count - 1];
+    endfunction
+
+    function automatic real ctrl_at_vref();
+        if (p_vref <= p_ctrl[0]) return p_fctrl[0];
+        for (int m = 0; m < p_ctrl_count - 1; m++)
+            if (p_vref < p_ctrl[m + 1])
+                return p_fctrl[m] + (p_vref - p_ctrl[m]) / (p_ctrl[m + 1] - p_ctrl[m]) *
+                       (p_fctrl[m + 1] - p_fctrl[m]);
+        return p_fctrl[p_ctrl_count - 1];
+    endfunction
+
+    // Oscillator at V_C = V_ctrl = V_ref, as the search sees it
+    function automatic real band_hz(input int b, input real scale);
+        return scale * band_at_vref(b) * ctrl_at_vref();
+    endfunction
+
+    function automatic real count_error(input int b, input int divide, input real scale);
+        real counts;
+        counts = TARGET * band_hz(b, scale) / (divide * FREF_HZ);
+        return (counts > TARGET) ? counts - TARGET : TARGET - counts;
+    endfunction
+
+    function automatic real best_error(input int divide, input real scale);
+        real best;
+        best = 1.0e9;
+        for (int b = 0; b < 16; b++)
+            if (count_error(b, divide, scale) < best) best = count_error(b, divide, scale);
+        return best;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Case bookkeeping
+    // ------------------------------------------------------------------------
+
+    string case_name;
+    int    cases         = 0;
+    int    failures      = 0;
+    int    case_failures = 0;
+    int    waited;
+    real   scale;
+
+    task automatic open_case(input string name);
+        case_name     = name;
+        case_failures = 0;
+        cases++;
+        $display("# case %s", name);
+        $fflush();
+    endtask
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            case_failures++;
+            $display("FAIL %s %s", case_name, what);
+        end
+    endtask
+
+    task automatic close_case();
+        $display("CASE %s %s %0d", case_name, case_failures == 0 ? "PASS" : "FAIL", case_failures);
+        $fflush();
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Register port
+    // ------------------------------------------------------------------------
+
+    task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
+        @(negedge ref_clk);
+        reg_we    = 1'b1;
+        reg_addr  = address;
+        reg_wdata = data;
+        @(negedge ref_clk);
+        reg_we = 1'b0;
+    endtask
+
+    task automatic read_reg(input logic [3:0] address, output logic [7:0] data);
+        @(negedge ref_clk);
+        reg_addr = address;
+        @(negedge ref_clk);
+        data = reg_rdata;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Shared checks
+    // ------------------------------------------------------------------------
+
+    task automatic check_table(input real scale);
+        logic [7:0] entry;
+        for (int k = 0; k < 5; k++) begin
+            read_reg(TABLE + 4'(k), entry);
+            $display("# ratio %0d: band %0d, %.2f counts off (best %.2f)", 16 + k, entry,
+                     count_error(int'(entry), 16 + k, scale), best_error(16 + k, scale));
+            check(count_error(int'(entry), 16 + k, scale) <= best_error(16 + k, scale) + BAND_SLACK,
+                  $sformatf("band %0d is not the nearest for ratio %0d", entry, 16 + k));
+        end
+    endtask
+
+    task automatic check_lock(input int divide, input string what);
+        real error;
+        check(locked === 1'b1, {what, ": not locked"});
+        repeat (SETTLE) @(negedge ref_clk);
+        error = model.freq_hz / (divide * FREF_HZ) - 1.0;
+        $display("# %s: divide %0d, band %0d, frequency error %.2e, vc %.4f V", what, divide,
+                 band, error, model.vc);
+        check(locked === 1'b1 && lost === 1'b0, {what, ": lock not held"});
+        check(error < FREQ_TOL && error > -FREQ_TOL, {what, ": frequency off"});
+        check(model.vc > p_vc_lo_th && model.vc < p_vc_hi_th, {what, ": V_C outside the window"});
+    endtask
+
+    task automatic start_up(input int divide);
+        rst_n = 1'b0;
+        repeat (4) @(negedge ref_clk);
+        rst_n = 1'b1;
+        write_reg(DIVIDE, 8'(divide));
+    endtask
+
+    // Two cycles for the pulse to reach the sequencer and clear cal_fail
+    task automatic restart();
+        write_reg(CONTROL, 8'h07);
+        repeat (2) @(negedge ref_clk);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
+
+    task automatic cold_start(input int divide);
+        open_case($sformatf("cold_start_%0d", divide));
+        start_up(divide);
+        `WAIT_UNTIL(locked || cal_fail, START_LIMIT)
+        $display("# locked after %0d reference cycles", waited);
+        check(cal_fail === 1'b0, "cal_fail set");
+        check(nsel === 3'(divide - 16), "divider not at the written ratio");
+        check_lock(divide, "cold start");
+        check_table(scale);
+        close_case();
+    endtask
+
+    task automatic divide_step(input string name, input int from, input int to);
+        logic [7:0] stored;
+        bit         searched;
+
+        open_case(name);
+        check(locked === 1'b1 && nsel === 3'(from - 16), "not locked at the starting ratio");
+        read_reg(TABLE + 4'(to - 16), stored);
+        write_reg(DIVIDE, 8'(to));
+        @(negedge ref_clk);
+        check(band === stored[3:0], $sformatf("band %0d, stored band %0d", band, stored));
+        check(nsel === 3'(to - 16), "divider ratio not applied");
+        `WAIT_UNTIL(!locked, 4)
+        check(locked === 1'b0, "lock detection not restarted");
+
+        searched = 0;
+        waited   = 0;
+        while (!locked && waited < RELOCK_LIMIT) begin
+            @(negedge ref_clk);
+            searched |= searching;
+            waited++;
+        end
+        $display("# %0d to %0d: relocked after %0d reference cycles", from, to, waited);
+        check(!searched, "searched on a divide change");
+        check_lock(to, "after the divide change");
+        close_case();
+    endtask
+
+    task automatic loss_and_relock();
+        logic [3:0] held_band;
+        bit         searched;
+
+        open_case("loss_and_relock");
+        held_band = band;
+        stretch = STRETCHES;
+        `WAIT_UNTIL(lost, LOSS_LIMIT)
+        check(lost === 1'b1 && locked === 1'b0, "loss of lock not flagged");
+
+        searched = 0;
+        waited   = 0;
+        while (!locked && waited < RELOCK_LIMIT) begin
+            @(negedge ref_clk);
+            searched |= searching;
+            waited++;
+        end
+        $display("# relocked after %0d reference cycles", waited);
+        check(!searched, "searched on a loss of lock");
+        check(band === held_band, "band changed");
+        check(lost === 1'b0, "lost still set after relock");
+        check_lock(int'(nsel) + 16, "relock");
+        close_case();
+    endtask
+
+    task automatic register_map();
+        logic [7:0] data;
+        logic [3:0] used;
+        int         count;
+        bit         searched;
+        logic [7:0] invalid  [4];
+        logic [3:0] unmapped [4];
+
+        invalid  = '{8'd15, 8'd21, 8'd0, 8'h92};
+        unmapped = '{4'h7, 4'hd, 4'he, 4'hf};
+        open_case("register_map");
+
+        // Defaults and read-back
+        read_reg(CONTROL, data);
+        check(data === 8'h03, $sformatf("control reads %h", data));
+        read_reg(TOLERANCE, data);
+        check(data === 8'd6, $sformatf("tolerance reads %0d", data));
+        write_reg(TOLERANCE, 8'd9);
+        read_reg(TOLERANCE, data);
+        check(data === 8'd9, "tolerance not written");
+        write_reg(TOLERANCE, 8'd6);
+        write_reg(CONTROL, 8'h01);
+        read_reg(CONTROL, data);
+        check(data === 8'h01, "monitor bit not cleared");
+        write_reg(CONTROL, 8'h03);
+        read_reg(CONTROL, data);
+        check(data === 8'h03, "monitor bit not set");
+
+        // Divide ratio, with writes out of range ignored
+        read_reg(DIVIDE, data);
+        check(data === 8'(int'(nsel) + 16), $sformatf("divide reads %0d", data));
+        for (int i = 0; i < 4; i++) begin
+            write_reg(DIVIDE, invalid[i]);
+            read_reg(DIVIDE, data);
+            check(data === 8'(int'(nsel) + 16), $sformatf("divide took %0d", invalid[i]));
+        end
+
+        // Status against the ports
+        read_reg(STATUS, data);
+        check(data === {1'b0, 1'b0, vc_hi, vc_lo, searching, cal_fail, lost, locked},
+              $sformatf("status reads %b", data));
+        check(data[0] === 1'b1, "status not locked");
+
+        // Last count, within the tolerance of the target
+        read_reg(COUNT, data);
+        count = int'(data);
+        read_reg(COUNT_TOP, data);
+        count += 256 * int'(data[1:0]);
+        check(data[7] === 1'b0, "last count timed out");
+        check(count >= TARGET - 6 && count <= TARGET + 6, $sformatf("last count %0d", count));
+
+        // Band override and read-back
+        used = band;
+        read_reg(BAND, data);
+        check(data === {4'b0000, used}, $sformatf("band reads %h", data));
+        write_reg(BAND, 8'h80 | 8'(used ^ 4'h5));
+        @(negedge ref_clk);
+        check(band === (used ^ 4'h5), "override not applied");
+        read_reg(BAND, data);
+        check(data === (8'h80 | 8'(used ^ 4'h5)), $sformatf("band reads %h under override", data));
+        write_reg(BAND, 8'h00);
+        @(negedge ref_clk);
+        check(band === used, "override not released");
+
+        // Unmapped addresses
+        for (int i = 0; i < 4; i++) begin
+            read_reg(unmapped[i], data);
+            check(data === 8'h00, $sformatf("address %h reads %h", unmapped[i], data));
+        end
+
+        // Recalibration of the current ratio alone
+        write_reg(CONTROL, 8'h0b);
+        `WAIT_UNTIL(searching, 64)
+        check(searching === 1'b1, "recal did not search");
+        `WAIT_UNTIL(!searching, 4 * SEARCH_ONE)
+        check(waited < SEARCH_ONE, $sformatf("recal searched for %0d cycles", waited));
+        `WAIT_UNTIL(locked || cal_fail, RELOCK_LIMIT)
+        check(cal_fail === 1'b0, "cal_fail after recal");
+        check_lock(int'(nsel) + 16, "recal");
+
+        // Restart under override, with no search
+        used = band;
+        write_reg(BAND, 8'h80 | 8'(used));
+        restart();
+        searched = 0;
+        waited   = 0;
+        while (!locked && waited < START_LIMIT) begin
+            @(negedge ref_clk);
+            searched |= searching;
+            waited++;
+        end
+        check(!searched, "searched under override");
+        check(band === used, "override band not in use");
+        check_lock(int'(nsel) + 16, "restart under override");
+        write_reg(BAND, 8'h00);
+
+        // Run bit off and on again
+        write_reg(CONTROL, 8'h02);
+        repeat (3) @(negedge ref_clk);
+        check(en === 1'b0 && cpen === 1'b0 && locked === 1'b0, "run off leaves the loop on");
+        write_reg(CONTROL, 8'h03);
+        `WAIT_UNTIL(locked || cal_fail, START_LIMIT)
+        check(cal_fail === 1'b0, "cal_fail after run on");
+        check_lock(int'(nsel) + 16, "run on");
+        close_case();
+    endtask
+
+    task automatic stopped_divided_clock();
+        logic [7:0] data;
+
+        open_case("stopped_divided_clock");
+
+        // Held low from the start of the searches
+        fb_held  = 1'b1;
+        fb_level = 1'b0;
+        restart();
+        `WAIT_UNTIL(cal_fail, FAIL_LIMIT)
+        $display("# held low: cal_fail after %0d reference cycles", waited);
+        check(cal_fail === 1'b1, "held low: cal_fail not set");
+        repeat (SETTLE) @(negedge ref_clk);
+        check(searching === 1'b0 && locked === 1'b0, "held low: still searching or locked");
+        check(preset === 1'b1 && cpen === 1'b0, "held low: loop not held at preset");
+        read_reg(COUNT_TOP, data);
+        check(data[7] === 1'b1, "held low: timeout not flagged");
+
+        // Held high in the middle of a counting window
+        fb_held = 1'b0;
+        restart();
+        `WAIT_UNTIL(ctrl.counter.state == ctrl.counter.OPEN && ctrl.counter.fb_count > 10'd20, FAIL_LIMIT)
+        fb_level = 1'b1;
+        fb_held  = 1'b1;
+        `WAIT_UNTIL(cal_fail, FAIL_LIMIT)
+        $display("# held high: cal_fail after %0d reference cycles", waited);
+        check(cal_fail === 1'b1, "held high: cal_fail not set");
+        repeat (SETTLE) @(negedge ref_clk);
+        check(searching === 1'b0 && locked === 1'b0, "held high: still searching or locked");
+
+        // Running again
+        fb_held  = 1'b0;
+        fb_level = 1'b0;
+        restart();
+        `WAIT_UNTIL(locked || cal_fail, START_LIMIT)
+        check(cal_fail === 1'b0, "restart: cal_fail set");
+        check_lock(int'(nsel) + 16, "restart");
+        check_table(scale);
+        close_case();
+    endtask
+
+    task automatic window_drift(input string name, input real step, input bit monitor_off);
+        logic [7:0] entry;
+        logic [7:0] old_entry [5];
+        logic [7:0] new_entry [5];
+        int         ratio, changed, length, held;
+        bit         flag, flag_seen;
+
+        open_case(name);
+        ratio = int'(nsel);
+        for (int k = 0; k < 5; k++) begin
+            read_reg(TABLE + 4'(k), entry);
+            old_entry[k] = entry;
+        end
+
+        // Slow drift of every band, which V_C follows while the loop tracks.
+        // With the monitor off at first, the flag is held twice the monitor's
+        // count before the monitor is turned on.
+        if (monitor_off) write_reg(CONTROL, 8'h01);
+        flag_seen = 0;
+        held      = 0;
+        waited    = 0;
+        while (!searching && waited < DRIFT_LIMIT && scale > DRIFT_FLOOR && scale < DRIFT_CEILING) begin
+            @(negedge ref_clk);
+            flag       = (step > 0.0) ? vc_lo : vc_hi;
+            flag_seen |= flag;
+            held       = flag ? held + 1 : 0;
+            if (monitor_off && held == 2 * HOLD) begin
+                write_reg(CONTROL, 8'h03);
+                monitor_off = 0;
+            end
+            scale = scale + step;
+            model.fscale = scale;
+            waited++;
+        end
+        $display("# search after %0d reference cycles of drift, fscale %.4f", waited, scale);
+        check(!monitor_off, searching ? "searched with the monitor off" : "flag not held with the monitor off");
+        check(searching === 1'b1, "no search on drift");
+        check(flag_seen, (step > 0.0) ? "vc_lo never seen" : "vc_hi never seen");
+
+        length = 0;
+        while (searching && length < 4 * SEARCH_ONE) begin
+            @(negedge ref_clk);
+            length++;
+        end
+        check(length < SEARCH_ONE, $sformatf("search took %0d cycles, more than one ratio", length));
+
+        `WAIT_UNTIL(locked || cal_fail, RELOCK_LIMIT)
+        check(cal_fail === 1'b0, "cal_fail after the drift search");
+        check_lock(ratio + 16, "after the drift search");
+
+        changed = 0;
+        for (int k = 0; k < 5; k++) begin
+            read_reg(TABLE + 4'(k), entry);
+            new_entry[k] = entry;
+            if (k != ratio && new_entry[k] !== old_entry[k]) changed++;
+        end
+        check(new_entry[ratio] !== old_entry[ratio], "entry of the current ratio not updated");
+        check(changed == 0, "entries of other ratios changed");
+        check(band === new_entry[ratio][3:0], "band is not the new entry");
+        check(count_error(int'(new_entry[ratio]), ratio + 16, scale) <=
+              best_error(ratio + 16, scale) + BAND_SLACK, "new band is not the nearest");
+        close_case();
+    endtask
+
+    task automatic out_of_reach();
+        open_case("out_of_reach");
+        start_up(20);
+        `WAIT_UNTIL(locked || cal_fail, START_LIMIT)
+        $display("# cal_fail %0b after %0d reference cycles, band %0d", cal_fail, waited, band);
+        check(cal_fail === 1'b1, "cal_fail not set");
+        repeat (SETTLE) @(negedge ref_clk);
+        check(searching === 1'b0 && locked === 1'b0 && cal_fail === 1'b1, "search still running");
+        check(preset === 1'b1 && cpen === 1'b0, "loop not held at preset");
+
+        // A restart fails again and does not hang
+        restart();
+        check(cal_fail === 1'b0, "restart did not clear cal_fail");
+        `WAIT_UNTIL(cal_fail, START_LIMIT)
+        check(cal_fail === 1'b1 && searching === 1'b0, "second search did not end in cal_fail");
+        close_case();
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Run
+    // ------------------------------------------------------------------------
+
+    initial begin
+        string path, which;
+        int    order [5];
+
+        order = '{16, 17, 19, 20, 18};
+        if (!$value$plusargs("params=%s", path)) $fatal(1, "logic_tb: +params=FILE is required");
+        if (!$value$plusargs("case=%s", which)) which = "nominal";
+        read_params(path);
+        scale = p_fscale;
+
+        if (which == "nominal") begin
+            foreach (order[i]) cold_start(order[i]);
+            divide_step("divide_one_step", 18, 19);
+            divide_step("divide_three_steps_down", 19, 16);
+            divide_step("divide_four_steps_up", 16, 20);
+            loss_and_relock();
+            register_map();
+            stopped_divided_clock();
+            window_drift("window_drift_low", DRIFT_STEP, 0);
+            window_drift("window_drift_high", -DRIFT_STEP, 1);
+        end else if (which == "reach")
+            out_of_reach();
+        else
+            $fatal(1, "logic_tb: unknown case set %s", which);
+
+        $display("SUMMARY cases %0d failures %0d cal_fail %0d", cases, failures, cal_fail === 1'b1);
+        $finish(0);
+    end
+
+endmodule

@@ -1,0 +1,78 @@
+// ============================================================================
+// cold.sv    Cold start of the logic around the loop model
+// ============================================================================
+
+`timescale 1ps/1fs
+
+module cold;
+
+    localparam int  HALF_PS     = 10000;
+    localparam real FREF_HZ     = 50.0e6;
+    localparam int  LOCK_CYCLES = 20000;
+    localparam int  HOLD_CYCLES = 512;
+    localparam real FREQ_TOL    = 1.0e-3;
+
+    logic       ref_clk = 1'b0;
+    logic       rst_n   = 1'b0;
+    logic       reg_we  = 1'b0;
+    logic [3:0] reg_addr  = '0;
+    logic [7:0] reg_wdata = '0;
+    logic [7:0] reg_rdata;
+
+    logic       en, cpen, preset, fb, up, dn, perr, vc_lo, vc_hi;
+    logic [2:0] nsel;
+    logic [3:0] band;
+    logic       locked, lost, cal_fail, searching;
+
+    always #(HALF_PS) ref_clk = ~ref_clk;
+
+    cuplin_ctrl ctrl (
+        .clk (ref_clk), .rst_n, .fb, .vc_lo, .vc_hi, .perr,
+        .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+        .en, .cpen, .preset, .nsel, .band, .locked, .lost, .cal_fail, .searching
+    );
+
+    cuplin_model model (
+        .ref_clk, .en, .cpen, .preset, .nsel, .band,
+        .fb, .up, .dn, .perr, .vc_lo, .vc_hi
+    );
+
+    initial begin
+        int  divide;
+        int  cycles;
+        real error;
+        bit  pass;
+
+        if (!$value$plusargs("divide=%d", divide) || divide < 16 || divide > 20)
+            $fatal(1, "cold: +divide=N with N from 16 to 20 is required");
+
+        // Reset, then the divide ratio
+        repeat (4) @(negedge ref_clk);
+        rst_n = 1'b1;
+        @(negedge ref_clk);
+        reg_we    = 1'b1;
+        reg_addr  = 4'h1;
+        reg_wdata = 8'(divide);
+        @(negedge ref_clk);
+        reg_we = 1'b0;
+
+        // Search and lock
+        cycles = 0;
+        while (!locked && !cal_fail && cycles < LOCK_CYCLES) begin
+            @(negedge ref_clk);
+            cycles++;
+        end
+        $display("# divide %0d: band %0d, locked %0b, cal_fail %0b after %0d reference cycles",
+                 divide, band, locked, cal_fail, cycles);
+
+        // Held lock and frequency
+        repeat (HOLD_CYCLES) @(negedge ref_clk);
+        error = model.freq_hz / (divide * FREF_HZ) - 1.0;
+        $display("# after %0d more cycles: locked %0b, lost %0b, frequency error %.2e, vc %.4f V",
+                 HOLD_CYCLES, locked, lost, error, model.vc);
+        pass = locked && !lost && !cal_fail && error < FREQ_TOL && error > -FREQ_TOL;
+        $display("cold_locked = %0d", pass);
+        $finish(0);
+    end
+
+endmodule

@@ -1,0 +1,219 @@
+.. ============================================================================
+.. registers.rst    Control logic register map
+.. ============================================================================
+
+Control logic registers
+=======================
+
+1. Register port
+----------------
+
+The control logic (``logic/cuplin_ctrl.sv``) runs on the reference clock and is
+reached through a synchronous register port. A write takes effect on the rising
+reference edge on which ``reg_we`` is high. Read data is registered, so
+``reg_rdata`` shows the register at ``reg_addr`` one reference cycle after the
+address is applied. Every register returns to its reset value while ``rst_n`` is
+low. Addresses not listed read as zero and ignore writes.
+
+The map is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 12 12 48
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Content
+   * - 0x0
+     - ``CONTROL``
+     - read, write
+     - 0x03
+     - Run, window monitor, restart and recalibration
+   * - 0x1
+     - ``DIVIDE``
+     - read, write
+     - 20
+     - Divide ratio N, 16 to 20
+   * - 0x2
+     - ``BAND``
+     - read, write
+     - 0x08
+     - Band override on write, band in use on read
+   * - 0x3
+     - ``STATUS``
+     - read
+     - 0x00
+     - Lock, calibration and comparator flags
+   * - 0x4
+     - ``COUNT``
+     - read
+     - 0x00
+     - Last divided-clock count, bits 7 to 0
+   * - 0x5
+     - ``COUNT_TOP``
+     - read
+     - 0x00
+     - Last count, bits 9 and 8, and its time-out flag
+   * - 0x6
+     - ``TOLERANCE``
+     - read, write
+     - 6
+     - Largest accepted distance of the best band from the target count
+   * - 0x8 to 0xC
+     - ``TABLE16`` to ``TABLE20``
+     - read
+     - 8
+     - Stored band for N = 16 to 20
+
+2. Fields
+---------
+
+2.1 CONTROL
+   The fields are listed below. Restart and recalibration are pulses and read
+   as zero.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 10 16 74
+
+      * - Bit
+        - Name
+        - Function
+      * - 0
+        - ``run``
+        - 1 runs the sequencer. 0 stops the oscillator and pump (``en`` low) and
+          holds the sequencer idle. Setting it again starts a full start-up.
+      * - 1
+        - ``monitor``
+        - 1 enables the V_C window monitor while locked.
+      * - 2
+        - ``restart``
+        - Writing 1 starts a full start-up: bias wait, preset and a search at every
+          divide ratio.
+      * - 3
+        - ``recal``
+        - Writing 1 reruns the search for the current ratio alone and updates its
+          table entry. It is ignored during the bias wait and while a search runs.
+
+2.2 DIVIDE
+   Bits 4 to 0 hold N, and ``nsel`` is N − 16. A write outside 16 to 20 is
+   ignored. A change while the loop is closed loads the stored band of the new
+   ratio without a search and restarts lock detection. A change during a search
+   takes effect when the loop is closed.
+
+2.3 BAND
+   A write sets the override. Bit 7 enables it and bits 3 to 0 give its band.
+   While it is enabled, that band drives ``band`` outside a search, and start-up
+   and recalibration close the loop without searching. A read returns the
+   override enable in bit 7 and the band in use in bits 3 to 0.
+
+2.4 STATUS
+   The flags are listed below. ``vc_lo`` and ``vc_hi`` are the comparator
+   outputs, registered once.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 10 16 74
+
+      * - Bit
+        - Name
+        - Meaning
+      * - 0
+        - ``locked``
+        - Lock detected, same as the ``locked`` output
+      * - 1
+        - ``lost``
+        - Lock lost and not yet regained, or not reached within the lock wait
+      * - 2
+        - ``cal_fail``
+        - The last search ended with its best band more than ``TOLERANCE`` counts
+          from the target, or the divided clock gave no count
+      * - 3
+        - ``searching``
+        - A band search is running
+      * - 4
+        - ``vc_lo``
+        - Integrator output below the low window threshold
+      * - 5
+        - ``vc_hi``
+        - Integrator output above the high window threshold
+      * - 6
+        - ``failed``
+        - The sequencer has stopped with the loop held at preset
+
+2.5 COUNT and COUNT_TOP
+   ``COUNT`` and bits 1 to 0 of ``COUNT_TOP`` hold the last count of
+   divided-clock edges in a 64-cycle window. Bit 7 of ``COUNT_TOP`` is set when
+   that count timed out and was taken as zero.
+
+2.6 TOLERANCE
+   The search fails when the best band's count differs from 64 by more than this
+   value. The reset value of 6 counts is about 9% of frequency, a little over one
+   band step.
+
+2.7 TABLE16 to TABLE20
+   Bits 3 to 0 hold the band found for each ratio at start-up, or by the last
+   rerun of the search at that ratio. A search that fails leaves its entry
+   unchanged.
+
+3. Sequence and timing
+----------------------
+
+After reset the sequencer enables the bias, presets V_C and V_ctrl to V_ref with
+the pump off, searches a band for every ratio from 16 to 20, closes the loop at
+the ratio in ``DIVIDE`` and waits for lock. Each search is binary over the four
+band bits, where a higher code gives a lower frequency. It counts divided-clock
+edges over 64 reference cycles at each trial band and then compares the final
+code with its untried neighbour, keeping the closer. A loss of lock waits for
+relock on the same band. V_C held outside its window while locked reruns the
+search at the current ratio.
+
+The counts of reference cycles that set the sequence are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 40
+
+   * - Step
+     - Cycles
+     - Note
+   * - Bias wait
+     - 128
+     -
+   * - Preset before the first search
+     - 32
+     -
+   * - Divide ratio settling before a search
+     - 16
+     - The divider takes a ratio at its next cycle boundary
+   * - Band settling before each count
+     - 16
+     -
+   * - Counting window
+     - 64
+     - Target count 64 (divided clock at the reference)
+   * - Wait for the counter's done after the window
+     - 32
+     - On time-out the count is zero and the divided-clock side is cleared
+   * - Clearing of the divided-clock side
+     - 4
+     -
+   * - Lock: cycles without a phase-error flag
+     - 64
+     -
+   * - Loss of lock: flags in the last 8 cycles
+     - 4
+     -
+   * - Window monitor: comparator held
+     - 256
+     -
+   * - Lock wait after closing the loop
+     - 8192
+     - Then ``lost`` is set and the sequencer fails
+
+The divided clock reaches only the frequency counter. The counting window crosses
+into the divided-clock domain as a level through two flip-flops, and a done toggle
+returns through two reference flip-flops. The count is read after the done toggle,
+when it can no longer change.

@@ -1,0 +1,233 @@
+# ============================================================================
+# test_model_run.py    Known-answer tests of the model runs and measures
+# ============================================================================
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import linear  # noqa: E402
+import model_run  # noqa: E402
+
+TYPICAL = Path(__file__).resolve().parents[1] / "model" / "typical.params"
+PERIOD = 20e-9
+
+
+# ----------------------------------------------------------------------------
+# Sinusoid fit and response
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("phase", [0.7, -2.1])
+def test_fit_recovers_amplitude_and_phase(phase):
+    time = np.arange(400) * PERIOD
+    fm = 1.3e6
+    signal = 2e-10 * np.cos(2 * math.pi * fm * time + phase) + 5e-12 + 1e-6 * time
+    amplitude, found = model_run.fit_sinusoid(time, signal, fm)
+    assert amplitude == pytest.approx(2e-10, rel=1e-6)
+    assert found == pytest.approx(phase, abs=1e-6)
+
+
+def test_fit_rejects_too_few_or_missing_samples():
+    with pytest.raises(model_run.ModelError):
+        model_run.fit_sinusoid([0.0, 1.0], [0.0, 1.0], 1.0)
+    time = np.arange(20) * PERIOD
+    with pytest.raises(model_run.ModelError):
+        model_run.fit_sinusoid(time, np.where(time > 0, np.nan, 0.0), 1e6)
+
+
+def test_response_of_known_gain_and_lag():
+    fm = 0.8e6
+    grid = PERIOD * np.arange(1, 2001)
+    ref = grid + 1e-10 * np.sin(2 * math.pi * fm * grid)
+    fb = grid + 0.5e-10 * np.sin(2 * math.pi * fm * grid - math.pi / 6)
+    h = model_run.response(ref, fb, PERIOD, fm, settle=2e-6)
+    assert abs(h) == pytest.approx(0.5, rel=1e-3)
+    assert math.degrees(np.angle(h)) == pytest.approx(-30.0, abs=0.1)
+
+
+def test_nearest_errors_sign_and_gap():
+    ref = np.array([20e-9, 40e-9, 60e-9])
+    fb = np.array([21e-9, 38.5e-9])
+    errors = model_run.nearest_errors(ref, fb, PERIOD)
+    assert errors[0] == pytest.approx(1e-9)
+    assert errors[1] == pytest.approx(-1.5e-9)
+    assert math.isnan(errors[2])
+
+
+# ----------------------------------------------------------------------------
+# Bandwidth and peaking
+# ----------------------------------------------------------------------------
+
+def second_order(frequency, fn, zeta):
+    x = 1j * np.asarray(frequency) / fn
+    return 20 * np.log10(np.abs(1 / (x * x + 2 * zeta * x + 1)))
+
+
+def test_bandwidth_and_peaking_of_second_order():
+    fn, zeta = 1.2e6, 0.4
+    frequency = np.logspace(5, 7, 60)
+    gain_db = second_order(frequency, fn, zeta)
+    expected_bandwidth = fn * math.sqrt(1 - 2 * zeta ** 2 + math.sqrt(4 * zeta ** 4 - 4 * zeta ** 2 + 2))
+    expected_peaking = -20 * math.log10(2 * zeta * math.sqrt(1 - zeta ** 2))
+    bandwidth, peaking = model_run.bandwidth_and_peaking(frequency, gain_db)
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.01)
+    assert peaking == pytest.approx(expected_peaking, abs=0.05)
+
+    # the same points in reverse order
+    bandwidth, peaking = model_run.bandwidth_and_peaking(frequency[::-1], gain_db[::-1])
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.01)
+
+
+def test_bandwidth_needs_a_crossing_inside_the_sweep():
+    frequency = np.logspace(5, 6, 10)
+    with pytest.raises(model_run.ModelError):
+        model_run.bandwidth_and_peaking(frequency, np.zeros(10))
+    with pytest.raises(model_run.ModelError):
+        model_run.bandwidth_and_peaking(frequency, np.full(10, -6.0))
+    with pytest.raises(model_run.ModelError):
+        model_run.bandwidth_and_peaking(frequency, np.full(10, np.nan))
+
+
+def test_refinement_lands_beside_the_peak_and_the_crossing():
+    frequency = np.logspace(5, 7, 9)
+    gain_db = second_order(frequency, 1.2e6, 0.4)
+    points = {f: 10 ** (g / 20) for f, g in zip(frequency, gain_db)}
+    extra = model_run.refine(points)
+    peak = frequency[np.argmax(gain_db)]
+    crossing = model_run.bandwidth_and_peaking(frequency, gain_db)[0]
+    assert any(abs(math.log10(f / peak)) < 0.13 for f in extra)
+    assert any(abs(math.log10(f / crossing)) < 0.13 for f in extra)
+    assert all(f not in points for f in extra)
+
+
+# ----------------------------------------------------------------------------
+# Relock detection
+# ----------------------------------------------------------------------------
+
+def record(frequency_settles, phase_settles, stop=40e-6):
+    time = np.arange(0.0, stop, PERIOD)
+    frequency = np.where(time < frequency_settles, 0.01, 1e-4)
+    phase = np.where(time < phase_settles, 3e-9, 0.2e-9)
+    return time, frequency, phase
+
+
+@pytest.mark.parametrize("frequency_settles, phase_settles", [(6e-6, 9e-6), (9e-6, 6e-6)])
+def test_relock_is_the_later_of_the_two_settlings(frequency_settles, phase_settles):
+    time, frequency, phase = record(frequency_settles, phase_settles)
+    relock = model_run.relock_time(time, frequency, phase, step_time=1e-6)
+    assert relock == pytest.approx(8e-6, abs=PERIOD)
+
+
+def test_relock_that_never_holds_is_infinite():
+    time, frequency, phase = record(6e-6, 38e-6)
+    assert model_run.relock_time(time, frequency, phase, step_time=1e-6) == math.inf
+    time, frequency, phase = record(6e-6, 9e-6)
+    frequency[-1] = 0.01
+    assert model_run.relock_time(time, frequency, phase, step_time=1e-6) == math.inf
+
+
+def test_relock_counts_a_lost_edge_as_outside():
+    time, frequency, phase = record(2e-6, 2e-6)
+    phase[500] = np.nan
+    relock = model_run.relock_time(time, frequency, phase, step_time=1e-6)
+    assert relock == pytest.approx(time[501] - 1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Parameter files and simulator output
+# ----------------------------------------------------------------------------
+
+def test_params_round_trip(tmp_path):
+    values = model_run.read_params(TYPICAL)
+    path = tmp_path / "copy.params"
+    model_run.write_params(values, path, header="copy")
+    assert model_run.read_params(path) == values
+
+
+def test_missing_or_garbled_params_fail(tmp_path):
+    with pytest.raises(model_run.ModelError):
+        model_run.read_params(tmp_path / "none.params")
+    text = TYPICAL.read_text()
+    garbled = tmp_path / "garbled.params"
+    garbled.write_text(re.sub(r"(?m)^r2 .*$", "r2 18k", text))
+    with pytest.raises(model_run.ModelError):
+        model_run.read_params(garbled)
+    short = tmp_path / "short.params"
+    short.write_text(text.replace("fband_3_7", "# fband_3_7"))
+    with pytest.raises(model_run.ModelError):
+        model_run.read_params(short)
+
+
+def test_model_refuses_a_missing_key(tmp_path):
+    short = tmp_path / "short.params"
+    short.write_text(re.sub(r"(?m)^c4 ", "# c4 ", TYPICAL.read_text()))
+    with pytest.raises(model_run.ModelError):
+        model_run.step_run(short, tmp_path, {}, [20e-9, 40e-9], 20, 4)
+    with pytest.raises(model_run.ModelError):
+        model_run.step_run(tmp_path / "none.params", tmp_path, {}, [20e-9, 40e-9], 20, 4)
+
+
+def test_garbled_or_unfinished_bench_output_fails():
+    with pytest.raises(model_run.ModelError):
+        model_run.parse_edges(["ref 2e-8", "fb 2.0x-8", "done"])
+    with pytest.raises(model_run.ModelError):
+        model_run.parse_edges(["ref 2e-8", "fb 2e-8"])
+    with pytest.raises(model_run.ModelError):
+        model_run.parse_edges(["ref 2e-8", "state 2e-8 0.9", "done"])
+
+
+# ----------------------------------------------------------------------------
+# Coarse loop
+# ----------------------------------------------------------------------------
+
+def test_loop_polynomials_match_the_linear_loop():
+    loop = model_run.linear_values(model_run.read_params(TYPICAL), 20)
+    numerator, denominator = model_run.loop_polynomials(loop)
+    frequency = np.array([1e4, 1e5, 1e6, 1e7])
+    x = 2j * math.pi * frequency / 1e6
+    assert numerator(x) / denominator(x) == pytest.approx(linear.open_loop(loop, frequency), rel=1e-9)
+
+
+def test_pair_damping_of_known_poles():
+    wn, zeta = 2e6, 0.3
+    pair = wn * (-zeta + 1j * math.sqrt(1 - zeta ** 2))
+    poles = [pair, pair.conjugate(), -5e7, -9e8]
+    assert model_run.pair_damping(poles) == pytest.approx(zeta)
+    assert model_run.pair_damping([-1e5, -4e5, -1e9]) == pytest.approx(5 / 4)
+
+
+def test_damping_falls_as_the_sampling_capacitance_rises():
+    damping = model_run.damping(model_run.read_params(TYPICAL))
+    assert sorted(damping) == [1, 3, 5, 7]
+    assert damping[1] > damping[3] > damping[5] > damping[7]
+
+
+# ----------------------------------------------------------------------------
+# The model itself
+# ----------------------------------------------------------------------------
+
+def test_late_pulse_widens_the_next_cycle_and_early_its_own(tmp_path):
+    values = model_run.read_params(TYPICAL)
+    vc = model_run.lock_vc(values, 4, 1e9)
+    edges = [PERIOD * k for k in range(1, 6)]
+    late = model_run.step_run(TYPICAL, tmp_path, {"vc": vc, "vc_int": vc, "phase0_s": 7e-9},
+                              edges, 20, 4)
+    assert [r["cs_units"] for r in late[:2]] == [1, 5]
+    assert late[0]["error_s"] == pytest.approx(7e-9, abs=0.1e-9)
+    early = model_run.step_run(TYPICAL, tmp_path, {"vc": vc, "vc_int": vc, "phase0_s": -7e-9},
+                               edges, 20, 4)
+    assert early[0]["cs_units"] == 5
+    assert early[0]["error_s"] == pytest.approx(-7e-9, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("divide", [16, 20])
+def test_model_bandwidth_agrees_with_the_linear_loop(tmp_path, divide):
+    values = model_run.read_params(TYPICAL)
+    expected = linear.figures(model_run.linear_values(values, divide))["bandwidth_hz"]
+    found = model_run.transfer(TYPICAL, divide, tmp_path)["bandwidth_hz"]
+    assert found == pytest.approx(expected, rel=0.15)
