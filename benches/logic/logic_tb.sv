@@ -65,7 +65,7 @@ module logic_tb;
     // Logic and model, with the divided clock held where a case asks
     // ------------------------------------------------------------------------
 
-    logic       rst_n     = 1'b0;
+    logic       rst_n     = 1'b1;
     logic       reg_we    = 1'b0;
     logic [3:0] reg_addr  = '0;
     logic [7:0] reg_wdata = '0;

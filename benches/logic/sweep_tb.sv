@@ -16,7 +16,7 @@ module sweep_tb;
     localparam int  START_LIMIT = 6000;
 
     logic       ref_clk = 1'b0;
-    logic       rst_n   = 1'b0;
+    logic       rst_n   = 1'b1;
     logic       fb      = 1'b0;
     logic       reg_we  = 1'b0;
     logic [3:0] reg_addr  = '0;

@@ -13,7 +13,7 @@ module cold;
     localparam real FREQ_TOL    = 1.0e-3;
 
     logic       ref_clk = 1'b0;
-    logic       rst_n   = 1'b0;
+    logic       rst_n   = 1'b1;
     logic       reg_we  = 1'b0;
     logic [3:0] reg_addr  = '0;
     logic [7:0] reg_wdata = '0;
@@ -37,6 +37,11 @@ module cold;
         .fb, .up, .dn, .perr, .vc_lo, .vc_hi
     );
 
+    // A count that times out while the divided clock runs is a fault
+    int timeouts = 0;
+    always @(posedge ctrl.count_done)
+        if (ctrl.count_timeout && en) timeouts++;
+
     initial begin
         int  divide;
         int  cycles;
@@ -47,6 +52,9 @@ module cold;
             $fatal(1, "cold: +divide=N with N from 16 to 20 is required");
 
         // Reset, then the divide ratio
+        // The reset must fall here, after time zero: the divided-clock flip-flops
+        // see no clock while the bias is off and clear only on this edge.
+        rst_n = 1'b0;
         repeat (4) @(negedge ref_clk);
         rst_n = 1'b1;
         @(negedge ref_clk);
@@ -68,9 +76,9 @@ module cold;
         // Held lock and frequency
         repeat (HOLD_CYCLES) @(negedge ref_clk);
         error = model.freq_hz / (divide * FREF_HZ) - 1.0;
-        $display("# after %0d more cycles: locked %0b, lost %0b, frequency error %.2e, vc %.4f V",
-                 HOLD_CYCLES, locked, lost, error, model.vc);
-        pass = locked && !lost && !cal_fail && error < FREQ_TOL && error > -FREQ_TOL;
+        $display("# after %0d more cycles: locked %0b, lost %0b, frequency error %.2e, vc %.4f V, %0d count time-outs",
+                 HOLD_CYCLES, locked, lost, error, model.vc, timeouts);
+        pass = locked && !lost && !cal_fail && error < FREQ_TOL && error > -FREQ_TOL && timeouts == 0;
         $display("cold_locked = %0d", pass);
         $finish(0);
     end
