@@ -157,3 +157,26 @@ them.
    with the hand-off ringing at about 125 kHz. The fine gain will be raised through Icp,
    which leaves the coarse margin where it is. Until then bandwidth and peaking stand
    open, and the settling run at ss does not pass its drift test in 8 us.
+
+8. Logic and model
+------------------
+
+8.1 Status flags a cycle apart
+   In the logic bench's loss-of-lock case, ``lost`` rose one reference cycle before
+   ``locked`` fell, because the status flags came from a different register stage. Every
+   status output is now registered on the same edge.
+
+8.2 A failed search wrote its band into the table
+   After a stuck-high divided clock, a restart read band 0 for N = 16, 48 counts off,
+   because a failed search had stored its best band. The table is now written only when a
+   search succeeds.
+
+8.3 First frequency count timed out after reset
+   The cold-start testbench, run on the parameters measured at tt by the model bench,
+   ended in cal_fail at N = 20 although band 8 lay within 1.1% of 1.0 GHz. The testbenches
+   held reset low from time zero, so the divided-clock flip-flops, which see no clock while
+   the bias is off, never saw a reset edge and their done toggle stayed unknown. The first
+   count then timed out as zero and the search cleared its top bit. The testbenches now
+   assert reset by an edge, and the cold-start testbench fails on any counter time-out
+   while the divided clock runs. All five ratios then locked at tt in about 2530
+   reference cycles (model with the tt parameters).

@@ -62,7 +62,9 @@ module cuplin_sequencer #(
 
     assign in_search      = (state == SWITCH) || (state == SEARCH);
     assign lock_enable    = (state == ACQUIRE) || (state == LOCKED);
-    assign monitor_enable = (state == LOCKED) && monitor;
+    // The monitor also watches acquisition: a band that V_C cannot reach within
+    // the window loses lock first and must still lead to a new search.
+    assign monitor_enable = ((state == ACQUIRE) || (state == LOCKED)) && monitor;
     assign table_ratio    = ratio;
     assign table_write    = (state == SEARCH) && search_finish && !search_fail;
 
@@ -148,7 +150,11 @@ module cuplin_sequencer #(
                 ACQUIRE:
                     if (divide_change)
                         state <= CLOSE;
-                    else if (locked_now) begin
+                    else if (drift) begin
+                        every_ratio <= 1'b0;
+                        timer       <= 14'(PRESET_WAIT - 1);
+                        state       <= PRESET;
+                    end else if (locked_now) begin
                         lost_flag <= 1'b0;
                         state     <= LOCKED;
                     end else if (timer == '0) begin

@@ -44,7 +44,7 @@ module cuplin_model (
     integer vc_count, ctrl_count, ctrl_band;
     real vc_axis   [0:POINTS-1];
     real ctrl_axis [0:POINTS-1];
-    real fctrl     [0:POINTS-1];
+    real fctrl     [0:POINTS*POINTS-1];   // V_C row major
     real fband     [0:BANDS*POINTS-1];
 
     // ------------------------------------------------------------------------
@@ -63,7 +63,7 @@ module cuplin_model (
     logic   ref_seen, en_seen;
     logic   running;
     logic   ready;
-    integer vc_segment, ctrl_segment;
+    integer vc_segment, ctrl_segment, cell_vc;
     integer band_code;
     integer timer, timer_gen;
     real    predicted [0:4];            // state at the predicted fb edge
@@ -84,14 +84,14 @@ module cuplin_model (
     endfunction
 
     task automatic load_params(input string path);
-        integer fd, fields, index, bnd, count;
+        integer fd, fields, index, bnd, count, row;
         string  line, name, spaced, rest;
         real    value;
         logic   seen [0:26];
         logic   band_seen [0:BANDS*POINTS-1];
         logic   vc_seen [0:POINTS-1];
         logic   ctrl_seen [0:POINTS-1];
-        logic   fctrl_seen [0:POINTS-1];
+        logic   fctrl_seen [0:POINTS*POINTS-1];
         string  names [0:26];
 
         names = '{"fref", "vdd", "vref", "vc_lo_th", "vc_hi_th", "icp_up", "icp_dn",
@@ -100,7 +100,8 @@ module cuplin_model (
                   "ctrl_points", "ctrl_band", "fscale"};
         foreach (seen[i]) seen[i] = 0;
         foreach (band_seen[i]) band_seen[i] = 0;
-        foreach (vc_seen[i]) begin vc_seen[i] = 0; ctrl_seen[i] = 0; fctrl_seen[i] = 0; end
+        foreach (vc_seen[i]) begin vc_seen[i] = 0; ctrl_seen[i] = 0; end
+        foreach (fctrl_seen[i]) fctrl_seen[i] = 0;
         fscale = 1.0;
 
         fd = $fopen(path, "r");
@@ -170,11 +171,16 @@ module cuplin_model (
                 if (index < 0 || index >= POINTS) $fatal(1, "cuplin_model: %s: %s out of range", path, name);
                 ctrl_axis[index] = value;
                 ctrl_seen[index] = 1;
-            end else if ($sscanf(spaced, "fctrl %d", index) == 1 && name.substr(0, 5) == "fctrl_") begin
-                if (index < 0 || index >= POINTS) $fatal(1, "cuplin_model: %s: %s out of range", path, name);
-                fctrl[index] = value;
-                fctrl_seen[index] = 1;
-            end else
+            end else if ($sscanf(spaced, "fctrl %d %d", row, index) == 2
+                    && name.substr(0, 5) == "fctrl_") begin
+                if (row < 0 || row >= POINTS || index < 0 || index >= POINTS)
+                    $fatal(1, "cuplin_model: %s: %s out of range", path, name);
+                fctrl[row * POINTS + index] = value;
+                fctrl_seen[row * POINTS + index] = 1;
+            end else if ($sscanf(spaced, "fctrl %d", index) == 1 && name.substr(0, 5) == "fctrl_")
+                $fatal(1, "cuplin_model: %s: %s is a single-axis V_ctrl curve; the model needs fctrl_<k>_<m> at every V_C point, so rerun scripts/params.py",
+                       path, name);
+            else
                 $fatal(1, "cuplin_model: %s: unknown key %s", path, name);
         end
         $fclose(fd);
@@ -195,9 +201,11 @@ module cuplin_model (
         end
         for (int m = 0; m < ctrl_count; m++) begin
             if (!ctrl_seen[m]) $fatal(1, "cuplin_model: %s: missing key ctrl_%0d", path, m);
-            if (!fctrl_seen[m]) $fatal(1, "cuplin_model: %s: missing key fctrl_%0d", path, m);
             if (m > 0 && ctrl_axis[m] <= ctrl_axis[m - 1])
                 $fatal(1, "cuplin_model: %s: ctrl_%0d not ascending", path, m);
+            for (int k = 0; k < vc_count; k++)
+                if (!fctrl_seen[k * POINTS + m])
+                    $fatal(1, "cuplin_model: %s: missing key fctrl_%0d_%0d", path, k, m);
         end
         if (cap1 <= 0 || cap2 <= 0 || cap4 <= 0 || cap3 <= 0 || cap_vc <= 0 || res2 <= 0
                 || res4 <= 0 || res_vc <= 0 || fref <= 0 || cp_lo <= 0 || cp_hi >= vdd)
@@ -226,26 +234,44 @@ module cuplin_model (
         end
     endtask
 
-    task ctrl_segment_at(input real v, output real value, output real slope);
-        if (v <= ctrl_axis[0]) begin
-            value = fctrl[0];
-            slope = 0.0;
-        end else if (v >= ctrl_axis[ctrl_count - 1]) begin
-            value = fctrl[ctrl_count - 1];
-            slope = 0.0;
-        end else begin
-            while (ctrl_segment > 0 && v < ctrl_axis[ctrl_segment]) ctrl_segment--;
-            while (ctrl_segment < ctrl_count - 2 && v >= ctrl_axis[ctrl_segment + 1]) ctrl_segment++;
-            slope = (fctrl[ctrl_segment + 1] - fctrl[ctrl_segment])
-                    / (ctrl_axis[ctrl_segment + 1] - ctrl_axis[ctrl_segment]);
-            value = fctrl[ctrl_segment] + slope * (v - ctrl_axis[ctrl_segment]);
-        end
+    // Bilinear V_ctrl ratio around (v_coarse, v_fine): value, slopes in V_ctrl
+    // and V_C and the cross term of the cell, each axis flat beyond its ends
+    task ctrl_cell_at(input real v_coarse, input real v_fine, output real value,
+                      output real slope_fine, output real slope_coarse, output real slope_cross);
+        integer row, col;
+        real    u, t, width_c, width_f, q00, q01, q10, q11;
+        logic   inside_c, inside_f;
+        while (cell_vc > 0 && v_coarse < vc_axis[cell_vc]) cell_vc--;
+        while (cell_vc < vc_count - 2 && v_coarse >= vc_axis[cell_vc + 1]) cell_vc++;
+        while (ctrl_segment > 0 && v_fine < ctrl_axis[ctrl_segment]) ctrl_segment--;
+        while (ctrl_segment < ctrl_count - 2 && v_fine >= ctrl_axis[ctrl_segment + 1]) ctrl_segment++;
+        row = cell_vc;
+        col = ctrl_segment;
+        width_c = vc_axis[row + 1] - vc_axis[row];
+        width_f = ctrl_axis[col + 1] - ctrl_axis[col];
+        inside_c = v_coarse > vc_axis[0] && v_coarse < vc_axis[vc_count - 1];
+        inside_f = v_fine > ctrl_axis[0] && v_fine < ctrl_axis[ctrl_count - 1];
+        u = (v_coarse - vc_axis[row]) / width_c;
+        t = (v_fine - ctrl_axis[col]) / width_f;
+        if (u < 0.0) u = 0.0;
+        if (u > 1.0) u = 1.0;
+        if (t < 0.0) t = 0.0;
+        if (t > 1.0) t = 1.0;
+
+        q00 = fctrl[row * POINTS + col];
+        q01 = fctrl[row * POINTS + col + 1];
+        q10 = fctrl[(row + 1) * POINTS + col];
+        q11 = fctrl[(row + 1) * POINTS + col + 1];
+        value = (1.0 - u) * (1.0 - t) * q00 + (1.0 - u) * t * q01 + u * (1.0 - t) * q10 + u * t * q11;
+        slope_fine   = inside_f ? ((1.0 - u) * (q01 - q00) + u * (q11 - q10)) / width_f : 0.0;
+        slope_coarse = inside_c ? ((1.0 - t) * (q10 - q00) + t * (q11 - q01)) / width_c : 0.0;
+        slope_cross  = (inside_c && inside_f) ? (q11 - q10 - q01 + q00) / (width_c * width_f) : 0.0;
     endtask
 
     task oscillator(input real v_coarse, input real v_fine, output real f);
-        real f_coarse, k_coarse, f_fine, k_fine;
+        real f_coarse, k_coarse, f_fine, k_fine, k_across, k_cross;
         vc_segment_at(band_code, v_coarse, f_coarse, k_coarse);
-        ctrl_segment_at(v_fine, f_fine, k_fine);
+        ctrl_cell_at(v_coarse, v_fine, f_fine, k_fine, k_across, k_cross);
         f = running ? fscale * f_coarse * f_fine : 0.0;
     endtask
 
@@ -276,12 +302,12 @@ module cuplin_model (
     // State equations, one Runge-Kutta step
     // ------------------------------------------------------------------------
     real rate_r2c1, rate_r4c1, rate_r2c2, rate_r4c4, rate_vc;
-    real step_pump, step_fc, step_kc, step_ff, step_kf, step_vc, step_vctrl;
+    real step_pump, step_fc, step_kc, step_ff, step_kf, step_kv, step_kx, step_vc, step_vctrl;
 
     // States s0 to s4 are cp_out, c2, vctrl, vc and theta. The stages are written
     // out because task calls dominate the run time in vvp. The pump's compliance
-    // and the table segments are taken at the start of each step, which is exact
-    // inside the compliance range and within a segment.
+    // and the table cells are taken at the start of each step, which is exact
+    // inside the compliance range and within a cell.
     task rk_step(inout real s0, s1, s2, s3, s4, input real h);
         real a0, a1, a2, a3, a4, b0, b1, b2, b3, b4;
         real c0, c1, c2x, c3, c4, e0, e1, e2, e3, e4;
@@ -291,7 +317,7 @@ module cuplin_model (
         step_vc = s3;
         step_vctrl = s2;
         vc_segment_at(band_code, s3, step_fc, step_kc);
-        ctrl_segment_at(s2, step_ff, step_kf);
+        ctrl_cell_at(s3, s2, step_ff, step_kf, step_kv, step_kx);
         if (!running) begin
             step_fc = 0.0;
             step_kc = 0.0;
@@ -308,21 +334,27 @@ module cuplin_model (
         b1 = (x0 - x1) * rate_r2c2;
         b2 = (x0 - x2) * rate_r4c4;
         b3 = (vc_int - x3) * rate_vc;
-        b4 = (step_fc + step_kc * (x3 - step_vc)) * (step_ff + step_kf * (x2 - step_vctrl));
+        b4 = (step_fc + step_kc * (x3 - step_vc))
+             * (step_ff + step_kf * (x2 - step_vctrl)
+                + (step_kv + step_kx * (x2 - step_vctrl)) * (x3 - step_vc));
 
         x0 = s0 + half * b0; x1 = s1 + half * b1; x2 = s2 + half * b2; x3 = s3 + half * b3;
         c0 = step_pump - (x0 - x1) * rate_r2c1 - (x0 - x2) * rate_r4c1;
         c1 = (x0 - x1) * rate_r2c2;
         c2x = (x0 - x2) * rate_r4c4;
         c3 = (vc_int - x3) * rate_vc;
-        c4 = (step_fc + step_kc * (x3 - step_vc)) * (step_ff + step_kf * (x2 - step_vctrl));
+        c4 = (step_fc + step_kc * (x3 - step_vc))
+             * (step_ff + step_kf * (x2 - step_vctrl)
+                + (step_kv + step_kx * (x2 - step_vctrl)) * (x3 - step_vc));
 
         x0 = s0 + h * c0; x1 = s1 + h * c1; x2 = s2 + h * c2x; x3 = s3 + h * c3;
         e0 = step_pump - (x0 - x1) * rate_r2c1 - (x0 - x2) * rate_r4c1;
         e1 = (x0 - x1) * rate_r2c2;
         e2 = (x0 - x2) * rate_r4c4;
         e3 = (vc_int - x3) * rate_vc;
-        e4 = (step_fc + step_kc * (x3 - step_vc)) * (step_ff + step_kf * (x2 - step_vctrl));
+        e4 = (step_fc + step_kc * (x3 - step_vc))
+             * (step_ff + step_kf * (x2 - step_vctrl)
+                + (step_kv + step_kx * (x2 - step_vctrl)) * (x3 - step_vc));
 
         s4 = s4 + fscale * h / 6.0 * (a4 + 2.0 * b4 + 2.0 * c4 + e4);
         s3 = s3 + h / 6.0 * (a3 + 2.0 * b3 + 2.0 * c3 + e3);
@@ -580,6 +612,7 @@ module cuplin_model (
         // loop at rest
         vc_segment = 0;
         ctrl_segment = 0;
+        cell_vc = 0;
         t_last = 0.0;
         reset_due = NEVER;
         fb_due = NEVER;

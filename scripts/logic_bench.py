@@ -20,7 +20,7 @@ TOP = "cuplin_ctrl"
 TOOLS = ("iverilog", "vvp", "verilator", "yosys")
 
 # Band frequencies scaled below and above every target at V_C = V_ref
-REACH_SCALES = (("low", 0.45), ("high", 2.5))
+REACH_SCALES = (("low", 0.3), ("high", 2.5))
 
 CASE_LINE = re.compile(r"CASE (\S+) (PASS|FAIL) (\d+)")
 SUMMARY_LINE = re.compile(r"SUMMARY cases (\d+) failures (\d+) cal_fail ([01])")

@@ -5,6 +5,7 @@
 import itertools
 import math
 import os
+import re
 from pathlib import Path
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -86,6 +87,10 @@ def read_params(path):
 
 
 def check_params(values, source="parameters"):
+    single = sorted(name for name in values if re.fullmatch(r"fctrl_\d+", name))
+    if single:
+        raise ModelError(f"{source}: {single[0]} is a single-axis V_ctrl curve; the model needs "
+                         "fctrl_<k>_<m> at every V_C point, so rerun scripts/params.py")
     missing = [name for name in SCALARS + ("vc_points", "ctrl_points", "ctrl_band")
                if name not in values]
     if missing:
@@ -112,7 +117,8 @@ def key_order(values):
     keys += ["vc_points"] + [f"vc_{k}" for k in range(vc_count)]
     keys += [f"fband_{b}_{k}" for b in range(BANDS) for k in range(vc_count)]
     keys += ["ctrl_points", "ctrl_band"]
-    keys += [f"ctrl_{m}" for m in range(ctrl_count)] + [f"fctrl_{m}" for m in range(ctrl_count)]
+    keys += [f"ctrl_{m}" for m in range(ctrl_count)]
+    keys += [f"fctrl_{k}_{m}" for k in range(vc_count) for m in range(ctrl_count)]
     return keys
 
 
@@ -136,14 +142,40 @@ def _axis(values, name, count):
     return np.array([values[f"{name}_{k}"] for k in range(int(values[count]))])
 
 
+def interp2(x_axis, y_axis, table, x, y):
+    """Bilinear interpolation of table[i][j] at (x, y), clamped at the table ends."""
+    x_axis = np.asarray(x_axis, dtype=float)
+    y_axis = np.asarray(y_axis, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if table.shape != (len(x_axis), len(y_axis)) or len(x_axis) < 2 or len(y_axis) < 2:
+        raise ModelError("a table does not match its axes")
+
+    def cell(axis, value):
+        value = min(max(float(value), axis[0]), axis[-1])
+        index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+        return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+    i, u = cell(x_axis, x)
+    j, t = cell(y_axis, y)
+    return float((1 - u) * (1 - t) * table[i, j] + u * (1 - t) * table[i + 1, j]
+                 + (1 - u) * t * table[i, j + 1] + u * t * table[i + 1, j + 1])
+
+
+def ctrl_table(values):
+    """The V_ctrl ratios as an array, one row a V_C point."""
+    vc_count, ctrl_count = int(values["vc_points"]), int(values["ctrl_points"])
+    return np.array([[values[f"fctrl_{k}_{m}"] for m in range(ctrl_count)]
+                     for k in range(vc_count)])
+
+
 def band_frequency(values, band, vc, vctrl=None):
     """Oscillator frequency from the tables, as the model computes it."""
     vc_axis = _axis(values, "vc", "vc_points")
     table = np.array([values[f"fband_{band}_{k}"] for k in range(len(vc_axis))])
     ratio = 1.0
     if vctrl is not None:
-        ratio = np.interp(vctrl, _axis(values, "ctrl", "ctrl_points"),
-                          _axis(values, "fctrl", "ctrl_points"))
+        ratio = interp2(vc_axis, _axis(values, "ctrl", "ctrl_points"), ctrl_table(values),
+                        vc, vctrl)
     return values.get("fscale", 1.0) * np.interp(vc, vc_axis, table) * ratio
 
 

@@ -158,7 +158,7 @@ def test_missing_or_garbled_params_fail(tmp_path):
     with pytest.raises(model_run.ModelError):
         model_run.read_params(garbled)
     short = tmp_path / "short.params"
-    short.write_text(text.replace("fband_3_7", "# fband_3_7"))
+    short.write_text(text.replace("fband_3_2 ", "# fband_3_2 "))
     with pytest.raises(model_run.ModelError):
         model_run.read_params(short)
 
@@ -172,6 +172,17 @@ def test_model_refuses_a_missing_key(tmp_path):
         model_run.step_run(tmp_path / "none.params", tmp_path, {}, [20e-9, 40e-9], 20, 4)
 
 
+def test_single_axis_ctrl_curve_is_refused(tmp_path):
+    old = tmp_path / "old.params"
+    lines = [line for line in TYPICAL.read_text().splitlines() if not line.startswith("fctrl_")]
+    count = int(model_run.read_params(TYPICAL)["ctrl_points"])
+    old.write_text("\n".join(lines + [f"fctrl_{m} 1.0" for m in range(count)]) + "\n")
+    with pytest.raises(model_run.ModelError, match="single-axis"):
+        model_run.read_params(old)
+    with pytest.raises(model_run.ModelError, match="single-axis"):
+        model_run.step_run(old, tmp_path, {}, [20e-9, 40e-9], 20, 4)
+
+
 def test_garbled_or_unfinished_bench_output_fails():
     with pytest.raises(model_run.ModelError):
         model_run.parse_edges(["ref 2e-8", "fb 2.0x-8", "done"])
@@ -179,6 +190,96 @@ def test_garbled_or_unfinished_bench_output_fails():
         model_run.parse_edges(["ref 2e-8", "fb 2e-8"])
     with pytest.raises(model_run.ModelError):
         model_run.parse_edges(["ref 2e-8", "state 2e-8 0.9", "done"])
+
+
+# ----------------------------------------------------------------------------
+# Oscillator tables
+# ----------------------------------------------------------------------------
+
+GRID_VC = [0.7, 0.8, 1.0]
+GRID_CTRL = [0.4, 0.5, 1.5]
+GRID = [[10 * k + m for m in range(3)] for k in range(3)]
+
+
+@pytest.mark.parametrize("vc, vctrl, expected", [
+    (0.85, 1.25, 14.25),
+    (0.75, 0.45, 5.5),
+    (0.5, 1.25, 1.75),
+    (0.85, 9.0, 14.5),
+    (2.0, 3.0, 22.0),
+    (0.0, 0.0, 0.0),
+])
+def test_bilinear_interpolation_of_known_cells(vc, vctrl, expected):
+    assert model_run.interp2(GRID_VC, GRID_CTRL, GRID, vc, vctrl) == pytest.approx(expected)
+
+
+def test_bilinear_interpolation_needs_a_matching_table():
+    with pytest.raises(model_run.ModelError):
+        model_run.interp2(GRID_VC, GRID_CTRL, [row[:2] for row in GRID], 0.8, 0.5)
+
+
+FREQUENCY_TB = """
+module frequency_tb;
+    logic       ref_clk = 0, en = 1, cpen = 0, preset = 0;
+    logic [2:0] nsel = 4;
+    logic [3:0] band = 0;
+    logic       fb, up, dn, perr, vc_lo, vc_hi;
+    integer     code;
+    cuplin_model dut (.*);
+    initial begin
+        if (!$value$plusargs("band=%d", code)) $fatal(1, "no band");
+        band = code;
+        #10 $display("freq %.12e", dut.freq_hz);
+        $finish;
+    end
+endmodule
+"""
+
+
+def curved_ctrl_table(values):
+    """A ratio table that bends along both axes, so every cell differs."""
+    vc_count, ctrl_count = int(values["vc_points"]), int(values["ctrl_points"])
+    result = dict(values)
+    for k in range(vc_count):
+        for m in range(ctrl_count):
+            vc, vctrl = values[f"vc_{k}"], values[f"ctrl_{m}"]
+            result[f"fctrl_{k}_{m}"] = 1 + (0.2 - 0.3 * (vc - 0.9) ** 2) * (vctrl - 0.9) \
+                + 0.05 * (vctrl - 0.9) ** 2
+    return result
+
+
+@pytest.mark.parametrize("vc, vctrl", [(0.93, 0.77), (0.3, 0.62), (1.0, 1.7), (1.6, 0.1)])
+def test_model_frequency_follows_both_tables(tmp_path, vc, vctrl):
+    values = curved_ctrl_table(model_run.read_params(TYPICAL))
+    path = tmp_path / "curved.params"
+    model_run.write_params(values, path)
+    values = model_run.read_params(path)
+    tb = tmp_path / "frequency_tb.sv"
+    tb.write_text(FREQUENCY_TB)
+    lines = model_run.run_tb(tb, path, tmp_path, {"band": 5, "vctrl0": vctrl, "vc0": vc,
+                                                   "vc_int0": vc})
+    found = [float(line.split()[1]) for line in lines if line.startswith("freq ")]
+    assert len(found) == 1
+    assert found[0] == pytest.approx(model_run.band_frequency(values, 5, vc, vctrl), rel=1e-9)
+
+
+def test_fine_gain_follows_vc():
+    values = model_run.read_params(TYPICAL)
+    vc = [values[f"vc_{k}"] for k in range(int(values["vc_points"]))]
+    vref = values["vref"]
+    slopes = [0.4 / (1 + k) for k in range(len(vc))]
+    for k, slope in enumerate(slopes):
+        for m in range(int(values["ctrl_points"])):
+            values[f"fctrl_{k}_{m}"] = 1 + slope * (values[f"ctrl_{m}"] - vref)
+
+    def relative_gain(v):
+        rise = (model_run.band_frequency(values, 5, v, vref + 0.05)
+                - model_run.band_frequency(values, 5, v, vref - 0.05))
+        return rise / (0.1 * model_run.band_frequency(values, 5, v, vref))
+
+    assert relative_gain(vc[1]) == pytest.approx(slopes[1])
+    assert relative_gain(0.5 * (vc[1] + vc[2])) == pytest.approx(0.5 * (slopes[1] + slopes[2]))
+    assert relative_gain(vc[0] - 0.2) == pytest.approx(slopes[0])
 
 
 # ----------------------------------------------------------------------------

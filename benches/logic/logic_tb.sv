@@ -102,7 +102,6 @@ module logic_tb;
     int  p_vc_count, p_ctrl_count;
     real p_vc    [POINTS];
     real p_ctrl  [POINTS];
-    real p_fctrl [POINTS];
     real p_fband [16 * POINTS];
 
     function automatic string strip_comment(input string line);
@@ -147,8 +146,6 @@ module logic_tb;
                 p_vc[k] = value;
             else if (name.substr(0, 4) == "ctrl_" && $sscanf(spaced, "ctrl %d", k) == 1)
                 p_ctrl[k] = value;
-            else if (name.substr(0, 5) == "fctrl_" && $sscanf(spaced, "fctrl %d", k) == 1)
-                p_fctrl[k] = value;
         end
         $fclose(fd);
         if (p_vc_count < 2 || p_ctrl_count < 2)
@@ -164,18 +161,9 @@ module logic_tb;
         return p_fband[b * POINTS + p_vc_count - 1];
     endfunction
 
-    function automatic real ctrl_at_vref();
-        if (p_vref <= p_ctrl[0]) return p_fctrl[0];
-        for (int m = 0; m < p_ctrl_count - 1; m++)
-            if (p_vref < p_ctrl[m + 1])
-                return p_fctrl[m] + (p_vref - p_ctrl[m]) / (p_ctrl[m + 1] - p_ctrl[m]) *
-                       (p_fctrl[m + 1] - p_fctrl[m]);
-        return p_fctrl[p_ctrl_count - 1];
-    endfunction
-
     // Oscillator at V_C = V_ctrl = V_ref, as the search sees it
     function automatic real band_hz(input int b, input real scale);
-        return scale * band_at_vref(b) * ctrl_at_vref();
+        return scale * band_at_vref(b);
     endfunction
 
     function automatic real count_error(input int b, input int divide, input real scale);
@@ -506,8 +494,14 @@ module logic_tb;
         logic [7:0] new_entry [5];
         int         ratio, changed, length, held;
         bit         flag, flag_seen;
+        real        reach;
 
         open_case(name);
+        scale = p_fscale;
+        model.fscale = scale;
+        start_up(20);
+        `WAIT_UNTIL(locked || cal_fail, START_LIMIT)
+        check(locked === 1'b1, "not locked before the drift");
         ratio = int'(nsel);
         for (int k = 0; k < 5; k++) begin
             read_reg(TABLE + 4'(k), entry);
@@ -546,7 +540,29 @@ module logic_tb;
         end
         check(length < SEARCH_ONE, $sformatf("search took %0d cycles, more than one ratio", length));
 
+        // A drift far enough to leave the window can also leave every band out
+        // of reach, and then the search must end in cal_fail. Within one count
+        // of the tolerance either outcome is accepted.
+        read_reg(TOLERANCE, entry);
+        reach = best_error(ratio + 16, scale);
         `WAIT_UNTIL(locked || cal_fail, RELOCK_LIMIT)
+        $display("# after the drift search: best band %.2f counts off, tolerance %0d, cal_fail %0b",
+                 reach, entry, cal_fail);
+        if (reach > real'(entry) + 1.0) begin
+            check(cal_fail === 1'b1, "no cal_fail with every band out of reach");
+            check(searching === 1'b0, "search still running after cal_fail");
+            for (int k = 0; k < 5; k++) begin
+                read_reg(TABLE + 4'(k), entry);
+                check(entry === old_entry[k], "table changed by a failed search");
+            end
+            close_case();
+            return;
+        end
+        if (reach > real'(entry) - 1.0 && cal_fail === 1'b1) begin
+            $display("# best band at the tolerance: cal_fail accepted");
+            close_case();
+            return;
+        end
         check(cal_fail === 1'b0, "cal_fail after the drift search");
         check_lock(ratio + 16, "after the drift search");
 

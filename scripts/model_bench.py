@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model_bench.py    Loop figures of the real-number model
+# ============================================================================
+
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import linear
+import model_run
+
+ROOT = Path(__file__).resolve().parents[1]
+COLD_BENCH = ROOT / "benches" / "model" / "cold.sv"
+LOGIC = ROOT / "logic"
+
+DIVIDES = (16, 17, 18, 19, 20)
+# Extraction ratios of the drawn ring, run as cold starts at the ends of the range
+SCALED = (("0p8", 0.8), ("0p45", 0.45))
+SCALED_DIVIDES = (16, 20)
+WORKERS = 2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(text):
+    # Log lines carry no '=' because signoff reads 'name = number' as figures
+    print(f"# {text}".replace("=", " "), flush=True)
+
+
+def figure(name, value, run):
+    print(f"{name} = {value:.6g}", flush=True)
+    log(f"{name} from {run}")
+
+
+def cold_result(lines):
+    """The single `cold_locked = 0|1` line of a cold-start run."""
+    found = [re.fullmatch(r"\s*cold_locked\s*=\s*([01])\s*", line) for line in lines]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise BenchError(f"the cold-start bench printed {len(found)} results, one expected")
+    return int(found[0].group(1))
+
+
+def cold_start(params_path, workdir, divide):
+    sources = sorted(LOGIC.glob("*.sv"))
+    if not sources:
+        raise BenchError(f"no logic sources in {LOGIC}")
+    lines = model_run.run_tb(COLD_BENCH, params_path, workdir, {"divide": divide}, sources)
+    for line in lines:
+        if line.startswith("#"):
+            log(f"cold start N {divide} ({Path(params_path).name}): {line[1:].strip()}")
+    return cold_result(lines)
+
+
+def scaled_params(values, scale, path):
+    model_run.write_params(dict(values, fscale=scale), path, header=(
+        f"Model parameters with every band frequency scaled by {scale}"))
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def run_model(workdir, params_path, corner):
+    """Print the model bench figures; raise after printing if any part failed."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    values = model_run.read_params(params_path)
+    failures = []
+
+    def part(name, action):
+        started = time.monotonic()
+        try:
+            action()
+        except (model_run.ModelError, linear.LinearError, BenchError, OSError,
+                ValueError) as error:
+            failures.append(name)
+            log(f"{name} failed: {error}")
+        log(f"{name} took {time.monotonic() - started:.0f} s")
+
+    log(f"model bench at {corner} from {Path(params_path).name}")
+
+    # Closed-loop response, model and linear check
+    def response(divide):
+        def action():
+            found = model_run.transfer(params_path, divide, workdir / f"transfer{divide}")
+            log(f"N {divide}: band {found['band']}, V_C {found['vc']:.4f} V, response points "
+                + " ".join(f"{f / 1e6:.3g}MHz/{m:.2f}dB" for f, m, _ in found["points"]))
+            figure("bandwidth_mhz", found["bandwidth_hz"] / 1e6, f"model transfer N {divide}")
+            figure("peaking_db", found["peaking_db"], f"model transfer N {divide}")
+            check = linear.figures(model_run.linear_values(values, divide))
+            figure("linear_bandwidth_mhz", check["bandwidth_hz"] / 1e6, f"linear check N {divide}")
+            figure("linear_peaking_db", check["peaking_db"], f"linear check N {divide}")
+        return action
+
+    for divide in DIVIDES:
+        part(f"transfer N {divide}", response(divide))
+
+    # Relock from 18 to 19, and from 17 through 18 to 19
+    def relock():
+        found = model_run.relock(params_path, workdir / "relock")
+        for case in found["cases"]:
+            steps = " to ".join(str(n) for n in case["divides"])
+            log(f"relock {steps}: bands {case['bands']}, {case['relock_s'] * 1e6:.3g} us, "
+                f"up to {case['cs_max']} Cs")
+        figure("relock_us", found["relock_s"] * 1e6, "model relock, worse case")
+
+    part("relock", relock)
+
+    # Coarse loop
+    def coarse():
+        figure("coarse_margin", model_run.coarse_margin(values), "parameters at 1.0 GHz")
+        for units, zeta in sorted(model_run.damping(values).items()):
+            figure(f"damping_cs{units}", zeta, f"coarse poles with {units} Cs")
+
+    part("coarse loop", coarse)
+
+    # Cold starts: every ratio, then the extraction cases
+    def cold():
+        runs = [("cold_locked", params_path, divide) for divide in DIVIDES]
+        for tag, scale in SCALED:
+            path = scaled_params(values, scale, workdir / f"scaled_{tag}.params")
+            runs += [(f"cold_locked_scaled_{tag}", path, divide) for divide in SCALED_DIVIDES]
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = [pool.submit(cold_start, path, workdir / "cold", divide)
+                    for _, path, divide in runs]
+            results = [job.result() for job in jobs]
+        for (name, path, divide), result in zip(runs, results):
+            figure(name, result, f"cold start N {divide} ({Path(path).name})")
+
+    part("cold start", cold)
+
+    if failures:
+        raise BenchError(f"model bench parts failed: {', '.join(failures)}")
+    return 0

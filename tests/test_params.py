@@ -1,0 +1,405 @@
+# ============================================================================
+# test_params.py    Known-answer tests of the model parameter code
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure  # noqa: E402
+import model_bench  # noqa: E402
+import model_run  # noqa: E402
+import params  # noqa: E402
+
+CONTRACT_KEYS = ("fref", "vdd", "vref", "vc_lo_th", "vc_hi_th", "icp_up", "icp_dn", "cp_lo",
+                 "cp_hi", "t_reset", "c1", "r2", "c2", "r4", "c4", "rvc", "cvc", "cs",
+                 "cs_extra", "c3", "delay_1", "delay_2", "delay_3", "vc_points",
+                 "ctrl_points", "ctrl_band")
+
+
+def clock(periods, points=100, low=0.0, high=1.8):
+    """Square wave whose successive periods are given, rising at each period start."""
+    time, value, start = [], [], 0.0
+    for period in periods:
+        step = np.linspace(start, start + period, points, endpoint=False)
+        time.append(step)
+        value.append(np.where(step - start < period / 2, high, low))
+        start += period
+    time = np.concatenate(time + [[start]])
+    value = np.concatenate(value + [[high]])
+    return time, value
+
+
+def pulse(time, rise, fall, high=1.8):
+    return np.where((time >= rise) & (time < fall), high, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Netlist text
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("10f", 10e-15), ("2.5meg", 2.5e6), ("1e-12", 1e-12), ("4.7k", 4.7e3),
+    ("1M", 1e-3), ("25fF", 25e-15), ("80p", 80e-12)])
+def test_spice_numbers(text, value):
+    assert params.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "f10", "1.2.3p", "ten"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(params.ParamsError):
+        params.spice_number(text)
+
+
+NETLIST = """\
+* test
+.subckt other a b
+XC9 a b sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+.ends other
+.subckt scsw vdd vss vin vref vg
+XCS0  b0 a0 sky130_fd_pr__cap_mim_m3_1 w=3.54
++ l=3.54   $ 25 fF
+* a comment line
+XCS1  a1 b1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XM1   a0 ph1 vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+CW1   vg  vss  20f   $ wire
+CW2   vss vin  5f
+.ends scsw
+"""
+
+
+def test_subcircuit_joins_continuations_and_drops_comments():
+    lines = params.subcircuit(NETLIST, "scsw")
+    assert lines[0] == "XCS0  b0 a0 sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54"
+    assert not any("comment" in line or "XC9" in line for line in lines)
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(params.ParamsError):
+        params.subcircuit(NETLIST, "scint")
+
+
+def test_capacitors_found_in_either_pin_order():
+    lines = params.subcircuit(NETLIST, "scsw")
+    found = params.capacitors_between(lines, params.CAPACITOR, (("b0", "a0"), ("b1", "a1")))
+    assert found == [("XCS0", "w=3.54 l=3.54"), ("XCS1", "w=5 l=5")]
+
+
+def test_missing_capacitor_fails():
+    lines = params.subcircuit(NETLIST, "scsw")
+    with pytest.raises(params.ParamsError):
+        params.capacitors_between(lines, params.CAPACITOR, (("b3", "a3"),))
+
+
+def test_wire_load_sums_capacitors_to_ground():
+    lines = params.subcircuit(NETLIST, "scsw")
+    assert params.wire_load(lines, "vg") == pytest.approx(20e-15)
+    assert params.wire_load(lines, "vin") == pytest.approx(5e-15)
+    with pytest.raises(params.ParamsError):
+        params.wire_load(lines, "vref")
+
+
+# ----------------------------------------------------------------------------
+# Deck logs
+# ----------------------------------------------------------------------------
+
+def test_echoes_read_once_each():
+    text = "Circuit: x\nr2 = 1.8e+04\n  c2 = 5e-11 \nnoise = 3\n"
+    assert params.read_echoes(text, ("r2", "c2")) == {"r2": 18e3, "c2": 5e-11}
+
+
+@pytest.mark.parametrize("text", [
+    "r2 = 1.8e4\n",                      # c2 missing
+    "r2 = 1.8e4\nc2 = 5e-11\nc2 = 6e-11\n",  # printed twice
+    "r2 = 1.8e4\nc2 = nan\n",            # not finite
+    "r2 = 1.8e4\nc2 = five\n",           # garbled
+])
+def test_bad_echoes_fail(text):
+    with pytest.raises(params.ParamsError):
+        params.read_echoes(text, ("r2", "c2"))
+
+
+# ----------------------------------------------------------------------------
+# Oscillator frequency
+# ----------------------------------------------------------------------------
+
+def test_settled_frequency_skips_the_start():
+    # Slow cycles of start-up, then 1 GHz
+    time, value = clock([1.5e-9] * params.SETTLE_CYCLES + [1e-9] * (params.CYCLES + 2))
+    assert params.settled_frequency(time, value, 0.9) == pytest.approx(1e9, rel=1e-4)
+
+
+def test_settled_frequency_of_a_slow_clock():
+    time, value = clock([2e-9] * 30)
+    assert params.settled_frequency(time, value, 0.9) == pytest.approx(0.5e9, rel=1e-4)
+
+
+def test_too_few_cycles_fail():
+    time, value = clock([1e-9] * (params.SETTLE_CYCLES + params.CYCLES - 1))
+    with pytest.raises(measure.MeasureError):
+        params.settled_frequency(time, value, 0.9)
+
+
+def test_too_few_steps_fail():
+    time, value = clock([1e-9] * 30, points=40)
+    with pytest.raises(measure.MeasureError):
+        params.settled_frequency(time, value, 0.9)
+
+
+def test_nearest_band_in_both_orders():
+    falling = [[1300e6, 1400e6], [1050e6, 1100e6], [960e6, 990e6], [800e6, 900e6]]
+    assert params.nearest_band(falling, 0, 1.0e9) == 2
+    assert params.nearest_band(falling[::-1], 0, 1.0e9) == 1
+    assert params.nearest_band(falling, 1, 1.0e9) == 2
+
+
+def test_nearest_band_needs_its_column():
+    with pytest.raises(params.ParamsError):
+        params.nearest_band([[1e9], [2e9]], 1, 1e9)
+
+
+def test_lock_point_on_a_rising_row():
+    row = [0.8e9, 0.9e9, 1.2e9]
+    assert params.lock_point([0.8, 0.9, 1.0], row, 1.0e9) == pytest.approx(0.9333, abs=1e-4)
+    assert params.lock_point([0.8, 0.9, 1.0], row, 1.5e9) == pytest.approx(1.0)
+
+
+def test_lock_point_needs_a_rising_row():
+    with pytest.raises(params.ParamsError):
+        params.lock_point([0.8, 0.9, 1.0], [1.2e9, 0.9e9, 0.8e9], 1.0e9)
+
+
+def test_ctrl_axis_holds_vref_once():
+    axis = params.ctrl_axis(0.855)
+    assert axis == sorted(axis) and axis.count(0.855) == 1 and len(axis) == 12
+    merged = params.ctrl_axis(0.9004)
+    assert 0.9 not in merged and 0.9004 in merged and len(merged) == 11
+
+
+def test_ctrl_points_step_out_from_vref_in_each_sweep():
+    points = params.ctrl_points(8, [0.75, 0.9, 1.05], [0, 2], [0.4, 0.6, 0.9, 1.4],
+                                [1e9, 1.2e9, 1.5e9], 0.9)
+    assert [p[:3] for p in points] == [(8, 0.75, 0.9), (8, 0.75, 0.6), (8, 0.75, 0.4),
+                                       (8, 0.75, 1.4), (8, 1.05, 0.9), (8, 1.05, 0.6),
+                                       (8, 1.05, 0.4), (8, 1.05, 1.4)]
+    assert [p[3:] for p in points] == [(-1, -1, -1, 1.0), (0, -1, -1, 1.0), (1, -1, -1, 1.0),
+                                       (0, -1, -1, 1.0), (0, -1, -1, 1.5), (4, -1, -1, 1.0),
+                                       (5, -1, -1, 1.0), (4, -1, -1, 1.0)]
+
+
+def test_ctrl_sweeps_give_ratios_to_vref_in_axis_order(monkeypatch):
+    def oscillator(vc, vctrl):
+        return 1e9 * (1 + 0.3 * (vc - 0.9)) * (1 + 0.2 * (vctrl - 0.9) + 0.1 * (vctrl - 0.9) ** 2)
+
+    def fake_points(decks, name, points, vdd, guess):
+        return [oscillator(point[1], point[2]) for point in points]
+
+    monkeypatch.setattr(params, "oscillator_points", fake_points)
+    ctrl_v = [0.4, 0.6, 0.9, 1.4]
+    rows = params.ctrl_sweeps(None, "ctrl", 8, [0.75, 0.9, 1.05], [0, 2], ctrl_v,
+                              [1e9, 1.2e9, 1.5e9], 0.9, 1.8)
+    expected = [1 + 0.2 * (v - 0.9) + 0.1 * (v - 0.9) ** 2 for v in ctrl_v]
+    assert len(rows) == 2
+    for row in rows:
+        assert row == pytest.approx(expected, rel=1e-12)
+
+
+def test_sweep_order_covers_every_point_once():
+    assert params.sweep_order(5, 2) == [2, 1, 0, 3, 4]
+    assert params.sweep_order(3, 0) == [0, 1, 2]
+    assert params.sweep_order(3, 2) == [2, 1, 0]
+
+
+def test_band_points_guess_from_the_band_below():
+    points = params.band_points([4, 5], [0.8, 0.9], 0.9)
+    assert [p[:3] for p in points] == [(4, 0.8, 0.9), (4, 0.9, 0.9), (5, 0.8, 0.9), (5, 0.9, 0.9)]
+    assert [p[3:] for p in points] == [(-1, -1, -1, 1.0), (0, -1, -1, params.VC_STEP),
+                                       (0, -1, -1, params.BAND_STEP), (1, 2, 0, 1.0)]
+
+
+# ----------------------------------------------------------------------------
+# Pump, PFD, delays
+# ----------------------------------------------------------------------------
+
+def pump_curves(cp_lo, cp_hi, full=50e-6, vdd=1.8):
+    volts = np.linspace(0.0, vdd, 73)
+    up = full * np.clip((vdd - volts) / (vdd - cp_hi), 0, 1)
+    dn = full * np.clip(volts / cp_lo, 0, 1)
+    return volts, up, dn
+
+
+def test_compliance_of_linear_pump():
+    volts, up, dn = pump_curves(0.3, 1.5)
+    assert params.compliance(volts, (up, dn), 0.9, 1.8) == pytest.approx((0.3, 1.5), abs=2e-3)
+
+
+def test_compliance_at_the_low_supply():
+    volts, up, dn = pump_curves(0.25, 1.4, vdd=1.71)
+    volts[-1] -= 1e-9
+    assert params.compliance(volts, (up, dn), 0.855, 1.71) == pytest.approx((0.25, 1.4), abs=2e-3)
+
+
+def test_compliance_of_abrupt_pump_keeps_its_charge():
+    # Full to 0.4 V then nothing: the same charge as a linear fall from 0.8 V
+    volts = np.linspace(0.0, 1.8, 361)
+    dn = np.where(volts >= 0.4, 50e-6, 0.0)
+    up = np.where(volts <= 1.6, 50e-6, 0.0)
+    cp_lo, cp_hi = params.compliance(volts, (up, dn), 0.9, 1.8)
+    assert cp_lo == pytest.approx(0.8, abs=0.01)
+    assert cp_hi == pytest.approx(1.4, abs=0.01)
+
+
+def test_compliance_tells_up_from_dn():
+    volts, up, dn = pump_curves(0.3, 1.5)
+    with pytest.raises(params.ParamsError):
+        params.compliance(volts, (dn, up), 0.9, 1.8)
+
+
+@pytest.mark.parametrize("volts", [np.linspace(0.2, 1.8, 65), np.linspace(0.0, 1.2, 49)])
+def test_compliance_needs_the_whole_range(volts):
+    full = np.full_like(volts, 50e-6)
+    with pytest.raises(params.ParamsError):
+        params.compliance(volts, (full, full), 0.9, 1.8)
+
+
+def test_overlap_after_the_later_edge_in_both_orders():
+    time = np.linspace(0, 20e-9, 20001)
+    up = pulse(time, 2e-9, 3.3e-9) + pulse(time, 12e-9, 13.3e-9)
+    dn = pulse(time, 3e-9, 3.3e-9) + pulse(time, 11e-9, 13.3e-9)
+    assert params.overlap(time, up, dn, 0.9) == pytest.approx([0.3e-9, 1.3e-9], abs=2e-12)
+    assert params.overlap(time, dn, up, 0.9) == pytest.approx([0.3e-9, 1.3e-9], abs=2e-12)
+
+
+def test_overlap_needs_matching_pulses():
+    time = np.linspace(0, 20e-9, 20001)
+    up = pulse(time, 2e-9, 3.3e-9) + pulse(time, 12e-9, 13.3e-9)
+    dn = pulse(time, 3e-9, 3.3e-9)
+    with pytest.raises(measure.MeasureError):
+        params.overlap(time, up, dn, 0.9)
+
+
+def test_overlap_rejects_separate_pulses():
+    time = np.linspace(0, 20e-9, 20001)
+    with pytest.raises(measure.MeasureError):
+        params.overlap(time, pulse(time, 2e-9, 3e-9), pulse(time, 4e-9, 5e-9), 0.9)
+
+
+def test_delay_from_input_to_output():
+    time = np.linspace(0, 20e-9, 20001)
+    before = pulse(time, 2e-9, 15e-9)
+    after = pulse(time, 1e-9, 1.5e-9) + pulse(time, 4.5e-9, 18e-9)
+    assert params.delay(time, before, after, 0.9) == pytest.approx(2.5e-9, abs=2e-12)
+
+
+def test_delay_of_silent_output_fails():
+    time = np.linspace(0, 20e-9, 20001)
+    with pytest.raises(measure.MeasureError):
+        params.delay(time, pulse(time, 2e-9, 15e-9), np.zeros_like(time), 0.9)
+
+
+def test_pfd_feedback_late_then_early():
+    reference, feedback, stop = params.pfd_edges(1.8)
+    rises = [float(t) for t, v in zip(reference.split()[::2], reference.split()[1::2])][1::4]
+    fb_rises = [float(t) for t in feedback.split()[::2]][1::4]
+    shifts = np.array(fb_rises) - np.array(rises)
+    assert shifts == pytest.approx([1e-9, -1e-9, 0.0], abs=1e-13)
+    assert stop > rises[-1] + params.PFD_PERIOD_S / 2
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+def block_values():
+    return {"fref": 50e6, "vdd": 1.71, "vref": 0.855, "vc_lo_th": 0.71, "vc_hi_th": 0.99,
+            "icp_up": 48e-6, "icp_dn": 49e-6, "cp_lo": 0.2, "cp_hi": 1.6, "t_reset": 300e-12,
+            "c1": 1.7e-12, "r2": 18e3, "c2": 50e-12, "r4": 60e3, "c4": 0.17e-12,
+            "rvc": 10e3, "cvc": 50e-12, "cs": 27e-15, "cs_extra": 53e-15, "c3": 80e-12,
+            "delay_1": 2.7e-9, "delay_2": 5.3e-9, "delay_3": 10.7e-9}
+
+
+def tables(vref=0.855):
+    vc_axis = [vref + offset for offset in params.VC_OFFSETS_V]
+    table = [[1.5e9 * 0.92 ** b * (1 + 2 * (v - vref)) for v in vc_axis]
+             for b in range(params.BANDS)]
+    ctrl_v = params.ctrl_axis(vref)
+    fctrl = [[1 + (0.17 - 0.1 * (vc - vref)) * (v - vref) for v in ctrl_v] for vc in vc_axis]
+    return vc_axis, table, ctrl_v, fctrl
+
+
+def test_written_file_holds_every_contract_key(tmp_path):
+    values = params.assemble(block_values(), *tables(), 6)
+    path = tmp_path / "model.params"
+    params.write(values, path, "ss")
+    text = path.read_text()
+    assert "model.params" in text.splitlines()[1] and "ss" in text.splitlines()[1]
+    assert "scripts/params.py" in text
+    read = model_run.read_params(path)
+    for key in CONTRACT_KEYS:
+        assert key in read
+    vc_count, ctrl_count = int(read["vc_points"]), int(read["ctrl_points"])
+    assert vc_count == len(params.VC_OFFSETS_V) and ctrl_count == 12
+    for b in range(params.BANDS):
+        for k in range(vc_count):
+            assert read[f"fband_{b}_{k}"] == pytest.approx(values[f"fband_{b}_{k}"])
+    assert read["ctrl_band"] == 6
+    at_vref = params.ctrl_axis(0.855).index(0.855)
+    for k in range(vc_count):
+        assert read[f"fctrl_{k}_{at_vref}"] == pytest.approx(1.0)
+    assert read["fctrl_0_0"] < read["fctrl_4_0"] < 1.0
+    assert not any(key.count("_") == 1 and key.startswith("fctrl_") for key in read)
+
+
+def test_assemble_rejects_a_ctrl_table_of_the_wrong_shape():
+    vc_axis, table, ctrl_v, fctrl = tables()
+    with pytest.raises(params.ParamsError):
+        params.assemble(block_values(), vc_axis, table, ctrl_v, fctrl[:-1], 6)
+    with pytest.raises(params.ParamsError):
+        params.assemble(block_values(), vc_axis, table, ctrl_v, fctrl[0], 6)
+
+
+def test_assemble_rejects_a_short_table():
+    vc_axis, table, ctrl_v, fctrl = tables()
+    with pytest.raises(params.ParamsError):
+        params.assemble(block_values(), vc_axis, table[:-1], ctrl_v, fctrl, 6)
+
+
+def test_assemble_rejects_a_dead_band():
+    vc_axis, table, ctrl_v, fctrl = tables()
+    table[3][2] = 0.0
+    with pytest.raises(params.ParamsError):
+        params.assemble(block_values(), vc_axis, table, ctrl_v, fctrl, 6)
+
+
+def test_assemble_rejects_a_missing_block_value():
+    values = block_values()
+    del values["delay_2"]
+    with pytest.raises(model_run.ModelError):
+        params.assemble(values, *tables(), 6)
+
+
+# ----------------------------------------------------------------------------
+# Model bench
+# ----------------------------------------------------------------------------
+
+def test_cold_result_read_once():
+    assert model_bench.cold_result(["# band 4", "cold_locked = 1"]) == 1
+    assert model_bench.cold_result(["cold_locked = 0", "# lost"]) == 0
+
+
+@pytest.mark.parametrize("lines", [[], ["# only a note"], ["cold_locked = 1", "cold_locked = 1"],
+                                   ["cold_locked = yes"]])
+def test_bad_cold_result_fails(lines):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.cold_result(lines)
+
+
+def test_scaled_parameters_carry_the_scale(tmp_path):
+    values = params.assemble(block_values(), *tables(), 6)
+    path = model_bench.scaled_params(values, 0.45, tmp_path / "scaled.params")
+    read = model_run.read_params(path)
+    assert read["fscale"] == pytest.approx(0.45)
+    assert read["fband_0_0"] == pytest.approx(values["fband_0_0"])
