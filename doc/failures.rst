@@ -180,3 +180,12 @@ them.
    assert reset by an edge, and the cold-start testbench fails on any counter time-out
    while the divided clock runs. All five ratios then locked at tt in about 2530
    reference cycles (model with the tt parameters).
+
+8.4 Drift past the oscillator's coarse range
+   With the oscillator tables measured at tt, the logic bench's downward drift case never
+   reran the search. Above about 1.0 V the ring's coarse tuning flattens, so the loop lost
+   lock before vc_hi had been held for the monitor's 256 cycles, and the monitor watched
+   only the locked state. The monitor now also acts while the loop acquires, and a held
+   flag there reruns the search for the current ratio. The upward drift needs every band
+   scaled by 2.35 to reach vc_lo, where no band is in reach, so that case now expects
+   cal_fail whenever the tables put the nearest band beyond the count tolerance.
