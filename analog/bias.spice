@@ -1,5 +1,5 @@
 * ============================================================================
-* bias.spice    Beta-multiplier bias, V/R pump current, reference ladder
+* bias.spice    Beta-multiplier bias, replica pump current, reference ladder
 * ============================================================================
 
 .subckt bias vdd vss en ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th
@@ -34,28 +34,22 @@ XMs4    kick      enb       vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.1
 * ----------------------------------------------------------------------------
 XMoffn  ibias_n   enb       vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15        ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMoffp  ibias_p   en        vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15        ad=0.29   as=0.29   pd=2.58    ps=2.58
-XMoffg  amp_out   en        vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15        ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMoffg  icp_g     en        vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15        ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * ----------------------------------------------------------------------------
 * Pump current reference
 * ----------------------------------------------------------------------------
-* The amplifier holds rset at vdd/2 across two R2-sized resistors, so Icp*R2
-* follows the supply ratio and not the resistor corner.
+* A copy of the coarse tail, biased at vdd/2 as the tails are at V_ref, sets
+* the pump current. Its I*R2 rises at ff and falls at ss, which offsets most
+* of the ring's df/dI spread, so Icp*R2*Kof holds within 1.3 to 1.
 XRh1    vdd       vhalf     vss           sky130_fd_pr__res_high_po  w=0.69  l=126                                         $ 60 kohm, own divider keeps Icp off the vref cap
 XRh2    vhalf     half_foot vss           sky130_fd_pr__res_high_po  w=0.69  l=126
 XMhft   half_foot en        vss      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15        ad=0.58   as=0.58   pd=4.58    ps=4.58
 
-XMa5    tail      ibias_n   vss      vss  sky130_fd_pr__nfet_01v8  w=2     l=1           ad=0.58   as=0.58   pd=4.58    ps=4.58
-XMa1    amp_d     rset      tail     vss  sky130_fd_pr__nfet_01v8  w=4     l=1           ad=1.16   as=1.16   pd=8.58    ps=8.58
-XMa2    amp_out   vhalf     tail     vss  sky130_fd_pr__nfet_01v8  w=4     l=1           ad=1.16   as=1.16   pd=8.58    ps=8.58
-XMa3    amp_d     amp_d     vdd      vdd  sky130_fd_pr__pfet_01v8  w=2     l=1           ad=0.58   as=0.58   pd=4.58    ps=4.58
-XMa4    amp_out   amp_d     vdd      vdd  sky130_fd_pr__pfet_01v8  w=2     l=1           ad=0.58   as=0.58   pd=4.58    ps=4.58
-XMcc    vdd       amp_out   vdd      vdd  sky130_fd_pr__pfet_01v8  w=10    l=10          ad=2.9    as=2.9    pd=20.58   ps=20.58   $ 0.75 pF, dominant pole on the pass gates
-
-XMpass  rset      amp_out   vdd      vdd  sky130_fd_pr__pfet_01v8  w=16    l=1     nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ 25 uA
-XMout   icp_ref   amp_out   vdd      vdd  sky130_fd_pr__pfet_01v8  w=32    l=1     nf=4  ad=9.28   as=9.28   pd=66.32   ps=66.32   $ 1:2, 50 uA out
-XRset1  rset      rmid      vss           sky130_fd_pr__res_high_po  w=0.69  l=37.1                                        $ 18 kohm, same geometry as R2
-XRset2  rmid      vss       vss           sky130_fd_pr__res_high_po  w=0.69  l=37.1
+XMrep   icp_g     vhalf     rep_s    vss  sky130_fd_pr__nfet_01v8  w=1.33  l=0.3         ad=0.386  as=0.386  pd=3.24    ps=3.24    $ coarse tail length, 29 uA at tt
+XMren   rep_s     en        vss      vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15        ad=1.16   as=1.16   pd=8.58    ps=8.58    $ off with en low, where vhalf rises
+XMdio   icp_g     icp_g     vdd      vdd  sky130_fd_pr__pfet_01v8  w=16    l=1     nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16
+XMout   icp_ref   icp_g     vdd      vdd  sky130_fd_pr__pfet_01v8  w=32    l=1     nf=4  ad=9.28   as=9.28   pd=66.32   ps=66.32   $ 1:2, 58 uA out at tt
 
 * ----------------------------------------------------------------------------
 * Reference ladder

@@ -18,7 +18,7 @@ XSW   vdd vss ph1 ph2 up dn xo d1 d2 d3 vin vref vg scsw
 
 * integrator
 XOTA  vdd vss vref vg ibias vc_int ota
-XC3   vg    vc_int sky130_fd_pr__cap_mim_m3_1 w=200 l=200   $ 80 pF, bottom plate on the output
+XC3   vg    vc_int sky130_fd_pr__cap_mim_m3_1 w=237 l=237   $ 112 pF for a coarse margin of 3.5 at ss, bottom plate on the output
 
 * preset switch across C3
 XMPI  presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58

@@ -19,7 +19,8 @@ XMD1N     s1n      s1n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  
 XMX1P     s1p      s1n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58       $ 4/3 of the diode for a steep tuning curve
 XMX1N     s1n      s1p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMC1      t1       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48      $ 2x Lmin for flicker
-XMF1      t1       vctrl  vss  vss  sky130_fd_pr__nfet_01v8     w=1.1   l=0.3         ad=0.319  as=0.319  pd=2.78   ps=2.78       $ 1/20 of the coarse tail
+XMF1      t1       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64     $ 2.5 x the converter diode, wide to stay saturated on the low tail node
+XCT1      t1       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4                                                   $ 1 pF holds the tail node, so the fine tails stay saturated
 
 * stage 2
 XMI2P     s2n      s1p    t2   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
@@ -29,7 +30,8 @@ XMD2N     s2n      s2n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  
 XMX2P     s2p      s2n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMX2N     s2n      s2p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMC2      t2       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48
-XMF2      t2       vctrl  vss  vss  sky130_fd_pr__nfet_01v8     w=1.1   l=0.3         ad=0.319  as=0.319  pd=2.78   ps=2.78
+XMF2      t2       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64
+XCT2      t2       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
 
 * stage 3
 XMI3P     outn     s2p    t3   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
@@ -39,7 +41,27 @@ XMD3N     outn     outn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15  
 XMX3P     outp     outn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMX3N     outn     outp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMC3      t3       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48
-XMF3      t3       vctrl  vss  vss  sky130_fd_pr__nfet_01v8     w=1.1   l=0.3         ad=0.319  as=0.319  pd=2.78   ps=2.78
+XMF3      t3       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64
+XCT3      t3       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
+
+* ----------------------------------------------------------------------------
+* Fine V-to-I converter
+* ----------------------------------------------------------------------------
+
+* The native follower holds vi_src at V_ctrl less a small Vgs, and the PMOS
+* driven from its drain supplies the rest of the resistor current. The copy
+* carries vi_src/R less a constant, so Kof is set by a resistor rather than by
+* a tail overdrive, and it holds down to 0.4 V.
+* The copy's drain sits at fine_g while the sense drain follows V_ctrl, so the
+* copy ratio rises slightly with V_ctrl. This is deliberate: it offsets the
+* ring's df/dI, which falls as the tail current grows.
+XRVB      vdd      vi_gate  vss       sky130_fd_pr__res_high_po  w=0.69  l=206                                                    $ 100 kohm, about 4 uA through the follower
+XMVF      vi_gate  vctrl  vi_src  vss sky130_fd_pr__nfet_03v3_nvt w=1     l=0.9         ad=0.29   as=0.29   pd=2.58   ps=2.58       $ native, Vgs near 0.15 V
+XRVI      vi_src   vss    vss         sky130_fd_pr__res_high_po  w=0.69  l=31                                                     $ 15 kohm, sets the fine gain
+XMVS      vi_src   vi_gate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80    l=0.5   nf=8  ad=23.2   as=23.2   pd=164.64 ps=164.64     $ wide lvt keeps Vsg under 0.5 V for follower headroom
+XMVC      fine_g   vi_gate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80    l=0.5   nf=8  ad=23.2   as=23.2   pd=164.64 ps=164.64
+XMVD      fine_g   fine_g   vss   vss sky130_fd_pr__nfet_01v8_lvt w=39    l=0.5   nf=4  ad=11.31  as=11.31  pd=80.32  ps=80.32      $ ratio to the tails sets Kof near Koc/20
+CWVI      fine_g   vss    10f                                                                                                     $ wire
 
 * ----------------------------------------------------------------------------
 * Band capacitors
@@ -52,11 +74,11 @@ XMF3      t3       vctrl  vss  vss  sky130_fd_pr__nfet_01v8     w=1.1   l=0.3   
 * frequency by 0.2% after every band change.
 
 * s1p
-XCS1P3    s1p      s1p_b3           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=16.56
-XCS1P2    s1p      s1p_b2           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=8.28
-XCS1P1    s1p      s1p_b1           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=4.14
-XCS1P0    s1p      s1p_b0           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=2.07                                                    $ about 7 fF unit
-XMSS1P3   s1p_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58       $ Ron*C near 10 ps
+XCS1P3    s1p      s1p_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=16.56
+XCS1P2    s1p      s1p_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=8.28
+XCS1P1    s1p      s1p_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=4.14
+XCS1P0    s1p      s1p_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.07                                                    $ about 10 fF unit, sized so ff still has a band for 1 GHz at V_ref
+XMSS1P3   s1p_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58       $ Ron*C near 14 ps
 XMKS1P3   s1p_b3   band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMSS1P2   s1p_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMKS1P2   s1p_b2   band2  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
@@ -66,10 +88,10 @@ XMSS1P0   s1p_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  
 XMKS1P0   s1p_b0   band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * s1n
-XCS1N3    s1n      s1n_b3           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=16.56
-XCS1N2    s1n      s1n_b2           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=8.28
-XCS1N1    s1n      s1n_b1           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=4.14
-XCS1N0    s1n      s1n_b0           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=2.07
+XCS1N3    s1n      s1n_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=16.56
+XCS1N2    s1n      s1n_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=8.28
+XCS1N1    s1n      s1n_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=4.14
+XCS1N0    s1n      s1n_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.07
 XMSS1N3   s1n_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKS1N3   s1n_b3   band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMSS1N2   s1n_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -80,10 +102,10 @@ XMSS1N0   s1n_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  
 XMKS1N0   s1n_b0   band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * s2p
-XCS2P3    s2p      s2p_b3           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=16.56
-XCS2P2    s2p      s2p_b2           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=8.28
-XCS2P1    s2p      s2p_b1           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=4.14
-XCS2P0    s2p      s2p_b0           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=2.07
+XCS2P3    s2p      s2p_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=16.56
+XCS2P2    s2p      s2p_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=8.28
+XCS2P1    s2p      s2p_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=4.14
+XCS2P0    s2p      s2p_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.07
 XMSS2P3   s2p_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKS2P3   s2p_b3   band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMSS2P2   s2p_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -94,10 +116,10 @@ XMSS2P0   s2p_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  
 XMKS2P0   s2p_b0   band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * s2n
-XCS2N3    s2n      s2n_b3           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=16.56
-XCS2N2    s2n      s2n_b2           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=8.28
-XCS2N1    s2n      s2n_b1           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=4.14
-XCS2N0    s2n      s2n_b0           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=2.07
+XCS2N3    s2n      s2n_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=16.56
+XCS2N2    s2n      s2n_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=8.28
+XCS2N1    s2n      s2n_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=4.14
+XCS2N0    s2n      s2n_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.07
 XMSS2N3   s2n_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKS2N3   s2n_b3   band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMSS2N2   s2n_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -108,10 +130,10 @@ XMSS2N0   s2n_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  
 XMKS2N0   s2n_b0   band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * outp
-XCOUTP3   outp     outp_b3           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=16.56
-XCOUTP2   outp     outp_b2           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=8.28
-XCOUTP1   outp     outp_b1           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=4.14
-XCOUTP0   outp     outp_b0           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=2.07
+XCOUTP3   outp     outp_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=16.56
+XCOUTP2   outp     outp_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=8.28
+XCOUTP1   outp     outp_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=4.14
+XCOUTP0   outp     outp_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.07
 XMSOUTP3  outp_b3  band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKOUTP3  outp_b3  band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMSOUTP2  outp_b2  band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -122,10 +144,10 @@ XMSOUTP0  outp_b0  band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  
 XMKOUTP0  outp_b0  band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * outn
-XCOUTN3   outn     outn_b3           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=16.56
-XCOUTN2   outn     outn_b2           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=8.28
-XCOUTN1   outn     outn_b1           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=4.14
-XCOUTN0   outn     outn_b0           sky130_fd_pr__cap_mim_m3_1  w=1.4   l=2.07
+XCOUTN3   outn     outn_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=16.56
+XCOUTN2   outn     outn_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=8.28
+XCOUTN1   outn     outn_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=4.14
+XCOUTN0   outn     outn_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.07
 XMSOUTN3  outn_b3  band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKOUTN3  outn_b3  band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMSOUTN2  outn_b2  band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58

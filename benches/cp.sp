@@ -16,10 +16,12 @@ vbias  vddb    0       {vdd}
 * Bias block stand-in
 * ----------------------------------------------------------------------------
 * A 10 uA reference into a PMOS diode, mirrored 1:5 into each icp_ref pin,
-* gives the pin the compliance of a real PMOS mirror.
+* gives the pin the compliance of a real PMOS mirror. Pump a's reference
+* current is printed, so the pump figures can be scaled to the bias block.
 ibref  pbias   0       10u
 xbd    pbias   pbias   vddb    vddb  sky130_fd_pr__pfet_01v8  w=4   l=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-xba    icpa    pbias   vddb    vddb  sky130_fd_pr__pfet_01v8  w=20  l=1  nf=5  ad=5.8   as=5.8   pd=43.1   ps=43.1
+xba    icpa_m  pbias   vddb    vddb  sky130_fd_pr__pfet_01v8  w=20  l=1  nf=5  ad=5.8   as=5.8   pd=43.1   ps=43.1
+vicpa  icpa_m  icpa    0
 xbb    icpb    pbias   vddb    vddb  sky130_fd_pr__pfet_01v8  w=20  l=1  nf=5  ad=5.8   as=5.8   pd=43.1   ps=43.1
 xbc    icpc    pbias   vddb    vddb  sky130_fd_pr__pfet_01v8  w=20  l=1  nf=5  ad=5.8   as=5.8   pd=43.1   ps=43.1
 xbe    icpd    pbias   vddb    vddb  sky130_fd_pr__pfet_01v8  w=20  l=1  nf=5  ad=5.8   as=5.8   pd=43.1   ps=43.1
@@ -77,6 +79,8 @@ let idn = -i(voutb) * 1e6
 let mismatch = 200 * abs(iup - idn) / (iup + idn)
 let mismatch_pct_max = vecmax(mismatch)
 let ioff = abs(i(voutd)) * 1e9
+let iref = i(vicpa) * 1e6
+let icp_ref_ua = iref[2]
 let icp_off_na = vecmax(ioff)
 let k = 0
 foreach tag 0p5 0p7 0p9 1p1 1p3
@@ -88,6 +92,7 @@ foreach tag 0p5 0p7 0p9 1p1 1p3
 end
 echo "mismatch_pct_max = $&mismatch_pct_max"
 echo "icp_off_na = $&icp_off_na"
+echo "icp_ref_ua = $&icp_ref_ua"
 
 * Switched run, one cycle after four to settle
 tran 10p 102n 0 20p

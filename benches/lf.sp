@@ -16,7 +16,7 @@ Rcp      cp_a     vmid     1g
 Vmid     vmid     0        {vdd/2}
 Xac      0 cp_a c2_a vctrl_a vmid 0 vmid vc_a  lf
 Ccp_a    cp_a     0        {cload_cp}      $ pump drains
-Cvco_a   vctrl_a  0        {cload_vctrl}   $ fine tail gates and wire
+Cvco_a   vctrl_a  0        {cload_vctrl}   $ fine follower gate and wire
 Cvcl_a   vc_a     0        {cload_vc}      $ coarse tail gates and wire
 
 * ----------------------------------------------------------------------------
@@ -36,9 +36,12 @@ Cpump    cp_n     0        {cl_cp}
 Cvco     vctrl_n  0        {cl_vctrl}
 .ends lfmeas
 
-* MIM density at this corner, for the area
+* MIM density at this corner, for the area, and a second size that splits
+* the area and perimeter terms
 Vmim     mim_top  0        dc 0  ac 1
 XCmim    mim_top  0        sky130_fd_pr__cap_mim_m3_1  w=100  l=100
+Vmims    mims_top 0        dc 0  ac 1
+XCmims   mims_top 0        sky130_fd_pr__cap_mim_m3_1  w=50   l=50
 
 Xm_dc    a1 a2 a3  lfmeas
 Xm_cp    b1 b2 b3  lfmeas  ac_cp=1
@@ -67,6 +70,7 @@ let cvcv = -imag(v.xm_vc.vvc#branch)/w
 let c1v  = -imag(v.xm_cp.vcp#branch)/w
 let c4v  = -imag(v.xm_cp.vctl#branch)/w
 let cmim = -imag(i(vmim))/w
+let cmims = -imag(i(vmims))/w
 let c1ld = -imag(v.xm_ld.vcp#branch)/w
 let c4ld = -imag(v.xm_ld.vctl#branch)/w
 
@@ -86,6 +90,11 @@ set c2_v  = $&c2v
 set c4_v  = $&c4v
 set cvc_v = $&cvcv
 set area_v = $&cap_area
+let mim_area = (cmim - 2*cmims)/5000
+let mim_perim = (cmim - mim_area*1e4)/400
+set mim_area_v = $&mim_area
+set mim_perim_v = $&mim_perim
+set c4ld_v = $&c4ld
 
 * impedance check on the driven filter
 ac dec 100 1k 1g
@@ -126,6 +135,9 @@ let f_vc_khz  = f_vc/1e3
 let f_mid_khz = sqrt(f_z*f_p3)/1e3
 let f_ph_max_khz = f_ph_max/1e3
 let cap_area_mm2 = $area_v/1e6
+let c4_load_pf = $c4ld_v/1e-12
+let mim_area_ff_per_um2 = $mim_area_v/1e-15
+let mim_perimeter_ff_per_um = $mim_perim_v/1e-15
 
 echo "r2_kohm = $&r2_kohm"
 echo "r4_kohm = $&r4_kohm"
@@ -133,6 +145,7 @@ echo "rvc_kohm = $&rvc_kohm"
 echo "c1_pf = $&c1_pf"
 echo "c2_pf = $&c2_pf"
 echo "c4_pf = $&c4_pf"
+echo "c4_load_pf = $&c4_load_pf"
 echo "cvc_pf = $&cvc_pf"
 echo "f_z_khz = $&f_z_khz"
 echo "f_p3_mhz = $&f_p3_mhz"
@@ -141,6 +154,8 @@ echo "f_vc_khz = $&f_vc_khz"
 echo "f_mid_khz = $&f_mid_khz"
 echo "f_ph_max_khz = $&f_ph_max_khz"
 echo "cap_area_mm2 = $&cap_area_mm2"
+echo "mim_area_ff_per_um2 = $&mim_area_ff_per_um2"
+echo "mim_perimeter_ff_per_um = $&mim_perimeter_ff_per_um"
 .endc
 
 .end

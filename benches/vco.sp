@@ -9,6 +9,8 @@ vco bench
 .param code  = 0
 .param dvc   = 0
 .param dvf   = 0
+.param vfix  = 0
+.param track = 1
 .param bit0  = 'floor(code/1) - 2*floor(code/2)'
 .param bit1  = 'floor(code/2) - 2*floor(code/4)'
 .param bit2  = 'floor(code/4) - 2*floor(code/8)'
@@ -24,11 +26,11 @@ cdec     vdda     0        20p
 * ----------------------------------------------------------------------------
 * Fine control through the loop filter
 * ----------------------------------------------------------------------------
-vfine    fine     0        {vdd/2 + dvf}
+vfine    fine     0        {vfix + track*(vdd/2 + dvf)}
 rfine    fine     vctrl    100k                        $ charge pump output
-c1       vctrl    0        1.7p
-r2       vctrl    c2       18k
-c2       c2       0        50p
+c1       vctrl    0        1.4p
+r2       vctrl    c2       21.6k
+c2       c2       0        41.7p
 
 * ----------------------------------------------------------------------------
 * Coarse control through the V_C filter
@@ -78,6 +80,8 @@ let fhi  = vector(16)*0
 * frequency of every band at the centre and edges of the window
 * Each run's step and length follow the band's expected period, taken from
 * the previous band, so that every run costs about the same number of steps.
+* Every run waits 25 ns after the supply ramp, in which the fine converter's
+* output node charges the tail gates and settles to 0.1%.
 * The first band starts from a generous guess that holds at every corner. The
 * window holds a band at 0.3 of the previous one, so bands out of order (a
 * miswired band bit) still measure and are judged rather than voided.
@@ -98,7 +102,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let fmin = 0.9*fguess
     end
     let tstep = 1/(60*fmax*1e6)
-    let tdelay = 5e-9 + 6/(fmin*1e6)
+    let tdelay = 25e-9 + 6/(fmin*1e6)
     let tstop = tdelay + 10/(fmin*1e6)
     set tstep = "$&tstep"
     set tdelay = "$&tdelay"
@@ -141,7 +145,7 @@ end
 set bestcode = "$&best"
 let fbest = fmid[best]
 let tstep = 1/(60*1.2*fbest*1e6)
-let tdelay = 5e-9 + 6/(0.8*fbest*1e6)
+let tdelay = 25e-9 + 6/(0.8*fbest*1e6)
 let tstop = tdelay + 10/(0.8*fbest*1e6)
 set tstep = "$&tstep"
 set tdelay = "$&tdelay"
@@ -174,6 +178,37 @@ while step < 4
   destroy $run
   let step = step + 1
 end
+
+* fine tuning curve over the pump's range
+* Each point is measured at an absolute V_ctrl, and the local gain at the inner
+* points is the slope across their two neighbours.
+compose ctrl_points values 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
+let fctrl = vector(11)*0
+let point = 0
+while point < 11
+  let vfix_now = ctrl_points[point]
+  set vv = "$&vfix_now"
+  set pv = "$&point"
+  alterparam code = $bestcode
+  alterparam dvc = 0
+  alterparam dvf = 0
+  alterparam track = 0
+  alterparam vfix = $vv
+  reset
+  tran $tstep $tstop
+  let diff = v(outp) - v(outn)
+  meas tran edge_first when diff=0 rise=1 td=$tdelay
+  meas tran edge_last when diff=0 rise=9 td=$tdelay
+  let f = 8/(edge_last - edge_first)/1e6
+  set fv = "$&f"
+  set run = $curplot
+  setplot const
+  let fctrl[$pv] = $fv
+  destroy $run
+  let point = point + 1
+end
+alterparam track = 1
+alterparam vfix = 0
 
 * supply power in the band nearest 1 GHz
 alterparam code = $bestcode
@@ -256,5 +291,31 @@ echo "kof_mhz_per_v = $&kof"
 echo "koc_mhz_per_v = $&koc"
 echo "koc_over_kof = $&ratio"
 echo "power_mw = $&power_mw"
+
+* fine tuning curve
+let point = 0
+foreach tag 0p4 0p5 0p6 0p7 0p8 0p9 1p0 1p1 1p2 1p3 1p4
+  let f_k = fctrl[point]
+  let rel_k = fctrl[point]/fmid[best]
+  echo "f_ctrl_mhz_$tag = $&f_k"
+  echo "f_ctrl_rel_$tag = $&rel_k"
+  let point = point + 1
+end
+let kof_hi = 0
+let kof_lo = 1e9
+let point = 1
+foreach tag 0p5 0p7 0p9 1p1 1p3
+  let slope = (fctrl[point+1] - fctrl[point-1])/0.2
+  if slope > kof_hi
+    let kof_hi = slope
+  end
+  if slope < kof_lo
+    let kof_lo = slope
+  end
+  echo "kof_mhz_per_v_$tag = $&slope"
+  let point = point + 2
+end
+let kof_ratio = kof_hi/kof_lo
+echo "kof_ratio = $&kof_ratio"
 .endc
 .end

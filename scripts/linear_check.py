@@ -16,6 +16,9 @@ DIVIDES = (16, 17, 18, 19, 20)
 SPREAD = (0.8, 1.33)
 FREF = 50e6
 SCSW_INPUT_V = 0.02
+INTEGRATOR = Path("analog/scint.spice")
+C3_PLATES = {"vg", "vc_int"}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -50,19 +53,49 @@ def pick(figures, bench, name):
     return value
 
 
-def loop_values(figures):
+def mim_geometry(text, plates):
+    """Width and length in um of every MIM instance across the two plates."""
+    found = []
+    for line in text.splitlines():
+        fields = line.split("$")[0].split()
+        if len(fields) < 4 or not fields[0].upper().startswith("X") or MIM not in fields:
+            continue
+        if set(fields[1:3]) != plates:
+            continue
+        sizes = dict(field.split("=", 1) for field in fields if "=" in field)
+        try:
+            width, length = float(sizes["w"]), float(sizes["l"])
+        except (KeyError, ValueError):
+            raise ValueError(f"MIM without a readable w and l: {line.strip()}") from None
+        if width <= 0 or length <= 0:
+            raise ValueError(f"MIM of no size: {line.strip()}")
+        found.append((width, length))
+    if not found:
+        raise ValueError(f"no MIM across {' and '.join(sorted(plates))}")
+    return found
+
+
+def mim_capacitance(geometry, area_ff_per_um2, perimeter_ff_per_um):
+    """Capacitance in farads from the kit's area and perimeter terms."""
+    return 1e-15 * sum(area_ff_per_um2 * width * length
+                       + perimeter_ff_per_um * 2 * (width + length)
+                       for width, length in geometry)
+
+
+def loop_values(figures, integrator_text):
     def get(bench, name):
         return pick(figures, bench, name)
 
+    # the pump bench runs from its own reference, so scale to the bias block's
     icp = (0.5 * (get("cp", "icp_up_ua_0p9") + get("cp", "icp_dn_ua_0p9")) * 1e-6
-           * get("bias", "icp_ua") / 50)
+           * get("bias", "icp_ua") / get("cp", "icp_ref_ua"))
+    c3 = mim_capacitance(mim_geometry(integrator_text, C3_PLATES),
+                         get("lf", "mim_area_ff_per_um2"), get("lf", "mim_perimeter_ff_per_um"))
     cs_over_c3 = get("scsw", "step_mv_p1") * 1e-3 / SCSW_INPUT_V
-    c3 = 80e-12
     return dict(icp=icp, kof=get("vco", "kof_mhz_per_v") * 1e6,
                 koc=get("vco", "koc_mhz_per_v") * 1e6, r2=get("lf", "r2_kohm") * 1e3,
                 c2=get("lf", "c2_pf") * 1e-12, c1=get("lf", "c1_pf") * 1e-12,
-                # C4 gains the oscillator's fine gates and the V_ctrl wire, about 25 fF
-                r4=get("lf", "r4_kohm") * 1e3, c4=get("lf", "c4_pf") * 1e-12 + 25e-15,
+                r4=get("lf", "r4_kohm") * 1e3, c4=get("lf", "c4_load_pf") * 1e-12,
                 cs=cs_over_c3 * c3, c3=c3, fref=FREF, rvc=get("lf", "rvc_kohm") * 1e3,
                 cvc=get("lf", "cvc_pf") * 1e-12, divide=18)
 
@@ -74,7 +107,7 @@ def main():
     options = parser.parse_args()
 
     figures = {bench: bench_figures(options.config, bench, options.corner) for bench in BENCHES}
-    values = loop_values(figures)
+    values = loop_values(figures, INTEGRATOR.read_text())
     print(f"# linear check at {options.corner} from benches {', '.join(BENCHES)} (schematic)")
     for key, value in values.items():
         print(f"#   {key:8s} {value:.4g}")

@@ -97,3 +97,62 @@ def test_figure_printed_twice_reads_as_none():
 def test_missing_or_garbled_log_fails(text):
     with pytest.raises(ValueError):
         linear_check.parse_log(text, "cp")
+
+
+# ----------------------------------------------------------------------------
+# Integrating capacitor and pump scaling
+# ----------------------------------------------------------------------------
+
+INTEGRATOR = """XOTA  vdd vss vref vg ibias vc_int ota
+XC3   vg    vc_int sky130_fd_pr__cap_mim_m3_1 w=200 l=100   $ bottom plate on the output
+XCX   vin   vss    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XC3B  vc_int vg    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+"""
+
+
+def test_mim_geometry_takes_both_plate_orders():
+    geometry = linear_check.mim_geometry(INTEGRATOR, {"vg", "vc_int"})
+    assert geometry == [(200.0, 100.0), (10.0, 10.0)]
+
+
+def test_mim_capacitance_adds_area_and_perimeter():
+    farads = linear_check.mim_capacitance([(200.0, 100.0), (10.0, 10.0)], 2.0, 0.5)
+    expected = 2.0 * (20000 + 100) + 0.5 * 2 * (300 + 20)
+    assert farads == pytest.approx(expected * 1e-15)
+    assert linear_check.mim_capacitance([(200.0, 100.0)], 2.0, 0.0) == pytest.approx(40e-12)
+
+
+@pytest.mark.parametrize("text", ["", "XC3 vg vc_int sky130_fd_pr__cap_mim_m3_1 w=200\n",
+                                  "XC3 vg vc_int sky130_fd_pr__cap_mim_m3_1 w=big l=3\n",
+                                  "XC3 vg vc_int sky130_fd_pr__cap_mim_m3_1 w=0 l=3\n",
+                                  "XC3 vg vout sky130_fd_pr__cap_mim_m3_1 w=200 l=200\n"])
+def test_missing_or_garbled_integrating_capacitor_fails(text):
+    with pytest.raises(ValueError):
+        linear_check.mim_geometry(text, {"vg", "vc_int"})
+
+
+def bench_set(icp_ua=50.0, icp_ref_ua=50.0):
+    return {"bias": {"icp_ua": icp_ua},
+            "cp": {"icp_up_ua_0p9": 48.0, "icp_dn_ua_0p9": 52.0, "icp_ref_ua": icp_ref_ua},
+            "lf": {"r2_kohm": 18.0, "c2_pf": 50.0, "c1_pf": 1.7, "r4_kohm": 60.0,
+                   "c4_pf": 0.15, "c4_load_pf": 0.175, "rvc_kohm": 10.0, "cvc_pf": 50.0,
+                   "mim_area_ff_per_um2": 2.0, "mim_perimeter_ff_per_um": 0.0},
+            "vco": {"kof_mhz_per_v": 170.0, "koc_mhz_per_v": 3000.0},
+            "scsw": {"step_mv_p1": 0.005}}
+
+
+def test_loop_values_follow_the_netlist_and_the_pump_reference():
+    values = linear_check.loop_values(bench_set(icp_ua=60.0, icp_ref_ua=40.0), INTEGRATOR)
+    assert values["icp"] == pytest.approx(50e-6 * 60 / 40)
+    assert values["c3"] == pytest.approx(2e-15 * (20000 + 100))
+    assert values["cs"] == pytest.approx(0.005e-3 / 0.02 * values["c3"])
+    assert values["c4"] == pytest.approx(0.175e-12)
+    smaller = linear_check.loop_values(bench_set(icp_ua=40.0, icp_ref_ua=60.0), INTEGRATOR)
+    assert smaller["icp"] < values["icp"]
+
+
+def test_loop_values_need_the_pump_reference():
+    figures = bench_set()
+    del figures["cp"]["icp_ref_ua"]
+    with pytest.raises(SystemExit):
+        linear_check.loop_values(figures, INTEGRATOR)
