@@ -3,8 +3,6 @@ clkgen bench: non-overlap and duty
 * clkgen.sp    Two-phase clock non-overlap and duty cycle
 * ============================================================================
 
-.param vdd=1.8
-
 * supplies
 Vdd   vdd   0  {vdd}
 Vss   vss   0  0

@@ -3,15 +3,13 @@ dly bench: unit delay and four-cell chain
 * dly.sp    Delay cell and four-cell chain timing
 * ============================================================================
 
-.param vdd=1.8
-
 * supplies
 Vdd   vdd   0  {vdd}
 Vss   vss   0  0
 
-* bias stand-in for the bias block diode (10 uA into nfet W=2 L=1)
-Ibias vdd   ibias  10u
-XMD   ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias block, enabled, with its line to the integrator
+XBIAS vdd vss vdd ibias ibias_p icp_ref vref vc_lo_th vc_hi_th bias
+Cwn   ibias 0  60f    $ wire
 
 * stimulus through 150 ohm with 80 ps edges
 Vin   src   0  pulse(0 {vdd} 2n 80p 80p 14n 40n)

@@ -3,7 +3,6 @@ ota bench: gain, bandwidth, range, noise, settling and power
 * ota.sp    Integrator OTA open-loop and settling figures
 * ============================================================================
 
-.param vdd=1.8
 .param vref={vdd/2}
 
 * supplies, with the OTA on its own source for power
@@ -11,9 +10,9 @@ Vdd   vdd   0  {vdd}
 Vdda  vdda  0  {vdd}
 Vss   vss   0  0
 
-* bias stand-in for the bias block diode (10 uA into nfet W=2 L=1)
-Ibias vdd   ibias  10u
-XMD   ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias block, enabled, with its line to the integrator
+XBIAS vdd vss vdd ibias ibias_p icp_ref vbref vc_lo_th vc_hi_th bias
+Cwn   ibias 0  60f    $ wire
 
 * ----------------------------------------------------------------------------
 * Open loop: DC through 1 Gohm, the feedback cap as AC load
@@ -23,25 +22,18 @@ Voff  inn   innx dc 0
 Rdc   out   innx 1e9
 Cdc   innx  0  1
 XA    vdda vss vref inn ibias out ota
-XC3A  out   innx sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+XC3A  out   innx sky130_fd_pr__cap_mim_m3_1 w=237 l=237
 
 * coarse filter stand-in (R_vc and C_vc of lf)
 Rvca  out   vca  10k
 Cvca  vca   0    50p
 
 * ----------------------------------------------------------------------------
-* Open loop DC transfer: - input held at the reference
-* ----------------------------------------------------------------------------
-Vdcp  dcp   0  {vref}
-Vdcn  dcn   0  {vref}
-XD    vdd vss dcp dcn ibias dout ota
-
-* ----------------------------------------------------------------------------
 * Integrator: 7 Cs charge dumped onto the virtual ground
 * ----------------------------------------------------------------------------
 Vrefi refi  0  {vref}
 XI    vdd vss refi vg ibias vo ota
-XC3I  vo    vg   sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+XC3I  vo    vg   sky130_fd_pr__cap_mim_m3_1 w=237 l=237
 Rvci  vo    vci  10k
 Cvci  vci   0    50p
 Cvg   vg    0    30f    $ wire
@@ -56,19 +48,68 @@ op
 let power_mw = -1e3*i(vdda)*v(vdda)
 echo "power_mw = $&power_mw"
 
-* gain against output level: sweep the + input through the high-gain region
-dc Vdcp 0.88 0.92 10u
-let gain = abs(deriv(v(dout)))
-meas dc vlo find v(dout) when gain=1000 cross=1
-meas dc vhi find v(dout) when gain=1000 cross=last
-let out_lo_v = vlo
-let out_hi_v = vhi
-if vlo > vhi
-  let out_lo_v = vhi
-  let out_hi_v = vlo
+* gain against output level
+* The DC feedback holds the output at each level in 10 mV steps, offset
+* included, and the 10 Hz gain is read there. The output is stepped rather
+* than the open-loop input, whose high-gain span is only microvolts wide and
+* moves with the offset and the corner.
+let half = v(vdd)/2
+set half_v = "$&half"
+setplot const
+let vref_v = $half_v
+let levels = 161
+let level_v = vector(levels)
+let gain_db = vector(levels)
+let k = 0
+while k < levels
+  let shift = 0.8 - 0.01*k
+  alter voff dc = $&shift
+  op
+  let level_v[k] = v(out)
+  destroy
+  ac lin 1 10 10
+  let gain_db[k] = db(v(out)/(v(vref)-v(inn)))
+  destroy
+  let k = k + 1
 end
-echo "out_lo_v = $&out_lo_v"
-echo "out_hi_v = $&out_hi_v"
+alter voff dc = 0
+setplot const
+
+* widest span of levels around vref with at least 60 dB
+let mid = 0
+let k = 0
+while k < levels
+  if abs(level_v[k]-vref_v) < abs(level_v[mid]-vref_v)
+    let mid = k
+  end
+  let k = k + 1
+end
+if gain_db[mid] < 60
+  echo "Error: ota gain below 60 dB at vref"
+else
+  let lo = mid
+  while lo > 0
+    if gain_db[lo-1] < 60
+      break
+    end
+    let lo = lo - 1
+  end
+  let hi = mid
+  while hi < levels-1
+    if gain_db[hi+1] < 60
+      break
+    end
+    let hi = hi + 1
+  end
+  if (lo eq 0) | (hi eq levels-1)
+    echo "Error: ota 60 dB span reaches the end of the level sweep"
+  else
+    let out_lo_v = level_v[lo] + (60-gain_db[lo])*(level_v[lo-1]-level_v[lo])/(gain_db[lo-1]-gain_db[lo])
+    let out_hi_v = level_v[hi] + (60-gain_db[hi])*(level_v[hi+1]-level_v[hi])/(gain_db[hi+1]-gain_db[hi])
+    echo "out_lo_v = $&out_lo_v"
+    echo "out_hi_v = $&out_hi_v"
+  end
+end
 
 * open-loop response with the feedback cap as load
 ac dec 20 1 1e9
@@ -85,7 +126,7 @@ echo "phase_margin_deg = $&phase_margin_deg"
 
 * input-referred noise, 10 points a decade from 1 kHz
 noise v(out) Vref dec 10 1e3 1e8
-setplot noise1
+setplot previous
 let noise_nv_10khz = 1e9*inoise_spectrum[10]
 let noise_nv_1mhz = 1e9*inoise_spectrum[30]
 echo "noise_nv_10khz = $&noise_nv_10khz"

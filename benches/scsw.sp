@@ -3,16 +3,15 @@ scsw bench: adaptive integrator steps against phase error
 * scsw.sp    Integrator step and effective Cs for early and late feedback
 * ============================================================================
 
-.param vdd=1.8
 .include analog/scint.spice
 
 * supplies
 Vdd   vdd   0  {vdd}
 Vss   vss   0  0
 
-* bias stand-in for the bias block diode (10 uA into nfet W=2 L=1)
-Ibias vdd   ibias  10u
-XMD   ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias block, enabled, with its line to the integrator
+XBIAS vdd vss vdd ibias ibias_p icp_ref vbref vc_lo_th vc_hi_th bias
+Cwn   ibias 0  60f    $ wire
 
 * reference tap with its decoupling, and vin held 20 mV above it
 Vrs   vrs   0  {vdd/2}
