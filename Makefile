@@ -9,19 +9,35 @@ PYTHON  ?= python3
 
 BLOCKS  := bias pfd cp lf vco buf presc div clkgen dly scsw ota vcwin duty
 
-.PHONY: loop loop-full linear test unit signoff benches lock $(addprefix bench-,$(BLOCKS))
+.PHONY: loop loop-full linear model logic crossings requirements test unit signoff benches lock \
+        $(addprefix bench-,$(BLOCKS))
 
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
-loop:
+loop: requirements
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 loop-full:
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER)
 
-linear:
+linear: requirements
 	$(PYTHON) scripts/linear_check.py --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Model and logic
+# ----------------------------------------------------------------------------
+model: logic
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+# ----------------------------------------------------------------------------
+# Range crossings, outside CI
+# ----------------------------------------------------------------------------
+crossings:
+	scripts/crossings.sh
 
 # ----------------------------------------------------------------------------
 # Block benches
@@ -34,7 +50,10 @@ benches: $(addprefix bench-,$(BLOCKS))
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-unit:
+requirements:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+unit: requirements
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -11,7 +11,9 @@ Design review
 The plan was reviewed before any design work, and again later from the plan and the
 specification alone. The table below keeps each failing case that held, its severity,
 the fix taken into the design and the test or run that covers it. Rows 1 to 7 come from
-the first review and rows 8 to 11 from the second.
+the first review, rows 8 to 11 from the second, and rows 12 to 22 from the review of the
+first transistor loop, made from its netlists, its benches and the waveforms of a
+clean-clone sign-off run (schematic, every corner).
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +32,8 @@ the first review and rows 8 to 11 from the second.
      - fc near 1.4 MHz, fz at fc/8 or below, C1 near C2/30, R4 C4 pole at 10 fc or more,
        C3 rescaled for a coarse margin near 3.5.
      - ``make linear``: peaking and bandwidth from the measured tt block values at N = 16 to 20
-       and at the ends of the gain spread. The model bench's rows take over once the model exists.
+       and at the ends of the gain spread; the model bench's bandwidth and peaking rows at every
+       corner.
    * - 2
      - White noise on V_C counts 20 times more than on V_ctrl. The OTA and a mid-ladder V_ref tap
        took the jitter to 9 to 14 ps against 12 ps.
@@ -50,8 +53,8 @@ the first review and rows 8 to 11 from the second.
        fails at ss with N = 20 and at ff with N = 16.
      - major
      - Band steps near 8% (16 bands span about 3.2 times), caps re-centred once extracted.
-     - ``vco`` bench over all 16 bands at every corner (band rows). The model's cold start at
-       scaled band frequencies is pending.
+     - ``vco`` bench over all 16 bands at every corner (band rows); model bench
+       ``cold_locked_scaled_0p8`` and ``cold_locked_scaled_0p45`` at N = 16 and 20 (logged).
    * - 5
      - A closed transistor loop settling to 15 ps takes 40 to 90 minutes a corner.
      - major
@@ -68,7 +71,8 @@ the first review and rows 8 to 11 from the second.
      - The frequency counter's count is read early or torn across a carry, up to 8 bands off.
      - major
      - A done toggle returns through two reference flip-flops and the count is read after it.
-     - Logic bench with an unrelated divided clock (not built yet, pending).
+     - Logic bench case ``unrelated_divided_clock`` (200 searches with the divided clock at a
+       frequency unrelated to the reference and its phase swept).
    * - 8
      - The loop runs never switched the extra capacitors in. A width latch read at the
        reference edge catches an early fb but misses a late one, and nothing would show it.
@@ -94,12 +98,103 @@ the first review and rows 8 to 11 from the second.
      - major
      - The wait for done will time out in reference cycles, take the count as zero and
        reset the fb-side counter and toggles asynchronously before the next band.
-     - Logic bench case with a stopped divided clock (not built yet, pending).
+     - Logic bench case ``stopped_divided_clock`` (held low, and held high in a counting window).
    * - 11
      - After a divide change inside the V_C window no search runs, so the old band stays
        and Kof/N moves by up to 25%. Loop gain then leaves the -20% to +33% range that the
        bandwidth and peaking rows were judged on.
      - major
-     - The model bench will judge bandwidth and peaking at every N for every band that
-       the window monitor leaves in place, including bands found at N = 16 and N = 20.
-     - Model bench (not built yet, pending).
+     - A band is stored for every divide ratio at start-up and loaded on a divide change, and
+       the window monitor reruns the search for the current ratio only (row 14).
+     - Model bench ``bandwidth_mhz`` and ``peaking_db`` at every N on the band of each N;
+       logic bench divide-change and window-drift cases.
+   * - 12
+     - The clkgen, dly, ota and scsw benches set the supply parameter after the corner's
+       header, so they ran at 1.8 V at ss and ff.
+     - major
+     - Every bench takes its supply from the corner.
+     - ``clkgen``, ``dly``, ``ota`` and ``scsw`` benches at tt, ss and ff, whose decks hold one
+       supply value.
+   * - 13
+     - The dly, ota and scsw benches biased the block from an ideal 10 uA source, so their
+       figures did not follow the bias block's corners.
+     - major
+     - The benches take their bias from the bias block.
+     - The same benches at every corner.
+   * - 14
+     - The loop gain spread 1.64 to 1 over the corners and 1.14 to 1 over the divide ratios,
+       and a band kept after a divide change added up to 0.8 to 1.25. The slow corner fell
+       below 1.5 MHz.
+     - blocker
+     - A band stored for every divide ratio at start-up and loaded on a divide change. The
+       pump current comes from a replica of the coarse tail, whose I R2 rises where the
+       ring's fine gain falls, so Icp R2 Kof spreads 1.22 to 1 over the corners. ``make
+       linear`` (schematic) then gives 2.11 to 2.67 MHz at tt, 2.23 to 2.74 MHz at ss and
+       1.72 to 2.19 MHz at ff over N = 16 to 20, with at most 1.32 dB of peaking.
+     - Model bench ``bandwidth_mhz`` and ``peaking_db`` at every N and corner, beside
+       ``linear_bandwidth_mhz``; logic bench divide-change cases.
+   * - 15
+     - The coarse margin was 2.13 at ss, and the settling run there rang near 125 kHz and
+       still drifted 9 ps over its last 0.5 us.
+     - major
+     - C3 raised to 112 pF with Cs at 25 fF, for a margin of 3.86 at ss, 4.63 at tt and
+       5.72 at ff (``make linear``, schematic). The damping of each Cs state is printed.
+     - Model bench ``coarse_margin`` and ``damping_cs1`` to ``damping_cs7``; ``loop`` bench
+       settling run at ss with its Cs figures.
+   * - 16
+     - At ff the whole transistor loop's operating point did not converge, and a wall-clock
+       time-out decided the corner.
+     - major
+     - The oscillator, buffer and divider nodes are seeded from the chain's own operating
+       point at the hand-off controls, both plates of C3 are set and the PFD latches start
+       released, so gmin stepping converges at every corner. A run whose log shows a failed
+       source step, a transient operating point or a time step too small fails at once, and
+       no wall-clock limit decides a run.
+     - ``loop`` bench at ff and ss (schematic); the CPU time of every run is printed
+       (``bench_minutes``).
+   * - 17
+     - V_C was bisected to 0.05%, so the ten-cycle runs started up to 500 kHz off and walked
+       316 ps at tt.
+     - major
+     - V_C is found to 0.005% at the settled V_ctrl (runs ``handoff*``), and the drift of the
+       locked ten-cycle run is printed.
+     - ``loop`` bench ``locked_phase_ps`` and ``locked_drift_ps`` at every corner.
+   * - 18
+     - An extracted ring runs at 0.45 to 0.8 of its schematic, and the top band at ss gave
+       1.28 GHz at V_ref, so a ratio below about 0.76 would leave no band for 1.0 GHz.
+     - blocker
+     - The ring or its band capacitors will be re-sized after the first extraction. The
+       oscillator is not drawn yet.
+     - Model bench ``cold_locked_scaled_0p8`` and ``cold_locked_scaled_0p45`` (logged, not a
+       row); the analog configuration of the drawn oscillator is pending.
+   * - 19
+     - A model error taken over the whole settling run measures static phase differences and
+       the run's length.
+     - major
+     - Each settling sequence is taken less its own final mean and compared over the first
+       3 us; the step runs are compared raw over their ten cycles.
+     - ``loop`` bench ``model_error_pct``.
+   * - 20
+     - A rule that reran the search when N moved more than one step from its search point
+       made the relock from 18 to 19 depend on history.
+     - major
+     - The band table of row 14 replaces that rule.
+     - Model bench ``relock_us`` (the worse of 18 to 19 and 17 to 18 to 19); logic bench
+       divide-change cases.
+   * - 21
+     - With the fine and coarse tails exchanged the coarse margin grows about 400 times, so
+       a fault held to it would not be caught.
+     - major
+     - The fault is held to the model's bandwidth row.
+     - ``[[fault]] tail_swap``, ``fails = "spec:bandwidth"``.
+   * - 22
+     - The fine path worked over part of the pump's range only. The early 14 ns step drove
+       V_ctrl to 0.33 V, below the fine tail's threshold, and the phase recovered at a
+       constant 445 ps a cycle.
+     - major
+     - The fine tails are driven by a resistor-set V-to-I converter (native follower and a
+       15 kohm resistor), so Kof varies by at most 1.17 to 1 over 0.5 to 1.3 V at every
+       corner (``vco`` bench, schematic). The model takes its fine gain from a table over
+       V_ctrl and V_C.
+     - ``vco`` bench ``kof_mhz_per_v_*`` and ``kof_ratio``; ``loop`` bench step runs in both
+       directions against the model (``model_error_pct``).

@@ -27,6 +27,22 @@ them.
    The lowest band sat at 884 MHz at ff, because the low-capacitance corner shrinks the
    band ratio. The unit MIM was raised by 18% and the tails by 10%.
 
+1.4 Fine tails in triode after the V-to-I converter
+   The resistor-set fine path carries about 110 uA a stage at V_ref. That pulled the tail
+   node to about 0.17 V, the fine tails went partly into triode and Koc fell by half
+   (``vco`` bench at tt, Koc 1326 MHz/V against Kof 153 MHz/V). Widening the coarse tail or
+   the pair did not help. A 1 pF MIM on each tail node and a smaller fine copy ratio
+   brought Koc/Kof back to 17 to 22 over the corners.
+
+1.5 Tuning gains read before the fine bias settled
+   The converter's bias node needs about 15 ns after the supply ramp, and the ``vco``
+   bench's 5 ns wait gave Koc 1362 MHz/V and a fine-gain ratio of 2.1 over V_ctrl. The
+   bench now waits 25 ns.
+
+1.6 No band for 1.0 GHz at ff
+   The faster ring left ff with its slowest band at 1.10 GHz at V_ref (``vco`` bench, ff).
+   The band unit capacitor was raised by 1.4 times.
+
 2. Prescaler and divider
 ------------------------
 
@@ -96,6 +112,18 @@ them.
    With the hold capacitors in place, the comparators failed at ±10 mV. The latch nodes
    are now buffered by inverters and the hold capacitors are gone.
 
+4.6 Fine gain spread over the corners
+   With the resistor-set fine path, Kof rose to 173 MHz/V at ss and fell to 91 MHz/V at
+   ff, because the ring's df/dI is about 1.3 MHz/uA at ss and under 0.9 at ff. The V/R
+   pump current follows only the supply, and a beta-multiplier current moves the wrong
+   way. The pump current now comes from a replica of the coarse tail with its gate at
+   VDD/2, whose I R2 is 0.83 at ss and 1.29 at ff against tt, so Icp R2 Kof spreads 1.22
+   to 1 (``make linear`` at the three corners, schematic).
+
+4.7 ff bandwidth too low at the first pump sizing
+   ff gave 1.49 MHz at N = 20 with 1.47 dB of peaking (``make linear``, ff). The replica
+   was widened by 15%.
+
 5. Output buffer
 ----------------
 
@@ -155,8 +183,23 @@ them.
    from 18 to 21.6 kohm was tried and undone: it also lowers the coarse margin, and the
    loop bench's settling run at ss went from 9 ps to 52 ps of drift over its last 0.5 us,
    with the hand-off ringing at about 125 kHz. The fine gain will be raised through Icp,
-   which leaves the coarse margin where it is. Until then bandwidth and peaking stand
-   open, and the settling run at ss does not pass its drift test in 8 us.
+   which leaves the coarse margin where it is (note 4.6).
+
+7.4 Transient operating point at ff
+   The whole transistor loop's operating point did not converge at ff, and ngspice fell
+   back to its transient operating point, which drops every initial condition (V_ctrl
+   0.41 V and vc_int 1.35 V). On the ff pilot deck the ring's two initial conditions alone
+   were enough to make gmin and source stepping fail. The loop decks now hold every node
+   of the oscillator, buffer, prescaler and divider at the chain's own operating point
+   (run ``ring_state``) and set both plates of C3, and a run whose log shows the fallback
+   fails at once.
+
+7.5 Pump kick at the start of the ten-cycle runs
+   The operating point left the PFD's UP latch set, so V_ctrl rose by 77 mV in 15 ns at ff,
+   and the reference source crossed mid-supply 50 ps after each intended edge. The
+   locked run at ff read a phase error of -490 ps and a drift of 395 ps. The PFD latches now
+   start released and the reference edges cross mid-supply on time, and the same run
+   read 20 ps and 5.5 ps.
 
 8. Logic and model
 ------------------
@@ -189,3 +232,17 @@ them.
    flag there reruns the search for the current ratio. The upward drift needs every band
    scaled by 2.35 to reach vc_lo, where no band is in reach, so that case now expects
    cal_fail whenever the tables put the nearest band beyond the count tolerance.
+
+8.5 Model fine gain far from the transistors at ff
+   The first parameter set took the fine tuning curve at V_C = V_ref alone, so the
+   model's Kof at the lock points was 41 to 69% below the transistors' at ff (chain runs
+   at N = 16 and 20 in the model bench's parameter step), and its bandwidth came out the
+   same at every N. The ring's fine gain falls as the coarse current grows. The parameter
+   step now measures the curve at every V_C point of the band table and the model
+   interpolates in both, which brought the two within 8.5% at every corner.
+
+8.6 Bandwidth fault read as a crash
+   With the fine and coarse tail widths exchanged, the band for N = 18 had no lock point
+   in its V_C table and the model bench stopped with an error, which voids every figure
+   of the run. A ratio with no lock point now gives a bandwidth of zero and a relock time
+   that is not reached, so the bandwidth row fails and the other figures stand.

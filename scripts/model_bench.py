@@ -3,6 +3,7 @@
 # model_bench.py    Loop figures of the real-number model
 # ============================================================================
 
+import math
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -98,8 +99,19 @@ def run_model(workdir, params_path, corner):
             figure("linear_peaking_db", check["peaking_db"], f"linear check N {divide}")
         return action
 
+    # A ratio whose band cannot reach its target has no lock point and so no
+    # closed-loop response: its bandwidth is given as zero, which fails the row.
+    def no_lock(divide, action):
+        def guarded():
+            try:
+                action()
+            except model_run.NoLockPoint as error:
+                log(f"N {divide}: {error}, so the loop has no lock point there")
+                figure("bandwidth_mhz", 0.0, f"no lock point at N {divide}")
+        return guarded
+
     for divide in DIVIDES:
-        part(f"transfer N {divide}", response(divide))
+        part(f"transfer N {divide}", no_lock(divide, response(divide)))
 
     # Relock from 18 to 19, and from 17 through 18 to 19
     def relock():
@@ -110,7 +122,14 @@ def run_model(workdir, params_path, corner):
                 f"up to {case['cs_max']} Cs")
         figure("relock_us", found["relock_s"] * 1e6, "model relock, worse case")
 
-    part("relock", relock)
+    def relock_or_none():
+        try:
+            relock()
+        except model_run.NoLockPoint as error:
+            log(f"relock: {error}, so the loop cannot relock")
+            figure("relock_us", math.inf, "no lock point for the relock")
+
+    part("relock", relock_or_none)
 
     # Coarse loop
     def coarse():

@@ -53,6 +53,10 @@ class ModelError(RuntimeError):
     pass
 
 
+class NoLockPoint(ModelError):
+    """The band's tables hold no V_C at which the oscillator meets the target."""
+
+
 # ----------------------------------------------------------------------------
 # Parameter files
 # ----------------------------------------------------------------------------
@@ -194,7 +198,7 @@ def lock_vc(values, band, target_hz):
     f_low = band_frequency(values, band, low, vref)
     f_high = band_frequency(values, band, high, vref)
     if not min(f_low, f_high) <= target_hz <= max(f_low, f_high):
-        raise ModelError(f"band {band} does not reach {target_hz / 1e6:.1f} MHz over its V_C table")
+        raise NoLockPoint(f"band {band} does not reach {target_hz / 1e6:.1f} MHz over its V_C table")
     rising = f_high > f_low
     for _ in range(60):
         middle = 0.5 * (low + high)
@@ -563,8 +567,23 @@ def relock(params_path, workdir):
 # Step runs
 # ----------------------------------------------------------------------------
 
-def step_run(params_path, workdir, initial, ref_edges_s, divide, band):
-    """The model from a given state, fed the given reference edges; one record a reference edge."""
+def paired_errors(ref_edges, fb_edges, period):
+    """fb minus ref edge by edge in order, from the first fb edge after half a period before
+    the first reference edge; NaN where the fb edges run out."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    following = fb_edges[fb_edges >= ref_edges[0] - period / 2] if ref_edges.size else fb_edges
+    errors = np.full(ref_edges.shape, np.nan)
+    count = min(ref_edges.size, following.size)
+    errors[:count] = following[:count] - ref_edges[:count]
+    return errors
+
+
+def step_run(params_path, workdir, initial, ref_edges_s, divide, band, paired=False):
+    """The model from a given state, fed the given reference edges; one record a reference edge.
+
+    With paired, the fb edges are taken in order against the reference edges, so that a
+    step of more than half a period keeps its sign."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     edges = np.asarray(ref_edges_s, dtype=float)
@@ -588,6 +607,6 @@ def step_run(params_path, workdir, initial, ref_edges_s, divide, band):
     if ref.size != edges.size or states.shape[0] != edges.size:
         raise ModelError(f"the step bench gave {ref.size} of {edges.size} reference edges")
     period = float(np.median(np.diff(edges)))
-    errors = nearest_errors(ref, fb, period)
+    errors = paired_errors(ref, fb, period) if paired else nearest_errors(ref, fb, period)
     return [{"time_s": float(t), "error_s": float(e), "vctrl": float(s[1]), "vc": float(s[2]),
              "cs_units": int(s[5])} for t, e, s in zip(ref, errors, states)]

@@ -332,3 +332,22 @@ def test_model_bandwidth_agrees_with_the_linear_loop(tmp_path, divide):
     expected = linear.figures(model_run.linear_values(values, divide))["bandwidth_hz"]
     found = model_run.transfer(TYPICAL, divide, tmp_path)["bandwidth_hz"]
     assert found == pytest.approx(expected, rel=0.15)
+
+
+# ----------------------------------------------------------------------------
+# Errors paired in order
+# ----------------------------------------------------------------------------
+
+def test_paired_errors_keep_a_late_step_beyond_half_a_period():
+    ref = np.array([0.0, 20e-9, 40e-9])
+    fb = np.array([-30e-9, 14e-9, 33e-9, 51e-9])
+    errors = model_run.paired_errors(ref, fb, 20e-9)
+    assert np.allclose(errors, [14e-9, 13e-9, 11e-9])
+
+
+def test_paired_errors_keep_an_early_step_and_mark_missing_edges():
+    ref = np.array([20e-9, 40e-9, 60e-9])
+    fb = np.array([12e-9, 35e-9])
+    errors = model_run.paired_errors(ref, fb, 20e-9)
+    assert np.allclose(errors[:2], [-8e-9, -5e-9])
+    assert np.isnan(errors[2])

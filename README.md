@@ -32,11 +32,11 @@ kit's devices. The table lists them.
 
 | Block | File | Function |
 |---|---|---|
-| bias | `analog/bias.spice` | beta-multiplier reference, V/R pump current, V_ref and window thresholds |
+| bias | `analog/bias.spice` | beta-multiplier reference, pump current from a coarse-tail replica, V_ref and window thresholds |
 | pfd | `analog/pfd.spice` | NAND phase-frequency detector with a reset delay |
 | cp | `analog/cp.spice` | current-steering charge pump with a replica-biased dummy branch |
 | lf | `analog/lf.spice` | third-order fine filter and the V_C low-pass, res_high_po and cap_mim_m3_1 |
-| vco | `analog/vco.spice` | three-stage differential ring, fine and coarse tails, 4-bit MIM band |
+| vco | `analog/vco.spice` | three-stage differential ring, V-to-I fine path, coarse tails, 4-bit MIM band |
 | buf | `analog/buf.spice` | self-biased differential-to-CMOS buffer for clk_out and the prescaler |
 | presc | `analog/presc.spice` | TSPC 2/3 dual-modulus prescaler |
 | div | `analog/div.spice` | pulse-swallow counters, N = 16 + nsel |
@@ -47,6 +47,13 @@ kit's devices. The table lists them.
 | vcwin | `analog/vcwin.spice` | clocked window comparators on the integrator output |
 | scint | `analog/scint.spice` | adaptive integrator (parent) |
 | cuplin | `analog/cuplin.spice` | whole loop (parent) |
+
+The control logic is synthesisable SystemVerilog in `logic/`, on the reference clock: a
+start-up sequencer, a frequency-count band search that fills a band table for every
+divide ratio, a V_C window monitor, lock detection and a register block, whose map is in
+`doc/registers.rst`. The real-number model of the loop, `model/cuplin_model.sv`, takes
+its parameters from block simulations at each corner (`scripts/params.py`) and runs in
+Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
@@ -105,10 +112,15 @@ make test      # the unit tests and the whole sign-off run
 ```
 
 `.ci/run` installs the packages that these need and runs `make test`. Each block's own
-testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or `make benches`),
-`make linear` gives the loop's bandwidth and peaking from the measured block values, and
+testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or `make benches`).
+`make model` runs the logic bench and the model bench (parameters measured at the corner,
+then bandwidth, peaking, relock, coarse margin and cold start on the model). `make linear`
+gives the loop's bandwidth and peaking from the block benches by linear analysis, and
 `make loop-full` runs the whole transistor loop through its settling, which the pilot run
-projects at about four and a half hours at the typical corner. `CORNER=ss` or `CORNER=ff` selects another corner.
+projects at about four and a half hours at the typical corner. `CORNER=ss` or `CORNER=ff`
+selects another corner. `make crossings` runs every block bench once at the range
+crossings (slow and cold, fast and hot at 1.71 V, passives crossed against transistors),
+outside CI, and writes its summary to `build/crossings/summary.txt`.
 
 The project needs these tools on the machine:
 
@@ -116,6 +128,9 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off command; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 | every simulation, one thread a run |
+| Icarus Verilog 13 | the model, the logic bench and the reset test |
+| Verilator 5 | lint of the logic |
+| Yosys with `read_slang` | synthesis check of the logic (no latch, no unknown cell) |
 | SKY130 PDK under `PDK_ROOT` | device models (`sky130A`) |
 | Python 3 with NumPy and pytest | measurement code and tests |
 
