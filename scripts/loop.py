@@ -23,14 +23,20 @@ PERIOD = 1 / FREF
 DIVIDE = 20
 TARGET = DIVIDE * FREF
 WINDOW_V = 0.15
-SIM_TIMEOUT_S = 1200
-FULL_TIMEOUT_S = 6 * 3600
+WORKERS = 2
+
+# Preset and hand-off searches
+PRESET_TOLERANCE = 5e-4
+HANDOFF_TOLERANCE = 5e-5
+HANDOFF_BRACKET_V = 0.01
+HANDOFF_STOP_S = 55e-9
 
 # Settling run
 PHASE_ERROR_S = 2e-9
 SETTLE_STOP_S = 8e-6
 SETTLE_WINDOW_S = 0.5e-6
 SETTLE_DRIFT_S = 5e-12
+QUIET_S = 2e-9
 
 # Ten-cycle runs
 CYCLES = 10
@@ -40,6 +46,18 @@ WIDTH_MARGIN = 0.3
 STEP_S = 14e-9
 ALIGN_AFTER_S = 45e-9
 PILOT_S = 100e-9
+# The operating point may leave a PFD latch set, which pumps until the next
+# edge, so both latches start released (reference low, divided clock high).
+PFD_IDLE = ("xpfd.upl", "xpfd.dnl")
+
+# Model comparison
+COMPARE_WINDOW_S = 3e-6
+
+# ngspice gives up on the operating point or the time step with these lines.
+# The transient operating point that follows a failed source stepping drops
+# every .ic, so it counts as a failure too.
+FATAL = ("source stepping failed", "Transient op started", "imestep too small",
+         "Too many iterations without convergence", "simulation(s) aborted")
 
 
 def log(text):
@@ -50,6 +68,37 @@ def log(text):
 def figure(name, value, run):
     print(f"{name} = {value:.6g}", flush=True)
     log(f"{name} from run {run}")
+
+
+def fatal_line(text):
+    """The first line of an ngspice log that shows a run which cannot converge."""
+    for line in text.splitlines():
+        if any(pattern in line for pattern in FATAL):
+            return line.strip()
+    return None
+
+
+def initial_solution(text):
+    """Node voltages of the 'Initial Transient Solution' table of an ngspice log."""
+    if "Initial Transient Solution" not in text:
+        raise RuntimeError("the log holds no initial transient solution")
+    lines = text.split("Initial Transient Solution", 1)[1].splitlines()
+    nodes = {}
+    for line in lines[2:]:
+        fields = line.split()
+        if not fields or set(fields[0]) <= {"-"} or fields[0] == "Node":
+            continue
+        if len(fields) != 2:
+            break
+        if "#" in fields[0]:
+            continue
+        try:
+            nodes[fields[0]] = float(fields[1])
+        except ValueError as error:
+            raise RuntimeError(f"garbled operating point line {line!r}") from error
+    if not nodes:
+        raise RuntimeError("the initial transient solution is empty")
+    return nodes
 
 
 class Bench:
@@ -68,7 +117,7 @@ class Bench:
     # Simulation
     # ------------------------------------------------------------------------
 
-    def simulate(self, template, name, values, timeout=SIM_TIMEOUT_S):
+    def simulate(self, template, name, values):
         text = (DECKS / template).read_text()
         values = dict(values, HEADER=self.header, NETLIST=self.netlist, ROOT=str(ROOT),
                       OUT=f"{name}.dat")
@@ -80,13 +129,28 @@ class Bench:
         deck = self.dir / f"{name}.sp"
         deck.write_text(text)
 
+        # The log is watched so that a run which cannot converge stops at once
+        log_path = self.dir / f"{name}.log"
+        log_path.unlink(missing_ok=True)
         start = time.monotonic()
-        result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", deck.name],
-                                cwd=self.dir, timeout=timeout,
-                                stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "-o", log_path.name, deck.name],
+                                   cwd=self.dir, stdout=subprocess.DEVNULL,
+                                   stderr=subprocess.STDOUT)
+        failure = None
+        while process.poll() is None:
+            time.sleep(1.0)
+            if log_path.exists():
+                failure = fatal_line(log_path.read_text(errors="replace"))
+                if failure:
+                    process.kill()
+                    break
+        process.wait()
         seconds = time.monotonic() - start
-        log_text = (self.dir / f"{name}.log").read_text(errors="replace")
-        if result.returncode != 0 or "rror" in log_text or "aborted" in log_text:
+        log_text = log_path.read_text(errors="replace") if log_path.exists() else ""
+        failure = failure or fatal_line(log_text)
+        if failure:
+            raise RuntimeError(f"{name}: does not converge ({failure}), see {name}.log")
+        if process.returncode != 0 or "rror" in log_text or "aborted" in log_text:
             raise RuntimeError(f"{name}: ngspice failed, see {name}.log")
         self.runs += 1
         return self.dir / f"{name}.dat", seconds
@@ -95,19 +159,34 @@ class Bench:
     # Open-loop chain
     # ------------------------------------------------------------------------
 
-    def chain(self, name, band, vc, vctrl=None, stop=35e-9, divided=False):
+    def control_bits(self, band):
         bits = {f"BAND{bit}": self.vdd * ((band >> bit) & 1) for bit in range(4)}
         nsel = DIVIDE - 16
         bits.update({f"NSEL{bit}": self.vdd * ((nsel >> bit) & 1) for bit in range(3)})
+        return bits
+
+    def chain(self, name, band, vc, vctrl=None, stop=35e-9, divided=False):
         path, _ = self.simulate("chain.sp", name, dict(
-            bits, VCTRL=self.vref if vctrl is None else vctrl, VC=vc, STOP=stop,
-            MAXSTEP="10p"))
+            self.control_bits(band), VCTRL=self.vref if vctrl is None else vctrl, VC=vc,
+            STOP=stop, MAXSTEP="10p"))
         t, v = measure.read_wrdata(path, ["clk_out", "fb"])
         if divided:
             edges = measure.edges_between(measure.crossings(t, v["fb"], self.vref), 15e-9, stop)
             return measure.frequency(edges) * DIVIDE
         edges = measure.edges_between(measure.crossings(t, v["clk_out"], self.vref), 15e-9, stop)
         return measure.frequency(edges)
+
+    def chain_state(self, name, band, vc, vctrl):
+        """Operating point of the oscillator, buffer and divider, ring nodes apart.
+
+        Held as initial conditions in the whole loop, these nodes take the ring and the
+        dynamic divider out of the loop's operating point, which then converges at ff."""
+        self.simulate("chain.sp", name, dict(
+            self.control_bits(band), VCTRL=vctrl, VC=vc, STOP="10p", MAXSTEP="10p"))
+        nodes = initial_solution((self.dir / f"{name}.log").read_text(errors="replace"))
+        controls = {"vdd", "vctrl", "vc"} | {f"band{bit}" for bit in range(4)} \
+            | {f"nsel{bit}" for bit in range(3)}
+        return {node: value for node, value in nodes.items() if node not in controls}
 
     def band_search(self):
         cache = {}
@@ -134,9 +213,28 @@ class Bench:
         def at(vc):
             return self.chain(f"bisect{next(steps):02d}", band, vc)
 
-        vc, f = measure.bisect(at, self.vref - WINDOW_V, self.vref + WINDOW_V,
-                               TARGET, 5e-4 * TARGET)
-        return vc, f
+        return measure.regula_falsi(at, self.vref - WINDOW_V, self.vref + WINDOW_V,
+                                    TARGET, PRESET_TOLERANCE * TARGET)
+
+    def handoff_vc(self, band, vctrl, guess):
+        """V_C for 1.0 GHz at the settled V_ctrl, near the settled V_C."""
+        steps = iter(range(100))
+
+        def at(vc):
+            f = self.chain(f"handoff{next(steps):02d}", band, vc, vctrl, HANDOFF_STOP_S)
+            log(f"hand-off V_C {vc:.5f} V: {f / 1e6:.4f} MHz")
+            return f
+
+        low = max(guess - HANDOFF_BRACKET_V, self.vref - WINDOW_V)
+        high = min(guess + HANDOFF_BRACKET_V, self.vref + WINDOW_V)
+        try:
+            return measure.regula_falsi(at, low, high, TARGET, HANDOFF_TOLERANCE * TARGET)
+        except measure.MeasureError as error:
+            if "bracketed" not in str(error):
+                raise
+        log("hand-off V_C outside the bracket, searching the whole window")
+        return measure.regula_falsi(at, self.vref - WINDOW_V, self.vref + WINDOW_V,
+                                    TARGET, HANDOFF_TOLERANCE * TARGET)
 
     # ------------------------------------------------------------------------
     # Settling run
@@ -151,35 +249,51 @@ class Bench:
             CIN_FINE="20f", CIN_COARSE="150f",
             IC=" ".join(f"v({node})={value:.6f}" for node, value in ic.items()),
             STOP=SETTLE_STOP_S, MAXSTEP="250p"))
-        t, v = measure.read_wrdata(path, ["ref", "fb", "vctrl", "vc", "vc_int", "c2"])
+        names = ["ref", "fb", "vctrl", "vc", "vc_int", "c2", "cp_out", "vg", "en1", "en2", "en3"]
+        t, v = measure.read_wrdata(path, names)
         ref = measure.crossings(t, v["ref"], self.vref)
         fb = measure.crossings(t, v["fb"], self.vref)
         times, errors = measure.phase_errors(ref, fb, PERIOD)
-        final = {node: float(v[node][-1]) for node in ("vctrl", "vc", "vc_int", "c2")}
-        final["cp_out"] = final["vctrl"]
-        final["xscint.vg"] = self.vref
-        return times, errors, final, seconds
+
+        # State while the reference is low, away from the pump and sampling edges
+        quiet = t[-1] - QUIET_S
+        final = {node: float(np.interp(quiet, t, v[node]))
+                 for node in ("vctrl", "cp_out", "c2", "vc", "vc_int")}
+        final["xscint.vg"] = float(np.interp(quiet, t, v["vg"]))
+        units = cs_states(t, v, times, self.vref)
+        return times, errors, final, units, seconds
 
     # ------------------------------------------------------------------------
     # Whole loop on transistors
     # ------------------------------------------------------------------------
 
-    def closed(self, name, band, ic, ref_edges, pump_on, stop, probes=(), maxstep="10p",
-               timeout=SIM_TIMEOUT_S):
-        bits = {f"BAND{bit}": self.vdd * ((band >> bit) & 1) for bit in range(4)}
-        nsel = DIVIDE - 16
-        bits.update({f"NSEL{bit}": self.vdd * ((nsel >> bit) & 1) for bit in range(3)})
-        # The ring nodes start apart, which also gives the operating point a foothold
-        ic = dict(ic, outp=1.3, outn=0.5)
+    def closed(self, name, band, ic, ring, ref_edges, pump_on, stop, probes=(),
+               maxstep="10p"):
+        pfd = re.search(r"^\.subckt\s+pfd\s.*?^\.ends", Path(self.netlist).read_text(),
+                        re.M | re.S | re.I)
+        for node in PFD_IDLE:
+            if not pfd or not re.search(rf"\s{node.split('.')[-1]}\s", pfd.group(0)):
+                raise RuntimeError(f"{name}: the PFD has no node {node}")
+        ic = dict(ic, **{node: self.vdd for node in PFD_IDLE})
+        conditions = [f"v(xdut.{node})={value:.6g}" for node, value in ic.items()]
+        conditions += [f"v({node if node == 'clk_out' else 'xdut.' + node})={value:.6g}"
+                       for node, value in ring.items()]
         path, seconds = self.simulate("closed.sp", name, dict(
-            bits, REF_PWL=reference_pwl(ref_edges, self.vdd, stop),
-            CPEN="{vdd}" if pump_on else "0",
-            IC=" ".join(f"v(xdut.{node})={value:.6f}" for node, value in ic.items()),
-            STOP=stop, MAXSTEP=maxstep, PROBES=" ".join(vector for _, vector in probes)),
-            timeout)
+            self.control_bits(band), REF_PWL=reference_pwl(ref_edges, self.vdd, stop),
+            CPEN="{vdd}" if pump_on else "0", IC=" ".join(conditions),
+            STOP=stop, MAXSTEP=maxstep, PROBES=" ".join(vector for _, vector in probes)))
         names = ["ref", "fb", "clk_out", "vctrl", "vc", "isup"] + [name for name, _ in probes]
         t, v = measure.read_wrdata(path, names)
         return t, v, seconds
+
+
+def cs_states(t, v, ref_edges, vref):
+    """Sampling capacitance in Cs units in each cycle, read from the three decisions."""
+    used = []
+    for edge in ref_edges:
+        index = min(np.searchsorted(t, edge + PERIOD / 4), len(t) - 1)
+        used.append(1 + 2 * sum(int(v[f"en{k}"][index] > vref) for k in (1, 2, 3)))
+    return used
 
 
 def sampling_capacitance(t, v, ref_edges, errors, vref):
@@ -189,11 +303,10 @@ def sampling_capacitance(t, v, ref_edges, errors, vref):
     sets the cycle it ends in, and a late fb's pulse sets the next one. A width within
     the delay cells' tolerance of a threshold may go either way, so such a cycle has
     no expectation."""
-    used, expected = [], []
+    used = cs_states(t, v, ref_edges, vref)
+    expected = []
     previous = 0.0
-    for edge, error in zip(ref_edges, errors):
-        index = min(np.searchsorted(t, edge + PERIOD / 4), len(t) - 1)
-        used.append(1 + 2 * sum(int(v[f"en{k}"][index] > vref) for k in (1, 2, 3)))
+    for error in errors:
         width = max(-min(error, 0.0), max(previous, 0.0))
         near = any(abs(width - w) < WIDTH_MARGIN * w for w in WIDTHS_S)
         expected.append(None if near else 1 + 2 * sum(int(width > w) for w in WIDTHS_S))
@@ -202,12 +315,14 @@ def sampling_capacitance(t, v, ref_edges, errors, vref):
 
 
 def reference_pwl(edges, vdd, stop, edge=100e-12):
-    """Rising edges at `edges`, high for half the gap to the next edge, at most 10 ns."""
+    """Rising edges crossing mid-supply at `edges`, high for half the gap to the next edge,
+    at most 10 ns."""
     points = [(0.0, 0.0)]
     edges = list(edges)
-    for index, rise in enumerate(edges):
-        after = edges[index + 1] if index + 1 < len(edges) else rise + PERIOD
-        high = min(PERIOD / 2, (after - rise) / 2)
+    for index, crossing in enumerate(edges):
+        rise = crossing - edge / 2
+        after = edges[index + 1] if index + 1 < len(edges) else crossing + PERIOD
+        high = min(PERIOD / 2, (after - crossing) / 2)
         points += [(rise, 0.0), (rise + edge, vdd), (rise + high, vdd), (rise + high + edge, 0.0)]
     points.append((stop, 0.0))
     return " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
@@ -224,7 +339,7 @@ def preset(bench):
     figure("preset_band", band, "band search")
     figure("preset_vc_v", vc0, "bisect")
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         fine_up = pool.submit(bench.chain, "kof_up", band, vc0, bench.vref + 0.05)
         fine_down = pool.submit(bench.chain, "kof_down", band, vc0, bench.vref - 0.05)
         coarse_up = pool.submit(bench.chain, "koc_up", band, vc0 + 0.01)
@@ -240,12 +355,12 @@ def preset(bench):
     return band, vc0, kof, koc, preset_error
 
 
-def align(bench, band, ic, name):
+def align(bench, band, ic, ring, name):
     """Divided-clock edges of the loop held open, and the first one after start-up.
 
     The reference is held low and the pump is off, so nothing moves the controls and
     the ten-cycle runs, fed reference edges at these times, repeat this run's edges."""
-    t, v, seconds = bench.closed(name, band, ic, [], False, PILOT_S)
+    t, v, seconds = bench.closed(name, band, ic, ring, [], False, PILOT_S)
     fb = measure.crossings(t, v["fb"], bench.vref)
     later = fb[fb >= ALIGN_AFTER_S]
     if len(later) == 0:
@@ -267,13 +382,13 @@ def full(bench):
     band, vc0, _, _, _ = preset(bench)
     ic = {"vctrl": bench.vref, "cp_out": bench.vref, "c2": bench.vref, "vc_int": vc0, "vc": vc0,
           "xscint.vg": bench.vref}
-    fb, anchor_fb, _ = align(bench, band, ic, "full_align")
+    ring = bench.chain_state("full_ring", band, vc0, bench.vref)
+    fb, anchor_fb, _ = align(bench, band, ic, ring, "full_align")
     anchor = anchor_fb - PHASE_ERROR_S
     stop = anchor + SETTLE_STOP_S
     edges = reference_edges(fb, anchor_fb, PHASE_ERROR_S, int(SETTLE_STOP_S / PERIOD))
     # 50 steps an oscillator cycle, the least that holds frequency, to keep it to hours
-    t, v, seconds = bench.closed("full", band, ic, edges, True, stop, maxstep="20p",
-                                 timeout=FULL_TIMEOUT_S)
+    t, v, seconds = bench.closed("full", band, ic, ring, edges, True, stop, maxstep="20p")
     ref = measure.crossings(t, v["ref"], bench.vref)
     times, errors = measure.phase_errors(measure.edges_between(ref, anchor - 1e-9, stop),
                                          measure.crossings(t, v["fb"], bench.vref), PERIOD)
@@ -284,16 +399,93 @@ def full(bench):
     return 0
 
 
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+def model_parameters(bench):
+    """Model parameters measured at this corner, written to the run folder."""
+    import params
+
+    values = params.measure(bench.dir, bench.header, bench.netlist, bench.vdd, bench.corner)
+    path = bench.dir / "model.params"
+    params.write(values, path, bench.corner)
+    log(f"model parameters in {path.name}")
+    return path
+
+
+def model_only(bench):
+    import model_bench
+    import model_run
+    import params
+
+    path = model_parameters(bench)
+    params.report(model_run.read_params(path))
+    return model_bench.run_model(bench.dir, path, bench.corner)
+
+
+def model_comparison(bench, params_path, band, settle_run, steps):
+    """model_error_pct and model_cs_mismatches against the settling and step runs."""
+    import model_run
+
+    workdir = bench.dir / "model_runs"
+    errors = {}
+
+    # Settling run: same start, same reference edges moved to start one period in
+    times, transistor, initial = settle_run
+    shift = PERIOD - times[0]
+    records = model_run.step_run(params_path, workdir, dict(initial, phase0_s=transistor[0]),
+                                 list(times + shift), DIVIDE, band)
+    model = np.array([record["error_s"] for record in records])
+    if len(model) != len(transistor):
+        raise RuntimeError(f"the model gave {len(model)} of {len(transistor)} settling cycles")
+    errors["settle"] = measure.settle_error(times, transistor, model, COMPARE_WINDOW_S,
+                                            SETTLE_WINDOW_S)
+    log(f"model against settle: {100 * errors['settle']:.1f}%")
+
+    # Step runs: raw over their ten cycles, from the same state and edges
+    mismatches = 0
+    for case, (edges, anchor_fb, phase0, step_errors, used, state) in steps.items():
+        shift = PERIOD - anchor_fb
+        records = model_run.step_run(params_path, workdir, dict(state, phase0_s=phase0),
+                                     [edge + shift for edge in edges], DIVIDE, band,
+                                     paired=True)
+        picked = records[1:1 + len(step_errors)]
+        if len(picked) != len(step_errors):
+            raise RuntimeError(f"the model gave {len(picked)} of {len(step_errors)} {case} cycles")
+        model = measure.unwrap_errors([record["error_s"] for record in picked], PERIOD,
+                                      step_errors[0])
+        errors[case] = measure.relative_rms(step_errors, model)
+        units = [record["cs_units"] for record in picked]
+        mismatches += sum(1 for a, b in zip(used, units) if a != b)
+        log(f"model {case} step phase errors in ps: " + " ".join(f"{e * 1e12:.0f}" for e in model))
+        log(f"model {case} step sampling capacitance in Cs: {units}, transistors {used}")
+        log(f"model against ten_{case}: {100 * errors[case]:.1f}%")
+
+    worst = max(errors, key=errors.get)
+    figure("model_error_pct", 100 * errors[worst], f"{worst} against the model")
+    figure("model_cs_mismatches", mismatches, "ten_late and ten_early against the model")
+
+
+# ----------------------------------------------------------------------------
+# Loop bench
+# ----------------------------------------------------------------------------
+
 def main():
     bench = Bench()
     started = time.monotonic()
     log(f"corner {bench.corner}, {bench.vdd} V, N {DIVIDE}, target {TARGET / 1e6:.0f} MHz")
     if "--full" in sys.argv[1:]:
         return full(bench)
+    if "--model" in sys.argv[1:]:
+        return model_only(bench)
 
     band, vc0, kof, koc, preset_error = preset(bench)
+
     # Settling run, fitted oscillator and divider
-    times, errors, final, settle_s = bench.settle(band, vc0, kof, koc)
+    start = {"vctrl": bench.vref, "c2": bench.vref, "cp_out": bench.vref, "vc_int": vc0,
+             "vc": vc0}
+    times, errors, final, units, settle_s = bench.settle(band, vc0, kof, koc)
     drift = measure.drift(times, errors, SETTLE_WINDOW_S)
     last = times >= times[-1] - SETTLE_WINDOW_S
     static_phase = float(np.mean(errors[last]))
@@ -304,14 +496,23 @@ def main():
     else:
         log(f"static phase not given: the settling run still drifts, mean {static_phase * 1e12:.1f} ps")
     figure("settle_minutes", settle_s / 60, "settle")
+    # The first cycle's decisions come from the operating point, not from a pulse
+    last_units = [u for u, keep in zip(units, last) if keep]
+    figure("settle_cs_max", max(units[1:]), "settle")
+    figure("settle_cs_extra_cycles", sum(1 for u in last_units if u > 1), "settle, last 0.5 us")
     log(f"settled state: " + ", ".join(f"{k} {v:.4f} V" for k, v in final.items()))
 
+    # Hand-off: V_C for 1.0 GHz at the settled V_ctrl, ring state there
+    vc_handoff, f_handoff = bench.handoff_vc(band, final["vctrl"], final["vc"])
+    figure("handoff_vc_v", vc_handoff, "handoff")
+    figure("handoff_error_pct", 100 * (f_handoff - TARGET) / TARGET, "handoff")
+    ring = bench.chain_state("ring_state", band, vc_handoff, final["vctrl"])
+    ic = dict(final, vc=vc_handoff, vc_int=vc_handoff)
+
     # Pilot of the whole transistor loop, pump off, for alignment
-    ic = dict(final)
-    pilot_fb, anchor_fb, pilot_s = align(bench, band, ic, "pilot")
+    pilot_fb, anchor_fb, pilot_s = align(bench, band, ic, ring, "pilot")
     anchor = anchor_fb - static_phase
-    projection = pilot_s * (SETTLE_STOP_S / PILOT_S) / 60
-    figure("pilot_projection_min", projection, "pilot")
+    figure("pilot_projection_min", pilot_s * (SETTLE_STOP_S / PILOT_S) / 60, "pilot")
 
     # Ten-cycle runs: locked, late and early steps
     base = reference_edges(pilot_fb, anchor_fb, static_phase, CYCLES + 2)
@@ -322,13 +523,13 @@ def main():
         return [edge + (step if index > first else 0.0) for index, edge in enumerate(base)]
 
     cases = {"locked": 0.0, "late": -STEP_S, "early": STEP_S}
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        futures = {case: pool.submit(bench.closed, f"ten_{case}", band, ic, shifted(step),
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {case: pool.submit(bench.closed, f"ten_{case}", band, ic, ring, shifted(step),
                                      True, stop + max(step, 0.0), ENABLES)
                    for case, step in cases.items()}
         results = {case: future.result() for case, future in futures.items()}
 
-    # Locked run: count, frequency, power, spur
+    # Locked run: count, frequency, drift, power, spur
     t, v, _ = results["locked"]
     ref = measure.crossings(t, v["ref"], bench.vref)
     window = measure.edges_between(ref, anchor - 1e-9, stop)[:CYCLES + 1]
@@ -340,12 +541,17 @@ def main():
     keep = (t >= window[0]) & (t <= window[-1])
     power = -measure.time_average(t[keep], v["isup"][keep]) * bench.vdd
     spur = measure.spur_dbc(t[keep], v["clk_out"][keep], TARGET, FREF)
-    _, locked_errors = measure.phase_errors(window, measure.crossings(t, v["fb"], bench.vref), PERIOD)
+    locked_times, locked_errors = measure.phase_errors(
+        window, measure.crossings(t, v["fb"], bench.vref), PERIOD)
     log(f"counts per reference cycle (run ten_locked): {counts}")
+    log("locked phase errors in ps (run ten_locked): "
+        + " ".join(f"{e * 1e12:.0f}" for e in locked_errors))
     figure("count_min", min(counts), "ten_locked")
     figure("count_max", max(counts), "ten_locked")
     figure("frequency_error_pct", frequency_error, "ten_locked")
     figure("locked_phase_ps", measure.worst_magnitude(locked_errors) * 1e12, "ten_locked")
+    figure("locked_drift_ps", measure.drift(locked_times, locked_errors, CYCLES * PERIOD) * 1e12,
+           "ten_locked")
     figure("power_mw", power * 1e3, "ten_locked")
     if settled:
         figure("spur_dbc", spur, "ten_locked")
@@ -353,7 +559,7 @@ def main():
         log(f"spur not given: the loop had not settled, {spur:.1f} dBc in run ten_locked")
 
     # Step runs: the correction must have the right sign
-    corrects = {}
+    steps = {}
     for case in ("late", "early"):
         t, v, _ = results[case]
         ref = measure.crossings(t, v["ref"], bench.vref)
@@ -364,7 +570,7 @@ def main():
         sign = 1.0 if case == "late" else -1.0
         vctrl_move = float(v["vctrl"][-1] - v["vctrl"][np.searchsorted(t, window[0])])
         shrinks = abs(step_errors[-1]) < abs(step_errors[0]) and sign * step_errors[0] > 0
-        corrects[case] = int(shrinks and sign * vctrl_move > 0)
+        corrects = int(shrinks and sign * vctrl_move > 0)
         log(f"{case} step phase errors in ps (run ten_{case}): "
             + " ".join(f"{e * 1e12:.0f}" for e in step_errors))
         used, expected = sampling_capacitance(t, v, window, step_errors, bench.vref)
@@ -373,12 +579,21 @@ def main():
         mismatches = sum(1 for u, e in zip(used, expected) if e is not None and u != e)
         figure(f"step_{case}_cs_max", max(used), f"ten_{case}")
         figure(f"step_{case}_cs_mismatches", mismatches, f"ten_{case}")
-        figure(f"step_{case}_corrects", corrects[case], f"ten_{case}")
+        figure(f"step_{case}_corrects", corrects, f"ten_{case}")
         figure(f"step_{case}_vctrl_mv", vctrl_move * 1e3, f"ten_{case}")
+
+        # The model starts on this run's divided edge at the anchor
+        at_anchor = float(fb[np.argmin(np.abs(fb - anchor_fb))])
+        steps[case] = (shifted(cases[case])[first:], anchor_fb, at_anchor - anchor_fb,
+                       step_errors, used, {key: ic[key] for key in start})
 
     locked = (settled and min(counts) == DIVIDE and max(counts) == DIVIDE
               and abs(frequency_error) < 0.1 and abs(preset_error) < 0.1)
     figure("locked", int(locked), "settle and ten_locked")
+
+    # Model from the same states and reference edges
+    params_path = model_parameters(bench)
+    model_comparison(bench, params_path, band, (times, errors, start), steps)
     figure("bench_minutes", (time.monotonic() - started) / 60, "all")
     return 0
 

@@ -161,6 +161,58 @@ def worst_magnitude(values):
 
 
 # ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+
+def relative_rms(reference, other):
+    """rms of (other - reference) over rms of reference, cycle by cycle."""
+    reference = np.asarray(reference, dtype=float)
+    other = np.asarray(other, dtype=float)
+    if reference.size == 0 or reference.shape != other.shape:
+        raise MeasureError(f"sequences of {reference.size} and {other.size} values")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(other))):
+        raise MeasureError("a sequence holds a value that is not finite")
+    scale = math.sqrt(float(np.mean(reference ** 2)))
+    if scale == 0.0:
+        raise MeasureError("the reference sequence is zero")
+    return math.sqrt(float(np.mean((other - reference) ** 2))) / scale
+
+
+def less_final_mean(times, values, final):
+    """values less their own mean over the last `final` seconds."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size == 0 or times.shape != values.shape:
+        raise MeasureError("times and values must be equal and not empty")
+    last = times >= times[-1] - final
+    return values - float(np.mean(values[last]))
+
+
+def settle_error(times, transistor, model, window, final):
+    """Relative rms difference over the first `window` seconds, each less its final mean."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise MeasureError("no cycles to compare")
+    transistor = less_final_mean(times, transistor, final)
+    model = less_final_mean(times, model, final)
+    early = times < times[0] + window
+    return relative_rms(transistor[early], model[early])
+
+
+def unwrap_errors(errors, period, first_near):
+    """Phase errors moved by whole periods to run on from `first_near` without a jump."""
+    unwrapped = []
+    previous = first_near
+    for error in np.asarray(errors, dtype=float):
+        if not math.isfinite(error):
+            raise MeasureError("a phase error is not finite")
+        error += period * round((previous - error) / period)
+        unwrapped.append(error)
+        previous = error
+    return np.array(unwrapped)
+
+
+# ----------------------------------------------------------------------------
 # Spectrum
 # ----------------------------------------------------------------------------
 
@@ -208,4 +260,30 @@ def bisect(function, low, high, target, tolerance, steps=40):
             low, f_low = middle, f_middle
         else:
             high = middle
+    raise MeasureError(f"no point within {tolerance:.3g} after {steps} steps")
+
+
+def regula_falsi(function, low, high, target, tolerance, steps=12):
+    """As bisect, by false position with the Illinois step, for a function near linear."""
+    f_low = function(low) - target
+    f_high = function(high) - target
+    if f_low * f_high > 0:
+        raise MeasureError(f"target {target:.6g} is not bracketed by [{low:.6g}, {high:.6g}]")
+
+    side = 0
+    for _ in range(steps):
+        middle = (low * f_high - high * f_low) / (f_high - f_low)
+        f_middle = function(middle) - target
+        if abs(f_middle) <= tolerance:
+            return middle, f_middle + target
+        if f_middle * f_high > 0:
+            high, f_high = middle, f_middle
+            if side < 0:
+                f_low /= 2
+            side = -1
+        else:
+            low, f_low = middle, f_middle
+            if side > 0:
+                f_high /= 2
+            side = 1
     raise MeasureError(f"no point within {tolerance:.3g} after {steps} steps")

@@ -64,7 +64,7 @@ def test_reference_edges_land_where_asked():
     text = loop.reference_pwl(edges, 1.8, 60e-9)
     values = np.array([float(x) for x in text.split()]).reshape(-1, 2)
     rising = measure.crossings(values[:, 0], values[:, 1], 0.9)
-    assert rising == pytest.approx(np.array(edges) + 50e-12, abs=1e-13)
+    assert rising == pytest.approx(np.array(edges), abs=1e-13)
     falling = measure.crossings(values[:, 0], values[:, 1], 0.9, rising=False)
     assert np.all(falling[:3] < np.array(edges[1:]))
 
@@ -80,3 +80,58 @@ def test_reference_edges_for_a_late_divided_clock():
     fb = np.array([10e-9, 30e-9, 50e-9])
     edges = loop.reference_edges(fb, 50e-9, 2e-9, 2)
     assert edges == pytest.approx([10e-9, 30e-9, 48e-9, 68e-9])
+
+
+# ----------------------------------------------------------------------------
+# ngspice logs
+# ----------------------------------------------------------------------------
+
+SOLUTION = """
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                       1.89
+outp                                       1.3
+xdiv.j3m3                          1.50874e-13
+m.xvco.xm1.msky130_fd_pr__pfet_01v8#body  1.89
+vsup#branch                         -0.0021064
+
+
+No. of Data Rows : 16
+"""
+
+
+def test_initial_solution_reads_node_voltages():
+    nodes = loop.initial_solution("Circuit: chain\n" + SOLUTION)
+    assert nodes == {"vdd": 1.89, "outp": 1.3, "xdiv.j3m3": pytest.approx(1.50874e-13)}
+
+
+def test_initial_solution_must_be_there():
+    with pytest.raises(RuntimeError):
+        loop.initial_solution("Circuit: chain\nNote: Transient op started\n")
+    with pytest.raises(RuntimeError):
+        loop.initial_solution(SOLUTION.replace("1.3\n", "high\n"))
+
+
+def test_failed_operating_point_is_fatal():
+    converged = ("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+                 "Note: Source stepping completed\n")
+    assert loop.fatal_line(converged) is None
+    assert loop.fatal_line("Warning: source stepping failed\n") == "Warning: source stepping failed"
+    assert loop.fatal_line("Note: Transient op started\n") == "Note: Transient op started"
+    assert loop.fatal_line("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+
+
+# ----------------------------------------------------------------------------
+# Sampling capacitance in the settling run
+# ----------------------------------------------------------------------------
+
+def test_cs_states_read_every_decision():
+    edges = np.arange(4) * PERIOD
+    t, v = enables(edges, [(0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 1, 1)])
+    assert loop.cs_states(t, v, edges, 0.9) == [1, 3, 5, 7]
+    t, v = enables(edges, [(1, 1, 1), (0, 0, 0), (0, 1, 0), (0, 0, 1)])
+    assert loop.cs_states(t, v, edges, 0.9) == [7, 1, 3, 3]
+

@@ -165,3 +165,94 @@ def test_reads_written_vectors():
 def test_garbled_or_missing_file_fails(name):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(CASES / name, ["a", "b"])
+
+
+# ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+
+def test_relative_rms_of_known_sequences():
+    reference = np.array([3.0, -3.0, 3.0, -3.0])
+    assert measure.relative_rms(reference, reference + 0.6) == pytest.approx(0.2)
+    assert measure.relative_rms(reference, 2 * reference) == pytest.approx(1.0)
+    assert measure.relative_rms(2 * reference, reference) == pytest.approx(0.5)
+
+
+def test_relative_rms_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.relative_rms([], [])
+    with pytest.raises(measure.MeasureError):
+        measure.relative_rms([1.0, 2.0], [1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.relative_rms([0.0, 0.0], [1.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.relative_rms([1.0, 2.0], [1.0, float("nan")])
+
+
+def test_final_mean_is_removed():
+    times = np.arange(10) * 1.0
+    values = np.array([5.0, 4, 3, 2, 1, 1, 1, 3, 3, 3])
+    assert measure.less_final_mean(times, values, 2.0) == pytest.approx(values - 3.0)
+
+
+def test_static_phase_does_not_enter_the_settling_error():
+    times = np.arange(400) * 20e-9
+    transistor = 2e-9 * np.exp(-times / 1e-6) * np.cos(2 * np.pi * times / 2e-6) + 30e-12
+    assert measure.settle_error(times, transistor, transistor - 60e-12, 3e-6, 0.5e-6) \
+        == pytest.approx(0.0, abs=1e-9)
+    slower = 2e-9 * np.exp(-times / 1.5e-6) * np.cos(2 * np.pi * times / 2e-6)
+    early = times < 3e-6
+    plain = transistor - 30e-12
+    expected = (np.sqrt(np.mean((slower - plain)[early] ** 2))
+                / np.sqrt(np.mean(plain[early] ** 2)))
+    assert measure.settle_error(times, transistor, slower, 3e-6, 0.5e-6) \
+        == pytest.approx(expected, rel=0.05)
+    assert measure.settle_error(times, slower, transistor, 3e-6, 0.5e-6) \
+        != pytest.approx(expected, rel=0.05)
+
+
+def test_settling_error_needs_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_error([], [], [], 3e-6, 0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_error([0.0, 1e-8], [1e-9, 2e-9], [1e-9], 3e-6, 0.5e-6)
+
+
+def test_unwrap_follows_a_large_step():
+    period = 20e-9
+    errors = [-6e-9, -7e-9, -9e-9, 9e-9, 5e-9]
+    assert measure.unwrap_errors(errors, period, 14e-9) \
+        == pytest.approx([14e-9, 13e-9, 11e-9, 9e-9, 5e-9])
+    assert measure.unwrap_errors([6e-9, 8e-9], period, -14e-9) \
+        == pytest.approx([-14e-9, -12e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.unwrap_errors([float("nan")], period, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# False position
+# ----------------------------------------------------------------------------
+
+def test_false_position_finds_a_near_linear_root():
+    calls = []
+
+    def frequency(vc):
+        calls.append(vc)
+        return 1e9 + 3e9 * (vc - 0.9) + 2e9 * (vc - 0.9) ** 2
+
+    vc, f = measure.regula_falsi(frequency, 0.88, 0.92, 1.0e9 + 1.2e6, 50e3)
+    assert abs(f - 1.0012e9) <= 50e3
+    assert vc == pytest.approx(0.9004, abs=2e-5)
+    assert len(calls) <= 6
+
+
+def test_false_position_for_a_falling_function():
+    vc, _ = measure.regula_falsi(lambda x: -2.0 * x + 1.0, -1.0, 1.0, 0.2, 1e-9)
+    assert vc == pytest.approx(0.4)
+
+
+def test_false_position_needs_a_bracket_and_a_count():
+    with pytest.raises(measure.MeasureError):
+        measure.regula_falsi(lambda x: x, 1.0, 2.0, 0.0, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.regula_falsi(lambda x: x ** 9, -1.0, 3.0, 0.5, 1e-12, steps=3)

@@ -46,6 +46,6 @@ rfb     fb_src fb  100
 .tran 20p @STOP@ 0 @MAXSTEP@
 .control
 run
-wrdata @OUT@ v(ref) v(fb) v(vctrl) v(vc) v(vc_int) v(c2)
+wrdata @OUT@ v(ref) v(fb) v(vctrl) v(vc) v(vc_int) v(c2) v(cp_out) v(xscint.vg) v(xscint.xsw.en1) v(xscint.xsw.en2) v(xscint.xsw.en3)
 .endc
 .end
