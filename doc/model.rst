@@ -1,0 +1,159 @@
+.. ============================================================================
+.. model.rst    Real-number loop model, its parameters and records
+.. ============================================================================
+
+Loop model
+==========
+
+1. Model
+--------
+
+The real-number model (``model/cuplin_model.sv``) runs in Icarus Verilog with the control
+logic around it. It has the ports of the analog top level seen by the logic (ref, en,
+cpen, preset, nsel, band, fb, vc_lo, vc_hi) and a phase-error flag, and reads its
+parameters from a file named by ``+params=``. It follows the linear analysis of *A 4.2 GHz
+PLL Frequency Synthesizer with an Adaptively Tuned Coarse Loop* (Wu, Hanumolu, Mayaram
+and Moon), Section III, and the adaptive integrator of its Section IV.B.
+
+- The PFD and pump give the measured UP and DN currents, with the reset overlap after the
+  later edge and the pump's compliance at both rails.
+- The fine filter (C1, R2 and C2, R4 and C4) and the V_C low-pass are state equations,
+  integrated between events by fixed Runge-Kutta sub-steps inside the procedural code.
+- The integrator adds (Cs in use / C3)(V_C2 - V_ref) to its output once a reference
+  cycle. The three extra capacitors are gated by the XOR pulse width against the three
+  measured delays, with the decisions latched once a cycle as in the scsw block.
+- The oscillator phase is integrated from the band table, which gives the frequency over
+  V_C for every band, times a table of the fine tuning ratio over V_ctrl and V_C. The
+  next divided edge is predicted from that phase, so no event happens at the oscillator
+  rate, and a divide change takes effect at the next divided edge.
+- The window comparators sample the integrator output at each reference edge.
+
+2. Parameters
+-------------
+
+``scripts/params.py`` measures every parameter at the bench's own corner, through the
+corner's header and netlist, with the decks in ``benches/model/``. It takes about 4 to 7
+minutes a corner on two cores. The measurements are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Parameter
+     - Measurement
+   * - band table
+     - oscillator with its buffer, prescaler and 20 fF load, every band at five V_C points
+       over V_ref ± 0.15 V, V_ctrl at V_ref
+   * - fine tuning ratio
+     - the band nearest 1.0 GHz, V_ctrl from 0.4 to 1.4 V at every V_C point
+   * - pump currents
+     - pump on the bias block's current, output swept from 0 V to the supply
+   * - PFD reset overlap
+     - PFD with fb 1 ns late, 1 ns early and aligned
+   * - delays
+     - one, two and four delay cells on the bias block's current
+   * - filter
+     - lf block, resistors by DC and capacitors by AC, with the oscillator's gates on
+       V_ctrl and V_C
+   * - Cs, extra capacitors, C3
+     - their MIM lines in the corner's netlist
+   * - V_ref, window thresholds
+     - bias block
+
+The model's fine gain at the lock points for N = 16 and 20 is checked in every run
+against chain runs on the transistors. The two agreed within 8.5% at tt, ss and ff.
+
+3. Benches
+----------
+
+The ``model`` bench (``scripts/loop.py --model``) measures the parameters and then runs
+the model. Bandwidth and peaking are measured on the model by modulating the reference
+phase at 17 frequencies from 0.1 to 10 MHz, for every N on the band that the search
+gives for that N, and the linear loop response from the same parameters is printed beside
+them. Relock is the worse of a divide step from 18 to 19 and of a start at 17 with steps
+to 18 and 19, each on the band stored for its ratio, to 0.1% of frequency and 1 ns of
+phase. The coarse margin and the damping of the coarse pole pair with 1, 3, 5 and 7 Cs
+come from the linear loop. ``cold_locked`` is the logic and the model from reset at every
+N. The same runs with every band frequency scaled by 0.8 and 0.45, as an extracted ring
+may run, are logged but judge no row.
+
+The ``logic`` bench runs the logic's self-checking testbench around the model on
+``model/typical.params``, which was written by ``scripts/params.py`` at tt.
+
+4. Records
+----------
+
+The figures below come from ``signoff sim signoff/cuplin.toml model`` at each corner on
+the schematic netlists of commit 770d9ee (model with parameters measured on the
+schematic). Each bandwidth and peaking is measured on the model at the band of its own N.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bandwidth, N = 16 to 20 (MHz)
+     - 1.99, 2.01, 2.63, 1.97, 2.25
+     - 2.21, 2.53, 1.98, 1.43, 2.36
+     - 2.98, 2.03, 1.79, 1.84, 1.75
+   * - worst peaking (dB)
+     - 1.00
+     - 1.02
+     - 1.31
+   * - relock (us)
+     - 2.32
+     - 2.30
+     - 0.32
+   * - coarse margin
+     - 4.22
+     - 3.63
+     - 5.08
+   * - damping with 1, 3, 5, 7 Cs
+     - 0.87, 0.34, 0.17, 0.07
+     - 0.78, 0.30, 0.14, 0.05
+     - 1.01, 0.40, 0.20, 0.09
+   * - cold start, N = 16 to 20
+     - locked at every N
+     - locked at every N
+     - locked at every N
+   * - cold start, bands scaled by 0.8 (N = 16, 20)
+     - locked, locked
+     - locked, locked
+     - locked, locked
+   * - cold start, bands scaled by 0.45 (N = 16, 20)
+     - locked, failed
+     - failed, failed
+     - locked, locked
+
+At ss, N = 19 locks on band 4 with V_C 44 mV above V_ref. The fine gain falls as the
+coarse current grows, so its bandwidth is 1.43 MHz, below the row. The spread over N
+comes from where each N's band leaves V_C, and is larger than the spread over corners.
+An extracted ring at 0.45 of its schematic leaves no band for 1.0 GHz at tt and none for
+N = 16 or 20 at ss, so the bands must be re-centred once the oscillator is drawn.
+
+The linear check (``make linear``) takes the block benches' figures at the band for
+1.0 GHz and scales them by N. The table below gives it before and after the repair of
+the loop gain. The figures before come from the three corners on commit 0786cba. Those
+after come from the tt and ss runs on the final netlists and, at ff, from the check's
+arithmetic on the final bias bench with the block figures of its last full ff run, which
+preceded a 15% change of the pump replica.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Corner
+     - Before: bandwidth N = 16 to 20, worst peaking, coarse margin
+     - After: bandwidth N = 16 to 20, worst peaking, coarse margin
+   * - tt
+     - 1.94 to 1.51 MHz, 1.19 dB, 3.06
+     - 2.67 to 2.11 MHz, 0.97 dB, 4.63
+   * - ss
+     - 1.42 to 1.10 MHz, 1.32 dB, 2.13
+     - 2.74 to 2.23 MHz, 1.04 dB, 3.86
+   * - ff
+     - 2.32 to 1.81 MHz, 1.27 dB, 4.30
+     - 2.19 to 1.72 MHz, 1.32 dB, 5.72
