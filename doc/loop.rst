@@ -314,3 +314,43 @@ capacitance differs in two of the ten late cycles (5 Cs in the model, 7 on trans
 ``ten_early`` could not be compared, because the model's step run gives no phase error
 for a cycle whose divided edge lies half a period or more from the reference, so the
 figure is not given.
+
+5. Run of the present design at tt
+----------------------------------
+
+The figures below come from ``signoff sim signoff/cuplin.toml loop --corner tt`` on the
+netlists and scripts of commit 1ca94a4 (schematic), run while other jobs loaded the
+machine. The loop locks: every cycle of ``ten_locked`` holds 20 oscillator cycles, its
+frequency is 0.009% low, and the settling run passes its drift test with 1.4 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - tt
+   * - preset band, V_C (V), hand-off V_C (V)
+     - 6, 0.8949, 0.8950
+   * - Kof, Koc (MHz/V)
+     - 149, 2928
+   * - ``settle_drift_ps``, ``static_phase_ps``
+     - 1.39, 12.4
+   * - ``settle_cs_max``, ``settle_cs_extra_cycles``
+     - 1, 0
+   * - ``locked_phase_ps``, ``locked_drift_ps``
+     - 15.2, 18.3
+   * - ``power_mw``, ``spur_dbc``
+     - 4.72, -87.2
+   * - step runs, largest Cs and mismatches
+     - 7 Cs and none in both directions
+   * - ``model_error_pct`` (settle, late, early)
+     - 74.3, 1.4, 7.4
+   * - ``model_cs_mismatches``
+     - 4 of 20 cycles
+   * - ``pilot_projection_min``, ``bench_minutes``
+     - 366, 64
+
+The model follows both step runs closely but not the settling run. In the late step the
+model leaves 7 Cs one cycle earlier than the transistors, and in the early step it does
+the same at each threshold. The settling difference is not yet explained and holds the
+model agreement row open.

@@ -92,15 +92,15 @@ its reason in `signoff/pending`.
 | worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing, DRC and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
 
-The loop bench's own figures at each corner, from the same run, are recorded in
-`doc/loop.rst`. At tt the loop locks, with a static phase error of 21.8 ps, 4.06 mW and a
-reference spur of -61 dBc (schematic). At ss the settling run still drifts by 9.4 ps over
-its last 0.5 us, and at ff the whole transistor loop's operating point does not converge,
-so the lock row at every corner stays open.
-
-The linear loop check from the tt block benches (`make linear` on commit 4f93b49,
-schematic) gives a bandwidth of 1.51 to 1.93 MHz and at most 1.19 dB of peaking over
-N = 16 to 20, with a coarse margin of 3.05.
+The loop bench's own figures at each corner are recorded in `doc/loop.rst`, and the
+model bench's in `doc/model.rst`. In the loop bench at tt (schematic, run of commit
+1ca94a4) the loop locks with a static phase error of 12.4 ps, 4.72 mW and a reference spur
+of -87 dBc. Both 14 ns steps switch in 7 Cs and correct with the right sign, and the model
+follows them within 1.4% (late) and 7.4% (early). The model differs from the settling run
+by 74%, and at ss the settling run still drifts by 7.1 ps over its last 0.5 us, so lock,
+static phase and model agreement stay open. The model bench (schematic parameters) meets
+relock, peaking, coarse margin and cold start at every corner, and bandwidth everywhere
+except N = 19 at ss (1.43 MHz).
 
 ## 3. Use
 
