@@ -57,40 +57,33 @@ Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
-The table below is `build/signoff/cuplin/spec/table.md` of the clean-clone CI run of
-commit a27966c (`signoff run signoff/cuplin.toml`, last line `SIGNOFF OPEN`). Every
-figure in it comes from the schematic with estimated wire loads. Nothing is extracted yet,
-and no figure comes from the model, which is not built yet. A row that is not measured has
-its reason in `signoff/pending`.
+The table below is compiled from the bench logs of the clean-clone CI run of commit
+8f49e24 (`signoff run signoff/cuplin.toml`), read while its ff loop bench was still
+running, so the ff figures of the lock and model-agreement rows are not in it. Every
+figure comes from the schematic with estimated wire loads, and the loop-dynamics rows come
+from the model with parameters measured on the schematic at each corner. Nothing is
+extracted yet. A row that is not met or not measured has its reason in `signoff/pending`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| lowest frequency covered by the bands over the V_C window (transistors) | at most 800 | 319.04 | MHz | ff | 121.58 | 319.04 | met on the schematic |
-| highest frequency covered by the bands over the V_C window (transistors) | at least 1000 | 1588.7 | MHz | ss | 1588.7 | 2846 | met on the schematic |
-| worst overlap of neighbouring bands, as a share of the narrower span (transistors) | at least 10 | 78.029 | % | ff | 78.029 | 83.861 | met on the schematic |
-| relock after a divide step from 18 to 19, to 0.1% in frequency and 1 ns of phase (model) | at most 10 |  | us |  |  |  | not measured |
-| relock after a divide step from 18 to 19, stretch goal (model) | at most 5 |  | us |  |  |  | not measured (stretch) |
-| fine-loop -3 dB bandwidth at every divide ratio from 16 to 20 (model) | at least 1.5, at most 3 |  | MHz |  |  |  | not measured |
-| closed-loop jitter peaking at every divide ratio from 16 to 20 (model) | at most 1.5 |  | dB |  |  |  | not measured |
-| R3C3 over (Koc/Kof) R2C2 with Cs alone, from block benches (model) | at least 1 |  |  |  |  |  | not measured |
-| start-up, band search and lock from reset at every divide ratio, logic around the model | at least 1 |  |  |  |  |  | not measured |
-| closed loop locks from preset V_C with a phase error, typical corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| closed loop locks from preset V_C with a phase error at every corner (transistors) | at least 1 |  |  |  |  |  | not measured |
-| magnitude of the static phase error at the PFD in lock (transistors) | at most 150 |  | ps |  |  |  | not measured |
-| model against transistors on the response to the same phase step | at most 20 |  | % |  |  |  | not measured |
-| supply power in lock at 1.0 GHz (transistors) | at most 14 | 4.0622 | mW | tt | 4.0622 | 4.0622 | met on the schematic |
-| reference spur in lock at 1.0 GHz, extracted oscillator (transistors) | at most -35 |  | dBc |  |  |  | not measured |
-| output duty cycle at 1.0 GHz into 20 fF, mismatch samples (VCO and buffer bench) | at least 47, at most 53 | 50.971 | % | tt sample 4 | 49.842 | 50.971 | met on the schematic |
-| output duty cycle at 1.0 GHz into 20 fF at every corner (VCO and buffer bench) | at least 47, at most 53 | 50.97 | % | ff | 50.335 | 50.97 | met on the schematic |
-| rms jitter from 10 kHz to 25 MHz at 1.0 GHz, estimated from the noise budget | at most 12 |  | ps |  |  |  | not measured |
-| rms jitter from 10 kHz to 25 MHz at 1.0 GHz, stretch goal (noise budget) | at most 10 |  | ps |  |  |  | not measured (stretch) |
-| failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
-| cases run by the logic bench | at least 8 |  |  |  |  |  | not measured |
-| a band search that cannot succeed ends with its failure flag set, and nothing hangs | at least 1 |  |  |  |  |  | not measured |
-| outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing, DRC and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| lowest frequency covered by the bands (MHz) | at most 800 | 248 | 186 | 396 | met |
+| highest frequency covered by the bands (MHz) | at least 1000 | 2313 | 1774 | 3145 | met |
+| worst band overlap (%) | at least 10 | 90.3 | 88.6 | 90.2 | met |
+| relock from 18 to 19, model (us) | at most 10 (stretch 5) | 2.32 | 2.30 | 0.32 | met, stretch met |
+| fine-loop bandwidth over N = 16 to 20, model (MHz) | 1.5 to 3 | 1.97 to 2.63 | 1.43 to 2.53 | 1.75 to 2.98 | missed at ss, N = 19 |
+| worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 1.00 | 1.02 | 1.31 | met |
+| coarse margin with Cs alone, model | at least 1 | 4.22 | 3.63 | 5.08 | met |
+| cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
+| closed loop locks, transistors | at least 1 | 1 | 0 | running | missed at ss |
+| static phase error (ps) | at most 150 | 12.4 | not given | 16.2 | open at ss |
+| model against transistors (%) | at most 20 | 74.3 | 79.9 | running | missed |
+| power at 1.0 GHz, tt (mW) | at most 14 | 4.72 | | | met |
+| reference spur at ss after extraction (dBc) | at most -35 | | not given | | open |
+| duty under mismatch, 20 samples at tt (%) | 47 to 53 | 49.6 to 50.8 | | | met |
+| duty at every corner (%) | 47 to 53 | 50.3 | 50.2 | 50.7 | met |
+| jitter from the noise budget (ps) | at most 12 (stretch 10) | | | | not built |
+| logic bench failures, cases, cal_fail flagged, reset unknowns | 0, at least 8, 1, 0 | 0, 16, 1, 0 | | | met |
+| setup slack, hold slack (ns), violations of the routed logic | at least 0, at least 0, 0 | | | | not built |
 
 The loop bench's own figures at each corner are recorded in `doc/loop.rst`, and the
 model bench's in `doc/model.rst`. In the loop bench at tt (schematic, run of commit
