@@ -14,7 +14,7 @@ import model_bench  # noqa: E402
 import model_run  # noqa: E402
 import params  # noqa: E402
 
-CONTRACT_KEYS = ("fref", "vdd", "vref", "vc_lo_th", "vc_hi_th", "icp_up", "icp_dn", "cp_lo",
+MODEL_KEYS = ("fref", "vdd", "vref", "vc_lo_th", "vc_hi_th", "icp_up", "icp_dn", "cp_lo",
                  "cp_hi", "t_reset", "c1", "r2", "c2", "r4", "c4", "rvc", "cvc", "cs",
                  "cs_extra", "c3", "delay_1", "delay_2", "delay_3", "vc_points",
                  "ctrl_points", "ctrl_band")
@@ -330,7 +330,7 @@ def tables(vref=0.855):
     return vc_axis, table, ctrl_v, fctrl
 
 
-def test_written_file_holds_every_contract_key(tmp_path):
+def test_written_file_holds_every_model_key(tmp_path):
     values = params.assemble(block_values(), *tables(), 6)
     path = tmp_path / "model.params"
     params.write(values, path, "ss")
@@ -338,7 +338,7 @@ def test_written_file_holds_every_contract_key(tmp_path):
     assert "model.params" in text.splitlines()[1] and "ss" in text.splitlines()[1]
     assert "scripts/params.py" in text
     read = model_run.read_params(path)
-    for key in CONTRACT_KEYS:
+    for key in MODEL_KEYS:
         assert key in read
     vc_count, ctrl_count = int(read["vc_points"]), int(read["ctrl_points"])
     assert vc_count == len(params.VC_OFFSETS_V) and ctrl_count == 12
