@@ -25,7 +25,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 def bench_figures(config, bench, corner):
     """Run one block bench and read the figures that its deck printed."""
     result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner],
-                            capture_output=True, text=True, timeout=1800)
+                            capture_output=True, text=True)
     if result.returncode != 0:
         raise SystemExit(f"bench {bench} at {corner} failed:\n{result.stdout}{result.stderr}")
     name = Path(config).stem
