@@ -59,7 +59,7 @@ Icarus Verilog with no event at oscillator rate.
 
 The table below is compiled from the bench logs of the clean-clone CI run of commit
 8f49e24 (`signoff run signoff/cuplin.toml`), read while its ff loop bench was still
-running, so the ff figures of the lock and model-agreement rows are not in it. Every
+comparing with the model, so the ff figure of the model-agreement row is not in it. Every
 figure comes from the schematic with estimated wire loads, and the loop-dynamics rows come
 from the model with parameters measured on the schematic at each corner. Nothing is
 extracted yet. A row that is not met or not measured has its reason in `signoff/pending`.
@@ -74,7 +74,7 @@ extracted yet. A row that is not met or not measured has its reason in `signoff/
 | worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 1.00 | 1.02 | 1.31 | met |
 | coarse margin with Cs alone, model | at least 1 | 4.22 | 3.63 | 5.08 | met |
 | cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
-| closed loop locks, transistors | at least 1 | 1 | 0 | running | missed at ss |
+| closed loop locks, transistors | at least 1 | 1 | 0 | 1 | missed at ss |
 | static phase error (ps) | at most 150 | 12.4 | not given | 16.2 | open at ss |
 | model against transistors (%) | at most 20 | 74.3 | 79.9 | running | missed |
 | power at 1.0 GHz, tt (mW) | at most 14 | 4.72 | | | met |
