@@ -58,8 +58,8 @@ Icarus Verilog with no event at oscillator rate.
 ## 2. Results
 
 The table below is compiled from the bench logs of the clean-clone CI run of commit
-8f49e24 (`signoff run signoff/cuplin.toml`), read while its ff loop bench was still
-comparing with the model, so the ff figure of the model-agreement row is not in it. Every
+8f49e24 (`signoff run signoff/cuplin.toml`), read from its bench logs before its fault
+stage had finished. Every
 figure comes from the schematic with estimated wire loads, and the loop-dynamics rows come
 from the model with parameters measured on the schematic at each corner. Nothing is
 extracted yet. A row that is not met or not measured has its reason in `signoff/pending`.
@@ -76,7 +76,7 @@ extracted yet. A row that is not met or not measured has its reason in `signoff/
 | cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
 | closed loop locks, transistors | at least 1 | 1 | 0 | 1 | missed at ss |
 | static phase error (ps) | at most 150 | 12.4 | not given | 16.2 | open at ss |
-| model against transistors (%) | at most 20 | 74.3 | 79.9 | not read | missed |
+| model against transistors (%) | at most 20 | 74.3 | 79.9 | 28.0 | missed |
 | power at 1.0 GHz, tt (mW) | at most 14 | 4.72 | | | met |
 | reference spur at ss after extraction (dBc) | at most -35 | | not given | | open |
 | duty under mismatch, 20 samples at tt (%) | 47 to 53 | 49.6 to 50.8 | | | met |
