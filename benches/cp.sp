@@ -6,25 +6,27 @@ Cuplin charge pump bench
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-* The switched pump has its own supply for power_mw, and the bias stand-in
-* has another, so the 50 uA of icp_ref is not counted.
+* The switched pump has its own supply for power_mw, and the bias blocks
+* have another, so neither they nor the icp_ref current are counted.
 vdda   vdd     0       {vdd}
 vddc   vddsw   0       {vdd}
 vbias  vddb    0       {vdd}
 
 * ----------------------------------------------------------------------------
-* Bias block stand-in
+* Bias blocks
 * ----------------------------------------------------------------------------
-* A 10 uA reference into a PMOS diode, mirrored 1:5 into each icp_ref pin,
-* gives the pin the compliance of a real PMOS mirror. Pump a's reference
-* current is printed, so the pump figures can be scaled to the bias block.
-ibref  pbias   0       10u
-xbd    pbias   pbias   vddb    vddb  sky130_fd_pr__pfet_01v8  w=4   l=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
-xba    icpa_m  pbias   vddb    vddb  sky130_fd_pr__pfet_01v8  w=20  l=1  nf=5  ad=5.8   as=5.8   pd=43.1   ps=43.1
+* The bias block has one icp_ref output for the chip's one pump, so every
+* pump here gets its own enabled bias block.
+xbiasa vddb 0 vddb ibna ibpa icpa_m vrefa vloa vhia bias
+xbiasb vddb 0 vddb ibnb ibpb icpb   vrefb vlob vhib bias
+xbiasc vddb 0 vddb ibnc ibpc icpc   vrefc vloc vhic bias
+xbiasd vddb 0 vddb ibnd ibpd icpd   vrefd vlod vhid bias
+
 vicpa  icpa_m  icpa    0
-xbb    icpb    pbias   vddb    vddb  sky130_fd_pr__pfet_01v8  w=20  l=1  nf=5  ad=5.8   as=5.8   pd=43.1   ps=43.1
-xbc    icpc    pbias   vddb    vddb  sky130_fd_pr__pfet_01v8  w=20  l=1  nf=5  ad=5.8   as=5.8   pd=43.1   ps=43.1
-xbe    icpd    pbias   vddb    vddb  sky130_fd_pr__pfet_01v8  w=20  l=1  nf=5  ad=5.8   as=5.8   pd=43.1   ps=43.1
+cwa    icpa    0       40f    $ wire
+cwb    icpb    0       40f    $ wire
+cwc    icpc    0       40f    $ wire
+cwd    icpd    0       40f    $ wire
 
 * ----------------------------------------------------------------------------
 * Static pumps

@@ -40,10 +40,9 @@ xdut   vdd 0 ref fb up upb dn dnb pfd
 cxu    up      0       5f
 cxd    dn      0       5f
 
-* Charge pump with a 50 uA bias stand-in, output held at mid-rail
-ibref  pbias   0       10u
-xbd    pbias   pbias vddb  vddb  sky130_fd_pr__pfet_01v8  w=4   l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xba    icp     pbias vddb  vddb  sky130_fd_pr__pfet_01v8  w=20  l=1  nf=5  ad=5.8  as=5.8  pd=43.1  ps=43.1
+* Charge pump on the bias block, output held at mid-rail
+xbias  vddb 0 vddb ibias_n ibias_p icp vref vc_lo_th vc_hi_th bias
+cwi    icp     0       40f    $ wire
 vout   out     0       {vdd/2}
 xcp    vddb 0 up upb dn dnb vddb icp out cp
 

@@ -11,7 +11,7 @@ import sys
 
 import linear
 
-BENCHES = ("bias", "cp", "lf", "vco", "scsw")
+BENCHES = ("cp", "lf", "vco", "scsw")
 DIVIDES = (16, 17, 18, 19, 20)
 SPREAD = (0.8, 1.33)
 FREF = 50e6
@@ -86,9 +86,7 @@ def loop_values(figures, integrator_text):
     def get(bench, name):
         return pick(figures, bench, name)
 
-    # the pump bench runs from its own reference, so scale to the bias block's
-    icp = (0.5 * (get("cp", "icp_up_ua_0p9") + get("cp", "icp_dn_ua_0p9")) * 1e-6
-           * get("bias", "icp_ua") / get("cp", "icp_ref_ua"))
+    icp = 0.5 * (get("cp", "icp_up_ua_0p9") + get("cp", "icp_dn_ua_0p9")) * 1e-6
     c3 = mim_capacitance(mim_geometry(integrator_text, C3_PLATES),
                          get("lf", "mim_area_ff_per_um2"), get("lf", "mim_perimeter_ff_per_um"))
     cs_over_c3 = get("scsw", "step_mv_p1") * 1e-3 / SCSW_INPUT_V

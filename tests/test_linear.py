@@ -131,9 +131,8 @@ def test_missing_or_garbled_integrating_capacitor_fails(text):
         linear_check.mim_geometry(text, {"vg", "vc_int"})
 
 
-def bench_set(icp_ua=50.0, icp_ref_ua=50.0):
-    return {"bias": {"icp_ua": icp_ua},
-            "cp": {"icp_up_ua_0p9": 48.0, "icp_dn_ua_0p9": 52.0, "icp_ref_ua": icp_ref_ua},
+def bench_set(icp_up_ua=48.0, icp_dn_ua=52.0):
+    return {"cp": {"icp_up_ua_0p9": icp_up_ua, "icp_dn_ua_0p9": icp_dn_ua},
             "lf": {"r2_kohm": 18.0, "c2_pf": 50.0, "c1_pf": 1.7, "r4_kohm": 60.0,
                    "c4_pf": 0.15, "c4_load_pf": 0.175, "rvc_kohm": 10.0, "cvc_pf": 50.0,
                    "mim_area_ff_per_um2": 2.0, "mim_perimeter_ff_per_um": 0.0},
@@ -141,18 +140,18 @@ def bench_set(icp_ua=50.0, icp_ref_ua=50.0):
             "scsw": {"step_mv_p1": 0.005}}
 
 
-def test_loop_values_follow_the_netlist_and_the_pump_reference():
-    values = linear_check.loop_values(bench_set(icp_ua=60.0, icp_ref_ua=40.0), INTEGRATOR)
-    assert values["icp"] == pytest.approx(50e-6 * 60 / 40)
+def test_loop_values_follow_the_netlist_and_the_pump():
+    values = linear_check.loop_values(bench_set(), INTEGRATOR)
+    assert values["icp"] == pytest.approx(50e-6)
     assert values["c3"] == pytest.approx(2e-15 * (20000 + 100))
     assert values["cs"] == pytest.approx(0.005e-3 / 0.02 * values["c3"])
     assert values["c4"] == pytest.approx(0.175e-12)
-    smaller = linear_check.loop_values(bench_set(icp_ua=40.0, icp_ref_ua=60.0), INTEGRATOR)
-    assert smaller["icp"] < values["icp"]
+    smaller = linear_check.loop_values(bench_set(30.0, 34.0), INTEGRATOR)
+    assert smaller["icp"] == pytest.approx(32e-6)
 
 
-def test_loop_values_need_the_pump_reference():
+def test_loop_values_need_both_pump_currents():
     figures = bench_set()
-    del figures["cp"]["icp_ref_ua"]
+    del figures["cp"]["icp_dn_ua_0p9"]
     with pytest.raises(SystemExit):
         linear_check.loop_values(figures, INTEGRATOR)
