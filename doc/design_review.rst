@@ -119,8 +119,9 @@ clean-clone sign-off run (schematic, every corner).
      - The dly, ota and scsw benches biased the block from an ideal 10 uA source, so their
        figures did not follow the bias block's corners.
      - major
-     - The benches take their bias from the bias block.
-     - The same benches at every corner.
+     - The benches take their bias from the bias block, and so do the cp and pfd benches.
+     - The same benches and the cp and pfd benches at tt, ss and ff (schematic), where the
+       pump current now reads 58, 40 and 89 uA.
    * - 14
      - The loop gain spread 1.64 to 1 over the corners and 1.14 to 1 over the divide ratios,
        and a band kept after a divide change added up to 0.8 to 1.25. The slow corner fell
