@@ -71,15 +71,7 @@ meas tran icp_load   AVG i(vicp)     FROM=19u TO=20u
 meas tran ires       AVG i(vres)     FROM=19u TO=20u
 
 * last time ibias sits outside 5% of its final value
-let err = abs(ib/ibias_end - 1)
-let k = npts - 1
-while k > 0
-  if err[k] gt 0.05
-    break
-  end
-  let k = k - 1
-end
-let startup_us = tvec[k]/1e-6
+.include measure/settle_time.inc
 
 let ibias_ua   = ibias_end/1e-6
 let ibias_p_ua = ibiasp_end/1e-6

@@ -111,15 +111,7 @@ let c4v = $c4_v
 let cvcv = $cvc_v
 let zph = 180/pi*cph(v(cp_a))
 let fvec = frequency
-let kmax = 0
-let k = 0
-while k < length(zph)
-  if zph[k] > zph[kmax]
-    let kmax = k
-  end
-  let k = k + 1
-end
-let f_ph_max = real(fvec[kmax])
+.include measure/phase_peak.inc
 
 let r2_kohm   = r2/1e3
 let r4_kohm   = r4/1e3

@@ -112,10 +112,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam dvf = 0
     reset
     tran $tstep $tstop
-    let diff = v(outp) - v(outn)
-    meas tran edge_first when diff=0 rise=1 td=$tdelay
-    meas tran edge_last when diff=0 rise=9 td=$tdelay
-    let f = 8/(edge_last - edge_first)/1e6
+    .include measure/ring_freq.inc
     set fv = "$&f"
     set run = $curplot
     setplot const
@@ -133,15 +130,14 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* band nearest 1 GHz at V_ref
-let best = 0
-let k = 0
-while k < 16
-  if abs(fmid[k] - 1000) < abs(fmid[best] - 1000)
-    let best = k
-  end
-  let k = k + 1
-end
+* ----------------------------------------------------------------------------
+* Band figures
+* ----------------------------------------------------------------------------
+.include measure/vco_bands.inc
+
+* ----------------------------------------------------------------------------
+* Gains in the band nearest 1 GHz
+* ----------------------------------------------------------------------------
 set bestcode = "$&best"
 let fbest = fmid[best]
 let tstep = 1/(60*1.2*fbest*1e6)
@@ -167,10 +163,7 @@ while step < 4
   alterparam dvf = $df
   reset
   tran $tstep $tstop
-  let diff = v(outp) - v(outn)
-  meas tran edge_first when diff=0 rise=1 td=$tdelay
-  meas tran edge_last when diff=0 rise=9 td=$tdelay
-  let f = 8/(edge_last - edge_first)/1e6
+  .include measure/ring_freq.inc
   set fv = "$&f"
   set run = $curplot
   setplot const
@@ -179,9 +172,7 @@ while step < 4
   let step = step + 1
 end
 
-* fine tuning curve over the pump's range
-* Each point is measured at an absolute V_ctrl, and the local gain at the inner
-* points is the slope across their two neighbours.
+* fine tuning curve over the pump's range, at absolute V_ctrl
 compose ctrl_points values 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
 let fctrl = vector(11)*0
 let point = 0
@@ -196,10 +187,7 @@ while point < 11
   alterparam vfix = $vv
   reset
   tran $tstep $tstop
-  let diff = v(outp) - v(outn)
-  meas tran edge_first when diff=0 rise=1 td=$tdelay
-  meas tran edge_last when diff=0 rise=9 td=$tdelay
-  let f = 8/(edge_last - edge_first)/1e6
+  .include measure/ring_freq.inc
   set fv = "$&f"
   set run = $curplot
   setplot const
@@ -224,98 +212,11 @@ set run = $curplot
 setplot const
 let power_mw = $pv
 destroy $run
-
-* ----------------------------------------------------------------------------
-* Figures
-* ----------------------------------------------------------------------------
-set lo = _lo_mhz
-set mid = _mid_mhz
-set hi = _hi_mhz
-foreach nn 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  let flo_k = flo[$nn]
-  let fmid_k = fmid[$nn]
-  let fhi_k = fhi[$nn]
-  echo "f_b$nn$lo = $&flo_k"
-  echo "f_b$nn$mid = $&fmid_k"
-  echo "f_b$nn$hi = $&fhi_k"
-end
-
-* coverage and overlap of neighbouring bands
-let cover_lo = vecmin(flo)
-let cover_hi = vecmax(fhi)
-let overlap = 1e3
-let step_max = 0
-let step_min = 1e3
-let k = 0
-while k < 15
-  let top = fhi[k]
-  if fhi[k+1] < top
-    let top = fhi[k+1]
-  end
-  let bottom = flo[k]
-  if flo[k+1] > bottom
-    let bottom = flo[k+1]
-  end
-  let narrow = fhi[k] - flo[k]
-  if fhi[k+1] - flo[k+1] < narrow
-    let narrow = fhi[k+1] - flo[k+1]
-  end
-  let pct = 100*(top - bottom)/narrow
-  if pct < overlap
-    let overlap = pct
-  end
-  let stp = 100*(fmid[k]/fmid[k+1] - 1)
-  if stp > step_max
-    let step_max = stp
-  end
-  if stp < step_min
-    let step_min = stp
-  end
-  let k = k + 1
-end
-
-* tuning gains
-let kof = (fgain[3] - fgain[2])/0.04
-let koc = (fgain[1] - fgain[0])/0.04
-let ratio = koc/kof
-let f1g = fmid[best]
-
-echo "cover_lo_mhz = $&cover_lo"
-echo "cover_hi_mhz = $&cover_hi"
-echo "overlap_pct = $&overlap"
-echo "band_step_pct_max = $&step_max"
-echo "band_step_pct_min = $&step_min"
-echo "band_1g_code = $&best"
-echo "f_1g_mid_mhz = $&f1g"
-echo "kof_mhz_per_v = $&kof"
-echo "koc_mhz_per_v = $&koc"
-echo "koc_over_kof = $&ratio"
 echo "power_mw = $&power_mw"
 
-* fine tuning curve
-let point = 0
-foreach tag 0p4 0p5 0p6 0p7 0p8 0p9 1p0 1p1 1p2 1p3 1p4
-  let f_k = fctrl[point]
-  let rel_k = fctrl[point]/fmid[best]
-  echo "f_ctrl_mhz_$tag = $&f_k"
-  echo "f_ctrl_rel_$tag = $&rel_k"
-  let point = point + 1
-end
-let kof_hi = 0
-let kof_lo = 1e9
-let point = 1
-foreach tag 0p5 0p7 0p9 1p1 1p3
-  let slope = (fctrl[point+1] - fctrl[point-1])/0.2
-  if slope > kof_hi
-    let kof_hi = slope
-  end
-  if slope < kof_lo
-    let kof_lo = slope
-  end
-  echo "kof_mhz_per_v_$tag = $&slope"
-  let point = point + 2
-end
-let kof_ratio = kof_hi/kof_lo
-echo "kof_ratio = $&kof_ratio"
+* ----------------------------------------------------------------------------
+* Gain figures
+* ----------------------------------------------------------------------------
+.include measure/vco_gains.inc
 .endc
 .end

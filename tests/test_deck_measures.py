@@ -1,0 +1,561 @@
+# ============================================================================
+# test_deck_measures.py    Known-answer tests of the benches' control code
+# ============================================================================
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MEASURE = ROOT / "benches" / "measure"
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURE = re.compile(r"^(\w+) =(.*)$")
+
+
+def run_deck(folder, circuit, control, params=None, every=False, sources=()):
+    """Run a deck of circuit and control lines in ngspice, return its figures and errors.
+
+    A figure printed without a number is left out, as sign-off would not read it either.
+    With every set, each name maps to the list of all values printed under it. The deck
+    must reach its last line, so a test that expects no figure cannot pass on a deck that
+    never ran.
+    """
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is needed to run the benches' measurements"
+    lines = ["deck measure test", ".param vdd = 1.8"]
+    if circuit:
+        lines.append(f".include {CASES / circuit}")
+    lines += [f".param {name} = {value}" for name, value in (params or {}).items()]
+    lines += list(sources)
+    if not circuit:
+        lines += ["vdummy dummy 0 0", "rdummy dummy 0 1k"]
+    lines += [".control", "set noaskquit", *([] if circuit else ["op", "setplot const"]), *control,
+              'echo "deck_end = 1"', ".endc", ".end"]
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "case.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run([ngspice, "-b", "case.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    figures = {}
+    for line in output.splitlines():
+        if match := FIGURE.match(line.strip()):
+            try:
+                value = float(match[2])
+            except ValueError:
+                continue
+            figures.setdefault(match[1], []).append(value)
+    errors = [line for line in output.splitlines() if line.strip().startswith("Error")]
+    assert result.returncode == 0 and figures.pop("deck_end", None) == [1.0], output[-2000:]
+    if not every:
+        figures = {name: printed[-1] for name, printed in figures.items()}
+    return figures, errors
+
+
+def include(name):
+    assert (MEASURE / name).is_file(), name
+    return f".include {MEASURE / name}"
+
+
+def values(name, numbers):
+    return f"compose {name} values " + " ".join(f"({value:.9g})" for value in numbers)
+
+
+# ----------------------------------------------------------------------------
+# Ring frequency
+# ----------------------------------------------------------------------------
+
+def ring_frequency(folder, tdelay, stop, **params):
+    control = ["tran 5p " + stop, f"set tdelay = {tdelay}", include("ring_freq.inc"),
+               'echo "f_mhz = $&f"']
+    figures, _ = run_deck(folder, "ring_clock.cir", control, params)
+    return figures["f_mhz"]
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.7])
+def test_ring_frequency_of_known_clock(tmp_path, duty):
+    assert ring_frequency(tmp_path, 2e-9, "12n", freq=1.25e9, freq_early=1.25e9,
+                          duty=duty) == pytest.approx(1250.0, rel=1e-3)
+
+
+def test_ring_frequency_waits_for_tdelay(tmp_path):
+    assert ring_frequency(tmp_path, 10e-9, "25n", freq=1e9, freq_early=2e9,
+                          t_change=10e-9) == pytest.approx(1000.0, rel=1e-3)
+
+
+def test_ring_frequency_without_crossings_is_negative(tmp_path):
+    assert ring_frequency(tmp_path, 2e-9, "20n", amp=0) < 0
+    assert ring_frequency(tmp_path, 2e-9, "7n", freq=1e9, freq_early=1e9) < 0
+
+
+# ----------------------------------------------------------------------------
+# Band coverage, overlap and steps
+# ----------------------------------------------------------------------------
+
+def band_table(ratios, top=1800.0, low=0.85, high=1.15):
+    """Sixteen bands falling by the given ratios, each spanning low to high of its centre."""
+    mids = [top]
+    for ratio in ratios:
+        mids.append(mids[-1] / ratio)
+    return [low * mid for mid in mids], mids, [high * mid for mid in mids]
+
+
+def band_figures(folder, flo, fmid, fhi):
+    control = [values("flo", flo), values("fmid", fmid), values("fhi", fhi), include("vco_bands.inc")]
+    return run_deck(folder, None, control)
+
+
+def overlap_of(ratio, low=0.85, high=1.15):
+    return 100 * (high - low * ratio) / (high - low)
+
+
+@pytest.mark.parametrize("narrow, wide", [(3, 10), (10, 3)])
+def test_worst_overlap_and_steps_in_both_orders(tmp_path, narrow, wide):
+    ratios = [1.08] * 15
+    ratios[narrow] = 1.12
+    ratios[wide] = 1.05
+    flo, fmid, fhi = band_table(ratios)
+    figures, errors = band_figures(tmp_path, flo, fmid, fhi)
+    assert not errors
+    assert figures["overlap_pct"] == pytest.approx(66.0, abs=1e-3)
+    assert figures["overlap_pct"] == pytest.approx(overlap_of(1.12), abs=1e-3)
+    assert figures["band_step_pct_max"] == pytest.approx(12.0, abs=1e-3)
+    assert figures["band_step_pct_min"] == pytest.approx(5.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("ascending", [False, True])
+def test_coverage_from_the_extreme_bands(tmp_path, ascending):
+    flo, fmid, fhi = band_table([1.08] * 15)
+    expected_lo, expected_hi = flo[-1], fhi[0]
+    if ascending:
+        flo, fmid, fhi = flo[::-1], fmid[::-1], fhi[::-1]
+    figures, errors = band_figures(tmp_path, flo, fmid, fhi)
+    assert not errors
+    assert figures["cover_lo_mhz"] == pytest.approx(expected_lo, rel=1e-5)
+    assert figures["cover_hi_mhz"] == pytest.approx(expected_hi, rel=1e-5)
+    assert figures["overlap_pct"] == pytest.approx(overlap_of(1.08), abs=1e-3)
+    assert figures[f"f_b{15 if ascending else 0:02d}_hi_mhz"] == pytest.approx(expected_hi, rel=1e-5)
+
+
+def test_gap_between_bands_gives_negative_overlap(tmp_path):
+    ratios = [1.08] * 15
+    ratios[7] = 1.5
+    figures, errors = band_figures(tmp_path, *band_table(ratios))
+    assert not errors
+    assert figures["overlap_pct"] == pytest.approx(overlap_of(1.5), abs=1e-3)
+    assert figures["overlap_pct"] < -40
+
+
+@pytest.mark.parametrize("above, below, best", [(1040.0, 970.0, 8), (1030.0, 960.0, 7)])
+def test_band_nearest_1ghz(tmp_path, above, below, best):
+    fmid = [1800.0 - 100.0 * code for code in range(16)]
+    fmid[7], fmid[8] = above, below
+    flo = [0.8 * mid for mid in fmid]
+    fhi = [1.2 * mid for mid in fmid]
+    figures, _ = band_figures(tmp_path, flo, fmid, fhi)
+    assert figures["band_1g_code"] == best
+    assert figures["f_1g_mid_mhz"] == fmid[best]
+
+
+@pytest.mark.parametrize("lost", [-1.0, 0.0])
+def test_band_without_frequency_prints_no_coverage(tmp_path, lost):
+    flo, fmid, fhi = band_table([1.08] * 15)
+    flo[15] = lost
+    figures, errors = band_figures(tmp_path, flo, fmid, fhi)
+    assert errors
+    for name in ("cover_lo_mhz", "cover_hi_mhz", "overlap_pct"):
+        assert name not in figures
+
+
+def test_band_falling_with_vc_prints_no_overlap(tmp_path):
+    flo, fmid, fhi = band_table([1.08] * 15)
+    figures, errors = band_figures(tmp_path, fhi, fmid, flo)
+    assert errors
+    for name in ("cover_lo_mhz", "cover_hi_mhz", "overlap_pct"):
+        assert name not in figures
+
+
+# ----------------------------------------------------------------------------
+# Tuning gains
+# ----------------------------------------------------------------------------
+
+def tuning_curve(slopes, start=700.0):
+    """Eleven points 0.1 V apart, two segments at each of the given slopes."""
+    curve = [start]
+    for slope in slopes:
+        curve += [curve[-1] + 0.1 * slope, curve[-1] + 0.2 * slope]
+    return curve
+
+
+def gain_figures(folder, fgain, fctrl):
+    control = [values("fgain", fgain), values("fctrl", fctrl), values("fmid", [1000.0] * 16),
+               "let best = 3", include("vco_gains.inc")]
+    return run_deck(folder, None, control)
+
+
+def test_gains_have_their_sign_and_size(tmp_path):
+    figures, errors = gain_figures(tmp_path, [990.0, 1010.0, 998.0, 1002.0], tuning_curve([500.0] * 5))
+    assert not errors
+    assert figures["koc_mhz_per_v"] == pytest.approx(500.0, rel=1e-5)
+    assert figures["kof_mhz_per_v"] == pytest.approx(100.0, rel=1e-5)
+    assert figures["koc_over_kof"] == pytest.approx(5.0, rel=1e-5)
+    figures, _ = gain_figures(tmp_path, [1010.0, 990.0, 998.0, 1002.0], tuning_curve([500.0] * 5))
+    assert figures["koc_mhz_per_v"] == pytest.approx(-500.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("slopes", [[300.0, 500.0, 600.0, 400.0, 200.0],
+                                    [200.0, 400.0, 600.0, 500.0, 300.0]])
+def test_fine_gain_spread_in_both_orders(tmp_path, slopes):
+    figures, errors = gain_figures(tmp_path, [990.0, 1010.0, 998.0, 1002.0], tuning_curve(slopes))
+    assert not errors
+    assert figures["kof_ratio"] == pytest.approx(3.0, rel=1e-5)
+    for tag, slope in zip(("0p5", "0p7", "0p9", "1p1", "1p3"), slopes):
+        assert figures[f"kof_mhz_per_v_{tag}"] == pytest.approx(slope, rel=1e-5)
+    assert figures["f_ctrl_mhz_0p4"] == 700.0
+    assert figures["f_ctrl_rel_1p4"] == pytest.approx((700.0 + 0.2 * sum(slopes)) / 1000.0, rel=1e-5)
+
+
+def test_fine_gain_falling_curve_is_not_zero(tmp_path):
+    figures, _ = gain_figures(tmp_path, [990.0, 1010.0, 1002.0, 998.0],
+                              tuning_curve([-200.0, -600.0, -300.0, -300.0, -300.0], start=1500.0))
+    assert figures["kof_mhz_per_v"] == pytest.approx(-100.0, rel=1e-5)
+    assert figures["kof_ratio"] == pytest.approx(1 / 3, rel=1e-5)
+
+
+def test_gain_run_without_frequency_prints_no_gain(tmp_path):
+    fctrl = tuning_curve([500.0] * 5)
+    fctrl[6] = -1.0
+    figures, errors = gain_figures(tmp_path, [990.0, 1010.0, 998.0, 1002.0], fctrl)
+    assert errors
+    assert "kof_mhz_per_v" not in figures
+    assert "kof_ratio" not in figures
+
+
+# ----------------------------------------------------------------------------
+# Duty search
+# ----------------------------------------------------------------------------
+
+def duty_figures(folder, **params):
+    control = [include("duty_search.inc"),
+               "if failed = 0",
+               "  alter vvc dc = $&vc_now",
+               "  tran 5p 28n",
+               "  " + include("duty_cycle.inc"),
+               "end"]
+    return run_deck(folder, "duty_ring.cir", control, params)
+
+
+def test_duty_search_on_rising_characteristic(tmp_path):
+    f0, spacing, kvc = 1.6e9, 0.06, 1.0
+    figures, errors = duty_figures(tmp_path, f0=f0, spacing=spacing, kvc=kvc, duty=0.42)
+    assert not errors
+    band = f0 * math.exp(-8 * spacing)
+    assert figures["band_code"] == 8
+    assert figures["vc_v"] == pytest.approx(0.9 + (1e9 / band - 1) / kvc, abs=1e-3)
+    assert figures["f_mhz"] == pytest.approx(1000.0, rel=3e-3)
+    assert figures["duty_pct"] == pytest.approx(42.0, abs=0.2)
+
+
+def test_duty_search_on_falling_characteristic(tmp_path):
+    f0, spacing, kvc = 1.537e9, 0.06, -1.0
+    figures, errors = duty_figures(tmp_path, f0=f0, spacing=spacing, kvc=kvc, duty=0.58)
+    assert not errors
+    band = f0 * math.exp(-7 * spacing)
+    assert figures["band_code"] == 7
+    assert figures["vc_v"] == pytest.approx(0.9 + (1e9 / band - 1) / kvc, abs=1e-3)
+    assert figures["f_mhz"] == pytest.approx(1000.0, rel=3e-3)
+    assert figures["duty_pct"] == pytest.approx(58.0, abs=0.2)
+
+
+def test_duty_search_without_clock_prints_no_duty(tmp_path):
+    figures, _ = duty_figures(tmp_path, amp=0, duty=0.3)
+    assert "duty_pct" not in figures
+    assert "f_mhz" not in figures
+
+
+def test_duty_search_out_of_reach_prints_no_duty(tmp_path):
+    figures, errors = duty_figures(tmp_path, f0=1.12e9, spacing=0.2, kvc=0.05, duty=0.5)
+    assert errors
+    assert "duty_pct" not in figures
+
+
+# ----------------------------------------------------------------------------
+# OTA gain span
+# ----------------------------------------------------------------------------
+
+def gain_span(folder, width_below, width_above, peak=80.0):
+    levels = [0.1 + 0.01 * k for k in range(161)]
+    gains = [peak - 20 * ((level - 0.9) / (width_below if level < 0.9 else width_above)) ** 2
+             for level in levels]
+    control = [values("level_v", levels), values("gain_db", gains), "let vref_v = 0.9",
+               "let levels = 161", include("gain_span.inc")]
+    return run_deck(folder, None, control)
+
+
+@pytest.mark.parametrize("below, above", [(0.345, 0.305), (0.305, 0.345)])
+def test_gain_span_ends_in_both_orders(tmp_path, below, above):
+    figures, errors = gain_span(tmp_path, below, above)
+    assert not errors
+    assert figures["out_lo_v"] == pytest.approx(0.9 - below, abs=2e-3)
+    assert figures["out_hi_v"] == pytest.approx(0.9 + above, abs=2e-3)
+
+
+def test_gain_span_below_60db_at_vref_prints_nothing(tmp_path):
+    figures, errors = gain_span(tmp_path, 0.35, 0.30, peak=55.0)
+    assert errors
+    assert "out_lo_v" not in figures and "out_hi_v" not in figures
+
+
+def test_gain_span_beyond_the_sweep_prints_nothing(tmp_path):
+    figures, errors = gain_span(tmp_path, 0.35, 2.0)
+    assert errors
+    assert "out_lo_v" not in figures and "out_hi_v" not in figures
+
+
+# ----------------------------------------------------------------------------
+# Bias start-up time
+# ----------------------------------------------------------------------------
+
+def settle_time(folder, current):
+    control = ["let tvec = vector(2001)*1e-8", f"let ib = {current}", "let ibias_end = 10e-6",
+               "let npts = length(tvec)", include("settle_time.inc"),
+               'echo "startup_us = $&startup_us"']
+    figures, _ = run_deck(folder, None, control)
+    return figures.get("startup_us")
+
+
+def test_settle_time_from_below_and_above(tmp_path):
+    rising = settle_time(tmp_path, "10e-6*(1 - exp(-tvec/2e-6))")
+    assert rising == pytest.approx(2 * math.log(20), abs=0.02)
+    falling = settle_time(tmp_path, "10e-6*(1 + 0.2*exp(-tvec/2e-6))")
+    assert falling == pytest.approx(2 * math.log(4), abs=0.02)
+
+
+def test_settle_time_is_the_last_exit(tmp_path):
+    glitch = "10e-6*(1 - exp(-tvec/2e-6)) + 1e-6*(tvec gt 15e-6)*(tvec lt 15.1e-6)"
+    assert settle_time(tmp_path, glitch) == pytest.approx(15.09, abs=0.011)
+
+
+def test_settle_time_of_a_current_that_never_settles(tmp_path):
+    assert settle_time(tmp_path, "10e-6*tvec/10e-6") == pytest.approx(20.0, abs=1e-6)
+    assert settle_time(tmp_path, "10e-6 + tvec*0") == 0.0
+
+
+def test_settle_time_without_current_prints_nothing(tmp_path):
+    assert settle_time(tmp_path, "no_such_vector") is None
+
+
+# ----------------------------------------------------------------------------
+# Filter phase peak
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second, expected", [(60.0, 40.0, 10 ** 5.3), (40.0, 60.0, 10 ** 7.0)])
+def test_phase_peak_picks_the_higher_in_both_orders(tmp_path, first, second, expected):
+    control = ["let fvec = 10^(3 + vector(601)/100)",
+               f"let zph = -90 + {first}*exp(-(log10(fvec) - 5.3)^2/0.1)"
+               f" + {second}*exp(-(log10(fvec) - 7)^2/0.1)",
+               include("phase_peak.inc"), "let f_peak = f_ph_max", 'echo "f_peak = $&f_peak"']
+    figures, errors = run_deck(tmp_path, None, control)
+    assert not errors
+    assert figures["f_peak"] == pytest.approx(expected, rel=0.03)
+
+
+# ----------------------------------------------------------------------------
+# Window comparator resolution
+# ----------------------------------------------------------------------------
+
+def window_resolution(folder, wrong, stop="1030n"):
+    control = [f"tran 1n {stop}", "let vdd_v = v(vdd)[0]", include("window_resolution.inc")]
+    return run_deck(folder, "window_outputs.cir", control, {"wrong": wrong})
+
+
+@pytest.mark.parametrize("wrong, expected", [(-1, 1.0), (18, 10.0), (8, 5.0), (23, 2.0)])
+def test_window_resolution_stops_at_the_first_wrong_level(tmp_path, wrong, expected):
+    figures, _ = window_resolution(tmp_path, wrong)
+    assert figures["resolution_mv"] == expected
+
+
+def test_window_wrong_at_the_coarsest_drive_prints_nothing(tmp_path):
+    figures, _ = window_resolution(tmp_path, 1)
+    assert "resolution_mv" not in figures
+
+
+@pytest.mark.parametrize("stop", ["500n", "540n"])
+def test_window_without_late_samples_prints_nothing(tmp_path, stop):
+    figures, _ = window_resolution(tmp_path, -1, stop=stop)
+    assert "resolution_mv" not in figures
+
+
+# ----------------------------------------------------------------------------
+# Two-phase clock
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("gap12, gap21", [(0.5, 0.8), (0.8, 0.5)])
+def test_clock_phases_in_both_orders(tmp_path, gap12, gap21):
+    params = {"gap12": f"{gap12}n", "gap21": f"{gap21}n", "lag": "0.3n", "high1": "8n"}
+    figures, errors = run_deck(tmp_path, "clock_phases.cir", ["run", include("clock_phases.inc")], params)
+    assert not errors
+    assert figures["nonoverlap_ns"] == pytest.approx(0.5, abs=2e-3)
+    assert figures["gap_ph1_ph2_ns"] == pytest.approx(gap12, abs=2e-3)
+    assert figures["gap_ph2_ph1_ns"] == pytest.approx(gap21, abs=2e-3)
+    assert figures["duty_ph1_pct"] == pytest.approx(40.0, abs=0.05)
+    assert figures["ph1_rise_after_ref_ns"] == pytest.approx(0.3, abs=2e-3)
+    assert figures["ph2_fall_after_ref_ns"] == pytest.approx(0.3 - gap21, abs=2e-3)
+
+
+# ----------------------------------------------------------------------------
+# Buffer duty, delay, edges and power
+# ----------------------------------------------------------------------------
+
+def buf_figures(folder, **params):
+    return run_deck(folder, "buf_clock.cir", ["run", include("buf_edges.inc")], params)
+
+
+@pytest.mark.parametrize("duty_out, duty_div", [(0.46, 0.55), (0.55, 0.46)])
+def test_buffer_figures_of_known_outputs(tmp_path, duty_out, duty_div):
+    figures, errors = buf_figures(tmp_path, duty_out=duty_out, duty_div=duty_div)
+    assert not errors
+    assert figures["duty_pct"] == pytest.approx(100 * duty_out, abs=0.1)
+    assert figures["duty_div_pct"] == pytest.approx(100 * duty_div, abs=0.1)
+    assert figures["delay_ps"] == pytest.approx(120.0, abs=1.0)
+    assert figures["rise_ps"] == pytest.approx(40.0, abs=1.0)
+    assert figures["fall_ps"] == pytest.approx(60.0, abs=1.0)
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
+
+
+def test_buffer_delay_runs_to_the_next_output_edge(tmp_path):
+    figures, _ = buf_figures(tmp_path, delay="-150p")
+    assert figures["delay_ps"] == pytest.approx(850.0, abs=1.0)
+
+
+def test_buffer_stuck_output_prints_nothing(tmp_path):
+    figures, _ = buf_figures(tmp_path, out_high=0)
+    for name in ("duty_pct", "duty_div_pct", "delay_ps", "power_mw"):
+        assert name not in figures
+
+
+# ----------------------------------------------------------------------------
+# Prescaler ratios, power and speed limit
+# ----------------------------------------------------------------------------
+
+def presc_figures(folder, **params):
+    return run_deck(folder, "presc_clock.cir", [include("presc_speed.inc")], params)
+
+
+@pytest.mark.parametrize("i_mc1, i_mc0", [("0.5m", "0.4m"), ("0.4m", "0.5m")])
+def test_prescaler_ratios_and_worst_power(tmp_path, i_mc1, i_mc0):
+    figures, errors = presc_figures(tmp_path, i_mc1=i_mc1, i_mc0=i_mc0)
+    assert not errors
+    assert figures["ratio_mc1"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["ratio_mc0"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["power_mw"] == pytest.approx(0.9, rel=1e-3)
+    assert figures["fmax_ghz"] == pytest.approx(3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("slip_mc1, slip_mc0", [(1, 0), (0, 1)])
+def test_prescaler_either_wrong_ratio_ends_the_speed_range(tmp_path, slip_mc1, slip_mc0):
+    figures, _ = presc_figures(tmp_path, slip_mc1=slip_mc1, slip_mc0=slip_mc0)
+    assert figures["fmax_ghz"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_prescaler_speed_limit_is_latched(tmp_path):
+    figures, _ = presc_figures(tmp_path, break_lo=2.2e9, break_hi=2.8e9)
+    assert figures["fmax_ghz"] == pytest.approx(2.0, rel=1e-6)
+    figures, _ = presc_figures(tmp_path, break_lo=1e12)
+    assert figures["fmax_ghz"] == pytest.approx(4.5, rel=1e-6)
+
+
+def test_prescaler_wrong_ratio_is_seen(tmp_path):
+    figures, _ = presc_figures(tmp_path, break_lo=1.2e9)
+    assert figures["ratio_mc1"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["fmax_ghz"] == 0.0
+
+
+def test_prescaler_without_output_fails_its_figures(tmp_path):
+    figures, _ = presc_figures(tmp_path, swing=0)
+    assert figures["ratio_mc1"] == 0.0
+    assert figures["ratio_mc0"] == 0.0
+    assert figures["fmax_ghz"] == 0.0
+
+
+# ----------------------------------------------------------------------------
+# Divider ratios, steps and fb delay
+# ----------------------------------------------------------------------------
+
+DIV_STEPS = [0, 1, 2, 3.3, 4.3, 5.6, 6.6]
+DIV_RATIOS = [16, 17, 18, 19, 20, 16]
+
+
+def divider_clock(fin, delays, high=5, first=3, late=False):
+    """clk at fin and an fb that rises a delay after a clk rise.
+
+    Each fb period takes the ratio at its first rise, or with late set at the end it
+    would have with that ratio, so a step inside it already counts.
+    """
+    period, seg = 1 / fin, 80 / fin
+    steps = [step * seg for step in DIV_STEPS]
+    points, edge, index = ["0 0"], first, 0
+    while True:
+        rise = edge * period + 10e-12 + delays[index % len(delays)]
+        if rise + 2 * high * period > steps[-1]:
+            break
+        segment = max(s for s in range(6) if steps[s] <= rise)
+        if late:
+            end = rise + DIV_RATIOS[segment] * period
+            segment = max(s for s in range(6) if steps[s] <= end)
+        fall = rise + high * period
+        points += [f"{rise - 20e-12:.6e} 0", f"{rise + 20e-12:.6e} 1.8",
+                   f"{fall - 20e-12:.6e} 1.8", f"{fall + 20e-12:.6e} 0"]
+        edge += DIV_RATIOS[segment]
+        index += 1
+    sources = [f"Vclk clk 0 pulse(0 1.8 0 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
+               "Vfb fb 0 pwl(" + " ".join(points) + ")"]
+    return sources, steps
+
+
+def divider_figures(folder, fin, delays, **clock):
+    sources, steps = divider_clock(fin, delays, **clock)
+    control = [f"let fnow = {fin}", values("t_step", steps), f"tran 10p {steps[-1]:.6e} 0 10p",
+               "let vsup = 1.8", include("div_counts.inc")]
+    figures, _ = run_deck(folder, None, control, every=True, sources=sources)
+    return figures
+
+
+@pytest.mark.parametrize("delays", [[300e-12, 320e-12], [320e-12, 300e-12]])
+def test_divider_counts_and_delay(tmp_path, delays):
+    figures = divider_figures(tmp_path, 1.3e9, delays)
+    for ratio in (16, 17, 18, 19, 20):
+        assert figures[f"n_meas_{ratio}"]
+        assert set(figures[f"n_meas_{ratio}"]) == {ratio}
+    assert figures["n_before_18_19"] == [18] and figures["n_change_18_19"] == [18]
+    assert figures["n_after_18_19"] == [19]
+    assert figures["n_before_20_16"] == [20] and figures["n_change_20_16"] == [20]
+    assert figures["n_after_20_16"] == [16]
+    assert figures["fb_delay_ps"][0] == pytest.approx(310.0, abs=2.0)
+    assert figures["fb_delay_spread_ps"][0] == pytest.approx(20.0, abs=0.2)
+
+
+def test_divider_periods_around_a_step_taken_late(tmp_path):
+    figures = divider_figures(tmp_path, 1.3e9, [300e-12], late=True)
+    assert figures["n_before_18_19"] == [18] and figures["n_change_18_19"] == [19]
+    assert figures["n_after_18_19"] == [19]
+    assert figures["n_before_20_16"] == [20] and figures["n_change_20_16"] == [16]
+    assert figures["n_after_20_16"] == [16]
+
+
+def test_divider_delay_is_from_the_last_clk_rise(tmp_path):
+    figures = divider_figures(tmp_path, 1.0e9, [700e-12])
+    assert figures["fb_delay_ps"][0] == pytest.approx(700.0, abs=2.0)
+    assert figures["fb_delay_spread_ps"][0] == pytest.approx(0.0, abs=0.2)
+
+
+def test_divider_without_fb_prints_no_delay(tmp_path):
+    sources, steps = divider_clock(1.3e9, [300e-12])
+    sources[1] = "Vfb fb 0 0"
+    control = ["let fnow = 1.3e9", values("t_step", steps), f"tran 10p {steps[-1]:.6e} 0 10p",
+               "let vsup = 1.8", include("div_counts.inc")]
+    figures, _ = run_deck(tmp_path, None, control, every=True, sources=sources)
+    assert "fb_delay_ps" not in figures
+    assert not any(name.startswith("n_") for name in figures)
