@@ -106,6 +106,8 @@ make test      # the unit tests and the whole sign-off run
 
 `.ci/run` installs the packages that these need and runs `make test`. Each block's own
 testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or `make benches`).
+The benches' measuring code in ngspice's control language is kept in `benches/measure/`
+and is run on signals with known answers by `tests/test_deck_measures.py`.
 `make model` runs the logic bench and the model bench (parameters measured at the corner,
 then bandwidth, peaking, relock, coarse margin and cold start on the model). `make linear`
 gives the loop's bandwidth and peaking from the block benches by linear analysis, and
