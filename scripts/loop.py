@@ -23,20 +23,23 @@ PERIOD = 1 / FREF
 DIVIDE = 20
 TARGET = DIVIDE * FREF
 WINDOW_V = 0.15
-WORKERS = 2
+WORKERS = 3
 
 # Preset and hand-off searches
 PRESET_TOLERANCE = 5e-4
+PRESET_BRACKET_V = 0.04
 HANDOFF_TOLERANCE = 5e-5
 HANDOFF_BRACKET_V = 0.01
 HANDOFF_STOP_S = 55e-9
 
 # Settling run
 PHASE_ERROR_S = 2e-9
-SETTLE_STOP_S = 8e-6
+SETTLE_STOP_S = 12e-6
 SETTLE_WINDOW_S = 0.5e-6
 SETTLE_DRIFT_S = 5e-12
 QUIET_S = 2e-9
+INTEGRATOR_CYCLES = 4
+SETTLE_VECTORS = ("ref", "fb", "vctrl", "vc", "vc_int", "c2", "cp_out", "vg", "en1", "en2", "en3")
 
 # Ten-cycle runs
 CYCLES = 10
@@ -49,6 +52,12 @@ PILOT_S = 100e-9
 # The operating point may leave a PFD latch set, which pumps until the next
 # edge, so both latches start released (reference low, divided clock high).
 PFD_IDLE = ("xpfd.upl", "xpfd.dnl")
+
+# The operating point may also leave the integrator's Cs decisions set, which
+# switches all four capacitors in the first cycle, so they start cleared as
+# after a preset with no phase error. Node and level, 1 for the supply.
+DECISIONS_CLEAR = tuple((f"xscint.xsw.{node}{k}", level) for k in (1, 2, 3)
+                        for node, level in (("q", 0), ("qb", 1), ("m", 0), ("s", 1)))
 
 # Model comparison
 COMPARE_WINDOW_S = 3e-6
@@ -110,6 +119,7 @@ class Bench:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vref = self.vdd / 2
         self.runs = 0
+        self.at_vref = {}
         (self.dir / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
@@ -189,7 +199,7 @@ class Bench:
         return {node: value for node, value in nodes.items() if node not in controls}
 
     def band_search(self):
-        cache = {}
+        cache = self.at_vref
 
         def at(band):
             if band not in cache:
@@ -208,13 +218,26 @@ class Bench:
         return min(choices, key=lambda band: abs(at(band) - TARGET))
 
     def bisect_vc(self, band):
+        """V_C for the target, from the band search's run at V_ref and a near bracket."""
         steps = iter(range(100))
 
         def at(vc):
+            if vc == self.vref:
+                return self.at_vref[band]
             return self.chain(f"bisect{next(steps):02d}", band, vc)
 
-        return measure.regula_falsi(at, self.vref - WINDOW_V, self.vref + WINDOW_V,
-                                    TARGET, PRESET_TOLERANCE * TARGET)
+        # The tuning curve bends near V_ref, so a bracket within the band step
+        # converges in fewer runs than the whole window.
+        side = 1.0 if self.at_vref[band] < TARGET else -1.0
+        for width in (PRESET_BRACKET_V, WINDOW_V):
+            ends = sorted((self.vref, self.vref + side * width))
+            try:
+                return measure.regula_falsi(at, ends[0], ends[1], TARGET,
+                                            PRESET_TOLERANCE * TARGET)
+            except measure.MeasureError as error:
+                if "bracketed" not in str(error):
+                    raise
+        raise RuntimeError(f"band {band} does not reach the target within the V_C window")
 
     def handoff_vc(self, band, vctrl, guess):
         """V_C for 1.0 GHz at the settled V_ctrl, near the settled V_C."""
@@ -240,17 +263,34 @@ class Bench:
     # Settling run
     # ------------------------------------------------------------------------
 
-    def settle(self, band, vc0, kof, koc):
+    def settle_deck(self, name, band, vc0, kof, koc, vg, pump_on, phase, stop):
         ic = {"vctrl": self.vref, "cp_out": self.vref, "c2": self.vref,
-              "vc_int": vc0, "vc": vc0, "xscint.vg": self.vref}
-        path, seconds = self.simulate("settle.sp", "settle", dict(
+              "vc_int": vc0, "vc": vc0, "xscint.vg": vg}
+        ic.update({node: level * self.vdd for node, level in DECISIONS_CLEAR})
+        return self.simulate("settle.sp", name, dict(
             F0=TARGET, FLOCK=TARGET, KOF=kof, KOC=koc, VCTRL0=self.vref, VC0=vc0,
-            N=DIVIDE, FREF=FREF, PHASE0=-PHASE_ERROR_S * FREF,
+            N=DIVIDE, FREF=FREF, PHASE0=phase * FREF, CPEN="{vdd}" if pump_on else "0",
             CIN_FINE="20f", CIN_COARSE="150f",
             IC=" ".join(f"v({node})={value:.6f}" for node, value in ic.items()),
-            STOP=SETTLE_STOP_S, MAXSTEP="250p"))
-        names = ["ref", "fb", "vctrl", "vc", "vc_int", "c2", "cp_out", "vg", "en1", "en2", "en3"]
-        t, v = measure.read_wrdata(path, names)
+            STOP=stop, MAXSTEP="250p"))
+
+    def integrator_vg(self, band, vc0, kof, koc):
+        """The integrator amplifier's input while it runs, at the quiet point of a cycle.
+
+        Switching and comparator kick-back hold it some tenths of a millivolt above its
+        static level. Started at the static level, vc_int would step by the difference
+        when the run begins, a frequency step of about 0.1%."""
+        stop = INTEGRATOR_CYCLES * PERIOD
+        path, _ = self.settle_deck("integrator", band, vc0, kof, koc, self.vref, False, 0.0, stop)
+        t, v = measure.read_wrdata(path, SETTLE_VECTORS)
+        if t[-1] < stop - QUIET_S:
+            raise RuntimeError("integrator: the run ended early")
+        return float(np.interp(stop - QUIET_S, t, v["vg"]))
+
+    def settle(self, band, vc0, kof, koc, vg):
+        path, seconds = self.settle_deck("settle", band, vc0, kof, koc, vg, True,
+                                         -PHASE_ERROR_S, SETTLE_STOP_S)
+        t, v = measure.read_wrdata(path, SETTLE_VECTORS)
         ref = measure.crossings(t, v["ref"], self.vref)
         fb = measure.crossings(t, v["fb"], self.vref)
         times, errors = measure.phase_errors(ref, fb, PERIOD)
@@ -275,6 +315,7 @@ class Bench:
             if not pfd or not re.search(rf"\s{node.split('.')[-1]}\s", pfd.group(0)):
                 raise RuntimeError(f"{name}: the PFD has no node {node}")
         ic = dict(ic, **{node: self.vdd for node in PFD_IDLE})
+        ic.update({node: level * self.vdd for node, level in DECISIONS_CLEAR})
         conditions = [f"v(xdut.{node})={value:.6g}" for node, value in ic.items()]
         conditions += [f"v({node if node == 'clk_out' else 'xdut.' + node})={value:.6g}"
                        for node, value in ring.items()]
@@ -339,7 +380,7 @@ def preset(bench):
     figure("preset_band", band, "band search")
     figure("preset_vc_v", vc0, "bisect")
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=5) as pool:
         fine_up = pool.submit(bench.chain, "kof_up", band, vc0, bench.vref + 0.05)
         fine_down = pool.submit(bench.chain, "kof_down", band, vc0, bench.vref - 0.05)
         coarse_up = pool.submit(bench.chain, "koc_up", band, vc0 + 0.01)
@@ -379,9 +420,11 @@ def reference_edges(fb, anchor_fb, offset, count):
 
 def full(bench):
     """The whole transistor loop settling from the preset with the initial phase error."""
-    band, vc0, _, _, _ = preset(bench)
+    band, vc0, kof, koc, _ = preset(bench)
+    vg = bench.integrator_vg(band, vc0, kof, koc)
+    figure("integrator_offset_mv", (vg - bench.vref) * 1e3, "integrator")
     ic = {"vctrl": bench.vref, "cp_out": bench.vref, "c2": bench.vref, "vc_int": vc0, "vc": vc0,
-          "xscint.vg": bench.vref}
+          "xscint.vg": vg}
     ring = bench.chain_state("full_ring", band, vc0, bench.vref)
     fb, anchor_fb, _ = align(bench, band, ic, ring, "full_align")
     anchor = anchor_fb - PHASE_ERROR_S
@@ -429,12 +472,24 @@ def model_comparison(bench, params_path, band, settle_run, steps):
     import model_run
 
     workdir = bench.dir / "model_runs"
+    values = model_run.read_params(params_path)
     errors = {}
+
+    def at_lock(state, run):
+        """The state with V_C and vc_int moved to where the model's tables give 1.0 GHz.
+
+        The tables are read at a few V_C points, so the model's lock V_C differs from the
+        transistors' by about a millivolt, which alone would pull the frequency."""
+        vc = model_run.lock_vc(values, band, TARGET, state["vctrl"])
+        log(f"model lock V_C {vc:.5f} V against {state['vc']:.5f} V on the transistors "
+            f"(run {run})")
+        return dict(state, vc=vc, vc_int=vc)
 
     # Settling run: same start, same reference edges moved to start one period in
     times, transistor, initial = settle_run
     shift = PERIOD - times[0]
-    records = model_run.step_run(params_path, workdir, dict(initial, phase0_s=transistor[0]),
+    records = model_run.step_run(params_path, workdir,
+                                 dict(at_lock(initial, "settle"), phase0_s=transistor[0]),
                                  list(times + shift), DIVIDE, band)
     model = np.array([record["error_s"] for record in records])
     if len(model) != len(transistor):
@@ -447,7 +502,8 @@ def model_comparison(bench, params_path, band, settle_run, steps):
     mismatches = 0
     for case, (edges, anchor_fb, phase0, step_errors, used, state) in steps.items():
         shift = PERIOD - anchor_fb
-        records = model_run.step_run(params_path, workdir, dict(state, phase0_s=phase0),
+        records = model_run.step_run(params_path, workdir,
+                                     dict(at_lock(state, f"ten_{case}"), phase0_s=phase0),
                                      [edge + shift for edge in edges], DIVIDE, band,
                                      paired=True)
         picked = records[1:1 + len(step_errors)]
@@ -481,11 +537,17 @@ def main():
         return model_only(bench)
 
     band, vc0, kof, koc, preset_error = preset(bench)
+    vg = bench.integrator_vg(band, vc0, kof, koc)
+    figure("integrator_offset_mv", (vg - bench.vref) * 1e3, "integrator")
+
+    # The model's parameters are measured beside the transistor runs
+    side = ThreadPoolExecutor(max_workers=1)
+    parameters = side.submit(model_parameters, bench)
 
     # Settling run, fitted oscillator and divider
     start = {"vctrl": bench.vref, "c2": bench.vref, "cp_out": bench.vref, "vc_int": vc0,
              "vc": vc0}
-    times, errors, final, units, settle_s = bench.settle(band, vc0, kof, koc)
+    times, errors, final, units, settle_s = bench.settle(band, vc0, kof, koc, vg)
     drift = measure.drift(times, errors, SETTLE_WINDOW_S)
     last = times >= times[-1] - SETTLE_WINDOW_S
     static_phase = float(np.mean(errors[last]))
@@ -592,7 +654,8 @@ def main():
     figure("locked", int(locked), "settle and ten_locked")
 
     # Model from the same states and reference edges
-    params_path = model_parameters(bench)
+    params_path = parameters.result()
+    side.shutdown()
     model_comparison(bench, params_path, band, (times, errors, start), steps)
     figure("bench_minutes", (time.monotonic() - started) / 60, "all")
     return 0

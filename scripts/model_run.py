@@ -190,9 +190,9 @@ def search_band(values, target_hz):
     return int(np.argmin(errors))
 
 
-def lock_vc(values, band, target_hz):
-    """V_C at which the band gives the target with V_ctrl = V_ref, by bisection."""
-    vref = values["vref"]
+def lock_vc(values, band, target_hz, vctrl=None):
+    """V_C at which the band gives the target, by bisection, with V_ctrl at V_ref unless given."""
+    vref = values["vref"] if vctrl is None else vctrl
     vc_axis = _axis(values, "vc", "vc_points")
     low, high = vc_axis[0], vc_axis[-1]
     f_low = band_frequency(values, band, low, vref)

@@ -135,3 +135,48 @@ def test_cs_states_read_every_decision():
     t, v = enables(edges, [(1, 1, 1), (0, 0, 0), (0, 1, 0), (0, 0, 1)])
     assert loop.cs_states(t, v, edges, 0.9) == [7, 1, 3, 3]
 
+
+
+def preset_bench(curve, vref=0.855, band=3):
+    """A bench whose chain runs are a known tuning curve, counting the runs."""
+    bench = object.__new__(loop.Bench)
+    bench.vref = vref
+    bench.at_vref = {band: curve(vref)}
+    bench.calls = []
+
+    def chain(name, band_code, vc, vctrl=None, stop=35e-9, divided=False):
+        bench.calls.append(vc)
+        return curve(vc)
+
+    bench.chain = chain
+    return bench
+
+
+def test_preset_finds_vc_below_vref():
+    def curve(vc):
+        return 1.0e9 + 3.5e9 * (vc - 0.8493)
+
+    bench = preset_bench(curve)
+    vc, f = bench.bisect_vc(3)
+    assert abs(vc - 0.8493) < 2e-4
+    assert abs(f - loop.TARGET) <= loop.PRESET_TOLERANCE * loop.TARGET
+    assert 0.855 not in bench.calls
+    assert len(bench.calls) <= 3
+
+
+def test_preset_finds_vc_above_vref_past_the_near_bracket():
+    def curve(vc):
+        return 1.0e9 + 1.6e9 * (vc - 0.955)
+
+    bench = preset_bench(curve)
+    vc, _ = bench.bisect_vc(3)
+    assert abs(vc - 0.955) < 4e-4
+
+
+def test_preset_out_of_the_window_fails():
+    def curve(vc):
+        return 0.5e9 + 1.0e9 * (vc - 0.855)
+
+    bench = preset_bench(curve)
+    with pytest.raises(RuntimeError):
+        bench.bisect_vc(3)

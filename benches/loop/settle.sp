@@ -12,7 +12,7 @@ Cuplin settling run with behavioural oscillator and divider
 * ----------------------------------------------------------------------------
 vsup    vdd      0  {vdd}
 ven     en       0  {vdd}
-vcpen   cpen     0  {vdd}
+vcpen   cpen     0  @CPEN@
 vpre    preset   0  0
 vrefclk ref_src  0  pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 rref    ref_src  ref  100
