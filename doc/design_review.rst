@@ -89,7 +89,7 @@ clean-clone sign-off run (schematic, every corner).
        settling deck at tt (schematic), run by hand to 10 us, read 77 ps at 4 us and
        -22 ps once settled after 7 us.
      - major
-     - ``static_phase_ps`` comes from the end of an 8 us settling run on the transistor
+     - ``static_phase_ps`` comes from the end of a 12 us settling run on the transistor
        pump, filter and integrator, after its drift test.
      - ``loop`` bench ``static_phase_ps`` and ``settle_drift_ps`` (run ``settle``).
    * - 10
@@ -140,6 +140,8 @@ clean-clone sign-off run (schematic, every corner).
      - major
      - C3 raised to 112 pF with Cs at 25 fF, for a margin of 3.86 at ss, 4.63 at tt and
        5.72 at ff (``make linear``, schematic). The damping of each Cs state is printed.
+       The settling run starts the integrator as it runs and lasts 12 us, and at ss it
+       passes the 5 ps drift test with 0.27 ps (loop bench, schematic).
      - Model bench ``coarse_margin`` and ``damping_cs1`` to ``damping_cs7``; ``loop`` bench
        settling run at ss with its Cs figures.
    * - 16
@@ -173,7 +175,8 @@ clean-clone sign-off run (schematic, every corner).
        the run's length.
      - major
      - Each settling sequence is taken less its own final mean and compared over the first
-       3 us; the step runs are compared raw over their ten cycles.
+       3 us; the step runs are compared raw over their ten cycles. The model starts where
+       its own tables give 1.0 GHz, and the transistor integrator starts as it runs.
      - ``loop`` bench ``model_error_pct``.
    * - 20
      - A rule that reran the search when N moved more than one step from its search point

@@ -43,6 +43,25 @@ them.
    The faster ring left ff with its slowest band at 1.10 GHz at V_ref (``vco`` bench, ff).
    The band unit capacitor was raised by 1.4 times.
 
+1.7 Fine gain falling at V_ref
+   The model bench gave 1.43 MHz at ss, N = 19, where the band search leaves V_C 44 mV
+   above V_ref. Chain runs on the transistors show that the coarse tails leave saturation
+   at V_C = V_ref (vds 0.195 V against a vdsat of 0.217 V at ss), because the 3 um diode
+   and 4 um cross-coupled loads pull the ring's low level to about 0.25 V. In triode the
+   coarse tail takes up the added fine current, so Kof falls from 201 to 107 MHz/V from
+   30 mV below V_ref to 30 mV above it (ss, band 4). Doubling both loads (6 and 8 um), with
+   the band capacitor unit 1.4 times larger and the pump mirror at 1:1.4, moves the knee
+   to about 55 mV above V_ref. In copies of the present tree, the model bench then gave
+   1.86 to 2.36 MHz at ss, 2.00 to 2.33 at tt and 1.92 to 2.03 at ff, with peaking at most
+   1.21 dB, coarse margin 3.69 to 5.50, cold start at every N and relock 4.98, 3.78 and
+   0.72 us, and the vco bench gave 91 to 93% overlap. The loop bench and the buffer,
+   prescaler and duty benches were not run on it (the ring's output common mode rises from
+   0.85 to 1.0 V), so it has not gone into the netlists. It is to be taken up with the
+   re-centring on the extracted ring. Two earlier steps failed: narrowing the fine
+   converter's diode instead of the pump raised Koc/Kof to 24.8 and left the 7 Cs state
+   undamped (relock 10.3 us at ss), and the loads alone moved band 15 up to 959 MHz at
+   ff, where N = 16 then ran at 3.27 MHz and cold start ended in cal_fail.
+
 2. Prescaler and divider
 ------------------------
 
@@ -201,6 +220,22 @@ them.
    start released and the reference edges cross mid-supply on time, and the same run
    read 20 ps and 5.5 ps.
 
+7.6 Integrator stepped as the settling run began
+   At ss the settling run still drifted by 7.1 ps over its last 0.5 us after 8 us. Its
+   first reference cycle moved vc_int by 0.42 mV, a step of 1.3 MHz, which the coarse path
+   then took microseconds to remove. The run held vg at V_ref for the operating point,
+   but the running amplifier holds its input about 0.5 mV higher, because of switching and
+   comparator kick-back on vc_int, and the operating point also left all three Cs
+   decisions set. The run now starts vg where four cycles of the integrator with the pump
+   off leave it (run ``integrator``, 0.49 mV above V_ref at ss), with the decisions
+   cleared, and vc_int then holds its preset. The drift at 8 us fell only to 6.6 ps. The
+   rest is the coarse loop working off the integrator's own offset, which settles V_ctrl
+   1.8 mV below V_ref at ss with a time constant of a few microseconds, so the settling
+   run now lasts 12 us. With the 12 us run the drift test passes at tt, ss and ff with
+   0.09, 0.27 and 0.78 ps (loop bench runs of commit a0def55). The phase error at
+   ss still moves between plateaus about 40 ps apart every few microseconds, so the
+   window's place decides the figure (Closed-loop bench, section 3).
+
 8. Logic and model
 ------------------
 
@@ -246,3 +281,12 @@ them.
    in its V_C table and the model bench stopped with an error, which voids every figure
    of the run. A ratio with no lock point now gives a bandwidth of zero and a relock time
    that is not reached, so the bandwidth row fails and the other figures stand.
+
+8.7 Model started away from its own lock point
+   The comparison with the settling run started the model at the transistors' preset V_C.
+   The model's band table, read at 75 mV steps of V_C, gives 995.9 MHz there at ss, so the
+   model began 0.4% slow, spent the run pulling in, and differed from the transistors by
+   80%. The model now starts at the V_C where its own tables give 1.0 GHz at the same
+   V_ctrl, about 1 mV from the transistors' (printed by the loop bench). With the integrator
+   start of note 7.6 still missing, the difference fell to 20.2% at ss. With both repairs it follows the settling run within 13.5%, 9.2%
+   and 19.1, 8.9, 8.4% at tt, ss and ff.

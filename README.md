@@ -58,11 +58,12 @@ Icarus Verilog with no event at oscillator rate.
 ## 2. Results
 
 The table below is compiled from the bench logs of the clean-clone CI run of commit
-8f49e24 (`signoff run signoff/cuplin.toml`), read from its bench logs before its fault
-stage had finished. Every
-figure comes from the schematic with estimated wire loads, and the loop-dynamics rows come
-from the model with parameters measured on the schematic at each corner. Nothing is
-extracted yet. A row that is not met or not measured has its reason in `signoff/pending`.
+8f49e24 (`signoff run signoff/cuplin.toml`), except the closed-loop rows (lock, static
+phase, model agreement, power and spur), which come from the loop bench run at each
+corner on commit a0def55 (`signoff sim signoff/cuplin.toml loop`). Every figure comes
+from the schematic with estimated wire loads, and the loop-dynamics rows come from the
+model with parameters measured on the schematic at each corner. Nothing is extracted
+yet. A row that is not met or not measured has its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -74,11 +75,11 @@ extracted yet. A row that is not met or not measured has its reason in `signoff/
 | worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 1.00 | 1.02 | 1.31 | met |
 | coarse margin with Cs alone, model | at least 1 | 4.22 | 3.63 | 5.08 | met |
 | cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
-| closed loop locks, transistors | at least 1 | 1 | 0 | 1 | missed at ss |
-| static phase error (ps) | at most 150 | 12.4 | not given | 16.2 | open at ss |
-| model against transistors (%) | at most 20 | 74.3 | 79.9 | 28.0 | missed |
+| closed loop locks, transistors | at least 1 | 1 | 1 | 1 | met |
+| static phase error (ps) | at most 150 | 5.9 | 19.5 | 15.2 | met |
+| model against transistors (%) | at most 20 | 13.5 | 10.0 | 19.1 | met |
 | power at 1.0 GHz, tt (mW) | at most 14 | 4.72 | | | met |
-| reference spur at ss after extraction (dBc) | at most -35 | | not given | | open |
+| reference spur at ss, schematic until extraction (dBc) | at most -35 | | -73.9 | | met on the schematic |
 | duty under mismatch, 20 samples at tt (%) | 47 to 53 | 49.6 to 50.8 | | | met |
 | duty at every corner (%) | 47 to 53 | 50.3 | 50.2 | 50.7 | met |
 | jitter from the noise budget (ps) | at most 12 (stretch 10) | | | | not built |
@@ -86,14 +87,12 @@ extracted yet. A row that is not met or not measured has its reason in `signoff/
 | setup slack, hold slack (ns), violations of the routed logic | at least 0, at least 0, 0 | | | | not built |
 
 The loop bench's own figures at each corner are recorded in `doc/loop.rst`, and the
-model bench's in `doc/model.rst`. In the loop bench at tt (schematic, run of commit
-1ca94a4) the loop locks with a static phase error of 12.4 ps, 4.72 mW and a reference spur
-of -87 dBc. Both 14 ns steps switch in 7 Cs and correct with the right sign, and the model
-follows them within 1.4% (late) and 7.4% (early). The model differs from the settling run
-by 74%, and at ss the settling run still drifts by 7.1 ps over its last 0.5 us, so lock,
-static phase and model agreement stay open. The model bench (schematic parameters) meets
+model bench's in `doc/model.rst`. The loop locks at every corner from the preset with a
+2 ns phase error, and the model follows its settling run and both 14 ns step runs within
+20% (19.1% at ff, on the settling run). The model bench (schematic parameters) meets
 relock, peaking, coarse margin and cold start at every corner, and bandwidth everywhere
-except N = 19 at ss (1.43 MHz).
+except N = 19 at ss (1.43 MHz), where the ring's coarse tails leave saturation at V_ref
+(Design failures, note 1.7).
 
 ## 3. Use
 
@@ -104,15 +103,20 @@ make loop      # the closed loop at the typical corner, printing its figures
 make test      # the unit tests and the whole sign-off run
 ```
 
-`.ci/run` installs the packages that these need and runs `make test`. Each block's own
-testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or `make benches`).
+`.ci/run` installs the packages that these need and runs `make test`. It is meant to
+finish within 60 minutes but does not yet: the last whole run, of commit 8f49e24, took
+118 minutes on 8 cores, and the loop bench, which alone took 61 minutes at tt and ss and
+78 minutes at ff on commit a0def55 with its three corners side by side, sets the pace.
+Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
+`make benches`).
+
 The benches' measuring code in ngspice's control language is kept in `benches/measure/`
 and is run on signals with known answers by `tests/test_deck_measures.py`.
 `make model` runs the logic bench and the model bench (parameters measured at the corner,
 then bandwidth, peaking, relock, coarse margin and cold start on the model). `make linear`
 gives the loop's bandwidth and peaking from the block benches by linear analysis, and
 `make loop-full` runs the whole transistor loop through its settling, which the pilot run
-projects at about four and a half hours at the typical corner. `CORNER=ss` or `CORNER=ff`
+projects at about ten hours at the typical corner. `CORNER=ss` or `CORNER=ff`
 selects another corner. `make crossings` runs every block bench once at the range
 crossings (slow and cold, fast and hot at 1.71 V, passives crossed against transistors),
 outside CI, and writes its summary to `build/crossings/summary.txt`.
