@@ -247,26 +247,17 @@ def duty_figures(folder, **params):
     return run_deck(folder, "duty_ring.cir", control, params)
 
 
-def test_duty_search_on_rising_characteristic(tmp_path):
-    f0, spacing, kvc = 1.6e9, 0.06, 1.0
-    figures, errors = duty_figures(tmp_path, f0=f0, spacing=spacing, kvc=kvc, duty=0.42)
+@pytest.mark.parametrize("f0, kvc, duty, code", [(1.6e9, 1.0, 0.42, 8), (1.537e9, -1.0, 0.58, 7)],
+                         ids=["rising", "falling"])
+def test_duty_search_on_either_characteristic(tmp_path, f0, kvc, duty, code):
+    spacing = 0.06
+    figures, errors = duty_figures(tmp_path, f0=f0, spacing=spacing, kvc=kvc, duty=duty)
     assert not errors
-    band = f0 * math.exp(-8 * spacing)
-    assert figures["band_code"] == 8
+    band = f0 * math.exp(-code * spacing)
+    assert figures["band_code"] == code
     assert figures["vc_v"] == pytest.approx(0.9 + (1e9 / band - 1) / kvc, abs=1e-3)
     assert figures["f_mhz"] == pytest.approx(1000.0, rel=3e-3)
-    assert figures["duty_pct"] == pytest.approx(42.0, abs=0.2)
-
-
-def test_duty_search_on_falling_characteristic(tmp_path):
-    f0, spacing, kvc = 1.537e9, 0.06, -1.0
-    figures, errors = duty_figures(tmp_path, f0=f0, spacing=spacing, kvc=kvc, duty=0.58)
-    assert not errors
-    band = f0 * math.exp(-7 * spacing)
-    assert figures["band_code"] == 7
-    assert figures["vc_v"] == pytest.approx(0.9 + (1e9 / band - 1) / kvc, abs=1e-3)
-    assert figures["f_mhz"] == pytest.approx(1000.0, rel=3e-3)
-    assert figures["duty_pct"] == pytest.approx(58.0, abs=0.2)
+    assert figures["duty_pct"] == pytest.approx(100 * duty, abs=0.2)
 
 
 def test_duty_search_without_clock_prints_no_duty(tmp_path):

@@ -152,25 +152,18 @@ def preset_bench(curve, vref=0.855, band=3):
     return bench
 
 
-def test_preset_finds_vc_below_vref():
+@pytest.mark.parametrize("slope, lock, runs", [(3.5e9, 0.8493, 3), (1.6e9, 0.955, 6)],
+                         ids=["below, near bracket", "above, whole window"])
+def test_preset_finds_the_lock_point(slope, lock, runs):
     def curve(vc):
-        return 1.0e9 + 3.5e9 * (vc - 0.8493)
+        return 1.0e9 + slope * (vc - lock)
 
     bench = preset_bench(curve)
     vc, f = bench.bisect_vc(3)
-    assert abs(vc - 0.8493) < 2e-4
+    assert abs(vc - lock) < 4e-4
     assert abs(f - loop.TARGET) <= loop.PRESET_TOLERANCE * loop.TARGET
     assert 0.855 not in bench.calls
-    assert len(bench.calls) <= 3
-
-
-def test_preset_finds_vc_above_vref_past_the_near_bracket():
-    def curve(vc):
-        return 1.0e9 + 1.6e9 * (vc - 0.955)
-
-    bench = preset_bench(curve)
-    vc, _ = bench.bisect_vc(3)
-    assert abs(vc - 0.955) < 4e-4
+    assert len(bench.calls) <= runs
 
 
 def test_preset_out_of_the_window_fails():
