@@ -60,7 +60,7 @@ clean-clone sign-off run (schematic, every corner).
      - major
      - Two runs in CI: settling with a fitted oscillator and divider, and ten reference cycles on
        transistors. A 100 ns pilot projects the full run, which is a make target.
-     - ``loop`` bench ``pilot_projection_min`` at each corner; ``make loop-full``.
+     - ``loop`` bench pilot projection (logged) at each corner; ``make loop-full``.
    * - 6
      - Static phase and the step response were read while the coarse hand-off still settled.
      - major
@@ -153,8 +153,8 @@ clean-clone sign-off run (schematic, every corner).
        released, so gmin stepping converges at every corner. A run whose log shows a failed
        source step, a transient operating point or a time step too small fails at once, and
        no wall-clock limit decides a run.
-     - ``loop`` bench at ff and ss (schematic); the CPU time of every run is printed
-       (``bench_minutes``).
+     - ``loop`` bench at tt, ss and ff (schematic); the time of every run is logged, not
+       printed as a figure.
    * - 17
      - V_C was bisected to 0.05%, so the ten-cycle runs started up to 500 kHz off and walked
        316 ps at tt.

@@ -288,5 +288,18 @@ them.
    model began 0.4% slow, spent the run pulling in, and differed from the transistors by
    80%. The model now starts at the V_C where its own tables give 1.0 GHz at the same
    V_ctrl, about 1 mV from the transistors' (printed by the loop bench). With the integrator
-   start of note 7.6 still missing, the difference fell to 20.2% at ss. With both repairs it follows the settling run within 13.5%, 9.2%
-   and 19.1, 8.9, 8.4% at tt, ss and ff.
+   start of note 7.6 still missing, the difference fell to 20.2% at ss. With both repairs
+   it follows the settling run within 13.5%, 9.2% and 19.1% at tt, ss and ff (loop bench
+   runs of commit a0def55, schematic).
+
+9. Measurement code
+-------------------
+
+9.1 Missing inputs read as passing figures
+   Known-answer tests of the benches' control-language measurements
+   (``tests/test_deck_measures.py``) found five ways a missing input gave a figure. A band
+   without edges kept its starting value of 0 MHz, which passes the lowest-frequency row.
+   A duty search that ended off 1.0 GHz still printed its duty, a missing bias current
+   gave a start-up time of 0 us, a window read that found no sample reused the last
+   level, and a falling fine-tuning curve gave a ratio of 0. Each now prints an error and
+   no figure. The tt figures of every bench are unchanged.

@@ -80,7 +80,10 @@ fallback after a failed source stepping, which drops every initial condition),
 ``Timestep too small``, ``Too many iterations without convergence`` or ``simulation(s)
 aborted``. The sign-off time limit of the bench is the only outer guard.
 
-The figures and the runs that give them are listed below.
+The figures and the runs that give them are listed below. Times depend on the machine's
+load, so they are logged and never printed as figures: each run's minutes, the bench's
+minutes, and the pilot's projection of the settling run with every block on
+transistors (``make loop-full``).
 
 .. list-table::
    :header-rows: 1
@@ -136,10 +139,6 @@ The figures and the runs that give them are listed below.
    * - ``model_cs_mismatches``
      - ``ten_late``, ``ten_early``, model runs
      - cycles of the two step runs whose sampling capacitance differs from the model's
-   * - ``pilot_projection_min``
-     - ``pilot``
-     - projected CPU time of the settling run with every block on transistors
-       (``make loop-full``)
 
 2. Bring-up
 -----------
@@ -210,7 +209,7 @@ follows the settling run and both step runs within 20%.
      - 1 of 20 cycles
      - 6 of 20 cycles
      - 1 of 20 cycles
-   * - ``settle_minutes``, ``bench_minutes``
+   * - minutes of ``settle`` and of the bench (logged)
      - 30, 61
      - 29, 61
      - 48, 78

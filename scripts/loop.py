@@ -263,9 +263,13 @@ class Bench:
     # Settling run
     # ------------------------------------------------------------------------
 
+    def preset_state(self, vc0, vg):
+        """Filter nodes at V_ref, V_C and vc_int at the preset, the virtual ground at vg."""
+        return {"vctrl": self.vref, "cp_out": self.vref, "c2": self.vref,
+                "vc_int": vc0, "vc": vc0, "xscint.vg": vg}
+
     def settle_deck(self, name, band, vc0, kof, koc, vg, pump_on, phase, stop):
-        ic = {"vctrl": self.vref, "cp_out": self.vref, "c2": self.vref,
-              "vc_int": vc0, "vc": vc0, "xscint.vg": vg}
+        ic = self.preset_state(vc0, vg)
         ic.update({node: level * self.vdd for node, level in DECISIONS_CLEAR})
         return self.simulate("settle.sp", name, dict(
             F0=TARGET, FLOCK=TARGET, KOF=kof, KOC=koc, VCTRL0=self.vref, VC0=vc0,
@@ -423,8 +427,7 @@ def full(bench):
     band, vc0, kof, koc, _ = preset(bench)
     vg = bench.integrator_vg(band, vc0, kof, koc)
     figure("integrator_offset_mv", (vg - bench.vref) * 1e3, "integrator")
-    ic = {"vctrl": bench.vref, "cp_out": bench.vref, "c2": bench.vref, "vc_int": vc0, "vc": vc0,
-          "xscint.vg": vg}
+    ic = bench.preset_state(vc0, vg)
     ring = bench.chain_state("full_ring", band, vc0, bench.vref)
     fb, anchor_fb, _ = align(bench, band, ic, ring, "full_align")
     anchor = anchor_fb - PHASE_ERROR_S
@@ -438,7 +441,7 @@ def full(bench):
     last = times >= times[-1] - SETTLE_WINDOW_S
     figure("full_settle_drift_ps", measure.drift(times, errors, SETTLE_WINDOW_S) * 1e12, "full")
     figure("full_static_phase_ps", abs(float(np.mean(errors[last]))) * 1e12, "full")
-    figure("full_minutes", seconds / 60, "full")
+    log(f"run full took {seconds / 60:.1f} min")
     return 0
 
 
@@ -545,8 +548,8 @@ def main():
     parameters = side.submit(model_parameters, bench)
 
     # Settling run, fitted oscillator and divider
-    start = {"vctrl": bench.vref, "c2": bench.vref, "cp_out": bench.vref, "vc_int": vc0,
-             "vc": vc0}
+    start = bench.preset_state(vc0, vg)
+    del start["xscint.vg"]
     times, errors, final, units, settle_s = bench.settle(band, vc0, kof, koc, vg)
     drift = measure.drift(times, errors, SETTLE_WINDOW_S)
     last = times >= times[-1] - SETTLE_WINDOW_S
@@ -557,7 +560,7 @@ def main():
         figure("static_phase_ps", abs(static_phase) * 1e12, "settle")
     else:
         log(f"static phase not given: the settling run still drifts, mean {static_phase * 1e12:.1f} ps")
-    figure("settle_minutes", settle_s / 60, "settle")
+    log(f"run settle took {settle_s / 60:.1f} min")
     # The first cycle's decisions come from the operating point, not from a pulse
     last_units = [u for u, keep in zip(units, last) if keep]
     figure("settle_cs_max", max(units[1:]), "settle")
@@ -574,7 +577,8 @@ def main():
     # Pilot of the whole transistor loop, pump off, for alignment
     pilot_fb, anchor_fb, pilot_s = align(bench, band, ic, ring, "pilot")
     anchor = anchor_fb - static_phase
-    figure("pilot_projection_min", pilot_s * (SETTLE_STOP_S / PILOT_S) / 60, "pilot")
+    log(f"the pilot projects {pilot_s * (SETTLE_STOP_S / PILOT_S) / 60:.0f} min for the "
+        "settling run with every block on transistors")
 
     # Ten-cycle runs: locked, late and early steps
     base = reference_edges(pilot_fb, anchor_fb, static_phase, CYCLES + 2)
@@ -657,7 +661,7 @@ def main():
     params_path = parameters.result()
     side.shutdown()
     model_comparison(bench, params_path, band, (times, errors, start), steps)
-    figure("bench_minutes", (time.monotonic() - started) / 60, "all")
+    log(f"bench took {(time.monotonic() - started) / 60:.1f} min")
     return 0
 
 
