@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import model_run
+
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "logic"
 BENCHES = ROOT / "benches" / "logic"
@@ -125,14 +127,6 @@ def synthesis_findings(text):
     return {"latches": latches, "unknown": unknown, "problems": max(problems)}
 
 
-def scaled_params(text, scale):
-    """The parameter file with every band frequency scaled by `scale`."""
-    kept = [line for line in text.splitlines()
-            if line.split("#")[0].split()[:1] != ["fscale"]]
-    kept.append(f"fscale {scale}")
-    return "\n".join(kept) + "\n"
-
-
 # ----------------------------------------------------------------------------
 # Tools
 # ----------------------------------------------------------------------------
@@ -210,6 +204,7 @@ def bench(workdir):
     for path in (MODEL, PARAMS):
         if not path.exists():
             raise BenchError(f"{path.relative_to(ROOT)} is missing")
+    values = model_run.read_params(PARAMS)
 
     result = parse_bench(simulate(workdir, "nominal", "logic_tb.sv", [f"+params={PARAMS}"]))
     cases += result["cases"]
@@ -217,8 +212,7 @@ def bench(workdir):
 
     flagged = True
     for name, scale in REACH_SCALES:
-        params = workdir / f"reach_{name}.params"
-        params.write_text(scaled_params(PARAMS.read_text(), scale))
+        params = model_run.scaled_params(values, scale, workdir / f"reach_{name}.params")
         log(f"out of reach: band frequencies scaled by {scale}")
         result = parse_bench(simulate(workdir, f"reach_{name}", "logic_tb.sv",
                                       [f"+params={params}", "+case=reach"]))
@@ -248,7 +242,7 @@ def main():
 
     try:
         figures = bench(workdir)
-    except BenchError as error:
+    except (BenchError, model_run.ModelError) as error:
         log(f"error: {error}")
         return 1
 

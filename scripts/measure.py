@@ -101,28 +101,67 @@ def duty_cycle(rising_edges, falling_edges):
 # Loop figures
 # ----------------------------------------------------------------------------
 
+def edge_times(edges, name):
+    """Edge times as a flat float array; raise on text, nesting or a value that is not finite."""
+    try:
+        edges = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} edges are not numbers: {error}") from error
+    if edges.ndim != 1:
+        raise MeasureError(f"{name} edges must be a flat sequence")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name} edges hold a value that is not finite")
+    return edges
+
+
+def nearest_errors(ref_edges, fb_edges, period):
+    """fb minus ref for every ref edge (late fb > 0); NaN without an fb edge within half a period."""
+    ref_edges = edge_times(ref_edges, "reference")
+    fb_edges = np.sort(edge_times(fb_edges, "feedback"))
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError(f"period {period!r} is not a positive time")
+    if fb_edges.size == 0:
+        return np.full(ref_edges.shape, np.nan)
+
+    after = np.minimum(np.searchsorted(fb_edges, ref_edges), fb_edges.size - 1)
+    before = np.maximum(after - 1, 0)
+    early, late = fb_edges[before], fb_edges[after]
+    nearest = np.where(np.abs(early - ref_edges) <= np.abs(late - ref_edges), early, late)
+    errors = nearest - ref_edges
+    return np.where(np.abs(errors) < period / 2, errors, np.nan)
+
+
 def phase_errors(ref_edges, fb_edges, period):
-    """fb minus ref for each ref edge that has an fb edge within half a period (late fb > 0)."""
-    fb_edges = np.asarray(fb_edges)
-    if len(fb_edges) == 0:
+    """Times and errors of the ref edges that have an fb edge within half a period."""
+    ref_edges = edge_times(ref_edges, "reference")
+    fb_edges = edge_times(fb_edges, "feedback")
+    if fb_edges.size == 0:
         raise MeasureError("no feedback edges")
-    times, errors = [], []
-    for edge in ref_edges:
-        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
-        if abs(nearest - edge) < period / 2:
-            times.append(edge)
-            errors.append(nearest - edge)
-    if not errors:
+    errors = nearest_errors(ref_edges, fb_edges, period)
+    found = ~np.isnan(errors)
+    if not found.any():
         raise MeasureError("no feedback edge lies within half a period of a reference edge")
-    return np.array(times), np.array(errors)
+    return ref_edges[found], errors[found]
+
+
+def ordered_errors(ref_edges, fb_edges):
+    """fb minus ref edge by edge in order, for every ref edge; NaN where the fb edges run out."""
+    ref_edges = edge_times(ref_edges, "reference")
+    fb_edges = edge_times(fb_edges, "feedback")
+    errors = np.full(ref_edges.shape, np.nan)
+    count = min(ref_edges.size, fb_edges.size)
+    errors[:count] = fb_edges[:count] - ref_edges[:count]
+    return errors
 
 
 def paired_errors(ref_edges, fb_edges):
-    """fb minus ref edge by edge in order, for errors beyond half a period."""
-    count = min(len(ref_edges), len(fb_edges))
+    """As ordered_errors but only as far as the shorter list, for errors beyond half a period."""
+    ref_edges = edge_times(ref_edges, "reference")
+    fb_edges = edge_times(fb_edges, "feedback")
+    count = min(ref_edges.size, fb_edges.size)
     if count == 0:
         raise MeasureError("pairing needs reference and feedback edges")
-    return np.asarray(fb_edges[:count]) - np.asarray(ref_edges[:count])
+    return ordered_errors(ref_edges, fb_edges)[:count]
 
 
 def counts_per_cycle(ref_edges, vco_edges):

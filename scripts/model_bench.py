@@ -11,6 +11,7 @@ from pathlib import Path
 
 import linear
 import model_run
+from model_run import scaled_params
 
 ROOT = Path(__file__).resolve().parents[1]
 COLD_BENCH = ROOT / "benches" / "model" / "cold.sv"
@@ -55,12 +56,6 @@ def cold_start(params_path, workdir, divide):
         if line.startswith("#"):
             log(f"cold start N {divide} ({Path(params_path).name}): {line[1:].strip()}")
     return cold_result(lines)
-
-
-def scaled_params(values, scale, path):
-    model_run.write_params(dict(values, fscale=scale), path, header=(
-        f"Model parameters with every band frequency scaled by {scale}"))
-    return path
 
 
 # ----------------------------------------------------------------------------

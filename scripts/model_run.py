@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import linear
+import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "cuplin_model.sv"
@@ -136,6 +137,13 @@ def write_params(values, path, header=""):
         text = str(int(value)) if name in ("vc_points", "ctrl_points", "ctrl_band") else f"{value:.9g}"
         lines.append(f"{name:14s} {text}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def scaled_params(values, scale, path):
+    """Write a copy of the parameters with every band frequency scaled by `scale`."""
+    write_params(dict(values, fscale=scale), path,
+                 header=f"Model parameters with every band frequency scaled by {scale}")
+    return path
 
 
 # ----------------------------------------------------------------------------
@@ -354,23 +362,6 @@ def parse_edges(lines):
     return np.array(ref), np.array(fb), np.array(states).reshape(-1, 6)
 
 
-def nearest_errors(ref_edges, fb_edges, period):
-    """fb minus ref for every ref edge (late fb > 0); NaN without an fb edge within half a period."""
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    fb_edges = np.asarray(fb_edges, dtype=float)
-    if fb_edges.size == 0:
-        return np.full(ref_edges.shape, np.nan)
-    index = np.clip(np.searchsorted(fb_edges, ref_edges), 1, len(fb_edges) - 1)
-    if len(fb_edges) == 1:
-        index = np.zeros(ref_edges.shape, dtype=int)
-        nearest = fb_edges[index]
-    else:
-        before, after = fb_edges[index - 1], fb_edges[index]
-        nearest = np.where(np.abs(before - ref_edges) <= np.abs(after - ref_edges), before, after)
-    errors = nearest - ref_edges
-    return np.where(np.abs(errors) < period / 2, errors, np.nan)
-
-
 # ----------------------------------------------------------------------------
 # Closed-loop transfer
 # ----------------------------------------------------------------------------
@@ -427,7 +418,7 @@ def response(ref, fb, period, fm, settle):
     """Complex fb/ref phase response at fm from edge times after `settle`."""
     if ref.size < 16:
         raise ModelError("too few reference edges")
-    errors = nearest_errors(ref, fb, period)
+    errors = measure.nearest_errors(ref, fb, period)
     keep = (ref > ref[0] + settle) & np.isfinite(errors)
     if keep.sum() < 8:
         raise ModelError("too few paired edges after the settling time")
@@ -541,7 +532,7 @@ def relock_case(compiled, params_path, workdir, divides):
         raise ModelError("the relock bench printed a state for some reference edges only")
 
     step_time = ref[steps[-1]]
-    errors = nearest_errors(ref, fb, period)
+    errors = measure.nearest_errors(ref, fb, period)
     target = divides[-1] * fref
     frequency_errors = states[:, 4] / target - 1
     relock = relock_time(ref, frequency_errors, errors, step_time)
@@ -570,13 +561,10 @@ def relock(params_path, workdir):
 def paired_errors(ref_edges, fb_edges, period):
     """fb minus ref edge by edge in order, from the first fb edge after half a period before
     the first reference edge; NaN where the fb edges run out."""
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    fb_edges = np.asarray(fb_edges, dtype=float)
-    following = fb_edges[fb_edges >= ref_edges[0] - period / 2] if ref_edges.size else fb_edges
-    errors = np.full(ref_edges.shape, np.nan)
-    count = min(ref_edges.size, following.size)
-    errors[:count] = following[:count] - ref_edges[:count]
-    return errors
+    fb_edges = measure.edge_times(fb_edges, "feedback")
+    if len(ref_edges):
+        fb_edges = fb_edges[fb_edges >= ref_edges[0] - period / 2]
+    return measure.ordered_errors(ref_edges, fb_edges)
 
 
 def step_run(params_path, workdir, initial, ref_edges_s, divide, band, paired=False):
@@ -607,6 +595,6 @@ def step_run(params_path, workdir, initial, ref_edges_s, divide, band, paired=Fa
     if ref.size != edges.size or states.shape[0] != edges.size:
         raise ModelError(f"the step bench gave {ref.size} of {edges.size} reference edges")
     period = float(np.median(np.diff(edges)))
-    errors = paired_errors(ref, fb, period) if paired else nearest_errors(ref, fb, period)
+    errors = paired_errors(ref, fb, period) if paired else measure.nearest_errors(ref, fb, period)
     return [{"time_s": float(t), "error_s": float(e), "vctrl": float(s[1]), "vc": float(s[2]),
              "cs_units": int(s[5])} for t, e, s in zip(ref, errors, states)]

@@ -147,13 +147,3 @@ def test_synthesis_log_without_statistics_fails():
 def test_synthesis_log_without_check_fails():
     with pytest.raises(BenchError):
         logic_bench.synthesis_findings(STAT.format(extra="", problems=0).split("Found")[0])
-
-
-# ----------------------------------------------------------------------------
-# Scaled parameter copy
-# ----------------------------------------------------------------------------
-
-def test_scaled_params_replaces_fscale():
-    text = "fref 50e6\nfscale 1.0   # nominal\nvref 0.9\n"
-    lines = logic_bench.scaled_params(text, 0.45).splitlines()
-    assert lines == ["fref 50e6", "vref 0.9", "fscale 0.45"]

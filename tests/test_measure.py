@@ -85,6 +85,57 @@ def test_paired_errors_keep_large_steps():
         measure.paired_errors([], fb)
 
 
+def test_nearest_errors_per_reference_edge():
+    ref = [20.0, 40.0, 60.0, 80.0, 100.0]
+    fb = [21.0, 38.5, 70.2, 110.0]
+    expected = [1.0, -1.5, math.nan, -9.8, math.nan]
+    assert measure.nearest_errors(ref, fb, 20.0) == pytest.approx(expected, nan_ok=True)
+    assert measure.nearest_errors(ref, fb[::-1], 20.0) == pytest.approx(expected, nan_ok=True)
+    assert measure.nearest_errors(ref, [59.0], 20.0) == pytest.approx(
+        [math.nan, math.nan, -1.0, math.nan, math.nan], nan_ok=True)
+    assert np.all(np.isnan(measure.nearest_errors(ref, [], 20.0)))
+    assert measure.nearest_errors([], fb, 20.0).size == 0
+
+
+def test_phase_errors_keep_the_edges_that_pair():
+    times, errors = measure.phase_errors([20.0, 40.0, 60.0, 80.0], [21.0, 38.5, 70.2], 20.0)
+    assert times == pytest.approx([20.0, 40.0, 80.0])
+    assert errors == pytest.approx([1.0, -1.5, -9.8])
+
+
+def test_ordered_errors_pad_with_nan():
+    errors = measure.ordered_errors([0.0, 20.0, 40.0], [14.0, 33.0])
+    assert errors == pytest.approx([14.0, 13.0, math.nan], nan_ok=True)
+    assert measure.ordered_errors([0.0, 20.0], [14.0, 33.0, 51.0]) == pytest.approx([14.0, 13.0])
+    assert measure.ordered_errors([], [14.0]).size == 0
+
+
+def test_paired_errors_stop_at_the_shorter_list():
+    assert measure.paired_errors([0.0, 20.0, 40.0], [14.0, 33.0]) == pytest.approx([14.0, 13.0])
+    assert measure.paired_errors([14.0, 33.0], [0.0, 20.0, 40.0]) == pytest.approx([-14.0, -13.0])
+    with pytest.raises(measure.MeasureError):
+        measure.paired_errors([0.0, 20.0], [])
+
+
+@pytest.mark.parametrize("ref, fb, period", [
+    ([0.0, 20.0], ["late"], 20.0),
+    ([[0.0, 20.0]], [1.0], 20.0),
+    ([0.0, math.nan], [1.0], 20.0),
+    ([0.0, 20.0], [1.0, math.inf], 20.0),
+    ([0.0, 20.0], [1.0], 0.0),
+])
+def test_garbled_edges_fail(ref, fb, period):
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_errors(ref, fb, period)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(ref, fb, period)
+    if period > 0:
+        with pytest.raises(measure.MeasureError):
+            measure.ordered_errors(ref, fb)
+        with pytest.raises(measure.MeasureError):
+            measure.paired_errors(ref, fb)
+
+
 def test_counts_per_reference_cycle():
     ref = np.arange(4) * 20e-9
     vco = np.concatenate([np.arange(20) * 1e-9, 20e-9 + np.arange(19) * 1.05e-9,

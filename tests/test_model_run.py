@@ -50,15 +50,6 @@ def test_response_of_known_gain_and_lag():
     assert math.degrees(np.angle(h)) == pytest.approx(-30.0, abs=0.1)
 
 
-def test_nearest_errors_sign_and_gap():
-    ref = np.array([20e-9, 40e-9, 60e-9])
-    fb = np.array([21e-9, 38.5e-9])
-    errors = model_run.nearest_errors(ref, fb, PERIOD)
-    assert errors[0] == pytest.approx(1e-9)
-    assert errors[1] == pytest.approx(-1.5e-9)
-    assert math.isnan(errors[2])
-
-
 # ----------------------------------------------------------------------------
 # Bandwidth and peaking
 # ----------------------------------------------------------------------------
@@ -147,6 +138,18 @@ def test_params_round_trip(tmp_path):
     path = tmp_path / "copy.params"
     model_run.write_params(values, path, header="copy")
     assert model_run.read_params(path) == values
+
+
+@pytest.mark.parametrize("start", [1.0, 0.6])
+def test_scaled_params_replace_the_scale(tmp_path, start):
+    values = dict(model_run.read_params(TYPICAL), fscale=start)
+    path = model_run.scaled_params(values, 0.45, tmp_path / "scaled.params")
+    assert sum(1 for line in path.read_text().splitlines() if line.startswith("fscale")) == 1
+    scaled = model_run.read_params(path)
+    assert scaled == dict(values, fscale=0.45)
+    vref = values["vref"]
+    assert model_run.band_frequency(scaled, 4, vref, vref) == pytest.approx(
+        0.45 / start * model_run.band_frequency(values, 4, vref, vref), rel=1e-12)
 
 
 def test_missing_or_garbled_params_fail(tmp_path):
@@ -351,3 +354,8 @@ def test_paired_errors_keep_an_early_step_and_mark_missing_edges():
     errors = model_run.paired_errors(ref, fb, 20e-9)
     assert np.allclose(errors[:2], [-8e-9, -5e-9])
     assert np.isnan(errors[2])
+
+
+def test_paired_errors_without_following_edges_are_all_missing():
+    errors = model_run.paired_errors(np.array([20e-9, 40e-9]), np.array([-5e-9, 5e-9]), 20e-9)
+    assert errors.shape == (2,) and np.all(np.isnan(errors))
