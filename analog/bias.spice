@@ -49,7 +49,7 @@ XMhft   half_foot en        vss      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.1
 XMrep   icp_g     vhalf     rep_s    vss  sky130_fd_pr__nfet_01v8  w=1.33  l=0.3         ad=0.386  as=0.386  pd=3.24    ps=3.24    $ coarse tail length, 29 uA at tt
 XMren   rep_s     en        vss      vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15        ad=1.16   as=1.16   pd=8.58    ps=8.58    $ off with en low, where vhalf rises
 XMdio   icp_g     icp_g     vdd      vdd  sky130_fd_pr__pfet_01v8  w=16    l=1     nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16
-XMout   icp_ref   icp_g     vdd      vdd  sky130_fd_pr__pfet_01v8  w=32    l=1     nf=4  ad=9.28   as=9.28   pd=66.32   ps=66.32   $ 1:2, 58 uA out at tt
+XMout   icp_ref   icp_g     vdd      vdd  sky130_fd_pr__pfet_01v8  w=22.5  l=1     nf=3  ad=6.525  as=6.525  pd=46.74   ps=46.74   $ 1:1.4, 41 uA out at tt
 
 * ----------------------------------------------------------------------------
 * Reference ladder

@@ -2,7 +2,7 @@
 * vco.spice    Three-stage differential ring, split tuning, 4-bit band
 * ============================================================================
 
-* Outputs average about 0.85 V and swing from about 0.25 V to 1.6 V.
+* Outputs average about 1.0 V and swing from about 0.45 V to 1.7 V.
 .subckt vco vdd vss vctrl vc band3 band2 band1 band0 outp outn
 
 * ----------------------------------------------------------------------------
@@ -11,13 +11,17 @@
 
 * Stage 1 takes the last stage crossed, which gives the odd inversion.
 
+* The loads are wide to hold the low level, and with it the tail node, above
+* the coarse tail's Vdsat up to about V_ref + 50 mV. A coarse tail in triode
+* shunts the fine current, and Kof then falls by half within a band step.
+
 * stage 1
 XMI1P     s1n      outn   t1   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58       $ lvt leaves headroom for the tails
 XMI1N     s1p      outp   t1   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
-XMD1P     s1p      s1p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMD1N     s1n      s1n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMX1P     s1p      s1n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58       $ 4/3 of the diode for a steep tuning curve
-XMX1N     s1n      s1p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMD1P     s1p      s1p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMD1N     s1n      s1n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMX1P     s1p      s1n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58       $ 4/3 of the diode for a steep tuning curve
+XMX1N     s1n      s1p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMC1      t1       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48      $ 2x Lmin for flicker
 XMF1      t1       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64     $ 2.5 x the converter diode, wide to stay saturated on the low tail node
 XCT1      t1       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4                                                   $ 1 pF holds the tail node, so the fine tails stay saturated
@@ -25,10 +29,10 @@ XCT1      t1       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4  
 * stage 2
 XMI2P     s2n      s1p    t2   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
 XMI2N     s2p      s1n    t2   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
-XMD2P     s2p      s2p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMD2N     s2n      s2n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMX2P     s2p      s2n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMX2N     s2n      s2p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMD2P     s2p      s2p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMD2N     s2n      s2n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMX2P     s2p      s2n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMX2N     s2n      s2p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMC2      t2       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48
 XMF2      t2       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64
 XCT2      t2       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
@@ -36,10 +40,10 @@ XCT2      t2       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
 * stage 3
 XMI3P     outn     s2p    t3   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
 XMI3N     outp     s2n    t3   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
-XMD3P     outp     outp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMD3N     outn     outn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.15        ad=0.87   as=0.87   pd=6.58   ps=6.58
-XMX3P     outp     outn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMX3N     outn     outp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMD3P     outp     outp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMD3N     outn     outn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMX3P     outp     outn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMX3N     outn     outp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMC3      t3       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48
 XMF3      t3       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64
 XCT3      t3       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
@@ -74,11 +78,11 @@ CWVI      fine_g   vss    10f                                                   
 * frequency by 0.2% after every band change.
 
 * s1p
-XCS1P3    s1p      s1p_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=16.56
-XCS1P2    s1p      s1p_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=8.28
-XCS1P1    s1p      s1p_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=4.14
-XCS1P0    s1p      s1p_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.07                                                    $ about 10 fF unit, sized so ff still has a band for 1 GHz at V_ref
-XMSS1P3   s1p_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58       $ Ron*C near 14 ps
+XCS1P3    s1p      s1p_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=23.18
+XCS1P2    s1p      s1p_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=11.59
+XCS1P1    s1p      s1p_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=5.80
+XCS1P0    s1p      s1p_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.90                                                    $ about 14 fF unit, sized so ff still has a band for 800 MHz near V_ref
+XMSS1P3   s1p_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58       $ Ron*C near 20 ps
 XMKS1P3   s1p_b3   band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMSS1P2   s1p_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMKS1P2   s1p_b2   band2  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
@@ -88,10 +92,10 @@ XMSS1P0   s1p_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  
 XMKS1P0   s1p_b0   band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * s1n
-XCS1N3    s1n      s1n_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=16.56
-XCS1N2    s1n      s1n_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=8.28
-XCS1N1    s1n      s1n_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=4.14
-XCS1N0    s1n      s1n_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.07
+XCS1N3    s1n      s1n_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=23.18
+XCS1N2    s1n      s1n_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=11.59
+XCS1N1    s1n      s1n_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=5.80
+XCS1N0    s1n      s1n_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.90
 XMSS1N3   s1n_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKS1N3   s1n_b3   band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMSS1N2   s1n_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -102,10 +106,10 @@ XMSS1N0   s1n_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  
 XMKS1N0   s1n_b0   band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * s2p
-XCS2P3    s2p      s2p_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=16.56
-XCS2P2    s2p      s2p_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=8.28
-XCS2P1    s2p      s2p_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=4.14
-XCS2P0    s2p      s2p_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.07
+XCS2P3    s2p      s2p_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=23.18
+XCS2P2    s2p      s2p_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=11.59
+XCS2P1    s2p      s2p_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=5.80
+XCS2P0    s2p      s2p_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.90
 XMSS2P3   s2p_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKS2P3   s2p_b3   band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMSS2P2   s2p_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -116,10 +120,10 @@ XMSS2P0   s2p_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  
 XMKS2P0   s2p_b0   band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * s2n
-XCS2N3    s2n      s2n_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=16.56
-XCS2N2    s2n      s2n_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=8.28
-XCS2N1    s2n      s2n_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=4.14
-XCS2N0    s2n      s2n_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.07
+XCS2N3    s2n      s2n_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=23.18
+XCS2N2    s2n      s2n_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=11.59
+XCS2N1    s2n      s2n_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=5.80
+XCS2N0    s2n      s2n_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.90
 XMSS2N3   s2n_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKS2N3   s2n_b3   band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMSS2N2   s2n_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -130,10 +134,10 @@ XMSS2N0   s2n_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  
 XMKS2N0   s2n_b0   band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * outp
-XCOUTP3   outp     outp_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=16.56
-XCOUTP2   outp     outp_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=8.28
-XCOUTP1   outp     outp_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=4.14
-XCOUTP0   outp     outp_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.07
+XCOUTP3   outp     outp_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=23.18
+XCOUTP2   outp     outp_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=11.59
+XCOUTP1   outp     outp_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=5.80
+XCOUTP0   outp     outp_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.90
 XMSOUTP3  outp_b3  band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKOUTP3  outp_b3  band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMSOUTP2  outp_b2  band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -144,10 +148,10 @@ XMSOUTP0  outp_b0  band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  
 XMKOUTP0  outp_b0  band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * outn
-XCOUTN3   outn     outn_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=16.56
-XCOUTN2   outn     outn_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=8.28
-XCOUTN1   outn     outn_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=4.14
-XCOUTN0   outn     outn_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.07
+XCOUTN3   outn     outn_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=23.18
+XCOUTN2   outn     outn_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=11.59
+XCOUTN1   outn     outn_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=5.80
+XCOUTN0   outn     outn_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.90
 XMSOUTN3  outn_b3  band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKOUTN3  outn_b3  band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMSOUTN2  outn_b2  band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58

@@ -26,7 +26,7 @@ module logic_tb;
     localparam int  RELOCK_LIMIT  = 6000;
     localparam int  FAIL_LIMIT    = 6000;
     localparam int  LOSS_LIMIT    = 200;
-    localparam int  DRIFT_LIMIT   = 40000;
+    localparam int  DRIFT_LIMIT   = 60000;
     localparam int  SEARCH_ONE    = 1000;
     localparam int  SETTLE        = 256;
     localparam int  HOLD          = 256;          // window monitor
