@@ -120,8 +120,8 @@ clean-clone sign-off run (schematic, every corner).
        figures did not follow the bias block's corners.
      - major
      - The benches take their bias from the bias block, and so do the cp and pfd benches.
-     - The same benches and the cp and pfd benches at tt, ss and ff (schematic), where the
-       pump current now reads 58, 40 and 89 uA.
+     - The same benches and the cp and pfd benches at tt, ss and ff (schematic). After the
+       ring repair of row 14 the pump current reads 41, 29 and 63 uA (model bench).
    * - 14
      - The loop gain spread 1.64 to 1 over the corners and 1.14 to 1 over the divide ratios,
        and a band kept after a divide change added up to 0.8 to 1.25. The slow corner fell
@@ -131,7 +131,11 @@ clean-clone sign-off run (schematic, every corner).
        pump current comes from a replica of the coarse tail, whose I R2 rises where the
        ring's fine gain falls, so Icp R2 Kof spreads 1.22 to 1 over the corners. ``make
        linear`` (schematic) then gives 2.11 to 2.67 MHz at tt, 2.23 to 2.74 MHz at ss and
-       1.72 to 2.19 MHz at ff over N = 16 to 20, with at most 1.32 dB of peaking.
+       1.72 to 2.19 MHz at ff over N = 16 to 20, with at most 1.32 dB of peaking. The
+       model bench then found 1.43 MHz at ss, N = 19, where the coarse tails left
+       saturation; wider ring loads, a larger band unit and a 1:1.4 pump mirror give 1.86
+       to 2.36 MHz over every N and corner with at most 1.21 dB of peaking (model bench,
+       schematic parameters, commit f62cf57).
      - Model bench ``bandwidth_mhz`` and ``peaking_db`` at every N and corner, beside
        ``linear_bandwidth_mhz``; logic bench divide-change cases.
    * - 15
@@ -139,9 +143,10 @@ clean-clone sign-off run (schematic, every corner).
        still drifted 9 ps over its last 0.5 us.
      - major
      - C3 raised to 112 pF with Cs at 25 fF, for a margin of 3.86 at ss, 4.63 at tt and
-       5.72 at ff (``make linear``, schematic). The damping of each Cs state is printed.
-       The settling run starts the integrator as it runs and lasts 12 us, and at ss it
-       passes the 5 ps drift test with 0.27 ps (loop bench, schematic).
+       5.72 at ff (``make linear``, schematic), and 3.69, 4.59 and 5.50 after the ring
+       repair of row 14 (model bench). The damping of each Cs state is printed. The
+       settling run starts the integrator as it runs and lasts 12 us, and at ss it passes
+       the 5 ps drift test with 0.70 ps (loop bench, schematic, commit f62cf57).
      - Model bench ``coarse_margin`` and ``damping_cs1`` to ``damping_cs7``; ``loop`` bench
        settling run at ss with its Cs figures.
    * - 16

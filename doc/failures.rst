@@ -45,22 +45,21 @@ them.
 
 1.7 Fine gain falling at V_ref
    The model bench gave 1.43 MHz at ss, N = 19, where the band search leaves V_C 44 mV
-   above V_ref. Chain runs on the transistors show that the coarse tails leave saturation
-   at V_C = V_ref (vds 0.195 V against a vdsat of 0.217 V at ss), because the 3 um diode
-   and 4 um cross-coupled loads pull the ring's low level to about 0.25 V. In triode the
-   coarse tail takes up the added fine current, so Kof falls from 201 to 107 MHz/V from
-   30 mV below V_ref to 30 mV above it (ss, band 4). Doubling both loads (6 and 8 um), with
-   the band capacitor unit 1.4 times larger and the pump mirror at 1:1.4, moves the knee
-   to about 55 mV above V_ref. In copies of the present tree, the model bench then gave
-   1.86 to 2.36 MHz at ss, 2.00 to 2.33 at tt and 1.92 to 2.03 at ff, with peaking at most
-   1.21 dB, coarse margin 3.69 to 5.50, cold start at every N and relock 4.98, 3.78 and
-   0.72 us, and the vco bench gave 91 to 93% overlap. The loop bench and the buffer,
-   prescaler and duty benches were not run on it (the ring's output common mode rises from
-   0.85 to 1.0 V), so it has not gone into the netlists. It is to be taken up with the
-   re-centring on the extracted ring. Two earlier steps failed: narrowing the fine
-   converter's diode instead of the pump raised Koc/Kof to 24.8 and left the 7 Cs state
-   undamped (relock 10.3 us at ss), and the loads alone moved band 15 up to 959 MHz at
-   ff, where N = 16 then ran at 3.27 MHz and cold start ended in cal_fail.
+   above V_ref (schematic parameters, commit 770d9ee). Chain runs on the transistors show
+   that the coarse tails leave saturation at V_C = V_ref (vds 0.195 V against a vdsat of
+   0.217 V at ss), because the 3 um diode and 4 um cross-coupled loads pull the ring's low
+   level to about 0.25 V. In triode the coarse tail takes up the added fine current, so
+   Kof falls from 201 to 107 MHz/V from 30 mV below V_ref to 30 mV above it (ss, band 4).
+   Both loads were doubled (6 and 8 um), which moves the knee to about 55 mV above V_ref.
+   The loads alone moved band 15 up to 959 MHz at ff, where N = 16 then ran at 3.27 MHz
+   and cold start ended in cal_fail, so the band capacitor unit was made 1.4 times larger.
+   The pump mirror went from 1:2 to 1:1.4 (58 to 41 uA at tt) to bring the bandwidth back
+   near 2.1 MHz. Narrowing the fine converter's diode instead of the pump raised Koc/Kof
+   to 24.8 and left the 7 Cs state undamped (relock 10.3 us at ss). With the change the
+   model bench gives 1.86 to 2.36 MHz over N = 16 to 20 at every corner, peaking at most
+   1.21 dB and a coarse margin of 3.69 to 5.50, and the ring's output common mode rises
+   from 0.85 to 1.0 V. The runs that cover it are listed in the model and closed-loop
+   records.
 
 2. Prescaler and divider
 ------------------------
@@ -236,6 +235,20 @@ them.
    ss still moves between plateaus about 40 ps apart every few microseconds, so the
    window's place decides the figure (Closed-loop bench, section 3).
 
+7.7 PFD widths moved with the time step
+   The phase error of the settling run moves between plateaus tens of picoseconds apart
+   (note 7.6). The PFD bench, rerun at ss with the fb offset stepped by 5 ps from -40 to
+   +40 ps, read an UP-minus-DN width of -25.3 ps at an offset of -35 ps, where a run with a
+   1 ps time step gives -50.6 ps, while the offsets of -40 and -30 ps read -56.0 and
+   -45.4 ps as they should. The offsets of -25 and -15 ps were off in the same way, while
+   the bench's own offsets of -30, 0 and +30 ps read correctly. ngspice's default charge
+   tolerance, chgtol = 1e-14 C, is larger than the charge on the PFD's gates, so its
+   truncation-error check lets the time step run across the latches' switching. With
+   chgtol = 1e-16 C the widths lie on a straight line of 1.07 ps per ps of offset, and
+   the run took about as long. The project's simulator options still use the default,
+   because the change moves every bench's figures and the loop bench's in particular, and
+   the corners have not yet been rerun with it.
+
 8. Logic and model
 ------------------
 
@@ -292,6 +305,15 @@ them.
    it follows the settling run within 13.5%, 9.2% and 19.1% at tt, ss and ff (loop bench
    runs of commit a0def55, schematic).
 
+8.8 Window drift ended before V_C reached the window
+   After the ring repair of note 1.7 the logic bench's upward drift case failed three
+   checks. In its 40000 reference cycles the bands were scaled up to 2.6 times, and V_C
+   followed down to 0.7534 V without reaching the 0.7506 V threshold, because the wider
+   coarse range now spans a factor of about 2.7 between V_ref and the window's edge. The
+   drift now runs for up to 60000 cycles, so the 3.0 ceiling bounds it. The search then
+   starts after 42036 cycles at a scale of 2.68 and ends in cal_fail, since every band is
+   out of reach (logic bench on the tt parameters of the repaired ring).
+
 9. Measurement code
 -------------------
 
@@ -303,3 +325,12 @@ them.
    gave a start-up time of 0 us, a window read that found no sample reused the last
    level, and a falling fine-tuning curve gave a ratio of 0. Each now prints an error and
    no figure. The tt figures of every bench are unchanged.
+
+9.2 Early step read as a wrong-way correction
+   The loop bench took the early step's V_ctrl move from the first reference edge of the
+   step. The first DN pulse of an early step starts at the divided edge, 14 ns before
+   that edge, so the reading started after V_ctrl had already fallen 200 mV. At ff
+   (commit f62cf57) V_ctrl then recovered to 2.2 mV above that point by the end of the
+   ten cycles, and the bench printed ``step_early_corrects = 0`` for a step that it had
+   corrected. The move is now read from 1 ns before the step's first pulse, which gives
+   -266 mV at ff from the same waveform.

@@ -153,9 +153,9 @@ notes 7.1 and 7.2 of the design failures.
 ----------
 
 The figures below come from ``signoff sim signoff/cuplin.toml loop`` at each corner, run
-side by side on the netlists and scripts of commit a0def55 (schematic, estimated wire
-loads) while other jobs loaded the machine. The loop locks at every corner, and the model
-follows the settling run and both step runs within 20%.
+side by side on the netlists of commit f62cf57 (schematic, estimated wire loads) while
+other jobs loaded the machine. The loop locks at every corner, and the model follows the
+settling run and both step runs within 20%.
 
 .. list-table::
    :header-rows: 1
@@ -166,71 +166,93 @@ follows the settling run and both step runs within 20%.
      - ss
      - ff
    * - preset band, V_C (V)
-     - 6, 0.8947
-     - 3, 0.8493
-     - 12, 0.9436
+     - 5, 0.9065
+     - 2, 0.8506
+     - 10, 0.9475
    * - Kof, Koc (MHz/V)
-     - 149, 2935
-     - 185, 3149
-     - 94, 2016
+     - 187, 4342
+     - 236, 4545
+     - 152, 4047
    * - ``integrator_offset_mv``
-     - 0.47
-     - 0.49
+     - 0.46
+     - 0.53
      - 0.48
    * - ``settle_drift_ps``, ``static_phase_ps``
-     - 0.09, 5.9
-     - 0.27, 19.5
-     - 0.78, 15.2
+     - 0.08, 12.6
+     - 0.70, 17.2
+     - 0.14, 16.4
    * - ``settle_cs_max``, ``settle_cs_extra_cycles``
      - 1, 0
      - 1, 0
      - 1, 0
    * - counts per cycle in ``ten_locked``, ``frequency_error_pct``
-     - 20 in all ten, -0.014
-     - 20 in all ten, -0.004
-     - 20 in all ten, 0.002
+     - 20 in all ten, -0.011
+     - 20 in all ten, -0.002
+     - 20 in all ten, -0.009
    * - ``locked_phase_ps``, ``locked_drift_ps``
-     - 31, 24
-     - 84, 7.1
-     - 24, 7.0
+     - 19, 22
+     - 90, 0.2
+     - 11, 19
    * - ``power_mw``, ``spur_dbc``
-     - 4.72, -78.8
-     - 3.67, -73.9
-     - 6.55, -81.0
+     - 5.13, -80.5
+     - 3.81, -72.5
+     - 7.12, -77.4
    * - step runs, largest Cs and mismatches
      - 7 Cs and none, both ways
      - 7 Cs and none, both ways
      - 7 Cs and none, both ways
    * - ``model_error_pct`` (settle, late, early)
-     - 13.5, 4.9, 5.2
-     - 9.2, 10.0, 4.6
-     - 19.1, 8.9, 8.4
+     - 14.0, 7.4, 3.9
+     - 17.1, 7.4, 6.4
+     - 19.5, 2.4, 2.3
    * - ``model_cs_mismatches``
-     - 1 of 20 cycles
-     - 6 of 20 cycles
-     - 1 of 20 cycles
+     - 3 of 20 cycles
+     - 5 of 20 cycles
+     - 0 of 20 cycles
    * - minutes of ``settle`` and of the bench (logged)
-     - 30, 61
-     - 29, 61
-     - 48, 78
+     - 54, 99
+     - 52, 97
+     - 79, 117
 
-In lock the phase error of the settling run does not rest on one value. At ss it holds
-near +25 ps from 3.8 to 6.6 us, falls to -19 ps between 8.2 and 9.4 us and returns to
-+20 ps near 10.7 us, with V_ctrl moving by less than 1 mV, and tt shows one such move
-near 8 us. The drift test therefore depends on where its 0.5 us window falls: at ss the
-window ending at 11 us reads 32 ps, the one ending at 12 us 0.27 ps. The moves stay
-within 50 ps, against 150 ps for the static phase row, and their cause is not found
-yet. The phase errors of ``ten_locked`` differ from the settling run's static phase by up to
-65 ps, because the divider and oscillator there are on transistors.
+The ring repair of the design failures' note 1.7 raised Koc from 2.0 to 3.1 GHz/V to 4.0
+to 4.5 GHz/V and the power at tt by 0.41 mW. Against the runs of commit a0def55 the model's agreement
+with the settling run moved from 13.5, 9.2 and 19.1% to 14.0, 17.1 and 19.5% at tt,
+ss and ff. The run times above are nearly twice those of the clean-clone CI run of commit c5fe07b
+(30 minutes of settling at tt), because other simulations shared the eight cores.
 
-The model's lock V_C lies 1.0 to 1.7 mV above the transistors' (printed by the bench).
-In the step runs the model leaves 7 Cs one or two cycles earlier than the transistors
-at ss, which accounts for most of its 10% there.
+In lock the phase error of the settling run does not rest on one value. At ss (commit
+a0def55) it held near +25 ps from 3.8 to 6.6 us, fell to -19 ps between 8.2 and 9.4 us
+and returned to +20 ps near 10.7 us, with V_ctrl moving by less than 1 mV, so the drift
+test depends on where its 0.5 us window falls. The moves stay within 50 ps, against 150
+ps for the static phase row. A likely cause is numerical. The PFD bench, rerun at ss with
+the fb offset stepped by 5 ps from -40 to +40 ps, gives a width difference that jumps by
+up to 25 ps between neighbouring offsets at ngspice's default charge tolerance (chgtol
+1e-14 C, against gate charges of a few femtocoulombs), and a straight line of 1.07 ps per
+ps with chgtol at 1e-16 C, at about the same run time. The settling run's wider steps
+would let the PFD's pulse widths, and with them the loop's charge balance, move with the
+time-step pattern. Design failures, note 7.7 gives the figures. The simulator options
+are not yet changed, so every figure here is at the default tolerance.
+
+The phase errors of ``ten_locked`` differ from the settling run's static phase by up to
+75 ps, because the divider and oscillator there are on transistors.
+
+In these runs the early step at ff printed ``step_early_corrects = 0``, although its
+phase error shrank from -14.0 to -2.0 ns with the right sign. The bench read V_ctrl's move
+from the step's first reference edge, which an early step's first DN pulse precedes, and
+at ff V_ctrl had recovered by the end of the run to 2.2 mV above that point after falling
+from 943 to 295 mV. The move is now read from 1 ns before the step's first pulse
+(Design failures, note 9.2). Read that way from the same waveforms, the late and early
+steps move V_ctrl by 182 and -229 mV at tt, 180 and -206 mV at ss, and 207 and -266 mV
+at ff, and both steps correct at every corner.
+
+The model's lock V_C lies 0.7 to 1.2 mV above the transistors' (printed by the bench).
+In the step runs the model leaves 7 Cs one or two cycles earlier than the transistors,
+which accounts for most of its error there.
 
 The bench measures the model's whole parameter set beside its transistor runs, although
 the comparison needs only the preset band, and the 12 us settling run, the pilot and the
-ten-cycle runs follow one another. It took 61 minutes at tt and ss and 78 at ff, against an aim of
-about 30.
+ten-cycle runs follow one another, so it takes about an hour a corner on a quiet machine
+against an aim of about 30 minutes.
 
 Earlier runs and the failures met in them are notes 7.1 to 7.6 and 8.7 of the design
 failures. The full transistor settling run (``make loop-full``) has not been run to its

@@ -84,7 +84,7 @@ The ``logic`` bench runs the logic's self-checking testbench around the model on
 ----------
 
 The figures below come from ``signoff sim signoff/cuplin.toml model`` at each corner on
-the schematic netlists of commit 770d9ee (model with parameters measured on the
+the schematic netlists of commit f62cf57 (model with parameters measured on the
 schematic). Each bandwidth and peaking is measured on the model at the band of its own N.
 
 .. list-table::
@@ -95,26 +95,30 @@ schematic). Each bandwidth and peaking is measured on the model at the band of i
      - tt
      - ss
      - ff
+   * - band for 1.0 GHz, Kof and Koc at N = 20 (MHz/V)
+     - 5, 187, 3767
+     - 2, 240, 4310
+     - 10, 151, 3572
    * - bandwidth, N = 16 to 20 (MHz)
-     - 1.99, 2.01, 2.63, 1.97, 2.25
-     - 2.21, 2.53, 1.98, 1.43, 2.36
-     - 2.98, 2.03, 1.79, 1.84, 1.75
+     - 2.22, 2.33, 2.01, 2.27, 2.00
+     - 1.92, 2.36, 2.07, 1.86, 2.16
+     - 2.00, 1.98, 1.92, 2.02, 2.03
    * - worst peaking (dB)
-     - 1.00
-     - 1.02
-     - 1.31
+     - 0.99
+     - 0.88
+     - 1.21
    * - relock (us)
-     - 2.32
-     - 2.30
-     - 0.32
+     - 3.78
+     - 4.98
+     - 0.72
    * - coarse margin
-     - 4.22
-     - 3.63
-     - 5.08
+     - 4.59
+     - 3.69
+     - 5.50
    * - damping with 1, 3, 5, 7 Cs
-     - 0.87, 0.34, 0.17, 0.07
-     - 0.78, 0.30, 0.14, 0.05
-     - 1.01, 0.40, 0.20, 0.09
+     - 0.93, 0.37, 0.19, 0.09
+     - 0.79, 0.31, 0.14, 0.05
+     - 1.06, 0.44, 0.24, 0.12
    * - cold start, N = 16 to 20
      - locked at every N
      - locked at every N
@@ -124,15 +128,20 @@ schematic). Each bandwidth and peaking is measured on the model at the band of i
      - locked, locked
      - locked, locked
    * - cold start, bands scaled by 0.45 (N = 16, 20)
-     - locked, failed
+     - failed, failed
      - failed, failed
      - locked, locked
 
-At ss, N = 19 locks on band 4 with V_C 44 mV above V_ref. The fine gain falls as the
-coarse current grows, so its bandwidth is 1.43 MHz, below the row. The spread over N
-comes from where each N's band leaves V_C, and is larger than the spread over corners.
-An extracted ring at 0.45 of its schematic leaves no band for 1.0 GHz at tt and none for
-N = 16 or 20 at ss, so the bands must be re-centred once the oscillator is drawn.
+The bandwidth over every N and corner spans 1.86 to 2.36 MHz, a spread of 1.27 to 1.
+The linear loop response from the same parameters agrees with the model's within 1%.
+Relock at ss, 4.98 us, sits at the 5 us stretch goal, because each band step of the
+larger band unit leaves V_C further to travel on the coarse loop. An extracted ring at
+0.45 of its schematic frequency leaves no band for 1.0 GHz at tt and ss, so the bands
+must be re-centred once the oscillator is drawn.
+
+Before the ring repair (Design failures, note 1.7) the same bench gave 1.43 MHz at ss,
+N = 19 (commit 770d9ee), where the band search left V_C 44 mV above V_ref and the coarse
+tails had left saturation.
 
 The linear check (``make linear``) takes the block benches' figures at the band for
 1.0 GHz and scales them by N. The table below gives it before and after the repair of
@@ -157,3 +166,8 @@ preceded a 15% change of the pump replica.
    * - ff
      - 2.32 to 1.81 MHz, 1.27 dB, 4.30
      - 2.19 to 1.72 MHz, 1.32 dB, 5.72
+
+After the ring repair (Design failures, note 1.7) the linear response, computed by the
+model bench from the parameters of the runs in the first table, gives 2.00 to 2.34 MHz at
+tt, 1.87 to 2.37 MHz at ss and 1.92 to 2.03 MHz at ff over N = 16 to 20, with peaking of
+at most 0.99, 0.88 and 1.22 dB.

@@ -359,6 +359,17 @@ def sampling_capacitance(t, v, ref_edges, errors, vref):
     return used, expected
 
 
+def control_move(t, value, before):
+    """Change of a control voltage from the time `before` to the end of the run."""
+    t = np.asarray(t, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if t.size < 2 or value.shape != t.shape:
+        raise measure.MeasureError("a control move needs a waveform")
+    if not t[0] <= before < t[-1]:
+        raise measure.MeasureError("the control's starting time lies outside the run")
+    return float(value[-1] - np.interp(before, t, value))
+
+
 def reference_pwl(edges, vdd, stop, edge=100e-12):
     """Rising edges crossing mid-supply at `edges`, high for half the gap to the next edge,
     at most 10 ns."""
@@ -634,7 +645,9 @@ def main():
         following = measure.edges_between(fb, anchor + static_phase + 1e-9, stop + 30e-9)
         step_errors = measure.paired_errors(window, following)
         sign = 1.0 if case == "late" else -1.0
-        vctrl_move = float(v["vctrl"][-1] - v["vctrl"][np.searchsorted(t, window[0])])
+        # Read from before the first pulse of the step. An early step's first DN pulse
+        # starts at the divided edge, ahead of the window's first reference edge.
+        vctrl_move = control_move(t, v["vctrl"], anchor - STEP_S - 1e-9)
         shrinks = abs(step_errors[-1]) < abs(step_errors[0]) and sign * step_errors[0] > 0
         corrects = int(shrinks and sign * vctrl_move > 0)
         log(f"{case} step phase errors in ps (run ten_{case}): "

@@ -173,3 +173,25 @@ def test_preset_out_of_the_window_fails():
     bench = preset_bench(curve)
     with pytest.raises(RuntimeError):
         bench.bisect_vc(3)
+
+
+def test_control_move_from_a_given_time():
+    t = np.linspace(0.0, 10e-9, 11)
+    rising = 0.9 + 1e7 * t
+    assert loop.control_move(t, rising, 4e-9) == pytest.approx(0.06)
+    assert loop.control_move(t, rising[::-1], 4e-9) == pytest.approx(-0.06)
+    assert loop.control_move(t, rising, 2.5e-9) == pytest.approx(0.075)
+
+
+@pytest.mark.parametrize("before", [-1e-9, 10e-9, 12e-9])
+def test_control_move_outside_the_run_fails(before):
+    t = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        loop.control_move(t, np.ones_like(t), before)
+
+
+def test_control_move_needs_a_waveform():
+    with pytest.raises(measure.MeasureError):
+        loop.control_move([], [], 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.control_move([0.0, 1e-9], [0.9], 0.0)

@@ -57,31 +57,31 @@ Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
-The table below is compiled from the bench logs of the clean-clone CI run of commit
-8f49e24 (`signoff run signoff/cuplin.toml`), except the closed-loop rows (lock, static
-phase, model agreement, power and spur), which come from the loop bench run at each
-corner on commit a0def55 (`signoff sim signoff/cuplin.toml loop`). Every figure comes
-from the schematic with estimated wire loads, and the loop-dynamics rows come from the
-model with parameters measured on the schematic at each corner. Nothing is extracted
-yet. A row that is not met or not measured has its reason in `signoff/pending`.
+The table below is compiled from `signoff sim signoff/cuplin.toml BENCH` run at each
+corner on the netlists of commit f62cf57: the vco, duty, model and loop benches, the logic
+bench on the typical parameters, and twenty mismatch samples of the duty bench at tt.
+Every figure comes from the schematic with estimated wire loads, and the loop-dynamics
+rows come from the model with parameters measured on the schematic at each corner.
+Nothing is extracted yet. A row that is not met or not measured has its reason in
+`signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| lowest frequency covered by the bands (MHz) | at most 800 | 248 | 186 | 396 | met |
-| highest frequency covered by the bands (MHz) | at least 1000 | 2313 | 1774 | 3145 | met |
-| worst band overlap (%) | at least 10 | 90.3 | 88.6 | 90.2 | met |
-| relock from 18 to 19, model (us) | at most 10 (stretch 5) | 2.32 | 2.30 | 0.32 | met, stretch met |
-| fine-loop bandwidth over N = 16 to 20, model (MHz) | 1.5 to 3 | 1.97 to 2.63 | 1.43 to 2.53 | 1.75 to 2.98 | missed at ss, N = 19 |
-| worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 1.00 | 1.02 | 1.31 | met |
-| coarse margin with Cs alone, model | at least 1 | 4.22 | 3.63 | 5.08 | met |
+| lowest frequency covered by the bands (MHz) | at most 800 | 194 | 149 | 304 | met |
+| highest frequency covered by the bands (MHz) | at least 1000 | 2523 | 1913 | 3472 | met |
+| worst band overlap (%) | at least 10 | 92.9 | 91.3 | 93.2 | met |
+| relock from 18 to 19, model (us) | at most 10 (stretch 5) | 3.78 | 4.98 | 0.72 | met, stretch met |
+| fine-loop bandwidth over N = 16 to 20, model (MHz) | 1.5 to 3 | 2.00 to 2.33 | 1.86 to 2.36 | 1.92 to 2.03 | met |
+| worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 0.99 | 0.88 | 1.21 | met |
+| coarse margin with Cs alone, model | at least 1 | 4.59 | 3.69 | 5.50 | met |
 | cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
 | closed loop locks, transistors | at least 1 | 1 | 1 | 1 | met |
-| static phase error (ps) | at most 150 | 5.9 | 19.5 | 15.2 | met |
-| model against transistors (%) | at most 20 | 13.5 | 10.0 | 19.1 | met |
-| power at 1.0 GHz, tt (mW) | at most 14 | 4.72 | | | met |
-| reference spur at ss, schematic until extraction (dBc) | at most -35 | | -73.9 | | met on the schematic |
-| duty under mismatch, 20 samples at tt (%) | 47 to 53 | 49.6 to 50.8 | | | met |
-| duty at every corner (%) | 47 to 53 | 50.3 | 50.2 | 50.7 | met |
+| static phase error (ps) | at most 150 | 12.6 | 17.2 | 16.4 | met |
+| model against transistors (%) | at most 20 | 14.0 | 17.1 | 19.5 | met |
+| power at 1.0 GHz, tt (mW) | at most 14 | 5.13 | | | met |
+| reference spur at ss, schematic until extraction (dBc) | at most -35 | | -72.5 | | met on the schematic |
+| duty under mismatch, 20 samples at tt (%) | 47 to 53 | 49.2 to 50.5 | | | met |
+| duty at every corner (%) | 47 to 53 | 49.9 | 49.9 | 50.4 | met |
 | jitter from the noise budget (ps) | at most 12 (stretch 10) | | | | not built |
 | logic bench failures, cases, cal_fail flagged, reset unknowns | 0, at least 8, 1, 0 | 0, 16, 1, 0 | | | met |
 | setup slack, hold slack (ns), violations of the routed logic | at least 0, at least 0, 0 | | | | not built |
@@ -89,10 +89,10 @@ yet. A row that is not met or not measured has its reason in `signoff/pending`.
 The loop bench's own figures at each corner are recorded in `doc/loop.rst`, and the
 model bench's in `doc/model.rst`. The loop locks at every corner from the preset with a
 2 ns phase error, and the model follows its settling run and both 14 ns step runs within
-20% (19.1% at ff, on the settling run). The model bench (schematic parameters) meets
-relock, peaking, coarse margin and cold start at every corner, and bandwidth everywhere
-except N = 19 at ss (1.43 MHz), where the ring's coarse tails leave saturation at V_ref
-(Design failures, note 1.7).
+20% (19.5% at ff, on the settling run). The ring's loads, band unit and pump
+mirror were resized so that the coarse tails stay saturated near V_ref (Design failures,
+note 1.7), which brought the bandwidth at ss, N = 19 from 1.43 MHz into its row and
+raised the power at tt from 4.72 to 5.13 mW.
 
 ## 3. Use
 
@@ -104,9 +104,10 @@ make test      # the unit tests and the whole sign-off run
 ```
 
 `.ci/run` installs the packages that these need and runs `make test`. It is meant to
-finish within 60 minutes but does not yet: the last whole run, of commit 8f49e24, took
-118 minutes on 8 cores, and the loop bench, which alone took 61 minutes at tt and ss and
-78 minutes at ff on commit a0def55 with its three corners side by side, sets the pace.
+finish within 60 minutes but does not yet: the last whole run on record, of commit
+bfc051d, took 82 minutes on 8 cores. The loop bench sets the pace, at 50 to 60 minutes a
+corner with its three corners side by side, most of it in the 12 us settling run and the
+three ten-cycle runs on transistors.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
 `make benches`).
 
@@ -116,7 +117,7 @@ and is run on signals with known answers by `tests/test_deck_measures.py`.
 then bandwidth, peaking, relock, coarse margin and cold start on the model). `make linear`
 gives the loop's bandwidth and peaking from the block benches by linear analysis, and
 `make loop-full` runs the whole transistor loop through its settling, which the pilot run
-projects at about ten hours at the typical corner. `CORNER=ss` or `CORNER=ff`
+projects at ten to fifteen hours at the typical corner. `CORNER=ss` or `CORNER=ff`
 selects another corner. `make crossings` runs every block bench once at the range
 crossings (slow and cold, fast and hot at 1.71 V, passives crossed against transistors),
 outside CI, and writes its summary to `build/crossings/summary.txt`.
