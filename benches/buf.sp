@@ -13,9 +13,9 @@ Vbuf  vdd_buf  0  {vdd}
 * Ring output stand-in
 * ----------------------------------------------------------------------------
 
-* 1 GHz, 0.85 V common mode and 0.5 V per side, as the ring gives at tt
-Vinp  srcp  0    sin(0.85 0.5 1e9 0 0 0)
-Vinn  srcn  0    sin(0.85 0.5 1e9 0 0 180)
+* 1 GHz, 0.97 V common mode and 0.6 V per side, as the ring gives at tt
+Vinp  srcp  0    sin(0.97 0.6 1e9 0 0 0)
+Vinn  srcn  0    sin(0.97 0.6 1e9 0 0 180)
 Rsp   srcp  inp  500
 Rsn   srcn  inn  500
 
