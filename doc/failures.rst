@@ -245,9 +245,14 @@ them.
    tolerance, chgtol = 1e-14 C, is larger than the charge on the PFD's gates, so its
    truncation-error check lets the time step run across the latches' switching. With
    chgtol = 1e-16 C the widths lie on a straight line of 1.07 ps per ps of offset, and
-   the run took about as long. The project's simulator options still use the default,
-   because the change moves every bench's figures and the loop bench's in particular, and
-   the corners have not yet been rerun with it.
+   the run took about as long. The settling run at ss of commit f62cf57, repeated with
+   chgtol = 1e-16 C from the same start, has no plateaus. Its phase error swings smoothly
+   from +20 ps at 4.5 us to -26 ps at 9 us and is back at -17 ps at 11.5 us, and the
+   drift over windows ending at 11, 11.5 and 12 us reads 2.2, 2.1 and 1.6 ps, where the
+   default reads 11.1, 22.5 and 0.7 ps. It took 2.4 times as many time points. The
+   project's simulator options still use the default, because the change moves every
+   bench's figures and doubles the settling run, and the corners have not yet been rerun
+   with it.
 
 8. Logic and model
 ------------------

@@ -224,14 +224,16 @@ In lock the phase error of the settling run does not rest on one value. At ss (c
 a0def55) it held near +25 ps from 3.8 to 6.6 us, fell to -19 ps between 8.2 and 9.4 us
 and returned to +20 ps near 10.7 us, with V_ctrl moving by less than 1 mV, so the drift
 test depends on where its 0.5 us window falls. The moves stay within 50 ps, against 150
-ps for the static phase row. A likely cause is numerical. The PFD bench, rerun at ss with
+ps for the static phase row. The cause is numerical. The PFD bench, rerun at ss with
 the fb offset stepped by 5 ps from -40 to +40 ps, gives a width difference that jumps by
 up to 25 ps between neighbouring offsets at ngspice's default charge tolerance (chgtol
 1e-14 C, against gate charges of a few femtocoulombs), and a straight line of 1.07 ps per
 ps with chgtol at 1e-16 C, at about the same run time. The settling run's wider steps
 would let the PFD's pulse widths, and with them the loop's charge balance, move with the
-time-step pattern. Design failures, note 7.7 gives the figures. The simulator options
-are not yet changed, so every figure here is at the default tolerance.
+time-step pattern. The ss settling run repeated with chgtol at 1e-16 C has no plateaus
+and passes the drift test wherever its last window falls, at 2.4 times the time points
+(Design failures, note 7.7). The simulator options are not yet changed, so every figure
+here is at the default tolerance.
 
 The phase errors of ``ten_locked`` differ from the settling run's static phase by up to
 75 ps, because the divider and oscillator there are on transistors.
