@@ -134,10 +134,10 @@ schematic). Each bandwidth and peaking is measured on the model at the band of i
 
 The bandwidth over every N and corner spans 1.86 to 2.36 MHz, a spread of 1.27 to 1.
 The linear loop response from the same parameters agrees with the model's within 1%.
-Relock at ss, 4.98 us, sits at the 5 us stretch goal, because each band step of the
-larger band unit leaves V_C further to travel on the coarse loop. An extracted ring at
-0.45 of its schematic frequency leaves no band for 1.0 GHz at tt and ss, so the bands
-must be re-centred once the oscillator is drawn.
+Relock at ss, 4.98 us, sits at the 5 us stretch goal. N = 18 and 19 share band 3 there,
+so the coarse loop alone must move V_C from 0.854 to 0.868 V. An extracted ring at 0.45
+of its schematic frequency leaves no band in reach for N = 16 or 20 at tt and ss, so the
+bands must be re-centred once the oscillator is drawn.
 
 Before the ring repair (Design failures, note 1.7) the same bench gave 1.43 MHz at ss,
 N = 19 (commit 770d9ee), where the band search left V_C 44 mV above V_ref and the coarse
