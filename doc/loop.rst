@@ -154,7 +154,8 @@ notes 7.1 and 7.2 of the design failures.
 
 The figures below come from ``signoff sim signoff/cuplin.toml loop`` at each corner, run
 side by side on the netlists of commit f62cf57 (schematic, estimated wire loads) while
-other jobs loaded the machine. The loop locks at every corner, and the model follows the
+other jobs loaded the machine. The clean-clone CI run of commit 7e9c946 gave the same
+figures to the last digit. The loop locks at every corner, and the model follows the
 settling run and both step runs within 20%.
 
 .. list-table::
@@ -215,10 +216,11 @@ settling run and both step runs within 20%.
      - 79, 117
 
 The ring repair of the design failures' note 1.7 raised Koc from 2.0 to 3.1 GHz/V to 4.0
-to 4.5 GHz/V and the power at tt by 0.41 mW. Against the runs of commit a0def55 the model's agreement
-with the settling run moved from 13.5, 9.2 and 19.1% to 14.0, 17.1 and 19.5% at tt,
-ss and ff. The run times above are nearly twice those of the clean-clone CI run of commit c5fe07b
-(30 minutes of settling at tt), because other simulations shared the eight cores.
+to 4.5 GHz/V and the power at tt by 0.41 mW. Against the runs of commit a0def55 the
+model's agreement with the settling run moved from 13.5, 9.2 and 19.1% to 14.0, 17.1 and
+19.5% at tt, ss and ff. The run times above are up to twice those of the CI run of
+commit 7e9c946 (settling 30, 30 and 38 minutes, bench 57, 56 and 74 minutes), because
+other simulations shared the eight cores.
 
 In lock the phase error of the settling run does not rest on one value. At ss (commit
 a0def55) it held near +25 ps from 3.8 to 6.6 us, fell to -19 ps between 8.2 and 9.4 us
@@ -231,7 +233,8 @@ up to 25 ps between neighbouring offsets at ngspice's default charge tolerance (
 ps with chgtol at 1e-16 C, at about the same run time. The settling run's wider steps
 would let the PFD's pulse widths, and with them the loop's charge balance, move with the
 time-step pattern. The ss settling run repeated with chgtol at 1e-16 C has no plateaus
-and passes the drift test wherever its last window falls, at 2.4 times the time points
+and passes the drift test with windows ending at 11, 11.5 and 12 us, at 2.4 times the
+time points
 (Design failures, note 7.7). The simulator options are not yet changed, so every figure
 here is at the default tolerance.
 
@@ -253,8 +256,8 @@ which accounts for most of its error there.
 
 The bench measures the model's whole parameter set beside its transistor runs, although
 the comparison needs only the preset band, and the 12 us settling run, the pilot and the
-ten-cycle runs follow one another, so it takes about an hour a corner on a quiet machine
-against an aim of about 30 minutes.
+ten-cycle runs follow one another, so it took 56 to 74 minutes a corner in the CI run of
+commit 7e9c946, against an aim of about 30 minutes.
 
 Earlier runs and the failures met in them are notes 7.1 to 7.6 and 8.7 of the design
 failures. The full transistor settling run (``make loop-full``) has not been run to its

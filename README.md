@@ -104,10 +104,10 @@ make test      # the unit tests and the whole sign-off run
 ```
 
 `.ci/run` installs the packages that these need and runs `make test`. It is meant to
-finish within 60 minutes but does not yet: the last whole run on record, of commit
-bfc051d, took 82 minutes on 8 cores. The loop bench sets the pace, at 50 to 60 minutes a
-corner with its three corners side by side, most of it in the 12 us settling run and the
-three ten-cycle runs on transistors.
+finish within 60 minutes but does not yet: the clean-clone run of commit 7e9c946 took 110
+minutes on 8 cores, 85 of them in the corners' benches and 24 in the planted faults. The
+loop bench sets the pace, at 56 to 74 minutes a corner with its three corners side by
+side, most of it in the 12 us settling run and the three ten-cycle runs on transistors.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
 `make benches`).
 
