@@ -30,10 +30,16 @@ Rps   srcs  ins 150
 XW    vdd vss inw ibias dw dly
 XS    vdd vss ins ibias ds dly
 
+* one more cell on its own supply, for its static power
+Vcell vcell 0  {vdd}
+Rpq   src   inq 150
+XQ    vcell vss inq ibias dq dly
+
 * load: and-gate input in scsw (estimate)
 Cl1   d1  0  3f
 Cl2   d2  0  3f
 Cl4   d4  0  3f
+Clq   dq  0  3f
 
 .tran 10p 40n
 
@@ -58,5 +64,6 @@ let pulse_out = wout*1e9
 let short_peak = vshort/v(vdd)[0]
 echo "pulse_2p5_out_ns = $&pulse_out"
 echo "pulse_1p25_peak_rel = $&short_peak"
+.include measure/static_power.inc
 .endc
 .end

@@ -550,3 +550,34 @@ def test_divider_without_fb_prints_no_delay(tmp_path):
     figures, _ = run_deck(tmp_path, None, control, every=True, sources=sources)
     assert "fb_delay_ps" not in figures
     assert not any(name.startswith("n_") for name in figures)
+
+
+# ----------------------------------------------------------------------------
+# Delay cell static power
+# ----------------------------------------------------------------------------
+
+def static_power(folder, low, high, stop="40n", supply="Vcell"):
+    """power_uw of a supply that carries low, then high from 2 ns, with 50 uA at each edge."""
+    current = (f"Icell vcell 0 pwl(0 {low} 2n {low} 2.1n 50u 2.3n {high} 16n {high}"
+               f" 16.1n 50u 16.3n {low})")
+    sources = [f"{supply} vcell 0 {{vdd}}", current]
+    control = [f"tran 10p {stop}", include("static_power.inc")]
+    figures, _ = run_deck(folder, None, control, sources=sources)
+    return figures.get("power_uw")
+
+
+@pytest.mark.parametrize("low, high", [(4e-6, 12e-6), (12e-6, 4e-6)])
+def test_static_power_of_known_currents(tmp_path, low, high):
+    assert static_power(tmp_path, low, high) == pytest.approx(1.8 * 8.0, rel=1e-3)
+
+
+def test_static_power_of_a_reversed_current_prints_nothing(tmp_path):
+    assert static_power(tmp_path, -4e-6, -12e-6) is None
+
+
+def test_static_power_without_the_supply_prints_nothing(tmp_path):
+    assert static_power(tmp_path, 4e-6, 12e-6, supply="Vother") is None
+
+
+def test_static_power_of_a_short_run_prints_nothing(tmp_path):
+    assert static_power(tmp_path, 4e-6, 12e-6, stop="14n") is None
