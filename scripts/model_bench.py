@@ -87,6 +87,9 @@ def run_model(workdir, params_path, corner):
             found = model_run.transfer(params_path, divide, workdir / f"transfer{divide}")
             log(f"N {divide}: band {found['band']}, V_C {found['vc']:.4f} V, response points "
                 + " ".join(f"{f / 1e6:.3g}MHz/{m:.2f}dB" for f, m, _ in found["points"]))
+            if found["outside"]:
+                log(f"N {divide}: {found['outside']}, so the sweep's end, "
+                    f"{found['bandwidth_hz'] / 1e6:.3g} MHz, is printed as the bandwidth's bound")
             figure("bandwidth_mhz", found["bandwidth_hz"] / 1e6, f"model transfer N {divide}")
             figure("peaking_db", found["peaking_db"], f"model transfer N {divide}")
             check = linear.figures(model_run.linear_values(values, divide))

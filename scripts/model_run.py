@@ -58,6 +58,15 @@ class NoLockPoint(ModelError):
     """The band's tables hold no V_C at which the oscillator meets the target."""
 
 
+class OutsideSweep(ModelError):
+    """The -3 dB crossing lies beyond one end of the swept frequencies."""
+
+    def __init__(self, message, bound_hz, peaking_db):
+        super().__init__(message)
+        self.bound_hz = bound_hz
+        self.peaking_db = peaking_db
+
+
 # ----------------------------------------------------------------------------
 # Parameter files
 # ----------------------------------------------------------------------------
@@ -390,15 +399,18 @@ def bandwidth_and_peaking(frequency, magnitude_db):
         raise ModelError("the response needs three finite points or more")
     level = 20 * math.log10(1 / math.sqrt(2))
     below = np.nonzero(magnitude_db < level)[0]
+    peaking = float(magnitude_db.max())
     if below.size == 0:
-        raise ModelError("the response never falls 3 dB within the sweep")
+        raise OutsideSweep("the response never falls 3 dB within the sweep",
+                           float(frequency[-1]), peaking)
     index = below[0]
     if index == 0:
-        raise ModelError("the response is already 3 dB down at the lowest frequency")
+        raise OutsideSweep("the response is already 3 dB down at the lowest frequency",
+                           float(frequency[0]), peaking)
     x0, x1 = math.log10(frequency[index - 1]), math.log10(frequency[index])
     y0, y1 = magnitude_db[index - 1], magnitude_db[index]
     bandwidth = 10 ** (x0 + (level - y0) * (x1 - x0) / (y1 - y0))
-    return bandwidth, float(magnitude_db.max())
+    return bandwidth, peaking
 
 
 def transfer_point(compiled, params_path, workdir, divide, band, vc, fm):
@@ -480,8 +492,13 @@ def transfer(params_path, divide, workdir):
         compiled.unlink(missing_ok=True)
     frequency = sorted(points)
     magnitude_db = [20 * math.log10(abs(points[f])) for f in frequency]
-    bandwidth, peaking = bandwidth_and_peaking(frequency, magnitude_db)
-    return {"bandwidth_hz": bandwidth, "peaking_db": peaking, "band": band, "vc": vc,
+    outside = None
+    try:
+        bandwidth, peaking = bandwidth_and_peaking(frequency, magnitude_db)
+    except OutsideSweep as error:
+        bandwidth, peaking, outside = error.bound_hz, error.peaking_db, str(error)
+    return {"bandwidth_hz": bandwidth, "peaking_db": peaking, "outside": outside,
+            "band": band, "vc": vc,
             "points": [(f, m, math.degrees(np.angle(points[f])))
                        for f, m in zip(frequency, magnitude_db)]}
 

@@ -74,14 +74,34 @@ def test_bandwidth_and_peaking_of_second_order():
     assert bandwidth == pytest.approx(expected_bandwidth, rel=0.01)
 
 
-def test_bandwidth_needs_a_crossing_inside_the_sweep():
+@pytest.mark.parametrize("reverse", [False, True])
+def test_bandwidth_beyond_the_sweep_gives_the_sweep_end_as_bound(reverse):
     frequency = np.logspace(5, 6, 10)
+    flat = np.linspace(0.5, -1.0, 10)
+    low = np.linspace(-6.0, -20.0, 10)
+    if reverse:
+        frequency, flat, low = frequency[::-1], flat[::-1], low[::-1]
+
+    with pytest.raises(model_run.OutsideSweep) as above:
+        model_run.bandwidth_and_peaking(frequency, flat)
+    assert above.value.bound_hz == pytest.approx(1e6)
+    assert above.value.peaking_db == pytest.approx(0.5)
+
+    with pytest.raises(model_run.OutsideSweep) as below:
+        model_run.bandwidth_and_peaking(frequency, low)
+    assert below.value.bound_hz == pytest.approx(1e5)
+    assert below.value.peaking_db == pytest.approx(-6.0)
+
+
+def test_bandwidth_of_a_garbled_response_fails():
+    frequency = np.logspace(5, 6, 10)
+    gain_db = np.full(10, -6.0)
+    gain_db[4] = np.nan
+    with pytest.raises(model_run.ModelError) as error:
+        model_run.bandwidth_and_peaking(frequency, gain_db)
+    assert not isinstance(error.value, model_run.OutsideSweep)
     with pytest.raises(model_run.ModelError):
-        model_run.bandwidth_and_peaking(frequency, np.zeros(10))
-    with pytest.raises(model_run.ModelError):
-        model_run.bandwidth_and_peaking(frequency, np.full(10, -6.0))
-    with pytest.raises(model_run.ModelError):
-        model_run.bandwidth_and_peaking(frequency, np.full(10, np.nan))
+        model_run.bandwidth_and_peaking(frequency[:2], gain_db[:2])
 
 
 def test_refinement_lands_beside_the_peak_and_the_crossing():
