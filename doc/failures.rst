@@ -178,6 +178,39 @@ them.
    switch now opens first and the driven plate follows on a late copy, and the switch
    widths scale with their capacitors.
 
+6.6 Width delays out of tolerance at the range crossings
+   At ss and -40 C and at ff with high R and C the delay cell took 4.8 to 4.9 ns, so a
+   2.5 ns pulse never came out and the integrator kept 1 Cs at a 3 ns phase error. At ff,
+   125 C and 1.71 V and at ss with low R and C it took 1.3 ns and passed a 1.25 ns pulse
+   (dly and scsw benches of commit ff61c65). The cell charged a MIM capacitor with a copy
+   of the beta multiplier's current, so its delay went as C V / I, and that current goes
+   as 1/(mu Cox R^2) and spreads 6.4 to 16.6 uA over the crossings. Each timing node is
+   now still starved by copies of ibias but hangs on a 100 kohm res_high_po to the trip
+   level of its sense inverter, set by a replica. It rests I R away from the trip and
+   crosses it R C ln 2 after its input switches, whatever the current. The timing
+   capacitance is an accumulation-mode gate, which does not follow the MIM corners.
+   Two such stages of opposite polarity give each output edge one rising and one falling
+   crossing, so rise and fall delays agree within 3%. The unit delay is 2.00 to 2.91 ns
+   at tt, ss, ff and the four crossings (commit 2e70791), and the cell draws 9.2 uA at tt
+   instead of 4.4 uA. At ff, 125 C and 1.71 V and at ss with low R and C the 1.25 ns
+   pulse starts to pass only about 5 to 8% below the present delay.
+
+6.7 Integrator amplifier short of range and gain at the slow crossings
+   At ss the amplifier keeps 60 dB of gain only from 0.57 to 1.18 V, against 0.5 to
+   1.3 V, with 11.4 nV/rtHz at 1 MHz, and at ss and -40 C its gain is 57.9 dB. At ff,
+   125 C and 1.71 V and at ss with low R and C the 60 dB range shrinks to 0.62 to 1.12 V
+   and 0.68 to 1.05 V (ota bench, commit ff61c65). The cascode and sink biases come from
+   fixed diodes on the beta multiplier's current, so the folding sinks' headroom follows
+   that current's 6.4 to 16.6 uA spread instead of the signal swing. Two attempts are
+   recorded. The first (a wider tail, degenerated sinks and replica cascode biases) met
+   range and noise at ss but not the crossings, and raised the integrator's offset in the
+   scsw bench. The second degenerates the folding sinks with 1 kohm res_high_po
+   resistors, takes both cascode gates from replicas that follow I R and Vdsat, widens
+   the tail and ties the input pair's body to the tail. In a copy it gave at least
+   63.4 dB, a range of at least 0.49 to 1.32 V and at most 9.4 nV/rtHz at tt, ss, ff and
+   the four crossings, at 0.38 mW at tt, but its scsw and loop runs were not finished, so
+   the amplifier in the netlists is still the first one.
+
 7. Closed loop
 --------------
 
@@ -339,3 +372,12 @@ them.
    ten cycles, and the bench printed ``step_early_corrects = 0`` for a step that it had
    corrected. The move is now read from 1 ns before the step's first pulse, which gives
    -266 mV at ff from the same waveform.
+
+9.3 Tail-swap fault read as a crash at ff
+   With the delay cell of note 6.6 in place, the ``tail_swap`` fault was no longer caught
+   (sign-off run of commit 2e70791). At ff and N = 18 the faulty loop's response was
+   already 3 dB down at 0.1 MHz, the lowest frequency swept, and the model bench stopped
+   with an error, which voids the bandwidth row at every corner, although tt and ss gave
+   0.26 and 0.34 MHz there. A crossing beyond either end of the 0.1 to 10 MHz sweep is
+   now printed as that end, a bound that lies outside the 1.5 to 3 MHz row, with a log
+   line that says so, and the bench goes on.

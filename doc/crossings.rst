@@ -1,0 +1,246 @@
+.. ============================================================================
+.. crossings.rst    Block benches at the range crossings
+.. ============================================================================
+
+Range crossings
+===============
+
+1. Method
+---------
+
+The sign-off corners pair slow transistors with a low supply, high temperature and high
+R and C, and fast transistors with a high supply, low temperature and low R and C. Every
+block bench is also run once, outside CI, at the crossings that the specification's
+ranges allow, by ``make crossings`` (``scripts/crossings.sh``). The crossings are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 14 14 26
+
+   * - Crossing
+     - Transistors
+     - Supply (V)
+     - Temperature (C)
+     - R and C
+     - Run
+   * - ``ss_cold``
+     - ss
+     - 1.71
+     - -40
+     - high
+     - ``signoff sim signoff/cuplin.toml BENCH --corner ss --at temp=-40``
+   * - ``ff_hot_1v71``
+     - ff
+     - 1.71
+     - 125
+     - low
+     - ``--corner ff --at temp=125 --at vdd=1.71``
+   * - ``ss_rc_low``
+     - ss
+     - 1.71
+     - 125
+     - low
+     - ``signoff sim benches/crossings.toml BENCH --corner ss_rc_low``
+   * - ``ff_rc_high``
+     - ff
+     - 1.89
+     - -40
+     - high
+     - ``--corner ff_rc_high``
+
+Each run is one bench at one crossing, on one core, with no mismatch samples. The
+script writes every figure to ``build/crossings/summary.txt``, headed by the checksums of
+the netlists, and fails on any run that stops, prints no figure or voids a measure.
+
+2. Results
+----------
+
+The table gives each block's budget figure at the four crossings (schematic, estimated
+wire loads). The bias, pfd, cp, lf, vco, buf, presc, div, clkgen, vcwin and duty benches
+come from ``make crossings`` on commit ff61c65, and the dly, ota and scsw benches from
+the run named in section 3. The netlists of the first group are unchanged since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 12 14 14 14
+
+   * - Figure
+     - Budget
+     - ``ss_cold``
+     - ``ff_hot_1v71``
+     - ``ss_rc_low``
+     - ``ff_rc_high``
+   * - bias: ``ibias_ua``
+     - starts
+     - 6.98
+     - 14.5
+     - 16.6
+     - 6.43
+   * - bias: ``startup_us``
+     - starts
+     - 0.87
+     - 0.89
+     - 0.92
+     - 0.80
+   * - bias: ``vref_pole_khz``
+     - at most 200
+     - 81
+     - 99
+     - 102
+     - 77
+   * - pfd: ``slope_ratio``, ``min_pulse_ps``
+     - linear, at least 150
+     - 1.05, 393
+     - 1.02, 292
+     - 1.03, 433
+     - 1.02, 227
+   * - cp: ``mismatch_pct_max`` over 0.5 to 1.3 V
+     - at most 3
+     - 1.80
+     - 1.02
+     - 1.00
+     - 0.59
+   * - cp: ``icp_ref_ua``
+     -
+     - 16.2
+     - 43.2
+     - 28.9
+     - 62.5
+   * - lf: ``f_z_khz``, ``f_vc_khz``
+     -
+     - 146, 262
+     - 218, 390
+     - 225, 403
+     - 142, 254
+   * - vco: ``cover_lo_mhz``, ``cover_hi_mhz``
+     - at most 800, at least 1000
+     - 53, 1796
+     - 350, 2839
+     - 213, 1939
+     - 217, 3434
+   * - vco: ``overlap_pct``
+     - at least 10
+     - 96.1
+     - 91.0
+     - 93.0
+     - 91.6
+   * - buf: ``duty_pct``
+     - 47 to 53
+     - 51.8
+     - 51.0
+     - 51.4
+     - 51.4
+   * - duty: ``duty_pct`` at 1.0 GHz, no mismatch
+     - 47 to 53
+     - 48.8
+     - 50.5
+     - 50.1
+     - 49.9
+   * - presc: ``fmax_ghz``
+     - at least 1.3
+     - 4.0
+     - 4.5
+     - 4.5
+     - 4.5
+   * - div: ratios 16 to 20 and the changes 18 to 19, 20 to 16
+     - exact
+     - exact
+     - exact
+     - exact
+     - exact
+   * - clkgen: ``nonoverlap_ns``
+     - at least 0.3
+     - 0.87
+     - 0.63
+     - 0.86
+     - 0.51
+   * - vcwin: ``resolution_mv``, ``kick_fc``
+     - at most 10
+     - 1, 0.80
+     - 1, 0.88
+     - 1, 0.85
+     - 1, 0.93
+
+3. Width delays, integrator and amplifier
+-----------------------------------------
+
+The delay cell was redesigned after its first crossings run (Design failures, note 6.6).
+The table below compares the cell of commit ff61c65 with that of commit 2e70791 (dly
+bench, one run at each crossing). The budget is 1.75 to 3.25 ns for one cell, 3.5 to
+6.5 ns for two and 7 to 13 ns for four, with a 2.5 ns pulse passing and a 1.25 ns pulse
+swallowed. A void run is one in which the 2.5 ns pulse never came out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Figure
+     - ``ss_cold``
+     - ``ff_hot_1v71``
+     - ``ss_rc_low``
+     - ``ff_rc_high``
+   * - one cell, before (ns)
+     - 4.82, void
+     - 1.35
+     - 1.32
+     - 4.90, void
+   * - 1.25 ns pulse, before
+     - swallowed
+     - passes
+     - passes
+     - swallowed
+   * - one, two and four cells, after (ns)
+     - 2.91, 5.92, 11.9
+     - 2.02, 4.11, 8.26
+     - 2.21, 4.47, 8.96
+     - 2.64, 5.43, 10.95
+   * - 2.5 ns pulse out, after (ns)
+     - 1.59
+     - 2.10
+     - 2.07
+     - 1.13
+   * - 1.25 ns pulse, after
+     - swallowed
+     - swallowed
+     - swallowed
+     - swallowed
+
+At the sign-off corners the new cell gives 2.41, 2.88 and 2.00 ns at tt, ss and ff. The
+scsw bench on the new cell, at ss and -40 C and at ff with high R and C, gives effective
+capacitance ratios of 2.93 to 2.94, 4.86 and 6.76 to 6.78 for phase errors of 3, 6 and 12 ns,
+where the old cell left 1 Cs at 3 ns at both crossings and 2.94 Cs at 6 ns at the second.
+The scsw bench was not run at ``ff_hot_1v71`` or ``ss_rc_low``.
+
+The integrator amplifier still misses its budget at three crossings, as listed in
+``signoff/pending`` under ``crossings``. Its gain at 60 dB or more is held over the output
+range given below (ota bench, commit ff61c65).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Figure
+     - ``ss_cold``
+     - ``ff_hot_1v71``
+     - ``ss_rc_low``
+     - ``ff_rc_high``
+   * - ``dc_gain_db`` at V_ref
+     - 57.9
+     - 66.9
+     - 65.0
+     - 64.1
+   * - ``out_lo_v``, ``out_hi_v``
+     - none at 60 dB
+     - 0.62, 1.12
+     - 0.68, 1.05
+     - 0.43, 1.44
+   * - ``noise_nv_1mhz``
+     - 10.6
+     - 10.2
+     - 9.8
+     - 9.9
+
+The pump current, taken from a replica of the coarse tail, runs from 16 to 63 uA over
+the crossings. Its effect on the loop gain is judged by the model bench, which has not
+yet been run at the crossings.

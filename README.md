@@ -120,7 +120,8 @@ gives the loop's bandwidth and peaking from the block benches by linear analysis
 projects at ten to fifteen hours at the typical corner. `CORNER=ss` or `CORNER=ff`
 selects another corner. `make crossings` runs every block bench once at the range
 crossings (slow and cold, fast and hot at 1.71 V, passives crossed against transistors),
-outside CI, and writes its summary to `build/crossings/summary.txt`.
+outside CI, and writes its summary to `build/crossings/summary.txt`. Its results are
+recorded in `doc/crossings.rst`.
 
 The project needs these tools on the machine:
 
