@@ -199,17 +199,27 @@ them.
    At ss the amplifier keeps 60 dB of gain only from 0.57 to 1.18 V, against 0.5 to
    1.3 V, with 11.4 nV/rtHz at 1 MHz, and at ss and -40 C its gain is 57.9 dB. At ff,
    125 C and 1.71 V and at ss with low R and C the 60 dB range shrinks to 0.62 to 1.12 V
-   and 0.68 to 1.05 V (ota bench, commit ff61c65). The cascode and sink biases come from
-   fixed diodes on the beta multiplier's current, so the folding sinks' headroom follows
-   that current's 6.4 to 16.6 uA spread instead of the signal swing. Two attempts are
-   recorded. The first (a wider tail, degenerated sinks and replica cascode biases) met
-   range and noise at ss but not the crossings, and raised the integrator's offset in the
-   scsw bench. The second degenerates the folding sinks with 1 kohm res_high_po
-   resistors, takes both cascode gates from replicas that follow I R and Vdsat, widens
-   the tail and ties the input pair's body to the tail. In a copy it gave at least
-   63.4 dB, a range of at least 0.49 to 1.32 V and at most 9.4 nV/rtHz at tt, ss, ff and
-   the four crossings, at 0.38 mW at tt, but its scsw and loop runs were not finished, so
-   the amplifier in the netlists is still the first one.
+   and 0.68 to 1.05 V (ota bench, commit ff61c65). The cascode gates come from fixed
+   diodes, so they do not follow the folding sinks' saturation voltage, and the lvt
+   mirror leaves its cascodes no headroom at ff and 125 C. Two attempts are recorded,
+   and neither is in the netlists yet.
+
+   The first (a wider tail, degenerated sinks and replica cascode biases) met range and
+   noise at ss but not the crossings, and raised the integrator's offset in the scsw
+   bench. The delay cells kick the shared ibias line by 6.6 to 13 mV each cycle, and the
+   tail's gate node follows by up to 5 mV, so the tail current moves during phi2. A
+   wider tail on that node turns each kick into more charge at the virtual ground, which
+   is the likely cause.
+
+   The second puts 1 kohm res_high_po resistors under the folding sinks, takes both
+   cascode gates from replicas that add the sinks' I R and Vdsat, makes the mirror
+   regular Vt, widens the tail with its gate on a slow node, ties the input pair's body
+   to the tail and adds a zero to the compensation. On the ota bench it gives at least
+   63.4 dB, a 60 dB range of at least 0.49 to 1.32 V and at most 9.4 nV/rtHz at tt, ss,
+   ff and the four crossings, at 0.38 mW at tt. On the scsw bench (old delay cell) its
+   largest offset is lower at tt, ss and both cold crossings, but rises at ff from 1.55
+   to 1.82 mV, because the compensation's series resistor softens the virtual ground
+   just after the switches open. Its model and loop runs were not made.
 
 7. Closed loop
 --------------

@@ -152,11 +152,11 @@ notes 7.1 and 7.2 of the design failures.
 3. Records
 ----------
 
-The figures below come from ``signoff sim signoff/cuplin.toml loop`` at each corner, run
-side by side on the netlists of commit f62cf57 (schematic, estimated wire loads) while
-other jobs loaded the machine. The clean-clone CI run of commit 7e9c946 gave the same
-figures to the last digit. The loop locks at every corner, and the model follows the
-settling run and both step runs within 20%.
+The figures below come from the loop bench of the clean-clone CI run of commit 754f407
+(schematic, estimated wire loads), after the delay cell was redesigned (Design failures,
+note 6.6). The same figures, to the last digit, came from the unfaulted runs of a fault
+check on commit 0f08a76, whose netlists and scripts are the same. The loop locks at every
+corner, and the model follows the settling run and both step runs within 20%.
 
 .. list-table::
    :header-rows: 1
@@ -175,13 +175,13 @@ settling run and both step runs within 20%.
      - 236, 4545
      - 152, 4047
    * - ``integrator_offset_mv``
-     - 0.46
-     - 0.53
      - 0.48
+     - 0.53
+     - 0.47
    * - ``settle_drift_ps``, ``static_phase_ps``
-     - 0.08, 12.6
-     - 0.70, 17.2
-     - 0.14, 16.4
+     - 0.20, 12.8
+     - 0.62, 17.2
+     - 1.95, 1.3
    * - ``settle_cs_max``, ``settle_cs_extra_cycles``
      - 1, 0
      - 1, 0
@@ -189,38 +189,38 @@ settling run and both step runs within 20%.
    * - counts per cycle in ``ten_locked``, ``frequency_error_pct``
      - 20 in all ten, -0.011
      - 20 in all ten, -0.002
-     - 20 in all ten, -0.009
+     - 20 in all ten, -0.005
    * - ``locked_phase_ps``, ``locked_drift_ps``
-     - 19, 22
-     - 90, 0.2
-     - 11, 19
+     - 18, 22
+     - 90, 0.5
+     - 18, 5.9
    * - ``power_mw``, ``spur_dbc``
-     - 5.13, -80.5
-     - 3.81, -72.5
-     - 7.12, -77.4
+     - 5.16, -80.5
+     - 3.83, -72.6
+     - 7.19, -76.7
    * - step runs, largest Cs and mismatches
      - 7 Cs and none, both ways
      - 7 Cs and none, both ways
      - 7 Cs and none, both ways
    * - ``model_error_pct`` (settle, late, early)
-     - 14.0, 7.4, 3.9
-     - 17.1, 7.4, 6.4
-     - 19.5, 2.4, 2.3
+     - 14.4, 7.4, 3.9
+     - 16.9, 7.4, 6.4
+     - 17.3, 2.4, 2.3
    * - ``model_cs_mismatches``
-     - 3 of 20 cycles
      - 5 of 20 cycles
-     - 0 of 20 cycles
-   * - minutes of ``settle`` and of the bench (logged)
-     - 54, 99
-     - 52, 97
-     - 79, 117
+     - 8 of 20 cycles
+     - 2 of 20 cycles
 
-The ring repair of the design failures' note 1.7 raised Koc from 2.0 to 3.1 GHz/V to 4.0
-to 4.5 GHz/V and the power at tt by 0.41 mW. Against the runs of commit a0def55 the
-model's agreement with the settling run moved from 13.5, 9.2 and 19.1% to 14.0, 17.1 and
-19.5% at tt, ss and ff. The run times above are up to twice those of the CI run of
-commit 7e9c946 (settling 30, 30 and 38 minutes, bench 57, 56 and 74 minutes), because
-other simulations shared the eight cores.
+Against the runs of commit f62cf57, before the delay cell changed, the model's agreement
+with the settling run moved from 14.0, 17.1 and 19.5% to 14.4, 16.9 and 17.3% at tt, ss
+and ff, the power at tt rose by 0.03 mW, and the static phase at ff fell from 16.4 to
+1.3 ps. The drift test's reading depends on where its window falls (below), so the ff
+static phase is not a sign that the offset has gone. In that run the settling run took
+7.1 to 7.6 minutes and the bench 12 to 13 minutes a corner, against about 4 and 7
+minutes before the delay cell changed, and the pilot projected the full transistor
+settling run at 94, 62 and 68 minutes at tt, ss and ff. Another simulation was still
+running for the run's first minutes, so these times are close to, but not strictly,
+idle-machine records.
 
 In lock the phase error of the settling run does not rest on one value. At ss (commit
 a0def55) it held near +25 ps from 3.8 to 6.6 us, fell to -19 ps between 8.2 and 9.4 us
@@ -256,9 +256,12 @@ which accounts for most of its error there.
 
 The bench measures the model's whole parameter set beside its transistor runs, although
 the comparison needs only the preset band, and the 12 us settling run, the pilot and the
-ten-cycle runs follow one another, so it took 56 to 74 minutes a corner in the CI run of
-commit 7e9c946, against an aim of about 30 minutes.
+ten-cycle runs follow one another. On an otherwise idle machine it took 7 minutes a
+corner in the clean-clone CI run of commit 7ab1bc2 (Design review of the Cuplin plan,
+review of the loop at every corner).
 
 Earlier runs and the failures met in them are notes 7.1 to 7.6 and 8.7 of the design
 failures. The full transistor settling run (``make loop-full``) has not been run to its
-end, and the pilot now projects about ten hours of CPU for it.
+end. In the clean-clone CI run of commit 7ab1bc2 on an otherwise idle machine the pilot
+projected it at 42 to 46 minutes a corner (same review), and with the new delay cell at
+62 to 94 minutes (commit 754f407).

@@ -83,9 +83,11 @@ The ``logic`` bench runs the logic's self-checking testbench around the model on
 4. Records
 ----------
 
-The figures below come from ``signoff sim signoff/cuplin.toml model`` at each corner on
-the schematic netlists of commit f62cf57 (model with parameters measured on the
-schematic). Each bandwidth and peaking is measured on the model at the band of its own N.
+The figures below come from the model bench of the clean-clone CI run of commit 754f407
+(model with parameters measured on the schematic). Each bandwidth and peaking is measured
+on the model at the band of its own N. Against the runs of commit f62cf57, before the
+delay cell was redesigned (Design failures, note 6.6), only the relock times and the
+measured delays moved.
 
 .. list-table::
    :header-rows: 1
@@ -107,9 +109,13 @@ schematic). Each bandwidth and peaking is measured on the model at the band of i
      - 0.99
      - 0.88
      - 1.21
+   * - width delays, one, two and four cells (ns)
+     - 2.46, 4.94, 9.89
+     - 2.93, 5.88, 11.78
+     - 2.05, 4.11, 8.24
    * - relock (us)
-     - 3.78
-     - 4.98
+     - 2.40
+     - 5.22
      - 0.72
    * - coarse margin
      - 4.59
@@ -134,8 +140,11 @@ schematic). Each bandwidth and peaking is measured on the model at the band of i
 
 The bandwidth over every N and corner spans 1.86 to 2.36 MHz, a spread of 1.27 to 1.
 The linear loop response from the same parameters agrees with the model's within 1%.
-Relock at ss, 4.98 us, sits at the 5 us stretch goal. N = 18 and 19 share band 3 there,
-so the coarse loop alone must move V_C from 0.854 to 0.868 V. An extracted ring at 0.45
+Relock at ss, 5.22 us, misses the 5 us stretch goal, which it met at 4.98 us with the
+old delay cell (commit f62cf57). N = 18 and 19 share band 3 there, so the coarse loop
+alone must move V_C from 0.854 to 0.868 V, and the new cell is about 8% slower at ss (2.88
+against 2.66 ns for one cell on the dly bench), so the extra capacitors switch in at
+larger phase errors, which is the likely cause. At tt relock fell from 3.78 to 2.40 us. An extracted ring at 0.45
 of its schematic frequency leaves no band in reach for N = 16 or 20 at tt and ss, so the
 bands must be re-centred once the oscillator is drawn.
 

@@ -57,9 +57,9 @@ Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
-The table below is compiled from `signoff sim signoff/cuplin.toml BENCH` run at each
-corner on the netlists of commit f62cf57: the vco, duty, model and loop benches, the logic
-bench on the typical parameters, and twenty mismatch samples of the duty bench at tt.
+The table below comes from the clean-clone CI run of commit 754f407 (`signoff run`: the
+vco, duty, model and loop benches at each corner, twenty mismatch samples of the duty
+bench at tt, and the logic bench on the typical parameters).
 Every figure comes from the schematic with estimated wire loads, and the loop-dynamics
 rows come from the model with parameters measured on the schematic at each corner.
 Nothing is extracted yet. A row that is not met or not measured has its reason in
@@ -70,16 +70,16 @@ Nothing is extracted yet. A row that is not met or not measured has its reason i
 | lowest frequency covered by the bands (MHz) | at most 800 | 194 | 149 | 304 | met |
 | highest frequency covered by the bands (MHz) | at least 1000 | 2523 | 1913 | 3472 | met |
 | worst band overlap (%) | at least 10 | 92.9 | 91.3 | 93.2 | met |
-| relock from 18 to 19, model (us) | at most 10 (stretch 5) | 3.78 | 4.98 | 0.72 | met, stretch met |
+| relock from 18 to 19, model (us) | at most 10 (stretch 5) | 2.40 | 5.22 | 0.72 | met, stretch missed at ss |
 | fine-loop bandwidth over N = 16 to 20, model (MHz) | 1.5 to 3 | 2.00 to 2.33 | 1.86 to 2.36 | 1.92 to 2.03 | met |
 | worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 0.99 | 0.88 | 1.21 | met |
 | coarse margin with Cs alone, model | at least 1 | 4.59 | 3.69 | 5.50 | met |
 | cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
 | closed loop locks, transistors | at least 1 | 1 | 1 | 1 | met |
-| static phase error (ps) | at most 150 | 12.6 | 17.2 | 16.4 | met |
-| model against transistors (%) | at most 20 | 14.0 | 17.1 | 19.5 | met |
-| power at 1.0 GHz, tt (mW) | at most 14 | 5.13 | | | met |
-| reference spur at ss, schematic until extraction (dBc) | at most -35 | | -72.5 | | met on the schematic |
+| static phase error (ps) | at most 150 | 12.8 | 17.2 | 1.3 | met |
+| model against transistors (%) | at most 20 | 14.4 | 16.9 | 17.3 | met |
+| power at 1.0 GHz, tt (mW) | at most 14 | 5.16 | | | met |
+| reference spur at ss, schematic until extraction (dBc) | at most -35 | | -72.6 | | met on the schematic |
 | duty under mismatch, 20 samples at tt (%) | 47 to 53 | 49.2 to 50.5 | | | met |
 | duty at every corner (%) | 47 to 53 | 49.9 | 49.9 | 50.4 | met |
 | jitter from the noise budget (ps) | at most 12 (stretch 10) | | | | not built |
@@ -89,10 +89,12 @@ Nothing is extracted yet. A row that is not met or not measured has its reason i
 The loop bench's own figures at each corner are recorded in `doc/loop.rst`, and the
 model bench's in `doc/model.rst`. The loop locks at every corner from the preset with a
 2 ns phase error, and the model follows its settling run and both 14 ns step runs within
-20% (19.5% at ff, on the settling run). The ring's loads, band unit and pump
+20% (17.3% at ff, on the settling run). The ring's loads, band unit and pump
 mirror were resized so that the coarse tails stay saturated near V_ref (Design failures,
 note 1.7), which brought the bandwidth at ss, N = 19 from 1.43 MHz into its row and
-raised the power at tt from 4.72 to 5.13 mW.
+raised the power at tt from 4.72 to 5.13 mW (runs of commit f62cf57). The width delays
+are now timed by R*C rather than by the bias current (note 6.6), so they hold their
+tolerance at the range crossings, which `doc/crossings.rst` records.
 
 ## 3. Use
 
@@ -103,11 +105,15 @@ make loop      # the closed loop at the typical corner, printing its figures
 make test      # the unit tests and the whole sign-off run
 ```
 
-`.ci/run` installs the packages that these need and runs `make test`. It is meant to
-finish within 60 minutes but does not yet: the clean-clone run of commit 7e9c946 took 110
-minutes on 8 cores, 85 of them in the corners' benches and 24 in the planted faults. The
-loop bench sets the pace, at 56 to 74 minutes a corner with its three corners side by
-side, most of it in the 12 us settling run and the three ten-cycle runs on transistors.
+`.ci/run` installs the packages that these need and runs `make test`. It aims at 30
+minutes on 8 cores. The clean-clone run of commit 7ab1bc2 took 16 minutes on an otherwise
+idle machine, with the loop bench at 7 minutes a corner (Design review of the Cuplin plan,
+review of the loop at every corner). The clean-clone run of commit 754f407 took 29 minutes
+(spec 1011 s, faults 682 s, the loop bench 12 to 13 minutes a corner with its settling run
+at 7.1 to 7.6 minutes). Another simulation was still running for its first minutes, so
+that time is close to, but not strictly, an idle-machine record. The new delay cell has
+about 80 more devices in every deck that holds the integrator, which is the likely reason
+for the slower settling run.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
 `make benches`).
 
