@@ -215,12 +215,9 @@ Against the runs of commit f62cf57, before the delay cell changed, the model's a
 with the settling run moved from 14.0, 17.1 and 19.5% to 14.4, 16.9 and 17.3% at tt, ss
 and ff, the power at tt rose by 0.03 mW, and the static phase at ff fell from 16.4 to
 1.3 ps. The drift test's reading depends on where its window falls (below), so the ff
-static phase is not a sign that the offset has gone. In that run the settling run took
-7.1 to 7.6 minutes and the bench 12 to 13 minutes a corner, against about 4 and 7
-minutes before the delay cell changed, and the pilot projected the full transistor
-settling run at 94, 62 and 68 minutes at tt, ss and ff. Another simulation was still
-running for the run's first minutes, so these times are close to, but not strictly,
-idle-machine records.
+static phase is not a sign that the offset has gone. The new cell adds about 80
+devices to every deck that holds the integrator. No run time or pilot projection from an
+otherwise idle machine has been recorded with it yet.
 
 In lock the phase error of the settling run does not rest on one value. At ss (commit
 a0def55) it held near +25 ps from 3.8 to 6.6 us, fell to -19 ps between 8.2 and 9.4 us
@@ -263,5 +260,4 @@ review of the loop at every corner).
 Earlier runs and the failures met in them are notes 7.1 to 7.6 and 8.7 of the design
 failures. The full transistor settling run (``make loop-full``) has not been run to its
 end. In the clean-clone CI run of commit 7ab1bc2 on an otherwise idle machine the pilot
-projected it at 42 to 46 minutes a corner (same review), and with the new delay cell at
-62 to 94 minutes (commit 754f407).
+projected it at 42 to 46 minutes a corner (same review). It has not been recorded with the new delay cell.

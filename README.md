@@ -108,12 +108,9 @@ make test      # the unit tests and the whole sign-off run
 `.ci/run` installs the packages that these need and runs `make test`. It aims at 30
 minutes on 8 cores. The clean-clone run of commit 7ab1bc2 took 16 minutes on an otherwise
 idle machine, with the loop bench at 7 minutes a corner (Design review of the Cuplin plan,
-review of the loop at every corner). The clean-clone run of commit 754f407 took 29 minutes
-(spec 1011 s, faults 682 s, the loop bench 12 to 13 minutes a corner with its settling run
-at 7.1 to 7.6 minutes). Another simulation was still running for its first minutes, so
-that time is close to, but not strictly, an idle-machine record. The new delay cell has
-about 80 more devices in every deck that holds the integrator, which is the likely reason
-for the slower settling run.
+review of the loop at every corner). No time from an otherwise idle machine has been
+recorded since the delay cell was redesigned. The new cell adds about 80 devices to every
+deck that holds the integrator.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
 `make benches`).
 
