@@ -206,40 +206,99 @@ swallowed. A void run is one in which the 2.5 ns pulse never came out.
      - swallowed
      - swallowed
 
-At the sign-off corners the new cell gives 2.41, 2.88 and 2.00 ns at tt, ss and ff. The
-scsw bench on the new cell, at ss and -40 C and at ff with high R and C, gives effective
-capacitance ratios of 2.93 to 2.94, 4.86 and 6.76 to 6.78 for phase errors of 3, 6 and 12 ns,
-where the old cell left 1 Cs at 3 ns at both crossings and 2.94 Cs at 6 ns at the second.
-The scsw bench was not run at ``ff_hot_1v71`` or ``ss_rc_low``.
+At the sign-off corners the new cell gives 2.41, 2.88 and 2.00 ns at tt, ss and ff.
 
-The integrator amplifier still misses its budget at three crossings, as listed in
-``signoff/pending`` under ``crossings``. Its gain at 60 dB or more is held over the output
-range given below (ota bench, commit ff61c65).
+The integrator amplifier was redesigned after its crossings run (Design failures, note
+6.7, third attempt). The table compares the amplifier of commit ff61c65 with the present
+one (ota bench, one run at each crossing and at the sign-off corners, on commit
+67f55e8). Its budget is 60 dB of gain from 0.5 to 1.3 V and at
+most 10 nV/rtHz at 1 MHz. ``settle_err_pct`` is the part of a 7 Cs step still to come
+9 ns after the dump, which no limit bounds yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 16 17 17
+   :widths: 30 10 10 10 12 12 12 12
 
    * - Figure
+     - tt
+     - ss
+     - ff
      - ``ss_cold``
      - ``ff_hot_1v71``
      - ``ss_rc_low``
      - ``ff_rc_high``
-   * - ``dc_gain_db`` at V_ref
+   * - ``dc_gain_db`` at V_ref, before
+     -
+     -
+     -
      - 57.9
      - 66.9
      - 65.0
      - 64.1
-   * - ``out_lo_v``, ``out_hi_v``
+   * - ``out_lo_v``, ``out_hi_v``, before
+     -
+     - 0.57, 1.18
+     -
      - none at 60 dB
      - 0.62, 1.12
      - 0.68, 1.05
      - 0.43, 1.44
-   * - ``noise_nv_1mhz``
+   * - ``noise_nv_1mhz``, before
+     -
+     - 11.4
+     -
      - 10.6
      - 10.2
-     - 9.8
-     - 9.9
+     -
+     -
+   * - ``dc_gain_db`` at V_ref, after
+     - 69.5
+     - 70.0
+     - 69.1
+     - 68.5
+     - 68.5
+     - 69.9
+     - 69.0
+   * - ``out_lo_v``, ``out_hi_v``, after
+     - 0.35, 1.52
+     - 0.43, 1.39
+     - 0.30, 1.64
+     - 0.28, 1.50
+     - 0.48, 1.31
+     - 0.47, 1.34
+     - 0.28, 1.66
+   * - ``noise_nv_1mhz``, after
+     - 7.96
+     - 9.14
+     - 6.93
+     - 7.54
+     - 8.70
+     - 8.14
+     - 7.68
+   * - ``settle_err_pct``, after
+     - 0.46
+     - 0.23
+     - 1.02
+     - 1.82
+     - 0.14
+     - 0.60
+     - 1.34
+   * - ``power_mw``, after
+     - 0.40
+     - 0.41
+     - 0.40
+     - 0.23
+     - 0.62
+     - 0.63
+     - 0.27
+
+The scsw bench, run on commit 67f55e8 at the sign-off corners and all four crossings,
+gives effective capacitance ratios of 2.93 to 3.00, 4.84 to 5.00 and 6.74 to 7.00 for
+phase errors of 3, 6 and 12 ns, and a largest switch offset of 0.26, 0.38 and 1.32 mV at
+tt, ss and ff and 0.08, 0.50, 0.54 and 0.94 mV at ``ss_cold``, ``ff_hot_1v71``,
+``ss_rc_low`` and ``ff_rc_high``. With the former amplifier (the same runs on commit
+f8a5d55, same delay cell) the largest offsets were 0.44, 0.56 and 1.55 mV and 0.15,
+1.44, 0.66 and 1.10 mV.
 
 The pump current, taken from a replica of the coarse tail, runs from 16 to 63 uA over
 the crossings. Its effect on the loop gain is judged by the model bench, which has not

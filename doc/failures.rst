@@ -196,30 +196,40 @@ them.
    pulse starts to pass only about 5 to 8% below the present delay.
 
 6.7 Integrator amplifier short of range and gain at the slow crossings
-   At ss the amplifier keeps 60 dB of gain only from 0.57 to 1.18 V, against 0.5 to
-   1.3 V, with 11.4 nV/rtHz at 1 MHz, and at ss and -40 C its gain is 57.9 dB. At ff,
-   125 C and 1.71 V and at ss with low R and C the 60 dB range shrinks to 0.62 to 1.12 V
-   and 0.68 to 1.05 V (ota bench, commit ff61c65). The cascode gates come from fixed
-   diodes, so they do not follow the folding sinks' saturation voltage, and the lvt
-   mirror leaves its cascodes no headroom at ff and 125 C. Two attempts are recorded,
-   and neither is in the netlists yet.
+   At ss the amplifier kept 60 dB of gain only from 0.57 to 1.18 V, against 0.5 to
+   1.3 V, with 11.4 nV/rtHz at 1 MHz, and at ss and -40 C its gain was 57.9 dB. At ff,
+   125 C and 1.71 V and at ss with low R and C the 60 dB range shrank to 0.62 to 1.12 V
+   and 0.68 to 1.05 V (ota bench, commit ff61c65). The cascode gates came from fixed
+   diodes, so they did not follow the folding sinks' saturation voltage, and the lvt
+   mirror left its cascodes no headroom at ff and 125 C. Three attempts are recorded;
+   the third is in the netlist.
 
    The first (a wider tail, degenerated sinks and replica cascode biases) met range and
    noise at ss but not the crossings, and raised the integrator's offset in the scsw
-   bench. The delay cells kick the shared ibias line by 6.6 to 13 mV each cycle, and the
-   tail's gate node follows by up to 5 mV, so the tail current moves during phi2. A
-   wider tail on that node turns each kick into more charge at the virtual ground, which
-   is the likely cause.
+   bench. The delay cells kick the shared ibias line each cycle, and the tail's gate
+   node follows, so the tail current moves during phi2; a wider tail on that node turns
+   each kick into more charge at the virtual ground, which is the likely cause.
 
-   The second puts 1 kohm res_high_po resistors under the folding sinks, takes both
-   cascode gates from replicas that add the sinks' I R and Vdsat, makes the mirror
-   regular Vt, widens the tail with its gate on a slow node, ties the input pair's body
-   to the tail and adds a zero to the compensation. On the ota bench it gives at least
-   63.4 dB, a 60 dB range of at least 0.49 to 1.32 V and at most 9.4 nV/rtHz at tt, ss,
-   ff and the four crossings, at 0.38 mW at tt. On the scsw bench (old delay cell) its
-   largest offset is lower at tt, ss and both cold crossings, but rises at ff from 1.55
-   to 1.82 mV, because the compensation's series resistor softens the virtual ground
-   just after the switches open. Its model and loop runs were not made.
+   The second put 1 kohm res_high_po resistors under the folding sinks, took both
+   cascode gates from replicas that add the sinks' I R and Vdsat, made the mirror
+   regular Vt, widened the tail with its gate on a slow node, tied the input pair's body
+   to the tail and added a zero to the compensation. On the ota bench it met gain, range
+   and noise at tt, ss, ff and the four crossings, but on the scsw bench (old delay cell)
+   its largest offset rose at ff from 1.55 to 1.82 mV, because the compensation's series
+   resistor softens the virtual ground just after the switches open. Its model and loop
+   runs were not made.
+
+   The third keeps the second's bias scheme and drops the series resistor. The sinks
+   (200/0.5) and cascodes (68/0.75 nmos, 120/1 lvt pmos) are twice as wide and the
+   mirror (48/0.5) too, for lower saturation voltages, and the cascode branches carry
+   16 uA a side. The wider folding node then rang in the integrator with 2 pF (3.9% of
+   the step left 9 ns after the dump at tt), and 3.5 pF on the output damps it. On the
+   ota bench it gives at least 68.4 dB, a 60 dB range of 0.48 to 1.31 V or wider and at
+   most 9.2 nV/rtHz at 1 MHz at tt, ss, ff and the four crossings, at 0.40 mW at tt. On
+   the scsw bench its largest offset is lower than the former amplifier's at every
+   corner and crossing (1.32 against 1.55 mV at ff), with the capacitance ratios
+   unchanged to 0.01. The model and loop benches at tt, ss and ff were rerun on it
+   (Closed-loop bench, section 2).
 
 7. Closed loop
 --------------

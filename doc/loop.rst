@@ -152,11 +152,10 @@ notes 7.1 and 7.2 of the design failures.
 3. Records
 ----------
 
-The figures below come from the loop bench of the clean-clone CI run of commit 754f407
-(schematic, estimated wire loads), after the delay cell was redesigned (Design failures,
-note 6.6). The same figures, to the last digit, came from the unfaulted runs of a fault
-check on commit 0f08a76, whose netlists and scripts are the same. The loop locks at every
-corner, and the model follows the settling run and both step runs within 20%.
+The figures below come from the loop bench run by ``signoff sim`` at tt, ss and ff on
+commit 67f55e8 (schematic, estimated wire loads), with the integrator amplifier of
+Design failures, note 6.7 (third attempt). The loop locks at every corner, and the model
+follows the settling run and both step runs within 20%.
 
 .. list-table::
    :header-rows: 1
@@ -175,49 +174,53 @@ corner, and the model follows the settling run and both step runs within 20%.
      - 236, 4545
      - 152, 4047
    * - ``integrator_offset_mv``
-     - 0.48
-     - 0.53
-     - 0.47
+     - 0.35
+     - 0.41
+     - 0.30
    * - ``settle_drift_ps``, ``static_phase_ps``
-     - 0.20, 12.8
-     - 0.62, 17.2
-     - 1.95, 1.3
+     - 0.15, 12.6
+     - 1.05, 17.0
+     - 0.08, 0.5
    * - ``settle_cs_max``, ``settle_cs_extra_cycles``
      - 1, 0
      - 1, 0
      - 1, 0
    * - counts per cycle in ``ten_locked``, ``frequency_error_pct``
-     - 20 in all ten, -0.011
-     - 20 in all ten, -0.002
-     - 20 in all ten, -0.005
+     - 20 in all ten, -0.010
+     - 20 in all ten, -0.004
+     - 20 in all ten, -0.006
    * - ``locked_phase_ps``, ``locked_drift_ps``
-     - 18, 22
-     - 90, 0.5
-     - 18, 5.9
+     - 18, 21
+     - 90, 6.6
+     - 21, 10.5
    * - ``power_mw``, ``spur_dbc``
-     - 5.16, -80.5
-     - 3.83, -72.6
-     - 7.19, -76.7
+     - 5.19, -81.4
+     - 3.87, -72.9
+     - 7.21, -75.5
    * - step runs, largest Cs and mismatches
      - 7 Cs and none, both ways
      - 7 Cs and none, both ways
      - 7 Cs and none, both ways
    * - ``model_error_pct`` (settle, late, early)
-     - 14.4, 7.4, 3.9
-     - 16.9, 7.4, 6.4
-     - 17.3, 2.4, 2.3
+     - 14.7, 7.4, 3.9
+     - 16.6, 7.4, 6.4
+     - 17.4, 2.4, 2.3
    * - ``model_cs_mismatches``
      - 5 of 20 cycles
      - 8 of 20 cycles
      - 2 of 20 cycles
 
-Against the runs of commit f62cf57, before the delay cell changed, the model's agreement
-with the settling run moved from 14.0, 17.1 and 19.5% to 14.4, 16.9 and 17.3% at tt, ss
-and ff, the power at tt rose by 0.03 mW, and the static phase at ff fell from 16.4 to
-1.3 ps. The drift test's reading depends on where its window falls (below), so the ff
-static phase is not a sign that the offset has gone. The new cell adds about 80
-devices to every deck that holds the integrator. No run time or pilot projection from an
-otherwise idle machine has been recorded with it yet.
+Against the clean-clone CI run of commit 754f407, with the former amplifier and the same
+delay cell, the integrator offset fell from 0.48, 0.53 and 0.47 mV to 0.35, 0.41 and
+0.30 mV at tt, ss and ff, the power at tt rose from 5.16 to 5.19 mW, and the model's
+agreement with the settling run moved from 14.4, 16.9 and 17.3% to 14.7, 16.6 and 17.4%.
+Against the runs of commit f62cf57, before the delay cell changed, the static phase at
+ff fell from 16.4 to 0.5 ps. The drift test's reading depends on where its window falls
+(below), so the ff static phase is not a sign that the offset has gone. The new delay
+cell adds about 80 devices to every deck that holds the integrator. The three runs
+above shared the machine with each other and with other simulations, so their times are
+not records; no run time or pilot projection from an otherwise idle machine has been
+recorded since the delay cell changed.
 
 In lock the phase error of the settling run does not rest on one value. At ss (commit
 a0def55) it held near +25 ps from 3.8 to 6.6 us, fell to -19 ps between 8.2 and 9.4 us

@@ -84,7 +84,9 @@ The ``logic`` bench runs the logic's self-checking testbench around the model on
 ----------
 
 The figures below come from the model bench of the clean-clone CI run of commit 754f407
-(model with parameters measured on the schematic). Each bandwidth and peaking is measured
+(model with parameters measured on the schematic); ``signoff sim`` of the model bench at
+tt, ss and ff on commit 67f55e8, with the present integrator amplifier, printed the same
+figures to their last digit. Each bandwidth and peaking is measured
 on the model at the band of its own N. Against the runs of commit f62cf57, before the
 delay cell was redesigned (Design failures, note 6.6), only the relock times and the
 measured delays moved.

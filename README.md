@@ -57,9 +57,13 @@ Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
-The table below comes from the clean-clone CI run of commit 754f407 (`signoff run`: the
-vco, duty, model and loop benches at each corner, twenty mismatch samples of the duty
-bench at tt, and the logic bench on the typical parameters).
+The closed-loop rows of the table below (lock, static phase, model against transistors,
+power and spur) come from the loop bench run by `signoff sim` at tt, ss and ff on commit
+67f55e8, with the present integrator amplifier. The other rows come from the clean-clone
+CI run of commit 754f407 (`signoff run`: the vco, duty, model and loop benches at each
+corner, twenty mismatch samples of the duty bench at tt, and the logic bench on the
+typical parameters); the model bench on commit 67f55e8 printed the same figures, and the
+netlists of the vco and duty benches have not changed since.
 Every figure comes from the schematic with estimated wire loads, and the loop-dynamics
 rows come from the model with parameters measured on the schematic at each corner.
 Nothing is extracted yet. A row that is not met or not measured has its reason in
@@ -76,10 +80,10 @@ Nothing is extracted yet. A row that is not met or not measured has its reason i
 | coarse margin with Cs alone, model | at least 1 | 4.59 | 3.69 | 5.50 | met |
 | cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
 | closed loop locks, transistors | at least 1 | 1 | 1 | 1 | met |
-| static phase error (ps) | at most 150 | 12.8 | 17.2 | 1.3 | met |
-| model against transistors (%) | at most 20 | 14.4 | 16.9 | 17.3 | met |
-| power at 1.0 GHz, tt (mW) | at most 14 | 5.16 | | | met |
-| reference spur at ss, schematic until extraction (dBc) | at most -35 | | -72.6 | | met on the schematic |
+| static phase error (ps) | at most 150 | 12.6 | 17.0 | 0.5 | met |
+| model against transistors (%) | at most 20 | 14.7 | 16.6 | 17.4 | met |
+| power at 1.0 GHz, tt (mW) | at most 14 | 5.19 | | | met |
+| reference spur at ss, schematic until extraction (dBc) | at most -35 | | -72.9 | | met on the schematic |
 | duty under mismatch, 20 samples at tt (%) | 47 to 53 | 49.2 to 50.5 | | | met |
 | duty at every corner (%) | 47 to 53 | 49.9 | 49.9 | 50.4 | met |
 | jitter from the noise budget (ps) | at most 12 (stretch 10) | | | | not built |
@@ -89,12 +93,13 @@ Nothing is extracted yet. A row that is not met or not measured has its reason i
 The loop bench's own figures at each corner are recorded in `doc/loop.rst`, and the
 model bench's in `doc/model.rst`. The loop locks at every corner from the preset with a
 2 ns phase error, and the model follows its settling run and both 14 ns step runs within
-20% (17.3% at ff, on the settling run). The ring's loads, band unit and pump
+20% (17.4% at ff, on the settling run). The ring's loads, band unit and pump
 mirror were resized so that the coarse tails stay saturated near V_ref (Design failures,
 note 1.7), which brought the bandwidth at ss, N = 19 from 1.43 MHz into its row and
 raised the power at tt from 4.72 to 5.13 mW (runs of commit f62cf57). The width delays
-are now timed by R*C rather than by the bias current (note 6.6), so they hold their
-tolerance at the range crossings, which `doc/crossings.rst` records.
+are now timed by R*C rather than by the bias current (note 6.6), and the integrator
+amplifier takes its cascode biases from replicas over resistors (note 6.7), so both hold
+their budgets at the range crossings, which `doc/crossings.rst` records.
 
 ## 3. Use
 
@@ -108,9 +113,10 @@ make test      # the unit tests and the whole sign-off run
 `.ci/run` installs the packages that these need and runs `make test`. It aims at 30
 minutes on 8 cores. The clean-clone run of commit 7ab1bc2 took 16 minutes on an otherwise
 idle machine, with the loop bench at 7 minutes a corner (Design review of the Cuplin plan,
-review of the loop at every corner). No time from an otherwise idle machine has been
-recorded since the delay cell was redesigned. The new cell adds about 80 devices to every
-deck that holds the integrator.
+review of the loop at every corner). After the delay cell was redesigned, which added
+about 80 devices to every deck that holds the integrator, the clean-clone run of commit
+f8a5d55 took 26 minutes 51 seconds on an otherwise idle machine (the whole sign-off run
+990 s and its fault checks 541 s); its per-bench times were not kept.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
 `make benches`).
 
@@ -119,8 +125,9 @@ and is run on signals with known answers by `tests/test_deck_measures.py`.
 `make model` runs the logic bench and the model bench (parameters measured at the corner,
 then bandwidth, peaking, relock, coarse margin and cold start on the model). `make linear`
 gives the loop's bandwidth and peaking from the block benches by linear analysis, and
-`make loop-full` runs the whole transistor loop through its settling, which the pilot run
-projects at ten to fifteen hours at the typical corner. `CORNER=ss` or `CORNER=ff`
+`make loop-full` runs the whole transistor loop through its settling; it has not been
+run to its end on the present design, and no projection of its length from an otherwise
+idle machine has been recorded since the delay cell changed. `CORNER=ss` or `CORNER=ff`
 selects another corner. `make crossings` runs every block bench once at the range
 crossings (slow and cold, fast and hot at 1.71 V, passives crossed against transistors),
 outside CI, and writes its summary to `build/crossings/summary.txt`. Its results are
