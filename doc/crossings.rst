@@ -300,6 +300,11 @@ tt, ss and ff and 0.08, 0.50, 0.54 and 0.94 mV at ``ss_cold``, ``ff_hot_1v71``,
 f8a5d55, same delay cell) the largest offsets were 0.44, 0.56 and 1.55 mV and 0.15,
 1.44, 0.66 and 1.10 mV.
 
+The budgets of the two redesigned blocks, one, two and four delay cells within 30% and
+the amplifier's gain, 60 dB span and noise at 1 MHz, are rows of the sign-off
+configuration, judged at tt, ss and ff in every sign-off run; the crossings stay outside
+CI.
+
 The pump current, taken from a replica of the coarse tail, runs from 16 to 63 uA over
 the crossings. Its effect on the loop gain is judged by the model bench, which has not
 yet been run at the crossings.

@@ -59,11 +59,12 @@ Icarus Verilog with no event at oscillator rate.
 
 The closed-loop rows of the table below (lock, static phase, model against transistors,
 power and spur) come from the loop bench run by `signoff sim` at tt, ss and ff on commit
-67f55e8, with the present integrator amplifier. The other rows come from the clean-clone
-CI run of commit 754f407 (`signoff run`: the vco, duty, model and loop benches at each
-corner, twenty mismatch samples of the duty bench at tt, and the logic bench on the
-typical parameters); the model bench on commit 67f55e8 printed the same figures, and the
-netlists of the vco and duty benches have not changed since.
+67f55e8, with the present integrator amplifier; the width delay and amplifier rows come
+from the dly and ota benches at tt, ss and ff on the same netlists. The other rows come
+from the clean-clone CI run of commit 754f407 (`signoff run`: the vco, duty, model and
+loop benches at each corner, twenty mismatch samples of the duty bench at tt, and the
+logic bench on the typical parameters); the model bench on commit 67f55e8 printed the
+same figures, and the netlists of the vco and duty benches have not changed since.
 Every figure comes from the schematic with estimated wire loads, and the loop-dynamics
 rows come from the model with parameters measured on the schematic at each corner.
 Nothing is extracted yet. A row that is not met or not measured has its reason in
@@ -86,6 +87,9 @@ Nothing is extracted yet. A row that is not met or not measured has its reason i
 | reference spur at ss, schematic until extraction (dBc) | at most -35 | | -72.9 | | met on the schematic |
 | duty under mismatch, 20 samples at tt (%) | 47 to 53 | 49.2 to 50.5 | | | met |
 | duty at every corner (%) | 47 to 53 | 49.9 | 49.9 | 50.4 | met |
+| one width delay cell, rise and fall; two and four cells (ns) | 1.75 to 3.25; 3.5 to 6.5, 7 to 13 | 2.41, 2.44; 4.93, 9.91 | 2.88, 2.92; 5.87, 11.79 | 2.00, 2.04; 4.10, 8.26 | met |
+| integrator amplifier gain at V_ref (dB) and span at 60 dB (V) | at least 60; 0.5 to 1.3 | 69.5; 0.35 to 1.52 | 70.0; 0.43 to 1.39 | 69.1; 0.30 to 1.64 | met |
+| integrator amplifier input noise at 1 MHz (nV/rtHz) | at most 10 | 7.96 | 9.14 | 6.93 | met |
 | jitter from the noise budget (ps) | at most 12 (stretch 10) | | | | not built |
 | logic bench failures, cases, cal_fail flagged, reset unknowns | 0, at least 8, 1, 0 | 0, 16, 1, 0 | | | met |
 | setup slack, hold slack (ns), violations of the routed logic | at least 0, at least 0, 0 | | | | not built |
