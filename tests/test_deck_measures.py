@@ -461,7 +461,13 @@ def test_prescaler_speed_limit_is_latched(tmp_path):
 def test_prescaler_wrong_ratio_is_seen(tmp_path):
     figures, _ = presc_figures(tmp_path, break_lo=1.2e9)
     assert figures["ratio_mc1"] == pytest.approx(4.0, abs=1e-6)
-    assert figures["fmax_ghz"] == 0.0
+    assert figures["fmax_ghz"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("break_lo, break_hi, fmax", [(1.2e9, 1.5e9, 1.0), (0.9e9, 1.1e9, 0.0)])
+def test_prescaler_ratio_lost_below_the_fast_runs_ends_the_range(tmp_path, break_lo, break_hi, fmax):
+    figures, _ = presc_figures(tmp_path, break_lo=break_lo, break_hi=break_hi)
+    assert figures["fmax_ghz"] == pytest.approx(fmax, abs=1e-9)
 
 
 def test_prescaler_without_output_fails_its_figures(tmp_path):
@@ -479,27 +485,33 @@ DIV_STEPS = [0, 1, 2, 3.3, 4.3, 5.6, 6.6]
 DIV_RATIOS = [16, 17, 18, 19, 20, 16]
 
 
-def divider_clock(fin, delays, high=5, first=3, late=False):
+def divider_clock(fin, delays, high=5, first=3, late=False, odd=None, stop=None, lag=0):
     """clk at fin and an fb that rises a delay after a clk rise.
 
     Each fb period takes the ratio at its first rise, or with late set at the end it
-    would have with that ratio, so a step inside it already counts.
+    would have with that ratio, so a step inside it already counts. With lag set, it
+    takes the ratio of the period lag before it. With odd set to (step, count), the
+    first period holding that step counts count instead, and fb stops rising after stop.
     """
     period, seg = 1 / fin, 80 / fin
     steps = [step * seg for step in DIV_STEPS]
-    points, edge, index = ["0 0"], first, 0
+    points, edge, index, taken = ["0 0"], first, 0, []
     while True:
         rise = edge * period + 10e-12 + delays[index % len(delays)]
-        if rise + 2 * high * period > steps[-1]:
+        if rise + 2 * high * period > steps[-1] or (stop and rise > stop):
             break
         segment = max(s for s in range(6) if steps[s] <= rise)
         if late:
             end = rise + DIV_RATIOS[segment] * period
             segment = max(s for s in range(6) if steps[s] <= end)
+        taken.append(segment)
+        count = DIV_RATIOS[taken[max(0, len(taken) - 1 - lag)]]
+        if odd and rise < steps[odd[0]] <= rise + count * period:
+            count, odd = odd[1], None
         fall = rise + high * period
         points += [f"{rise - 20e-12:.6e} 0", f"{rise + 20e-12:.6e} 1.8",
                    f"{fall - 20e-12:.6e} 1.8", f"{fall + 20e-12:.6e} 0"]
-        edge += DIV_RATIOS[segment]
+        edge += count
         index += 1
     sources = [f"Vclk clk 0 pulse(0 1.8 0 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
                "Vfb fb 0 pwl(" + " ".join(points) + ")"]
@@ -526,6 +538,7 @@ def test_divider_counts_and_delay(tmp_path, delays):
     assert figures["n_after_20_16"] == [16]
     assert figures["fb_delay_ps"][0] == pytest.approx(310.0, abs=2.0)
     assert figures["fb_delay_spread_ps"][0] == pytest.approx(20.0, abs=0.2)
+    assert figures["wrong_cycles"] == [0]
 
 
 def test_divider_periods_around_a_step_taken_late(tmp_path):
@@ -534,6 +547,24 @@ def test_divider_periods_around_a_step_taken_late(tmp_path):
     assert figures["n_after_18_19"] == [19]
     assert figures["n_before_20_16"] == [20] and figures["n_change_20_16"] == [16]
     assert figures["n_after_20_16"] == [16]
+    assert figures["wrong_cycles"] == [0]
+
+
+@pytest.mark.parametrize("step, count", [(3, 12), (3, 25), (5, 14), (5, 22), (1, 18)])
+def test_divider_short_or_long_cycle_at_a_step_is_wrong(tmp_path, step, count):
+    figures = divider_figures(tmp_path, 1.3e9, [300e-12], odd=(step, count))
+    assert figures["wrong_cycles"] == [1]
+
+
+@pytest.mark.parametrize("lag, wrong", [(1, 0), (2, 5)])
+def test_divider_ratio_loaded_late(tmp_path, lag, wrong):
+    figures = divider_figures(tmp_path, 1.0e9, [300e-12], lag=lag)
+    assert figures["wrong_cycles"] == [wrong]
+
+
+def test_divider_that_stops_is_wrong(tmp_path):
+    figures = divider_figures(tmp_path, 1.3e9, [300e-12], stop=5.0 * 80 / 1.3e9)
+    assert figures["wrong_cycles"] == [1]
 
 
 def test_divider_delay_is_from_the_last_clk_rise(tmp_path):
@@ -549,6 +580,7 @@ def test_divider_without_fb_prints_no_delay(tmp_path):
                "let vsup = 1.8", include("div_counts.inc")]
     figures, _ = run_deck(tmp_path, None, control, every=True, sources=sources)
     assert "fb_delay_ps" not in figures
+    assert "wrong_cycles" not in figures
     assert not any(name.startswith("n_") for name in figures)
 
 

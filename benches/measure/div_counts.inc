@@ -1,5 +1,5 @@
 * ============================================================================
-* div_counts.inc    Divide ratios, steps and fb delay of div
+* div_counts.inc    Divide ratios, steps, wrong cycles and fb delay
 * ============================================================================
 
 * clk rises between consecutive fb rises
@@ -89,4 +89,44 @@ while j < n_fb - 2
     end
   end
   let j = j + 1
+end
+
+* periods that take a wrong ratio
+* A period may take the ratio in force at its own ends or at the start of the
+* one before, so a load one boundary late is not a wrong cycle. A divider that
+* stops before the end of the run adds one.
+let ratio_at = vector(n_fb)
+let j = 0
+while j < n_fb
+  let r_now = ratio_seg[0]
+  let s = 0
+  while s < 6
+    if t_fb[j] ge t_step[s]
+      let r_now = ratio_seg[s]
+    end
+    let s = s + 1
+  end
+  let ratio_at[j] = r_now
+  let j = j + 1
+end
+
+let wrong_cycles = 0
+let checked = 0
+let j = 1
+while j < n_fb - 1
+  if t_fb[j] > (t_step[0] + 2 * 20 / fnow)
+    let c = count[j]
+    let bad = (c ne ratio_at[j-1]) * (c ne ratio_at[j]) * (c ne ratio_at[j+1])
+    let wrong_cycles = wrong_cycles + bad
+    let checked = checked + 1
+  end
+  let j = j + 1
+end
+if (t_step[6] - t_fb[n_fb-1]) > (2 * 20 / fnow)
+  let wrong_cycles = wrong_cycles + 1
+end
+if checked > 0
+  echo "wrong_cycles = $&wrong_cycles"
+else
+  echo "Error: no divider period to check"
 end

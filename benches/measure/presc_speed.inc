@@ -3,10 +3,12 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Runs at 1.3 GHz, 1.0 GHz, then upward for the speed limit
+* Runs from 1.0 GHz upward
 * ----------------------------------------------------------------------------
+* Every rate counts towards the speed limit, so a ratio lost at 1.0 or 1.3 GHz
+* ends it there even when the faster runs divide correctly.
 let f_list = vector(9)
-compose f_list values 1.3e9 1.0e9 1.6e9 2.0e9 2.5e9 3.0e9 3.5e9 4.0e9 4.5e9
+compose f_list values 1.0e9 1.3e9 1.6e9 2.0e9 2.5e9 3.0e9 3.5e9 4.0e9 4.5e9
 let fmax = 0
 let broken = 0
 let k = 0
@@ -50,12 +52,12 @@ while k < length(f_list)
   let r3 = ratio[0]
   let r2 = ratio[1]
 
-  if k = 0
+  if k = 1
     echo "ratio_mc1 = $&r3"
     echo "ratio_mc0 = $&r2"
   end
 
-  if k = 1
+  if k = 0
     let power_mw = -1e3 * i_mc1 * vsup
     if i_mc0 < i_mc1
       let power_mw = -1e3 * i_mc0 * vsup
@@ -63,16 +65,14 @@ while k < length(f_list)
     echo "power_mw = $&power_mw"
   end
 
-  if k > 1
-    if abs(r3 - 3) > 1e-6
-      let const.broken = 1
-    end
-    if abs(r2 - 2) > 1e-6
-      let const.broken = 1
-    end
-    if broken = 0
-      let const.fmax = fnow
-    end
+  if abs(r3 - 3) > 1e-6
+    let const.broken = 1
+  end
+  if abs(r2 - 2) > 1e-6
+    let const.broken = 1
+  end
+  if broken = 0
+    let const.fmax = fnow
   end
   destroy all
   let k = k + 1
