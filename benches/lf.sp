@@ -126,6 +126,8 @@ let f_p4_mhz  = f_p4/1e6
 let f_vc_khz  = f_vc/1e3
 let f_mid_khz = sqrt(f_z*f_p3)/1e3
 let f_ph_max_khz = f_ph_max/1e3
+let c2_over_c1 = c2v/c1v
+let f_vc_over_f_z = f_vc/f_z
 let cap_area_mm2 = $area_v/1e6
 let c4_load_pf = $c4ld_v/1e-12
 let mim_area_ff_per_um2 = $mim_area_v/1e-15
@@ -145,6 +147,8 @@ echo "f_p4_mhz = $&f_p4_mhz"
 echo "f_vc_khz = $&f_vc_khz"
 echo "f_mid_khz = $&f_mid_khz"
 echo "f_ph_max_khz = $&f_ph_max_khz"
+echo "c2_over_c1 = $&c2_over_c1"
+echo "f_vc_over_f_z = $&f_vc_over_f_z"
 echo "cap_area_mm2 = $&cap_area_mm2"
 echo "mim_area_ff_per_um2 = $&mim_area_ff_per_um2"
 echo "mim_perimeter_ff_per_um = $&mim_perimeter_ff_per_um"
