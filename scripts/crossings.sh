@@ -8,7 +8,10 @@ cd "$(dirname "$0")/.."
 
 out=build/crossings
 summary=$out/summary.txt
-benches=${*:-bias pfd cp lf vco buf presc div clkgen dly scsw ota vcwin duty}
+benches=${*:-bias pfd cp lf vco buf presc div clkgen dly scsw ota vcwin duty model}
+
+# the model bench runs at the two crossings of the transistors alone
+model_crossings="ss_cold ff_hot_1v71"
 
 # crossing name, configuration and signoff sim arguments
 crossings=(
@@ -29,15 +32,22 @@ mkdir -p $out
     printf '# %-8s %-12s %-28s %s\n' bench crossing figure value
 } > $summary
 
+# rows still pending are not counted as misses
+pending=$(sed -n 's/^cuplin:spec:\([a-z_0-9]*\).*/\1/p' signoff/pending | tr '\n' ' ')
+
 failed=0
+missed=0
 for bench in $benches; do
     for line in "${crossings[@]}"; do
         read -r crossing config arguments <<< "$line"
+        if [ $bench = model ] && [[ " $model_crossings " != *" $crossing "* ]]; then
+            continue
+        fi
         run=$out/$bench.$crossing
         status=0
         signoff sim $config $bench -j 1 --samples 0 --out $run $arguments > $run.stdout 2>&1 || status=$?
         said=$(grep "^$bench " $run.stdout | head -1)
-        logs=$(ls $run/spec/$bench/*/run.log 2>/dev/null)
+        logs=$(ls $run/spec/$bench/*/run.log $run/spec/$bench/*/command.log 2>/dev/null)
 
         # every 'name = number' line once, the first of equal repeats kept
         figures=""
@@ -65,8 +75,15 @@ for bench in $benches; do
                 }' $logs)
         fi
 
+        # a row missed makes signoff sim exit 1 although the run itself is whole
+        rows=$(grep -E "^row [a-z_0-9]+, (missed|not measured)" $run.stdout \
+               | grep -v "^row [a-z_0-9]*_stretch," || true)
+        for row in $(echo "$rows" | sed -n 's/^row \([a-z_0-9]*\),.*/\1/p'); do
+            [[ " $pending " == *" $row "* ]] && rows=$(echo "$rows" | grep -v "^row $row,")
+        done
+
         reason=""
-        if [ $status -ne 0 ]; then
+        if [ $status -ne 0 ] && [ -z "$rows" ] && ! grep -qE "^row [a-z_0-9]+, (missed|not measured)" $run.stdout; then
             reason="signoff sim exited $status"
         elif [ -z "$said" ]; then
             reason="no result line"
@@ -83,10 +100,16 @@ for bench in $benches; do
             echo "$figures" >> $summary
             echo "$bench $crossing: $(echo "$figures" | wc -l) figures"
         fi
+        if [ -n "$rows" ]; then
+            missed=$((missed + $(echo "$rows" | wc -l)))
+            echo "$rows" | cut -c1-200 | while read -r text; do
+                printf '%-10s %-12s %-28s %s\n' $bench $crossing ROW_NOT_MET "$text"
+            done | tee -a $summary
+        fi
     done
 done
 
-if [ $failed -ne 0 ]; then
-    echo "$failed crossing runs failed" >&2
+if [ $failed -ne 0 ] || [ $missed -ne 0 ]; then
+    echo "$failed crossing runs failed, $missed rows not met" >&2
     exit 1
 fi
