@@ -11,9 +11,10 @@ Design review
 The plan was reviewed before any design work, and again later from the plan and the
 specification alone. The table below keeps each failing case that held, its severity,
 the fix taken into the design and the test or run that covers it. Rows 1 to 7 come from
-the first review, rows 8 to 11 from the second, and rows 12 to 22 from the review of the
+the first review, rows 8 to 11 from the second, rows 12 to 22 from the review of the
 first transistor loop, made from its netlists, its benches and the waveforms of a
-clean-clone sign-off run (schematic, every corner).
+clean-clone sign-off run (schematic, every corner), and rows 23 to 28 from the review of
+the loop at every corner. A row whose fix has not been built says so in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +203,58 @@ clean-clone sign-off run (schematic, every corner).
        constant 445 ps a cycle.
      - major
      - The fine tails are driven by a resistor-set V-to-I converter (native follower and a
-       15 kohm resistor), so Kof varies by at most 1.17 to 1 over 0.5 to 1.3 V at every
-       corner (``vco`` bench, schematic). The model takes its fine gain from a table over
-       V_ctrl and V_C.
+       15 kohm resistor), so the fine path stays linear over the pump's range. Kof rises
+       from 0.5 to 1.3 V by 1.39, 1.29 and 1.49 to 1 at tt, ss and ff (``vco`` bench
+       ``kof_ratio``, clean-clone CI run of commit e968e06, schematic). The model takes its
+       fine gain from a table over V_ctrl and V_C.
      - ``vco`` bench ``kof_mhz_per_v_*`` and ``kof_ratio``; ``loop`` bench step runs in both
        directions against the model (``model_error_pct``).
+   * - 23
+     - The loop gain follows V_C: a band searched at one end of the temperature range and
+       run at the other locks inside the window with Kof of 119 or 301 MHz/V at tt
+       (1.03 MHz and 1.60 dB, or 3.72 MHz), so the monitor never acts.
+     - blocker
+     - Not built yet. The locked rows ``bandwidth_drift`` and ``peaking_drift`` stand in
+       ``signoff/pending``.
+     - None yet.
+   * - 24
+     - The transistor top level has no ``fb_out`` or ``perr`` port, so the logic bench
+       passes on the model's ideal signals only.
+     - major
+     - Not built yet.
+     - None yet.
+   * - 25
+     - Twelve block benches never ran in CI, as no row read them, so the plan's block
+       budgets were held nowhere.
+     - major
+     - Each budget of the plan's block table is a row of ``signoff/cuplin.toml`` judged at
+       tt, ss and ff, on a figure that the block's bench prints. A row missed at a corner
+       stands in ``signoff/pending`` with its figure.
+     - ``signoff run``: the ``dly``, ``ota``, ``bias``, ``cp``, ``lf``, ``presc`` and
+       ``div`` rows at tt, ss and ff.
+   * - 26
+     - The settling test fits a line, so a hump or a slow ring passes it, and the static
+       phase row judges the fitted-oscillator run alone.
+     - major
+     - Not in the product yet. The deviation test over the last 2 us and the static phase
+       of ``ten_locked`` wait for the charge tolerance of row 27, without which the
+       settling run's plateaus alone would fail them.
+     - None yet; the settling test in CI still fits a line.
+   * - 27
+     - At the default charge tolerance the PFD held DN on through whole cycles in a
+       settling run from a larger phase error, and the loop slipped a cycle that the
+       circuit does not slip. The model comparison stopped on a value that was not finite.
+     - major
+     - Not in the product yet. chgtol = 1e-16 C makes the settling deck 2.5 times slower
+       (151 against 60 s for its first microsecond at tt, side by side). Scaled by that
+       ratio, the settling runs of the e968e06 CI run would take 33 to 38 minutes and CI
+       more than its 60 minutes, so the loop bench must be shortened first.
+     - None yet.
+   * - 28
+     - Records quoted CI and loop times and a Kof spread that no run had given, and the
+       coarse margin reads Koc as a chord of 75 mV table steps.
+     - minor
+     - The README, ``doc/loop.rst`` and ``signoff/pending`` quote the times of the
+       clean-clone CI run of commit e968e06, and row 22 the ``vco`` bench's Kof ratio from
+       the same run. Koc at the lock point is not built yet.
+     - Clean-clone CI log of commit e968e06 against the README and ``signoff/pending``.

@@ -142,6 +142,24 @@ them.
    ff gave 1.49 MHz at N = 20 with 1.47 dB of peaking (``make linear``, ff). The replica
    was widened by 15%.
 
+4.8 Pump current against its block budget
+   Since the bias budgets became rows, the bias bench's Icp*R2 reads 0.886, 0.732 and
+   1.143 V at tt, ss and ff (commit bfa5f63, schematic) against the plan's 10% band. The
+   pump current is taken from a replica of the coarse tail on purpose, so that Icp*R2
+   moves against Kof and the loop gain holds over the corners (note 4.6), and the model
+   bench's bandwidth stays within 1.86 to 2.36 MHz at every corner. The block budget and
+   the loop-gain budget cannot both hold with this scheme. The row stays open.
+
+4.9 Filter poles and zero outside their budgets
+   The lf rows read the fine zero at 237 kHz at ff against 187.5 kHz, the V_C pole at
+   425 kHz at ff against 375 kHz, and the R4 C4 pole at 14.7, 11.0 and 19.7 MHz at tt, ss
+   and ff against 30 MHz (commit bfa5f63, schematic). Each limit takes the end of the 1.5
+   to 3 MHz bandwidth row that is hardest for it. At ff the low R and C corner moves both
+   the zero and the V_C pole up by about a third. The third pole filters the reference
+   ripple on V_ctrl, so raising it costs spur attenuation. None is mended yet, because
+   each moves the loop's peaking and the coarse margin, which the model bench must show
+   first.
+
 5. Output buffer
 ----------------
 

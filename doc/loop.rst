@@ -219,8 +219,8 @@ ff fell from 16.4 to 0.5 ps. The drift test's reading depends on where its windo
 (below), so the ff static phase is not a sign that the offset has gone. The new delay
 cell adds about 80 devices to every deck that holds the integrator. The three runs
 above shared the machine with each other and with other simulations, so their times are
-not records; no run time or pilot projection from an otherwise idle machine has been
-recorded since the delay cell changed.
+not records. The clean-clone CI run of commit e968e06, with the same netlists, printed the
+same loop figures to their last digit.
 
 In lock the phase error of the settling run does not rest on one value. At ss (commit
 a0def55) it held near +25 ps from 3.8 to 6.6 us, fell to -19 ps between 8.2 and 9.4 us
@@ -258,9 +258,12 @@ The bench measures the model's whole parameter set beside its transistor runs, a
 the comparison needs only the preset band, and the 12 us settling run, the pilot and the
 ten-cycle runs follow one another. On an otherwise idle machine it took 7 minutes a
 corner in the clean-clone CI run of commit 7ab1bc2 (Design review of the Cuplin plan,
-review of the loop at every corner).
+review of the loop at every corner), and 25.1, 23.6 and 27.3 minutes at tt, ss and ff in
+that of commit e968e06, whose settling runs took 13.9, 13.0 and 15.0 minutes while the
+other benches of the run shared the cores.
 
 Earlier runs and the failures met in them are notes 7.1 to 7.6 and 8.7 of the design
 failures. The full transistor settling run (``make loop-full``) has not been run to its
 end. In the clean-clone CI run of commit 7ab1bc2 on an otherwise idle machine the pilot
-projected it at 42 to 46 minutes a corner (same review). It has not been recorded with the new delay cell.
+projected it at 42 to 46 minutes a corner (same review), and in that of commit e968e06 at
+248, 250 and 226 minutes at tt, ss and ff.

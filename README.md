@@ -57,14 +57,11 @@ Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
-The closed-loop rows of the table below (lock, static phase, model against transistors,
-power and spur) come from the loop bench run by `signoff sim` at tt, ss and ff on commit
-67f55e8, with the present integrator amplifier; the width delay and amplifier rows come
-from the dly and ota benches at tt, ss and ff on the same netlists. The other rows come
-from the clean-clone CI run of commit 754f407 (`signoff run`: the vco, duty, model and
-loop benches at each corner, twenty mismatch samples of the duty bench at tt, and the
-logic bench on the typical parameters); the model bench on commit 67f55e8 printed the
-same figures, and the netlists of the vco and duty benches have not changed since.
+The table below comes from the clean-clone CI run of commit e968e06 (`signoff run`: the
+vco, duty, dly, ota, model and loop benches at each corner, twenty mismatch samples of
+the duty bench at tt, and the logic bench on the typical parameters). The bias, pump,
+filter, prescaler and divider rows, which became rows after that run, come from their
+benches run by `signoff sim` at tt, ss and ff on commit bfa5f63.
 Every figure comes from the schematic with estimated wire loads, and the loop-dynamics
 rows come from the model with parameters measured on the schematic at each corner.
 Nothing is extracted yet. A row that is not met or not measured has its reason in
@@ -87,6 +84,13 @@ Nothing is extracted yet. A row that is not met or not measured has its reason i
 | reference spur at ss, schematic until extraction (dBc) | at most -35 | | -72.9 | | met on the schematic |
 | duty under mismatch, 20 samples at tt (%) | 47 to 53 | 49.2 to 50.5 | | | met |
 | duty at every corner (%) | 47 to 53 | 49.9 | 49.9 | 50.4 | met |
+| bias start-up from a 0 V ramp (us); V_ref pole (kHz) | at most 2.56; at most 200 | 0.85; 88.6 | 0.86; 76.9 | 0.84; 103 | met |
+| pump reference current times R2 (V) | 0.798 to 0.974 | 0.886 | 0.732 | 1.143 | missed at ss and ff |
+| pump UP/DN mismatch over 0.5 to 1.3 V (%) | at most 3 | 0.35 | 0.99 | 0.65 | met |
+| fine zero; V_C pole (kHz) | at most 187.5; at most 375 | 178; 318 | 134; 240 | 237; 425 | missed at ff |
+| third pole (MHz); C2 over C1 | at least 30; 27 to 33 | 14.7; 29.2 | 11.0; 29.0 | 19.7; 29.4 | third pole missed |
+| prescaler top input rate (GHz) | at least 1.3 | 4.5 | 4.5 | 4.5 | met |
+| divider: ratios 16 to 20 exact, wrong cycles over the ratio steps | exact, 0 | exact, 0 | exact, 0 | exact, 0 | met |
 | one width delay cell, rise and fall; two and four cells (ns) | 1.75 to 3.25; 3.5 to 6.5, 7 to 13 | 2.41, 2.44; 4.93, 9.91 | 2.88, 2.92; 5.87, 11.79 | 2.00, 2.04; 4.10, 8.26 | met |
 | integrator amplifier gain at V_ref (dB) and span at 60 dB (V) | at least 60; 0.5 to 1.3 | 69.5; 0.35 to 1.52 | 70.0; 0.43 to 1.39 | 69.1; 0.30 to 1.64 | met |
 | integrator amplifier input noise at 1 MHz (nV/rtHz) | at most 10 | 7.96 | 9.14 | 6.93 | met |
@@ -117,10 +121,15 @@ make test      # the unit tests and the whole sign-off run
 `.ci/run` installs the packages that these need and runs `make test`. It aims at 30
 minutes on 8 cores. The clean-clone run of commit 7ab1bc2 took 16 minutes on an otherwise
 idle machine, with the loop bench at 7 minutes a corner (Design review of the Cuplin plan,
-review of the loop at every corner). After the delay cell was redesigned, which added
-about 80 devices to every deck that holds the integrator, the clean-clone run of commit
-f8a5d55 took 26 minutes 51 seconds on an otherwise idle machine (the whole sign-off run
-990 s and its fault checks 541 s); its per-bench times were not kept.
+review of the loop at every corner). The clean-clone run of commit e968e06, with the
+present delay cell and integrator amplifier, took 41 minutes 40 seconds on an otherwise
+idle machine: the sign-off run's rows 1938 s and its fault checks 516 s. Its loop bench
+took 25.1, 23.6 and 27.3 minutes at tt, ss and ff, of which the settling run took 13.9,
+13.0 and 15.0 minutes. The run of commit f8a5d55, with the former amplifier, had taken 26
+minutes 51 seconds. The first microsecond of the tt settling deck took 59 s with the
+former amplifier and 60 s with the present one, run side by side on the machine of the
+e968e06 run, so the amplifier does not explain the difference, whose cause has not been
+found.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
 `make benches`).
 
