@@ -42,6 +42,17 @@ Vkick kick  0  pulse(0 0.15 5n 100p 100p 1 2)
 Rkick kick  kickr 200
 XCS   kickr vg   sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
 
+* ----------------------------------------------------------------------------
+* Two-phase clock, for the length of phi2 at this corner
+* ----------------------------------------------------------------------------
+Vclk  clks  0  pulse(0 {vdd} 1n 80p 80p 9.92n 20n)
+Rclk  clks  ref 150
+XCLK  vdd vss ref ph1 ph1b ph2 ph2b clkgen
+Cph1  ph1   0  40f
+Cp1b  ph1b  0  30f
+Cph2  ph2   0  40f
+Cp2b  ph2b  0  30f
+
 .control
 * operating point and power
 op
@@ -99,6 +110,13 @@ let noise_nv_1mhz = 1e9*inoise_spectrum[30]
 echo "noise_nv_10khz = $&noise_nv_10khz"
 echo "noise_nv_1mhz = $&noise_nv_1mhz"
 
+* flicker corner from 1 kHz to 10 MHz
+let noise_f = frequency
+let noise_v = inoise_spectrum
+let fit_lo = 1e3
+let fit_hi = 10e6
+.include measure/flicker_corner.inc
+
 * integrator settling after a 7 Cs dump of 150 mV
 tran 10p 30n
 let vc3 = v(vo)-v(vg)
@@ -109,5 +127,10 @@ let settle_err_pct = 100*abs((vc3_f-vc3_9)/(vc3_f-vc3_0))
 let step_mv = 1e3*(vc3_f-vc3_0)
 echo "settle_err_pct = $&settle_err_pct"
 echo "step_mv = $&step_mv"
+
+* the same step read when phi2 ends
+let t_dump = 5n
+let t_rest = 30n
+.include measure/phase_settling.inc
 .endc
 .end

@@ -26,7 +26,8 @@ Vref  refs  0  pulse(0 {vdd} 13n 80p 80p 9.92n 20n)
 Rref  refs  ref 150
 
 * PFD stand-in: up and dn through 150 ohm, altered for each case below
-Vup   ups   0  pulse(0 {vdd} 13.1n 80p 80p 0.2n 20n)
+Vup   upa   0  pulse(0 {vdd} 13.1n 80p 80p 0.2n 20n)
+Vupx  ups   upa pulse(0 0 0 80p 80p 1n 40n)
 Rup   ups   up  150
 Vdn   dns   0  pulse(0 {vdd} 13.1n 80p 80p 0.2n 20n)
 Rdn   dns   dn  150
@@ -51,6 +52,16 @@ let tr = 80p
 * because vc_int itself carries the virtual-ground transient of the R_vc load.
 * The ratio uses the half difference of the steps at vin = vref +- 20 mV, which
 * removes the switch injection (printed as an input offset) from the capacitance.
+
+* Every run also counts the cycles in which an extra capacitor samples
+* without dumping, or the reverse. The counts live in shell variables, as
+* each run's plot is destroyed.
+set phase = xdut.ph2
+set sample_gate = xdut.xsw.g1
+set dump_gate = xdut.xsw.g2
+set unpaired_n = 0
+set used_n = 0
+set broken_n = 0
 
 * cases: positive error is a late feedback (up leads), negative an early one
 foreach err 1 3 6 12 -1 -3 -6 -12
@@ -85,6 +96,14 @@ foreach err 1 3 6 12 -1 -3 -6 -12
   let settle = 100*abs((cc-cb)/(cc-ca))
   set stepp = "$&step"
   set settlev = "$&settle"
+  let unpaired = $unpaired_n
+  let used = $used_n
+  let broken = $broken_n
+  let ncycles = 4
+  .include measure/sample_dump.inc
+  set unpaired_n = "$&unpaired"
+  set used_n = "$&used"
+  set broken_n = "$&broken"
   destroy tran1
   let vinm = vs/2-0.02
   alter @vis[dc] = $&vinm
@@ -93,6 +112,14 @@ foreach err 1 3 6 12 -1 -3 -6 -12
   meas tran vma find vc3 at=42.5n
   meas tran vmb find vc3 at=102.5n
   let stepm = 1e3*(vmb-vma)/3
+  let unpaired = $unpaired_n
+  let used = $used_n
+  let broken = $broken_n
+  let ncycles = 4
+  .include measure/sample_dump.inc
+  set unpaired_n = "$&unpaired"
+  set used_n = "$&used"
+  set broken_n = "$&broken"
   let stepd = ( $stepp - stepm )/2
   let offset = 20*( $stepp + stepm )/( $stepp - stepm )
 
@@ -111,9 +138,35 @@ foreach err 1 3 6 12 -1 -3 -6 -12
     set base = "$&stepd"
   else
     let ratio = stepd/$base
+    let units = 1 + 2*((abs($err) ge 3) + (abs($err) ge 6) + (abs($err) ge 12))
     echo "cs_ratio_$name = $&ratio"
+    echo "cs_eff_$&units = $&ratio"
   end
   destroy tran1
 end
+
+* phase errors of 12 and 1 ns in turn, so every extra capacitor is switched
+* in and out at each decision. Up is the sum of two pulses that meet edge to
+* edge.
+alter @vdn[pulse] = [ 0 0 13.1n 80p 80p 0.2n 20n ]
+alter @vup[pulse] = [ 0 $&vs 13.1n 80p 80p 1.2n 20n ]
+alter @vupx[pulse] = [ 0 $&vs 14.38n 80p 80p 11n 40n ]
+tran 20p 163n
+let unpaired = $unpaired_n
+let used = $used_n
+let broken = $broken_n
+let ncycles = 7
+.include measure/sample_dump.inc
+if broken > 0
+  echo "Error: the extra capacitors' cycles could not be counted"
+else
+  if used < 1
+    echo "Error: no extra capacitor sampled and dumped in any run"
+  else
+    echo "unpaired_cycles = $&unpaired"
+    echo "paired_cycles = $&used"
+  end
+end
+destroy tran1
 .endc
 .end

@@ -392,8 +392,144 @@ def test_clock_phases_in_both_orders(tmp_path, gap12, gap21):
     assert figures["gap_ph1_ph2_ns"] == pytest.approx(gap12, abs=2e-3)
     assert figures["gap_ph2_ph1_ns"] == pytest.approx(gap21, abs=2e-3)
     assert figures["duty_ph1_pct"] == pytest.approx(40.0, abs=0.05)
+    assert figures["ph2_high_ns"] == pytest.approx(20.0 - 8.0 - gap12 - gap21, abs=2e-3)
     assert figures["ph1_rise_after_ref_ns"] == pytest.approx(0.3, abs=2e-3)
     assert figures["ph2_fall_after_ref_ns"] == pytest.approx(0.3 - gap21, abs=2e-3)
+
+
+# ----------------------------------------------------------------------------
+# Integrator step left when phi2 ends
+# ----------------------------------------------------------------------------
+
+def phase_settling(folder, t_rest="39n", **params):
+    control = ["tran 10p 40n", "let vc3 = v(vc3)", "let t_dump = 5n", f"let t_rest = {t_rest}",
+               include("phase_settling.inc")]
+    return run_deck(folder, "phase_step.cir", control, params)
+
+
+def still_to_come(tau, width, t_dump=5e-9, t_rest=39e-9):
+    final = 1 - math.exp(-(t_rest - t_dump) / tau)
+    return 100 * (final - (1 - math.exp(-width / tau))) / final
+
+
+@pytest.mark.parametrize("tau, width", [(1e-9, 9e-9), (2e-9, 9e-9), (2e-9, 4.5e-9)])
+def test_phase_settling_of_known_step(tmp_path, tau, width):
+    figures, errors = phase_settling(tmp_path, tau=tau, width=width)
+    assert not errors
+    assert figures["ph2_high_ns"] == pytest.approx(1e9 * width, abs=2e-3)
+    assert figures["settle_ph2_pct"] == pytest.approx(still_to_come(tau, width), rel=0.02)
+
+
+@pytest.mark.parametrize("amp", ["0.2m", "-0.2m"])
+def test_phase_settling_of_either_sign_from_a_high_start(tmp_path, amp):
+    figures, errors = phase_settling(tmp_path, amp=amp, start_high=1)
+    assert not errors
+    assert figures["ph2_high_ns"] == pytest.approx(9.0, abs=2e-3)
+    assert figures["settle_ph2_pct"] == pytest.approx(still_to_come(2e-9, 9e-9), rel=0.02)
+
+
+def test_phase_settling_without_phi2_prints_nothing(tmp_path):
+    figures, errors = phase_settling(tmp_path, rise="50n")
+    assert errors
+    assert "settle_ph2_pct" not in figures and "ph2_high_ns" not in figures
+
+
+def test_phase_settling_without_step_prints_nothing(tmp_path):
+    figures, errors = phase_settling(tmp_path, amp=0)
+    assert errors
+    assert "settle_ph2_pct" not in figures
+
+
+def test_phase_settling_past_the_settled_read_prints_nothing(tmp_path):
+    figures, errors = phase_settling(tmp_path, t_rest="12n")
+    assert errors
+    assert "settle_ph2_pct" not in figures
+
+
+# ----------------------------------------------------------------------------
+# Flicker corner
+# ----------------------------------------------------------------------------
+
+NOISE_F = [10 ** (3 + k / 10) for k in range(51)]
+
+
+def flicker_corner(folder, spectrum, fit_hi=10e6, frequencies=NOISE_F):
+    control = [values("noise_f", frequencies), values("noise_v", spectrum), "let fit_lo = 1e3",
+               f"let fit_hi = {fit_hi}", include("flicker_corner.inc")]
+    return run_deck(folder, None, control)
+
+
+@pytest.mark.parametrize("corner", [0.3e6, 2e6])
+def test_flicker_corner_of_known_spectrum(tmp_path, corner):
+    white = 7e-9
+    spectrum = [white * math.sqrt(1 + corner / f) for f in NOISE_F]
+    figures, errors = flicker_corner(tmp_path, spectrum)
+    assert not errors
+    assert figures["flicker_corner_mhz"] == pytest.approx(corner / 1e6, rel=1e-3)
+    assert figures["noise_white_nv"] == pytest.approx(7.0, rel=1e-3)
+
+
+def test_flicker_corner_ignores_points_above_the_fit(tmp_path):
+    spectrum = [7e-9 * math.sqrt(1 + 0.5e6 / f) * (3 if f > 20e6 else 1) for f in NOISE_F]
+    figures, _ = flicker_corner(tmp_path, spectrum)
+    assert figures["flicker_corner_mhz"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_flicker_corner_of_white_or_rising_noise_prints_nothing(tmp_path):
+    figures, errors = flicker_corner(tmp_path, [7e-9 * math.sqrt(1 + f / 1e6) for f in NOISE_F])
+    assert errors
+    assert "flicker_corner_mhz" not in figures
+
+
+def test_flicker_corner_without_points_in_the_fit_prints_nothing(tmp_path):
+    figures, errors = flicker_corner(tmp_path, [7e-9] * 3, frequencies=[20e6, 50e6, 100e6])
+    assert errors
+    assert "flicker_corner_mhz" not in figures
+
+
+# ----------------------------------------------------------------------------
+# Extra capacitors sampling and dumping in the same cycle
+# ----------------------------------------------------------------------------
+
+def sample_dump(folder, stop="100n", **params):
+    control = [f"tran 10p {stop}", "set phase = ph2", "set sample_gate = g1", "set dump_gate = g2",
+               "let unpaired = 0", "let used = 0", "let broken = 0", "let ncycles = 3",
+               include("sample_dump.inc"),
+               'echo "unpaired = $&unpaired"', 'echo "used = $&used"', 'echo "broken = $&broken"']
+    return run_deck(folder, "sample_dump.cir", control, params)
+
+
+def test_sample_dump_of_clean_cycles(tmp_path):
+    figures, errors = sample_dump(tmp_path)
+    assert not errors
+    assert (figures["unpaired"], figures["used"], figures["broken"]) == (0, 5, 0)
+
+
+@pytest.mark.parametrize("fault", [dict(drop_dump=2, fault_cap=1), dict(drop_sample=3, fault_cap=2),
+                                   dict(runt=1, fault_cap=1), dict(runt=3, fault_cap=2)])
+def test_sample_dump_counts_each_broken_pair(tmp_path, fault):
+    figures, errors = sample_dump(tmp_path, **fault)
+    assert not errors
+    assert (figures["unpaired"], figures["used"]) == (1, 4)
+
+
+def test_sample_dump_sees_a_dump_just_after_phi2(tmp_path):
+    figures, _ = sample_dump(tmp_path, tail=2)
+    assert (figures["unpaired"], figures["used"]) == (1, 5)
+
+
+def test_sample_dump_from_a_high_phase(tmp_path):
+    figures, errors = sample_dump(tmp_path, start_high=1)
+    assert not errors
+    assert (figures["unpaired"], figures["used"], figures["broken"]) == (0, 4, 0)
+
+
+@pytest.mark.parametrize("case", [dict(swing=0), dict(stop="70n")])
+def test_sample_dump_without_the_cycles_is_broken(tmp_path, case):
+    figures, errors = sample_dump(tmp_path, **case)
+    assert errors
+    assert figures["broken"] == 1
+    assert (figures["unpaired"], figures["used"]) == (0, 0)
 
 
 # ----------------------------------------------------------------------------
