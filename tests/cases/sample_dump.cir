@@ -15,11 +15,11 @@ Vp1   ph1  0  pulse(0 {vdd} 0.5n 50p 50p 8.5n 20n)
 Vp2   pp   0  pulse(0 {swing*vdd} 10n 50p 50p 9.5n 20n)
 Vtl   tl   0  pulse(0 {vdd} 19.6n 50p 50p 0.45n 20n)
 Bph2  ph2  0  V = max(v(pp), {start_high*vdd}*(time < 2n ? 1 : 0))
-Bcyc  cyc  0  V = floor((time - 0.3n)/20n)
+Bcyc  cyc  0  V = floor((time - 0.3n)/20n)    $ compared within 0.5, as a node voltage is not exact
 
-Bg11  g11  0  V = v(ph1)*(v(cyc) == {drop_sample} && {fault_cap} == 1 ? 0 : 1)
-Bg12  g12  0  V = v(ph1)*(v(cyc) - 2*floor(v(cyc)/2))*(v(cyc) == {drop_sample} && {fault_cap} == 2 ? 0 : 1)
+Bg11  g11  0  V = v(ph1)*((abs(v(cyc) - {drop_sample}) < 0.5) && ({fault_cap} == 1) ? 0 : 1)
+Bg12  g12  0  V = v(ph1)*(abs(v(cyc) - 2*floor(v(cyc)/2 + 0.25) - 1) < 0.5)*((abs(v(cyc) - {drop_sample}) < 0.5) && ({fault_cap} == 2) ? 0 : 1)
 Bg13  g13  0  V = 0
-Bg21  g21  0  V = v(ph2)*(v(cyc) == {drop_dump} && {fault_cap} == 1 ? 0 : 1)*(v(cyc) == {runt} && {fault_cap} == 1 ? 0.5 : 1)
-Bg22  g22  0  V = v(ph2)*(v(cyc) - 2*floor(v(cyc)/2))*(v(cyc) == {drop_dump} && {fault_cap} == 2 ? 0 : 1)*(v(cyc) == {runt} && {fault_cap} == 2 ? 0.5 : 1)
-Bg23  g23  0  V = v(tl)*(v(cyc) == {tail} ? 1 : 0)
+Bg21  g21  0  V = v(ph2)*((abs(v(cyc) - {drop_dump}) < 0.5) && ({fault_cap} == 1) ? 0 : 1)*((abs(v(cyc) - {runt}) < 0.5) && ({fault_cap} == 1) ? 0.5 : 1)
+Bg22  g22  0  V = v(ph2)*(abs(v(cyc) - 2*floor(v(cyc)/2 + 0.25) - 1) < 0.5)*((abs(v(cyc) - {drop_dump}) < 0.5) && ({fault_cap} == 2) ? 0 : 1)*((abs(v(cyc) - {runt}) < 0.5) && ({fault_cap} == 2) ? 0.5 : 1)
+Bg23  g23  0  V = v(tl)*((abs(v(cyc) - {tail}) < 0.5) ? 1 : 0)
