@@ -213,7 +213,9 @@ The integrator amplifier was redesigned after its crossings run (Design failures
 one (ota bench, one run at each crossing and at the sign-off corners, on commit
 67f55e8). Its budget is 60 dB of gain from 0.5 to 1.3 V and at
 most 10 nV/rtHz at 1 MHz. ``settle_err_pct`` is the part of a 7 Cs step still to come
-9 ns after the dump, which no limit bounds yet.
+9 ns after the dump, which no limit bounds. The sign-off row reads the same step when
+phi2 ends instead (``settle_ph2_pct``), with phi2's length taken from the clock generator
+at the corner, and was not run at the crossings.
 
 .. list-table::
    :header-rows: 1

@@ -249,6 +249,15 @@ them.
    unchanged to 0.01. The model and loop benches at tt, ss and ff were rerun on it
    (Closed-loop bench, section 2).
 
+6.8 Extra capacitor carried into the next cycle
+   The scsw bench's run in which the phase error alternates between 12 and 1.2 ns (commit
+   2fd9a5b, schematic) shows the 1.2 ns cycles still switching one extra capacitor in at
+   tt and ss, 3 Cs where 1 Cs is called for, while at ff the states alternate cleanly.
+   The capacitor samples and dumps in the same cycle, so the pairing row holds. The
+   likely cause is that the longest delay tap still holds the previous pulse when the
+   next cycle's decision loads. It has not been investigated, and it may account for
+   part of the model's Cs mismatches in the step runs.
+
 7. Closed loop
 --------------
 
