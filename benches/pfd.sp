@@ -1,9 +1,9 @@
 Cuplin phase-frequency detector bench
 * ============================================================================
-* pfd.sp    PFD width transfer through zero phase
+* pfd.sp    PFD width transfer and pump charge over the phase range
 * ============================================================================
 
-.param tper=20n tedge=100p dt=0
+.param tper=20n tedge=100p dt=0 lead=0 refon=1 fbon=1
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -16,9 +16,10 @@ vbias  vddb    0       {vdd}
 * Reference and feedback drive
 * ----------------------------------------------------------------------------
 * Each input comes through 100 ohm and a pair of inverters. A positive dt
-* delays fb, so UP is the wider pulse.
-vrefg  refg    0       pulse(0 {vdd} 3n        {tedge} {tedge} {tper/2-tedge} {tper})
-vfbg   fbg     0       pulse(0 {vdd} {3n+dt}   {tedge} {tedge} {tper/2-tedge} {tper})
+* delays fb, so UP is the wider pulse. lead delays both, and refon or fbon at
+* zero holds that input low.
+vrefg  refg    0       pulse(0 {vdd*refon} {3n+lead}      {tedge} {tedge} {tper/2-tedge} {tper})
+vfbg   fbg     0       pulse(0 {vdd*fbon}  {3n+lead+dt}   {tedge} {tedge} {tper/2-tedge} {tper})
 rrefg  refg    refs    100
 rfbg   fbg     fbs     100
 
@@ -101,6 +102,96 @@ let charge_slope_wide = (charges[8] - charges[0]) / 2000
 let charge_slope_ratio = charge_slope_zero / charge_slope_wide
 echo "slope_ratio = $&slope_ratio"
 echo "charge_slope_ratio = $&charge_slope_ratio"
+
+* ----------------------------------------------------------------------------
+* Pump currents at the sweep levels
+* ----------------------------------------------------------------------------
+* With one input held low the other sets its latch for good, so the pump
+* gives its whole UP or DN current from the second edge on. The averages are
+* preset negative, so one that meas cannot take fails the sweep's checks.
+setplot const
+compose sweep_levels values 0.5 0.9 1.3
+set level_tags = ( 0p5 0p9 1p3 )
+let icp_up = vector(3)
+let icp_dn = vector(3)
+let n = 0
+while n < 3
+  let slot = n + 1
+  set tag = $level_tags[$&slot]
+  let level = sweep_levels[n]
+  alterparam dt = 0
+  alterparam lead = 0
+  alterparam refon = 1
+  alterparam fbon = 0
+  reset
+  alter vout dc = $&level
+  tran 5p 42n 0 10p
+  let i_up = -1
+  meas tran i_up avg i(vout) from=26n to=42n
+
+  alterparam refon = 0
+  alterparam fbon = 1
+  reset
+  alter vout dc = $&level
+  tran 5p 42n 0 10p
+  let i_dn = 1
+  meas tran i_dn avg i(vout) from=26n to=42n
+
+  let icp_up[n] = i_up
+  let icp_dn[n] = -i_dn
+  let up_ua = i_up*1e6
+  let dn_ua = -i_dn*1e6
+  echo "sweep_icp_up_ua_$tag = $&up_ua"
+  echo "sweep_icp_dn_ua_$tag = $&dn_ua"
+  let n = n + 1
+end
+
+* ----------------------------------------------------------------------------
+* Phase sweep
+* ----------------------------------------------------------------------------
+* The leading input rises at 3 ns and the other |dt| later, at each level,
+* for one settling cycle and three measured ones. Cycles start 0.5 ns ahead
+* of the leading edge, so the latest reset, near 18.5 ns, ends inside its own.
+compose sweep_dt values -18e-9 -10e-9 -5e-9 -2.5e-9 -1e-9 -0.3e-9 -0.03e-9 0.03e-9 0.3e-9 1e-9 2.5e-9 5e-9 10e-9 18e-9
+let cycles      = 3
+let period      = 20e-9
+let cycle_start = 2.5e-9
+let offsets     = length(sweep_dt)
+let case_offset  = vector(3*offsets)
+let case_level   = vector(3*offsets)
+let case_current = vector(3*offsets)
+let cycle_charge = vector(3*offsets*cycles)
+alterparam refon = 1
+alterparam fbon = 1
+let n = 0
+while n < 3
+  let level = sweep_levels[n]
+  let j = 0
+  while j < offsets
+    let offset = sweep_dt[j]
+    let lead_now = 0
+    if offset < 0
+      let lead_now = -offset
+    end
+    let case_index = n*offsets + j
+    let case_offset[case_index] = offset
+    let case_level[case_index] = level
+    if offset > 0
+      let case_current[case_index] = icp_up[n]
+    else
+      let case_current[case_index] = icp_dn[n]
+    end
+    alterparam dt = $&offset
+    alterparam lead = $&lead_now
+    reset
+    alter vout dc = $&level
+    tran 5p 83n 0 10p
+    .include measure/pump_cycles.inc
+    let j = j + 1
+  end
+  let n = n + 1
+end
+.include measure/pump_faults.inc
 .endc
 
 .end

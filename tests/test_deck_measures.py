@@ -749,3 +749,140 @@ def test_static_power_without_the_supply_prints_nothing(tmp_path):
 
 def test_static_power_of_a_short_run_prints_nothing(tmp_path):
     assert static_power(tmp_path, 4e-6, 12e-6, stop="14n") is None
+
+
+# ----------------------------------------------------------------------------
+# Pump charge over the phase sweep
+# ----------------------------------------------------------------------------
+
+def pump_cycles(folder, case_index=1, stop="83n", **params):
+    control = ["let cycle_charge = vector(9)", "let cycles = 3", "let period = 20n",
+               "let cycle_start = 2.5n", f"let case_index = {case_index}",
+               f"tran 5p {stop} 0 10p", include("pump_cycles.inc"),
+               "let k = 0", "while k < 9", "  let q_fc = cycle_charge[k]*1e15",
+               '  echo "q_fc = $&q_fc"', "  let k = k + 1", "end"]
+    figures, errors = run_deck(folder, "pump_pulses.cir", control, params, every=True)
+    return figures.get("q_fc"), errors
+
+
+@pytest.mark.parametrize("amp", [40e-6, -25e-6])
+def test_pump_cycles_of_known_pulses(tmp_path, amp):
+    charges, errors = pump_cycles(tmp_path, amp=amp, width="1.5n", extra=1)
+    assert not errors
+    one = amp * 1.51e-9 * 1e15
+    assert charges[:3] == [0.0, 0.0, 0.0] and charges[6:] == [0.0, 0.0, 0.0]
+    assert charges[3] == pytest.approx(one, rel=2e-3)
+    assert charges[4] == pytest.approx(one + amp * 2.01e-9 * 1e15, rel=2e-3)
+    assert charges[5] == pytest.approx(one, rel=2e-3)
+
+
+def test_pump_cycles_of_a_short_run_fail(tmp_path):
+    _, errors = pump_cycles(tmp_path, stop="70n")
+    assert errors
+
+
+def test_pump_cycles_without_a_slot_fail(tmp_path):
+    charges, errors = pump_cycles(tmp_path, case_index=3)
+    assert errors
+    assert charges == [0.0] * 9
+
+
+def pump_faults(folder, offsets, currents, charges, cycles=3, levels=None):
+    levels = [0.9] * len(offsets) if levels is None else levels
+    control = [values("case_offset", offsets), values("case_current", currents),
+               values("case_level", levels), values("cycle_charge", charges),
+               f"let cycles = {cycles}", include("pump_faults.inc")]
+    return run_deck(folder, None, control)
+
+
+SWEEP = [-18e-9, -1e-9, -30e-12, 30e-12, 1e-9, 18e-9]
+ICP = [38e-6, 38e-6, 38e-6, 40e-6, 40e-6, 40e-6]
+
+
+def sweep_charges(extra_time=None, gain=None):
+    """Three cycles a case at Icp times the offset, moved by extra_time or scaled by gain."""
+    charges = []
+    for case, (offset, current) in enumerate(zip(SWEEP, ICP)):
+        for cycle in range(3):
+            moved = (extra_time or {}).get((case, cycle), 0.0)
+            charges.append((gain or {}).get(case, 1.0) * current * offset + current * moved)
+    return charges
+
+
+def test_pump_faults_of_a_healthy_sweep(tmp_path):
+    charges = sweep_charges({(0, 1): 0.3e-9, (3, 0): 20e-12, (3, 2): 20e-12, (4, 1): -10e-12})
+    figures, errors = pump_faults(tmp_path, SWEEP, ICP, charges)
+    assert not errors
+    assert figures["sweep_faults"] == 0
+    assert figures["sweep_cycles"] == 18
+    assert figures["sweep_dev_pct_max"] == pytest.approx(100 * 20 / 30, rel=1e-4)
+    assert figures["sweep_tol_ratio_max"] == pytest.approx(0.3 / (0.02 * 18 + 0.05), rel=1e-4)
+
+
+@pytest.mark.parametrize("cycle", [0, 1, 2])
+def test_pump_faults_count_a_held_pulse_in_any_cycle(tmp_path, cycle):
+    charges = sweep_charges({(4, cycle): 2e-9})
+    figures, errors = pump_faults(tmp_path, SWEEP, ICP, charges)
+    assert not errors
+    assert figures["sweep_faults"] == 1
+    assert figures["sweep_dev_pct_max"] == pytest.approx(200.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("case", [0, 5])
+def test_pump_faults_count_a_missed_edge_at_the_widest_offsets(tmp_path, case):
+    charges = sweep_charges({(case, 1): 2e-9 if SWEEP[case] < 0 else -2e-9})
+    figures, _ = pump_faults(tmp_path, SWEEP, ICP, charges)
+    assert figures["sweep_faults"] == 1
+    assert figures["sweep_tol_ratio_max"] == pytest.approx(2 / (0.02 * 18 + 0.05), rel=1e-4)
+
+
+@pytest.mark.parametrize("gain", [2.0, 0.5, -1.0])
+def test_pump_faults_count_a_wrong_size_or_sign(tmp_path, gain):
+    figures, _ = pump_faults(tmp_path, SWEEP, ICP, sweep_charges(gain={1: gain}))
+    assert figures["sweep_faults"] == 3
+    assert figures["sweep_dev_pct_max"] == pytest.approx(100 * abs(gain - 1), rel=1e-4)
+
+
+@pytest.mark.parametrize("moved, faults", [(95e-12, 0), (110e-12, 3)])
+def test_pump_faults_hold_100ps_at_the_smallest_offset(tmp_path, moved, faults):
+    charges = sweep_charges({(3, 0): moved, (3, 1): moved, (3, 2): moved})
+    figures, _ = pump_faults(tmp_path, SWEEP, ICP, charges)
+    assert figures["sweep_faults"] == faults
+
+
+@pytest.mark.parametrize("first, second", [(1.01, 1.03), (1.03, 1.01)])
+def test_pump_faults_worst_departure_in_both_orders(tmp_path, first, second):
+    figures, _ = pump_faults(tmp_path, SWEEP, ICP, sweep_charges(gain={0: first, 5: second}))
+    assert figures["sweep_faults"] == 0
+    assert figures["sweep_dev_pct_max"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["sweep_tol_ratio_max"] == pytest.approx(0.03 * 18 / (0.05 * 18 + 0.1), rel=1e-4)
+
+
+def test_pump_faults_of_a_case_off_its_neighbours(tmp_path):
+    charges = sweep_charges({(5, 0): 0.6e-9, (5, 1): -0.6e-9})
+    figures, _ = pump_faults(tmp_path, SWEEP, ICP, charges)
+    assert figures["sweep_faults"] == 2
+
+
+@pytest.mark.parametrize("change", ["short", "no_current", "zero_offset", "levels"])
+def test_pump_faults_of_a_broken_sweep_print_nothing(tmp_path, change):
+    offsets, currents, charges, levels = list(SWEEP), list(ICP), sweep_charges(), None
+    if change == "short":
+        charges = charges[:-1]
+    elif change == "no_current":
+        currents[2] = -1.0
+    elif change == "zero_offset":
+        offsets[3] = 0.0
+    else:
+        levels = [0.9] * 5
+    figures, errors = pump_faults(tmp_path, offsets, currents, charges, levels=levels)
+    assert errors
+    assert not any(name.startswith("sweep_") for name in figures)
+
+
+def test_pump_faults_without_charges_print_nothing(tmp_path):
+    control = [values("case_offset", SWEEP), values("case_current", ICP),
+               values("case_level", [0.9] * 6), "let cycles = 3", include("pump_faults.inc")]
+    figures, errors = run_deck(tmp_path, None, control)
+    assert errors
+    assert not any(name.startswith("sweep_") for name in figures)
