@@ -107,17 +107,16 @@ echo "charge_slope_ratio = $&charge_slope_ratio"
 * Pump currents at the sweep levels
 * ----------------------------------------------------------------------------
 * With one input held low the other sets its latch for good, so the pump
-* gives its whole UP or DN current from the second edge on. The averages are
-* preset negative, so one that meas cannot take fails the sweep's checks.
+* gives its whole UP or DN current from the second edge on. Each average is
+* preset to the wrong sign, so one that meas cannot take fails the sweep.
+* Every vector that outlives a transient is made in the const plot first.
 setplot const
 compose sweep_levels values 0.5 0.9 1.3
-set level_tags = ( 0p5 0p9 1p3 )
-let icp_up = vector(3)
-let icp_dn = vector(3)
-let n = 0
-while n < 3
-  let slot = n + 1
-  set tag = $level_tags[$&slot]
+let icp_up = 0*vector(3)
+let icp_dn = 0*vector(3)
+let level  = 0
+let n      = 0
+foreach tag 0p5 0p9 1p3
   let level = sweep_levels[n]
   alterparam dt = 0
   alterparam lead = 0
@@ -128,6 +127,9 @@ while n < 3
   tran 5p 42n 0 10p
   let i_up = -1
   meas tran i_up avg i(vout) from=26n to=42n
+  let icp_up[n] = i_up
+  let up_ua = i_up*1e6
+  echo "sweep_icp_up_ua_$tag = $&up_ua"
 
   alterparam refon = 0
   alterparam fbon = 1
@@ -136,12 +138,8 @@ while n < 3
   tran 5p 42n 0 10p
   let i_dn = 1
   meas tran i_dn avg i(vout) from=26n to=42n
-
-  let icp_up[n] = i_up
   let icp_dn[n] = -i_dn
-  let up_ua = i_up*1e6
   let dn_ua = -i_dn*1e6
-  echo "sweep_icp_up_ua_$tag = $&up_ua"
   echo "sweep_icp_dn_ua_$tag = $&dn_ua"
   let n = n + 1
 end
@@ -151,16 +149,21 @@ end
 * ----------------------------------------------------------------------------
 * The leading input rises at 3 ns and the other |dt| later, at each level,
 * for one settling cycle and three measured ones. Cycles start 0.5 ns ahead
-* of the leading edge, so the latest reset, near 18.5 ns, ends inside its own.
-compose sweep_dt values -18e-9 -10e-9 -5e-9 -2.5e-9 -1e-9 -0.3e-9 -0.03e-9 0.03e-9 0.3e-9 1e-9 2.5e-9 5e-9 10e-9 18e-9
-let cycles      = 3
-let period      = 20e-9
-let cycle_start = 2.5e-9
-let offsets     = length(sweep_dt)
-let case_offset  = vector(3*offsets)
-let case_level   = vector(3*offsets)
-let case_current = vector(3*offsets)
-let cycle_charge = vector(3*offsets*cycles)
+* of the leading edge, so the reset after an 18 ns offset ends inside its own.
+setplot const
+compose sweep_dt values (-18e-9) (-10e-9) (-5e-9) (-2.5e-9) (-1e-9) (-0.3e-9) (-0.03e-9) (0.03e-9) (0.3e-9) (1e-9) (2.5e-9) (5e-9) (10e-9) (18e-9)
+let cycles       = 3
+let period       = 20e-9
+let cycle_start  = 2.5e-9
+let offsets      = length(sweep_dt)
+let case_offset  = 0*vector(3*offsets)
+let case_level   = 0*vector(3*offsets)
+let case_current = 0*vector(3*offsets)
+let cycle_charge = 0*vector(3*offsets*cycles)
+let case_index   = 0
+let offset       = 0
+let lead_now     = 0
+let j            = 0
 alterparam refon = 1
 alterparam fbon = 1
 let n = 0

@@ -756,7 +756,7 @@ def test_static_power_of_a_short_run_prints_nothing(tmp_path):
 # ----------------------------------------------------------------------------
 
 def pump_cycles(folder, case_index=1, stop="83n", **params):
-    control = ["let cycle_charge = vector(9)", "let cycles = 3", "let period = 20n",
+    control = ["let cycle_charge = 0*vector(9)", "let cycles = 3", "let period = 20n",
                "let cycle_start = 2.5n", f"let case_index = {case_index}",
                f"tran 5p {stop} 0 10p", include("pump_cycles.inc"),
                "let k = 0", "while k < 9", "  let q_fc = cycle_charge[k]*1e15",

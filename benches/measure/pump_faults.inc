@@ -18,25 +18,18 @@ let spread_time = 50e-12
 * ----------------------------------------------------------------------------
 * Input checks
 * ----------------------------------------------------------------------------
+* valid is set only by a test that passes, because ngspice takes a condition
+* on a missing vector as false.
 let valid = 0
 let cases = length(case_offset)
-let broken = 0
-if (length(case_level) ne cases) | (length(case_current) ne cases)
-  echo "Error: the pump sweep has $&cases offsets but not as many levels or currents"
-  let broken = 1
-end
-if (cycles < 1) | (length(cycle_charge) ne cases*cycles)
-  echo "Error: the pump sweep does not hold $&cycles charges for each of its $&cases cases"
-  let broken = 1
-end
-if broken = 0
-  if (vecmin(case_current) <= 0) | (vecmin(abs(case_offset)) <= 0)
+if (length(case_level) eq cases) & (length(case_current) eq cases) & (cycles >= 1) & (length(cycle_charge) eq cases*cycles)
+  if (vecmin(case_current) > 0) & (vecmin(abs(case_offset)) > 0)
+    let valid = 1
+  else
     echo "Error: a pump case has no current or no offset"
-    let broken = 1
   end
-end
-if broken = 0
-  let valid = 1
+else
+  echo "Error: the pump sweep does not hold $&cycles charges and one level and current for each of its cases"
 end
 
 * ----------------------------------------------------------------------------
