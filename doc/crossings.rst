@@ -307,6 +307,40 @@ the amplifier's gain, 60 dB span and noise at 1 MHz, are rows of the sign-off
 configuration, judged at tt, ss and ff in every sign-off run; the crossings stay outside
 CI.
 
-The pump current, taken from a replica of the coarse tail, runs from 16 to 63 uA over
-the crossings. Its effect on the loop gain is judged by the model bench, which has not
-yet been run at the crossings.
+4. Model bench
+--------------
+
+``make crossings`` also runs the model bench at the two crossings of the transistors,
+``ss_cold`` and ``ff_hot_1v71``, where the pump current, taken from a replica of the
+coarse tail, runs from 16 to 43 uA. The table gives the run of commit f899e11 (model
+with parameters measured on the schematic at the crossing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ``ss_cold``
+     - ``ff_hot_1v71``
+   * - band for 1.0 GHz, Kof and Koc at N = 20 (MHz/V)
+     - no figure
+     - 8, 197, 3233
+   * - bandwidth, N = 16 to 20 (MHz)
+     - no figure
+     - 1.86 to 1.99
+   * - worst peaking (dB)
+     - no figure
+     - 1.17
+   * - relock (us), coarse margin
+     - no figure
+     - 0.56, 7.25
+   * - cold start at every N, and with bands scaled by 0.8 and 0.45
+     - no figure
+     - locked in every case
+
+At ``ss_cold`` the bench stops while it measures the V_ctrl table. Four runs of the
+table gave 19 or 20 rising edges where 21 are needed. The oscillator deck sets each
+run's length from a guess of its frequency, and five tries did not bring the guess close
+enough at those points; the cause was not looked into further. The bench fails with that
+message rather than print a figure. It is listed in ``signoff/pending`` under
+``crossings``.

@@ -230,8 +230,9 @@ the loop at every corner. A row whose fix has not been built says so in its last
      - Each budget of the plan's block table is a row of ``signoff/cuplin.toml`` judged at
        tt, ss and ff, on a figure that the block's bench prints. A row missed at a corner
        stands in ``signoff/pending`` with its figure.
-     - ``signoff run``: the ``dly``, ``ota``, ``bias``, ``cp``, ``lf``, ``presc`` and
-       ``div`` rows at tt, ss and ff.
+     - ``signoff run``: the ``pfd``, ``bias``, ``cp``, ``lf``, ``presc``, ``div``,
+       ``dly``, ``ota``, ``clkgen``, ``scsw`` and ``vcwin`` rows at tt, ss and ff. The
+       ``buf`` budget is the locked duty row.
    * - 26
      - The settling test fits a line, so a hump or a slow ring passes it, and the static
        phase row judges the fitted-oscillator run alone.
@@ -245,11 +246,14 @@ the loop at every corner. A row whose fix has not been built says so in its last
        settling run from a larger phase error, and the loop slipped a cycle that the
        circuit does not slip. The model comparison stopped on a value that was not finite.
      - major
-     - Not in the product yet. chgtol = 1e-16 C makes the settling deck 2.5 times slower
-       (151 against 60 s for its first microsecond at tt, side by side). Scaled by that
-       ratio, the settling runs of the e968e06 CI run would take 33 to 38 minutes and CI
-       more than its 60 minutes, so the loop bench must be shortened first.
-     - None yet.
+     - The pfd bench sweeps the PFD and pump over offsets of both signs from 0.03 to 18 ns
+       at 0.5, 0.9 and 1.3 V, three cycles each, and counts the cycles off their charge.
+       The rest is not in the product yet. chgtol = 1e-16 C makes the settling deck 2.5
+       times slower (151 against 60 s for its first microsecond at tt, side by side).
+       Scaled by that ratio, the settling runs of the e968e06 CI run would take 33 to 38
+       minutes and CI more than its 60 minutes, so the loop bench must be shortened first.
+     - ``pfd`` bench ``sweep_faults`` at tt, ss and ff, at the default charge tolerance
+       for now; the larger-error settling runs are not built.
    * - 28
      - Records quoted CI and loop times and a Kof spread that no run had given, and the
        coarse margin reads Koc as a chord of 75 mV table steps.

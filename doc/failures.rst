@@ -105,6 +105,19 @@ them.
    A replica buffer with a 25 uA tail could not carry a whole Icp, so the dummy node ran
    to a rail and leakage reached the output when hot. The tail is now 60 uA.
 
+3.6 Pump short of charge on long UP pulses at 0.5 V
+   The pfd bench's sweep over the whole phase range (commit 0540821, schematic) finds
+   every UP pulse of 5 ns or longer with the output held at 0.5 V delivering 5 to 16%
+   less charge than Icp times the offset, and drifting from cycle to cycle, at tt, ss
+   and ff. DN pulses, and both directions at 0.9 and 1.3 V, hold their charge. A longer
+   diagnostic run at tt of the +18 ns case, outside the bench, showed the pump's dummy node at 10 to 100 mV instead of
+   0.5 V, and the output current falling from 41 uA at the start of the pulse to 28.5 uA
+   over its last 2 ns. The likely cause is that the replica amplifier cannot hold the
+   dummy node at 0.5 V while DN draws its current from it; this is not confirmed. The
+   cp bench measures the match at DC only, so it did not see it. The same sweep reads the
+   charge slope near zero 1.11 times the slope over 1 ns at ss and ff. Neither is
+   mended yet.
+
 4. Bias, filter and comparators
 -------------------------------
 
@@ -250,9 +263,11 @@ them.
    (Closed-loop bench, section 2).
 
 6.8 Extra capacitor carried into the next cycle
-   The scsw bench's run in which the phase error alternates between 12 and 1.2 ns (commit
-   2fd9a5b, schematic) shows the 1.2 ns cycles still switching one extra capacitor in at
-   tt and ss, 3 Cs where 1 Cs is called for, while at ff the states alternate cleanly.
+   In the scsw bench's case whose phase error alternates between 12 and 1.2 ns, the
+   decision waveforms of one run at each corner (schematic, with the bench that commit
+   134d059 added, not printed as a figure) show the 1.2 ns cycles still switching one
+   extra capacitor in at tt and ss, 3 Cs where 1 Cs is called for, while at ff the states
+   alternate cleanly.
    The capacitor samples and dumps in the same cycle, so the pairing row holds. The
    likely cause is that the longest delay tap still holds the previous pulse when the
    next cycle's decision loads. It has not been investigated, and it may account for

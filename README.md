@@ -61,7 +61,8 @@ The table below comes from the clean-clone CI run of commit e968e06 (`signoff ru
 vco, duty, dly, ota, model and loop benches at each corner, twenty mismatch samples of
 the duty bench at tt, and the logic bench on the typical parameters). The bias, pump,
 filter, prescaler and divider rows, which became rows after that run, come from their
-benches run by `signoff sim` at tt, ss and ff on commit bfa5f63, and the clock,
+benches run by `signoff sim` at tt, ss and ff on commit bfa5f63, the PFD and pump rows
+from the pfd bench on commit 0540821, and the clock,
 sampling capacitor, amplifier settling and flicker, and window comparator rows from the
 clkgen, scsw, ota and vcwin benches on commit 2fd9a5b.
 Every figure comes from the schematic with estimated wire loads, and the loop-dynamics
@@ -86,6 +87,9 @@ Nothing is extracted yet. A row that is not met or not measured has its reason i
 | reference spur at ss, schematic until extraction (dBc) | at most -35 | | -72.9 | | met on the schematic |
 | duty under mismatch, 20 samples at tt (%) | 47 to 53 | 49.2 to 50.5 | | | met |
 | duty at every corner (%) | 47 to 53 | 49.9 | 49.9 | 50.4 | met |
+| PFD minimum pulse (ps); width slope near zero over 1 ns | at least 150; 0.9 to 1.1 | 308; 1.03 | 433; 1.03 | 227; 1.02 | met |
+| pump charge slope near zero over 1 ns | 0.9 to 1.1 | 1.08 | 1.11 | 1.11 | missed at ss and ff |
+| pump cycles off their charge, sweep of 126 cycles over 0.03 to 18 ns at 0.5, 0.9, 1.3 V | 0 | 5 | 3 | 7 | missed |
 | bias start-up from a 0 V ramp (us); V_ref pole (kHz) | at most 2.56; at most 200 | 0.85; 88.6 | 0.86; 76.9 | 0.84; 103 | met |
 | pump reference current times R2 (V) | 0.798 to 0.974 | 0.886 | 0.732 | 1.143 | missed at ss and ff |
 | pump UP/DN mismatch over 0.5 to 1.3 V (%) | at most 3 | 0.35 | 0.99 | 0.65 | met |
@@ -96,12 +100,12 @@ Nothing is extracted yet. A row that is not met or not measured has its reason i
 | one width delay cell, rise and fall; two and four cells (ns) | 1.75 to 3.25; 3.5 to 6.5, 7 to 13 | 2.41, 2.44; 4.93, 9.91 | 2.88, 2.92; 5.87, 11.79 | 2.00, 2.04; 4.10, 8.26 | met |
 | integrator amplifier gain at V_ref (dB) and span at 60 dB (V) | at least 60; 0.5 to 1.3 | 69.5; 0.35 to 1.52 | 70.0; 0.43 to 1.39 | 69.1; 0.30 to 1.64 | met |
 | integrator amplifier input noise at 1 MHz (nV/rtHz) | at most 10 | 7.96 | 9.14 | 6.93 | met |
-| integrator amplifier flicker corner (MHz) | at most 1 | @FLK_tt | @FLK_ss | @FLK_ff | met |
-| 7 Cs step still to come when phi2 ends (%) | at most 1 | @PH2_tt | @PH2_ss | @PH2_ff | met |
-| non-overlap of phi1 and phi2 (ns) | at least 0.3 | @NOV_tt | @NOV_ss | @NOV_ff | met |
-| effective sampling capacitance, 3, 5 and 7 Cs states (Cs) | 2.85 to 3.15, 4.75 to 5.25, 6.65 to 7.35 | @CS_tt | @CS_ss | @CS_ff | met |
-| cycles in which an extra capacitor samples or dumps alone | 0 | @UNP_tt | @UNP_ss | @UNP_ff | met |
-| window comparator resolution (mV); kickback (fC) | at most 10; at most 50 | @VW_tt | @VW_ss | @VW_ff | met |
+| integrator amplifier flicker corner (MHz) | at most 1 | 0.105 | 0.074 | 0.148 | met |
+| 7 Cs step still to come when phi2 ends (%) | at most 1 | 0.55 | 0.11 | 0.93 | met |
+| non-overlap of phi1 and phi2 (ns) | at least 0.3 | 0.67 | 0.86 | 0.51 | met |
+| effective sampling capacitance, 3, 5 and 7 Cs states (Cs) | 2.85 to 3.15, 4.75 to 5.25, 6.65 to 7.35 | 2.97, 4.93, 6.89 to 6.90 | 2.93, 4.85, 6.77 | 3.00, 5.00, 7.00 | met |
+| cycles in which an extra capacitor samples or dumps alone | 0 | 0 | 0 | 0 | met |
+| window comparator resolution (mV); kickback (fC) | at most 10; at most 50 | 1; 0.88 | 1; 0.81 | 1; 0.92 | met |
 | jitter from the noise budget (ps) | at most 12 (stretch 10) | | | | not built |
 | logic bench failures, cases, cal_fail flagged, reset unknowns | 0, at least 8, 1, 0 | 0, 16, 1, 0 | | | met |
 | setup slack, hold slack (ns), violations of the routed logic | at least 0, at least 0, 0 | | | | not built |
