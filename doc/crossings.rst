@@ -59,7 +59,10 @@ the netlists, and fails on any run that stops, prints no figure or voids a measu
 The table gives each block's budget figure at the four crossings (schematic, estimated
 wire loads). The bias, pfd, cp, lf, vco, buf, presc, div, clkgen, vcwin and duty benches
 come from ``make crossings`` on commit ff61c65, and the dly, ota and scsw benches from
-the run named in section 3. The netlists of the first group are unchanged since.
+the run named in section 3. The netlists of the first group are unchanged since. The
+prescaler's ``fmax_ghz`` below was read with the bench's former rate ladder, which did
+not check the 1.0 and 1.3 GHz runs, and the divider's figures before the bench counted
+wrong cycles over the ratio steps; neither bench has been rerun at the crossings since.
 
 .. list-table::
    :header-rows: 1
