@@ -60,9 +60,10 @@ The table gives each block's budget figure at the four crossings (schematic, est
 wire loads). The bias, pfd, cp, lf, vco, buf, presc, div, clkgen, vcwin and duty benches
 come from ``make crossings`` on commit ff61c65, and the dly, ota and scsw benches from
 the run named in section 3. The netlists of the first group are unchanged since. The
-prescaler's ``fmax_ghz`` below was read with the bench's former rate ladder, which did
-not check the 1.0 and 1.3 GHz runs, and the divider's figures before the bench counted
-wrong cycles over the ratio steps; neither bench has been rerun at the crossings since.
+presc and div benches were rerun at the four crossings on commit 88bec61, after the
+prescaler's rate ladder came to check every rate from 1.0 GHz and the divider bench to
+count wrong cycles over the ratio steps. They gave the same ``fmax_ghz`` as below, every
+ratio exact and no wrong cycle at any crossing.
 
 .. list-table::
    :header-rows: 1
@@ -146,12 +147,12 @@ wrong cycles over the ratio steps; neither bench has been rerun at the crossings
      - 4.5
      - 4.5
      - 4.5
-   * - div: ratios 16 to 20 and the changes 18 to 19, 20 to 16
-     - exact
-     - exact
-     - exact
-     - exact
-     - exact
+   * - div: ratios 16 to 20 and the changes 18 to 19, 20 to 16, wrong cycles
+     - exact, 0
+     - exact, 0
+     - exact, 0
+     - exact, 0
+     - exact, 0
    * - clkgen: ``nonoverlap_ns``
      - at least 0.3
      - 0.87
