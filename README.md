@@ -155,7 +155,8 @@ run to its end on the present design, and no projection of its length from an ot
 idle machine has been recorded since the delay cell changed. `CORNER=ss` or `CORNER=ff`
 selects another corner. `make crossings` runs every block bench once at the range
 crossings (slow and cold, fast and hot at 1.71 V, passives crossed against transistors),
-outside CI, and writes its summary to `build/crossings/summary.txt`. Its results are
+and the model bench at the first two, outside CI, and writes its summary to
+`build/crossings/summary.txt`. Its results are
 recorded in `doc/crossings.rst`.
 
 The project needs these tools on the machine:
