@@ -248,10 +248,11 @@ the loop at every corner. A row whose fix has not been built says so in its last
      - major
      - The pfd bench sweeps the PFD and pump over offsets of both signs from 0.03 to 18 ns
        at 0.5, 0.9 and 1.3 V, three cycles each, and counts the cycles off their charge.
-       The rest is not in the product yet. chgtol = 1e-16 C makes the settling deck 2.5
-       times slower (151 against 60 s for its first microsecond at tt, side by side).
-       Scaled by that ratio, the settling runs of the e968e06 CI run would take 33 to 38
-       minutes and CI more than its 60 minutes, so the loop bench must be shortened first.
+       The rest is not in the product yet. chgtol = 1e-16 C raises the first microsecond
+       of the tt settling deck from 6270 to 15466 time points and from 32103 to 74323
+       Newton iterations (ngspice's own counts). Scaled by the 2.3 times as many
+       iterations, the settling runs of the e968e06 CI run would take 30 to 35 minutes and
+       CI more than its 60 minutes, so the loop bench must be shortened first.
      - ``pfd`` bench ``sweep_faults`` at tt, ss and ff, at the default charge tolerance
        for now; the larger-error settling runs are not built.
    * - 28

@@ -138,10 +138,10 @@ present delay cell and integrator amplifier, took 41 minutes 40 seconds on an ot
 idle machine: the sign-off run's rows 1938 s and its fault checks 516 s. Its loop bench
 took 25.1, 23.6 and 27.3 minutes at tt, ss and ff, of which the settling run took 13.9,
 13.0 and 15.0 minutes. The run of commit f8a5d55, with the former amplifier, had taken 26
-minutes 51 seconds. The first microsecond of the tt settling deck took 59 s with the
-former amplifier and 60 s with the present one, run side by side on the machine of the
-e968e06 run, so the amplifier does not explain the difference, whose cause has not been
-found.
+minutes 51 seconds. The first microsecond of the tt settling deck needs 6236 time points
+and 31584 Newton iterations with the former amplifier and 6270 and 32103 with the present
+one (ngspice's own counts), so the amplifier does not explain the difference, whose cause
+has not been found.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
 `make benches`).
 
