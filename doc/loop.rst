@@ -39,10 +39,18 @@ state. Every figure names its run in the bench's log. The runs are these.
      - PFD, pump, filters, integrator, comparators and bias on transistors, with the
        oscillator and divider replaced by a phase integrator fitted to the runs above.
        Starts from the preset with fb 2 ns late, the virtual ground from ``integrator``
-       and the Cs decisions cleared, and runs 12 us. The drift test fits a line through
-       the last 0.5 us of phase errors and must find less than 5 ps of change. The
+       and the Cs decisions cleared, and runs 12 us. The settling test fits a line through
+       the last 0.5 us of phase errors, which must change by less than 5 ps, and takes the
+       largest deviation of the phase error from its mean over the last 2 us, which must
+       also stay under 5 ps, so a hump or a slow ring fails where a line fits flat. The
        settled state is read 2 ns before the end, with the reference low, and holds the
        integrator's virtual ground as well as the filter nodes.
+   * - ``case_*``
+     - At tt only, the ``settle`` deck for 2 us from initial phase errors of +6, -6, +12
+       and -12 ns, at N = 16 (its own band search, preset and gains, runs ``n16_*``) and
+       N = 20. An early fb starts one reference period ahead of the first reference
+       edge, so the PFD sees it first. Each case logs its first five cycles' UP and DN
+       widths beside that cycle's phase error.
    * - ``handoff*``
      - The chain at the settled V_ctrl, searching V_C by false position from ±10 mV
        around the settled V_C (the whole window if that misses) for 1.0 GHz within
@@ -95,10 +103,14 @@ transistors (``make loop-full``).
    * - ``locked``
      - ``settle``, ``ten_locked``
      - 1 when every cycle of ``ten_locked`` holds 20 oscillator cycles, its frequency and
-       the preset's are within 0.1%, and the drift test passed
+       the preset's are within 0.1%, and the settling test passed
    * - ``static_phase_ps``
+     - ``settle``, ``ten_locked``
+     - magnitude of the mean phase error over the last 0.5 us of ``settle``, and over the
+       ten cycles of ``ten_locked``; the row holds both
+   * - ``settle_deviation_ps``
      - ``settle``
-     - magnitude of the mean phase error over the last 0.5 us
+     - largest deviation of the phase error from its mean over the last 2 us
    * - ``settle_cs_max``
      - ``settle``
      - largest sampling capacitance in Cs units (1, 3, 5 or 7) in any cycle after the
@@ -106,6 +118,11 @@ transistors (``make loop-full``).
    * - ``settle_cs_extra_cycles``
      - ``settle``
      - cycles of the last 0.5 us with an extra capacitor switched in
+   * - ``large_error_failures``
+     - ``case_*``
+     - cases in which a cycle's UP-minus-DN width misses the phase error by more than
+       0.5 ns or 10%, or the other output stays on beyond 1.5 ns, in the first five cycles,
+       or whose phase error ends above 1 ns or grows 2 ns beyond its start (a slip)
    * - ``integrator_offset_mv``
      - ``integrator``
      - the running integrator's virtual ground against V_ref

@@ -37,9 +37,22 @@ PHASE_ERROR_S = 2e-9
 SETTLE_STOP_S = 12e-6
 SETTLE_WINDOW_S = 0.5e-6
 SETTLE_DRIFT_S = 5e-12
+SETTLE_DEVIATION_WINDOW_S = 2e-6
 QUIET_S = 2e-9
 INTEGRATOR_CYCLES = 4
-SETTLE_VECTORS = ("ref", "fb", "vctrl", "vc", "vc_int", "c2", "cp_out", "vg", "en1", "en2", "en3")
+SETTLE_VECTORS = ("ref", "fb", "vctrl", "vc", "vc_int", "c2", "cp_out", "vg", "en1", "en2", "en3",
+                  "up", "dn")
+
+# Settling from larger phase errors, typical corner
+CASE_ERRORS_S = (6e-9, -6e-9, 12e-9, -12e-9)
+CASE_DIVIDES = (16, 20)
+CASE_STOP_S = 2e-6
+CASE_CYCLES = 5
+CASE_WIDTH_TOLERANCE = 0.1
+CASE_WIDTH_FLOOR_S = 0.5e-9
+CASE_RESET_MAX_S = 1.5e-9
+CASE_FINAL_S = 1e-9
+CASE_OVERSHOOT_S = 2e-9
 
 # Ten-cycle runs
 CYCLES = 10
@@ -169,9 +182,9 @@ class Bench:
     # Open-loop chain
     # ------------------------------------------------------------------------
 
-    def control_bits(self, band):
+    def control_bits(self, band, divide=DIVIDE):
         bits = {f"BAND{bit}": self.vdd * ((band >> bit) & 1) for bit in range(4)}
-        nsel = DIVIDE - 16
+        nsel = divide - 16
         bits.update({f"NSEL{bit}": self.vdd * ((nsel >> bit) & 1) for bit in range(3)})
         return bits
 
@@ -198,7 +211,7 @@ class Bench:
             | {f"nsel{bit}" for bit in range(3)}
         return {node: value for node, value in nodes.items() if node not in controls}
 
-    def band_search(self):
+    def band_search(self, target=TARGET):
         cache = self.at_vref
 
         def at(band):
@@ -210,30 +223,30 @@ class Bench:
         low, high = 0, 15
         while low < high:
             middle = (low + high) // 2
-            if at(middle) > TARGET:
+            if at(middle) > target:
                 low = middle + 1
             else:
                 high = middle
         choices = [band for band in (low - 1, low) if 0 <= band <= 15]
-        return min(choices, key=lambda band: abs(at(band) - TARGET))
+        return min(choices, key=lambda band: abs(at(band) - target))
 
-    def bisect_vc(self, band):
+    def bisect_vc(self, band, target=TARGET, prefix=""):
         """V_C for the target, from the band search's run at V_ref and a near bracket."""
         steps = iter(range(100))
 
         def at(vc):
             if vc == self.vref:
                 return self.at_vref[band]
-            return self.chain(f"bisect{next(steps):02d}", band, vc)
+            return self.chain(f"{prefix}bisect{next(steps):02d}", band, vc)
 
         # The tuning curve bends near V_ref, so a bracket within the band step
         # converges in fewer runs than the whole window.
-        side = 1.0 if self.at_vref[band] < TARGET else -1.0
+        side = 1.0 if self.at_vref[band] < target else -1.0
         for width in (PRESET_BRACKET_V, WINDOW_V):
             ends = sorted((self.vref, self.vref + side * width))
             try:
-                return measure.regula_falsi(at, ends[0], ends[1], TARGET,
-                                            PRESET_TOLERANCE * TARGET)
+                return measure.regula_falsi(at, ends[0], ends[1], target,
+                                            PRESET_TOLERANCE * target)
             except measure.MeasureError as error:
                 if "bracketed" not in str(error):
                     raise
@@ -268,27 +281,29 @@ class Bench:
         return {"vctrl": self.vref, "cp_out": self.vref, "c2": self.vref,
                 "vc_int": vc0, "vc": vc0, "xscint.vg": vg}
 
-    def settle_deck(self, name, band, vc0, kof, koc, vg, pump_on, phase, stop):
+    def settle_deck(self, name, band, vc0, kof, koc, vg, pump_on, phase, stop,
+                    divide=DIVIDE, ref_delay=0.0):
         ic = self.preset_state(vc0, vg)
         ic.update({node: level * self.vdd for node, level in DECISIONS_CLEAR})
         return self.simulate("settle.sp", name, dict(
-            F0=TARGET, FLOCK=TARGET, KOF=kof, KOC=koc, VCTRL0=self.vref, VC0=vc0,
-            N=DIVIDE, FREF=FREF, PHASE0=phase * FREF, CPEN="{vdd}" if pump_on else "0",
+            F0=divide * FREF, FLOCK=divide * FREF, KOF=kof, KOC=koc, VCTRL0=self.vref, VC0=vc0,
+            N=divide, FREF=FREF, PHASE0=phase * FREF, REFDELAY=ref_delay,
+            CPEN="{vdd}" if pump_on else "0",
             CIN_FINE="20f", CIN_COARSE="150f",
             IC=" ".join(f"v({node})={value:.6f}" for node, value in ic.items()),
             STOP=stop, MAXSTEP="250p"))
 
-    def integrator_vg(self, band, vc0, kof, koc):
+    def integrator_vg(self, band, vc0, kof, koc, divide=DIVIDE, name="integrator"):
         """The integrator amplifier's input while it runs, at the quiet point of a cycle.
 
         Switching and comparator kick-back hold it some tenths of a millivolt above its
         static level. Started at the static level, vc_int would step by the difference
         when the run begins, a frequency step of about 0.1%."""
         stop = INTEGRATOR_CYCLES * PERIOD
-        path, _ = self.settle_deck("integrator", band, vc0, kof, koc, self.vref, False, 0.0, stop)
+        path, _ = self.settle_deck(name, band, vc0, kof, koc, self.vref, False, 0.0, stop, divide)
         t, v = measure.read_wrdata(path, SETTLE_VECTORS)
         if t[-1] < stop - QUIET_S:
-            raise RuntimeError("integrator: the run ended early")
+            raise RuntimeError(f"{name}: the run ended early")
         return float(np.interp(stop - QUIET_S, t, v["vg"]))
 
     def settle(self, band, vc0, kof, koc, vg):
@@ -388,6 +403,18 @@ def reference_pwl(edges, vdd, stop, edge=100e-12):
 # Bench
 # ----------------------------------------------------------------------------
 
+def gains(bench, band, vc0, prefix=""):
+    """Kof and Koc around the preset, from four chain runs."""
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        fine_up = pool.submit(bench.chain, f"{prefix}kof_up", band, vc0, bench.vref + 0.05)
+        fine_down = pool.submit(bench.chain, f"{prefix}kof_down", band, vc0, bench.vref - 0.05)
+        coarse_up = pool.submit(bench.chain, f"{prefix}koc_up", band, vc0 + 0.01)
+        coarse_down = pool.submit(bench.chain, f"{prefix}koc_down", band, vc0 - 0.01)
+        kof = (fine_up.result() - fine_down.result()) / 0.1
+        koc = (coarse_up.result() - coarse_down.result()) / 0.02
+    return kof, koc
+
+
 def preset(bench):
     band = bench.band_search()
     vc0, f0 = bench.bisect_vc(band)
@@ -395,14 +422,9 @@ def preset(bench):
     figure("preset_band", band, "band search")
     figure("preset_vc_v", vc0, "bisect")
 
-    with ThreadPoolExecutor(max_workers=5) as pool:
-        fine_up = pool.submit(bench.chain, "kof_up", band, vc0, bench.vref + 0.05)
-        fine_down = pool.submit(bench.chain, "kof_down", band, vc0, bench.vref - 0.05)
-        coarse_up = pool.submit(bench.chain, "koc_up", band, vc0 + 0.01)
-        coarse_down = pool.submit(bench.chain, "koc_down", band, vc0 - 0.01)
+    with ThreadPoolExecutor(max_workers=2) as pool:
         divided = pool.submit(bench.chain, "divided", band, vc0, None, 80e-9, True)
-        kof = (fine_up.result() - fine_down.result()) / 0.1
-        koc = (coarse_up.result() - coarse_down.result()) / 0.02
+        kof, koc = gains(bench, band, vc0)
         f_divided = divided.result()
     figure("kof_mhz_per_v", kof / 1e6, "kof_up and kof_down")
     figure("koc_mhz_per_v", koc / 1e6, "koc_up and koc_down")
@@ -433,6 +455,68 @@ def reference_edges(fb, anchor_fb, offset, count):
     return edges + [anchor_fb - offset + index * PERIOD for index in range(count)]
 
 
+def case_tag(divide, error):
+    return f"n{divide}_{'p' if error > 0 else 'm'}{abs(error) * 1e9:.0f}"
+
+
+def large_error_case(bench, divide, band, vc0, kof, koc, vg, error):
+    """One settling run from a large phase error: PFD widths and convergence.
+
+    An early fb (error < 0) must reach the PFD before the reference does, so the
+    reference starts one period late there."""
+    name = f"case_{case_tag(divide, error)}"
+    ref_delay = PERIOD if error < 0 else 0.0
+    path, _ = bench.settle_deck(name, band, vc0, kof, koc, vg, True, -error, CASE_STOP_S,
+                                divide, ref_delay)
+    t, v = measure.read_wrdata(path, SETTLE_VECTORS)
+    ref = measure.crossings(t, v["ref"], bench.vref)
+    fb = measure.crossings(t, v["fb"], bench.vref)
+    errors = measure.tracked_errors(ref, fb, error)
+    if errors.size <= CASE_CYCLES:
+        raise RuntimeError(f"{name}: {errors.size} reference cycles, too few to judge")
+    windows = [(max(t[0], min(edge, edge + e) - 1e-9), min(t[-1], max(edge, edge + e) + 2e-9))
+               for edge, e in zip(ref[:CASE_CYCLES], errors[:CASE_CYCLES])]
+    up = measure.pulse_widths(t, v["up"], bench.vdd, windows)
+    down = measure.pulse_widths(t, v["dn"], bench.vdd, windows)
+    wrong = measure.widths_follow_errors(errors[:CASE_CYCLES], up, down, CASE_WIDTH_TOLERANCE,
+                                         CASE_WIDTH_FLOOR_S, CASE_RESET_MAX_S)
+    final = float(errors[-1])
+    overshoot = float(np.max(np.abs(errors))) - abs(error)
+    passes = not wrong and abs(final) < CASE_FINAL_S and overshoot < CASE_OVERSHOOT_S
+    for index in range(CASE_CYCLES):
+        log(f"{name} cycle {index + 1}: phase error {errors[index] * 1e9:.2f} ns, "
+            f"UP {up[index] * 1e9:.2f} ns, DN {down[index] * 1e9:.2f} ns")
+    verdict = "passes" if passes else (
+        f"fails: widths off in cycles {[index + 1 for index in wrong]}, "
+        f"final error {final * 1e9:.2f} ns, largest beyond the start {overshoot * 1e9:.2f} ns")
+    log(f"{name} (N {divide}, initial error {error * 1e9:+.0f} ns) {verdict}; "
+        f"final error {final * 1e12:.0f} ps after {CASE_STOP_S * 1e6:.0f} us")
+    return passes
+
+
+def large_error_cases(bench, preset_20):
+    """Settling runs from +-6 and +-12 ns at N = 16 and N = 20; failures are counted."""
+    failures = []
+    for divide in CASE_DIVIDES:
+        if divide == DIVIDE:
+            band, vc0, kof, koc = preset_20
+        else:
+            target = divide * FREF
+            band = bench.band_search(target)
+            vc0, f0 = bench.bisect_vc(band, target, f"n{divide}_")
+            kof, koc = gains(bench, band, vc0, f"n{divide}_")
+            log(f"N {divide}: band {band}, V_C {vc0:.4f} V, {f0 / 1e6:.2f} MHz, Kof "
+                f"{kof / 1e6:.0f} MHz/V, Koc {koc / 1e6:.0f} MHz/V (runs n{divide}_*)")
+        vg = bench.integrator_vg(band, vc0, kof, koc, divide, f"n{divide}_integrator")
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            results = {error: pool.submit(large_error_case, bench, divide, band, vc0, kof, koc,
+                                          vg, error) for error in CASE_ERRORS_S}
+            failures += [case_tag(divide, error) for error, result in results.items()
+                         if not result.result()]
+    log(f"large-error cases failing: {failures if failures else 'none'}")
+    figure("large_error_failures", len(failures), "case_*")
+
+
 def full(bench):
     """The whole transistor loop settling from the preset with the initial phase error."""
     band, vc0, kof, koc, _ = preset(bench)
@@ -450,7 +534,11 @@ def full(bench):
     times, errors = measure.phase_errors(measure.edges_between(ref, anchor - 1e-9, stop),
                                          measure.crossings(t, v["fb"], bench.vref), PERIOD)
     last = times >= times[-1] - SETTLE_WINDOW_S
-    figure("full_settle_drift_ps", measure.drift(times, errors, SETTLE_WINDOW_S) * 1e12, "full")
+    drift, spread, settled = measure.settles(times, errors, SETTLE_WINDOW_S,
+                                             SETTLE_DEVIATION_WINDOW_S, SETTLE_DRIFT_S)
+    figure("full_settle_drift_ps", drift * 1e12, "full")
+    figure("full_settle_deviation_ps", spread * 1e12, "full, last 2 us")
+    figure("full_locked", int(settled), "full")
     figure("full_static_phase_ps", abs(float(np.mean(errors[last]))) * 1e12, "full")
     log(f"run full took {seconds / 60:.1f} min")
     return 0
@@ -464,10 +552,12 @@ def model_parameters(bench):
     """Model parameters measured at this corner, written to the run folder."""
     import params
 
-    values = params.measure(bench.dir, bench.header, bench.netlist, bench.vdd, bench.corner)
+    values, lock = params.measure(bench.dir, bench.header, bench.netlist, bench.vdd,
+                                  bench.corner)
     path = bench.dir / "model.params"
     params.write(values, path, bench.corner)
-    log(f"model parameters in {path.name}")
+    params.write_lock(lock, bench.dir / "lock.params", bench.corner)
+    log(f"model parameters in {path.name}, lock-point gains in lock.params")
     return path
 
 
@@ -478,7 +568,17 @@ def model_only(bench):
 
     path = model_parameters(bench)
     params.report(model_run.read_params(path))
-    return model_bench.run_model(bench.dir, path, bench.corner)
+    return model_bench.run_model(bench.dir, path, bench.corner, bench.dir / "lock.params")
+
+
+def finite_or_fail(values, run):
+    """The values as an array; a value that is not finite stops with its run and cycle."""
+    values = np.asarray(values, dtype=float)
+    bad = np.nonzero(~np.isfinite(values))[0]
+    if bad.size:
+        raise RuntimeError(f"model against {run}: cycle {bad[0] + 1} gives {values[bad[0]]}, "
+                           "not a phase error")
+    return values
 
 
 def model_comparison(bench, params_path, band, settle_run, steps):
@@ -505,7 +605,8 @@ def model_comparison(bench, params_path, band, settle_run, steps):
     records = model_run.step_run(params_path, workdir,
                                  dict(at_lock(initial, "settle"), phase0_s=transistor[0]),
                                  list(times + shift), DIVIDE, band)
-    model = np.array([record["error_s"] for record in records])
+    model = finite_or_fail([record["error_s"] for record in records], "settle (model)")
+    transistor = finite_or_fail(transistor, "settle (transistors)")
     if len(model) != len(transistor):
         raise RuntimeError(f"the model gave {len(model)} of {len(transistor)} settling cycles")
     errors["settle"] = measure.settle_error(times, transistor, model, COMPARE_WINDOW_S,
@@ -523,8 +624,10 @@ def model_comparison(bench, params_path, band, settle_run, steps):
         picked = records[1:1 + len(step_errors)]
         if len(picked) != len(step_errors):
             raise RuntimeError(f"the model gave {len(picked)} of {len(step_errors)} {case} cycles")
-        model = measure.unwrap_errors([record["error_s"] for record in picked], PERIOD,
-                                      step_errors[0])
+        step_errors = finite_or_fail(step_errors, f"ten_{case} (transistors)")
+        model = measure.unwrap_errors(
+            finite_or_fail([record["error_s"] for record in picked], f"ten_{case} (model)"),
+            PERIOD, step_errors[0])
         errors[case] = measure.relative_rms(step_errors, model)
         units = [record["cs_units"] for record in picked]
         mismatches += sum(1 for a, b in zip(used, units) if a != b)
@@ -555,22 +658,26 @@ def main():
     figure("integrator_offset_mv", (vg - bench.vref) * 1e3, "integrator")
 
     # The model's parameters are measured beside the transistor runs
-    side = ThreadPoolExecutor(max_workers=1)
+    side = ThreadPoolExecutor(max_workers=2)
     parameters = side.submit(model_parameters, bench)
+    cases = side.submit(large_error_cases, bench, (band, vc0, kof, koc)) \
+        if bench.corner == "tt" else None
 
     # Settling run, fitted oscillator and divider
     start = bench.preset_state(vc0, vg)
     del start["xscint.vg"]
     times, errors, final, units, settle_s = bench.settle(band, vc0, kof, koc, vg)
-    drift = measure.drift(times, errors, SETTLE_WINDOW_S)
+    drift, spread, settled = measure.settles(times, errors, SETTLE_WINDOW_S,
+                                             SETTLE_DEVIATION_WINDOW_S, SETTLE_DRIFT_S)
     last = times >= times[-1] - SETTLE_WINDOW_S
     static_phase = float(np.mean(errors[last]))
-    settled = drift < SETTLE_DRIFT_S
     figure("settle_drift_ps", drift * 1e12, "settle")
+    figure("settle_deviation_ps", spread * 1e12, "settle, last 2 us")
     if settled:
         figure("static_phase_ps", abs(static_phase) * 1e12, "settle")
     else:
-        log(f"static phase not given: the settling run still drifts, mean {static_phase * 1e12:.1f} ps")
+        log(f"static phase not given: the settling run has not settled, mean "
+            f"{static_phase * 1e12:.1f} ps")
     log(f"run settle took {settle_s / 60:.1f} min")
     # The first cycle's decisions come from the operating point, not from a pulse
     last_units = [u for u, keep in zip(units, last) if keep]
@@ -627,6 +734,7 @@ def main():
     figure("count_max", max(counts), "ten_locked")
     figure("frequency_error_pct", frequency_error, "ten_locked")
     figure("locked_phase_ps", measure.worst_magnitude(locked_errors) * 1e12, "ten_locked")
+    figure("static_phase_ps", abs(float(np.mean(locked_errors))) * 1e12, "ten_locked, mean")
     figure("locked_drift_ps", measure.drift(locked_times, locked_errors, CYCLES * PERIOD) * 1e12,
            "ten_locked")
     figure("power_mw", power * 1e3, "ten_locked")
@@ -672,6 +780,8 @@ def main():
 
     # Model from the same states and reference edges
     params_path = parameters.result()
+    if cases is not None:
+        cases.result()
     side.shutdown()
     model_comparison(bench, params_path, band, (times, errors, start), steps)
     log(f"bench took {(time.monotonic() - started) / 60:.1f} min")

@@ -182,6 +182,86 @@ def drift(times, errors, window):
     return abs(slope) * window
 
 
+def deviation(times, errors, window):
+    """Largest departure of the phase error from its own mean over the last `window` seconds."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.size == 0 or times.shape != errors.shape:
+        raise MeasureError("times and phase errors must be equal and not empty")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasureError("a time or phase error is not finite")
+    if times[-1] - times[0] < window:
+        raise MeasureError(f"the run spans {times[-1] - times[0]:.3g} s, less than the "
+                           f"{window:.3g} s window")
+    keep = times >= times[-1] - window
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError("a deviation needs three phase errors in its window")
+    return float(np.max(np.abs(errors[keep] - np.mean(errors[keep]))))
+
+
+def settles(times, errors, drift_window, deviation_window, limit):
+    """Drift, deviation and whether both stay under `limit`: a slope, hump or ring fails."""
+    change = drift(times, errors, drift_window)
+    spread = deviation(times, errors, deviation_window)
+    return change, spread, bool(change < limit and spread < limit)
+
+
+def tracked_errors(ref_edges, fb_edges, first_near):
+    """fb minus ref for each ref edge, from the fb edge nearest the ref edge plus the last error.
+
+    Errors beyond half a period, and a slip of a whole cycle, are followed rather than
+    folded back, so the first error must be given roughly."""
+    ref_edges = edge_times(ref_edges, "reference")
+    fb_edges = np.sort(edge_times(fb_edges, "feedback"))
+    if fb_edges.size == 0 or ref_edges.size == 0:
+        raise MeasureError("tracking needs reference and feedback edges")
+    errors = []
+    previous = float(first_near)
+    for edge in ref_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - (edge + previous)))]
+        previous = float(nearest - edge)
+        errors.append(previous)
+    return np.array(errors)
+
+
+def pulse_widths(time, value, high, windows):
+    """Time a pulse spends high in each (start, stop) window, from its area over `high`."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.shape != value.shape:
+        raise MeasureError("pulse widths need two equal vectors of two or more points")
+    if not high > 0:
+        raise MeasureError(f"high level {high!r} is not positive")
+    widths = []
+    for start, stop in windows:
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+        inside = (time > start) & (time < stop)
+        t = np.concatenate(([start], time[inside], [stop]))
+        v = np.concatenate(([np.interp(start, time, value)], value[inside],
+                            [np.interp(stop, time, value)]))
+        widths.append(float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t))) / high)
+    return np.array(widths)
+
+
+def widths_follow_errors(errors, up, down, tolerance, floor, reset_max):
+    """Cycles whose UP minus DN width misses the phase error, or whose other output stays on.
+
+    A late fb (error > 0) calls for UP, an early one for DN; the other output may carry
+    only the reset pulse. Returns the indices of the cycles that fail."""
+    errors = np.asarray(errors, dtype=float)
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if errors.size == 0 or not errors.shape == up.shape == down.shape:
+        raise MeasureError("errors and widths must be equal and not empty")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise MeasureError("an error or width is not finite")
+    allowed = np.maximum(floor, tolerance * np.abs(errors))
+    other = np.where(errors >= 0, down, up)
+    wrong = (np.abs((up - down) - errors) > allowed) | (other > reset_max)
+    return [int(index) for index in np.nonzero(wrong)[0]]
+
+
 def time_average(time, value):
     """Mean of a waveform over its own span, by the trapezoid rule."""
     time = np.asarray(time, dtype=float)

@@ -62,7 +62,7 @@ def cold_start(params_path, workdir, divide):
 # Bench
 # ----------------------------------------------------------------------------
 
-def run_model(workdir, params_path, corner):
+def run_model(workdir, params_path, corner, lock_path):
     """Print the model bench figures; raise after printing if any part failed."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -74,7 +74,7 @@ def run_model(workdir, params_path, corner):
         try:
             action()
         except (model_run.ModelError, linear.LinearError, BenchError, OSError,
-                ValueError) as error:
+                ValueError, RuntimeError) as error:
             failures.append(name)
             log(f"{name} failed: {error}")
         log(f"{name} took {time.monotonic() - started:.0f} s")
@@ -131,7 +131,14 @@ def run_model(workdir, params_path, corner):
 
     # Coarse loop
     def coarse():
-        figure("coarse_margin", model_run.coarse_margin(values), "parameters at 1.0 GHz")
+        import params
+
+        lock = params.read_lock(lock_path)
+        chord = model_run.gains(values)["koc"]
+        log(f"Koc {lock['koc'] / 1e6:.0f} MHz/V at the lock point (band {lock['band']:.0f}, "
+            f"V_C {lock['vc']:.4f} V, transistors), {chord / 1e6:.0f} MHz/V from the band table")
+        figure("coarse_margin", model_run.coarse_margin(values, lock["koc"]),
+               "parameters at 1.0 GHz, Koc at the lock point")
         for units, zeta in sorted(model_run.damping(values).items()):
             figure(f"damping_cs{units}", zeta, f"coarse poles with {units} Cs")
 

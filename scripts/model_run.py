@@ -252,9 +252,16 @@ def linear_values(values, divide, target_hz=None):
 # Coarse loop
 # ----------------------------------------------------------------------------
 
-def coarse_margin(values):
-    """R3C3 / ((Koc/Kof) R2C2) with Cs alone, at the band and V_C for 1.0 GHz."""
-    return linear.coarse_margin(linear_values(values, round(TARGET_HZ / values["fref"]), TARGET_HZ))
+def coarse_margin(values, koc=None):
+    """R3C3 / ((Koc/Kof) R2C2) with Cs alone, at the band and V_C for 1.0 GHz.
+
+    koc, where given, replaces the band table's chord by the slope at the lock point."""
+    loop = linear_values(values, round(TARGET_HZ / values["fref"]), TARGET_HZ)
+    if koc is not None:
+        if not (math.isfinite(koc) and koc > 0):
+            raise ModelError(f"Koc {koc!r} is not a positive gain")
+        loop["koc"] = float(koc)
+    return linear.coarse_margin(loop)
 
 
 def loop_polynomials(loop, scale=1e6):

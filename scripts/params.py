@@ -42,7 +42,9 @@ EARLY_EDGES = (6, 11)
 
 # Direct fine gain at the lock points of the end ratios
 KOF_STEP_V = 0.05
+KOC_STEP_V = 0.01
 GAIN_DIVIDES = (20, 16)
+LOCK_KEYS = ("divide", "band", "vc", "koc")
 
 # Block decks
 PUMP_STEPS = 72
@@ -408,11 +410,13 @@ def lock_point(vc_axis, row, target):
 
 
 def gain_check(decks, vc_axis, table, vref, vdd):
-    """Kof measured on the transistors at the lock point of each end ratio, in Hz/V.
+    """Kof measured on the transistors at the lock point of each end ratio, in Hz/V,
+    and the local Koc at the lock point of the first.
 
     The model takes Kof from the V_ctrl table of one band scaled by frequency,
     so this shows how far that holds on the bands at both ends of the divide
-    range."""
+    range. The band table's 75 mV steps read Koc as a chord, several percent
+    below its slope at the lock point, so the coarse margin takes it from here."""
     column = vc_axis.index(vref)
     points, where = [], {}
     for index, divide in enumerate(GAIN_DIVIDES):
@@ -423,7 +427,15 @@ def gain_check(decks, vc_axis, table, vref, vdd):
         reference = (-1, -1, -1, 1.0) if index == 0 else (0, -1, -1, divide / GAIN_DIVIDES[0])
         points += [(band, vc, vref - KOF_STEP_V) + reference,
                    (band, vc, vref + KOF_STEP_V, 2 * index, -1, -1, 1.0)]
+    band, vc = where[GAIN_DIVIDES[0]]
+    points += [(band, vc - KOC_STEP_V, vref, 0, -1, -1, 1.0),
+               (band, vc + KOC_STEP_V, vref, 0, -1, -1, 1.0)]
     frequencies = oscillator_points(decks, "gains", points, vdd, GAIN_DIVIDES[0] * FREF)
+    low, high = frequencies[-2:]
+    lock = {"divide": GAIN_DIVIDES[0], "band": band, "vc": vc,
+            "koc": (high - low) / (2 * KOC_STEP_V)}
+    log(f"Koc at N {GAIN_DIVIDES[0]} on the transistors: {lock['koc'] / 1e6:.1f} MHz/V "
+        f"(band {band}, V_C {vc:.4f} V +- {KOC_STEP_V * 1e3:.0f} mV)")
     gains = {}
     for index, divide in enumerate(GAIN_DIVIDES):
         low, high = frequencies[2 * index:2 * index + 2]
@@ -431,7 +443,7 @@ def gain_check(decks, vc_axis, table, vref, vdd):
         band, vc = where[divide]
         log(f"Kof at N {divide} on the transistors: {gains[divide] / 1e6:.1f} MHz/V "
             f"(band {band}, V_C {vc:.4f} V)")
-    return gains
+    return gains, lock
 
 
 # ----------------------------------------------------------------------------
@@ -598,7 +610,7 @@ def measure(workdir, header, netlist, vdd, corner):
         second = pool.submit(ctrl_sweeps, decks, "ctrl1", ctrl_band, vc_axis, halves[1], ctrl_v,
                              table[ctrl_band], vref, vdd)
         fctrl = first.result() + second.result()
-        block_values, direct = found.result()
+        block_values, (direct, lock) = found.result()
         values.update(block_values)
 
     values = assemble(values, vc_axis, table, ctrl_v, fctrl, ctrl_band)
@@ -607,7 +619,7 @@ def measure(workdir, header, netlist, vdd, corner):
         log(f"Kof at N {divide} from the tables: {model / 1e6:.1f} MHz/V, "
             f"{100 * (model / kof - 1):+.1f}% against the transistors")
     log(f"parameters at {corner} measured in {(time.monotonic() - started) / 60:.1f} min")
-    return values
+    return values, lock
 
 
 def write(values, path, corner):
@@ -617,6 +629,41 @@ def write(values, path, corner):
         "Written by scripts/params.py from block decks run at this corner.\n"
         "Regenerate with python3 scripts/params.py inside the model bench, which\n"
         "writes model.params in its run folder."))
+
+
+def write_lock(lock, path, corner):
+    """The transistors' gains at the lock point, for the coarse margin."""
+    rule = "=" * 76
+    lines = [f"# {rule}", f"# {Path(path).name}    Gains at the 1.0 GHz lock point, {corner}",
+             f"# {rule}", "# Written by scripts/params.py from chain runs at this corner."]
+    lines += [f"{name} {lock[name]:.9g}" for name in LOCK_KEYS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_lock(path):
+    """The lock-point gains written by write_lock; every key must be there once."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ParamsError(f"cannot read {path}: {error}") from error
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in LOCK_KEYS or fields[0] in found:
+            raise ParamsError(f"{path}:{number}: unexpected line {line!r}")
+        try:
+            found[fields[0]] = float(fields[1])
+        except ValueError as error:
+            raise ParamsError(f"{path}:{number}: {error}") from error
+    missing = [name for name in LOCK_KEYS if name not in found]
+    if missing:
+        raise ParamsError(f"{path}: missing {', '.join(missing)}")
+    if not found["koc"] > 0:
+        raise ParamsError(f"{path}: Koc {found['koc']:g} is not positive")
+    return found
 
 
 def report(values):
@@ -650,9 +697,10 @@ def report(values):
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    values = measure(directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                     float(os.environ["SIGNOFF_VDD"]), corner)
+    values, lock = measure(directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                           float(os.environ["SIGNOFF_VDD"]), corner)
     write(values, directory / "model.params", corner)
+    write_lock(lock, directory / "lock.params", corner)
     report(values)
     return 0
 

@@ -195,3 +195,23 @@ def test_control_move_needs_a_waveform():
         loop.control_move([], [], 0.0)
     with pytest.raises(measure.MeasureError):
         loop.control_move([0.0, 1e-9], [0.9], 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Model comparison input
+# ----------------------------------------------------------------------------
+
+def test_finite_values_pass_through():
+    values = loop.finite_or_fail([1e-9, -2e-9], "settle (model)")
+    assert values == pytest.approx([1e-9, -2e-9])
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_a_value_that_is_not_finite_names_run_and_cycle(bad):
+    with pytest.raises(RuntimeError, match=r"ten_late \(model\): cycle 3 "):
+        loop.finite_or_fail([1e-9, 2e-9, bad, 4e-9], "ten_late (model)")
+
+
+def test_case_names_carry_ratio_and_sign():
+    assert loop.case_tag(16, 6e-9) == "n16_p6"
+    assert loop.case_tag(20, -12e-9) == "n20_m12"

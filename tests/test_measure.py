@@ -150,6 +150,137 @@ def test_drift_of_a_ramp():
     assert measure.drift(times, errors[::-1], 0.5e-6) == pytest.approx(10e-12, rel=1e-6)
 
 
+# ----------------------------------------------------------------------------
+# Settling test
+# ----------------------------------------------------------------------------
+
+SETTLE_TIMES = np.arange(601) * 20e-9          # 12 us of reference cycles
+DRIFT_WINDOW = 0.5e-6
+DEVIATION_WINDOW = 2e-6
+SETTLE_LIMIT = 5e-12
+
+
+def centred(window):
+    """Time from the middle of the last `window` seconds of the run."""
+    return SETTLE_TIMES - (SETTLE_TIMES[-1] - window / 2)
+
+
+@pytest.mark.parametrize("window", [DRIFT_WINDOW, DEVIATION_WINDOW])
+def test_parabola_with_no_slope_fails(window):
+    errors = 20e-12 * (centred(window) / 1e-6) ** 2
+    drift, spread, settled = measure.settles(SETTLE_TIMES, errors, DRIFT_WINDOW,
+                                             DEVIATION_WINDOW, SETTLE_LIMIT)
+    assert not settled
+    assert spread > SETTLE_LIMIT
+    if window == DRIFT_WINDOW:
+        assert drift < 1e-15
+
+
+def test_slow_sine_with_no_slope_fails():
+    errors = 20e-12 * np.cos(2 * np.pi * centred(DRIFT_WINDOW) / 4e-6)
+    drift, spread, settled = measure.settles(SETTLE_TIMES, errors, DRIFT_WINDOW,
+                                             DEVIATION_WINDOW, SETTLE_LIMIT)
+    assert drift < 1e-15
+    assert spread > SETTLE_LIMIT
+    assert not settled
+
+
+def test_flat_run_with_small_noise_settles():
+    noise = np.random.default_rng(7).normal(0.0, 0.5e-12, SETTLE_TIMES.size)
+    drift, spread, settled = measure.settles(SETTLE_TIMES, 12e-12 + noise, DRIFT_WINDOW,
+                                             DEVIATION_WINDOW, SETTLE_LIMIT)
+    assert settled
+    assert spread < 2.5e-12
+
+
+def test_deviation_of_a_step_is_half_its_height():
+    errors = np.where(SETTLE_TIMES < SETTLE_TIMES[-1] - 1e-6 + 1e-12, 0.0, 10e-12)
+    assert measure.deviation(SETTLE_TIMES, errors, 2e-6 - 10e-9) == pytest.approx(5e-12, rel=0.02)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_deviation_finds_an_outlier_of_either_sign(sign):
+    errors = np.full(SETTLE_TIMES.size, 3e-12)
+    errors[-40] += sign * 8e-12
+    assert measure.deviation(SETTLE_TIMES, errors, DEVIATION_WINDOW) == pytest.approx(8e-12, rel=0.02)
+    assert measure.deviation(SETTLE_TIMES, errors[::-1], 12e-6) == pytest.approx(8e-12, rel=0.02)
+
+
+def test_deviation_refuses_a_short_or_garbled_run():
+    with pytest.raises(measure.MeasureError):
+        measure.deviation(SETTLE_TIMES[:50], np.zeros(50), DEVIATION_WINDOW)
+    errors = np.zeros(SETTLE_TIMES.size)
+    errors[-3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.deviation(SETTLE_TIMES, errors, DEVIATION_WINDOW)
+    with pytest.raises(measure.MeasureError):
+        measure.deviation(SETTLE_TIMES, np.zeros(10), DEVIATION_WINDOW)
+
+
+# ----------------------------------------------------------------------------
+# Large phase errors: tracking and PFD widths
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("error", [12e-9, -12e-9, 6e-9, -6e-9])
+def test_tracked_errors_keep_errors_beyond_half_a_period(error):
+    ref = np.arange(1, 8) * 20e-9
+    fb = np.arange(0, 10) * 20e-9 + (error % 20e-9)
+    tracked = measure.tracked_errors(ref, fb, error)
+    assert tracked == pytest.approx(np.full(ref.size, error), abs=1e-15)
+
+
+def test_tracked_errors_follow_a_slip():
+    ref = np.arange(1, 12) * 20e-9
+    errors = 12e-9 + np.arange(ref.size) * 1.5e-9      # 12 ns to 27 ns late
+    tracked = measure.tracked_errors(ref, ref + errors, 12e-9)
+    assert tracked == pytest.approx(errors, abs=1e-15)
+    assert tracked[-1] > 20e-9
+
+
+def test_tracked_errors_need_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.tracked_errors([20e-9], [], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.tracked_errors([20e-9, float("nan")], [21e-9], 0.0)
+
+
+def test_pulse_widths_from_area():
+    time = np.linspace(0.0, 40e-9, 4001)
+    value = np.where((time >= 5e-9) & (time < 8e-9), 1.8, 0.0)
+    value += np.where((time >= 25e-9) & (time < 26e-9), 1.8, 0.0)
+    widths = measure.pulse_widths(time, value, 1.8, [(0.0, 20e-9), (20e-9, 40e-9)])
+    assert widths == pytest.approx([3e-9, 1e-9], rel=0.01)
+    assert measure.pulse_widths(time, value, 0.9, [(0.0, 20e-9)]) == pytest.approx([6e-9], rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_widths(time, value, 1.8, [(30e-9, 50e-9)])
+
+
+def test_widths_that_follow_the_errors_pass():
+    errors = np.array([6e-9, -6e-9, 12e-9, -12e-9, 0.05e-9])
+    up = np.array([6.3e-9, 0.3e-9, 12.3e-9, 0.3e-9, 0.35e-9])
+    down = np.array([0.3e-9, 6.3e-9, 0.3e-9, 12.3e-9, 0.3e-9])
+    assert measure.widths_follow_errors(errors, up, down, 0.1, 0.5e-9, 1.5e-9) == []
+
+
+def test_swapped_or_held_outputs_fail():
+    errors = np.array([6e-9, -6e-9, 12e-9])
+    up = np.array([6.3e-9, 0.3e-9, 12.3e-9])
+    down = np.array([0.3e-9, 6.3e-9, 0.3e-9])
+    assert measure.widths_follow_errors(errors, down, up, 0.1, 0.5e-9, 1.5e-9) == [0, 1, 2]
+    held = down.copy()
+    held[2] = 16e-9
+    assert measure.widths_follow_errors(errors, up, held, 0.1, 0.5e-9, 1.5e-9) == [2]
+    doubled = up * 2
+    assert measure.widths_follow_errors(errors, doubled, down, 0.1, 0.5e-9, 1.5e-9) == [0, 2]
+
+
+def test_widths_need_equal_finite_sequences():
+    with pytest.raises(measure.MeasureError):
+        measure.widths_follow_errors([1e-9], [1e-9, 0.0], [0.0], 0.1, 0.5e-9, 1.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.widths_follow_errors([float("nan")], [1e-9], [0.0], 0.1, 0.5e-9, 1.5e-9)
+
+
 def test_time_average_weights_by_time():
     assert measure.time_average([0.0, 1.0, 3.0], [2.0, 2.0, 2.0]) == pytest.approx(2.0)
     assert measure.time_average([0.0, 1.0, 3.0], [0.0, 2.0, 2.0]) == pytest.approx(5.0 / 3.0)

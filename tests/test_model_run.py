@@ -379,3 +379,22 @@ def test_paired_errors_keep_an_early_step_and_mark_missing_edges():
 def test_paired_errors_without_following_edges_are_all_missing():
     errors = model_run.paired_errors(np.array([20e-9, 40e-9]), np.array([-5e-9, 5e-9]), 20e-9)
     assert errors.shape == (2,) and np.all(np.isnan(errors))
+
+
+# ----------------------------------------------------------------------------
+# Coarse margin at the lock point
+# ----------------------------------------------------------------------------
+
+def test_coarse_margin_falls_as_the_local_koc_rises():
+    values = model_run.read_params(TYPICAL)
+    chord = model_run.gains(values)["koc"]
+    table = model_run.coarse_margin(values)
+    assert model_run.coarse_margin(values, chord) == pytest.approx(table, rel=1e-9)
+    assert model_run.coarse_margin(values, 1.15 * chord) == pytest.approx(table / 1.15, rel=1e-9)
+    assert model_run.coarse_margin(values, 0.5 * chord) == pytest.approx(2 * table, rel=1e-9)
+
+
+@pytest.mark.parametrize("koc", [0.0, -3e9, float("nan")])
+def test_coarse_margin_refuses_a_bad_koc(koc):
+    with pytest.raises(model_run.ModelError):
+        model_run.coarse_margin(model_run.read_params(TYPICAL), koc)

@@ -403,3 +403,35 @@ def test_scaled_parameters_carry_the_scale(tmp_path):
     read = model_run.read_params(path)
     assert read["fscale"] == pytest.approx(0.45)
     assert read["fband_0_0"] == pytest.approx(values["fband_0_0"])
+
+
+# ----------------------------------------------------------------------------
+# Lock-point gains
+# ----------------------------------------------------------------------------
+
+LOCK = {"divide": 20, "band": 5, "vc": 0.9065, "koc": 4.342e9}
+
+
+def test_lock_gains_round_trip(tmp_path):
+    path = tmp_path / "lock.params"
+    params.write_lock(LOCK, path, "tt")
+    assert params.read_lock(path) == pytest.approx(LOCK)
+
+
+@pytest.mark.parametrize("text", [
+    "divide 20\nband 5\nvc 0.9\n",
+    "divide 20\nband 5\nvc 0.9\nkoc four\n",
+    "divide 20\nband 5\nvc 0.9\nkoc 4e9\nkoc 4e9\n",
+    "divide 20\nband 5\nvc 0.9\nkoc -4e9\n",
+    "divide 20 band 5\nvc 0.9\nkoc 4e9\n",
+], ids=["missing", "garbled", "repeated", "negative", "two on a line"])
+def test_bad_lock_gains_fail(tmp_path, text):
+    path = tmp_path / "lock.params"
+    path.write_text(text)
+    with pytest.raises(params.ParamsError):
+        params.read_lock(path)
+
+
+def test_missing_lock_file_fails(tmp_path):
+    with pytest.raises(params.ParamsError):
+        params.read_lock(tmp_path / "absent.params")

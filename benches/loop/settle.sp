@@ -14,7 +14,7 @@ vsup    vdd      0  {vdd}
 ven     en       0  {vdd}
 vcpen   cpen     0  @CPEN@
 vpre    preset   0  0
-vrefclk ref_src  0  pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+vrefclk ref_src  0  pulse(0 {vdd} @REFDELAY@ 100p 100p 9.9n 20n)
 rref    ref_src  ref  100
 
 * ----------------------------------------------------------------------------
@@ -46,6 +46,6 @@ rfb     fb_src fb  100
 .tran 20p @STOP@ 0 @MAXSTEP@
 .control
 run
-wrdata @OUT@ v(ref) v(fb) v(vctrl) v(vc) v(vc_int) v(c2) v(cp_out) v(xscint.vg) v(xscint.xsw.en1) v(xscint.xsw.en2) v(xscint.xsw.en3)
+wrdata @OUT@ v(ref) v(fb) v(vctrl) v(vc) v(vc_int) v(c2) v(cp_out) v(xscint.vg) v(xscint.xsw.en1) v(xscint.xsw.en2) v(xscint.xsw.en3) v(up) v(dn)
 .endc
 .end
