@@ -285,6 +285,7 @@ class Bench:
                     divide=DIVIDE, ref_delay=0.0):
         ic = self.preset_state(vc0, vg)
         ic.update({node: level * self.vdd for node, level in DECISIONS_CLEAR})
+        ic.update({node: self.vdd for node in PFD_IDLE})
         return self.simulate("settle.sp", name, dict(
             F0=divide * FREF, FLOCK=divide * FREF, KOF=kof, KOC=koc, VCTRL0=self.vref, VC0=vc0,
             N=divide, FREF=FREF, PHASE0=phase * FREF, REFDELAY=ref_delay,
