@@ -661,7 +661,7 @@ def main():
     # The model's parameters are measured beside the transistor runs
     side = ThreadPoolExecutor(max_workers=2)
     parameters = side.submit(model_parameters, bench)
-    cases = side.submit(large_error_cases, bench, (band, vc0, kof, koc)) \
+    large_cases = side.submit(large_error_cases, bench, (band, vc0, kof, koc)) \
         if bench.corner == "tt" else None
 
     # Settling run, fitted oscillator and divider
@@ -781,8 +781,8 @@ def main():
 
     # Model from the same states and reference edges
     params_path = parameters.result()
-    if cases is not None:
-        cases.result()
+    if large_cases is not None:
+        large_cases.result()
     side.shutdown()
     model_comparison(bench, params_path, band, (times, errors, start), steps)
     log(f"bench took {(time.monotonic() - started) / 60:.1f} min")
