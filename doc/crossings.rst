@@ -343,8 +343,15 @@ with parameters measured on the schematic at the crossing).
      - locked in every case
 
 At ``ss_cold`` the bench stops while it measures the V_ctrl table. Four runs of the
-table gave 19 or 20 rising edges where 21 are needed. The oscillator deck sets each
-run's length from a guess of its frequency, and five tries did not bring the guess close
-enough at those points; the cause was not looked into further. The bench fails with that
-message rather than print a figure. It is listed in ``signoff/pending`` under
-``crossings``.
+table gave 19 or 20 rising edges where 21 are needed, and the run of commit 2396b9b,
+with chgtol = 1e-16 C, stops at the same place with 20. Read edge by edge, the table's
+runs on band 0 in that run show two things. With V_ctrl at 0.8 V and V_C at
+V_ref - 150 mV (0.705 V), and with V_ctrl at 0.4 V and V_C at 0.780 V, the ring runs
+steadily (4.31 and 3.62 ns) but gives its first edge only 15 and 10 ns into the run, so
+a run of the length guessed from its frequency ends one edge short. With V_ctrl at 0.7 V and V_C at 0.705 V the periods
+alternate between about 3.5 and 5.7 ns, and at 0.6 V and below the rising edges come
+2 to 23 ns apart in no steady pattern, so no run of any length gives one frequency
+there. That corner of the table lies far from any lock point, but the model reads the
+table there, so the bench fails with that message rather than print a figure. What makes
+the ring's output irregular there has not been looked into. It is listed in
+``signoff/pending`` under ``crossings``.

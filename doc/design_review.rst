@@ -237,29 +237,40 @@ the loop at every corner. A row whose fix has not been built says so in its last
      - The settling test fits a line, so a hump or a slow ring passes it, and the static
        phase row judges the fitted-oscillator run alone.
      - major
-     - Not in the product yet. The deviation test over the last 2 us and the static phase
-       of ``ten_locked`` wait for the charge tolerance of row 27, without which the
-       settling run's plateaus alone would fail them.
-     - None yet; the settling test in CI still fits a line.
+     - The settling test also takes the largest deviation of the phase error from its
+       mean over the last 2 us, under the same 5 ps; a parabola and a 4 us sine of 20 ps,
+       each flat over the slope window, fail it. Static phase is printed from the settling
+       run and from the mean of ``ten_locked``, and the row holds both: 8.9 and 15.7,
+       17.6 and 61.1, 2.3 and 13.9 ps at tt, ss and ff (``signoff sim`` on commit 2396b9b,
+       schematic).
+     - ``loop`` bench ``settle_deviation_ps`` (inside ``locked``) and both
+       ``static_phase_ps`` at tt, ss and ff; known-answer tests of the settling test in
+       ``tests/test_measure.py``.
    * - 27
      - At the default charge tolerance the PFD held DN on through whole cycles in a
        settling run from a larger phase error, and the loop slipped a cycle that the
        circuit does not slip. The model comparison stopped on a value that was not finite.
      - major
-     - The pfd bench sweeps the PFD and pump over offsets of both signs from 0.03 to 18 ns
-       at 0.5, 0.9 and 1.3 V, three cycles each, and counts the cycles off their charge.
-       The rest is not in the product yet. chgtol = 1e-16 C raises the first microsecond
-       of the tt settling deck from 6270 to 15466 time points and from 32103 to 74323
-       Newton iterations (ngspice's own counts). Scaled by the 2.3 times as many
-       iterations, the settling runs of the e968e06 CI run would take 30 to 35 minutes and
-       CI more than its 60 minutes, so the loop bench must be shortened first.
-     - ``pfd`` bench ``sweep_faults`` at tt, ss and ff, at the default charge tolerance
-       for now; the larger-error settling runs are not built.
+     - chgtol = 1e-16 C is set once in the sign-off configuration's simulator options, so
+       every run uses it. The pfd bench sweeps the PFD and pump over offsets of both signs
+       from 0.03 to 18 ns at 0.5, 0.9 and 1.3 V, three cycles each, and counts the cycles
+       off their charge (5, 3 and 7 of 126 with chgtol, all long UP pulses at 0.5 V; no
+       held pulse or missed edge). The loop bench runs the settling deck at tt from +6,
+       -6, +12 and -12 ns at N = 16 and 20 and judges each case's first five UP and DN
+       widths against its phase error: all eight pass on commit 2396b9b. The model
+       comparison names the run and cycle of a value that is not finite and fails.
+     - ``pfd`` bench ``sweep_faults`` at tt, ss and ff (pending); ``loop`` bench
+       ``large_error_failures`` at tt (row ``large_error_settling``); unit tests of the
+       comparison's finite check.
    * - 28
      - Records quoted CI and loop times and a Kof spread that no run had given, and the
        coarse margin reads Koc as a chord of 75 mV table steps.
      - minor
-     - The README, ``doc/loop.rst`` and ``signoff/pending`` quote the times of the
-       clean-clone CI run of commit e968e06, and row 22 the ``vco`` bench's Kof ratio from
-       the same run. Koc at the lock point is not built yet.
-     - Clean-clone CI log of commit e968e06 against the README and ``signoff/pending``.
+     - The README, ``doc/loop.rst`` and ``signoff/pending`` quote the runs that they
+       name: CI times from clean-clone runs on an otherwise idle machine, other figures
+       from named ``signoff sim`` runs, and times from shared machines only as such. The
+       coarse margin takes Koc from chain runs 10 mV either side of the lock point: 4.00,
+       3.49 and 4.87 at tt, ss and ff (model bench, commit 2396b9b). ``make crossings`` also
+       runs the model bench at ss and -40 C and at ff, 125 C and 1.71 V.
+     - Model bench ``coarse_margin``; the clean-clone CI log of the commit that carries
+       these records, against the README and ``signoff/pending``.

@@ -344,10 +344,18 @@ them.
    chgtol = 1e-16 C from the same start, has no plateaus. Its phase error swings smoothly
    from +20 ps at 4.5 us to -26 ps at 9 us and is back at -17 ps at 11.5 us, and the
    drift over windows ending at 11, 11.5 and 12 us reads 2.2, 2.1 and 1.6 ps, where the
-   default reads 11.1, 22.5 and 0.7 ps. It took 2.4 times as many time points. The
-   project's simulator options still use the default, because the change moves every
-   bench's figures and doubles the settling run, and the corners have not yet been rerun
-   with it.
+   default reads 11.1, 22.5 and 0.7 ps. It took 2.4 times as many time points.
+   chgtol = 1e-16 C is now set once, in the sign-off configuration's simulator options,
+   for every run. Every block bench, the model bench and the loop bench were rerun with
+   it at tt, ss and ff on commit 2396b9b (Closed-loop bench, section 3).
+
+7.8 Larger-error settling case read as a slip
+   The settling deck from -6 ns (fb early) at N = 16 and 20 read its first cycle as a
+   +13 ns error and ended 20 ns away, a slip of a whole cycle. The deck started with fb
+   high, and the operating point then left the PFD's UP latch set, so the pump ran UP
+   from time zero through the first reference edge. The transistors were not at fault:
+   the whole-loop runs already start with both latches released (note 7.5). The
+   settling deck now starts the same way, and both -6 ns cases pass.
 
 8. Logic and model
 ------------------

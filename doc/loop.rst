@@ -170,9 +170,11 @@ notes 7.1 and 7.2 of the design failures.
 ----------
 
 The figures below come from the loop bench run by ``signoff sim`` at tt, ss and ff on
-commit 67f55e8 (schematic, estimated wire loads), with the integrator amplifier of
-Design failures, note 6.7 (third attempt). The loop locks at every corner, and the model
-follows the settling run and both step runs within 20%.
+commit 2396b9b (schematic, estimated wire loads), the first runs with the charge
+tolerance chgtol = 1e-16 C that the sign-off configuration now sets for every
+simulation (Design failures, note 7.7). The loop locks at every corner, the settling
+test with its deviation window passes at every corner, every larger-error case passes at
+tt, and the model follows the settling run and both step runs within 13%.
 
 .. list-table::
    :header-rows: 1
@@ -188,99 +190,108 @@ follows the settling run and both step runs within 20%.
      - 10, 0.9475
    * - Kof, Koc (MHz/V)
      - 187, 4342
-     - 236, 4545
-     - 152, 4047
+     - 236, 4546
+     - 152, 4048
    * - ``integrator_offset_mv``
      - 0.35
-     - 0.41
-     - 0.30
-   * - ``settle_drift_ps``, ``static_phase_ps``
-     - 0.15, 12.6
-     - 1.05, 17.0
-     - 0.08, 0.5
+     - 0.46
+     - 0.27
+   * - ``settle_drift_ps``, ``settle_deviation_ps``
+     - 0.14, 0.39
+     - 1.23, 3.35
+     - 0.15, 0.43
+   * - ``static_phase_ps`` from ``settle``, from ``ten_locked``
+     - 8.9, 15.7
+     - 17.6, 61.1
+     - 2.3, 13.9
    * - ``settle_cs_max``, ``settle_cs_extra_cycles``
      - 1, 0
      - 1, 0
      - 1, 0
    * - counts per cycle in ``ten_locked``, ``frequency_error_pct``
-     - 20 in all ten, -0.010
-     - 20 in all ten, -0.004
-     - 20 in all ten, -0.006
+     - 20 in all ten, -0.011
+     - 20 in all ten, -0.019
+     - 20 in all ten, -0.005
    * - ``locked_phase_ps``, ``locked_drift_ps``
-     - 18, 21
-     - 90, 6.6
-     - 21, 10.5
+     - 22, 21.6
+     - 72, 28.4
+     - 17, 8.8
    * - ``power_mw``, ``spur_dbc``
-     - 5.19, -81.4
-     - 3.87, -72.9
-     - 7.21, -75.5
+     - 5.19, -80.8
+     - 3.87, -74.1
+     - 7.21, -72.4
    * - step runs, largest Cs and mismatches
      - 7 Cs and none, both ways
      - 7 Cs and none, both ways
      - 7 Cs and none, both ways
    * - ``model_error_pct`` (settle, late, early)
-     - 14.7, 7.4, 3.9
-     - 16.6, 7.4, 6.4
-     - 17.4, 2.4, 2.3
+     - 10.5, 7.4, 3.9
+     - 8.2, 7.4, 6.4
+     - 12.6, 2.3, 2.3
    * - ``model_cs_mismatches``
-     - 5 of 20 cycles
+     - 4 of 20 cycles
      - 8 of 20 cycles
-     - 2 of 20 cycles
+     - 1 of 20 cycles
+   * - ``large_error_failures``
+     - 0 of 8
+     -
+     -
 
-Against the clean-clone CI run of commit 754f407, with the former amplifier and the same
-delay cell, the integrator offset fell from 0.48, 0.53 and 0.47 mV to 0.35, 0.41 and
-0.30 mV at tt, ss and ff, the power at tt rose from 5.16 to 5.19 mW, and the model's
-agreement with the settling run moved from 14.4, 16.9 and 17.3% to 14.7, 16.6 and 17.4%.
-Against the runs of commit f62cf57, before the delay cell changed, the static phase at
-ff fell from 16.4 to 0.5 ps. The drift test's reading depends on where its window falls
-(below), so the ff static phase is not a sign that the offset has gone. The new delay
-cell adds about 80 devices to every deck that holds the integrator. The three runs
-above shared the machine with each other and with other simulations, so their times are
-not records. The clean-clone CI run of commit e968e06, with the same netlists, printed the
-same loop figures to their last digit.
+The larger-error cases at tt (N = 16 on band 7 at V_C 0.8971 V, Kof 163 and Koc
+3703 MHz/V; N = 20 on the preset above) give UP-minus-DN widths within 0.4 ns of each
+cycle's phase error in all five cycles logged, the other output at its 0.29 to 0.31 ns
+reset pulse, and no slip. The phase error after 2 us is -84 and 169 ps from +6 and
+-6 ns, and -217 and 350 ps from +12 and -12 ns at N = 16; -154, 192, -251 and 397 ps at
+N = 20. With fb early the first cycle reads -6.05 and -12.03 ns against DN widths of
+6.33 and 12.59 ns (the DN width includes the reset pulse).
 
-In lock the phase error of the settling run does not rest on one value. At ss (commit
-a0def55) it held near +25 ps from 3.8 to 6.6 us, fell to -19 ps between 8.2 and 9.4 us
-and returned to +20 ps near 10.7 us, with V_ctrl moving by less than 1 mV, so the drift
-test depends on where its 0.5 us window falls. The moves stay within 50 ps, against 150
-ps for the static phase row. The cause is numerical. The PFD bench, rerun at ss with
-the fb offset stepped by 5 ps from -40 to +40 ps, gives a width difference that jumps by
-up to 25 ps between neighbouring offsets at ngspice's default charge tolerance (chgtol
-1e-14 C, against gate charges of a few femtocoulombs), and a straight line of 1.07 ps per
-ps with chgtol at 1e-16 C, at about the same run time. The settling run's wider steps
-would let the PFD's pulse widths, and with them the loop's charge balance, move with the
-time-step pattern. The ss settling run repeated with chgtol at 1e-16 C has no plateaus
-and passes the drift test with windows ending at 11, 11.5 and 12 us, at 2.4 times the
-time points
-(Design failures, note 7.7). The simulator options are not yet changed, so every figure
-here is at the default tolerance.
+Against the runs of commit 67f55e8 at the default charge tolerance, with the same
+netlists, the settling run's static phase moved from 12.6, 17.0 and 0.5 ps to 8.9, 17.6
+and 2.3 ps, the model's agreement with the settling run from 14.7, 16.6 and 17.4% to
+10.5, 8.2 and 12.6%, and the ff spur from -75.5 to -72.4 dBc; the ten-cycle runs' counts,
+power and V_ctrl moves of the step runs are within 1% of their earlier values. The settling
+runs took 34.4, 33.5 and 34.2 minutes and the bench 50.2, 48.0 and 52.5 minutes, with
+the three corners, the model bench at three corners and every block bench at three
+corners sharing the cores, so these times are not records.
 
-The phase errors of ``ten_locked`` differ from the settling run's static phase by up to
-75 ps, because the divider and oscillator there are on transistors.
+The ten-cycle runs' static phase exceeds the settling run's, by 7 ps at tt and 44 ps at
+ss: the divider and oscillator are on transistors there, and at ss the phase error of
+``ten_locked`` rises from 33 to 72 ps over its first eight edges and then holds near 71 ps, so the
+whole transistor loop settles about 40 ps from where the fitted one does. Both stay well
+under the 150 ps of the static phase row.
 
-In these runs the early step at ff printed ``step_early_corrects = 0``, although its
-phase error shrank from -14.0 to -2.0 ns with the right sign. The bench read V_ctrl's move
-from the step's first reference edge, which an early step's first DN pulse precedes, and
-at ff V_ctrl had recovered by the end of the run to 2.2 mV above that point after falling
-from 943 to 295 mV. The move is now read from 1 ns before the step's first pulse
-(Design failures, note 9.2). Read that way from the same waveforms, the late and early
-steps move V_ctrl by 182 and -229 mV at tt, 180 and -206 mV at ss, and 207 and -266 mV
-at ff, and both steps correct at every corner.
+Before the settling deck started with both PFD latches released, the -6 ns cases read
+their first cycle as +13 ns and slipped a whole cycle (Design failures, note 7.8).
 
-The model's lock V_C lies 0.7 to 1.2 mV above the transistors' (printed by the bench).
-In the step runs the model leaves 7 Cs one or two cycles earlier than the transistors,
-which accounts for most of its error there.
+In the runs of commit f62cf57 the early step at ff printed ``step_early_corrects = 0``,
+although its phase error shrank from -14.0 to -2.0 ns with the right sign. The bench
+read V_ctrl's move from the step's first reference edge, which an early step's first DN
+pulse precedes. The move is now read from 1 ns before the step's first pulse (Design
+failures, note 9.2). In the runs above the late and early steps move V_ctrl by 182 and
+-229 mV at tt, 179 and -207 mV at ss, and 206 and -264 mV at ff.
+
+The model's lock V_C lies 1.2 mV above the transistors' at tt, 0.3 mV below at ss and
+0.7 mV above at ff (printed by the bench). In the step runs the model leaves 7 Cs one to
+three cycles earlier than the transistors, which accounts for most of its error there.
+
+4. CPU time
+-----------
 
 The bench measures the model's whole parameter set beside its transistor runs, although
 the comparison needs only the preset band, and the 12 us settling run, the pilot and the
 ten-cycle runs follow one another. On an otherwise idle machine it took 7 minutes a
 corner in the clean-clone CI run of commit 7ab1bc2 (Design review of the Cuplin plan,
 review of the loop at every corner), and 25.1, 23.6 and 27.3 minutes at tt, ss and ff in
-that of commit e968e06, whose settling runs took 13.9, 13.0 and 15.0 minutes while the
-other benches of the run shared the cores.
+that of commit e968e06, at the default charge tolerance, whose settling runs took 13.9,
+13.0 and 15.0 minutes while the other benches of the run shared the cores. The first
+microsecond of the tt settling deck needs 6270 time points and 32103 Newton iterations at
+the default charge tolerance and 15466 and 74323 with chgtol = 1e-16 C (ngspice's own
+counts).
 
-Earlier runs and the failures met in them are notes 7.1 to 7.6 and 8.7 of the design
-failures. The full transistor settling run (``make loop-full``) has not been run to its
-end. In the clean-clone CI run of commit 7ab1bc2 on an otherwise idle machine the pilot
-projected it at 42 to 46 minutes a corner (same review), and in that of commit e968e06 at
-248, 250 and 226 minutes at tt, ss and ff.
+The full transistor settling run (``make loop-full``) has not been run. In the clean-clone
+CI run of commit 7ab1bc2 on an otherwise idle machine the pilot projected it at 42 to 46
+minutes a corner (same review), in that of commit e968e06 at 248, 250 and 226 minutes at
+tt, ss and ff, and in the runs of commit 2396b9b above, with chgtol = 1e-16 C and the
+cores shared, at 376, 296 and 485 minutes. A working session here lasts 300 minutes and
+its processes end with it, so a run of that length cannot be started and finished in one,
+and the make target has not been started.

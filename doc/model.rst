@@ -61,7 +61,8 @@ minutes a corner on two cores. The measurements are listed below.
      - bias block
 
 The model's fine gain at the lock points for N = 16 and 20 is checked in every run
-against chain runs on the transistors. The two agreed within 8.5% at tt, ss and ff.
+against chain runs on the transistors. The two agreed within 1.7% at tt, ss and ff in the
+runs of commit 2396b9b (within 8.5% in earlier runs).
 
 3. Benches
 ----------
@@ -83,10 +84,11 @@ The ``logic`` bench runs the logic's self-checking testbench around the model on
 4. Records
 ----------
 
-The figures below come from the model bench of the clean-clone CI run of commit 754f407
-(model with parameters measured on the schematic); ``signoff sim`` of the model bench at
-tt, ss and ff on commit 67f55e8, with the present integrator amplifier, printed the same
-figures to their last digit. Each bandwidth and peaking is measured
+The figures below come from the model bench run by ``signoff sim`` at tt, ss and ff on
+commit 2396b9b (model with parameters measured on the schematic), the first with the
+charge tolerance chgtol = 1e-16 C for every simulation. Against the clean-clone CI run
+of commit 754f407 at the default tolerance only the coarse margin moved, because it now
+takes Koc as the slope at the lock point (below). Each bandwidth and peaking is measured
 on the model at the band of its own N. Against the runs of commit f62cf57, before the
 delay cell was redesigned (Design failures, note 6.6), only the relock times and the
 measured delays moved.
@@ -102,7 +104,11 @@ measured delays moved.
    * - band for 1.0 GHz, Kof and Koc at N = 20 (MHz/V)
      - 5, 187, 3767
      - 2, 240, 4310
-     - 10, 151, 3572
+     - 10, 151, 3573
+   * - Koc at the lock point, N = 20 (MHz/V)
+     - 4329
+     - 4557
+     - 4039
    * - bandwidth, N = 16 to 20 (MHz)
      - 2.22, 2.33, 2.01, 2.27, 2.00
      - 1.92, 2.36, 2.07, 1.86, 2.16
@@ -119,10 +125,10 @@ measured delays moved.
      - 2.40
      - 5.22
      - 0.72
-   * - coarse margin
-     - 4.59
-     - 3.69
-     - 5.50
+   * - coarse margin, Koc at the lock point
+     - 4.00
+     - 3.49
+     - 4.87
    * - damping with 1, 3, 5, 7 Cs
      - 0.93, 0.37, 0.19, 0.09
      - 0.79, 0.31, 0.14, 0.05
@@ -141,6 +147,10 @@ measured delays moved.
      - locked, locked
 
 The bandwidth over every N and corner spans 1.86 to 2.36 MHz, a spread of 1.27 to 1.
+The coarse margin takes Koc from two chain runs 10 mV either side of the lock V_C at
+N = 20, on the transistors (``lock.params``, written by ``scripts/params.py``). The band
+table's 75 mV steps read Koc as a chord 13%, 5% and 12% below that slope at tt, ss and ff,
+and gave margins of 4.59, 3.69 and 5.50 in the clean-clone CI run of commit 754f407.
 The linear loop response from the same parameters agrees with the model's within 1%.
 Relock at ss, 5.22 us, misses the 5 us stretch goal, which it met at 4.98 us with the
 old delay cell (commit f62cf57). N = 18 and 19 share band 3 there, so the coarse loop

@@ -57,14 +57,12 @@ Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
-The table below comes from the clean-clone CI run of commit e968e06 (`signoff run`: the
-vco, duty, dly, ota, model and loop benches at each corner, twenty mismatch samples of
-the duty bench at tt, and the logic bench on the typical parameters). The bias, pump,
-filter, prescaler and divider rows, which became rows after that run, come from their
-benches run by `signoff sim` at tt, ss and ff on commit bfa5f63, the PFD and pump rows
-from the pfd bench on commit 0540821, and the clock,
-sampling capacitor, amplifier settling and flicker, and window comparator rows from the
-clkgen, scsw, ota and vcwin benches on commit 2fd9a5b.
+The table below comes from every block bench, the model bench and the loop bench run by
+`signoff sim` at tt, ss and ff on commit 2396b9b, the first runs with the charge tolerance
+chgtol = 1e-16 C that the sign-off configuration now sets for every simulation. The
+twenty mismatch samples of the duty bench and the logic bench's figures come from the
+clean-clone CI run of commit a9bc36b, at the default tolerance (the logic bench runs no
+transistor).
 Every figure comes from the schematic with estimated wire loads, and the loop-dynamics
 rows come from the model with parameters measured on the schematic at each corner.
 Nothing is extracted yet. A row that is not met or not measured has its reason in
@@ -78,17 +76,18 @@ Nothing is extracted yet. A row that is not met or not measured has its reason i
 | relock from 18 to 19, model (us) | at most 10 (stretch 5) | 2.40 | 5.22 | 0.72 | met, stretch missed at ss |
 | fine-loop bandwidth over N = 16 to 20, model (MHz) | 1.5 to 3 | 2.00 to 2.33 | 1.86 to 2.36 | 1.92 to 2.03 | met |
 | worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 0.99 | 0.88 | 1.21 | met |
-| coarse margin with Cs alone, model | at least 1 | 4.59 | 3.69 | 5.50 | met |
+| coarse margin with Cs alone, Koc at the lock point, model | at least 1 | 4.00 | 3.49 | 4.87 | met |
 | cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
 | closed loop locks, transistors | at least 1 | 1 | 1 | 1 | met |
-| static phase error (ps) | at most 150 | 12.6 | 17.0 | 0.5 | met |
-| model against transistors (%) | at most 20 | 14.7 | 16.6 | 17.4 | met |
+| static phase error, settling run; ten_locked (ps) | at most 150 | 8.9; 15.7 | 17.6; 61.1 | 2.3; 13.9 | met |
+| larger-error settling cases failing, of 8 (tt) | 0 | 0 | | | met |
+| model against transistors (%) | at most 20 | 10.5 | 8.2 | 12.6 | met |
 | power at 1.0 GHz, tt (mW) | at most 14 | 5.19 | | | met |
-| reference spur at ss, schematic until extraction (dBc) | at most -35 | | -72.9 | | met on the schematic |
+| reference spur at ss, schematic until extraction (dBc) | at most -35 | | -74.1 | | met on the schematic |
 | duty under mismatch, 20 samples at tt (%) | 47 to 53 | 49.2 to 50.5 | | | met |
 | duty at every corner (%) | 47 to 53 | 49.9 | 49.9 | 50.4 | met |
 | PFD minimum pulse (ps); width slope near zero over 1 ns | at least 150; 0.9 to 1.1 | 308; 1.03 | 433; 1.03 | 227; 1.02 | met |
-| pump charge slope near zero over 1 ns | 0.9 to 1.1 | 1.08 | 1.11 | 1.11 | missed at ss and ff |
+| pump charge slope near zero over 1 ns | 0.9 to 1.1 | 1.09 | 1.11 | 1.06 | missed at ss |
 | pump cycles off their charge, sweep of 126 cycles over 0.03 to 18 ns at 0.5, 0.9, 1.3 V | 0 | 5 | 3 | 7 | missed |
 | bias start-up from a 0 V ramp (us); V_ref pole (kHz) | at most 2.56; at most 200 | 0.85; 88.6 | 0.86; 76.9 | 0.84; 103 | met |
 | pump reference current times R2 (V) | 0.798 to 0.974 | 0.886 | 0.732 | 1.143 | missed at ss and ff |
@@ -103,7 +102,7 @@ Nothing is extracted yet. A row that is not met or not measured has its reason i
 | integrator amplifier flicker corner (MHz) | at most 1 | 0.105 | 0.074 | 0.148 | met |
 | 7 Cs step still to come when phi2 ends (%) | at most 1 | 0.55 | 0.11 | 0.93 | met |
 | non-overlap of phi1 and phi2 (ns) | at least 0.3 | 0.67 | 0.86 | 0.51 | met |
-| effective sampling capacitance, 3, 5 and 7 Cs states (Cs) | 2.85 to 3.15, 4.75 to 5.25, 6.65 to 7.35 | 2.97, 4.93, 6.89 to 6.90 | 2.93, 4.85, 6.77 | 3.00, 5.00, 7.00 | met |
+| effective sampling capacitance, 3, 5 and 7 Cs states (Cs) | 2.85 to 3.15, 4.75 to 5.25, 6.65 to 7.35 | 2.97, 4.94, 6.90 to 6.91 | 2.93, 4.85, 6.76 | 3.00 to 3.01, 4.99 to 5.01, 6.99 to 7.00 | met |
 | cycles in which an extra capacitor samples or dumps alone | 0 | 0 | 0 | 0 | met |
 | window comparator resolution (mV); kickback (fC) | at most 10; at most 50 | 1; 0.88 | 1; 0.81 | 1; 0.92 | met |
 | jitter from the noise budget (ps) | at most 12 (stretch 10) | | | | not built |
@@ -112,8 +111,9 @@ Nothing is extracted yet. A row that is not met or not measured has its reason i
 
 The loop bench's own figures at each corner are recorded in `doc/loop.rst`, and the
 model bench's in `doc/model.rst`. The loop locks at every corner from the preset with a
-2 ns phase error, and the model follows its settling run and both 14 ns step runs within
-20% (17.4% at ff, on the settling run). The ring's loads, band unit and pump
+2 ns phase error, settles from +-6 and +-12 ns at N = 16 and 20 at tt with PFD widths
+that follow the phase error, and the model follows its settling run and both 14 ns step
+runs within 13% (12.6% at ff, on the settling run). The ring's loads, band unit and pump
 mirror were resized so that the coarse tails stay saturated near V_ref (Design failures,
 note 1.7), which brought the bandwidth at ss, N = 19 from 1.43 MHz into its row and
 raised the power at tt from 4.72 to 5.13 mW (runs of commit f62cf57). The width delays
@@ -137,11 +137,16 @@ review of the loop at every corner). The clean-clone run of commit e968e06, with
 present delay cell and integrator amplifier, took 41 minutes 40 seconds on an otherwise
 idle machine: the sign-off run's rows 1938 s and its fault checks 516 s. Its loop bench
 took 25.1, 23.6 and 27.3 minutes at tt, ss and ff, of which the settling run took 13.9,
-13.0 and 15.0 minutes. The run of commit f8a5d55, with the former amplifier, had taken 26
-minutes 51 seconds. The first microsecond of the tt settling deck needs 6236 time points
-and 31584 Newton iterations with the former amplifier and 6270 and 32103 with the present
-one (ngspice's own counts), so the amplifier does not explain the difference, whose cause
-has not been found.
+13.0 and 15.0 minutes. That of commit a9bc36b took 41 minutes 15 seconds. Both ran at
+the default charge tolerance. The run of commit f8a5d55, with the former amplifier, had
+taken 26 minutes 51 seconds. The first microsecond of the tt settling deck needs 6236 time
+points and 31584 Newton iterations with the former amplifier and 6270 and 32103 with the
+present one (ngspice's own counts), so the amplifier does not explain the difference,
+whose cause has not been found. chgtol = 1e-16 C raises the same microsecond to 15466 time
+points and 74323 iterations; with it the settling runs of commit 2396b9b took 33.5 to
+34.4 minutes while other benches shared the cores; no clean-clone run with it has been
+timed yet. All simulations use chgtol = 1e-16 C, set once in the `[spice]`
+options of `signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
 `make benches`).
 
@@ -151,8 +156,10 @@ and is run on signals with known answers by `tests/test_deck_measures.py`.
 then bandwidth, peaking, relock, coarse margin and cold start on the model). `make linear`
 gives the loop's bandwidth and peaking from the block benches by linear analysis, and
 `make loop-full` runs the whole transistor loop through its settling; it has not been
-run to its end on the present design, and no projection of its length from an otherwise
-idle machine has been recorded since the delay cell changed. `CORNER=ss` or `CORNER=ff`
+run on the present design. The loop bench's pilot projected it at 248 minutes at tt on an
+otherwise idle machine at the default tolerance (commit e968e06) and at 296 to 485 minutes
+a corner with chgtol = 1e-16 C on a shared machine (commit 2396b9b), longer than a working
+session here (`doc/loop.rst`, section 4). `CORNER=ss` or `CORNER=ff`
 selects another corner. `make crossings` runs every block bench once at the range
 crossings (slow and cold, fast and hot at 1.71 V, passives crossed against transistors),
 and the model bench at the first two, outside CI, and writes its summary to
