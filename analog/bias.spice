@@ -2,7 +2,7 @@
 * bias.spice    Beta-multiplier bias, replica pump current, reference ladder
 * ============================================================================
 
-.subckt bias vdd vss en ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th
+.subckt bias vdd vss en vc ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th
 
 * ----------------------------------------------------------------------------
 * Enable inverter
@@ -39,29 +39,29 @@ XMoffg  icp_g     en        vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.1
 * ----------------------------------------------------------------------------
 * Pump current reference
 * ----------------------------------------------------------------------------
-* A copy of the coarse tail, biased at vdd/2 as the tails are at V_ref, sets
-* the pump current. Its I*R2 rises at ff and falls at ss, which offsets most
-* of the ring's df/dI spread, so Icp*R2*Kof holds within 1.3 to 1.
-XRh1    vdd       vhalf     vss           sky130_fd_pr__res_high_po  w=0.69  l=126                                         $ 60 kohm, own divider keeps Icp off the vref cap
-XRh2    vhalf     half_foot vss           sky130_fd_pr__res_high_po  w=0.69  l=126
-XMhft   half_foot en        vss      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15        ad=0.58   as=0.58   pd=4.58    ps=4.58
-
-XMrep   icp_g     vhalf     rep_s    vss  sky130_fd_pr__nfet_01v8  w=1.33  l=0.3         ad=0.386  as=0.386  pd=3.24    ps=3.24    $ coarse tail length, 29 uA at tt
-XMren   rep_s     en        vss      vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15        ad=1.16   as=1.16   pd=8.58    ps=8.58    $ off with en low, where vhalf rises
+* A copy of the coarse tail on the live V_C sets the pump current, so Icp
+* follows the ring's current wherever drift takes V_C and Icp*Kof holds. Its
+* I*R2 also rises at ff and falls at ss, which offsets most of the ring's
+* df/dI spread over the corners.
+XMrep   icp_g     vc        rep_s    vss  sky130_fd_pr__nfet_01v8  w=1.33  l=0.3         ad=0.386  as=0.386  pd=3.24    ps=3.24    $ coarse tail length, 29 uA at tt
+XMren   rep_s     en        vss      vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15        ad=1.16   as=1.16   pd=8.58    ps=8.58    $ off with en low
 XMdio   icp_g     icp_g     vdd      vdd  sky130_fd_pr__pfet_01v8  w=16    l=1     nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16
 XMout   icp_ref   icp_g     vdd      vdd  sky130_fd_pr__pfet_01v8  w=22.5  l=1     nf=3  ad=6.525  as=6.525  pd=46.74   ps=46.74   $ 1:1.4, 41 uA out at tt
 
 * ----------------------------------------------------------------------------
 * Reference ladder
 * ----------------------------------------------------------------------------
-XRl1    vdd       lad1      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5                                         $ 5 kohm units, 12 in all
+* The V_C window is +-50 mV. Beyond it the ring's fine gain falls faster than
+* the replica raises Icp, so the bandwidth would leave its row before the
+* monitor reruns the search.
+XRl1    vdd       lad1      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5                                         $ 5 kohm units, 60 kohm in all
 XRl2    lad1      lad2      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
 XRl3    lad2      lad3      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
 XRl4    lad3      lad4      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
-XRl5    lad4      vc_hi_th  vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
-XRl6    vc_hi_th  vref      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
-XRl7    vref      vc_lo_th  vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
-XRl8    vc_lo_th  lad8      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
+XRl5    lad4      vc_hi_th  vss           sky130_fd_pr__res_high_po  w=0.69  l=16.5                                        $ 8.3 kohm
+XRl6    vc_hi_th  vref      vss           sky130_fd_pr__res_high_po  w=0.69  l=2.5                                         $ 1.7 kohm, window vdd/36 each side
+XRl7    vref      vc_lo_th  vss           sky130_fd_pr__res_high_po  w=0.69  l=2.5
+XRl8    vc_lo_th  lad8      vss           sky130_fd_pr__res_high_po  w=0.69  l=16.5
 XRl9    lad8      lad9      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
 XRl10   lad9      lad10     vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
 XRl11   lad10     lad11     vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5

@@ -8,7 +8,7 @@
 * ----------------------------------------------------------------------------
 * Bias and references
 * ----------------------------------------------------------------------------
-xbias   vdd vss en ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th             bias
+xbias   vdd vss en vc ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th             bias
 
 * ----------------------------------------------------------------------------
 * Fine loop

@@ -17,10 +17,10 @@ vbias  vddb    0       {vdd}
 * ----------------------------------------------------------------------------
 * The bias block has one icp_ref output for the chip's one pump, so every
 * pump here gets its own enabled bias block.
-xbiasa vddb 0 vddb ibna ibpa icpa_m vrefa vloa vhia bias
-xbiasb vddb 0 vddb ibnb ibpb icpb   vrefb vlob vhib bias
-xbiasc vddb 0 vddb ibnc ibpc icpc   vrefc vloc vhic bias
-xbiasd vddb 0 vddb ibnd ibpd icpd   vrefd vlod vhid bias
+xbiasa vddb 0 vddb vrefa ibna ibpa icpa_m vrefa vloa vhia bias
+xbiasb vddb 0 vddb vrefb ibnb ibpb icpb   vrefb vlob vhib bias
+xbiasc vddb 0 vddb vrefc ibnc ibpc icpc   vrefc vloc vhic bias
+xbiasd vddb 0 vddb vrefd ibnd ibpd icpd   vrefd vlod vhid bias
 
 vicpa  icpa_m  icpa    0
 cwa    icpa    0       40f    $ wire

@@ -8,7 +8,7 @@ Vdd   vdd   0  {vdd}
 Vss   vss   0  0
 
 * bias block, enabled, with its line to the integrator
-XBIAS vdd vss vdd ibias ibias_p icp_ref vref vc_lo_th vc_hi_th bias
+XBIAS vdd vss vdd vref ibias ibias_p icp_ref vref vc_lo_th vc_hi_th bias
 Cwn   ibias 0  60f    $ wire
 
 * stimulus through 150 ohm with 80 ps edges

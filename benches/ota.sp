@@ -11,7 +11,7 @@ Vdda  vdda  0  {vdd}
 Vss   vss   0  0
 
 * bias block, enabled, with its line to the integrator
-XBIAS vdd vss vdd ibias ibias_p icp_ref vbref vc_lo_th vc_hi_th bias
+XBIAS vdd vss vdd vbref ibias ibias_p icp_ref vbref vc_lo_th vc_hi_th bias
 Cwn   ibias 0  60f    $ wire
 
 * ----------------------------------------------------------------------------

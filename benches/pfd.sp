@@ -42,7 +42,7 @@ cxu    up      0       5f
 cxd    dn      0       5f
 
 * Charge pump on the bias block, output held at mid-rail
-xbias  vddb 0 vddb ibias_n ibias_p icp vref vc_lo_th vc_hi_th bias
+xbias  vddb 0 vddb vref ibias_n ibias_p icp vref vc_lo_th vc_hi_th bias
 cwi    icp     0       40f    $ wire
 vout   out     0       {vdd/2}
 xcp    vddb 0 up upb dn dnb vddb icp out cp

@@ -43,6 +43,7 @@ module cuplin_model (
     real fscale;
     integer vc_count, ctrl_count, ctrl_band;
     real vc_axis   [0:POINTS-1];
+    real ficp      [0:POINTS-1];          // pump current over its value at V_ref
     real ctrl_axis [0:POINTS-1];
     real fctrl     [0:POINTS*POINTS-1];   // V_C row major
     real fband     [0:BANDS*POINTS-1];
@@ -90,6 +91,7 @@ module cuplin_model (
         logic   seen [0:26];
         logic   band_seen [0:BANDS*POINTS-1];
         logic   vc_seen [0:POINTS-1];
+        logic   ficp_seen [0:POINTS-1];
         logic   ctrl_seen [0:POINTS-1];
         logic   fctrl_seen [0:POINTS*POINTS-1];
         string  names [0:26];
@@ -100,7 +102,7 @@ module cuplin_model (
                   "ctrl_points", "ctrl_band", "fscale"};
         foreach (seen[i]) seen[i] = 0;
         foreach (band_seen[i]) band_seen[i] = 0;
-        foreach (vc_seen[i]) begin vc_seen[i] = 0; ctrl_seen[i] = 0; end
+        foreach (vc_seen[i]) begin vc_seen[i] = 0; ctrl_seen[i] = 0; ficp_seen[i] = 0; end
         foreach (fctrl_seen[i]) fctrl_seen[i] = 0;
         fscale = 1.0;
 
@@ -163,6 +165,11 @@ module cuplin_model (
                     $fatal(1, "cuplin_model: %s: %s out of range", path, name);
                 fband[bnd * POINTS + index] = value;
                 band_seen[bnd * POINTS + index] = 1;
+            end else if ($sscanf(spaced, "ficp %d", index) == 1 && name.substr(0, 4) == "ficp_") begin
+                if (index < 0 || index >= POINTS) $fatal(1, "cuplin_model: %s: %s out of range", path, name);
+                if (value <= 0.0) $fatal(1, "cuplin_model: %s: %s is not positive", path, name);
+                ficp[index] = value;
+                ficp_seen[index] = 1;
             end else if ($sscanf(spaced, "vc %d", index) == 1 && name.substr(0, 2) == "vc_") begin
                 if (index < 0 || index >= POINTS) $fatal(1, "cuplin_model: %s: %s out of range", path, name);
                 vc_axis[index] = value;
@@ -193,6 +200,7 @@ module cuplin_model (
             $fatal(1, "cuplin_model: %s: table sizes %0d and %0d out of range", path, vc_count, ctrl_count);
         for (int k = 0; k < vc_count; k++) begin
             if (!vc_seen[k]) $fatal(1, "cuplin_model: %s: missing key vc_%0d", path, k);
+            if (!ficp_seen[k]) $fatal(1, "cuplin_model: %s: missing key ficp_%0d", path, k);
             if (k > 0 && vc_axis[k] <= vc_axis[k - 1])
                 $fatal(1, "cuplin_model: %s: vc_%0d not ascending", path, k);
             for (int b = 0; b < BANDS; b++)
@@ -278,21 +286,34 @@ module cuplin_model (
     // ------------------------------------------------------------------------
     // Charge pump with its compliance
     // ------------------------------------------------------------------------
+    // Pump current over V_C, interpolated, flat beyond the table's ends
+    function real pump_scale(input real v_coarse);
+        integer k;
+        if (v_coarse <= vc_axis[0]) return ficp[0];
+        if (v_coarse >= vc_axis[vc_count - 1]) return ficp[vc_count - 1];
+        k = 0;
+        while (k < vc_count - 2 && v_coarse >= vc_axis[k + 1]) k++;
+        return ficp[k] + (ficp[k + 1] - ficp[k]) * (v_coarse - vc_axis[k])
+               / (vc_axis[k + 1] - vc_axis[k]);
+    endfunction
+
     // The source loses its current toward vdd and the sink toward 0 V, so a pump
-    // pinned at one rail can always be pulled back.
-    function real pump(input real v_out);
-        real source, sink;
+    // pinned at one rail can always be pulled back. Both follow V_C through the
+    // bias block's coarse-tail replica.
+    function real pump(input real v_out, input real v_coarse);
+        real source, sink, scale;
         if (cpen !== 1'b1 || !running || preset === 1'b1) return 0.0;
         source = 0.0;
         sink   = 0.0;
+        scale  = pump_scale(v_coarse);
         if (up) begin
-            source = icp_up;
-            if (v_out > cp_hi) source = icp_up * (vdd - v_out) / (vdd - cp_hi);
+            source = icp_up * scale;
+            if (v_out > cp_hi) source = source * (vdd - v_out) / (vdd - cp_hi);
             if (source < 0) source = 0.0;
         end
         if (dn) begin
-            sink = icp_dn;
-            if (v_out < cp_lo) sink = icp_dn * v_out / cp_lo;
+            sink = icp_dn * scale;
+            if (v_out < cp_lo) sink = sink * v_out / cp_lo;
             if (sink < 0) sink = 0.0;
         end
         return source - sink;
@@ -313,7 +334,7 @@ module cuplin_model (
         real c0, c1, c2x, c3, c4, e0, e1, e2, e3, e4;
         real x0, x1, x2, x3, half;
         half = 0.5 * h;
-        step_pump = (up || dn) ? pump(s0) / cap1 : 0.0;
+        step_pump = (up || dn) ? pump(s0, s3) / cap1 : 0.0;
         step_vc = s3;
         step_vctrl = s2;
         vc_segment_at(band_code, s3, step_fc, step_kc);

@@ -122,6 +122,8 @@ def check_params(values, source="parameters"):
     unknown = sorted(set(values) - set(key_order(values)))
     if unknown:
         raise ModelError(f"{source}: unknown key {unknown[0]}")
+    if any(values[f"ficp_{k}"] <= 0 for k in range(vc_count)):
+        raise ModelError(f"{source}: a pump current ratio is not positive")
 
 
 def key_order(values):
@@ -129,6 +131,7 @@ def key_order(values):
     vc_count, ctrl_count = int(values["vc_points"]), int(values["ctrl_points"])
     keys = [name for name in SCALARS + OPTIONAL if name in values]
     keys += ["vc_points"] + [f"vc_{k}" for k in range(vc_count)]
+    keys += [f"ficp_{k}" for k in range(vc_count)]
     keys += [f"fband_{b}_{k}" for b in range(BANDS) for k in range(vc_count)]
     keys += ["ctrl_points", "ctrl_band"]
     keys += [f"ctrl_{m}" for m in range(ctrl_count)]
@@ -200,6 +203,12 @@ def band_frequency(values, band, vc, vctrl=None):
     return values.get("fscale", 1.0) * np.interp(vc, vc_axis, table) * ratio
 
 
+def pump_ratio(values, vc):
+    """Pump current at V_C over its value at V_ref, from the table, flat beyond its ends."""
+    vc_axis = _axis(values, "vc", "vc_points")
+    return float(np.interp(vc, vc_axis, _axis(values, "ficp", "vc_points")))
+
+
 def search_band(values, target_hz):
     """Band nearest the target at V_C = V_ctrl = V_ref, as the band search picks it."""
     vref = values["vref"]
@@ -242,7 +251,8 @@ def linear_values(values, divide, target_hz=None):
     """The linear loop's inputs at the band and V_C that give divide x fref."""
     target = divide * values["fref"] if target_hz is None else target_hz
     found = gains(values, target)
-    return dict(icp=0.5 * (values["icp_up"] + values["icp_dn"]), kof=found["kof"],
+    icp = 0.5 * (values["icp_up"] + values["icp_dn"]) * pump_ratio(values, found["vc"])
+    return dict(icp=icp, kof=found["kof"],
                 koc=found["koc"], r2=values["r2"], c2=values["c2"], c1=values["c1"],
                 r4=values["r4"], c4=values["c4"], cs=values["cs"], c3=values["c3"],
                 fref=values["fref"], rvc=values["rvc"], cvc=values["cvc"], divide=divide)

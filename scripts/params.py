@@ -24,8 +24,8 @@ TARGET_HZ = 1.0e9
 BANDS = 16
 WORKERS = 2
 
-# Oscillator tables
-VC_OFFSETS_V = (-0.15, -0.075, 0.0, 0.075, 0.15)
+# Oscillator tables, denser near V_ref where the loop locks
+VC_OFFSETS_V = (-0.15, -0.075, -0.04, 0.0, 0.04, 0.075, 0.15)
 CTRL_V = tuple(round(0.4 + 0.1 * k, 3) for k in range(11))
 CTRL_MERGE_V = 1e-3
 BAND_STEP = 0.88
@@ -48,6 +48,8 @@ LOCK_KEYS = ("divide", "band", "vc", "koc")
 
 # Block decks
 PUMP_STEPS = 72
+PUMP_VC_SPAN_V = 0.3
+PUMP_VC_STEP_V = 0.005
 PFD_OFFSET_S = 1e-9
 PFD_PERIOD_S = 20e-9
 PFD_EDGE_S = 100e-12
@@ -451,8 +453,14 @@ def gain_check(decks, vc_axis, table, vref, vdd):
 # ----------------------------------------------------------------------------
 
 def pump(decks, vdd):
-    text = decks.run("pump.sp", "pump", dict(STOP=f"{vdd:.6f}", STEP=f"{vdd / PUMP_STEPS:.8f}",
-                                             VDD=vdd))
+    """Pump currents and compliance at V_ref, and the current's ratio over V_C.
+
+    The pump current comes from a replica of the coarse tail on V_C, so the
+    ratio is given at every point of the oscillator tables' V_C axis."""
+    text = decks.run("pump.sp", "pump", dict(
+        STOP=f"{vdd:.6f}", STEP=f"{vdd / PUMP_STEPS:.8f}", VDD=vdd,
+        VC_LO=f"{vdd / 2 - PUMP_VC_SPAN_V:.6f}", VC_HI=f"{vdd / 2 + PUMP_VC_SPAN_V:.6f}",
+        VC_STEP=f"{PUMP_VC_STEP_V:g}"))
     ladder = read_echoes(text, ("vref_v", "vc_lo_th_v", "vc_hi_th_v"))
     vref = ladder["vref_v"]
     volts, up = read_sweep(decks.dir / "pump_up")
@@ -461,9 +469,38 @@ def pump(decks, vdd):
         raise ParamsError("the UP and DN sweeps differ")
     dn = -dn
     cp_lo, cp_hi = compliance(volts, (up, dn), vref, vdd)
-    return {"vref": vref, "vc_lo_th": ladder["vc_lo_th_v"], "vc_hi_th": ladder["vc_hi_th_v"],
-            "icp_up": float(np.interp(vref, volts, up)),
-            "icp_dn": float(np.interp(vref, volts, dn)), "cp_lo": cp_lo, "cp_hi": cp_hi}
+    vc_volts, vc_up = read_sweep(decks.dir / "pump_vc_up")
+    vc_volts_dn, vc_dn = read_sweep(decks.dir / "pump_vc_dn")
+    if not np.allclose(vc_volts, vc_volts_dn):
+        raise ParamsError("the UP and DN sweeps over V_C differ")
+    ratios = current_ratios(vc_volts, 0.5 * (vc_up - vc_dn), vref,
+                            [vref + offset for offset in VC_OFFSETS_V])
+    values = {"vref": vref, "vc_lo_th": ladder["vc_lo_th_v"], "vc_hi_th": ladder["vc_hi_th_v"],
+              "icp_up": float(np.interp(vref, volts, up)),
+              "icp_dn": float(np.interp(vref, volts, dn)), "cp_lo": cp_lo, "cp_hi": cp_hi}
+    values.update({f"ficp_{k}": ratio for k, ratio in enumerate(ratios)})
+    log("pump current over V_C, ratio to V_ref: " + " ".join(
+        f"{offset * 1e3:+.0f}mV/{ratio:.3f}" for offset, ratio in zip(VC_OFFSETS_V, ratios)))
+    return values
+
+
+def current_ratios(volts, current, vref, points):
+    """Current at each point over the current at V_ref, from an ascending sweep that spans them."""
+    volts = np.asarray(volts, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if volts.size < 3 or current.shape != volts.shape or np.any(np.diff(volts) <= 0):
+        raise ParamsError("a V_C sweep needs three ascending voltages or more, a current each")
+    if not np.all(np.isfinite(current)):
+        raise ParamsError("the V_C sweep holds a current that is not finite")
+    if min(points + [vref]) < volts[0] or max(points + [vref]) > volts[-1]:
+        raise ParamsError("the V_C sweep does not span the table's V_C points")
+    full = float(np.interp(vref, volts, current))
+    if full <= 0:
+        raise ParamsError("the pump gives no current with V_C at V_ref")
+    ratios = [float(np.interp(point, volts, current)) / full for point in points]
+    if any(ratio <= 0 for ratio in ratios):
+        raise ParamsError("the pump gives no current at a V_C point")
+    return ratios
 
 
 def read_sweep(path):

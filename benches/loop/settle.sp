@@ -20,7 +20,7 @@ rref    ref_src  ref  100
 * ----------------------------------------------------------------------------
 * Loop core on transistors
 * ----------------------------------------------------------------------------
-xbias   vdd 0 en ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th    bias
+xbias   vdd 0 en vc ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th    bias
 xpfd    vdd 0 ref fb up upb dn dnb                                 pfd
 xcp     vdd 0 up upb dn dnb cpen icp_ref cp_out                    cp
 xlf     0 cp_out c2 vctrl vref preset vc_int vc                    lf

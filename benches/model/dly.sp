@@ -11,7 +11,7 @@ Cuplin width delays from the bias block
 * ----------------------------------------------------------------------------
 vsup     vdd      0  {vdd}
 ven      en       0  {vdd}
-xbias    vdd 0 en ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th    bias
+xbias    vdd 0 en vref ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th    bias
 
 * ----------------------------------------------------------------------------
 * XOR output stage driving the chain

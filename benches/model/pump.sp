@@ -1,6 +1,6 @@
 Cuplin pump currents and reference ladder from the bias block
 * ============================================================================
-* pump.sp    Pump currents over the output range, V_ref, thresholds
+* pump.sp    Pump currents over output and V_C, V_ref, thresholds
 * ============================================================================
 
 .include @HEADER@
@@ -11,7 +11,9 @@ Cuplin pump currents and reference ladder from the bias block
 * ----------------------------------------------------------------------------
 vsup     vdd      0  {vdd}
 ven      en       0  {vdd}
-xbias    vdd 0 en ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th    bias
+vvc      vc_src   0  {vdd/2}
+rvc      vc_src   vc  10k         $ R_vc
+xbias    vdd 0 en vc ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th    bias
 
 * ----------------------------------------------------------------------------
 * Pump held on one side, output swept
@@ -32,14 +34,22 @@ echo "vref_v = $&vref_v"
 echo "vc_lo_th_v = $&vc_lo_th_v"
 echo "vc_hi_th_v = $&vc_hi_th_v"
 
-* UP on, then DN on
+* V_C and the output at V_ref
+alter vvc dc = vref_v
+alter vout dc = vref_v
+
+* UP on, then DN on: output swept, then V_C swept
 dc vout 0 @STOP@ @STEP@
 wrdata @OUT@_up i(vout)
+dc vvc @VC_LO@ @VC_HI@ @VC_STEP@
+wrdata @OUT@_vc_up i(vout)
 alter vup dc = 0
 alter vupb dc = @VDD@
 alter vdn dc = @VDD@
 alter vdnb dc = 0
 dc vout 0 @STOP@ @STEP@
 wrdata @OUT@_dn i(vout)
+dc vvc @VC_LO@ @VC_HI@ @VC_STEP@
+wrdata @OUT@_vc_dn i(vout)
 .endc
 .end
