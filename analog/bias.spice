@@ -51,17 +51,17 @@ XMout   icp_ref   icp_g     vdd      vdd  sky130_fd_pr__pfet_01v8  w=22.5  l=1  
 * ----------------------------------------------------------------------------
 * Reference ladder
 * ----------------------------------------------------------------------------
-* The V_C window is +-50 mV. Beyond it the ring's fine gain falls faster than
+* The V_C window is +-40 mV. Beyond it the ring's fine gain falls faster than
 * the replica raises Icp, so the bandwidth would leave its row before the
 * monitor reruns the search.
 XRl1    vdd       lad1      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5                                         $ 5 kohm units, 60 kohm in all
 XRl2    lad1      lad2      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
 XRl3    lad2      lad3      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
 XRl4    lad3      lad4      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
-XRl5    lad4      vc_hi_th  vss           sky130_fd_pr__res_high_po  w=0.69  l=16.5                                        $ 8.3 kohm
-XRl6    vc_hi_th  vref      vss           sky130_fd_pr__res_high_po  w=0.69  l=2.5                                         $ 1.7 kohm, window vdd/36 each side
-XRl7    vref      vc_lo_th  vss           sky130_fd_pr__res_high_po  w=0.69  l=2.5
-XRl8    vc_lo_th  lad8      vss           sky130_fd_pr__res_high_po  w=0.69  l=16.5
+XRl5    lad4      vc_hi_th  vss           sky130_fd_pr__res_high_po  w=0.69  l=17.2                                        $ 8.7 kohm
+XRl6    vc_hi_th  vref      vss           sky130_fd_pr__res_high_po  w=0.69  l=1.8                                         $ 1.3 kohm, window vdd/45 each side
+XRl7    vref      vc_lo_th  vss           sky130_fd_pr__res_high_po  w=0.69  l=1.8
+XRl8    vc_lo_th  lad8      vss           sky130_fd_pr__res_high_po  w=0.69  l=17.2
 XRl9    lad8      lad9      vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
 XRl10   lad9      lad10     vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5
 XRl11   lad10     lad11     vss           sky130_fd_pr__res_high_po  w=0.69  l=9.5

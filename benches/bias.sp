@@ -9,7 +9,10 @@ bias testbench: start-up from a supply ramp, output currents and ladder
 Vdd      vdd      0        dc {vdd}  pwl(0 0 1u {vdd})
 * mirror loads run from their own supply to keep them out of power_mw
 Vload    vload    0        dc {vdd}  pwl(0 0 1u {vdd})
-Xdut     vdd 0 vdd ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th  bias
+* V_C from the integrator through R_vc, at V_ref as after a band search
+Vvc      vc_src   0        dc {vdd/2}  pwl(0 0 1u {vdd/2})
+Rvc      vc_src   vc       10k
+Xdut     vdd 0 vdd vc ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th  bias
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -93,6 +96,61 @@ echo "startup_us = $&startup_us"
 echo "power_mw = $&power_mw"
 echo "rref_kohm = $&rref_kohm"
 echo "icp_r_v = $&icp_r_v"
+
+* pump current with V_C at the window thresholds
+* Every vector that outlives an operating point is made in the const plot first.
+set vdd_now = $&vdd_end
+setplot const
+let icp_mid = 0
+let th_lo = 0
+let th_hi = 0
+let vc_mid = 0
+let icp_lo = 0
+let icp_hi = 0
+let icp_vdd_lo = 0
+let icp_vdd_hi = 0
+let icp_cold = 0
+let icp_hot = 0
+op
+let icp_mid = i(vicp)
+let th_lo = v(vc_lo_th)
+let th_hi = v(vc_hi_th)
+let vc_mid = v(vref)
+alter vvc dc = th_lo
+op
+let icp_lo = i(vicp)
+alter vvc dc = th_hi
+op
+let icp_hi = i(vicp)
+let icp_window_lo_ratio = icp_lo/icp_mid
+let icp_window_hi_ratio = icp_hi/icp_mid
+echo "icp_window_lo_ratio = $&icp_window_lo_ratio"
+echo "icp_window_hi_ratio = $&icp_window_hi_ratio"
+
+* pump current over the supply range, V_C held
+alter vvc dc = vc_mid
+alter vdd dc = 1.71
+alter vload dc = 1.71
+op
+let icp_vdd_lo = i(vicp)
+alter vdd dc = 1.89
+alter vload dc = 1.89
+op
+let icp_vdd_hi = i(vicp)
+let icp_supply_change_pct = 100*(icp_vdd_hi - icp_vdd_lo)/icp_mid
+echo "icp_supply_change_pct = $&icp_supply_change_pct"
+
+* pump current over the temperature range, V_C held
+alter vdd dc = $vdd_now
+alter vload dc = $vdd_now
+option temp = -40
+op
+let icp_cold = i(vicp)
+option temp = 125
+op
+let icp_hot = i(vicp)
+let icp_temp_change_pct = 100*(icp_hot - icp_cold)/icp_mid
+echo "icp_temp_change_pct = $&icp_temp_change_pct"
 .endc
 
 .end

@@ -16,7 +16,8 @@ vbias  vddb    0       {vdd}
 * Bias blocks
 * ----------------------------------------------------------------------------
 * The bias block has one icp_ref output for the chip's one pump, so every
-* pump here gets its own enabled bias block.
+* pump here gets its own enabled bias block, with V_C at its V_ref as after
+* a band search.
 xbiasa vddb 0 vddb vrefa ibna ibpa icpa_m vrefa vloa vhia bias
 xbiasb vddb 0 vddb vrefb ibnb ibpb icpb   vrefb vlob vhib bias
 xbiasc vddb 0 vddb vrefc ibnc ibpc icpc   vrefc vloc vhic bias

@@ -7,7 +7,7 @@ dly bench: unit delay and four-cell chain
 Vdd   vdd   0  {vdd}
 Vss   vss   0  0
 
-* bias block, enabled, with its line to the integrator
+* bias block, enabled, V_C at V_ref, with its line to the integrator
 XBIAS vdd vss vdd vref ibias ibias_p icp_ref vref vc_lo_th vc_hi_th bias
 Cwn   ibias 0  60f    $ wire
 

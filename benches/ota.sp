@@ -10,7 +10,7 @@ Vdd   vdd   0  {vdd}
 Vdda  vdda  0  {vdd}
 Vss   vss   0  0
 
-* bias block, enabled, with its line to the integrator
+* bias block, enabled, V_C at V_ref, with its line to the integrator
 XBIAS vdd vss vdd vbref ibias ibias_p icp_ref vbref vc_lo_th vc_hi_th bias
 Cwn   ibias 0  60f    $ wire
 

@@ -41,7 +41,7 @@ xdut   vdd 0 ref fb up upb dn dnb pfd
 cxu    up      0       5f
 cxd    dn      0       5f
 
-* Charge pump on the bias block, output held at mid-rail
+* Charge pump on the bias block, output held at mid-rail, V_C at V_ref
 xbias  vddb 0 vddb vref ibias_n ibias_p icp vref vc_lo_th vc_hi_th bias
 cwi    icp     0       40f    $ wire
 vout   out     0       {vdd/2}

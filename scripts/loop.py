@@ -568,8 +568,13 @@ def model_only(bench):
     import params
 
     path = model_parameters(bench)
-    params.report(model_run.read_params(path))
-    return model_bench.run_model(bench.dir, path, bench.corner, bench.dir / "lock.params")
+    values = model_run.read_params(path)
+    params.report(values)
+    temperature, far = params.far_band_columns(bench.dir, bench.header, bench.netlist, bench.vdd,
+                                               values["vref"])
+    log(f"band search at the far ends of the temperature range from {temperature:g} C: "
+        + ", ".join(f"{t:g} C" for t in far))
+    return model_bench.run_model(bench.dir, path, bench.corner, bench.dir / "lock.params", far)
 
 
 def finite_or_fail(values, run):

@@ -18,6 +18,7 @@ COLD_BENCH = ROOT / "benches" / "model" / "cold.sv"
 LOGIC = ROOT / "logic"
 
 DIVIDES = (16, 17, 18, 19, 20)
+DRIFT_DIVIDES = (16, 20)
 # Extraction ratios of the drawn ring, run as cold starts at the ends of the range
 SCALED = (("0p8", 0.8), ("0p45", 0.45))
 SCALED_DIVIDES = (16, 20)
@@ -62,7 +63,48 @@ def cold_start(params_path, workdir, divide):
 # Bench
 # ----------------------------------------------------------------------------
 
-def run_model(workdir, params_path, corner, lock_path):
+def drift_cases(values, far_columns, workdir):
+    """Lock points that drift can reach before the window monitor acts.
+
+    Each case is (name, parameter file, divide, band). The window cases scale every
+    band until the searched band locks at a threshold. The far cases take the band
+    that a search at the far end of the temperature range picks, and run it on this
+    corner's tables, or search again where it locks outside the window."""
+    fref, vref = values["fref"], values["vref"]
+    low, high = values["vc_lo_th"], values["vc_hi_th"]
+    if not far_columns:
+        raise BenchError("no band table at the far end of the temperature range")
+    cases = []
+    for divide in DRIFT_DIVIDES:
+        target = divide * fref
+        band = model_run.search_band(values, target)
+        for side, threshold in (("low", low), ("high", high)):
+            scale = target / model_run.band_frequency(values, band, threshold, vref)
+            path = scaled_params(values, scale, Path(workdir) / f"drift_{side}_{divide}.params")
+            cases.append((f"window {side}, N {divide}", path, divide, band))
+        for temperature, column in sorted(far_columns.items()):
+            if len(column) != model_run.BANDS or not all(f > 0 for f in column):
+                raise BenchError(f"the band column at {temperature:g} C is not {model_run.BANDS} "
+                                 "positive frequencies")
+            far = min(range(model_run.BANDS), key=lambda b: abs(column[b] - target))
+            try:
+                vc = model_run.lock_vc(values, far, target)
+                inside = low <= vc <= high
+            except model_run.NoLockPoint:
+                vc, inside = math.nan, False
+            name = f"searched at {temperature:g} C, N {divide}"
+            if inside:
+                log(f"{name}: band {far} locks at V_C {vc:.4f} V, inside the window")
+                cases.append((name, None, divide, far))
+            else:
+                again = model_run.search_band(values, target)
+                log(f"{name}: band {far} would lock at V_C {vc:.4f} V, outside the window, "
+                    f"so the search runs again and picks band {again}")
+                cases.append((name + ", searched again", None, divide, again))
+    return cases
+
+
+def run_model(workdir, params_path, corner, lock_path, far_columns=None):
     """Print the model bench figures; raise after printing if any part failed."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -128,6 +170,27 @@ def run_model(workdir, params_path, corner, lock_path):
             figure("relock_us", math.inf, "no lock point for the relock")
 
     part("relock", relock_or_none)
+
+    # Drift after the band trim, before any new search
+    def drift():
+        nominal = {}
+        for divide in DRIFT_DIVIDES:
+            loop = model_run.linear_values(values, divide)
+            nominal[divide] = loop["icp"] * loop["kof"]
+        for name, path, divide, band in drift_cases(values, far_columns, workdir):
+            path = params_path if path is None else path
+            case = model_run.read_params(path)
+            loop = model_run.linear_values(case, divide, band=band)
+            found = model_run.transfer(path, divide, workdir / "drift", band)
+            log(f"drift {name}: band {band}, V_C {found['vc']:.4f} V, Kof "
+                f"{loop['kof'] / 1e6:.1f} MHz/V, Icp {loop['icp'] * 1e6:.1f} uA, Icp*Kof "
+                f"{loop['icp'] * loop['kof'] / nominal[divide]:.3f} of its searched value")
+            if found["outside"]:
+                log(f"drift {name}: {found['outside']}, so the sweep's end is the bound")
+            figure("drift_bandwidth_mhz", found["bandwidth_hz"] / 1e6, f"model transfer, {name}")
+            figure("drift_peaking_db", found["peaking_db"], f"model transfer, {name}")
+
+    part("drift", drift)
 
     # Coarse loop
     def coarse():

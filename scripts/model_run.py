@@ -235,9 +235,11 @@ def lock_vc(values, band, target_hz, vctrl=None):
     return 0.5 * (low + high)
 
 
-def gains(values, target_hz=TARGET_HZ):
-    """Band, lock V_C, Kof and Koc (Hz/V) at the target, from the same steps as the loop bench."""
-    band = search_band(values, target_hz)
+def gains(values, target_hz=TARGET_HZ, band=None):
+    """Band, lock V_C, Kof and Koc (Hz/V) at the target, from the same steps as the loop bench.
+
+    The band is the searched one unless given."""
+    band = search_band(values, target_hz) if band is None else band
     vc = lock_vc(values, band, target_hz)
     vref = values["vref"]
     kof = (band_frequency(values, band, vc, vref + KOF_STEP_V)
@@ -247,10 +249,10 @@ def gains(values, target_hz=TARGET_HZ):
     return {"band": band, "vc": vc, "kof": float(kof), "koc": float(koc)}
 
 
-def linear_values(values, divide, target_hz=None):
+def linear_values(values, divide, target_hz=None, band=None):
     """The linear loop's inputs at the band and V_C that give divide x fref."""
     target = divide * values["fref"] if target_hz is None else target_hz
-    found = gains(values, target)
+    found = gains(values, target, band)
     icp = 0.5 * (values["icp_up"] + values["icp_dn"]) * pump_ratio(values, found["vc"])
     return dict(icp=icp, kof=found["kof"],
                 koc=found["koc"], r2=values["r2"], c2=values["c2"], c1=values["c1"],
@@ -485,14 +487,15 @@ def refine(points):
     return sorted(extra)
 
 
-def transfer(params_path, divide, workdir):
-    """Closed-loop phase response of the model at one divide ratio, by reference modulation.
+def transfer(params_path, divide, workdir, band=None):
+    """Closed-loop phase response of the model at one divide ratio, by reference modulation,
+    on the searched band unless one is given.
 
     Points are (frequency in Hz, gain in dB, phase in degrees), ascending."""
     values = read_params(params_path)
     workdir = Path(workdir)
     target = divide * values["fref"]
-    band = search_band(values, target)
+    band = search_band(values, target) if band is None else band
     vc = lock_vc(values, band, target)
     compiled = compile_tb(BENCHES / "transfer.sv", workdir)
     points = {}

@@ -40,6 +40,10 @@ SLOW = 0.92
 TRIES = 5
 EARLY_EDGES = (6, 11)
 
+# Far ends of the temperature range, for the drift cases
+TEMPERATURE_RANGE_C = (-40.0, 125.0)
+ROOM_C = 27.0
+
 # Direct fine gain at the lock points of the end ratios
 KOF_STEP_V = 0.05
 KOC_STEP_V = 0.01
@@ -362,6 +366,48 @@ def band_table(decks, vref, vdd):
     return vc_axis, table
 
 
+def header_temperature(text):
+    """The temperature set by the header's single .temp line."""
+    found = re.findall(rf"^\.temp\s+({NUMBER})\s*$", text, flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise ParamsError(f"the header sets .temp {len(found)} times, once expected")
+    return float(found[0])
+
+
+def far_temperatures(temperature):
+    """Ends of the temperature range away from the corner's own temperature."""
+    if temperature < ROOM_C:
+        return (TEMPERATURE_RANGE_C[1],)
+    if temperature > ROOM_C:
+        return (TEMPERATURE_RANGE_C[0],)
+    return TEMPERATURE_RANGE_C
+
+
+def far_band_columns(workdir, header, netlist, vdd, vref):
+    """Band frequencies at V_C = V_ctrl = V_ref at the far ends of the temperature range.
+
+    The band search runs at V_ref, so one column of the band table is all that
+    a search there needs."""
+    text = Path(header).read_text()
+    own = header_temperature(text)
+    columns = {}
+    for temperature in far_temperatures(own):
+        tag = f"{'m' if temperature < 0 else 'p'}{abs(temperature):.0f}"
+        moved = Path(workdir) / f"header_{tag}.spice"
+        moved.write_text(re.sub(r"^\.temp\s+\S+\s*$", f".temp {temperature:g}", text,
+                                flags=re.MULTILINE | re.IGNORECASE))
+        decks = Decks(workdir, moved, netlist, wire_fields())
+        halves = (range(0, BANDS // 2), range(BANDS // 2, BANDS))
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = [pool.submit(oscillator_points, decks, f"far_{tag}_{index}",
+                                band_points(list(half), [vref], vref), vdd)
+                    for index, half in enumerate(halves)]
+            columns[temperature] = [f for job in jobs for f in job.result()]
+        log(f"bands at V_ref and {temperature:g} C in MHz: "
+            + " ".join(f"{f / 1e6:.1f}" for f in columns[temperature]))
+    return own, columns
+
+
 def sweep_order(count, start):
     """V_ctrl indices of one sweep: the start, then down to the first, then up to the last."""
     return [start] + list(range(start - 1, -1, -1)) + list(range(start + 1, count))
@@ -605,16 +651,22 @@ def assemble(scalars, vc_axis, table, ctrl_v, fctrl, ctrl_band):
     return values
 
 
-def measure(workdir, header, netlist, vdd, corner):
-    """Every key of the model's parameter file, from decks run at this corner."""
-    started = time.monotonic()
-    scsw_lines = subcircuit(Path(netlist).read_text(), "scsw")
+def wire_fields():
+    """Wire loads of the top level and the integrator, as deck fields."""
     scint_lines = subcircuit((ROOT / "analog" / "scint.spice").read_text(), "scint")
     top_lines = subcircuit((ROOT / "analog" / "cuplin.spice").read_text(), "cuplin")
     wires = {f"WIRE_{node.upper()}": f"{wire_load(top_lines, node):.4g}"
              for node in ("up", "dn", "vctrl", "vc", "clk_div")}
     wires["WIRE_XO"] = f"{wire_load(scint_lines, 'xo'):.4g}"
-    decks = Decks(workdir, header, netlist, wires)
+    return wires
+
+
+def measure(workdir, header, netlist, vdd, corner):
+    """Every key of the model's parameter file, from decks run at this corner."""
+    started = time.monotonic()
+    scsw_lines = subcircuit(Path(netlist).read_text(), "scsw")
+    scint_lines = subcircuit((ROOT / "analog" / "scint.spice").read_text(), "scint")
+    decks = Decks(workdir, header, netlist, wire_fields())
 
     values = {"fref": FREF, "vdd": vdd}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -349,6 +349,38 @@ def test_late_pulse_widens_the_next_cycle_and_early_its_own(tmp_path):
     assert early[0]["error_s"] == pytest.approx(-7e-9, abs=0.1e-9)
 
 
+def pump_ratio_params(tmp_path, name, ratio_of_offset):
+    values = model_run.read_params(TYPICAL)
+    for k in range(int(values["vc_points"])):
+        values[f"ficp_{k}"] = ratio_of_offset(values[f"vc_{k}"] - values["vref"])
+    path = tmp_path / f"{name}.params"
+    model_run.write_params(values, path)
+    return path
+
+
+@pytest.mark.parametrize("phase0", [7e-9, -7e-9])
+def test_pump_current_follows_vc(tmp_path, phase0):
+    values = model_run.read_params(TYPICAL)
+    vref = values["vref"]
+    vc = vref + 0.5 * (values["vc_3"] - vref + values["vc_4"] - vref)
+    offset = vc - vref
+    # Read 10 ns after the first edge, before the second cycle's pulse can start
+    edges = [PERIOD, 1.5 * PERIOD, 2.5 * PERIOD]
+
+    def moved(name, ratio_of_offset):
+        path = pump_ratio_params(tmp_path, name, ratio_of_offset)
+        run = model_run.step_run(path, tmp_path, {"vc": vc, "vc_int": vc, "phase0_s": phase0},
+                                 edges, 20, 4)
+        return run[1]["vctrl"] - vref
+
+    flat = moved("flat", lambda x: 1.0)
+    assert math.copysign(1, flat) == math.copysign(1, phase0) and abs(flat) > 1e-3
+    assert moved("double", lambda x: 2.0) / flat == pytest.approx(2.0, rel=0.01)
+    assert moved("ramp", lambda x: 1 + 4 * x) / flat == pytest.approx(1 + 4 * offset, rel=0.005)
+    assert pytest.approx(1 + 4 * offset) == model_run.pump_ratio(
+        model_run.read_params(tmp_path / "ramp.params"), vc)
+
+
 @pytest.mark.parametrize("divide", [16, 20])
 def test_model_bandwidth_agrees_with_the_linear_loop(tmp_path, divide):
     values = model_run.read_params(TYPICAL)

@@ -318,7 +318,8 @@ def block_values():
             "icp_up": 48e-6, "icp_dn": 49e-6, "cp_lo": 0.2, "cp_hi": 1.6, "t_reset": 300e-12,
             "c1": 1.7e-12, "r2": 18e3, "c2": 50e-12, "r4": 60e3, "c4": 0.17e-12,
             "rvc": 10e3, "cvc": 50e-12, "cs": 27e-15, "cs_extra": 53e-15, "c3": 80e-12,
-            "delay_1": 2.7e-9, "delay_2": 5.3e-9, "delay_3": 10.7e-9}
+            "delay_1": 2.7e-9, "delay_2": 5.3e-9, "delay_3": 10.7e-9,
+            **{f"ficp_{k}": 1 + 3 * offset for k, offset in enumerate(params.VC_OFFSETS_V)}}
 
 
 def tables(vref=0.855):
@@ -381,6 +382,75 @@ def test_assemble_rejects_a_missing_block_value():
         params.assemble(values, *tables(), 6)
 
 
+@pytest.mark.parametrize("key", ["ficp_0", "ficp_3"])
+def test_assemble_rejects_a_missing_or_dead_pump_ratio(key):
+    values = block_values()
+    del values[key]
+    with pytest.raises(model_run.ModelError):
+        params.assemble(values, *tables(), 6)
+    with pytest.raises(model_run.ModelError):
+        params.assemble(dict(block_values(), **{key: 0.0}), *tables(), 6)
+
+
+# ----------------------------------------------------------------------------
+# Pump current over V_C
+# ----------------------------------------------------------------------------
+
+def test_current_ratios_of_a_known_ramp():
+    volts = np.linspace(0.6, 1.2, 121)
+    current = 40e-6 * (1 + 2.5 * (volts - 0.9))
+    ratios = params.current_ratios(volts, current, 0.9, [0.8, 0.9, 0.95])
+    assert ratios == pytest.approx([0.75, 1.0, 1.125], rel=1e-9)
+
+
+def test_current_ratios_follow_the_reference_point():
+    volts = np.linspace(0.6, 1.2, 121)
+    current = 40e-6 * volts ** 2
+    low, high = params.current_ratios(volts, current, 1.0, [0.8, 1.1])
+    assert low == pytest.approx(0.64, rel=1e-3) and high == pytest.approx(1.21, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["outside", "descending", "not finite", "no current", "short"])
+def test_bad_current_sweep_fails(case):
+    volts = np.linspace(0.6, 1.2, 121)
+    current = 40e-6 * (1 + 2.5 * (volts - 0.9))
+    points = [0.8, 0.95]
+    if case == "outside":
+        points = [0.5, 0.95]
+    elif case == "descending":
+        volts = volts[::-1]
+    elif case == "not finite":
+        current[10] = np.nan
+    elif case == "no current":
+        current = np.zeros_like(volts)
+    else:
+        volts, current = volts[:2], current[:2]
+    with pytest.raises(params.ParamsError):
+        params.current_ratios(volts, current, 0.9, points)
+
+
+# ----------------------------------------------------------------------------
+# Far ends of the temperature range
+# ----------------------------------------------------------------------------
+
+def test_header_temperature_read_once():
+    assert params.header_temperature(".option seed=1\n.temp 125\n.param vdd=1.71\n") == 125
+    assert params.header_temperature(".TEMP -40\n") == -40
+
+
+@pytest.mark.parametrize("text", ["", ".temp 27\n.temp 125\n", ".temp warm\n"],
+                         ids=["none", "twice", "garbled"])
+def test_bad_header_temperature_fails(text):
+    with pytest.raises(params.ParamsError):
+        params.header_temperature(text)
+
+
+def test_far_temperatures_lie_away_from_the_corner():
+    assert params.far_temperatures(27) == (-40, 125)
+    assert params.far_temperatures(125) == (-40,)
+    assert params.far_temperatures(-40) == (125,)
+
+
 # ----------------------------------------------------------------------------
 # Model bench
 # ----------------------------------------------------------------------------
@@ -403,6 +473,56 @@ def test_scaled_parameters_carry_the_scale(tmp_path):
     read = model_run.read_params(path)
     assert read["fscale"] == pytest.approx(0.45)
     assert read["fband_0_0"] == pytest.approx(values["fband_0_0"])
+
+
+def column_at_vref(values):
+    vref = values["vref"]
+    return [model_run.band_frequency(values, band, vref) for band in range(params.BANDS)]
+
+
+def test_drift_window_cases_lock_at_the_thresholds(tmp_path):
+    values = params.assemble(block_values(), *tables(), 6)
+    cases = model_bench.drift_cases(values, {-40.0: column_at_vref(values)}, tmp_path)
+    window = [case for case in cases if case[0].startswith("window")]
+    assert len(window) == 2 * len(model_bench.DRIFT_DIVIDES)
+    for name, path, divide, band in window:
+        case = model_run.read_params(path)
+        target = divide * values["fref"]
+        assert band == model_run.search_band(values, target)
+        threshold = values["vc_lo_th"] if "low" in name else values["vc_hi_th"]
+        assert model_run.lock_vc(case, band, target) == pytest.approx(threshold, abs=1e-6)
+
+
+def test_drift_far_band_that_locks_inside_is_kept(tmp_path):
+    values = params.assemble(block_values(), *tables(), 6)
+    column = [f * 1.03 for f in column_at_vref(values)]
+    cases = model_bench.drift_cases(values, {125.0: column}, tmp_path)
+    far = [case for case in cases if "125 C" in case[0]]
+    assert [case[2] for case in far] == list(model_bench.DRIFT_DIVIDES)
+    for name, path, divide, band in far:
+        assert path is None and "again" not in name
+        target = divide * values["fref"]
+        assert band == min(range(params.BANDS), key=lambda b: abs(column[b] - target))
+        assert values["vc_lo_th"] <= model_run.lock_vc(values, band, target) <= values["vc_hi_th"]
+
+
+def test_drift_far_band_outside_the_window_is_searched_again(tmp_path):
+    values = params.assemble(block_values(), *tables(), 6)
+    column = [f * 0.55 for f in column_at_vref(values)]
+    cases = model_bench.drift_cases(values, {-40.0: column}, tmp_path)
+    far = [case for case in cases if "-40 C" in case[0]]
+    assert len(far) == len(model_bench.DRIFT_DIVIDES)
+    for name, path, divide, band in far:
+        assert name.endswith("searched again") and path is None
+        assert band == model_run.search_band(values, divide * values["fref"])
+
+
+@pytest.mark.parametrize("far", [{}, None, {-40.0: [1e9] * 15}, {-40.0: [1e9] * 15 + [0.0]}],
+                         ids=["empty", "none", "short", "dead band"])
+def test_drift_without_a_whole_far_column_fails(tmp_path, far):
+    values = params.assemble(block_values(), *tables(), 6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.drift_cases(values, far, tmp_path)
 
 
 # ----------------------------------------------------------------------------
