@@ -173,6 +173,26 @@ them.
    each moves the loop's peaking and the coarse margin, which the model bench must show
    first.
 
+4.10 Loop gain followed V_C after drift
+   Once the band is trimmed, temperature and supply move V_C, and the fine gain moved
+   with it while the pump current stayed at its value at V_ref. At tt the ring's fine
+   gain over its frequency falls from 0.73 /V at V_ref - 150 mV to 0.048 /V at V_ref +
+   150 mV (model bench V_ctrl table), so a band searched at 125 C and run at -40 C
+   locked 60 mV above V_ref at 1.03 MHz (commit 7ab1bc2), and the monitor, whose
+   thresholds sat at V_ref +- 150 mV, never acted. The linear loop on the tt parameters
+   gave 3.5 and 1.29 MHz with the lock point 50 mV below and above V_ref at N = 20.
+   The pump-current replica now takes its gate from the live V_C, so Icp follows the
+   coarse tails. The bias bench gives 0.73 and 1.30 of the V_ref current at the window
+   thresholds at every corner (commit bb070cf, schematic). Above about V_ref + 60 mV the
+   fine gain falls faster than that, because the tail node drops and the coarse tails
+   leave saturation. A window of +-50 mV left 1.54 MHz and 1.42 dB at ff with the lock
+   point on the high threshold, so the thresholds were moved to V_ref +- vdd/45 (+-40 mV
+   at 1.8 V). The band search leaves V_C within 14 mV of V_ref at every N and corner
+   (ss, N = 17), so the window still holds every trimmed lock point with about 25 mV to
+   spare. The model bench's drift cases give 1.79 to 2.20, 1.83 to 2.03 and 1.64 to 2.27
+   MHz, with peaking of at most 1.05, 0.88 and 1.36 dB, at tt, ss and ff (runs of commit
+   bb070cf, model with parameters from the schematic).
+
 5. Output buffer
 ----------------
 

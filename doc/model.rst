@@ -16,7 +16,8 @@ PLL Frequency Synthesizer with an Adaptively Tuned Coarse Loop* (Wu, Hanumolu, M
 and Moon), Section III, and the adaptive integrator of its Section IV.B.
 
 - The PFD and pump give the measured UP and DN currents, with the reset overlap after the
-  later edge and the pump's compliance at both rails.
+  later edge and the pump's compliance at both rails. Both currents follow V_C through
+  the measured ratio of the bias block's coarse-tail replica.
 - The fine filter (C1, R2 and C2, R4 and C4) and the V_C low-pass are state equations,
   integrated between events by fixed Runge-Kutta sub-steps inside the procedural code.
 - The integrator adds (Cs in use / C3)(V_C2 - V_ref) to its output once a reference
@@ -42,12 +43,14 @@ minutes a corner on two cores. The measurements are listed below.
    * - Parameter
      - Measurement
    * - band table
-     - oscillator with its buffer, prescaler and 20 fF load, every band at five V_C points
-       over V_ref ± 0.15 V, V_ctrl at V_ref
+     - oscillator with its buffer, prescaler and 20 fF load, every band at seven V_C
+       points over V_ref ± 0.15 V (±0.15, ±0.075, ±0.04 V and V_ref), V_ctrl at V_ref
    * - fine tuning ratio
      - the band nearest 1.0 GHz, V_ctrl from 0.4 to 1.4 V at every V_C point
    * - pump currents
-     - pump on the bias block's current, output swept from 0 V to the supply
+     - pump on the bias block's current, output swept from 0 V to the supply with V_C at
+       V_ref, then V_C swept with the output at V_ref, which gives the current's ratio at
+       every V_C point of the band table
    * - PFD reset overlap
      - PFD with fb 1 ns late, 1 ns early and aligned
    * - delays
@@ -78,6 +81,19 @@ come from the linear loop. ``cold_locked`` is the logic and the model from reset
 N. The same runs with every band frequency scaled by 0.8 and 0.45, as an extracted ring
 may run, are logged but judge no row.
 
+The drift cases hold bandwidth and peaking where temperature and supply can take the lock
+point after the band trim, before the monitor reruns the search. Each is run at N = 16
+and 20 and printed as ``drift_bandwidth_mhz`` and ``drift_peaking_db``, with its band,
+lock V_C, Kof, Icp and Icp·Kof in the log.
+
+- Window cases scale every band frequency until the searched band locks at the low or the
+  high window threshold.
+- Far-temperature cases measure the bands at V_C = V_ctrl = V_ref at the far end of the
+  temperature range (-40 C from ss, 125 C from ff, both from tt), take the band that a
+  search there picks, and run it on the corner's own parameters. Where that band would
+  lock outside the window, the search is run again on the corner's tables and the case
+  is taken on the new band, as the monitor would do.
+
 The ``logic`` bench runs the logic's self-checking testbench around the model on
 ``model/typical.params``, which was written by ``scripts/params.py`` at tt.
 
@@ -85,13 +101,10 @@ The ``logic`` bench runs the logic's self-checking testbench around the model on
 ----------
 
 The figures below come from the model bench run by ``signoff sim`` at tt, ss and ff on
-commit 2396b9b (model with parameters measured on the schematic), the first with the
-charge tolerance chgtol = 1e-16 C for every simulation. Against the clean-clone CI run
-of commit 754f407 at the default tolerance only the coarse margin moved, because it now
-takes Koc as the slope at the lock point (below). Each bandwidth and peaking is measured
-on the model at the band of its own N. Against the runs of commit f62cf57, before the
-delay cell was redesigned (Design failures, note 6.6), only the relock times and the
-measured delays moved.
+commit bb070cf (model with parameters measured on the schematic, chgtol = 1e-16 C), the
+first with the pump current taken from a replica of the live coarse tail and the V_C
+window at V_ref ± vdd/45 (Design failures, note 4.10). Each bandwidth and peaking is
+measured on the model at the band of its own N.
 
 .. list-table::
    :header-rows: 1
@@ -102,37 +115,49 @@ measured delays moved.
      - ss
      - ff
    * - band for 1.0 GHz, Kof and Koc at N = 20 (MHz/V)
-     - 5, 187, 3767
-     - 2, 240, 4310
-     - 10, 151, 3573
+     - 5, 188, 4186
+     - 2, 238, 4497
+     - 10, 151, 3906
    * - Koc at the lock point, N = 20 (MHz/V)
-     - 4329
+     - 4338
      - 4557
-     - 4039
+     - 4045
    * - bandwidth, N = 16 to 20 (MHz)
-     - 2.22, 2.33, 2.01, 2.27, 2.00
-     - 1.92, 2.36, 2.07, 1.86, 2.16
-     - 2.00, 1.98, 1.92, 2.02, 2.03
+     - 2.11, 2.14, 2.07, 2.13, 2.06
+     - 1.99, 2.05, 2.00, 1.98, 2.02
+     - 2.03, 2.02, 2.01, 2.03, 2.04
    * - worst peaking (dB)
-     - 0.99
+     - 0.97
+     - 0.85
+     - 1.18
+   * - drift bandwidth, window low and high, N = 16 and 20 (MHz)
+     - 2.20, 1.79, 2.20, 1.79
+     - 2.03, 1.83, 2.03, 1.83
+     - 2.27, 1.64, 2.27, 1.64
+   * - drift bandwidth, band searched at the far temperature, N = 16 and 20 (MHz)
+     - -40 C: 2.20, 2.20; 125 C: searched again, 2.11, 2.06
+     - -40 C: searched again, 1.99, 2.02
+     - 125 C: 1.94; searched again, 2.04
+   * - worst drift peaking (dB)
+     - 1.05
      - 0.88
-     - 1.21
+     - 1.36
    * - width delays, one, two and four cells (ns)
-     - 2.46, 4.94, 9.89
-     - 2.93, 5.88, 11.78
+     - 2.45, 4.93, 9.89
+     - 2.93, 5.88, 11.77
      - 2.05, 4.11, 8.24
    * - relock (us)
-     - 2.40
-     - 5.22
-     - 0.72
+     - 3.90
+     - 5.50
+     - 0.64
    * - coarse margin, Koc at the lock point
-     - 4.00
-     - 3.49
-     - 4.87
+     - 3.99
+     - 3.46
+     - 4.86
    * - damping with 1, 3, 5, 7 Cs
-     - 0.93, 0.37, 0.19, 0.09
-     - 0.79, 0.31, 0.14, 0.05
-     - 1.06, 0.44, 0.24, 0.12
+     - 0.86, 0.33, 0.16, 0.06
+     - 0.76, 0.29, 0.13, 0.04
+     - 1.00, 0.40, 0.20, 0.10
    * - cold start, N = 16 to 20
      - locked at every N
      - locked at every N
@@ -146,18 +171,21 @@ measured delays moved.
      - failed, failed
      - locked, locked
 
-The bandwidth over every N and corner spans 1.86 to 2.36 MHz, a spread of 1.27 to 1.
-The coarse margin takes Koc from two chain runs 10 mV either side of the lock V_C at
-N = 20, on the transistors (``lock.params``, written by ``scripts/params.py``). The band
-table's 75 mV steps read Koc as a chord 13%, 5% and 12% below that slope at tt, ss and ff,
-and gave margins of 4.59, 3.69 and 5.50 in the clean-clone CI run of commit 754f407.
-The linear loop response from the same parameters agrees with the model's within 1%.
-Relock at ss, 5.22 us, misses the 5 us stretch goal, which it met at 4.98 us with the
-old delay cell (commit f62cf57). N = 18 and 19 share band 3 there, so the coarse loop
-alone must move V_C from 0.854 to 0.868 V, and the new cell is about 8% slower at ss (2.88
-against 2.66 ns for one cell on the dly bench), so the extra capacitors switch in at
-larger phase errors, which is the likely cause. At tt relock fell from 3.78 to 2.40 us. An extracted ring at 0.45
-of its schematic frequency leaves no band in reach for N = 16 or 20 at tt and ss, so the
+The bandwidth over every N and corner spans 1.98 to 2.14 MHz, a spread of 1.08 to 1
+(1.27 to 1 on commit 2396b9b), and with drift 1.64 to 2.27 MHz. At the high threshold
+Icp·Kof falls to 0.82 to 0.91 of its value at the searched lock point, and at the low
+threshold it rises to 1.01 to 1.11. The coarse margin takes Koc from two chain runs
+10 mV either side of the lock V_C at N = 20, on the transistors (``lock.params``,
+written by ``scripts/params.py``). The linear loop response from the same parameters
+agrees with the model's within 1%.
+
+Relock rose from 2.40 to 3.90 us at tt and from 5.22 to 5.50 us at ss against commit
+2396b9b, and the 5 us stretch goal is missed at ss. The damping of the coarse pair with
+7 Cs fell from 0.09 to 0.06 at tt. Two changes move it and were not separated: the band
+table's V_C points at V_ref ± 40 mV read Koc near the lock point as 4186 MHz/V where the
+75 mV chord gave 3767 MHz/V, and the pump current now follows V_C. N = 18 and 19 share
+band 3 at ss, so the coarse loop alone must move V_C there. An extracted ring at 0.45 of
+its schematic frequency leaves no band in reach for N = 16 or 20 at tt and ss, so the
 bands must be re-centred once the oscillator is drawn.
 
 Before the ring repair (Design failures, note 1.7) the same bench gave 1.43 MHz at ss,

@@ -24,13 +24,23 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 def bench_figures(config, bench, corner):
     """Run one block bench and read the figures that its deck printed."""
-    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
+    out = Path("build/linear") / corner / bench
+    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner,
+                             "--out", str(out)], capture_output=True, text=True)
+    if result.returncode != 0 and not only_missed_rows(result.stdout + result.stderr):
         raise SystemExit(f"bench {bench} at {corner} failed:\n{result.stdout}{result.stderr}")
-    name = Path(config).stem
-    log = Path("build/signoff") / f"{name}.sim.{bench}" / "spec" / bench / corner / "run.log"
+    log = out / "spec" / bench / corner / "run.log"
     return parse_log(log.read_text(errors="replace"), bench)
+
+
+def only_missed_rows(output):
+    """True where a bench ran whole and its exit status reports rows missed and nothing else.
+
+    The block rows are judged by the sign-off run; the check needs the figures alone."""
+    rows = [line for line in output.splitlines() if line.startswith("row ")]
+    missed = [line for line in rows if ", missed " in line]
+    return bool(missed) and all(", met " in line or ", missed " in line for line in rows) \
+        and "rror" not in output and "Traceback" not in output
 
 
 def parse_log(text, bench):

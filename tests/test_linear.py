@@ -155,3 +155,21 @@ def test_loop_values_need_both_pump_currents():
     del figures["cp"]["icp_dn_ua_0p9"]
     with pytest.raises(SystemExit):
         linear_check.loop_values(figures, INTEGRATOR)
+
+
+def test_missed_rows_alone_let_the_figures_be_read():
+    output = ("lf tt: f_p4_mhz=14.7\n"
+              "row lf_zero, met on the schematic: 177 kHz (at most 187.5) at tt\n"
+              "row lf_third_pole, missed on the schematic: 14.7 MHz (at least 30) at tt\n")
+    assert linear_check.only_missed_rows(output)
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "row lf_zero, met on the schematic: 177 kHz (at most 187.5) at tt\n",
+    "row lf_zero, not measured: 1 of 1 runs gave no value\nrow lf_c1, missed on the schematic: 1\n",
+    "row lf_c1, missed on the schematic: 1\nngspice: Error: no such vector\n",
+    "row lf_c1, missed on the schematic: 1\nTraceback (most recent call last):\n",
+], ids=["nothing", "all met", "not measured", "error", "crash"])
+def test_a_failed_bench_is_not_read_as_missed_rows(output):
+    assert not linear_check.only_missed_rows(output)
