@@ -2,7 +2,7 @@
 * scint.spice    Adaptively tuned switched-capacitor coarse integrator
 * ============================================================================
 
-.subckt scint vdd vss ref up dn vin vref ibias preset vc_int
+.subckt scint vdd vss ref up dn vin vref ibias preset vc_int perr
 
 * two-phase clock
 XCLK  vdd vss ref ph1 ph1b ph2 ph2b clkgen
@@ -14,7 +14,7 @@ XDL3  vdd vss d2  ibias d2x dly
 XDL4  vdd vss d2x ibias d3  dly
 
 * sampling network and decisions
-XSW   vdd vss ph1 ph2 up dn xo d1 d2 d3 vin vref vg scsw
+XSW   vdd vss ph1 ph2 up dn xo d1 d2 d3 vin vref vg perr scsw
 
 * integrator
 XOTA  vdd vss vref vg ibias vc_int ota

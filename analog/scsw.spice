@@ -2,7 +2,7 @@
 * scsw.spice    Adaptive sampling capacitors, width detectors, decisions
 * ============================================================================
 
-.subckt scsw vdd vss ph1 ph2 up dn xo d1 d2 d3 vin vref vg
+.subckt scsw vdd vss ph1 ph2 up dn xo d1 d2 d3 vin vref vg perr
 
 * local clock complements
 XMPC1 ph1b  ph1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -85,6 +85,30 @@ XMPSF1 sf1   en1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.3        ad
 XMNSF1 sf1   en1   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.3        ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMTNSF1 sf1   ph2   s1    vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58                         $ low Vt for mid-rail on-resistance
 XMTPSF1 sf1   ph2b  s1    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35       ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+* phase-error flag, decision 1 retimed at phi2 rise
+* The flag reloads as phi2 rises, after the reference falls, so it holds still
+* across the rising edge at which the logic registers it and en1 reloads.
+XMPFI fi    en1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58                           $ minimum input keeps the load on en1
+XMNFI fi    en1   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMTNFM fi    ph2b  fm    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMTPFM fi    ph2   fm    vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMPFM fmb   fm    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMNFM fmb   fm    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMPFMF fmf   fmb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.3        ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMNFMF fmf   fmb   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.3        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMTNFK fmf   ph2   fm    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMTPFK fmf   ph2b  fm    vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMTNFS fmb   ph2   fs    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMTPFS fmb   ph2b  fs    vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMPFS fsb   fs    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMNFS fsb   fs    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMPFSF fsf   fsb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.3        ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMNFSF fsf   fsb   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.3        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMTNFL fsf   ph2b  fs    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMTPFL fsf   ph2   fs    vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMPFO perr  fsb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58                           $ drives about 50 fF of route and logic input
+XMNFO perr  fsb   vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * gated phases 1, early and late
 XMPAG11 g1b1  ph1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58

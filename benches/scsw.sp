@@ -36,7 +36,8 @@ Rdn   dns   dn  150
 Vpre  pre   0  pwl(0 {vdd} 30n {vdd} 30.1n 0)
 Rpre  pre   preset 150
 
-XDUT  vdd vss ref up dn vin vref ibias preset vc_int scint
+XDUT  vdd vss ref up dn vin vref ibias preset vc_int perr scint
+Cperr perr  0  52f    $ top-level wire, route and the logic's flip-flop pin
 
 * coarse filter stand-in (R_vc and C_vc of lf)
 Rvc   vc_int vc  10k

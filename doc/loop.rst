@@ -77,7 +77,8 @@ state. Every figure names its run in the bench's log. The runs are these.
 
 Every run of the whole loop starts from the same initial conditions: V_ctrl, the pump
 output, C2 and the virtual ground at their settled values, V_C and the integrator output
-at the hand-off value, the PFD latches released, the Cs decisions cleared, and every
+at the hand-off value, the PFD latches released, the Cs decisions and the
+phase-error flag cleared, and every
 node of the oscillator, buffer, prescaler and divider at its value in ``ring_state``. Both plates of C3 are thus set, and the ring and the
 dynamic divider, which otherwise keep gmin and source stepping from converging at ff,
 are held out of the operating point.
@@ -146,6 +147,17 @@ transistors (``make loop-full``).
      - ``ten_late``, ``ten_early``
      - sampling capacitance used in each cycle, against what the measured pulse widths
        call for (cycles within 30% of a delay threshold are not judged)
+   * - ``perr_locked_cycles``
+     - ``ten_locked``
+     - cycles whose phase-error flag, as the logic registers it, is high or switching
+       within 1 ns before to 0.5 ns after the rising reference edge
+   * - ``perr_step_cycles``, ``perr_step_mismatches``
+     - ``ten_late``, ``ten_early``
+     - cycles with the flag high, and cycles whose flag differs from what the measured
+       pulse width calls for against the 2.5 ns tap (cycles within 30% of it are not
+       judged). The flag registered at the rising edge that ends a cycle answers that
+       cycle's decisions, so it follows an early divided edge by one reference edge and a
+       late one by two
    * - ``model_error_pct``
      - ``settle``, ``ten_late``, ``ten_early``, model runs
      - the worst of three relative errors, each the rms difference of the model's and the

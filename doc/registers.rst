@@ -217,3 +217,52 @@ The divided clock reaches only the frequency counter. The counting window crosse
 into the divided-clock domain as a level through two flip-flops, and a done toggle
 returns through two reference flip-flops. The count is read after the done toggle,
 when it can no longer change.
+
+4. Pins to the analog top
+-------------------------
+
+The logic connects to the analog top level (``cuplin``) as listed below. The
+reference is the logic's clock. The comparator outputs and the phase-error flag
+are registered once on the rising reference edge, and the divided clock clocks the
+frequency counter's own side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 12 54
+
+   * - Logic port
+     - Analog pin
+     - Direction
+     - Timing
+   * - ``clk``
+     - ``ref``
+     - input
+     - 50 MHz reference, rising edge active
+   * - ``fb``
+     - ``fb_out``
+     - input
+     - Divided clock, buffered at the analog top from the PFD's own input
+   * - ``perr``
+     - ``perr``
+     - input
+     - Phase-error flag, high when the UP and DN pulses differ by more than the first
+       width delay (2.5 ns). It changes as phi2 rises, about 1.4 ns after the
+       reference's falling edge at tt, and is sampled on the next rising edge. The
+       sample answers the pulse that ended at the previous rising edge (early divided
+       clock) or began one edge before that (late divided clock)
+   * - ``vc_lo``, ``vc_hi``
+     - ``vc_lo``, ``vc_hi``
+     - input
+     - Window comparator outputs
+   * - ``en``, ``cpen``, ``preset``
+     - ``en``, ``cpen``, ``preset``
+     - output
+     - Bias enable, pump enable and filter preset
+   * - ``nsel[2:0]``
+     - ``nsel2`` to ``nsel0``
+     - output
+     - Divide ratio less 16, taken by the divider at its next cycle boundary
+   * - ``band[3:0]``
+     - ``band3`` to ``band0``
+     - output
+     - Oscillator band

@@ -493,7 +493,6 @@ module cuplin_model (
         q1 = width > delay_1;
         q2 = width > delay_2;
         q3 = width > delay_3;
-        perr = d1;
         extra = int'(d1) + int'(d2) + int'(d3);
         cs_in_use = cs + cs_extra * extra;
         cs_units = 1 + 2 * extra;
@@ -567,6 +566,10 @@ module cuplin_model (
             vc_lo = vc_int < vc_lo_th;
             vc_hi = vc_int > vc_hi_th;
         end
+        // The flag reloads as the reference falls, as in scsw, so it holds still
+        // across the rising edge at which the logic registers it.
+        if (ref_clk === 1'b0 && ref_seen === 1'b1) perr = d1;
+
         // C2 node sampled in phase 1 and dumped onto C3 as phase 2 starts
         if (ref_clk === 1'b0 && ref_seen === 1'b1 && preset !== 1'b1) begin
             vc_int = vc_int + cs_in_use / cap3 * (c2 - vref);

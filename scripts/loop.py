@@ -57,8 +57,13 @@ CASE_OVERSHOOT_S = 2e-9
 # Ten-cycle runs
 CYCLES = 10
 ENABLES = tuple((f"en{k}", f"v(xdut.xscint.xsw.en{k})") for k in (1, 2, 3))
+TEN_PROBES = ENABLES + (("perr", "v(perr)"),)
 WIDTHS_S = (2.5e-9, 5e-9, 10e-9)
 WIDTH_MARGIN = 0.3
+# The logic registers perr on the reference's rising edge. The kit's flip-flop
+# (sky130_fd_sc_hd__dfrtp_1, tt) asks under 0.7 ns of setup and 0.2 ns of hold.
+SAMPLE_SETUP_S = 1e-9
+SAMPLE_HOLD_S = 0.5e-9
 STEP_S = 14e-9
 ALIGN_AFTER_S = 45e-9
 PILOT_S = 100e-9
@@ -68,9 +73,11 @@ PFD_IDLE = ("xpfd.upl", "xpfd.dnl")
 
 # The operating point may also leave the integrator's Cs decisions set, which
 # switches all four capacitors in the first cycle, so they start cleared as
-# after a preset with no phase error. Node and level, 1 for the supply.
+# after a preset with no phase error, and so does the phase-error flag's
+# retiming flip-flop. Node and level, 1 for the supply.
 DECISIONS_CLEAR = tuple((f"xscint.xsw.{node}{k}", level) for k in (1, 2, 3)
-                        for node, level in (("q", 0), ("qb", 1), ("m", 0), ("s", 1)))
+                        for node, level in (("q", 0), ("qb", 1), ("m", 0), ("s", 1))) \
+    + (("xscint.xsw.fm", 1), ("xscint.xsw.fs", 0))
 
 # Model comparison
 COMPARE_WINDOW_S = 3e-6
@@ -357,22 +364,51 @@ def cs_states(t, v, ref_edges, vref):
     return used
 
 
+def decision_widths(errors):
+    """Width of the phase-error pulse that each cycle's decisions answer.
+
+    The decisions load at the reference edge, so an early fb's pulse, which ends there,
+    sets the cycle it ends in, and a late fb's pulse sets the next one."""
+    widths = []
+    previous = 0.0
+    for error in errors:
+        widths.append(max(-min(error, 0.0), max(previous, 0.0)))
+        previous = error
+    return widths
+
+
 def sampling_capacitance(t, v, ref_edges, errors, vref):
     """Cs in use in each cycle, and the Cs that the last phase-error pulse calls for.
 
-    The decisions load at the reference edge, so an early fb's pulse, which ends there,
-    sets the cycle it ends in, and a late fb's pulse sets the next one. A width within
-    the delay cells' tolerance of a threshold may go either way, so such a cycle has
-    no expectation."""
+    A width within the delay cells' tolerance of a threshold may go either way, so such
+    a cycle has no expectation."""
     used = cs_states(t, v, ref_edges, vref)
     expected = []
-    previous = 0.0
-    for error in errors:
-        width = max(-min(error, 0.0), max(previous, 0.0))
+    for width in decision_widths(errors):
         near = any(abs(width - w) < WIDTH_MARGIN * w for w in WIDTHS_S)
         expected.append(None if near else 1 + 2 * sum(int(width > w) for w in WIDTHS_S))
-        previous = error
     return used, expected
+
+
+def flag_samples(t, perr, ref_edges, vdd):
+    """perr as the logic registers it for each cycle, one fewer than the edges given.
+
+    The flag reloads half a cycle after the decisions, so the sample at edge k + 1
+    answers the decisions of cycle k. A sample that perr crosses mid-supply within the
+    flip-flop's setup and hold is None."""
+    ref_edges = measure.edge_times(ref_edges, "reference")
+    if ref_edges.size < 2:
+        raise measure.MeasureError("perr samples need two or more reference edges")
+    return measure.sampled_levels(t, perr, ref_edges[1:], vdd / 2, SAMPLE_SETUP_S,
+                                  SAMPLE_HOLD_S)
+
+
+def flag_expected(errors):
+    """perr that each cycle's phase error calls for: 1 above the first delay tap, 0 below,
+    None within the delay cells' tolerance of it."""
+    tap = WIDTHS_S[0]
+    return [None if abs(width - tap) < WIDTH_MARGIN * tap else int(width > tap)
+            for width in decision_widths(errors)]
 
 
 def control_move(t, value, before):
@@ -710,7 +746,7 @@ def main():
     cases = {"locked": 0.0, "late": -STEP_S, "early": STEP_S}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {case: pool.submit(bench.closed, f"ten_{case}", band, ic, ring, shifted(step),
-                                     True, stop + max(step, 0.0), ENABLES)
+                                     True, stop + max(step, 0.0), TEN_PROBES)
                    for case, step in cases.items()}
         results = {case: future.result() for case, future in futures.items()}
 
@@ -739,6 +775,11 @@ def main():
     figure("locked_drift_ps", measure.drift(locked_times, locked_errors, CYCLES * PERIOD) * 1e12,
            "ten_locked")
     figure("power_mw", power * 1e3, "ten_locked")
+    if len(window) != CYCLES + 1:
+        raise RuntimeError(f"ten_locked: {len(window)} of {CYCLES + 1} reference edges")
+    flags = flag_samples(t, v["perr"], window, bench.vdd)
+    log(f"locked perr by cycle (run ten_locked): {flags}")
+    figure("perr_locked_cycles", sum(1 for level in flags if level != 0), "ten_locked")
     if settled:
         figure("spur_dbc", spur, "ten_locked")
     else:
@@ -769,6 +810,17 @@ def main():
         figure(f"step_{case}_cs_mismatches", mismatches, f"ten_{case}")
         figure(f"step_{case}_corrects", corrects, f"ten_{case}")
         figure(f"step_{case}_vctrl_mv", vctrl_move * 1e3, f"ten_{case}")
+
+        # perr registered at edge k + 1 answers cycle k's decisions
+        sampling = measure.edges_between(ref, anchor + 1e-9, stop + 30e-9)[:CYCLES + 1]
+        if len(sampling) != CYCLES + 1:
+            raise RuntimeError(f"ten_{case}: {len(sampling)} of {CYCLES + 1} reference edges")
+        flags = flag_samples(t, v["perr"], sampling, bench.vdd)
+        called = flag_expected(step_errors)
+        log(f"{case} step perr by cycle (run ten_{case}): {flags}, called for by the "
+            f"pulse widths {called}")
+        figure("perr_step_cycles", sum(1 for level in flags if level == 1), f"ten_{case}")
+        figure("perr_step_mismatches", measure.level_mismatches(flags, called), f"ten_{case}")
 
         # The model starts on this run's divided edge at the anchor
         at_anchor = float(fb[np.argmin(np.abs(fb - anchor_fb))])

@@ -262,6 +262,52 @@ def widths_follow_errors(errors, up, down, tolerance, floor, reset_max):
     return [int(index) for index in np.nonzero(wrong)[0]]
 
 
+def sampled_levels(time, value, edges, threshold, setup, hold):
+    """Level of a logic signal at each edge as a flip-flop takes it: 1 above the
+    threshold, 0 below, None where it reaches the threshold from `setup` before the
+    edge to `hold` after it."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.shape != value.shape:
+        raise MeasureError("sampling needs two equal vectors of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a time or value to sample is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    edges = edge_times(edges, "sampling")
+    if not (math.isfinite(threshold) and math.isfinite(setup) and math.isfinite(hold)
+            and setup >= 0 and hold >= 0):
+        raise MeasureError("threshold, setup and hold must be finite, setup and hold not negative")
+    levels = []
+    for edge in edges:
+        start, stop = edge - setup, edge + hold
+        if not time[0] <= start <= stop <= time[-1]:
+            raise MeasureError(f"sampling window at {edge:.4g} s lies outside the run")
+        inside = (time > start) & (time < stop)
+        seen = np.concatenate(([np.interp(start, time, value)], value[inside],
+                               [np.interp(stop, time, value)]))
+        if np.all(seen > threshold):
+            levels.append(1)
+        elif np.all(seen < threshold):
+            levels.append(0)
+        else:
+            levels.append(None)
+    return levels
+
+
+def level_mismatches(levels, expected):
+    """Cycles whose level differs from the one expected; None expects nothing, and a
+    level of None, a signal caught switching, always differs."""
+    levels = list(levels)
+    expected = list(expected)
+    if not levels or len(levels) != len(expected):
+        raise MeasureError(f"{len(levels)} levels against {len(expected)} expectations")
+    if any(level not in (0, 1, None) for level in levels + expected):
+        raise MeasureError("levels and expectations must be 0, 1 or None")
+    return sum(1 for level, wanted in zip(levels, expected)
+               if wanted is not None and level != wanted)
+
+
 def time_average(time, value):
     """Mean of a waveform over its own span, by the trapezoid rule."""
     time = np.asarray(time, dtype=float)

@@ -59,6 +59,70 @@ def test_stuck_enable_shows_as_a_mismatch():
     assert expected == [1, 7, 1]
 
 
+# ----------------------------------------------------------------------------
+# Phase-error flag
+# ----------------------------------------------------------------------------
+
+def retimed_flag(edges, decisions, delay=1e-9):
+    """perr holding decisions[k] from half a period after edge k, as the retiming gives it."""
+    t = np.linspace(edges[0] - PERIOD, edges[-1] + PERIOD, 400 * (len(edges) + 2))
+    perr = np.zeros_like(t)
+    for edge, decision in zip(edges, decisions):
+        perr[t >= edge + PERIOD / 2 + delay] = 1.8 * decision
+    return t, perr
+
+
+def test_late_step_raises_the_flag_one_cycle_after_its_pulse():
+    edges = np.arange(6) * PERIOD
+    errors = [14e-9, 13e-9, 12e-9, 1e-9, 0.0]
+    called = loop.flag_expected(errors)
+    assert called == [0, 1, 1, 1, 0]
+    t, perr = retimed_flag(edges, called)
+    flags = loop.flag_samples(t, perr, edges, 1.8)
+    assert flags == [0, 1, 1, 1, 0]
+    assert measure.level_mismatches(flags, called) == 0
+
+
+def test_early_step_raises_the_flag_in_its_own_cycle():
+    edges = np.arange(4) * PERIOD
+    called = loop.flag_expected([-14e-9, -4e-9, -1e-9])
+    assert called == [1, 1, 0]
+    t, perr = retimed_flag(edges, called)
+    assert loop.flag_samples(t, perr, edges, 1.8) == [1, 1, 0]
+
+
+def test_flag_a_cycle_early_or_late_is_a_mismatch():
+    edges = np.arange(6) * PERIOD
+    called = loop.flag_expected([14e-9, 13e-9, 1e-9, 0.0, 0.0])
+    assert called == [0, 1, 1, 0, 0]
+    for shifted in ([1, 1, 0, 0, 0], [0, 0, 1, 1, 0]):
+        t, perr = retimed_flag(edges, shifted)
+        assert measure.level_mismatches(loop.flag_samples(t, perr, edges, 1.8), called) == 2
+
+
+def test_flag_changing_at_the_sampling_edge_is_a_mismatch():
+    edges = np.arange(4) * PERIOD
+    t, perr = retimed_flag(edges, [0, 1, 1], delay=-PERIOD / 2 + 0.1e-9)
+    flags = loop.flag_samples(t, perr, edges, 1.8)
+    assert flags == [None, 1, 1]
+    assert measure.level_mismatches(flags, [0, 1, 1]) == 1
+
+
+def test_width_near_the_first_tap_is_not_judged():
+    assert loop.flag_expected([2.6e-9, 0.0, -2.0e-9, -1.6e-9]) == [0, None, None, 0]
+
+
+def test_flag_samples_need_edges_inside_the_run():
+    edges = np.arange(3) * PERIOD
+    t, perr = retimed_flag(edges, [0, 0])
+    with pytest.raises(measure.MeasureError):
+        loop.flag_samples(t, perr, edges[:1], 1.8)
+    with pytest.raises(measure.MeasureError):
+        loop.flag_samples(t, perr, np.append(edges, 5 * PERIOD), 1.8)
+    with pytest.raises(measure.MeasureError):
+        loop.flag_samples(t, perr[:-1], edges, 1.8)
+
+
 def test_reference_edges_land_where_asked():
     edges = [1e-9, 21e-9, 27e-9, 47e-9]
     text = loop.reference_pwl(edges, 1.8, 60e-9)

@@ -438,3 +438,69 @@ def test_false_position_needs_a_bracket_and_a_count():
         measure.regula_falsi(lambda x: x, 1.0, 2.0, 0.0, 1e-3)
     with pytest.raises(measure.MeasureError):
         measure.regula_falsi(lambda x: x ** 9, -1.0, 3.0, 0.5, 1e-12, steps=3)
+
+
+# ----------------------------------------------------------------------------
+# Logic levels at sampling edges
+# ----------------------------------------------------------------------------
+
+def flag(levels, period=20e-9, change=0.5, edge=0.2e-9, points=400):
+    """A flag taking levels[k] at (k + change) periods, with linear edges."""
+    time = np.linspace(0.0, (len(levels) + 1) * period, (len(levels) + 1) * points + 1)
+    value = np.zeros_like(time)
+    for index, level in enumerate(levels):
+        start = (index + change) * period
+        ramp = np.clip((time - start) / edge, 0.0, 1.0)
+        previous = levels[index - 1] if index else 0
+        inside = time >= start
+        value[inside] = 1.8 * (previous + (level - previous) * ramp[inside])
+    return time, value
+
+
+def test_levels_at_the_rising_edges_after_each_change():
+    time, value = flag([0, 1, 1, 0, 1])
+    edges = np.arange(1, 6) * 20e-9
+    assert measure.sampled_levels(time, value, edges, 0.9, 1e-9, 0.5e-9) == [0, 1, 1, 0, 1]
+
+
+def test_sampling_on_the_changing_edge_is_caught():
+    time, value = flag([0, 1, 0, 1])
+    falling = (np.arange(1, 4) + 0.5) * 20e-9
+    assert measure.sampled_levels(time, value, falling, 0.9, 1e-9, 0.5e-9) == [None] * 3
+
+
+@pytest.mark.parametrize("before, level", [(0.8e-9, None), (1.2e-9, 1), (-0.3e-9, None),
+                                           (-0.7e-9, 0)],
+                         ids=["inside setup", "before setup", "inside hold", "after hold"])
+def test_setup_and_hold_window(before, level):
+    time = np.linspace(0.0, 10e-9, 2001)
+    change = 5e-9 - before
+    value = np.where(time >= change, 1.8, 0.0)
+    assert measure.sampled_levels(time, value, [5e-9], 0.9, 1e-9, 0.5e-9) == [level]
+
+
+@pytest.mark.parametrize("time, value, edges, setup", [
+    ([0.0, 1e-8], [0.0, 1.8], [9.8e-9], 1e-9),
+    ([0.0, 1e-8], [0.0, 1.8], [0.5e-9], 1e-9),
+    ([0.0, 1e-8], [0.0], [5e-9], 1e-9),
+    ([0.0, 1e-8], [0.0, float("nan")], [5e-9], 1e-9),
+    ([0.0, 1e-8], [0.0, 1.8], ["edge"], 1e-9),
+    ([0.0, 1e-8], [0.0, 1.8], [5e-9], -1e-9),
+], ids=["past the end", "before the start", "short vector", "not finite", "garbled edge",
+        "negative setup"])
+def test_sampling_refuses_bad_input(time, value, edges, setup):
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_levels(time, value, edges, 0.9, setup, 0.5e-9)
+
+
+def test_mismatches_count_switching_samples_and_skip_unjudged_cycles():
+    assert measure.level_mismatches([0, 1, 1, 0], [0, 1, 1, 0]) == 0
+    assert measure.level_mismatches([0, 1, 1, 0], [1, 1, 0, 0]) == 2
+    assert measure.level_mismatches([None, 1, 0], [0, None, None]) == 1
+
+
+@pytest.mark.parametrize("levels, expected", [([0, 1], [0]), ([], []), ([0, 2], [0, 1]),
+                                              ([0, 1], [0, "1"])])
+def test_mismatches_need_matching_logic_levels(levels, expected):
+    with pytest.raises(measure.MeasureError):
+        measure.level_mismatches(levels, expected)

@@ -349,6 +349,48 @@ def test_late_pulse_widens_the_next_cycle_and_early_its_own(tmp_path):
     assert early[0]["error_s"] == pytest.approx(-7e-9, abs=0.1e-9)
 
 
+FLAG_TB = """
+`timescale 1ps/1fs
+module flag_tb;
+    logic       ref_clk = 0, en = 1, cpen = 1, preset = 0;
+    logic [2:0] nsel = 4;
+    logic [3:0] band = 4;
+    logic       fb, up, dn, perr, vc_lo, vc_hi;
+    cuplin_model dut (.*);
+    initial begin
+        #20000;
+        repeat (5) begin
+            ref_clk = 1;
+            #10000 ref_clk = 0;
+            #10000;
+        end
+        $display("done");
+        $finish;
+    end
+    always @(ref_clk) $display("ref %0d %0d", $time, ref_clk);
+    always @(perr) if ($time > 0) $display("perr %0d %0d", $time, perr);
+endmodule
+"""
+
+
+@pytest.mark.parametrize("phase0, first_rise_ps", [(7e-9, 50000), (-7e-9, 30000)],
+                         ids=["late", "early"])
+def test_model_flag_reloads_as_the_reference_falls(tmp_path, phase0, first_rise_ps):
+    values = model_run.read_params(TYPICAL)
+    vc = model_run.lock_vc(values, 4, 1e9)
+    tb = tmp_path / "flag_tb.sv"
+    tb.write_text(FLAG_TB)
+    lines = model_run.run_tb(tb, TYPICAL, tmp_path, {"vc0": vc, "vc_int0": vc,
+                                                     "phase0_s": phase0})
+    assert "done" in lines
+    falling = [int(line.split()[1]) for line in lines if line.startswith("ref ")
+               and line.split()[2] == "0"]
+    changes = [(int(line.split()[1]), line.split()[2]) for line in lines
+               if line.startswith("perr ")]
+    assert changes and changes[0] == (first_rise_ps, "1")
+    assert all(time in falling for time, _ in changes)
+
+
 @pytest.mark.parametrize("divide", [16, 20])
 def test_model_bandwidth_agrees_with_the_linear_loop(tmp_path, divide):
     values = model_run.read_params(TYPICAL)

@@ -29,8 +29,18 @@ rref    ref_src  ref  100
 * Loop
 * ----------------------------------------------------------------------------
 xdut    vdd 0 ref en cpen preset nsel2 nsel1 nsel0 band3 band2 band1 band0
-+       clk_out vc_lo vc_hi                                        cuplin
++       clk_out vc_lo vc_hi fb_out perr                            cuplin
 cout    clk_out  0  20f
+
+* ----------------------------------------------------------------------------
+* Logic inputs and their route
+* ----------------------------------------------------------------------------
+* Pin loads are the rise capacitances of sky130_fd_sc_hd__dfrtp_1 in the kit's
+* tt Liberty (CLK 1.871 fF, D 2.006 fF). Each route is 200 um at 0.2 fF/um.
+cfb_pins    fb_out  0  26.2f    $ 14 CLK pins, the counter's divided-clock side
+cfb_route   fb_out  0  40f
+cperr_pin   perr    0  2.01f    $ one D pin, the flag's register
+cperr_route perr    0  40f
 
 * The TSPC divider's dynamic nodes leave the operating point singular at ff,
 * -40 C. A 10 Gohm shunt on every node lets source stepping converge and

@@ -24,12 +24,13 @@ xbias   vdd 0 en vc ibias_n ibias_p icp_ref vref vc_lo_th vc_hi_th    bias
 xpfd    vdd 0 ref fb up upb dn dnb                                 pfd
 xcp     vdd 0 up upb dn dnb cpen icp_ref cp_out                    cp
 xlf     0 cp_out c2 vctrl vref preset vc_int vc                    lf
-xscint  vdd 0 ref up dn c2 vref ibias_n preset vc_int              scint
+xscint  vdd 0 ref up dn c2 vref ibias_n preset vc_int perr         scint
 xvcwin  vdd 0 ref vc_int vc_lo_th vc_hi_th vc_lo vc_hi             vcwin
 cw_vc   vc       0  10f
 cw_vct  vctrl    0  10f
 cvco    vctrl    0  @CIN_FINE@
 cvcoc   vc       0  @CIN_COARSE@
+cperr   perr     0  52f    $ top-level wire, route and flip-flop pin
 
 * ----------------------------------------------------------------------------
 * Oscillator and divider, fitted at this corner
