@@ -221,8 +221,20 @@ the loop at every corner. A row whose fix has not been built says so in its last
      - The transistor top level has no ``fb_out`` or ``perr`` port, so the logic bench
        passes on the model's ideal signals only.
      - major
-     - Not built yet.
-     - None yet.
+     - ``cuplin`` gives ``fb_out``, the divided clock through a minimum inverter beside
+       the PFD's own fb load and a second one sized for 14 counter clock pins and their
+       route, and ``perr``, the first width decision of ``scsw`` retimed by a flip-flop
+       on phi2's rise, 1.3 ns after the reference falls at tt, so that it holds still at
+       the rising edge on which the logic registers it. The loop decks load both with
+       sky130_fd_sc_hd__dfrtp_1 pins and 200 um of route. The model's flag also reloads
+       on the falling reference edge. At tt the flag stays low through ``ten_locked`` and
+       is high in 9 cycles of each step run, with no cycle differing from what its pulse
+       width calls for (``signoff sim`` on commit b86ede0, schematic).
+     - ``loop`` bench ``perr_locked_cycles`` from ``ten_locked`` (row ``perr_locked``),
+       ``perr_step_cycles`` and ``perr_step_mismatches`` from ``ten_late`` and
+       ``ten_early`` (row ``perr_step``) at tt, ss and ff; known-answer tests in
+       ``tests/test_measure.py`` and ``tests/test_loop_measures.py``; the model's flag
+       timing in ``tests/test_model_run.py``.
    * - 25
      - Twelve block benches never ran in CI, as no row read them, so the plan's block
        budgets were held nowhere.
