@@ -379,6 +379,8 @@ def test_pump_current_follows_vc(tmp_path, phase0):
     assert moved("ramp", lambda x: 1 + 4 * x) / flat == pytest.approx(1 + 4 * offset, rel=0.005)
     assert pytest.approx(1 + 4 * offset) == model_run.pump_ratio(
         model_run.read_params(tmp_path / "ramp.params"), vc)
+
+
 FLAG_TB = """
 `timescale 1ps/1fs
 module flag_tb;
