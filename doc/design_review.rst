@@ -214,9 +214,19 @@ the loop at every corner. A row whose fix has not been built says so in its last
        run at the other locks inside the window with Kof of 119 or 301 MHz/V at tt
        (1.03 MHz and 1.60 dB, or 3.72 MHz), so the monitor never acts.
      - blocker
-     - Not built yet. The locked rows ``bandwidth_drift`` and ``peaking_drift`` stand in
-       ``signoff/pending``.
-     - None yet.
+     - The pump-current replica takes its gate from the live V_C, so Icp follows the
+       coarse tails (0.73 and 1.30 of its V_ref value at the window thresholds, bias
+       bench), and the window thresholds sit at V_ref ± vdd/45, where the fine gain still
+       falls no faster than Icp rises (Design failures, note 4.10). The model takes the
+       pump current over V_C from the corner's own pump deck. Drift bandwidth 1.79 to
+       2.20, 1.83 to 2.03 and 1.64 to 2.27 MHz, peaking at most 1.05, 0.88 and 1.36 dB at
+       tt, ss and ff (model bench on commit bb070cf, parameters from the schematic).
+     - ``model`` bench ``drift_bandwidth_mhz`` and ``drift_peaking_db`` (locked rows
+       ``bandwidth_drift`` and ``peaking_drift``) at tt, ss and ff, with the lock point at
+       each window threshold and with the band searched at the far temperature, N = 16
+       and 20; ``bias`` bench ``icp_window_lo_ratio``, ``icp_window_hi_ratio``,
+       ``icp_supply_change_pct`` and ``icp_temp_change_pct``; ``[[fault]] replica_gate``
+       (the replica's gate on V_ref) fails ``bandwidth_drift``.
    * - 24
      - The transistor top level has no ``fb_out`` or ``perr`` port, so the logic bench
        passes on the model's ideal signals only.

@@ -193,11 +193,11 @@ N = 19 (commit 770d9ee), where the band search left V_C 44 mV above V_ref and th
 tails had left saturation.
 
 The linear check (``make linear``) takes the block benches' figures at the band for
-1.0 GHz and scales them by N. The table below gives it before and after the repair of
-the loop gain. The figures before come from the three corners on commit 0786cba. Those
-after come from the tt and ss runs on the final netlists and, at ff, from the check's
-arithmetic on the final bias bench with the block figures of its last full ff run, which
-preceded a 15% change of the pump replica.
+1.0 GHz and scales them by N, so it reads a wider spread over N than the model, which
+runs every N on its own band. The table below gives it before the repair of the loop
+gain (the three corners on commit 0786cba) and on the present design (``make linear`` at
+tt on commit 88b745c and at ss and ff on commit e164432, which adds the phase-error
+flag's flip-flop to the scsw block, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -205,18 +205,13 @@ preceded a 15% change of the pump replica.
 
    * - Corner
      - Before: bandwidth N = 16 to 20, worst peaking, coarse margin
-     - After: bandwidth N = 16 to 20, worst peaking, coarse margin
+     - Present: bandwidth N = 16 to 20, worst peaking, coarse margin
    * - tt
      - 1.94 to 1.51 MHz, 1.19 dB, 3.06
-     - 2.67 to 2.11 MHz, 0.97 dB, 4.63
+     - 2.58 to 2.03 MHz, 0.99 dB, 4.01
    * - ss
      - 1.42 to 1.10 MHz, 1.32 dB, 2.13
-     - 2.74 to 2.23 MHz, 1.04 dB, 3.86
+     - 2.56 to 2.07 MHz, 0.93 dB, 3.37
    * - ff
      - 2.32 to 1.81 MHz, 1.27 dB, 4.30
-     - 2.19 to 1.72 MHz, 1.32 dB, 5.72
-
-After the ring repair (Design failures, note 1.7) the linear response, computed by the
-model bench from the parameters of the runs in the first table, gives 2.00 to 2.34 MHz at
-tt, 1.87 to 2.37 MHz at ss and 1.92 to 2.03 MHz at ff over N = 16 to 20, with peaking of
-at most 0.99, 0.88 and 1.22 dB.
+     - 2.62 to 2.04 MHz, 1.18 dB, 4.70

@@ -9,9 +9,11 @@ reference, integrates V_ctrl − V_ref onto the coarse control V_C, about twenty
 stronger. Three extra 2Cs sampling capacitors, gated by the XOR of UP and DN and by copies
 of it delayed 2.5, 5 and 10 ns, raise the integrator gain to 3, 5 or 7 Cs while the phase
 error is large, so relock is fast and the locked loop keeps 1 Cs. A 4-bit MIM band places
-V_C near V_ref at every corner. The technique follows *A 4.2 GHz PLL Frequency Synthesizer
-with an Adaptively Tuned Coarse Loop* (Wu, Hanumolu, Mayaram and Moon), Sections III
-and IV.B.
+V_C near V_ref at every corner. The pump current comes from a replica of the coarse tail
+on the live V_C, so that the loop gain holds when temperature and supply move V_C after
+the band trim, and a window monitor reruns the search once V_C leaves V_ref ± 40 mV. The
+technique follows *A 4.2 GHz PLL Frequency Synthesizer with an Adaptively Tuned Coarse
+Loop* (Wu, Hanumolu, Mayaram and Moon), Sections III and IV.B.
 
 ## 1. Block diagram
 
@@ -24,7 +26,7 @@ and IV.B.
        │             │                        window comparators                             │
        │        pulse-swallow counters ◄── TSPC 2/3 prescaler ◄──────── buffer ◄────────────┘
        │                                                                  └──► clk_out (20 fF)
-       └──► bias: beta multiplier, V/R pump current, V_ref and window ladder
+       └──► bias: beta multiplier, pump current from a replica on V_C, V_ref and window ladder
 ```
 
 Every block is a hand-written SPICE subcircuit in `analog/`, one block a file, on the
@@ -32,7 +34,7 @@ kit's devices. The table lists them.
 
 | Block | File | Function |
 |---|---|---|
-| bias | `analog/bias.spice` | beta-multiplier reference, pump current from a coarse-tail replica, V_ref and window thresholds |
+| bias | `analog/bias.spice` | beta-multiplier reference, pump current from a coarse-tail replica on the live V_C, V_ref and window thresholds at V_ref ± vdd/45 |
 | pfd | `analog/pfd.spice` | NAND phase-frequency detector with a reset delay |
 | cp | `analog/cp.spice` | current-steering charge pump with a replica-biased dummy branch |
 | lf | `analog/lf.spice` | third-order fine filter and the V_C low-pass, res_high_po and cap_mim_m3_1 |
@@ -42,11 +44,11 @@ kit's devices. The table lists them.
 | div | `analog/div.spice` | pulse-swallow counters, N = 16 + nsel |
 | clkgen | `analog/clkgen.spice` | non-overlapping two-phase clock |
 | dly | `analog/dly.spice` | current-starved 2.5 ns delay cell |
-| scsw | `analog/scsw.spice` | XOR, width detectors, decisions and the sampling capacitors |
+| scsw | `analog/scsw.spice` | XOR, width detectors, decisions, the phase-error flag's retiming flip-flop and the sampling capacitors |
 | ota | `analog/ota.spice` | folded-cascode integrator amplifier |
 | vcwin | `analog/vcwin.spice` | clocked window comparators on the integrator output |
 | scint | `analog/scint.spice` | adaptive integrator (parent) |
-| cuplin | `analog/cuplin.spice` | whole loop (parent) |
+| cuplin | `analog/cuplin.spice` | whole loop (parent), with the divided clock and the phase-error flag buffered to the logic as `fb_out` and `perr` |
 
 The control logic is synthesisable SystemVerilog in `logic/`, on the reference clock: a
 start-up sequencer, a frequency-count band search that fills a band table for every
