@@ -182,11 +182,12 @@ notes 7.1 and 7.2 of the design failures.
 ----------
 
 The figures below come from the loop bench run by ``signoff sim`` at tt, ss and ff on
-commit 2396b9b (schematic, estimated wire loads), the first runs with the charge
-tolerance chgtol = 1e-16 C that the sign-off configuration now sets for every
-simulation (Design failures, note 7.7). The loop locks at every corner, the settling
-test with its deviation window passes at every corner, every larger-error case passes at
-tt, and the model follows the settling run and both step runs within 13%.
+commit e164432 (schematic, estimated wire loads, chgtol = 1e-16 C), the first runs with
+the pump current from a replica of the live coarse tail, the V_C window at
+V_ref ± vdd/45 (Design failures, note 4.10) and the ``fb_out`` and ``perr`` ports on the
+transistor top. The loop locks at every corner, the settling test passes at every corner,
+every larger-error case passes at tt, the phase-error flag follows every step cycle and
+stays low in lock, and the model follows the settling run and both step runs within 15%.
 
 .. list-table::
    :header-rows: 1
@@ -209,67 +210,66 @@ tt, and the model follows the settling run and both step runs within 13%.
      - 0.46
      - 0.27
    * - ``settle_drift_ps``, ``settle_deviation_ps``
-     - 0.14, 0.39
-     - 1.23, 3.35
-     - 0.15, 0.43
+     - 0.14, 0.49
+     - 1.03, 3.34
+     - 0.76, 1.17
    * - ``static_phase_ps`` from ``settle``, from ``ten_locked``
-     - 8.9, 15.7
-     - 17.6, 61.1
-     - 2.3, 13.9
+     - 8.8, 14.2
+     - 19.1, 58.0
+     - 2.6, 11.8
    * - ``settle_cs_max``, ``settle_cs_extra_cycles``
      - 1, 0
      - 1, 0
      - 1, 0
    * - counts per cycle in ``ten_locked``, ``frequency_error_pct``
-     - 20 in all ten, -0.011
-     - 20 in all ten, -0.019
+     - 20 in all ten, -0.009
+     - 20 in all ten, -0.018
      - 20 in all ten, -0.005
    * - ``locked_phase_ps``, ``locked_drift_ps``
-     - 22, 21.6
-     - 72, 28.4
-     - 17, 8.8
+     - 20, 19.0
+     - 69, 28.7
+     - 15, 5.3
    * - ``power_mw``, ``spur_dbc``
-     - 5.19, -80.8
-     - 3.87, -74.1
-     - 7.21, -72.4
+     - 5.18, -83.2
+     - 3.85, -73.3
+     - 7.19, -73.7
    * - step runs, largest Cs and mismatches
      - 7 Cs and none, both ways
      - 7 Cs and none, both ways
      - 7 Cs and none, both ways
+   * - ``perr_locked_cycles``; ``perr_step_cycles`` and ``perr_step_mismatches``
+     - 0; 9 and 0, both ways
+     - 0; 9 to 10 and 0, both ways
+     - 0; 9 and 0, both ways
    * - ``model_error_pct`` (settle, late, early)
-     - 10.5, 7.4, 3.9
-     - 8.2, 7.4, 6.4
-     - 12.6, 2.3, 2.3
+     - 10.3, 8.1, 4.3
+     - 7.7, 6.5, 5.6
+     - 14.6, 2.4, 2.2
    * - ``model_cs_mismatches``
-     - 4 of 20 cycles
-     - 8 of 20 cycles
+     - 3 of 20 cycles
+     - 7 of 20 cycles
      - 1 of 20 cycles
    * - ``large_error_failures``
      - 0 of 8
      -
      -
 
-The larger-error cases at tt (N = 16 on band 7 at V_C 0.8971 V, Kof 163 and Koc
-3703 MHz/V; N = 20 on the preset above) give UP-minus-DN widths within 0.4 ns of each
-cycle's phase error in all five cycles logged, the other output at its 0.29 to 0.31 ns
-reset pulse, and no slip. The phase error after 2 us is -84 and 169 ps from +6 and
--6 ns, and -217 and 350 ps from +12 and -12 ns at N = 16; -154, 192, -251 and 397 ps at
-N = 20. With fb early the first cycle reads -6.05 and -12.03 ns against DN widths of
-6.33 and 12.59 ns (the DN width includes the reset pulse).
+The larger-error cases at tt give UP-minus-DN widths within 0.4 ns of each cycle's phase
+error in all five cycles logged and no slip. The phase error after 2 us is -147 and
+179 ps from +6 and -6 ns, and -228 and 374 ps from +12 and -12 ns at N = 16; -77, 188,
+-188 and 392 ps at N = 20.
 
-Against the runs of commit 67f55e8 at the default charge tolerance, with the same
-netlists, the settling run's static phase moved from 12.6, 17.0 and 0.5 ps to 8.9, 17.6
-and 2.3 ps, the model's agreement with the settling run from 14.7, 16.6 and 17.4% to
-10.5, 8.2 and 12.6%, and the ff spur from -75.5 to -72.4 dBc; the ten-cycle runs' counts,
-power and V_ctrl moves of the step runs are within 1% of their earlier values. The settling
-runs took 34.4, 33.5 and 34.2 minutes and the bench 50.2, 48.0 and 52.5 minutes, with
-the three corners, the model bench at three corners and every block bench at three
-corners sharing the cores, so these times are not records.
+Against the runs of commit 2396b9b, before the pump current followed V_C, every figure
+above moved little: static phase from the settling run by at
+most 1.5 ps, from ``ten_locked`` by at most 3.1 ps, power by under 1%, and the model's
+agreement with the settling run from 10.5, 8.2 and 12.6% to 10.3, 7.7 and 14.6%. At the
+preset lock point V_C lies within 7 mV of V_ref, where the replica carries nearly what it
+carried with its gate at vdd/2.
 
-The ten-cycle runs' static phase exceeds the settling run's, by 7 ps at tt and 44 ps at
+The ten-cycle runs' static phase exceeds the settling run's, by 5 ps at tt and 39 ps at
 ss: the divider and oscillator are on transistors there, and at ss the phase error of
-``ten_locked`` rises from 33 to 72 ps over its first eight edges and then holds near 71 ps, so the
-whole transistor loop settles about 40 ps from where the fitted one does. Both stay well
+``ten_locked`` rises from 31 to 69 ps over its first nine edges and then holds near
+68 ps, so the whole transistor loop does not start at its own rest point. Both stay well
 under the 150 ps of the static phase row.
 
 Before the settling deck started with both PFD latches released, the -6 ns cases read
@@ -279,11 +279,11 @@ In the runs of commit f62cf57 the early step at ff printed ``step_early_corrects
 although its phase error shrank from -14.0 to -2.0 ns with the right sign. The bench
 read V_ctrl's move from the step's first reference edge, which an early step's first DN
 pulse precedes. The move is now read from 1 ns before the step's first pulse (Design
-failures, note 9.2). In the runs above the late and early steps move V_ctrl by 182 and
--229 mV at tt, 179 and -207 mV at ss, and 206 and -264 mV at ff.
+failures, note 9.2). In the runs above the late and early steps move V_ctrl by 179 and
+-227 mV at tt, 183 and -208 mV at ss, and 206 and -264 mV at ff.
 
-The model's lock V_C lies 1.2 mV above the transistors' at tt, 0.3 mV below at ss and
-0.7 mV above at ff (printed by the bench). In the step runs the model leaves 7 Cs one to
+The model's lock V_C lies 0.4 mV above the transistors' at tt, 0.1 mV below at ss and
+0.3 mV above at ff (printed by the bench). In the step runs the model leaves 7 Cs one to
 three cycles earlier than the transistors, which accounts for most of its error there.
 
 4. CPU time
@@ -303,7 +303,10 @@ counts).
 The full transistor settling run (``make loop-full``) has not been run. In the clean-clone
 CI run of commit 7ab1bc2 on an otherwise idle machine the pilot projected it at 42 to 46
 minutes a corner (same review), in that of commit e968e06 at 248, 250 and 226 minutes at
-tt, ss and ff, and in the runs of commit 2396b9b above, with chgtol = 1e-16 C and the
-cores shared, at 376, 296 and 485 minutes. A working session here lasts 300 minutes and
-its processes end with it, so a run of that length cannot be started and finished in one,
-and the make target has not been started.
+tt, ss and ff, in the runs of commit 2396b9b with chgtol = 1e-16 C and the cores shared
+at 376, 296 and 485 minutes, and in the runs of commit e164432 above, shared likewise, at
+238, 246 and 372 minutes. No run may take longer than about 90 minutes of one core
+(Cuplin architecture, section 4), so the 12 us run is not made, and the 3 us run that
+replaces it is not built yet. The loop benches of commit e164432 took 38.6, 38.0 and
+41.5 minutes at tt, ss and ff, their settling runs 27.1, 27.2 and 28.1 minutes, with the
+three corners sharing the cores, so these times are not records.

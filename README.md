@@ -59,12 +59,16 @@ Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
-The table below comes from every block bench, the model bench and the loop bench run by
-`signoff sim` at tt, ss and ff on commit 2396b9b, the first runs with the charge tolerance
-chgtol = 1e-16 C that the sign-off configuration now sets for every simulation. The
-twenty mismatch samples of the duty bench and the logic bench's figures come from the
-clean-clone CI run of commit a9bc36b, at the default tolerance (the logic bench runs no
-transistor).
+The table below comes from runs of `signoff sim` at tt, ss and ff with the charge
+tolerance chgtol = 1e-16 C that the sign-off configuration sets for every simulation. The
+model and bias benches ran on commit bb070cf and the loop bench on commit e164432, the
+first with the pump current from a replica of the live coarse tail and the V_C window at
+V_ref ± vdd/45. The other block rows come from the runs of commit 2396b9b, whose blocks
+have not changed since except for the bias block's V_C input, which those benches now
+tie to V_ref, and the phase-error flip-flop in scsw (scsw bench at tt on commit b86ede0:
+2.97, 4.93 and 6.90 Cs, no unpaired cycle). The twenty mismatch samples of the duty bench
+come from the clean-clone CI run of commit a9bc36b, at the default tolerance, and the
+logic bench's figures from `signoff sim` on commit bb070cf (it runs no transistor).
 Every figure comes from the schematic with estimated wire loads, and the loop-dynamics
 rows come from the model with parameters measured on the schematic at each corner.
 Nothing is extracted yet. A row that is not met or not measured has its reason in
@@ -75,24 +79,27 @@ Nothing is extracted yet. A row that is not met or not measured has its reason i
 | lowest frequency covered by the bands (MHz) | at most 800 | 194 | 149 | 304 | met |
 | highest frequency covered by the bands (MHz) | at least 1000 | 2523 | 1913 | 3472 | met |
 | worst band overlap (%) | at least 10 | 92.9 | 91.3 | 93.2 | met |
-| relock from 18 to 19, model (us) | at most 10 (stretch 5) | 2.40 | 5.22 | 0.72 | met, stretch missed at ss |
-| fine-loop bandwidth over N = 16 to 20, model (MHz) | 1.5 to 3 | 2.00 to 2.33 | 1.86 to 2.36 | 1.92 to 2.03 | met |
-| worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 0.99 | 0.88 | 1.21 | met |
-| coarse margin with Cs alone, Koc at the lock point, model | at least 1 | 4.00 | 3.49 | 4.87 | met |
+| relock from 18 to 19, model (us) | at most 10 (stretch 5) | 3.90 | 5.50 | 0.64 | met, stretch missed at ss |
+| fine-loop bandwidth over N = 16 to 20, model (MHz) | 1.5 to 3 | 2.06 to 2.14 | 1.98 to 2.05 | 2.01 to 2.04 | met |
+| worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 0.97 | 0.85 | 1.18 | met |
+| bandwidth after drift, lock point at either window threshold or band searched at the far temperature, N = 16 and 20, model (MHz) | 1.5 to 3 | 1.79 to 2.20 | 1.83 to 2.03 | 1.64 to 2.27 | met |
+| worst peaking after drift, model (dB) | at most 1.5 | 1.05 | 0.88 | 1.36 | met |
+| coarse margin with Cs alone, Koc at the lock point, model | at least 1 | 3.99 | 3.46 | 4.86 | met |
 | cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
 | closed loop locks, transistors | at least 1 | 1 | 1 | 1 | met |
-| static phase error, settling run; ten_locked (ps) | at most 150 | 8.9; 15.7 | 17.6; 61.1 | 2.3; 13.9 | met |
+| static phase error, settling run; ten_locked (ps) | at most 150 | 8.8; 14.2 | 19.1; 58.0 | 2.6; 11.8 | met |
+| phase-error flag high in ten_locked; step cycles whose flag differs from its pulse width | 0; 0 | 0; 0 | 0; 0 | 0; 0 | met |
 | larger-error settling cases failing, of 8 (tt) | 0 | 0 | | | met |
-| model against transistors (%) | at most 20 | 10.5 | 8.2 | 12.6 | met |
-| power at 1.0 GHz, tt (mW) | at most 14 | 5.19 | | | met |
-| reference spur at ss, schematic until extraction (dBc) | at most -35 | | -74.1 | | met on the schematic |
+| model against transistors (%) | at most 20 | 10.3 | 7.7 | 14.6 | met |
+| power at 1.0 GHz, tt (mW) | at most 14 | 5.18 | | | met |
+| reference spur at ss, schematic until extraction (dBc) | at most -35 | | -73.3 | | met on the schematic |
 | duty under mismatch, 20 samples at tt (%) | 47 to 53 | 49.2 to 50.5 | | | met |
 | duty at every corner (%) | 47 to 53 | 49.9 | 49.9 | 50.4 | met |
 | PFD minimum pulse (ps); width slope near zero over 1 ns | at least 150; 0.9 to 1.1 | 308; 1.03 | 433; 1.03 | 227; 1.02 | met |
 | pump charge slope near zero over 1 ns | 0.9 to 1.1 | 1.09 | 1.11 | 1.06 | missed at ss |
 | pump cycles off their charge, sweep of 126 cycles over 0.03 to 18 ns at 0.5, 0.9, 1.3 V | 0 | 5 | 3 | 7 | missed |
-| bias start-up from a 0 V ramp (us); V_ref pole (kHz) | at most 2.56; at most 200 | 0.85; 88.6 | 0.86; 76.9 | 0.84; 103 | met |
-| pump reference current times R2 (V) | 0.798 to 0.974 | 0.886 | 0.732 | 1.143 | missed at ss and ff |
+| bias start-up from a 0 V ramp (us); V_ref pole (kHz) | at most 2.56; at most 200 | 0.84; 88.6 | 0.85; 76.8 | 0.84; 103 | met |
+| pump reference current times R2, V_C at V_ref (V) | 0.798 to 0.974 | 0.869 | 0.714 | 1.125 | missed at ss and ff |
 | pump UP/DN mismatch over 0.5 to 1.3 V (%) | at most 3 | 0.35 | 0.99 | 0.65 | met |
 | fine zero; V_C pole (kHz) | at most 187.5; at most 375 | 178; 318 | 134; 240 | 237; 425 | missed at ff |
 | third pole (MHz); C2 over C1 | at least 30; 27 to 33 | 14.7; 29.2 | 11.0; 29.0 | 19.7; 29.4 | third pole missed |
@@ -115,7 +122,10 @@ The loop bench's own figures at each corner are recorded in `doc/loop.rst`, and 
 model bench's in `doc/model.rst`. The loop locks at every corner from the preset with a
 2 ns phase error, settles from +-6 and +-12 ns at N = 16 and 20 at tt with PFD widths
 that follow the phase error, and the model follows its settling run and both 14 ns step
-runs within 13% (12.6% at ff, on the settling run). The ring's loads, band unit and pump
+runs within 15% (14.6% at ff, on the settling run). The pump current follows V_C, and
+the window monitor reruns the search beyond V_ref ± vdd/45, so bandwidth and peaking
+hold wherever drift takes the lock point before that (Design failures, note 4.10). The
+ring's loads, band unit and pump
 mirror were resized so that the coarse tails stay saturated near V_ref (Design failures,
 note 1.7), which brought the bandwidth at ss, N = 19 from 1.43 MHz into its row and
 raised the power at tt from 4.72 to 5.13 mW (runs of commit f62cf57). The width delays
@@ -132,36 +142,26 @@ make loop      # the closed loop at the typical corner, printing its figures
 make test      # the unit tests and the whole sign-off run
 ```
 
-`.ci/run` installs the packages that these need and runs `make test`. It aims at 30
-minutes on 8 cores. The clean-clone run of commit 7ab1bc2 took 16 minutes on an otherwise
-idle machine, with the loop bench at 7 minutes a corner (Design review of the Cuplin plan,
-review of the loop at every corner). The clean-clone run of commit e968e06, with the
-present delay cell and integrator amplifier, took 41 minutes 40 seconds on an otherwise
-idle machine: the sign-off run's rows 1938 s and its fault checks 516 s. Its loop bench
-took 25.1, 23.6 and 27.3 minutes at tt, ss and ff, of which the settling run took 13.9,
-13.0 and 15.0 minutes. That of commit a9bc36b took 41 minutes 15 seconds. Both ran at
-the default charge tolerance. The run of commit f8a5d55, with the former amplifier, had
-taken 26 minutes 51 seconds. The first microsecond of the tt settling deck needs 6236 time
-points and 31584 Newton iterations with the former amplifier and 6270 and 32103 with the
-present one (ngspice's own counts), so the amplifier does not explain the difference,
-whose cause has not been found. chgtol = 1e-16 C raises the same microsecond to 15466 time
-points and 74323 iterations; with it the settling runs of commit 2396b9b took 33.5 to
-34.4 minutes while other benches shared the cores; no clean-clone run with it has been
-timed yet. All simulations use chgtol = 1e-16 C, set once in the `[spice]`
-options of `signoff/cuplin.toml`.
+`.ci/run` installs the packages that these need and runs `make test`. It must stay under
+90 minutes on 8 cores, so a new bench runs beside the loop bench rather than after it.
+The clean-clone run of commit b05aa07, the first with chgtol = 1e-16 C, took 54 minutes
+on an otherwise idle machine: the sign-off run's rows 2640 s and its fault checks 561 s,
+with the loop bench at 36.5 to 38.8 minutes a corner and its settling run at 24.6 to
+28.0 minutes. All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
+`signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
 `make benches`).
 
 The benches' measuring code in ngspice's control language is kept in `benches/measure/`
 and is run on signals with known answers by `tests/test_deck_measures.py`.
 `make model` runs the logic bench and the model bench (parameters measured at the corner,
-then bandwidth, peaking, relock, coarse margin and cold start on the model). `make linear`
-gives the loop's bandwidth and peaking from the block benches by linear analysis, and
-`make loop-full` runs the whole transistor loop through its settling; it has not been
-run on the present design. The loop bench's pilot projected it at 248 minutes at tt on an
-otherwise idle machine at the default tolerance (commit e968e06) and at 296 to 485 minutes
-a corner with chgtol = 1e-16 C on a shared machine (commit 2396b9b), longer than a working
-session here (`doc/loop.rst`, section 4). `CORNER=ss` or `CORNER=ff`
+then bandwidth, peaking, drift cases, relock, coarse margin and cold start on the model).
+`make linear` gives the loop's bandwidth and peaking from the block benches by linear
+analysis, and `make loop-full` runs the whole transistor loop through its settling; it
+has not been run on the present design. At about 1.3 s of one core for each nanosecond
+the 12 us run would take 208 to 316 minutes a corner, beyond the bound of about
+90 minutes of one core on any run, and the 3 us run that replaces it is not built yet
+(`doc/loop.rst`, section 4). `CORNER=ss` or `CORNER=ff`
 selects another corner. `make crossings` runs every block bench once at the range
 crossings (slow and cold, fast and hot at 1.71 V, passives crossed against transistors),
 and the model bench at the first two, outside CI, and writes its summary to
