@@ -471,3 +471,11 @@ them.
    0.26 and 0.34 MHz there. A crossing beyond either end of the 0.1 to 10 MHz sweep is
    now printed as that end, a bound that lies outside the 1.5 to 3 MHz row, with a log
    line that says so, and the bench goes on.
+
+9.4 Linear check stopped on a pending block row
+   ``make linear`` ran each block bench through ``signoff sim`` and stopped whenever it
+   exited with an error, which it also does when a block row is missed. With the lf
+   bench's third-pole row open, the check stopped at every corner before it computed
+   anything. It now reads the figures where the bench's only complaint is missed rows,
+   and still stops on a figure that was not measured, an ngspice error or a crash. Each
+   bench runs in its own folder, so the corners can no longer share one.

@@ -246,8 +246,9 @@ frequency counter's own side.
      - ``perr``
      - input
      - Phase-error flag, high when the UP and DN pulses differ by more than the first
-       width delay (2.5 ns). It changes as phi2 rises, about 1.3 ns after the
-       reference's falling edge at tt, and is sampled on the next rising edge. The
+       width delay (2.5 ns). It changes as phi2 rises, 1.26 to 1.37 ns after the
+       reference's falling edge at tt (ten-cycle runs of the loop bench on commit b86ede0,
+       schematic), and is sampled on the next rising edge. The
        sample answers the pulse that ended at the previous rising edge (early divided
        clock) or began one edge before that (late divided clock)
    * - ``vc_lo``, ``vc_hi``
