@@ -18,8 +18,11 @@ BLOCKS  := bias pfd cp lf vco buf presc div clkgen dly scsw ota vcwin duty
 loop: requirements
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-loop-full:
-	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER)
+# The whole transistor run beside the settling run, 3 us from the same start
+loop-full: requirements
+	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER) --out build/runs/loop_full_$(CORNER)
+	$(PYTHON) scripts/plot_lock.py build/runs/loop_full_$(CORNER)/spec/loop_full/$(CORNER)/full_compare.csv \
+	    doc/lock_transient_$(CORNER).png --title "Lock transient, $(CORNER), schematic"
 
 linear: requirements
 	$(PYTHON) scripts/linear_check.py --corner $(CORNER)

@@ -377,6 +377,21 @@ them.
    the whole-loop runs already start with both latches released (note 7.5). The
    settling deck now starts the same way, and both -6 ns cases pass.
 
+7.9 Chain read while its off band plates still settled
+   Note 7.1 judged the chain steady from 15 ns on 0.004% of frequency, but the preset,
+   the hand-off and the fitted centre need ten times finer. At ss the divided run gave
+   999.998, 999.261 and 999.143 MHz over 15-35, 35-55 and 55-80 ns, so
+   ``preset_error_pct`` read -0.075%. The node means of a 140 ns chain run at ss (band 2,
+   V_C = V_ctrl = V_ref) show the cause. The bottom plates of the band capacitors that are
+   switched off are pumped away from vdd as the ring starts, and their weak keepers bring
+   them back with a time constant of about 13 ns (s1n_b3 from 1.459 V over 20-40 ns to
+   1.569 V over 115-135 ns). Starting the plates at their settled means does not help,
+   because the start-up swing disturbs them again. The chain runs now read a frequency
+   only once two successive 20 ns windows agree within 0.001%, going on from the run's
+   own end if they do not, and every run after the band search starts from a snapshot of
+   every chain node at the end of an earlier steady run. At ss the preset error fell to
+   -0.004% and the divided frequency lies within 0.0002% of the fitted centre.
+
 8. Logic and model
 ------------------
 

@@ -22,15 +22,24 @@ state. Every figure names its run in the bench's log. The runs are these.
      - What it does
    * - ``band*``
      - Open-loop chain (oscillator, buffer, prescaler, divider) at V_C = V_ctrl = V_ref, in a
-       binary search for the band nearest 1.0 GHz (N = 20).
+       binary search for the band nearest 1.0 GHz (N = 20). Each starts from the operating
+       point with the ring nodes apart and runs 140 ns. Every chain frequency is read once
+       two successive 20 ns windows from 15 ns agree within 0.001%, over the edges from
+       the later of the two to the end. A run whose windows never agree goes on from its
+       own end (``*_more1``, ``*_more2``) and fails after three runs.
    * - ``bisect*``
      - The same chain, searching V_C by false position for 1.0 GHz within 0.05% at
        V_ctrl = V_ref, from the band search's run at V_ref and a point 40 mV away (the
-       whole window if that misses). This is the preset of the settling run.
+       whole window if that misses). This is the preset of the settling run, and its
+       last run's steady frequency is the fitted oscillator's centre frequency. These and
+       all later chain runs start from a snapshot of every chain node at the last time
+       point of an earlier steady run and last 80 ns.
    * - ``kof_*``, ``koc_*``
      - ±50 mV on V_ctrl and ±10 mV on V_C around the preset, for the fitted oscillator.
    * - ``divided``
-     - The divided clock over 65 ns at the preset, which must be within 0.1% of 50 MHz.
+     - The divided clock at the preset over 140 ns, read from the window where the
+       oscillator is steady, which must be within 0.1% of 50 MHz and within 0.001% of the
+       fitted centre frequency over N.
    * - ``integrator``
      - The ``settle`` deck for four reference cycles with the pump off and no phase
        error. The integrator amplifier's input at the quiet point of the last cycle is
@@ -54,21 +63,26 @@ state. Every figure names its run in the bench's log. The runs are these.
    * - ``handoff*``
      - The chain at the settled V_ctrl, searching V_C by false position from ±10 mV
        around the settled V_C (the whole window if that misses) for 1.0 GHz within
-       0.005% (50 kHz), over 40 oscillator periods.
-   * - ``ring_state``
-     - Operating point of the chain at the hand-off V_ctrl and V_C, ring nodes started
-       apart.
-   * - ``pilot``
-     - The whole transistor loop for 100 ns from the settled state with V_C from the
-       hand-off, reference held low and pump off. Its CPU time projects the full
-       transistor settling run, and its divided edges place the reference edges of the
-       next three runs.
+       0.005% (50 kHz). The last run's end state starts every whole-loop run below.
+   * - ``handoff_pilot*``, ``pilot*``
+     - The whole transistor loop held open for 100 ns from the settled state: reference
+       held low, pump off, and V_ctrl and V_C held by sources at the settled V_ctrl and
+       at the chain's hand-off V_C and 0.3 mV either side. A line through the three gives
+       the next V_C, and each further ``pilot`` run adds its point until one is within
+       0.001% of 1.0 GHz (at most three). That run's divided edges place the reference
+       edges of the next three runs, and its CPU time projects ``make loop-full``. The
+       log gives the current that the V_ctrl source takes.
    * - ``ten_locked``
      - The whole transistor loop, pump on, reference edges on the pilot's divided edges
        with the settled phase, ten cycles measured from 45 ns.
    * - ``ten_late``, ``ten_early``
      - As ``ten_locked``, with the reference stepped 14 ns early or late after the first
        measured edge, so that the width detectors must switch the extra capacitors in.
+   * - ``fit_*``
+     - The chain at the settled V_ctrl and the chain's hand-off V_C, and at each end of
+       the V_ctrl and V_C that the two step runs visit (V_C at least 2 mV either side).
+       The chords from the centre to each end, over the fitted Kof and Koc, check the
+       fitted oscillator over the step runs' range.
    * - model runs
      - The model parameters are measured at the corner beside the transistor runs. The
        real-number model is then run from the start of ``settle`` and of the two step
@@ -76,12 +90,13 @@ state. Every figure names its run in the bench's log. The runs are these.
        own tables give 1.0 GHz at the run's V_ctrl.
 
 Every run of the whole loop starts from the same initial conditions: V_ctrl, the pump
-output, C2 and the virtual ground at their settled values, V_C and the integrator output
-at the hand-off value, the PFD latches released, the Cs decisions and the
-phase-error flag cleared, and every
-node of the oscillator, buffer, prescaler and divider at its value in ``ring_state``. Both plates of C3 are thus set, and the ring and the
-dynamic divider, which otherwise keep gmin and source stepping from converging at ff,
-are held out of the operating point.
+output, C2 and the virtual ground at their settled values, V_C at the hand-off value and
+the integrator output the settled distance above it, the PFD latches released, the Cs
+decisions and the phase-error flag cleared, and every node of the oscillator, buffer,
+prescaler and divider at its value at the end of the last ``handoff`` run. The ring thus
+starts in its steady oscillation with its band plates settled, both plates of C3 are set,
+and the ring and the dynamic divider, which otherwise keep gmin and source stepping from
+converging at ff, are held out of the operating point.
 
 No run is limited by wall-clock time. A run is stopped and fails as soon as its log shows
 that ngspice cannot converge: ``source stepping failed``, ``Transient op started`` (the
@@ -127,12 +142,28 @@ transistors (``make loop-full``).
    * - ``integrator_offset_mv``
      - ``integrator``
      - the running integrator's virtual ground against V_ref
-   * - ``handoff_error_pct``
-     - ``handoff*``
-     - chain frequency at the hand-off V_C against 1.0 GHz
+   * - ``fit_center_error_pct``
+     - ``bisect*``, ``divided``
+     - magnitude of the steady divided frequency at the preset against the fitted
+       centre frequency; row ``fit_center``, at most 0.001%
+   * - ``fit_kof_*_ratio``, ``fit_koc_*_ratio``
+     - ``fit_*``
+     - chords of the chain's tuning over the visited range against the fitted gains
+   * - ``handoff_vc_v``, ``handoff_error_pct``
+     - ``pilot*``
+     - the whole loop's hand-off V_C, and its steady frequency there against 1.0 GHz
+   * - ``chain_offset_pct``, ``chain_offset_mv``
+     - ``handoff_pilot1``, ``pilot*``
+     - the whole loop held open at the chain's hand-off V_C against 1.0 GHz, and its own
+       hand-off V_C less the chain's
    * - ``locked_drift_ps``
      - ``ten_locked``
-     - change of the fitted phase error over the ten cycles
+     - change of the fitted phase error over the ten cycles; row ``locked_drift``, at
+       most 5 ps
+   * - ``locked_start_ps``
+     - ``settle``, ``ten_locked``
+     - distance of the first cycle's phase error from the settling run's static phase;
+       row ``locked_start``, at most 5 ps
    * - ``power_mw``
      - ``ten_locked``
      - supply power of every analog block, averaged over the ten cycles

@@ -215,3 +215,26 @@ flag's flip-flop to the scsw block, schematic).
    * - ff
      - 2.32 to 1.81 MHz, 1.27 dB, 4.30
      - 2.62 to 2.04 MHz, 1.18 dB, 4.70
+
+5. Loop gain product
+--------------------
+
+The pump current comes from a replica of the live coarse tail, so Icp rises where the
+fine gain falls and the product Icp·R2·Kof holds over V_C, the corners and drift, while
+Icp·R2 alone moves against Kof (0.869, 0.714 and 1.125 V at tt, ss and ff, bias bench on
+commit bb070cf). The block budget of the bias is therefore held on the product, given as
+the unity-gain frequency of the loop with C1 and the R4C4 pole left out,
+
+   f_G = Icp·R2·Kof / (2π N).
+
+The model bench prints f_G as ``icp_r2_kof_mhz`` at the lock point of every bandwidth and
+drift case, each with Icp read from the pump's table at that V_C and Kof from the fine
+table there.
+
+The bandwidth row holds the -3 dB bandwidth f_3dB between 1.5 and 3.0 MHz. The ratio
+r = f_3dB / f_G depends on the damping and on the C1 and R4C4 poles, and the linear loop
+gives it from 1.471 to 1.554 over N = 16 to 20 at tt, ss and ff (parameters of the model
+bench runs of commit bb070cf). The row therefore holds f_G between 1.5 / 1.471 = 1.02 MHz
+and 3.0 / 1.554 = 1.93 MHz, which is no looser than the bandwidth row at any r in that
+range. The design value is 1.36 MHz at tt and N = 20, with 1.28 to 1.40 MHz over every N
+and corner in the same runs.

@@ -25,12 +25,27 @@ TARGET = DIVIDE * FREF
 WINDOW_V = 0.15
 WORKERS = 3
 
+# Open-loop chain. A frequency is read once two successive 20 ns windows agree.
+CHAIN_START_S = 15e-9
+CHAIN_WINDOW_S = 20e-9
+CHAIN_TOLERANCE = 1e-5
+CHAIN_COLD_S = 140e-9
+CHAIN_WARM_S = 80e-9
+CHAIN_DIVIDED_S = 140e-9
+CHAIN_RUNS = 3
+COLD_START = "v(outp)=1.3 v(outn)=0.5"
+CHAIN_CONTROLS = {"vdd", "vctrl", "vc"} | {f"band{bit}" for bit in range(4)} \
+    | {f"nsel{bit}" for bit in range(3)}
+
 # Preset and hand-off searches
 PRESET_TOLERANCE = 5e-4
 PRESET_BRACKET_V = 0.04
 HANDOFF_TOLERANCE = 5e-5
 HANDOFF_BRACKET_V = 0.01
-HANDOFF_STOP_S = 55e-9
+HANDOFF_STEP_V = 0.3e-3
+FIT_VC_SPAN_V = 2e-3
+HANDOFF_ROUNDS = 3
+HOLD_PROBES = (("ihold", "i(vhold_vctrl)"),)
 
 # Settling run
 PHASE_ERROR_S = 2e-9
@@ -53,6 +68,13 @@ CASE_WIDTH_FLOOR_S = 0.5e-9
 CASE_RESET_MAX_S = 1.5e-9
 CASE_FINAL_S = 1e-9
 CASE_OVERSHOOT_S = 2e-9
+
+# Whole transistor run against the settling run
+FULL_STOP_S = 3e-6
+FULL_AFTER_S = 1e-6
+FULL_CYCLE_LIMIT_S = 10e-12
+# The settling deck's reference pulse crosses mid-supply 50 ps after it starts
+REF_MIDPOINT_S = 50e-12
 
 # Ten-cycle runs
 CYCLES = 10
@@ -140,6 +162,7 @@ class Bench:
         self.vref = self.vdd / 2
         self.runs = 0
         self.at_vref = {}
+        self.nodes = None
         (self.dir / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
@@ -195,28 +218,73 @@ class Bench:
         bits.update({f"NSEL{bit}": self.vdd * ((nsel >> bit) & 1) for bit in range(3)})
         return bits
 
-    def chain(self, name, band, vc, vctrl=None, stop=35e-9, divided=False):
-        path, _ = self.simulate("chain.sp", name, dict(
-            self.control_bits(band), VCTRL=self.vref if vctrl is None else vctrl, VC=vc,
-            STOP=stop, MAXSTEP="10p"))
-        t, v = measure.read_wrdata(path, ["clk_out", "fb"])
-        if divided:
-            edges = measure.edges_between(measure.crossings(t, v["fb"], self.vref), 15e-9, stop)
-            return measure.frequency(edges) * DIVIDE
-        edges = measure.edges_between(measure.crossings(t, v["clk_out"], self.vref), 15e-9, stop)
-        return measure.frequency(edges)
+    def chain_nodes(self):
+        """Nodes of the oscillator, buffer and divider, from the chain's operating point."""
+        if self.nodes is None:
+            self.simulate("chain.sp", "chain_nodes", dict(
+                self.control_bits(0), VCTRL=self.vref, VC=self.vref, IC=COLD_START,
+                STOP="10p", MAXSTEP="10p", SNAPSHOT=""))
+            nodes = initial_solution((self.dir / "chain_nodes.log").read_text(errors="replace"))
+            self.nodes = sorted(node for node in nodes if node not in CHAIN_CONTROLS)
+        return self.nodes
 
-    def chain_state(self, name, band, vc, vctrl):
-        """Operating point of the oscillator, buffer and divider, ring nodes apart.
+    def snapshot_lines(self, name):
+        """Control lines that print every chain node at the run's last time point."""
+        nodes = self.chain_nodes()
+        lines = []
+        for index in range(0, len(nodes), 16):
+            vectors = " ".join(f"v({node})[last]" for node in nodes[index:index + 16])
+            lines.append(f"print {vectors} {'>' if index == 0 else '>>'} {name}.snap")
+        return "\n".join(lines)
 
-        Held as initial conditions in the whole loop, these nodes take the ring and the
-        dynamic divider out of the loop's operating point, which then converges at ff."""
-        self.simulate("chain.sp", name, dict(
-            self.control_bits(band), VCTRL=vctrl, VC=vc, STOP="10p", MAXSTEP="10p"))
-        nodes = initial_solution((self.dir / f"{name}.log").read_text(errors="replace"))
-        controls = {"vdd", "vctrl", "vc"} | {f"band{bit}" for bit in range(4)} \
-            | {f"nsel{bit}" for bit in range(3)}
-        return {node: value for node, value in nodes.items() if node not in controls}
+    def read_snapshot(self, name):
+        path = self.dir / f"{name}.snap"
+        if not path.exists():
+            raise RuntimeError(f"{name}: no snapshot written")
+        values = {}
+        for line in path.read_text().splitlines():
+            match = re.fullmatch(r"\s*v\((\S+)\)\[last\]\s*=\s*(\S+)\s*", line)
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except (AttributeError, ValueError) as error:
+                raise RuntimeError(f"{name}: garbled snapshot line {line!r}") from error
+        missing = set(self.chain_nodes()) - set(values)
+        if missing:
+            raise RuntimeError(f"{name}: the snapshot lacks {sorted(missing)[:3]}")
+        return values
+
+    def chain(self, name, band, vc, vctrl=None, start=None, divided=False, stop=None):
+        """Steady frequency of the open-loop chain, and its state at the run's end.
+
+        A cold run starts from the operating point, a warm one from `start`, the state
+        at the end of an earlier run. A run whose windows do not agree yet goes on
+        from its own end, at most CHAIN_RUNS times."""
+        vctrl = self.vref if vctrl is None else vctrl
+        for attempt in range(CHAIN_RUNS):
+            run = name if attempt == 0 else f"{name}_more{attempt}"
+            ic = COLD_START if start is None else " ".join(
+                f"v({node})={value:.6g}" for node, value in start.items())
+            length = stop or (CHAIN_COLD_S if start is None else CHAIN_WARM_S)
+            path, _ = self.simulate("chain.sp", run, dict(
+                self.control_bits(band), VCTRL=vctrl, VC=vc, IC=ic, STOP=length,
+                MAXSTEP="10p", SNAPSHOT=self.snapshot_lines(run)))
+            t, v = measure.read_wrdata(path, ["clk_out", "fb"])
+            start = self.read_snapshot(run)
+            try:
+                f, since = measure.steady_frequency(measure.crossings(t, v["clk_out"], self.vref),
+                                                    CHAIN_START_S, CHAIN_WINDOW_S,
+                                                    CHAIN_TOLERANCE)
+            except measure.MeasureError as error:
+                if "agree" not in str(error):
+                    raise RuntimeError(f"{run}: {error}") from error
+                log(f"run {run} not steady yet, going on from its end")
+                continue
+            if divided:
+                fb = measure.edges_between(measure.crossings(t, v["fb"], self.vref), since,
+                                           t[-1])
+                f = measure.frequency(fb) * DIVIDE
+            return f, start
+        raise RuntimeError(f"{name}: the chain is not steady after {CHAIN_RUNS} runs")
 
     def band_search(self, target=TARGET):
         cache = self.at_vref
@@ -224,8 +292,8 @@ class Bench:
         def at(band):
             if band not in cache:
                 cache[band] = self.chain(f"band{band:02d}", band, self.vref)
-                log(f"band {band}: {cache[band] / 1e6:.1f} MHz at V_C = V_ref")
-            return cache[band]
+                log(f"band {band}: {cache[band][0] / 1e6:.4f} MHz at V_C = V_ref")
+            return cache[band][0]
 
         low, high = 0, 15
         while low < high:
@@ -238,46 +306,53 @@ class Bench:
         return min(choices, key=lambda band: abs(at(band) - target))
 
     def bisect_vc(self, band, target=TARGET, prefix=""):
-        """V_C for the target, from the band search's run at V_ref and a near bracket."""
+        """V_C for the target, its frequency and end state, from the band's run at V_ref."""
         steps = iter(range(100))
+        states = {}
 
         def at(vc):
             if vc == self.vref:
-                return self.at_vref[band]
-            return self.chain(f"{prefix}bisect{next(steps):02d}", band, vc)
+                f, states[vc] = self.at_vref[band]
+                return f
+            f, states[vc] = self.chain(f"{prefix}bisect{next(steps):02d}", band, vc,
+                                       start=self.at_vref[band][1])
+            return f
 
         # The tuning curve bends near V_ref, so a bracket within the band step
         # converges in fewer runs than the whole window.
-        side = 1.0 if self.at_vref[band] < target else -1.0
+        side = 1.0 if self.at_vref[band][0] < target else -1.0
         for width in (PRESET_BRACKET_V, WINDOW_V):
             ends = sorted((self.vref, self.vref + side * width))
             try:
-                return measure.regula_falsi(at, ends[0], ends[1], target,
-                                            PRESET_TOLERANCE * target)
+                vc, f = measure.regula_falsi(at, ends[0], ends[1], target,
+                                             PRESET_TOLERANCE * target)
+                return vc, f, states[vc]
             except measure.MeasureError as error:
                 if "bracketed" not in str(error):
                     raise
         raise RuntimeError(f"band {band} does not reach the target within the V_C window")
 
-    def handoff_vc(self, band, vctrl, guess):
-        """V_C for 1.0 GHz at the settled V_ctrl, near the settled V_C."""
+    def handoff_vc(self, band, vctrl, guess, start):
+        """V_C for 1.0 GHz on the open-loop chain at the settled V_ctrl, and its end state."""
         steps = iter(range(100))
+        states = {}
 
         def at(vc):
-            f = self.chain(f"handoff{next(steps):02d}", band, vc, vctrl, HANDOFF_STOP_S)
-            log(f"hand-off V_C {vc:.5f} V: {f / 1e6:.4f} MHz")
+            f, states[vc] = self.chain(f"handoff{next(steps):02d}", band, vc, vctrl, start)
+            log(f"chain hand-off V_C {vc:.5f} V: {f / 1e6:.4f} MHz")
             return f
 
         low = max(guess - HANDOFF_BRACKET_V, self.vref - WINDOW_V)
         high = min(guess + HANDOFF_BRACKET_V, self.vref + WINDOW_V)
         try:
-            return measure.regula_falsi(at, low, high, TARGET, HANDOFF_TOLERANCE * TARGET)
+            vc, f = measure.regula_falsi(at, low, high, TARGET, HANDOFF_TOLERANCE * TARGET)
         except measure.MeasureError as error:
             if "bracketed" not in str(error):
                 raise
-        log("hand-off V_C outside the bracket, searching the whole window")
-        return measure.regula_falsi(at, self.vref - WINDOW_V, self.vref + WINDOW_V,
-                                    TARGET, HANDOFF_TOLERANCE * TARGET)
+            log("hand-off V_C outside the bracket, searching the whole window")
+            vc, f = measure.regula_falsi(at, self.vref - WINDOW_V, self.vref + WINDOW_V,
+                                         TARGET, HANDOFF_TOLERANCE * TARGET)
+        return vc, f, states[vc]
 
     # ------------------------------------------------------------------------
     # Settling run
@@ -289,34 +364,35 @@ class Bench:
                 "vc_int": vc0, "vc": vc0, "xscint.vg": vg}
 
     def settle_deck(self, name, band, vc0, kof, koc, vg, pump_on, phase, stop,
-                    divide=DIVIDE, ref_delay=0.0):
+                    divide=DIVIDE, ref_delay=0.0, f0=None):
         ic = self.preset_state(vc0, vg)
         ic.update({node: level * self.vdd for node, level in DECISIONS_CLEAR})
         ic.update({node: self.vdd for node in PFD_IDLE})
         return self.simulate("settle.sp", name, dict(
-            F0=divide * FREF, FLOCK=divide * FREF, KOF=kof, KOC=koc, VCTRL0=self.vref, VC0=vc0,
+            F0=f0 or divide * FREF, FLOCK=divide * FREF, KOF=kof, KOC=koc, VCTRL0=self.vref, VC0=vc0,
             N=divide, FREF=FREF, PHASE0=phase * FREF, REFDELAY=ref_delay,
             CPEN="{vdd}" if pump_on else "0",
             CIN_FINE="20f", CIN_COARSE="150f",
             IC=" ".join(f"v({node})={value:.6f}" for node, value in ic.items()),
             STOP=stop, MAXSTEP="250p"))
 
-    def integrator_vg(self, band, vc0, kof, koc, divide=DIVIDE, name="integrator"):
+    def integrator_vg(self, band, vc0, kof, koc, divide=DIVIDE, name="integrator", f0=None):
         """The integrator amplifier's input while it runs, at the quiet point of a cycle.
 
         Switching and comparator kick-back hold it some tenths of a millivolt above its
         static level. Started at the static level, vc_int would step by the difference
         when the run begins, a frequency step of about 0.1%."""
         stop = INTEGRATOR_CYCLES * PERIOD
-        path, _ = self.settle_deck(name, band, vc0, kof, koc, self.vref, False, 0.0, stop, divide)
+        path, _ = self.settle_deck(name, band, vc0, kof, koc, self.vref, False, 0.0, stop, divide,
+                                   f0=f0)
         t, v = measure.read_wrdata(path, SETTLE_VECTORS)
         if t[-1] < stop - QUIET_S:
             raise RuntimeError(f"{name}: the run ended early")
         return float(np.interp(stop - QUIET_S, t, v["vg"]))
 
-    def settle(self, band, vc0, kof, koc, vg):
-        path, seconds = self.settle_deck("settle", band, vc0, kof, koc, vg, True,
-                                         -PHASE_ERROR_S, SETTLE_STOP_S)
+    def settle(self, band, vc0, kof, koc, vg, f0, stop=SETTLE_STOP_S, name="settle"):
+        path, seconds = self.settle_deck(name, band, vc0, kof, koc, vg, True,
+                                         -PHASE_ERROR_S, stop, f0=f0)
         t, v = measure.read_wrdata(path, SETTLE_VECTORS)
         ref = measure.crossings(t, v["ref"], self.vref)
         fb = measure.crossings(t, v["fb"], self.vref)
@@ -335,7 +411,7 @@ class Bench:
     # ------------------------------------------------------------------------
 
     def closed(self, name, band, ic, ring, ref_edges, pump_on, stop, probes=(),
-               maxstep="10p"):
+               maxstep="10p", hold=None):
         pfd = re.search(r"^\.subckt\s+pfd\s.*?^\.ends", Path(self.netlist).read_text(),
                         re.M | re.S | re.I)
         for node in PFD_IDLE:
@@ -349,10 +425,53 @@ class Bench:
         path, seconds = self.simulate("closed.sp", name, dict(
             self.control_bits(band), REF_PWL=reference_pwl(ref_edges, self.vdd, stop),
             CPEN="{vdd}" if pump_on else "0", IC=" ".join(conditions),
-            STOP=stop, MAXSTEP=maxstep, PROBES=" ".join(vector for _, vector in probes)))
+            STOP=stop, MAXSTEP=maxstep, PROBES=" ".join(vector for _, vector in probes),
+            HOLD="" if hold is None else "\n".join(
+                f"vhold_{node} xdut.{node} 0 {value:.6f}" for node, value in hold.items())))
         names = ["ref", "fb", "clk_out", "vctrl", "vc", "isup"] + [name for name, _ in probes]
         t, v = measure.read_wrdata(path, names)
         return t, v, seconds
+
+    def pilot(self, name, band, ic, ring, vctrl, vc):
+        """The whole transistor loop held open: reference low, pump off, V_ctrl and V_C
+        held by sources. Its steady frequency, waveforms and run time."""
+        hold = {"vctrl": vctrl, "vc": vc}
+        ic = dict(ic, vctrl=vctrl, vc=vc, vc_int=vc + ic["vc_int"] - ic["vc"])
+        t, v, seconds = self.closed(name, band, ic, ring, [], False, PILOT_S, HOLD_PROBES,
+                                    hold=hold)
+        try:
+            f, _ = measure.steady_frequency(measure.crossings(t, v["clk_out"], self.vref),
+                                            CHAIN_START_S, CHAIN_WINDOW_S, CHAIN_TOLERANCE)
+        except measure.MeasureError as error:
+            raise RuntimeError(f"{name}: {error}") from error
+        log(f"run {name} at V_C {vc:.5f} V, V_ctrl {vctrl:.5f} V: {f / 1e6:.4f} MHz, "
+            f"V_ctrl source {1e9 * float(np.mean(v['ihold'][t > CHAIN_START_S])):.2f} nA")
+        return f, t, v, seconds
+
+    def handoff_closed(self, band, ic, ring, vctrl, guess):
+        """V_C for 1.0 GHz on the whole transistor loop held open at the settled V_ctrl.
+
+        Three pilots about the chain's hand-off V_C give a line, and each further pilot,
+        at the line's root, adds a point until one lands within the tolerance."""
+        points = {}
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            futures = {vc: pool.submit(self.pilot, f"handoff_pilot{index}", band, ic, ring,
+                                       vctrl, vc)
+                       for index, vc in enumerate((guess - HANDOFF_STEP_V, guess,
+                                                   guess + HANDOFF_STEP_V))}
+            points = {vc: future.result() for vc, future in futures.items()}
+        offset = (points[guess][0] - TARGET) / TARGET
+        for index in range(HANDOFF_ROUNDS):
+            nearest = sorted(points, key=lambda vc: abs(points[vc][0] - TARGET))[:3]
+            slope, intercept = np.polyfit(nearest, [points[vc][0] for vc in nearest], 1)
+            vc = (TARGET - intercept) / slope
+            if not self.vref - WINDOW_V < vc < self.vref + WINDOW_V:
+                raise RuntimeError(f"the closed-loop hand-off V_C {vc:.4f} V leaves the window")
+            points[vc] = self.pilot(f"pilot{index}", band, ic, ring, vctrl, vc)
+            if abs(points[vc][0] - TARGET) <= CHAIN_TOLERANCE * TARGET:
+                return vc, offset, points[vc]
+        raise RuntimeError(f"no closed-loop hand-off V_C within {CHAIN_TOLERANCE:.0e} after "
+                           f"{HANDOFF_ROUNDS} pilots")
 
 
 def cs_states(t, v, ref_edges, vref):
@@ -440,47 +559,54 @@ def reference_pwl(edges, vdd, stop, edge=100e-12):
 # Bench
 # ----------------------------------------------------------------------------
 
-def gains(bench, band, vc0, prefix=""):
+def gains(bench, band, vc0, start, prefix=""):
     """Kof and Koc around the preset, from four chain runs."""
     with ThreadPoolExecutor(max_workers=4) as pool:
-        fine_up = pool.submit(bench.chain, f"{prefix}kof_up", band, vc0, bench.vref + 0.05)
-        fine_down = pool.submit(bench.chain, f"{prefix}kof_down", band, vc0, bench.vref - 0.05)
-        coarse_up = pool.submit(bench.chain, f"{prefix}koc_up", band, vc0 + 0.01)
-        coarse_down = pool.submit(bench.chain, f"{prefix}koc_down", band, vc0 - 0.01)
-        kof = (fine_up.result() - fine_down.result()) / 0.1
-        koc = (coarse_up.result() - coarse_down.result()) / 0.02
+        fine_up = pool.submit(bench.chain, f"{prefix}kof_up", band, vc0, bench.vref + 0.05, start)
+        fine_down = pool.submit(bench.chain, f"{prefix}kof_down", band, vc0, bench.vref - 0.05,
+                                start)
+        coarse_up = pool.submit(bench.chain, f"{prefix}koc_up", band, vc0 + 0.01, None, start)
+        coarse_down = pool.submit(bench.chain, f"{prefix}koc_down", band, vc0 - 0.01, None, start)
+        kof = (fine_up.result()[0] - fine_down.result()[0]) / 0.1
+        koc = (coarse_up.result()[0] - coarse_down.result()[0]) / 0.02
     return kof, koc
 
 
 def preset(bench):
+    """Band, V_C, centre frequency and gains of the fitted oscillator, and the chain's
+    state at the preset."""
     band = bench.band_search()
-    vc0, f0 = bench.bisect_vc(band)
-    log(f"preset band {band}, V_C {vc0:.4f} V, {f0 / 1e6:.2f} MHz (run bisect)")
+    vc0, f0, start = bench.bisect_vc(band)
+    log(f"preset band {band}, V_C {vc0:.4f} V, {f0 / 1e6:.4f} MHz (run bisect)")
     figure("preset_band", band, "band search")
     figure("preset_vc_v", vc0, "bisect")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        divided = pool.submit(bench.chain, "divided", band, vc0, None, 80e-9, True)
-        kof, koc = gains(bench, band, vc0)
-        f_divided = divided.result()
+        divided = pool.submit(bench.chain, "divided", band, vc0, None, start, True,
+                              CHAIN_DIVIDED_S)
+        kof, koc = gains(bench, band, vc0, start)
+        f_divided, state = divided.result()
     figure("kof_mhz_per_v", kof / 1e6, "kof_up and kof_down")
     figure("koc_mhz_per_v", koc / 1e6, "koc_up and koc_down")
     preset_error = 100 * (f_divided - TARGET) / TARGET
     figure("preset_error_pct", preset_error, "divided (divider output)")
-    return band, vc0, kof, koc, preset_error
+
+    # The fitted oscillator runs at the chain's own steady frequency at the preset
+    figure("fit_center_error_pct", abs(100 * (f_divided - f0) / f0),
+           "divided against the fitted centre from bisect")
+    return band, vc0, f0, kof, koc, preset_error, state
 
 
-def align(bench, band, ic, ring, name):
-    """Divided-clock edges of the loop held open, and the first one after start-up.
+def alignment(t, v, vref, name):
+    """Divided-clock edges of a pilot, and the first one after start-up.
 
-    The reference is held low and the pump is off, so nothing moves the controls and
-    the ten-cycle runs, fed reference edges at these times, repeat this run's edges."""
-    t, v, seconds = bench.closed(name, band, ic, ring, [], False, PILOT_S)
-    fb = measure.crossings(t, v["fb"], bench.vref)
+    Nothing moves the controls in a pilot, so the ten-cycle runs, fed reference edges
+    at these times from the same start, repeat its edges."""
+    fb = measure.crossings(t, v["fb"], vref)
     later = fb[fb >= ALIGN_AFTER_S]
     if len(later) == 0:
         raise RuntimeError(f"{name}: no divided edge after start-up")
-    return fb, later[0], seconds
+    return fb, later[0]
 
 
 def reference_edges(fb, anchor_fb, offset, count):
@@ -492,11 +618,33 @@ def reference_edges(fb, anchor_fb, offset, count):
     return edges + [anchor_fb - offset + index * PERIOD for index in range(count)]
 
 
+def fit_gains(bench, band, vctrl, vc, start, visited, kof, koc):
+    """Chords of the chain's tuning from the lock point to each end of the visited V_ctrl
+    and V_C, over the fitted Kof and Koc."""
+    low, high = visited["vctrl"]
+    coarse_low, coarse_high = visited["vc"]
+    coarse_low = min(coarse_low, vc - FIT_VC_SPAN_V)
+    coarse_high = max(coarse_high, vc + FIT_VC_SPAN_V)
+    log(f"visited V_ctrl {low:.4f} to {high:.4f} V, V_C {visited['vc'][0]:.5f} to "
+        f"{visited['vc'][1]:.5f} V; chords to V_C {coarse_low:.5f} and {coarse_high:.5f} V")
+    points = {"centre": (vctrl, vc), "kof_low": (low, vc), "kof_high": (high, vc),
+              "koc_low": (vctrl, coarse_low), "koc_high": (vctrl, coarse_high)}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(bench.chain, f"fit_{name}", band, point[1], point[0], start)
+                   for name, point in points.items()}
+        f = {name: future.result()[0] for name, future in futures.items()}
+    for name, fitted, index in (("kof", kof, 0), ("koc", koc, 1)):
+        for side in ("low", "high"):
+            key = f"{name}_{side}"
+            chord = (f[key] - f["centre"]) / (points[key][index] - points["centre"][index])
+            figure(f"fit_{key}_ratio", chord / fitted, f"fit_{key} and fit_centre")
+
+
 def case_tag(divide, error):
     return f"n{divide}_{'p' if error > 0 else 'm'}{abs(error) * 1e9:.0f}"
 
 
-def large_error_case(bench, divide, band, vc0, kof, koc, vg, error):
+def large_error_case(bench, divide, band, vc0, kof, koc, vg, error, f0):
     """One settling run from a large phase error: PFD widths and convergence.
 
     An early fb (error < 0) must reach the PFD before the reference does, so the
@@ -504,7 +652,7 @@ def large_error_case(bench, divide, band, vc0, kof, koc, vg, error):
     name = f"case_{case_tag(divide, error)}"
     ref_delay = PERIOD if error < 0 else 0.0
     path, _ = bench.settle_deck(name, band, vc0, kof, koc, vg, True, -error, CASE_STOP_S,
-                                divide, ref_delay)
+                                divide, ref_delay, f0)
     t, v = measure.read_wrdata(path, SETTLE_VECTORS)
     ref = measure.crossings(t, v["ref"], bench.vref)
     fb = measure.crossings(t, v["fb"], bench.vref)
@@ -536,18 +684,18 @@ def large_error_cases(bench, preset_20):
     failures = []
     for divide in CASE_DIVIDES:
         if divide == DIVIDE:
-            band, vc0, kof, koc = preset_20
+            band, vc0, f0, kof, koc = preset_20
         else:
             target = divide * FREF
             band = bench.band_search(target)
-            vc0, f0 = bench.bisect_vc(band, target, f"n{divide}_")
-            kof, koc = gains(bench, band, vc0, f"n{divide}_")
+            vc0, f0, start = bench.bisect_vc(band, target, f"n{divide}_")
+            kof, koc = gains(bench, band, vc0, start, f"n{divide}_")
             log(f"N {divide}: band {band}, V_C {vc0:.4f} V, {f0 / 1e6:.2f} MHz, Kof "
                 f"{kof / 1e6:.0f} MHz/V, Koc {koc / 1e6:.0f} MHz/V (runs n{divide}_*)")
-        vg = bench.integrator_vg(band, vc0, kof, koc, divide, f"n{divide}_integrator")
+        vg = bench.integrator_vg(band, vc0, kof, koc, divide, f"n{divide}_integrator", f0)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             results = {error: pool.submit(large_error_case, bench, divide, band, vc0, kof, koc,
-                                          vg, error) for error in CASE_ERRORS_S}
+                                          vg, error, f0) for error in CASE_ERRORS_S}
             failures += [case_tag(divide, error) for error, result in results.items()
                          if not result.result()]
     log(f"large-error cases failing: {failures if failures else 'none'}")
@@ -555,30 +703,87 @@ def large_error_cases(bench, preset_20):
 
 
 def full(bench):
-    """The whole transistor loop settling from the preset with the initial phase error."""
-    band, vc0, kof, koc, _ = preset(bench)
-    vg = bench.integrator_vg(band, vc0, kof, koc)
+    """The whole transistor loop and the settling run from the same start, compared."""
+    band, vc0, f0, kof, koc, _, ring = preset(bench)
+    vg = bench.integrator_vg(band, vc0, kof, koc, f0=f0)
     figure("integrator_offset_mv", (vg - bench.vref) * 1e3, "integrator")
     ic = bench.preset_state(vc0, vg)
-    ring = bench.chain_state("full_ring", band, vc0, bench.vref)
-    fb, anchor_fb, _ = align(bench, band, ic, ring, "full_align")
-    anchor = anchor_fb - PHASE_ERROR_S
-    stop = anchor + SETTLE_STOP_S
-    edges = reference_edges(fb, anchor_fb, PHASE_ERROR_S, int(SETTLE_STOP_S / PERIOD))
-    # 50 steps an oscillator cycle, the least that holds frequency, to keep it to hours
-    t, v, seconds = bench.closed("full", band, ic, ring, edges, True, stop, maxstep="20p")
-    ref = measure.crossings(t, v["ref"], bench.vref)
-    times, errors = measure.phase_errors(measure.edges_between(ref, anchor - 1e-9, stop),
-                                         measure.crossings(t, v["fb"], bench.vref), PERIOD)
+    _, t, v, _ = bench.pilot("full_pilot", band, ic, ring, bench.vref, vc0)
+    fb, anchor_fb = alignment(t, v, bench.vref, "full_pilot")
+    # The settling deck's first reference edge crosses mid-supply 50 ps into its run
+    # while its fb is 2 ns in, so its phase error starts 50 ps short of 2 ns
+    start_error = PHASE_ERROR_S - REF_MIDPOINT_S
+    anchor = anchor_fb - start_error
+    edges = reference_edges(fb, anchor_fb, start_error, int(FULL_STOP_S / PERIOD) + 1)
+
+    # Fitted settling run beside the whole transistor run
+    with ThreadPoolExecutor(max_workers=1) as side:
+        fitted = side.submit(bench.settle, band, vc0, kof, koc, vg, f0, FULL_STOP_S,
+                             "full_settle")
+        t, v, seconds = bench.closed("full", band, ic, ring, edges, True, anchor + FULL_STOP_S)
+        settle_times, settle_errors, settle_final, _, _ = fitted.result()
+
+    ref = measure.edges_between(measure.crossings(t, v["ref"], bench.vref), anchor - 1e-9,
+                                anchor + FULL_STOP_S)
+    times, errors = measure.phase_errors(ref, measure.crossings(t, v["fb"], bench.vref), PERIOD)
+    comparison = compare_runs(times - anchor, errors, settle_times - settle_times[0],
+                              settle_errors, FULL_AFTER_S)
+    figure("full_cycle_difference_ps", comparison["worst"] * 1e12,
+           f"full against full_settle, cycles after {FULL_AFTER_S * 1e6:.0f} us")
+    figure("full_cycles_over_limit", comparison["over"],
+           f"full against full_settle, cycles after {FULL_AFTER_S * 1e6:.0f} us beyond "
+           f"{FULL_CYCLE_LIMIT_S * 1e12:.0f} ps")
+
+    # Controls at the same quiet point of the last cycle
+    quiet = anchor + FULL_STOP_S - QUIET_S - REF_MIDPOINT_S
+    for node in ("vctrl", "vc"):
+        transistor = float(np.interp(quiet, t, v[node]))
+        figure(f"full_{node}_difference_mv", 1e3 * (transistor - settle_final[node]),
+               f"full against full_settle at {FULL_STOP_S * 1e6:.0f} us")
+        log(f"{node} at {FULL_STOP_S * 1e6:.0f} us: {transistor:.5f} V on transistors, "
+            f"{settle_final[node]:.5f} V in the settling run")
     last = times >= times[-1] - SETTLE_WINDOW_S
-    drift, spread, settled = measure.settles(times, errors, SETTLE_WINDOW_S,
-                                             SETTLE_DEVIATION_WINDOW_S, SETTLE_DRIFT_S)
-    figure("full_settle_drift_ps", drift * 1e12, "full")
-    figure("full_settle_deviation_ps", spread * 1e12, "full, last 2 us")
-    figure("full_locked", int(settled), "full")
-    figure("full_static_phase_ps", abs(float(np.mean(errors[last]))) * 1e12, "full")
+    figure("full_static_phase_ps", abs(float(np.mean(errors[last]))) * 1e12, "full, last 0.5 us")
+    figure("full_settle_static_phase_ps",
+           abs(float(np.mean(settle_errors[settle_times >= settle_times[-1] - SETTLE_WINDOW_S])))
+           * 1e12, "full_settle, last 0.5 us")
+
+    # Cycle by cycle record for the lock transient plot, controls at each quiet point
+    ts, vs = measure.read_wrdata(bench.dir / "full_settle.dat", SETTLE_VECTORS)
+    with open(bench.dir / "full_compare.csv", "w") as record:
+        record.write("time_s,transistor_error_s,settle_error_s,transistor_vctrl_v,"
+                     "settle_vctrl_v,transistor_vc_v,settle_vc_v\n")
+        for index in range(comparison["cycles"]):
+            own = times[index] + PERIOD - QUIET_S
+            other = settle_times[index] + PERIOD - QUIET_S
+            row = [times[index] - anchor, errors[index], settle_errors[index]]
+            for node in ("vctrl", "vc"):
+                row += [np.interp(own, t, v[node]), np.interp(other, ts, vs[node])]
+            record.write(",".join(f"{value:.7g}" for value in row) + "\n")
     log(f"run full took {seconds / 60:.1f} min")
     return 0
+
+
+def compare_runs(times, errors, other_times, other_errors, after):
+    """Cycle by cycle difference of two runs' phase errors, each cycle's time counted
+    from its own run's first reference edge. The largest difference after `after`, the
+    cycles beyond FULL_CYCLE_LIMIT_S there, and the cycles compared."""
+    times = measure.edge_times(times, "first run")
+    other_times = measure.edge_times(other_times, "second run")
+    errors = measure.edge_times(errors, "first run's error")
+    other_errors = measure.edge_times(other_errors, "second run's error")
+    if times.shape != errors.shape or other_times.shape != other_errors.shape:
+        raise measure.MeasureError("each run needs one error a cycle")
+    cycles = min(times.size, other_times.size)
+    if cycles == 0 or np.any(np.abs(times[:cycles] - other_times[:cycles]) > PERIOD / 4):
+        raise measure.MeasureError("the two runs' reference edges do not pair up")
+    late = times[:cycles] >= after
+    if not np.any(late):
+        raise measure.MeasureError("no cycle after the comparison's start")
+    difference = np.abs(errors[:cycles] - other_errors[:cycles])[late]
+    return {"worst": float(np.max(difference)),
+            "over": int(np.count_nonzero(difference > FULL_CYCLE_LIMIT_S)),
+            "cycles": cycles}
 
 
 # ----------------------------------------------------------------------------
@@ -695,50 +900,56 @@ def main():
     if "--model" in sys.argv[1:]:
         return model_only(bench)
 
-    band, vc0, kof, koc, preset_error = preset(bench)
-    vg = bench.integrator_vg(band, vc0, kof, koc)
+    band, vc0, f0, kof, koc, preset_error, preset_chain = preset(bench)
+    vg = bench.integrator_vg(band, vc0, kof, koc, f0=f0)
     figure("integrator_offset_mv", (vg - bench.vref) * 1e3, "integrator")
 
     # The model's parameters are measured beside the transistor runs
     side = ThreadPoolExecutor(max_workers=2)
     parameters = side.submit(model_parameters, bench)
-    large_cases = side.submit(large_error_cases, bench, (band, vc0, kof, koc)) \
+    large_cases = side.submit(large_error_cases, bench, (band, vc0, f0, kof, koc)) \
         if bench.corner == "tt" else None
 
     # Settling run, fitted oscillator and divider
     start = bench.preset_state(vc0, vg)
     del start["xscint.vg"]
-    times, errors, final, units, settle_s = bench.settle(band, vc0, kof, koc, vg)
+    times, errors, final, units, settle_s = bench.settle(band, vc0, kof, koc, vg, f0)
     drift, spread, settled = measure.settles(times, errors, SETTLE_WINDOW_S,
                                              SETTLE_DEVIATION_WINDOW_S, SETTLE_DRIFT_S)
     last = times >= times[-1] - SETTLE_WINDOW_S
     static_phase = float(np.mean(errors[last]))
     figure("settle_drift_ps", drift * 1e12, "settle")
     figure("settle_deviation_ps", spread * 1e12, "settle, last 2 us")
-    if settled:
-        figure("static_phase_ps", abs(static_phase) * 1e12, "settle")
-    else:
-        log(f"static phase not given: the settling run has not settled, mean "
-            f"{static_phase * 1e12:.1f} ps")
+    figure("static_phase_ps", abs(static_phase) * 1e12, "settle")
+    if not settled:
+        log(f"the settling run has not settled, its static phase is given all the same")
     log(f"run settle took {settle_s / 60:.1f} min")
     # The first cycle's decisions come from the operating point, not from a pulse
     last_units = [u for u, keep in zip(units, last) if keep]
     figure("settle_cs_max", max(units[1:]), "settle")
     figure("settle_cs_extra_cycles", sum(1 for u in last_units if u > 1), "settle, last 0.5 us")
     log(f"settled state: " + ", ".join(f"{k} {v:.4f} V" for k, v in final.items()))
+    fitted = f0 + kof * (final["vctrl"] - bench.vref) + koc * (final["vc"] - vc0)
+    log(f"the fitted oscillator gives {fitted / 1e6:.4f} MHz at the settled controls")
 
-    # Hand-off: V_C for 1.0 GHz at the settled V_ctrl, ring state there
-    vc_handoff, f_handoff = bench.handoff_vc(band, final["vctrl"], final["vc"])
-    figure("handoff_vc_v", vc_handoff, "handoff")
-    figure("handoff_error_pct", 100 * (f_handoff - TARGET) / TARGET, "handoff")
-    ring = bench.chain_state("ring_state", band, vc_handoff, final["vctrl"])
-    ic = dict(final, vc=vc_handoff, vc_int=vc_handoff)
-
-    # Pilot of the whole transistor loop, pump off, for alignment
-    pilot_fb, anchor_fb, pilot_s = align(bench, band, ic, ring, "pilot")
+    # Hand-off: V_C for 1.0 GHz at the settled V_ctrl, first on the chain, then on the
+    # whole loop held open, which also gives the reference edges
+    vc_chain, _, ring = bench.handoff_vc(band, final["vctrl"], final["vc"], preset_chain)
+    figure("chain_handoff_vc_v", vc_chain, "handoff")
+    # vc_int keeps its settled distance from V_C, which the integrator's kick-back holds
+    ripple = final["vc_int"] - final["vc"]
+    ic = dict(final, vc=vc_chain, vc_int=vc_chain + ripple)
+    vc_handoff, offset, (f_handoff, t, v, pilot_s) = bench.handoff_closed(
+        band, ic, ring, final["vctrl"], vc_chain)
+    figure("handoff_vc_v", vc_handoff, "pilot")
+    figure("handoff_error_pct", 100 * (f_handoff - TARGET) / TARGET, "pilot")
+    figure("chain_offset_pct", 100 * offset, "handoff_pilot1 against the chain")
+    figure("chain_offset_mv", 1e3 * (vc_handoff - vc_chain), "pilot against handoff")
+    ic = dict(final, vc=vc_handoff, vc_int=vc_handoff + ripple)
+    pilot_fb, anchor_fb = alignment(t, v, bench.vref, "pilot")
     anchor = anchor_fb - static_phase
-    log(f"the pilot projects {pilot_s * (SETTLE_STOP_S / PILOT_S) / 60:.0f} min for the "
-        "settling run with every block on transistors")
+    log(f"the pilot projects {pilot_s * (FULL_STOP_S / PILOT_S) / 60:.0f} min for the "
+        f"{FULL_STOP_S * 1e6:.0f} us run with every block on transistors")
 
     # Ten-cycle runs: locked, late and early steps
     base = reference_edges(pilot_fb, anchor_fb, static_phase, CYCLES + 2)
@@ -779,6 +990,8 @@ def main():
     figure("static_phase_ps", abs(float(np.mean(locked_errors))) * 1e12, "ten_locked, mean")
     figure("locked_drift_ps", measure.drift(locked_times, locked_errors, CYCLES * PERIOD) * 1e12,
            "ten_locked")
+    figure("locked_start_ps", abs(locked_errors[0] - static_phase) * 1e12,
+           "ten_locked, first cycle against the settled static phase of settle")
     figure("power_mw", power * 1e3, "ten_locked")
     if len(window) != CYCLES + 1:
         raise RuntimeError(f"ten_locked: {len(window)} of {CYCLES + 1} reference edges")
@@ -835,6 +1048,12 @@ def main():
     locked = (settled and min(counts) == DIVIDE and max(counts) == DIVIDE
               and abs(frequency_error) < 0.1 and abs(preset_error) < 0.1)
     figure("locked", int(locked), "settle and ten_locked")
+
+    # Fitted gains against the chain over the controls that the step runs visit
+    visited = {name: [float(f(np.concatenate([results[case][1][name] for case in ("late",
+                                                                                  "early")])))
+                      for f in (np.min, np.max)] for name in ("vctrl", "vc")}
+    fit_gains(bench, band, final["vctrl"], vc_chain, ring, visited, kof, koc)
 
     # Model from the same states and reference edges
     params_path = parameters.result()

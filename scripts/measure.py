@@ -81,6 +81,32 @@ def frequency(rising_edges):
     return 1.0 / mean_period(rising_edges)
 
 
+def steady_frequency(rising_edges, start, window, tolerance):
+    """Frequency once two successive windows agree, and the time from which it is read.
+
+    Windows of `window` seconds follow one another from `start`. The frequency is read
+    over every edge from the later window of the first pair whose frequencies differ by
+    at most `tolerance` of the earlier one, to the last edge."""
+    edges = edge_times(rising_edges, "clock")
+    if window <= 0.0 or tolerance <= 0.0:
+        raise MeasureError("the window and the tolerance must be positive")
+    if edges.size < 2 or np.any(np.diff(edges) <= 0.0):
+        raise MeasureError("a steady frequency needs rising edges in time order")
+    windows = []
+    begin = start
+    while begin + window <= edges[-1]:
+        inside = edges_between(edges, begin, begin + window)
+        if inside.size < 3:
+            raise MeasureError(f"the window from {begin:.3e} s holds under three edges")
+        windows.append((begin, frequency(inside)))
+        begin += window
+    for (_, earlier), (later_start, later) in zip(windows, windows[1:]):
+        if abs(later - earlier) <= tolerance * earlier:
+            return frequency(edges_between(edges, later_start, edges[-1] + 1.0)), later_start
+    raise MeasureError(f"no two successive windows of {len(windows)} agree within "
+                       f"{tolerance:.1e}")
+
+
 def duty_cycle(rising_edges, falling_edges):
     """High time over period, in percent, over whole periods only."""
     rising_edges = np.asarray(rising_edges)

@@ -39,6 +39,11 @@ def figure(name, value, run):
     log(f"{name} from {run}")
 
 
+def loop_gain(loop):
+    """Icp R2 Kof / (2 pi N), the unity-gain frequency of the loop with C1 and R4C4 left out."""
+    return loop["icp"] * loop["r2"] * loop["kof"] / (2 * math.pi * loop["divide"])
+
+
 def cold_result(lines):
     """The single `cold_locked = 0|1` line of a cold-start run."""
     found = [re.fullmatch(r"\s*cold_locked\s*=\s*([01])\s*", line) for line in lines]
@@ -134,8 +139,10 @@ def run_model(workdir, params_path, corner, lock_path, far_columns=None):
                     f"{found['bandwidth_hz'] / 1e6:.3g} MHz, is printed as the bandwidth's bound")
             figure("bandwidth_mhz", found["bandwidth_hz"] / 1e6, f"model transfer N {divide}")
             figure("peaking_db", found["peaking_db"], f"model transfer N {divide}")
-            check = linear.figures(model_run.linear_values(values, divide))
+            loop = model_run.linear_values(values, divide)
+            check = linear.figures(loop)
             figure("linear_bandwidth_mhz", check["bandwidth_hz"] / 1e6, f"linear check N {divide}")
+            figure("icp_r2_kof_mhz", loop_gain(loop) / 1e6, f"lock point N {divide}")
             figure("linear_peaking_db", check["peaking_db"], f"linear check N {divide}")
         return action
 
@@ -188,6 +195,7 @@ def run_model(workdir, params_path, corner, lock_path, far_columns=None):
             if found["outside"]:
                 log(f"drift {name}: {found['outside']}, so the sweep's end is the bound")
             figure("drift_bandwidth_mhz", found["bandwidth_hz"] / 1e6, f"model transfer, {name}")
+            figure("icp_r2_kof_mhz", loop_gain(loop) / 1e6, f"lock point, {name}")
             figure("drift_peaking_db", found["peaking_db"], f"model transfer, {name}")
 
     part("drift", drift)

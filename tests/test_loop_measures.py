@@ -205,12 +205,13 @@ def preset_bench(curve, vref=0.855, band=3):
     """A bench whose chain runs are a known tuning curve, counting the runs."""
     bench = object.__new__(loop.Bench)
     bench.vref = vref
-    bench.at_vref = {band: curve(vref)}
+    bench.at_vref = {band: (curve(vref), {"outp": 1.3})}
     bench.calls = []
 
-    def chain(name, band_code, vc, vctrl=None, stop=35e-9, divided=False):
+    def chain(name, band_code, vc, vctrl=None, start=None, divided=False, stop=None):
+        assert start == {"outp": 1.3}
         bench.calls.append(vc)
-        return curve(vc)
+        return curve(vc), {"outp": vc}
 
     bench.chain = chain
     return bench
@@ -223,7 +224,8 @@ def test_preset_finds_the_lock_point(slope, lock, runs):
         return 1.0e9 + slope * (vc - lock)
 
     bench = preset_bench(curve)
-    vc, f = bench.bisect_vc(3)
+    vc, f, state = bench.bisect_vc(3)
+    assert state == {"outp": vc}
     assert abs(vc - lock) < 4e-4
     assert abs(f - loop.TARGET) <= loop.PRESET_TOLERANCE * loop.TARGET
     assert 0.855 not in bench.calls
@@ -279,3 +281,62 @@ def test_a_value_that_is_not_finite_names_run_and_cycle(bad):
 def test_case_names_carry_ratio_and_sign():
     assert loop.case_tag(16, 6e-9) == "n16_p6"
     assert loop.case_tag(20, -12e-9) == "n20_m12"
+
+
+# ----------------------------------------------------------------------------
+# Whole transistor run against the settling run
+# ----------------------------------------------------------------------------
+
+def test_runs_compared_cycle_by_cycle_after_the_start():
+    times = np.arange(200) * PERIOD
+    settle = np.full(200, -19e-12)
+    transistor = settle.copy()
+    transistor[10] += 50e-12
+    transistor[120] += 12e-12
+    transistor[150] -= 4e-12
+    found = loop.compare_runs(times + 3e-9, transistor, times, settle, 1e-6)
+    assert found["worst"] == pytest.approx(12e-12)
+    assert found["over"] == 1
+    assert found["cycles"] == 200
+    swapped = loop.compare_runs(times, settle, times + 3e-9, transistor, 1e-6)
+    assert swapped == found
+
+
+def test_compared_runs_keep_their_offset():
+    times = np.arange(100) * PERIOD
+    found = loop.compare_runs(times, np.full(100, 30e-12), times, np.full(100, 18e-12), 1e-6)
+    assert found["worst"] == pytest.approx(12e-12)
+    assert found["over"] == 50
+
+
+@pytest.mark.parametrize("times, errors, other_times, after", [
+    (np.arange(10) * PERIOD, np.zeros(9), np.arange(10) * PERIOD, 0.0),
+    (np.arange(10) * PERIOD, np.zeros(10), np.arange(10) * PERIOD + PERIOD / 2, 0.0),
+    (np.arange(10) * PERIOD, np.zeros(10), np.arange(10) * PERIOD, 1e-6),
+    ([], [], [], 0.0),
+])
+def test_compare_refuses_runs_that_do_not_pair(times, errors, other_times, after):
+    with pytest.raises(measure.MeasureError):
+        loop.compare_runs(times, errors, other_times, np.zeros(len(other_times)), after)
+
+
+def snapshot_bench(tmp_path, text):
+    bench = object.__new__(loop.Bench)
+    bench.dir = tmp_path
+    bench.nodes = ["outp", "xvco.t1"]
+    (tmp_path / "run.snap").write_text(text)
+    return bench
+
+
+def test_snapshot_read_back(tmp_path):
+    bench = snapshot_bench(tmp_path, "v(outp)[last] = 1.234500e+00\n"
+                                     "v(xvco.t1)[last] = -3.5e-01\n")
+    assert bench.read_snapshot("run") == {"outp": 1.2345, "xvco.t1": -0.35}
+
+
+@pytest.mark.parametrize("text", ["v(outp)[last] = 1.2\n",
+                                  "v(outp)[last] = 1.2\nv(xvco.t1)[last] = abc\n",
+                                  "v(outp)[last] = 1.2\nv(xvco.t1) = 0.3\n"])
+def test_snapshot_missing_or_garbled_fails(tmp_path, text):
+    with pytest.raises(RuntimeError):
+        snapshot_bench(tmp_path, text).read_snapshot("run")

@@ -504,3 +504,64 @@ def test_mismatches_count_switching_samples_and_skip_unjudged_cycles():
 def test_mismatches_need_matching_logic_levels(levels, expected):
     with pytest.raises(measure.MeasureError):
         measure.level_mismatches(levels, expected)
+
+
+# ----------------------------------------------------------------------------
+# Steady frequency
+# ----------------------------------------------------------------------------
+
+def settling_edges(final, start_offset, tau, stop):
+    """Rising edges of a clock whose frequency is final * (1 + start_offset e^(-t/tau))."""
+    edges = [0.0]
+    while edges[-1] < stop:
+        f = final * (1.0 + start_offset * math.exp(-edges[-1] / tau))
+        edges.append(edges[-1] + 1.0 / f)
+    return np.array(edges)
+
+
+def test_steady_frequency_of_a_constant_clock():
+    edges = np.arange(0.0, 100e-9, 1.0 / 1.001e9)
+    f, since = measure.steady_frequency(edges, 15e-9, 20e-9, 1e-5)
+    assert f == pytest.approx(1.001e9, rel=1e-9)
+    assert since == pytest.approx(35e-9)
+
+
+def test_steady_frequency_waits_for_the_settling_clock():
+    # 0.1% falling with a 13 ns time constant: windows agree within 1e-5 only
+    # from about 60 ns, and the reading is then within 1e-5 of the final value
+    edges = settling_edges(1e9, 1e-3, 13e-9, 200e-9)
+    f, since = measure.steady_frequency(edges, 15e-9, 20e-9, 1e-5)
+    assert since == pytest.approx(75e-9)
+    assert f == pytest.approx(1e9, rel=1e-5)
+    assert f > 1e9
+
+
+def test_steady_frequency_of_a_rising_clock():
+    edges = settling_edges(1e9, -1e-3, 13e-9, 200e-9)
+    f, since = measure.steady_frequency(edges, 15e-9, 20e-9, 1e-5)
+    assert since == pytest.approx(75e-9)
+    assert f < 1e9
+    assert f == pytest.approx(1e9, rel=1e-5)
+
+
+def test_steady_frequency_fails_on_a_run_too_short_to_settle():
+    edges = settling_edges(1e9, 1e-3, 13e-9, 60e-9)
+    with pytest.raises(measure.MeasureError, match="agree"):
+        measure.steady_frequency(edges, 15e-9, 20e-9, 1e-5)
+
+
+def test_steady_frequency_fails_on_a_stalled_clock():
+    edges = np.concatenate([np.arange(0.0, 40e-9, 1e-9), [80e-9, 81e-9, 82e-9]])
+    with pytest.raises(measure.MeasureError, match="under three edges"):
+        measure.steady_frequency(edges, 15e-9, 20e-9, 1e-5)
+
+
+@pytest.mark.parametrize("edges, tolerance", [
+    ([], 1e-5),
+    ([3e-9, 2e-9, 1e-9], 1e-5),
+    (["a", "b"], 1e-5),
+    (np.arange(0.0, 100e-9, 1e-9), 0.0),
+])
+def test_steady_frequency_refuses_bad_input(edges, tolerance):
+    with pytest.raises(measure.MeasureError):
+        measure.steady_frequency(edges, 15e-9, 20e-9, tolerance)

@@ -555,3 +555,9 @@ def test_bad_lock_gains_fail(tmp_path, text):
 def test_missing_lock_file_fails(tmp_path):
     with pytest.raises(params.ParamsError):
         params.read_lock(tmp_path / "absent.params")
+
+
+def test_loop_gain_of_known_loop():
+    loop = {"icp": 40e-6, "r2": 20e3, "kof": 200e6, "divide": 20}
+    assert model_bench.loop_gain(loop) == pytest.approx(1.2732e6, rel=1e-4)
+    assert model_bench.loop_gain(dict(loop, divide=16)) == pytest.approx(1.5915e6, rel=1e-4)

@@ -35,11 +35,15 @@ cfb     fb       0  8f
 * -40 C. A 10 Gohm shunt on every node lets source stepping converge and
 * draws under 0.2 nA.
 .options rshunt=1e10
-* Ring nodes start apart, which starts the ring and helps the operating point
-.ic v(outp)=1.3 v(outn)=0.5
+* A cold run starts the ring nodes apart, which starts the ring and helps the
+* operating point. A warm run starts from the last instant of a steady run,
+* because the off band plates take about 100 ns at ss to settle after start-up.
+.ic @IC@
 .tran 5p @STOP@ 0 @MAXSTEP@
 .control
 run
 wrdata @OUT@ v(clk_out) v(fb)
+let last = length(time) - 1
+@SNAPSHOT@
 .endc
 .end

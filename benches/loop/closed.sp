@@ -32,6 +32,9 @@ xdut    vdd 0 ref en cpen preset nsel2 nsel1 nsel0 band3 band2 band1 band0
 +       clk_out vc_lo vc_hi fb_out perr                            cuplin
 cout    clk_out  0  20f
 
+* Held controls for the open-loop pilots, empty otherwise
+@HOLD@
+
 * ----------------------------------------------------------------------------
 * Logic inputs and their route
 * ----------------------------------------------------------------------------
