@@ -22,12 +22,14 @@ xbiasa vddb 0 vddb vrefa ibna ibpa icpa_m vrefa vloa vhia bias
 xbiasb vddb 0 vddb vrefb ibnb ibpb icpb   vrefb vlob vhib bias
 xbiasc vddb 0 vddb vrefc ibnc ibpc icpc   vrefc vloc vhic bias
 xbiasd vddb 0 vddb vrefd ibnd ibpd icpd   vrefd vlod vhid bias
+xbiase vddb 0 vddb vrefe ibne ibpe icpe   vrefe vloe vhie bias
 
 vicpa  icpa_m  icpa    0
 cwa    icpa    0       40f    $ wire
 cwb    icpb    0       40f    $ wire
 cwc    icpc    0       40f    $ wire
 cwd    icpd    0       40f    $ wire
+cwe    icpe    0       40f    $ wire
 
 * ----------------------------------------------------------------------------
 * Static pumps
@@ -72,6 +74,24 @@ voutc  outc    0       0.9
 xc     vddsw 0 upc upbc dnc dnbc vddsw icpc outc cp
 
 * ----------------------------------------------------------------------------
+* Pulsed pump
+* ----------------------------------------------------------------------------
+* Pump e gives one UP pulse (upon = 1) or one DN pulse (dnon = 1) of wpulse
+* every cycle, with the other switch held off, into vout at a level set in
+* the run.
+.param wpulse=1n upon=1 dnon=0
+vupe   upe     0       pulse(0      {vdd*upon}      2n  {tr} {tr} {wpulse} {tper})
+vupbe  upbe    0       pulse({vdd}  {vdd*(1-upon)}  2n  {tr} {tr} {wpulse} {tper})
+vdne   dne     0       pulse(0      {vdd*dnon}      2n  {tr} {tr} {wpulse} {tper})
+vdnbe  dnbe    0       pulse({vdd}  {vdd*(1-dnon)}  2n  {tr} {tr} {wpulse} {tper})
+rupe   upe     upec    150
+rupbe  upbe    upbec   150
+rdne   dne     dnec    150
+rdnbe  dnbe    dnbec   150
+vout   oute    0       0.9
+xe     vdd 0 upec upbec dnec dnbec vdd icpe oute cp
+
+* ----------------------------------------------------------------------------
 * Analyses
 * ----------------------------------------------------------------------------
 .control
@@ -105,6 +125,66 @@ let qnet_fc = charge_c * 1e15
 let power_mw = -supply_a * v(vddsw)[0] * 1e3
 echo "qnet_fc = $&qnet_fc"
 echo "power_mw = $&power_mw"
+
+* UP against DN charge of equal pulses
+* Each pair runs one settling cycle and three measured ones with UP pulses,
+* then the same with DN pulses, and the dummy node's largest departure from
+* the output is kept for each run. Vectors that outlive a run are made in the
+* const plot first.
+setplot const
+compose match_level values 0.5 0.5 0.9 0.9 1.3 1.3
+compose match_width values 1e-9 18e-9 1e-9 18e-9 1e-9 18e-9
+let cycles       = 3
+let period       = 20e-9
+let cycle_start  = 1.5e-9
+let cycle_charge = 0*vector(2*length(match_level)*cycles)
+let dummy_dev    = 0*vector(2*length(match_level))
+let case_index   = 0
+let level        = 0
+let width        = 0
+let pair         = 0
+while pair < length(match_level)
+  let level = match_level[pair]
+  let width = match_width[pair]
+  alterparam wpulse = $&width
+  alterparam upon = 1
+  alterparam dnon = 0
+  reset
+  alter vout dc = $&level
+  tran 10p 82n 0 20p
+  let case_index = 2*pair
+  .include measure/pump_cycles.inc
+  let dummy_v  = v(xe.dum)
+  let output_v = v(oute)
+  .include measure/pump_dummy.inc
+
+  alterparam upon = 0
+  alterparam dnon = 1
+  reset
+  alter vout dc = $&level
+  tran 10p 82n 0 20p
+  let case_index = 2*pair + 1
+  .include measure/pump_cycles.inc
+  let dummy_v  = v(xe.dum)
+  let output_v = v(oute)
+  .include measure/pump_dummy.inc
+  let pair = pair + 1
+end
+.include measure/pump_match.inc
+let k = 0
+while k < length(dummy_dev)
+  let dummy_mv = dummy_dev[k]*1e3
+  let level_v  = match_level[floor(k/2)]
+  let width_ps = match_width[floor(k/2)]*1e12
+  set direction = "UP"
+  if k - 2*floor(k/2) > 0
+    set direction = "DN"
+  end
+  echo "pump dummy node, $&width_ps ps $direction pulses at $&level_v V: $&dummy_mv mV off the output"
+  let k = k + 1
+end
+let dummy_dev_mv_max = vecmax(dummy_dev)*1e3
+echo "dummy_dev_mv_max = $&dummy_dev_mv_max"
 .endc
 
 .end

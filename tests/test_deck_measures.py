@@ -886,3 +886,106 @@ def test_pump_faults_without_charges_print_nothing(tmp_path):
     figures, errors = run_deck(tmp_path, None, control)
     assert errors
     assert not any(name.startswith("sweep_") for name in figures)
+
+
+# ----------------------------------------------------------------------------
+# UP against DN charge of equal pulses
+# ----------------------------------------------------------------------------
+
+def pump_match(folder, pairs, cycles=3, levels=None, widths=None):
+    """Run pump_match.inc on pairs of (UP cycle charges, DN cycle charges) in fC."""
+    charges = [q * 1e-15 for up, dn in pairs for q in (*up, *dn)]
+    levels = [0.9] * len(pairs) if levels is None else levels
+    widths = [1e-9] * len(pairs) if widths is None else widths
+    control = [values("match_level", levels), values("match_width", widths),
+               values("cycle_charge", charges), f"let cycles = {cycles}", include("pump_match.inc")]
+    return run_deck(folder, None, control)
+
+
+def test_pump_match_of_known_charges(tmp_path):
+    figures, errors = pump_match(tmp_path, [([40, 40, 40], [-38, -38, -38]), ([30] * 3, [-30] * 3)])
+    assert not errors
+    assert figures["pulse_mismatch_pct_max"] == pytest.approx(200 * 2 / 78, rel=1e-6)
+
+
+def test_pump_match_of_twice_the_charge(tmp_path):
+    figures, _ = pump_match(tmp_path, [([40] * 3, [-40] * 3), ([80] * 3, [-40] * 3)])
+    assert figures["pulse_mismatch_pct_max"] == pytest.approx(200 * 40 / 120, rel=1e-6)
+
+
+def test_pump_match_takes_the_mean_of_the_cycles(tmp_path):
+    figures, _ = pump_match(tmp_path, [([40, 40, 46], [-42, -42, -42]), ([40] * 3, [-40] * 3)])
+    assert figures["pulse_mismatch_pct_max"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1.01, 1.02), (1.02, 1.01)])
+def test_pump_match_worst_pair_in_both_orders(tmp_path, first, second):
+    pairs = [([40 * first] * 3, [-40] * 3), ([40] * 3, [-40 * second] * 3)]
+    figures, errors = pump_match(tmp_path, pairs)
+    assert not errors
+    assert figures["pulse_mismatch_pct_max"] == pytest.approx(200 * 0.02 / 2.02, rel=1e-6)
+
+
+@pytest.mark.parametrize("broken", [([40] * 3, [38] * 3), ([-40] * 3, [-38] * 3), ([0] * 3, [-38] * 3),
+                                    ([40] * 3, [-38, 1e15, -38])])
+def test_pump_match_of_a_wrong_sign_prints_nothing(tmp_path, broken):
+    figures, errors = pump_match(tmp_path, [([40] * 3, [-40] * 3), broken])
+    assert errors
+    assert "pulse_mismatch_pct_max" not in figures
+
+
+@pytest.mark.parametrize("change", ["short", "widths", "cycles"])
+def test_pump_match_of_broken_runs_prints_nothing(tmp_path, change):
+    pairs = [([40] * 3, [-40] * 3), ([40] * 3, [-40] * 3)]
+    if change == "short":
+        pairs[1] = ([40] * 3, [-40] * 2)
+        figures, errors = pump_match(tmp_path, pairs)
+    elif change == "widths":
+        figures, errors = pump_match(tmp_path, pairs, widths=[1e-9])
+    else:
+        figures, errors = pump_match(tmp_path, pairs, cycles=0)
+    assert errors
+    assert "pulse_mismatch_pct_max" not in figures
+
+
+def test_pump_match_without_charges_prints_nothing(tmp_path):
+    control = [values("match_level", [0.9, 1.3]), values("match_width", [1e-9, 1e-9]), "let cycles = 3",
+               include("pump_match.inc")]
+    figures, errors = run_deck(tmp_path, None, control)
+    assert errors
+    assert "pulse_mismatch_pct_max" not in figures
+
+
+def pump_dummy(folder, case_index=1, stop="82n", **params):
+    control = ["let dummy_dev = 0*vector(3)", "let cycles = 3", "let period = 20n",
+               "let cycle_start = 1.5n", f"let case_index = {case_index}", f"tran 10p {stop} 0 50p",
+               "let dummy_v = v(dum)", "let output_v = v(out)", include("pump_dummy.inc"),
+               "let k = 0", "while k < 3", "  let dev_mv = dummy_dev[k]*1e3", '  echo "dev_mv = $&dev_mv"',
+               "  let k = k + 1", "end"]
+    figures, errors = run_deck(folder, "dummy_nodes.cir", control, params, every=True)
+    return figures.get("dev_mv"), errors
+
+
+@pytest.mark.parametrize("dip, rise", [(0.08, 0.03), (0.03, 0.08)])
+def test_pump_dummy_departure_of_either_sign(tmp_path, dip, rise):
+    departures, errors = pump_dummy(tmp_path, dip=dip, rise=rise)
+    assert not errors
+    assert departures[0] == 0.0 and departures[2] == 0.0
+    assert departures[1] == pytest.approx(1e3 * max(dip, rise), rel=1e-3)
+
+
+def test_pump_dummy_leaves_out_the_settling_cycle(tmp_path):
+    departures, _ = pump_dummy(tmp_path, early=0.5)
+    assert departures[1] == pytest.approx(80.0, rel=1e-3)
+
+
+def test_pump_dummy_of_a_short_run_fails(tmp_path):
+    departures, errors = pump_dummy(tmp_path, stop="70n")
+    assert errors
+    assert departures[1] == pytest.approx(1e3)
+
+
+def test_pump_dummy_without_a_slot_fails(tmp_path):
+    departures, errors = pump_dummy(tmp_path, case_index=3)
+    assert errors
+    assert departures == [0.0] * 3
