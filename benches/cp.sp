@@ -1,6 +1,6 @@
 Cuplin charge pump bench
 * ============================================================================
-* cp.sp    Charge pump current matching, charge and power
+* cp.sp    Charge pump current and pulse matching, charge and power
 * ============================================================================
 
 * ----------------------------------------------------------------------------

@@ -115,8 +115,90 @@ them.
    over its last 2 ns. The likely cause is that the replica amplifier cannot hold the
    dummy node at 0.5 V while DN draws its current from it; this is not confirmed. The
    cp bench measures the match at DC only, so it did not see it. The same sweep reads the
-   charge slope near zero 1.11 times the slope over 1 ns at ss and ff. Neither is
-   mended yet.
+   charge slope near zero 1.11 times the slope over 1 ns at ss and ff. Notes 3.7 to
+   3.9 give the cause and the fix.
+
+3.7 Dummy node collapse at 0.5 V
+   The replica buffer was a five-transistor amplifier on an lvt NMOS pair. An lvt NMOS
+   twice as wide as one of the pair needs 0.45 to 0.60 V of gate-source voltage at 30 uA
+   over the corners and crossings (0.53 V at tt), so with the output at 0.5 V the tail
+   had 8 to 24 mV and carried a few microamps. While UP is on, the idle DN source draws
+   a whole Icp from dum, which fell to 25 mV through an 18 ns pulse and came back only
+   to 0.1 V in the 2 ns before the next. The DN source's drain followed it, so the
+   reset pulse at the end of each UP pulse drew 57 fC from the output where 15 fC were
+   due, and each cycle fell 10% short (diagnostic transient at tt outside the benches,
+   pump of commit a899a15 on the bias block, 18 ns UP and 0.3 ns DN pulses every 20
+   ns). This confirms the cause that note 3.6 suspected.
+
+   A second five-transistor half on an lvt PMOS pair, in parallel on dum, now covers
+   the bottom of the range, where its tail keeps at least 0.35 V, and the NMOS half the
+   top. Their pairs are 2 um long and their mirror loads wide, which holds dum within 8
+   mV of the output at DC over 0.5 to 1.3 V at tt, ss and ff, within 9 mV at ss and
+   -40 C, and within 15 mV at ff, 125 C and 1.71 V, where the worst is at 0.5 V
+   (operating points of commit d08d000).
+
+3.8 UP cascode in triode at 1.3 V
+   The cp bench's pulsed runs (1 and 18 ns pulses of UP, then of DN, at 0.5, 0.9 and
+   1.3 V) found 1 ns UP pulses at 1.3 V 4.1% short of equal DN pulses at tt and 9.0%
+   at ss with the pump of commit a899a15. The lvt cascode over the regular-Vt UP source
+   left the source 0.33 to 0.47 V of drain voltage, so at 1.3 V the cascode had 0.05 to
+   0.09 V and ran in triode (operating points at tt, ss and ff). A step of the source
+   drain ps on an edge then moved charge through the cascode's large gate, and the UP
+   current recovered slowly after each edge. The cascodes are now regular-Vt, with their
+   gate gpc below the source gate by Icp/4 through 25 kohm as on the NMOS side, so the
+   source keeps 0.07 to 0.23 V and the cascode stays saturated at 1.3 V and 1.71 V.
+   The output cascode is 48/0.5 instead of 192/1, which leaves less charge on ps. With
+   these changes the pfd bench's charge slope near zero over 1 ns fell to 1.060, 1.058
+   and 1.051 at tt, ss and ff, while the width slope stayed 1.02 to 1.04 (runs of
+   commit d08d000, schematic). Which part of the change removed the excess was not
+   isolated.
+
+3.9 Buffer current through long pulses
+   A five-transistor half can give dum no more than its tail current, and dum needs a
+   whole Icp through every pulse. Tails well above Icp on both halves exceed the PFD
+   and pump power budget of 0.3 mW at tt. Two pulse helpers now supply most of it: a
+   PMOS source switched onto dum by upb and an NMOS sink switched by dn, each about 0.8
+   Icp and mirrored from the tail gates, with the switches at their drains so that an
+   edge puts only a small junction's charge on dum. The tails are 0.8 and 0.75 Icp. The
+   table gives the cp bench figures of the pump of commit a899a15 on the bench of
+   commit d08d000, and of commit d08d000 (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - a899a15, tt
+        - a899a15, ss
+        - d08d000, tt
+        - d08d000, ss
+        - d08d000, ff
+      * - largest departure of dum from the output in any pulsed run (mV)
+        - 475
+        - 436
+        - 53
+        - 47
+        - 56
+      * - the same through 18 ns UP and DN pulses at 0.9 V (mV)
+        - 90, 101
+        - 93, 104
+        - 22, 29
+        - 14, 27
+        - 30, 28
+      * - UP against DN charge, worst pair (%)
+        - 4.13
+        - 9.04
+        - 1.30
+        - 2.44
+        - 1.08
+      * - switched pump power (mW)
+        - 0.194
+        - 0.133
+        - 0.210
+        - 0.142
+        - 0.333
+
+   The largest departures come from 18 ns pulses at 0.5 V, where only the PMOS half
+   works. The PFD and pump take 0.249 mW at tt (cp bench 0.210 mW, pfd bench 0.039 mW).
 
 4. Bias, filter and comparators
 -------------------------------
