@@ -54,11 +54,22 @@ XMPBK clrb  k6    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=
 XMNAK clrb  k3    xK    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMNBK xK    k6    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* width detector 1
+* width detector 1, set as its tap rises
+* A tap delays both edges, so a long pulse still holds it high when the next
+* cycle's pulse starts. Each set is gated to a short window after its tap rises,
+* so a level left over from the previous pulse sets nothing.
+XMPWA1 wa1   d1    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.12   as=0.12   pd=1.42   ps=1.42                           $ minimum load on the tap
+XMNWA1 wa1   d1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMPWB1 wb1   wa1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58                           $ long L sets the window
+XMNWB1 wb1   wa1   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMPWC1 wn1   wb1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58                           $ long L sets the window
+XMNWC1 wn1   wb1   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMPAS1 sb1   xo    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMPBS1 sb1   d1    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMNAS1 sb1   xo    xS1   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMNBS1 xS1   d1    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMPCS1 sb1   wn1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMNAS1 sb1   xo    xS1   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58                           $ three in series
+XMNBS1 xS1   d1    yS1   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNCS1 yS1   wn1   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58
 XMPAQ1 q1    sb1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMPBQ1 q1    qb1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMNAQ1 q1    sb1   xQ1   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -132,11 +143,19 @@ XMNH21 h2b1  g21   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15       ad
 XMPJ21 h21   h2b1  vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMNJ21 h21   h2b1  vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
 
-* width detector 2
+* width detector 2, set as its tap rises
+XMPWA2 wa2   d2    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.12   as=0.12   pd=1.42   ps=1.42                           $ minimum load on the tap
+XMNWA2 wa2   d2    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMPWB2 wb2   wa2   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58                           $ long L sets the window
+XMNWB2 wb2   wa2   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMPWC2 wn2   wb2   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58                           $ long L sets the window
+XMNWC2 wn2   wb2   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMPAS2 sb2   xo    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMPBS2 sb2   d2    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMNAS2 sb2   xo    xS2   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMNBS2 xS2   d2    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMPCS2 sb2   wn2   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMNAS2 sb2   xo    xS2   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58                           $ three in series
+XMNBS2 xS2   d2    yS2   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNCS2 yS2   wn2   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58
 XMPAQ2 q2    sb2   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMPBQ2 q2    qb2   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMNAQ2 q2    sb2   xQ2   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -186,11 +205,19 @@ XMNH22 h2b2  g22   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15       ad
 XMPJ22 h22   h2b2  vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMNJ22 h22   h2b2  vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
 
-* width detector 3
+* width detector 3, set as its tap rises
+XMPWA3 wa3   d3    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.12   as=0.12   pd=1.42   ps=1.42                           $ minimum load on the tap
+XMNWA3 wa3   d3    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMPWB3 wb3   wa3   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58                           $ long L sets the window
+XMNWB3 wb3   wa3   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMPWC3 wn3   wb3   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58                           $ long L sets the window
+XMNWC3 wn3   wb3   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMPAS3 sb3   xo    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMPBS3 sb3   d3    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMNAS3 sb3   xo    xS3   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMNBS3 xS3   d3    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMPCS3 sb3   wn3   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMNAS3 sb3   xo    xS3   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58                           $ three in series
+XMNBS3 xS3   d3    yS3   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMNCS3 yS3   wn3   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58
 XMPAQ3 q3    sb3   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMPBQ3 q3    qb3   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMNAQ3 q3    sb3   xQ3   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58

@@ -64,6 +64,14 @@ set unpaired_n = 0
 set used_n = 0
 set broken_n = 0
 
+* They also count the cycles that switch in more extra capacitors than their
+* own phase-error pulse calls for.
+set pulse = xdut.xo
+set reference = ref
+set carryover_n = 0
+set judged_n = 0
+set garbled_n = 0
+
 * cases: positive error is a late feedback (up leads), negative an early one
 foreach err 1 3 6 12 -1 -3 -6 -12
   if $err > 0
@@ -105,6 +113,13 @@ foreach err 1 3 6 12 -1 -3 -6 -12
   set unpaired_n = "$&unpaired"
   set used_n = "$&used"
   set broken_n = "$&broken"
+  let carryover = $carryover_n
+  let judged = $judged_n
+  let garbled = $garbled_n
+  .include measure/carryover.inc
+  set carryover_n = "$&carryover"
+  set judged_n = "$&judged"
+  set garbled_n = "$&garbled"
   destroy tran1
   let vinm = vs/2-0.02
   alter @vis[dc] = $&vinm
@@ -121,6 +136,13 @@ foreach err 1 3 6 12 -1 -3 -6 -12
   set unpaired_n = "$&unpaired"
   set used_n = "$&used"
   set broken_n = "$&broken"
+  let carryover = $carryover_n
+  let judged = $judged_n
+  let garbled = $garbled_n
+  .include measure/carryover.inc
+  set carryover_n = "$&carryover"
+  set judged_n = "$&judged"
+  set garbled_n = "$&garbled"
   let stepd = ( $stepp - stepm )/2
   let offset = 20*( $stepp + stepm )/( $stepp - stepm )
 
@@ -146,8 +168,9 @@ foreach err 1 3 6 12 -1 -3 -6 -12
   destroy tran1
 end
 
-* phase errors of 12 and 1 ns in turn, so every extra capacitor is switched
-* in and out at each decision. Up is the sum of two pulses that meet edge to
+* phase errors of 12 and 1.2 ns in turn, so every extra capacitor is switched
+* in and out at each decision and the longest tap still holds the long pulse
+* when the short one starts. Up is the sum of two pulses that meet edge to
 * edge.
 alter @vdn[pulse] = [ 0 0 13.1n 80p 80p 0.2n 20n ]
 alter @vup[pulse] = [ 0 $&vs 13.1n 80p 80p 1.2n 20n ]
@@ -158,6 +181,10 @@ let used = $used_n
 let broken = $broken_n
 let ncycles = 7
 .include measure/sample_dump.inc
+let carryover = $carryover_n
+let judged = $judged_n
+let garbled = $garbled_n
+.include measure/carryover.inc
 if broken > 0
   echo "Error: the extra capacitors' cycles could not be counted"
 else
@@ -166,6 +193,16 @@ else
   else
     echo "unpaired_cycles = $&unpaired"
     echo "paired_cycles = $&used"
+  end
+end
+if garbled > 0
+  echo "Error: the cycles' pulses and capacitors could not be compared"
+else
+  if judged < 1
+    echo "Error: no cycle's pulse was clear of the delay taps"
+  else
+    echo "carryover_cycles = $&carryover"
+    echo "carryover_judged_cycles = $&judged"
   end
 end
 destroy tran1

@@ -533,6 +533,61 @@ def test_sample_dump_without_the_cycles_is_broken(tmp_path, case):
 
 
 # ----------------------------------------------------------------------------
+# Extra capacitors carried past their own pulse
+# ----------------------------------------------------------------------------
+
+def carryover(folder, stop="100n", **params):
+    control = [f"tran 10p {stop}", "set phase = ph2", "set sample_gate = g1", "set pulse = xo",
+               "set reference = ref", "let carryover = 0", "let judged = 0", "let garbled = 0",
+               "let ncycles = 5", include("carryover.inc"),
+               'echo "carryover = $&carryover"', 'echo "judged = $&judged"', 'echo "garbled = $&garbled"']
+    return run_deck(folder, "carryover.cir", control, params)
+
+
+def test_carryover_of_alternating_pulses(tmp_path):
+    figures, errors = carryover(tmp_path)
+    assert not errors
+    assert (figures["carryover"], figures["judged"], figures["garbled"]) == (0, 2, 0)
+
+
+@pytest.mark.parametrize("cycle", [2, 4])
+def test_carryover_counts_an_extra_capacitor_after_a_short_pulse(tmp_path, cycle):
+    figures, errors = carryover(tmp_path, **{f"used{cycle}": 1})
+    assert not errors
+    assert (figures["carryover"], figures["judged"]) == (1, 2)
+
+
+def test_carryover_counts_a_partial_sample(tmp_path):
+    figures, _ = carryover(tmp_path, used2=3, partial=0.3)
+    assert (figures["carryover"], figures["judged"]) == (1, 2)
+
+
+@pytest.mark.parametrize("used, carried", [(1, 0), (2, 1)])
+def test_carryover_of_a_pulse_between_the_first_taps(tmp_path, used, carried):
+    figures, _ = carryover(tmp_path, late1=3.4, used2=used)
+    assert (figures["carryover"], figures["judged"]) == (carried, 2)
+
+
+@pytest.mark.parametrize("used, carried", [(2, 0), (3, 1)])
+@pytest.mark.parametrize("late, early", [(1.3, 6.8), (6.8, 1.3)])
+def test_carryover_takes_the_longer_pulse_of_a_window(tmp_path, used, carried, late, early):
+    figures, _ = carryover(tmp_path, late1=late, early2=early, used2=used, late2=0, used3=0)
+    assert (figures["carryover"], figures["judged"]) == (carried, 3)
+
+
+def test_carryover_leaves_a_pulse_near_a_tap_unjudged(tmp_path):
+    figures, _ = carryover(tmp_path, late1=5.5, used2=3)
+    assert (figures["carryover"], figures["judged"]) == (0, 1)
+
+
+@pytest.mark.parametrize("case", [dict(flat=1), dict(stop="85n")])
+def test_carryover_without_its_inputs_is_garbled(tmp_path, case):
+    figures, errors = carryover(tmp_path, **case)
+    assert errors
+    assert figures["garbled"] == 1
+
+
+# ----------------------------------------------------------------------------
 # Buffer duty, delay, edges and power
 # ----------------------------------------------------------------------------
 
