@@ -33,8 +33,25 @@ XMNX1 xnor  up    nx1   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=
 XMNX2 nx1   dnb   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMNX3 xnor  upb   nx2   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMNX4 nx2   dn    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPX  xo    xnor  vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMNX  xo    xnor  vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMPX  xp    xnor  vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMNX  xp    xnor  vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* delay line input, cut once the second tap rises
+* A long pulse sent down the line whole leaves a gap that the cells swallow, and
+* the next pulse then raises no tap edge. The line gets a pulse cut when the
+* second tap rises and held off until the phase-error pulse ends.
+XMPKA kn    xp    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMPKB kn    d2    pk    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMPKC pk    ks    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMNKA kn    xp    nk    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMNKB nk    d2    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58                           $ small load on the tap
+XMNKC nk    ks    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMPKS ks    kn    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMNKS ks    kn    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15       ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMPXA xq    ks    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58                           $ series pair as strong as the former inverter
+XMPXB xo    xnor  xq    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15       ad=1.16   as=1.16   pd=8.58   ps=8.58                           $ switching input next to the output
+XMNXA xo    xnor  vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMNXB xo    ks    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * latch clear after phi2 falls
 XMPK1 k1    ph2   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -64,10 +81,10 @@ XMPWB1 wb1   wa1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.5        ad
 XMNWB1 wb1   wa1   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMPWC1 wn1   wb1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58                           $ long L sets the window
 XMNWC1 wn1   wb1   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMPAS1 sb1   xo    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMPAS1 sb1   xp    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMPBS1 sb1   d1    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMPCS1 sb1   wn1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMNAS1 sb1   xo    xS1   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58                           $ three in series
+XMNAS1 sb1   xp    xS1   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58                           $ three in series
 XMNBS1 xS1   d1    yS1   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58
 XMNCS1 yS1   wn1   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58
 XMPAQ1 q1    sb1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -150,10 +167,10 @@ XMPWB2 wb2   wa2   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.5        ad
 XMNWB2 wb2   wa2   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMPWC2 wn2   wb2   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58                           $ long L sets the window
 XMNWC2 wn2   wb2   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMPAS2 sb2   xo    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMPAS2 sb2   xp    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMPBS2 sb2   d2    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMPCS2 sb2   wn2   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMNAS2 sb2   xo    xS2   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58                           $ three in series
+XMNAS2 sb2   xp    xS2   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58                           $ three in series
 XMNBS2 xS2   d2    yS2   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58
 XMNCS2 yS2   wn2   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58
 XMPAQ2 q2    sb2   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -212,10 +229,10 @@ XMPWB3 wb3   wa3   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.5        ad
 XMNWB3 wb3   wa3   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMPWC3 wn3   wb3   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58                           $ long L sets the window
 XMNWC3 wn3   wb3   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5        ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMPAS3 sb3   xo    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMPAS3 sb3   xp    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMPBS3 sb3   d3    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMPCS3 sb3   wn3   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMNAS3 sb3   xo    xS3   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58                           $ three in series
+XMNAS3 sb3   xp    xS3   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58                           $ three in series
 XMNBS3 xS3   d3    yS3   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58
 XMNCS3 yS3   wn3   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15       ad=0.435  as=0.435  pd=3.58   ps=3.58
 XMPAQ3 q3    sb3   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58

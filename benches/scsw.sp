@@ -66,7 +66,7 @@ set broken_n = 0
 
 * They also count the cycles that switch in more extra capacitors than their
 * own phase-error pulse calls for.
-set pulse = xdut.xo
+set pulse = xdut.xsw.xp
 set reference = ref
 set carryover_n = 0
 set judged_n = 0

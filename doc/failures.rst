@@ -293,6 +293,30 @@ them.
    next cycle's decision loads. It has not been investigated, and it may account for
    part of the model's Cs mismatches in the step runs.
 
+6.9 Longest tap still high when the next pulse started
+   The carried capacitor of note 6.8 comes from the four-cell tap. The cells delay both
+   edges of the phase-error pulse, so in the alternating case the 12.4 ns pulse keeps d3
+   high until 35.4 ns at tt, while the next cycle's 1.3 ns pulse runs from 33.3 to
+   34.6 ns and the latches are cleared from 33.8 to 34.2 ns. The third detector's NAND
+   was held low across the clear, so its latch kept the decision into the 1.2 ns cycle.
+   At ss d3 fell at 37.3 ns, after a clear from 34.0 to 34.6 ns. At ff it fell at
+   33.7 ns, inside the clear (33.6 to 34.0 ns), which is why ff alternated cleanly, with
+   0.24 ns to spare (waveforms of the bench's alternating case at commit a899a15,
+   schematic).
+
+   Each detector now sets its latch only within a short window after its tap rises
+   (0.33, 0.42 and 0.52 ns at ff, tt and ss), so a level left on a tap by the previous
+   pulse sets nothing. On its own this met the carryover row at ss (scsw bench, ss,
+   commit 7df7cf4), but steady errors of 18 to 19 ns lost their decisions, because the
+   1 to 2 ns gap between pulses was swallowed by the cells and the taps stayed high and
+   never rose again. At tt an 18 ns error kept the first tap and lost the other two
+   (3 Cs for 7 Cs), and at ss 18, 18.5 and 19 ns errors kept 1 Cs. The delay line is therefore fed a pulse that
+   is cut when the second tap rises, held off until the phase-error pulse ends. Every
+   tap then gives one pulse of 3.5 to 6 ns each cycle, and the last one ends 2.9 ns
+   (ss) to 8.2 ns (ff) before the next cycle's late pulse starts. Errors of 18, 18.5
+   and 19 ns keep 7 Cs at tt and ss. The detectors still read the whole pulse, and the
+   taps' thresholds moved by 0.02 to 0.06 ns.
+
 7. Closed loop
 --------------
 
