@@ -25,6 +25,7 @@ XMX1N     s1n      s1p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15  
 XMC1      t1       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48      $ 2x Lmin for flicker
 XMF1      t1       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64     $ 2.5 x the converter diode, wide to stay saturated on the low tail node
 XCT1      t1       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4                                                   $ 1 pF holds the tail node, so the fine tails stay saturated
+XRT1      t1       vss    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6                                                   $ 10 kohm, floor current that drains the tail cap
 
 * stage 2
 XMI2P     s2n      s1p    t2   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
@@ -36,6 +37,7 @@ XMX2N     s2n      s2p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15  
 XMC2      t2       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48
 XMF2      t2       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64
 XCT2      t2       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
+XRT2      t2       vss    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6
 
 * stage 3
 XMI3P     outn     s2p    t3   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
@@ -47,6 +49,7 @@ XMX3N     outn     outp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15  
 XMC3      t3       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48
 XMF3      t3       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64
 XCT3      t3       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
+XRT3      t3       vss    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6
 
 * ----------------------------------------------------------------------------
 * Fine V-to-I converter

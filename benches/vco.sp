@@ -1,6 +1,6 @@
 vco bench
 * ============================================================================
-* vco.sp    Band coverage, tuning gains and power of the ring
+* vco.sp    Band coverage, tuning gains, steadiness and power of the ring
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -11,6 +11,7 @@ vco bench
 .param dvf   = 0
 .param vfix  = 0
 .param track = 1
+.param warm  = 0
 .param bit0  = 'floor(code/1) - 2*floor(code/2)'
 .param bit1  = 'floor(code/2) - 2*floor(code/4)'
 .param bit2  = 'floor(code/4) - 2*floor(code/8)'
@@ -19,7 +20,7 @@ vco bench
 * ----------------------------------------------------------------------------
 * Supply
 * ----------------------------------------------------------------------------
-vsup     sup      0        pwl(0 0 1n {vdd})
+vsup     sup      0        pwl(0 {warm*vdd} 1n {vdd})
 rsup     sup      vdda     0.5
 cdec     vdda     0        20p
 
@@ -55,7 +56,7 @@ xdut     vdda 0 vctrl vc band3 band2 band1 band0 outp outn vco
 * ----------------------------------------------------------------------------
 * Next stage
 * ----------------------------------------------------------------------------
-vsupb    supb     0        pwl(0 0 1n {vdd})
+vsupb    supb     0        pwl(0 {warm*vdd} 1n {vdd})
 rsupb    supb     vddb     0.5
 cdecb    vddb     0        20p
 
@@ -67,6 +68,10 @@ cdiv     clk_div  0        10f                         $ prescaler input
 * it moves the ring off its balanced operating point, so start-up does not
 * rest on the buffer's own asymmetry.
 cskew    outn     0        0.5f
+
+* A warm run starts from the operating point at full supply, which the kick
+* moves the ring off.
+ikick    outn     0        pulse(0 {warm*200u} 0 50p 50p 200p)
 
 * ----------------------------------------------------------------------------
 * Measurement
@@ -213,6 +218,75 @@ setplot const
 let power_mw = $pv
 destroy $run
 echo "power_mw = $&power_mw"
+
+* ----------------------------------------------------------------------------
+* Period spread over the control grid
+* ----------------------------------------------------------------------------
+
+* Every band runs at the four corners of the control range (V_C at the
+* window's edges, V_ctrl at 0.4 and 1.4 V) and at its centre. Each run's step
+* and length follow the band's own frequency at that V_C, scaled for V_ctrl.
+* These runs start warm. After a supply ramp the fine bias node takes about
+* 80 ns to settle at ss, -40 C and V_ctrl = 0.4 V, and the periods would
+* follow it. The tail capacitors still settle with a time constant of about
+* six periods, so the twenty periods are read after thirty.
+compose grid_dvc   values (-0.15) (-0.15) 0.15 0.15 0
+compose grid_vctrl values 0.4 1.4 0.4 1.4 0
+compose grid_fast  values 1.0 1.6 1.0 1.6 1.1
+compose grid_slow  values 0.5 0.9 0.5 0.9 0.8
+let spreads = vector(80)*0 - 1
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let grid_index = 0
+  while grid_index < 5
+    let guess = fmid[$c]
+    if grid_dvc[grid_index] < 0
+      let guess = flo[$c]
+    end
+    if grid_dvc[grid_index] > 0
+      let guess = fhi[$c]
+    end
+    let slot = 5*$c + grid_index
+    set slot = "$&slot"
+    if guess > 0
+      let fmax = grid_fast[grid_index]*guess
+      let fmin = grid_slow[grid_index]*guess
+      let tstep = 1/(60*fmax*1e6)
+      let tdelay = 30/(fmin*1e6)
+      let tstop = tdelay + 22/(fmin*1e6)
+      let dvc_now = grid_dvc[grid_index]
+      let vctrl_now = grid_vctrl[grid_index]
+      set tstep = "$&tstep"
+      set tdelay = "$&tdelay"
+      set tstop = "$&tstop"
+      set dc = "$&dvc_now"
+      set vv = "$&vctrl_now"
+      alterparam code = $c
+      alterparam dvc = $dc
+      alterparam dvf = 0
+      alterparam warm = 1
+      if vctrl_now > 0
+        alterparam track = 0
+        alterparam vfix = $vv
+      else
+        alterparam track = 1
+        alterparam vfix = 0
+      end
+      reset
+      tran $tstep $tstop
+      .include measure/ring_spread.inc
+      set sv = "$&spread"
+      set run = $curplot
+      setplot const
+      let spreads[$slot] = $sv
+      destroy $run
+    end
+    let grid_index = grid_index + 1
+  end
+end
+alterparam track = 1
+alterparam vfix = 0
+alterparam warm = 0
+.include measure/vco_spread.inc
 
 * ----------------------------------------------------------------------------
 * Gain figures

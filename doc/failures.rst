@@ -61,6 +61,28 @@ them.
    from 0.85 to 1.0 V. The runs that cover it are listed in the model and closed-loop
    records.
 
+1.8 Irregular oscillation at the lowest tail currents
+   At ss and -40 C the model bench could not read its V_ctrl table. With V_C at
+   V_ref - 150 mV (0.705 V) on band 0 the ring ran steadily at V_ctrl = 0.8 V (4.33 ns),
+   alternated between about 3.5 and 5.7 ns at 0.7 V, and gave rising edges 2 to 23 ns
+   apart at 0.6 V and below. On band 15 at V_ctrl = 0.4 V it crept at about 55 ns a
+   period, with periods 8% apart. Transients of the ring loaded as in the model bench
+   (commit a899a15) show the cause. A stage there carries about 32 uA, and its 1 pF tail
+   capacitor is pumped by the pair to the top of the input swing less a Vgs. Near each
+   crossing the stage's inputs sit at about 0.80 and 1.03 V while the tail is still at
+   0.36 V, which leaves the higher input 0.67 V of Vgs against the lvt threshold of
+   0.695 V at this corner. The pair is then cut off, and the stage waits until the tail
+   sinks have drained the capacitor at about 16 mV/ns, so each stage's delay depends on
+   how far its tail was pumped in the cycle before. Without the tail capacitors the same
+   point ran steadily, but they are needed at V_ref (note 1.4). A 10 kohm res_high_po
+   from each tail node to vss now drains the capacitor in proportion to its charge and
+   adds a floor of about 35 uA a stage. The point then runs at 4.32 ns with its periods
+   within 0.001%. 15 kohm still held it and 20 kohm did not, and halving the tail
+   capacitor with 20 kohm did not either. The floor raises the low end of every band
+   (band 0 at V_ref - 150 mV from 749 to 927 MHz at tt) and the frequency at V_ref by
+   about 3%. The ``vco`` bench now reads the spread of twenty periods at the corners
+   and centre of the control range on every band.
+
 2. Prescaler and divider
 ------------------------
 

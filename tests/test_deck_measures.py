@@ -8,6 +8,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -88,6 +89,76 @@ def test_ring_frequency_waits_for_tdelay(tmp_path):
 def test_ring_frequency_without_crossings_is_negative(tmp_path):
     assert ring_frequency(tmp_path, 2e-9, "20n", amp=0) < 0
     assert ring_frequency(tmp_path, 2e-9, "7n", freq=1e9, freq_early=1e9) < 0
+
+
+# ----------------------------------------------------------------------------
+# Period spread
+# ----------------------------------------------------------------------------
+
+def ring_spread(folder, tdelay, stop, **params):
+    control = ["tran 2p " + stop, f"set tdelay = {tdelay}", include("ring_spread.inc"),
+               'echo "spread_ratio = $&spread"']
+    figures, _ = run_deck(folder, "ring_clock.cir", control, params)
+    return figures["spread_ratio"]
+
+
+def rising_edges(freq_early, freq, t_change, tdelay, count=21):
+    """Rising crossings of the ring_clock case at half duty, where its phase is a whole turn."""
+    edges, turn = [], 1
+    while len(edges) < count:
+        if turn <= freq_early * t_change:
+            time = turn / freq_early
+        else:
+            time = t_change + (turn - freq_early * t_change) / freq
+        if time > tdelay:
+            edges.append(time)
+        turn += 1
+    return edges
+
+
+def test_period_spread_of_steady_clock(tmp_path):
+    assert ring_spread(tmp_path, 2.3e-9, "30n", freq=1e9, freq_early=1e9) == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("freq_early, freq", [(1e9, 0.8e9), (0.8e9, 1e9)])
+def test_period_spread_of_a_frequency_step_either_way(tmp_path, freq_early, freq):
+    periods = np.diff(rising_edges(freq_early, freq, 12e-9, 2.3e-9))
+    expected = (periods.max() - periods.min()) / periods.mean()
+    spread = ring_spread(tmp_path, 2.3e-9, "40n", freq=freq, freq_early=freq_early, t_change=12e-9)
+    assert spread == pytest.approx(expected, rel=1e-3)
+    assert spread == pytest.approx(0.25e-9 / periods.mean(), rel=1e-3)
+    assert 0.2 < spread < 0.25
+
+
+def test_period_spread_waits_for_tdelay(tmp_path):
+    assert ring_spread(tmp_path, 10.2e-9, "40n", freq=1e9, freq_early=0.5e9,
+                       t_change=10e-9) == pytest.approx(0, abs=1e-4)
+
+
+def test_period_spread_without_twenty_periods_is_negative(tmp_path):
+    assert ring_spread(tmp_path, 2.3e-9, "30n", amp=0) < 0
+    assert ring_spread(tmp_path, 2.3e-9, "22n", freq=1e9, freq_early=1e9) < 0
+
+
+def spread_figures(folder, spreads):
+    return run_deck(folder, None, [values("spreads", spreads), include("vco_spread.inc")])
+
+
+@pytest.mark.parametrize("spreads, point", [([2e-5, 0.3, 1e-4], 1), ([0.3, 2e-5, 1e-4], 0)])
+def test_worst_period_spread_in_both_orders(tmp_path, spreads, point):
+    figures, errors = spread_figures(tmp_path, spreads)
+    assert not errors
+    assert figures["period_spread_pct"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["period_spread_point"] == point
+
+
+@pytest.mark.parametrize("lost", [0, 2])
+def test_period_spread_with_a_missing_point_prints_nothing(tmp_path, lost):
+    spreads = [1e-5, 2e-5, 3e-5]
+    spreads[lost] = -1
+    figures, errors = spread_figures(tmp_path, spreads)
+    assert errors
+    assert "period_spread_pct" not in figures
 
 
 # ----------------------------------------------------------------------------
