@@ -15,6 +15,11 @@
 * the coarse tail's Vdsat up to about V_ref + 50 mV. A coarse tail in triode
 * shunts the fine current, and Kof then falls by half within a band step.
 
+* The tail capacitor is pumped up to the top of the input swing less a Vgs.
+* With a few tens of uA in the tails (ss, -40 C, lowest controls) the pair is
+* cut off at each crossing until the capacitor drains, and the ring skips and
+* stalls. The floor resistor drains it in proportion to its charge.
+
 * stage 1
 XMI1P     s1n      outn   t1   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58       $ lvt leaves headroom for the tails
 XMI1N     s1p      outp   t1   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
