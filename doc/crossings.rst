@@ -57,9 +57,11 @@ the netlists, and fails on any run that stops, prints no figure or voids a measu
 ----------
 
 The table gives each block's budget figure at the four crossings (schematic, estimated
-wire loads). The bias, pfd, cp, lf, vco, buf, presc, div, clkgen, vcwin and duty benches
+wire loads). The bias, pfd, cp, lf, buf, presc, div, clkgen, vcwin and duty benches
 come from ``make crossings`` on commit ff61c65, and the dly, ota and scsw benches from
-the run named in section 3. The netlists of the first group are unchanged since. The
+the run named in section 3. The vco rows come from the vco bench at each crossing on
+commit 273a1e2, with chgtol = 1e-16 C and the ring's tail floor resistors (Design
+failures, note 1.8). The netlists of the first group are unchanged since. The
 presc and div benches were rerun at the four crossings on commit 88bec61, after the
 prescaler's rate ladder came to check every rate from 1.0 GHz and the divider bench to
 count wrong cycles over the ratio steps. They gave the same ``fmax_ghz`` as below, every
@@ -119,16 +121,22 @@ ratio exact and no wrong cycle at any crossing.
      - 142, 254
    * - vco: ``cover_lo_mhz``, ``cover_hi_mhz``
      - at most 800, at least 1000
-     - 53, 1796
-     - 350, 2839
-     - 213, 1939
-     - 217, 3434
+     - 82, 1807
+     - 410, 2859
+     - 263, 1955
+     - 253, 3443
    * - vco: ``overlap_pct``
      - at least 10
-     - 96.1
-     - 91.0
-     - 93.0
-     - 91.6
+     - 94.6
+     - 88.3
+     - 89.5
+     - 89.9
+   * - vco: ``period_spread_pct``
+     - at most 1
+     - 0.27
+     - 0.044
+     - 0.046
+     - 0.16
    * - buf: ``duty_pct``
      - 47 to 53
      - 51.8
@@ -316,8 +324,10 @@ CI.
 
 ``make crossings`` also runs the model bench at the two crossings of the transistors,
 ``ss_cold`` and ``ff_hot_1v71``, where the pump current, taken from a replica of the
-coarse tail, runs from 16 to 43 uA. The table gives the run of commit f899e11 (model
-with parameters measured on the schematic at the crossing).
+coarse tail, runs from 16 to 43 uA. The table gives the runs of commit 273a1e2, with
+chgtol = 1e-16 C and the ring's tail floor resistors (Design failures, note 1.8). The
+model takes its parameters from the schematic at the crossing. The rows in bold type
+are the sign-off rows, which the crossings do not judge.
 
 .. list-table::
    :header-rows: 1
@@ -327,31 +337,42 @@ with parameters measured on the schematic at the crossing).
      - ``ss_cold``
      - ``ff_hot_1v71``
    * - band for 1.0 GHz, Kof and Koc at N = 20 (MHz/V)
-     - no figure
-     - 8, 197, 3233
-   * - bandwidth, N = 16 to 20 (MHz)
-     - no figure
-     - 1.86 to 1.99
-   * - worst peaking (dB)
-     - no figure
-     - 1.17
-   * - relock (us), coarse margin
-     - no figure
-     - 0.56, 7.25
-   * - cold start at every N, and with bands scaled by 0.8 and 0.45
-     - no figure
+     - 0, 320, 6985
+     - 9, 166, 2862
+   * - **bandwidth**, N = 16 to 20 (MHz), row 1.5 to 3
+     - 1.42 to 1.46
+     - 1.70 to 1.73
+   * - **worst peaking** (dB), row at most 1.5
+     - 1.08
+     - 1.25
+   * - **bandwidth after drift** (MHz), row 1.5 to 3
+     - 1.27 to 1.44
+     - 1.57 to 1.71
+   * - **worst peaking after drift** (dB), row at most 1.5
+     - 1.16
+     - 1.31
+   * - **relock** (us), row at most 10; **coarse margin**, row at least 1
+     - 5.88, 3.26
+     - 0.68, 6.67
+   * - damping of the 1, 3, 5 and 7 Cs states
+     - 0.73, 0.25, 0.089, -0.0006
+     - 1.24, 0.54, 0.32, 0.19
+   * - **cold start** at every N; with bands scaled by 0.8; by 0.45
+     - locked; cal_fail; cal_fail
      - locked in every case
 
-At ``ss_cold`` the bench stops while it measures the V_ctrl table. Four runs of the
-table gave 19 or 20 rising edges where 21 are needed, and the run of commit 2396b9b,
-with chgtol = 1e-16 C, stops at the same place with 20. Read edge by edge, the table's
-runs on band 0 in that run show two things. With V_ctrl at 0.8 V and V_C at
-V_ref - 150 mV (0.705 V), and with V_ctrl at 0.4 V and V_C at 0.780 V, the ring runs
-steadily (4.31 and 3.62 ns) but gives its first edge only 15 and 10 ns into the run, so
-a run of the length guessed from its frequency ends one edge short. With V_ctrl at 0.7 V and V_C at 0.705 V the periods
-alternate between about 3.5 and 5.7 ns, and at 0.6 V and below the rising edges come
-2 to 23 ns apart in no steady pattern, so no run of any length gives one frequency
-there. That corner of the table lies far from any lock point, but the model reads the
-table there, so the bench fails with that message rather than print a figure. What makes
-the ring's output irregular there has not been looked into. It is listed in
-``signoff/pending`` under ``crossings``.
+Before the floor resistors the bench stopped at ``ss_cold`` while it measured the V_ctrl
+table, because the ring did not oscillate steadily at V_C = V_ref - 150 mV with V_ctrl at
+0.7 V and below. The table now reads on band 0 over V_C from 0.705 to 1.005 V and V_ctrl
+from 0.4 to 1.4 V, from 0.638 to 1.701 of its value at V_ref on the lowest V_C row.
+
+At ``ss_cold`` the bandwidth lies below its row, before and after drift, and the 7 Cs
+state is undamped. The floor current carries no tuning, so it lowers Kof against the
+frequency. The vco bench at ``ss_cold`` gives Kof 354 MHz/V on band 0 at V_ref at 904 MHz
+on commit a899a15 and 316 MHz/V at 986 MHz on commit 273a1e2, a fall of 18% in Kof/f. At
+``ff_hot_1v71`` Kof at N = 20 went from 197 to 166 MHz/V and the bandwidth from 1.86 to
+1.99 MHz (commit f899e11, default charge tolerance) to 1.70 to 1.73 MHz. Cold start with
+the bands scaled by 0.8 and 0.45 ends in cal_fail at ``ss_cold`` because band 0, the
+fastest, gives only 988 MHz at V_ref there, so a ring at 0.8 of it has no band for
+800 MHz near V_ref. Both are listed in ``signoff/pending`` under ``crossings``. The whole
+``make crossings`` rerun with chgtol = 1e-16 C on the present design has not been made.

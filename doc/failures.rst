@@ -78,10 +78,12 @@ them.
    from each tail node to vss now drains the capacitor in proportion to its charge and
    adds a floor of about 35 uA a stage. The point then runs at 4.32 ns with its periods
    within 0.001%. 15 kohm still held it and 20 kohm did not, and halving the tail
-   capacitor with 20 kohm did not either. The floor raises the low end of every band
-   (band 0 at V_ref - 150 mV from 749 to 927 MHz at tt) and the frequency at V_ref by
-   about 3%. The ``vco`` bench now reads the spread of twenty periods at the corners
-   and centre of the control range on every band.
+   capacitor with 20 kohm did not either. The floor carries no tuning. On the ``vco``
+   bench at tt (commits a899a15 and 273a1e2) the lowest covered frequency rose from 194
+   to 237 MHz, band 5 at V_ref from 971 to 1010 MHz, Kof fell from 192 to 178 MHz/V and
+   Koc from 4366 to 4014 MHz/V, and the ring's power rose from 3.32 to 3.47 mW. The
+   bench now reads the spread of twenty periods at the corners and centre of the control
+   range on every band (``vco_period_spread``).
 
 2. Prescaler and divider
 ------------------------
