@@ -324,8 +324,10 @@ CI.
 
 ``make crossings`` also runs the model bench at the two crossings of the transistors,
 ``ss_cold`` and ``ff_hot_1v71``, where the pump current, taken from a replica of the
-coarse tail, runs from 16 to 43 uA. The table gives the runs of commit 273a1e2, with
-chgtol = 1e-16 C and the ring's tail floor resistors (Design failures, note 1.8). The
+coarse tail, runs from 16 to 43 uA. The table gives the runs of commit 273a1e2 at
+``ss_cold`` and of commit d921cf3 at ``ff_hot_1v71``, whose netlists differ only in
+comments, with chgtol = 1e-16 C and the ring's tail floor resistors (Design failures,
+note 1.8). The
 model takes its parameters from the schematic at the crossing. The rows in bold type
 are the sign-off rows, which the crossings do not judge.
 

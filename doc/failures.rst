@@ -83,7 +83,12 @@ them.
    to 237 MHz, band 5 at V_ref from 971 to 1010 MHz, Kof fell from 192 to 178 MHz/V and
    Koc from 4366 to 4014 MHz/V, and the ring's power rose from 3.32 to 3.47 mW. The
    bench now reads the spread of twenty periods at the corners and centre of the control
-   range on every band (``vco_period_spread``).
+   range on every band (``vco_period_spread``). On the former ring that check finds 16 of
+   its 80 points at ss and -40 C without twenty periods. The lower Kof/f takes the model
+   bench's bandwidth from 2.06 to 2.14 MHz to 1.79 to 1.84 MHz at tt, 1.78 to 1.81 MHz at
+   ss and 1.84 to 1.87 MHz at ff, and the drift cases at the high window threshold at ff
+   to 1.499 MHz, just under their row (commits d921cf3 and a76c1fc, whose netlists are
+   those of 273a1e2). The fine gain is still to be re-centred on the new ring.
 
 2. Prescaler and divider
 ------------------------
