@@ -8,7 +8,7 @@
 * Fine filter
 * ----------------------------------------------------------------------------
 XC1    cp_out  vss    sky130_fd_pr__cap_mim_m3_1  w=26.5  l=26.5    $ 1.4 pF, C2/30
-XR2    cp_out  c2     vss  sky130_fd_pr__res_high_po  w=0.69  l=44.5  $ 21.6 kohm, bandwidth near 2 MHz with the resistor-set Kof
+XR2    cp_out  c2     vss  sky130_fd_pr__res_high_po  w=0.69  l=51.2  $ 24.8 kohm, bandwidth near 2 MHz with the floored ring's Kof
 XC2    c2      vss    sky130_fd_pr__cap_mim_m3_1  w=144.2 l=144.2   $ 41.7 pF, keeps R2C2 and the zero
 XR4    cp_out  vctrl  vss  sky130_fd_pr__res_high_po  w=0.69  l=126.3 $ 60 kohm
 XC4    vctrl   vss    sky130_fd_pr__cap_mim_m3_1  w=8.5   l=8.5     $ 0.15 pF, VCO gates and wire add about 25 fF

@@ -40,7 +40,7 @@ Chi      vc_hi_th 0        50f
 * Reference resistor, same geometry as R2
 * ----------------------------------------------------------------------------
 Vres     res_top  0        0.9
-XRref    res_top  0        0    sky130_fd_pr__res_high_po  w=0.69  l=44.5
+XRref    res_top  0        0    sky130_fd_pr__res_high_po  w=0.69  l=51.2
 
 * ----------------------------------------------------------------------------
 * Probe current for the vref impedance
