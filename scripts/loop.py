@@ -3,7 +3,6 @@
 # loop.py    Closed-loop bench: preset, settle, ten-cycle runs
 # ============================================================================
 
-import math
 import os
 import re
 import subprocess
@@ -164,7 +163,6 @@ class Bench:
         self.runs = 0
         self.at_vref = {}
         self.nodes = None
-        self.fb_sharpness = None
         (self.dir / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
@@ -270,7 +268,7 @@ class Bench:
             path, _ = self.simulate("chain.sp", run, dict(
                 self.control_bits(band), VCTRL=vctrl, VC=vc, IC=ic, STOP=length,
                 MAXSTEP="10p", SNAPSHOT=self.snapshot_lines(run)))
-            t, v = measure.read_wrdata(path, ["clk_out", "fb", "fbn"])
+            t, v = measure.read_wrdata(path, ["clk_out", "fb"])
             start = self.read_snapshot(run)
             try:
                 f, since = measure.steady_frequency(measure.crossings(t, v["clk_out"], self.vref),
@@ -285,9 +283,6 @@ class Bench:
                 fb = measure.edges_between(measure.crossings(t, v["fb"], self.vref), since,
                                            t[-1])
                 f = measure.frequency(fb) * DIVIDE
-                edge = measure.transition_time(t, v["fbn"], self.vdd, since)
-                self.fb_sharpness = 2 * math.atanh(0.8) / (2 * math.pi * FREF * edge)
-                log(f"divider's last node: {edge * 1e12:.1f} ps from 10 to 90% (run {run})")
             return f, start
         raise RuntimeError(f"{name}: the chain is not steady after {CHAIN_RUNS} runs")
 
@@ -376,7 +371,6 @@ class Bench:
         return self.simulate("settle.sp", name, dict(
             F0=f0 or divide * FREF, FLOCK=divide * FREF, KOF=kof, KOC=koc, VCTRL0=self.vref, VC0=vc0,
             N=divide, FREF=FREF, PHASE0=phase * FREF, REFDELAY=ref_delay,
-            FB_SHARPNESS=f"{self.fb_sharpness:.4g}",
             CPEN="{vdd}" if pump_on else "0",
             CIN_FINE="20f", CIN_COARSE="150f",
             IC=" ".join(f"v({node})={value:.6f}" for node, value in ic.items()),

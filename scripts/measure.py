@@ -71,24 +71,6 @@ def edges_between(edges, start, stop):
     return edges[(edges >= start) & (edges < stop)]
 
 
-def transition_time(time, value, vdd, start):
-    """Mean 10-90% rise and fall time of a clock after `start`."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.size < 2 or value.shape != time.shape or not np.all(np.isfinite(value)):
-        raise MeasureError("a transition time needs a finite waveform")
-    low, high = 0.1 * vdd, 0.9 * vdd
-    means = []
-    for rising, first, last in ((True, low, high), (False, high, low)):
-        begins = edges_between(crossings(time, value, first, rising), start, time[-1])
-        ends = crossings(time, value, last, rising)
-        spans = [ends[ends > begin][0] - begin for begin in begins if np.any(ends > begin)]
-        if not spans:
-            raise MeasureError("a transition time needs a rising and a falling edge")
-        means.append(np.mean(spans))
-    return float(np.mean(means))
-
-
 def mean_period(rising_edges):
     if len(rising_edges) < 2:
         raise MeasureError("a period needs two rising edges")

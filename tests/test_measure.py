@@ -565,35 +565,3 @@ def test_steady_frequency_fails_on_a_stalled_clock():
 def test_steady_frequency_refuses_bad_input(edges, tolerance):
     with pytest.raises(measure.MeasureError):
         measure.steady_frequency(edges, 15e-9, 20e-9, tolerance)
-
-
-def ramp_clock(rise, fall, period=20e-9, cycles=4, vdd=1.8):
-    """Clock with linear edges of the given 0-100% times."""
-    time = np.linspace(0.0, cycles * period, cycles * 4000 + 1)
-    phase = time % period
-    half = period / 2
-    value = np.where(phase < rise, phase / rise,
-                     np.where(phase < half, 1.0,
-                              np.where(phase < half + fall, 1.0 - (phase - half) / fall, 0.0)))
-    return time, vdd * value
-
-
-def test_transition_time_of_linear_edges():
-    time, value = ramp_clock(100e-12, 300e-12)
-    # 10-90% of a linear edge is 0.8 of its whole length
-    assert measure.transition_time(time, value, 1.8, 1e-9) == pytest.approx(160e-12, rel=0.02)
-    time, value = ramp_clock(300e-12, 100e-12)
-    assert measure.transition_time(time, value, 1.8, 1e-9) == pytest.approx(160e-12, rel=0.02)
-
-
-def test_transition_time_of_a_sharper_clock_is_shorter():
-    time, value = ramp_clock(50e-12, 50e-12)
-    sharp = measure.transition_time(time, value, 1.8, 1e-9)
-    time, value = ramp_clock(100e-12, 100e-12)
-    assert measure.transition_time(time, value, 1.8, 1e-9) == pytest.approx(2 * sharp, rel=0.02)
-
-
-@pytest.mark.parametrize("value", [np.zeros(101), np.full(101, np.nan), np.zeros(5)])
-def test_transition_time_needs_edges(value):
-    with pytest.raises(measure.MeasureError):
-        measure.transition_time(np.linspace(0.0, 1e-8, 101), value, 1.8, 0.0)

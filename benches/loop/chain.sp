@@ -42,7 +42,7 @@ cfb     fb       0  8f
 .tran 5p @STOP@ 0 @MAXSTEP@
 .control
 run
-wrdata @OUT@ v(clk_out) v(fb) v(xdiv.fbn)
+wrdata @OUT@ v(clk_out) v(fb)
 let last = length(time) - 1
 @SNAPSHOT@
 .endc

@@ -40,20 +40,8 @@ cperr   perr     0  52f    $ top-level wire, route and flip-flop pin
 bphase  0 phase  i = ((@F0@) + (@KOF@)*(v(vctrl)-(@VCTRL0@)) + (@KOC@)*(v(vc)-(@VC0@)) - (@FLOCK@))/(@N@)
 cphase  phase 0  1
 rphase  phase 0  1e12
-
-* The divider's last TSPC node, with its edge time fitted at this corner, drives
-* a copy of the divider's output inverter into the load of the top level. The
-* PFD reads fb about 20 ps differently at ss from an ideal edge of 230 ps.
-bfb     fbn_src 0 v = {vdd}*0.5*(1 - tanh(@FB_SHARPNESS@*sin(2*pi*(@FREF@*time + v(phase)))))
-rfb     fbn_src fbn  100
-XMF21   fb      fbn    vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMF22   fb      fbn    0    0    sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPFB1  fbb     fb     vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMNFB1  fbb     fb     0    0    sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMPFB2  fb_out  fbb    vdd  vdd  sky130_fd_pr__pfet_01v8  w=6    l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMNFB2  fb_out  fbb    0    0    sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-cw_fb   fb      0      8f
-cw_fbo  fb_out  0      70.2f    $ pins, route and wire, as in the whole loop
+bfb     fb_src 0 v = {vdd}*0.5*(1 + tanh(30*sin(2*pi*(@FREF@*time + v(phase)))))
+rfb     fb_src fb  100
 
 .ic v(phase)=@PHASE0@ @IC@
 .tran 20p @STOP@ 0 @MAXSTEP@
