@@ -88,7 +88,7 @@ them.
    bench's bandwidth from 2.06 to 2.14 MHz to 1.79 to 1.84 MHz at tt, 1.78 to 1.81 MHz at
    ss and 1.84 to 1.87 MHz at ff, and the drift cases at the high window threshold at ff
    to 1.499 MHz, just under their row (commits d921cf3 and a76c1fc, whose netlists are
-   those of 273a1e2). The fine gain is still to be re-centred on the new ring.
+   those of 273a1e2). R2 was then raised to hold the bandwidth (note 4.11).
 
 2. Prescaler and divider
 ------------------------
@@ -303,6 +303,17 @@ them.
    spare. The model bench's drift cases give 1.79 to 2.20, 1.83 to 2.03 and 1.64 to 2.27
    MHz, with peaking of at most 1.05, 0.88 and 1.36 dB, at tt, ss and ff (runs of commit
    bb070cf, model with parameters from the schematic).
+
+4.11 Bandwidth fell with the ring's tail floors
+   The tail floor resistors of note 1.8 carry no tuning, so Kof over f fell by about 11%
+   at tt and the model bench's bandwidth fell to 1.79 to 1.87 MHz over the corners, with
+   the drift cases at the high window threshold at ff at 1.499 MHz against at least
+   1.5 MHz. R2 was raised from 21.6 to 24.8 kohm (l from 44.5 to 51.2 um), which the
+   linear loop on the same parameters put at 2.03 to 2.12 MHz. The model bench on commit
+   d31e680 gives 2.08 to 2.15, 2.04 to 2.07 and 2.14 to 2.18 MHz at tt, ss and ff,
+   1.87, 1.92 and 1.73 MHz at least after drift, and peaking at most 0.93, 0.80 and
+   1.18 dB. The fine zero fell with it to 155, 117 and 207 kHz (lf bench). Relock at ss
+   rose from 5.50 to 6.12 us, still inside its row and outside its stretch.
 
 5. Output buffer
 ----------------
@@ -526,6 +537,26 @@ them.
    own end if they do not, and every run after the band search starts from a snapshot of
    every chain node at the end of an earlier steady run. At ss the preset error fell to
    -0.004% and the divided frequency lies within 0.0002% of the fitted centre.
+
+7.10 Whole loop at rest about 20 ps from the settling run
+   With the chain read once steady, the ring started from a steady snapshot and the
+   hand-off V_C found on the whole loop held open (note 7.9), the locked ten-cycle run at
+   ss starts 1.4 ps from the settling run's static phase, but its phase error then moves
+   from -21 to +3 ps over the ten cycles, with the oscillator up to 140 ppm slow as V_ctrl
+   falls by 0.5 mV (loop bench at ss on commit 371025d). The open loop and the chain agree
+   within 3 ppm at the same controls, so the difference is at the PFD. Runs with V_ctrl
+   and V_C held by sources and the reference a fixed time from fb give no net pump charge
+   at -6.2 ps on transistors and at -26.3 ps in the settling deck. The deck's fitted fb is
+   an ideal edge of 233 ps (10 to 90%), the divider's own is 97 ps. A copy of the
+   divider's output inverter loaded as in the top level, driven by an ideal edge fitted to
+   the divider's last node (78 ps at ss), brings the held deck to -8.4 ps, 2.2 ps from the
+   transistors. In the 12 us settling run, though, the 250 ps step ceiling samples that
+   edge coarsely. Its phase errors scattered by about 15 ps from cycle to cycle and the
+   run did not settle (deviation 25 ps), and a held run at a 250 ps ceiling scattered by
+   up to 50 ps where a 50 ps ceiling held it within 1 ps. A 95 ps ideal edge without the
+   inverter gives 1.7 ps at a 10 ps step and scatters the same way at 250 ps. A finer
+   ceiling roughly doubles the 27 minutes of the ss settling run, beyond the bench's
+   share of CI, so the deck keeps its 233 ps edge and ``locked_drift`` stays open.
 
 8. Logic and model
 ------------------

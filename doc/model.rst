@@ -232,9 +232,10 @@ drift case, each with Icp read from the pump's table at that V_C and Kof from th
 table there.
 
 The bandwidth row holds the -3 dB bandwidth f_3dB between 1.5 and 3.0 MHz. The ratio
-r = f_3dB / f_G depends on the damping and on the C1 and R4C4 poles, and the linear loop
-gives it from 1.471 to 1.554 over N = 16 to 20 at tt, ss and ff (parameters of the model
-bench runs of commit bb070cf). The row therefore holds f_G between 1.5 / 1.471 = 1.02 MHz
-and 3.0 / 1.554 = 1.93 MHz, which is no looser than the bandwidth row at any r in that
-range. The design value is 1.36 MHz at tt and N = 20, with 1.28 to 1.40 MHz over every N
-and corner in the same runs.
+r = f_3dB / f_G depends on the damping and on the C1 and R4C4 poles. Over the bandwidth
+and drift cases of the model bench at tt, ss and ff on commit d31e680 it lies between
+1.462 (ff, drift to the high window threshold) and 1.536 (ss). The row therefore holds
+f_G between 1.5 / 1.462 = 1.03 MHz and 3.0 / 1.536 = 1.95 MHz, rounded inward, which is
+no looser than the bandwidth row at any r in that range. The design value is 1.40 MHz at
+tt and N = 20, and the same runs give 1.24 to 1.43, 1.25 to 1.35 and 1.18 to 1.52 MHz at
+tt, ss and ff.

@@ -157,11 +157,11 @@ and is run on signals with known answers by `tests/test_deck_measures.py`.
 `make model` runs the logic bench and the model bench (parameters measured at the corner,
 then bandwidth, peaking, drift cases, relock, coarse margin and cold start on the model).
 `make linear` gives the loop's bandwidth and peaking from the block benches by linear
-analysis, and `make loop-full` runs the whole transistor loop through its settling; it
-has not been run on the present design. At about 1.3 s of one core for each nanosecond
-the 12 us run would take 208 to 316 minutes a corner, beyond the bound of about
-90 minutes of one core on any run, and the 3 us run that replaces it is not built yet
-(`doc/loop.rst`, section 4). `CORNER=ss` or `CORNER=ff`
+analysis. `make loop-full` runs the whole transistor loop for 3 us from the settling
+run's own start, beside the settling run with the fitted oscillator, compares the two
+cycle by cycle and plots both (`doc/lock_transient_ss.png`). It is kept outside CI,
+because no run may take more than about 90 minutes of one core and this one takes about
+an hour at ss (`doc/loop.rst`, section 4). `CORNER=ss` or `CORNER=ff`
 selects another corner. `make crossings` runs every block bench once at the range
 crossings (slow and cold, fast and hot at 1.71 V, passives crossed against transistors),
 and the model bench at the first two, outside CI, and writes its summary to
