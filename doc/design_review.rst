@@ -13,8 +13,8 @@ specification alone. The table below keeps each failing case that held, its seve
 the fix taken into the design and the test or run that covers it. Rows 1 to 7 come from
 the first review, rows 8 to 11 from the second, rows 12 to 22 from the review of the
 first transistor loop, made from its netlists, its benches and the waveforms of a
-clean-clone sign-off run (schematic, every corner), and rows 23 to 28 from the review of
-the loop at every corner. A row whose fix has not been built says so in its last column.
+clean-clone sign-off run (schematic, every corner), rows 23 to 28 from the review of
+the loop at every corner, and rows 29 to 35 from the review of the trusted runs. A row whose fix has not been built says so in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +296,94 @@ the loop at every corner. A row whose fix has not been built says so in its last
        runs the model bench at ss and -40 C and at ff, 125 C and 1.71 V.
      - Model bench ``coarse_margin``; the clean-clone CI log of the commit that carries
        these records, against the README and ``signoff/pending``.
+   * - 29
+     - The whole transistor runs did not start at the closed loop's rest point. The chain
+       was read while its frequency still fell (-0.075% preset error at ss), and
+       ``ten_locked`` at ss moved from 33 to 72 ps against 17.6 ps in the settling run.
+     - major
+     - Every chain frequency is read once two successive 20 ns windows agree within
+       0.001%. The cause of the slow start, the off band plates settling through their
+       keepers, and the snapshot start that avoids it are in Design failures, note 7.9.
+       The hand-off V_C is found on the whole loop held open with V_ctrl and V_C held by
+       sources, and the reference edges come from that run. The open loop and the chain
+       then agree within 3 ppm at the same controls, and ``ten_locked`` at ss starts
+       1.4 ps from the settled static phase (loop bench at ss, commit 371025d,
+       schematic). Its phase error still moves 25 ps over the ten cycles, because the PFD
+       reads the divider's own fb edge about 20 ps differently from the settling deck's
+       fitted edge (Design failures, note 7.10). ``locked_drift`` stays open with three
+       attempts.
+     - ``loop`` bench ``locked_start_ps`` (row ``locked_start``) and ``locked_drift_ps``
+       (row ``locked_drift``, pending) at tt, ss and ff, ``chain_offset_pct``,
+       ``handoff_error_pct``; known-answer tests of the steady reading in
+       ``tests/test_measure.py``.
+   * - 30
+     - The full transistor lock was planned on a 12 us run that takes 208 to 316 minutes
+       a corner, and a first 3 us comparison took each run less its own mean.
+     - major
+     - ``make loop-full`` runs the whole transistor loop for 3 us from the settling run's
+       own start beside the settling run, compares phase error cycle by cycle and V_ctrl
+       and V_C at 3 us, unmodified, and plots both. The loop bench checks the fit
+       directly: the steady divided frequency at the preset against the fitted centre
+       (0.00014% at ss), and the chords of the chain's tuning over the V_ctrl and V_C
+       that the step runs visit against the fitted Kof and Koc (0.92 and 1.06 for Kof,
+       1.00 for Koc at ss, commit 371025d). The loop-full record is in the loop
+       document, section 4.
+     - ``loop`` bench ``fit_center_error_pct`` (row ``fit_center``) and
+       ``fit_k*_ratio``; ``make loop-full`` at ss; known-answer tests of the comparison
+       in ``tests/test_loop_measures.py``.
+   * - 31
+     - The pump ran short of current on long UP pulses at 0.5 V, and match was measured
+       at DC only.
+     - major
+     - The dummy-node buffer now has NMOS- and PMOS-input halves in parallel, two pulse
+       helpers and regular-Vt UP cascodes, so the dummy node stays within 8 mV of the
+       output at DC and at most 56 mV during pulses (Design failures, notes 3.7 to 3.9).
+       The pfd bench's sweep finds no cycle off its charge at tt, ss and ff, and the
+       charge slope near zero reads 1.060, 1.058 and 1.051 (commit d08d000, schematic).
+       The cp bench measures 1 and 18 ns pulses at 0.5, 0.9 and 1.3 V: 1.30, 2.44 and
+       1.08% worst mismatch.
+     - ``pfd`` bench ``sweep_faults`` and ``charge_slope_ratio`` (rows
+       ``pfd_sweep_faults`` and ``pfd_linear_charge``), ``cp`` bench
+       ``pulse_mismatch_pct_max`` (row ``cp_pulse_match``) at tt, ss and ff.
+   * - 32
+     - A width decision carried over: the 1.2 ns cycles of an alternating run switched in
+       an extra capacitor at tt and ss.
+     - minor
+     - The longest tap still held the previous 12 ns pulse at the next clear. Each
+       detector now also takes a short window after its own tap rises, and the delay line
+       is fed a pulse cut when the second tap rises, so every tap gives one pulse a cycle
+       (Design failures, note 6.9). No carried-over cycle at tt, ss or ff, with every other
+       scsw row met (commit b53b3cb, schematic).
+     - ``scsw`` bench ``carryover_cycles`` (row ``scsw_carryover``) at tt, ss and ff.
+   * - 33
+     - At ss and -40 C the ring gave no steady oscillation at V_C = V_ref - 150 mV with
+       V_ctrl at 0.7 V and below, so the model bench stopped there.
+     - major
+     - The tail capacitors were pumped up far enough to cut the pairs off. A 10 kohm
+       resistor from each tail node to vss drains them and floors the tail current
+       (Design failures, note 1.8), and R2 was raised to hold the bandwidth that the
+       floor's lower fine gain took away (note 4.11). The worst spread of 20 periods over
+       every band at the window's corners reads 0.12, 0.071 and 0.097% at tt, ss and ff
+       and at most 0.27% at the crossings (commit 273a1e2, schematic), and the model bench
+       completes at both transistor crossings (Range crossings, section 4).
+     - ``vco`` bench ``period_spread_pct`` (row ``vco_period_spread``) at tt, ss and ff;
+       ``make crossings``.
+   * - 34
+     - ``bias_icp_r2`` held Icp·R2 within 10% of its tt value, while the drift fix makes
+       Icp·R2 move against Kof; the loop-full records bounded a run by a span of time that
+       is not the project's.
+     - minor
+     - The row now holds Icp·R2·Kof/(2π N) at every lock point of the model bench's
+       bandwidth and drift cases between 1.03 and 1.95 MHz, the bandwidth row's limits
+       over the extreme ratios of bandwidth to that product (Loop model, section 5). The
+       README and ``signoff/pending`` bound a run by about 90 minutes of one core.
+     - ``model`` bench ``icp_r2_kof_mhz`` (row ``bias_icp_r2``) at tt, ss and ff.
+   * - 35
+     - A first repair of 29 dropped the transistor figure of the static phase wherever its
+       run moved, and judged the start by a fitted drift alone.
+     - major
+     - Both static phases, the settling run's and ``ten_locked``'s, are printed whatever
+       the runs do and the row holds both. The start is judged by the first cycle's
+       distance from the settled static phase as well as by the drift.
+     - ``loop`` bench ``static_phase_ps`` (two values), ``locked_start_ps`` and
+       ``locked_drift_ps`` at tt, ss and ff.

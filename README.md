@@ -144,10 +144,9 @@ make test      # the unit tests and the whole sign-off run
 
 `.ci/run` installs the packages that these need and runs `make test`. It must stay under
 90 minutes on 8 cores, so a new bench runs beside the loop bench rather than after it.
-The clean-clone run of commit b05aa07, the first with chgtol = 1e-16 C, took 54 minutes
-on an otherwise idle machine: the sign-off run's rows 2640 s and its fault checks 561 s,
-with the loop bench at 36.5 to 38.8 minutes a corner and its settling run at 24.6 to
-28.0 minutes. All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
+The last clean-clone run on an otherwise idle machine, of commit 0ac637e, took 70 minutes,
+with the loop bench at 44.1 to 46.5 minutes a corner and its settling run at 30.0 to
+34.1 minutes. All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
 `signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
 `make benches`).
