@@ -212,13 +212,16 @@ notes 7.1 and 7.2 of the design failures.
 3. Records
 ----------
 
-The figures below come from the loop bench run by ``signoff sim`` at tt, ss and ff on
-commit e164432 (schematic, estimated wire loads, chgtol = 1e-16 C), the first runs with
-the pump current from a replica of the live coarse tail, the V_C window at
-V_ref ± vdd/45 (Design failures, note 4.10) and the ``fb_out`` and ``perr`` ports on the
-transistor top. The loop locks at every corner, the settling test passes at every corner,
-every larger-error case passes at tt, the phase-error flag follows every step cycle and
-stays low in lock, and the model follows the settling run and both step runs within 15%.
+The figures below come from the loop bench in the clean-clone CI run of commit 7ccd970
+(schematic, estimated wire loads, chgtol = 1e-16 C), the first with every chain frequency
+read once steady, the whole loop's hand-off found held open, the pump that holds its
+dummy node, width decisions from each cycle's own pulse, and the ring's tail floors with
+R2 at 24.8 kohm. The loop locks at every corner, the settling test passes at every
+corner, every larger-error case passes at tt, the phase-error flag follows every step
+cycle and stays low in lock, and the model follows the settling run and both step runs
+within 15%. The locked ten-cycle run starts within 2.1 ps of the settled static phase at
+every corner but drifts by 12.6 to 27.6 ps over its ten cycles (Design failures, note
+7.10).
 
 .. list-table::
    :header-rows: 1
@@ -229,41 +232,61 @@ stays low in lock, and the model follows the settling run and both step runs wit
      - ss
      - ff
    * - preset band, V_C (V)
-     - 5, 0.9065
-     - 2, 0.8506
-     - 10, 0.9475
+     - 5, 0.8976
+     - 3, 0.8692
+     - 10, 0.9401
    * - Kof, Koc (MHz/V)
-     - 187, 4342
-     - 236, 4546
-     - 152, 4048
+     - 180, 4068
+     - 185, 3684
+     - 147, 3837
+   * - ``preset_error_pct``, ``fit_center_error_pct``
+     - 0.011, 0.00048
+     - 0.0028, 0.00002
+     - 0.0018, 0.00006
    * - ``integrator_offset_mv``
      - 0.35
      - 0.46
      - 0.27
    * - ``settle_drift_ps``, ``settle_deviation_ps``
-     - 0.14, 0.49
-     - 1.03, 3.34
-     - 0.76, 1.17
+     - 0.21, 1.17
+     - 1.89, 3.49
+     - 0.20, 1.09
    * - ``static_phase_ps`` from ``settle``, from ``ten_locked``
-     - 8.8, 14.2
-     - 19.1, 58.0
-     - 2.6, 11.8
-   * - ``settle_cs_max``, ``settle_cs_extra_cycles``
-     - 1, 0
-     - 1, 0
-     - 1, 0
+     - 12.8, 5.0
+     - 19.4, 10.7
+     - 6.1, 2.5
+   * - ``handoff_vc_v``, ``chain_offset_pct``
+     - 0.89755, 0.0003
+     - 0.86926, 0.0005
+     - 0.94016, 0.0002
+   * - current that the V_ctrl source takes in the held pilots (nA)
+     - -13.0
+     - 62.4
+     - -10.1
+   * - ``ten_locked`` phase errors (ps)
+     - -15 to 4
+     - -21 to 3
+     - -8 to 3
+   * - ``locked_start_ps``, ``locked_drift_ps``
+     - 1.8, 20.6
+     - 1.7, 27.6
+     - 2.1, 12.6
    * - counts per cycle in ``ten_locked``, ``frequency_error_pct``
      - 20 in all ten, -0.009
-     - 20 in all ten, -0.018
-     - 20 in all ten, -0.005
-   * - ``locked_phase_ps``, ``locked_drift_ps``
-     - 20, 19.0
-     - 69, 28.7
-     - 15, 5.3
+     - 20 in all ten, -0.012
+     - 20 in all ten, -0.006
+   * - ``fit_kof_low_ratio``, ``fit_kof_high_ratio``
+     - 0.86, 1.10
+     - 0.90, 1.07
+     - 0.80, 1.12
+   * - ``fit_koc_low_ratio``, ``fit_koc_high_ratio``
+     - 1.00, 1.00
+     - 1.00, 1.00
+     - 1.00, 1.00
    * - ``power_mw``, ``spur_dbc``
-     - 5.18, -83.2
-     - 3.85, -73.3
-     - 7.19, -73.7
+     - 5.18, -77.1
+     - 4.22, -79.4
+     - 7.20, -69.5
    * - step runs, largest Cs and mismatches
      - 7 Cs and none, both ways
      - 7 Cs and none, both ways
@@ -271,51 +294,46 @@ stays low in lock, and the model follows the settling run and both step runs wit
    * - ``perr_locked_cycles``; ``perr_step_cycles`` and ``perr_step_mismatches``
      - 0; 9 and 0, both ways
      - 0; 9 to 10 and 0, both ways
-     - 0; 9 and 0, both ways
+     - 0; 8 to 9 and 0, both ways
    * - ``model_error_pct`` (settle, late, early)
-     - 10.3, 8.1, 4.3
-     - 7.7, 6.5, 5.6
-     - 14.6, 2.4, 2.2
+     - 7.9, 6.6, 5.0
+     - 7.1, 7.1, 6.3
+     - 14.9, 11.2, 2.9
    * - ``model_cs_mismatches``
-     - 3 of 20 cycles
-     - 7 of 20 cycles
-     - 1 of 20 cycles
+     - 5 of 20 cycles
+     - 2 of 20 cycles
+     - 4 of 20 cycles
    * - ``large_error_failures``
      - 0 of 8
      -
      -
 
-The larger-error cases at tt give UP-minus-DN widths within 0.4 ns of each cycle's phase
-error in all five cycles logged and no slip. The phase error after 2 us is -147 and
-179 ps from +6 and -6 ns, and -228 and 374 ps from +12 and -12 ns at N = 16; -77, 188,
--188 and 392 ps at N = 20.
+The row of the V_ctrl source gives the current that the loop's own nodes push into V_ctrl
+with the pump off. In lock the pump's static phase returns it.
 
-Against the runs of commit 2396b9b, before the pump current followed V_C, every figure
-above moved little: static phase from the settling run by at
-most 1.5 ps, from ``ten_locked`` by at most 3.1 ps, power by under 1%, and the model's
-agreement with the settling run from 10.5, 8.2 and 12.6% to 10.3, 7.7 and 14.6%. At the
-preset lock point V_C lies within 7 mV of V_ref, where the replica carries nearly what it
-carried with its gate at vdd/2.
+The larger-error cases at tt give UP-minus-DN widths that follow each cycle's phase error
+in all five cycles logged and no slip. The phase error after 2 us is -91 and 211 ps from
++6 and -6 ns, and -275 and 450 ps from +12 and -12 ns at N = 16; -89, 195, -317 and
+418 ps at N = 20.
 
-The ten-cycle runs' static phase exceeds the settling run's, by 5 ps at tt and 39 ps at
-ss: the divider and oscillator are on transistors there, and at ss the phase error of
-``ten_locked`` rises from 31 to 69 ps over its first nine edges and then holds near
-68 ps, so the whole transistor loop does not start at its own rest point. Both stay well
-under the 150 ps of the static phase row.
+The step runs visit V_ctrl from 0.38 to 1.38 V at tt, 0.41 to 1.27 V at ss and 0.25 to
+1.59 V at ff, where the chain's fine gain runs 0.80 to 1.12 of the fitted Kof, while V_C
+moves by under 0.5 mV and Koc holds within 0.5%. The model's own tables cover that range,
+and it follows the step runs within 11.2%.
+
+The open loop held at the chain's hand-off V_C runs within 0.0005% of 1.0 GHz at every
+corner, so chain and whole loop agree at the same controls. What remains is at the PFD:
+the whole loop's ten-cycle run starts within 2.1 ps of the settling run's static phase,
+as the row asks, and then moves toward its own rest point, about 20 ps away at ss. Runs
+with the controls held show why: the PFD reads the divider's own fb edge (97 ps from 10
+to 90%) differently from the settling deck's fitted edge (233 ps). Note 7.10 gives the
+three attempts to close this gap.
 
 Before the settling deck started with both PFD latches released, the -6 ns cases read
-their first cycle as +13 ns and slipped a whole cycle (Design failures, note 7.8).
-
-In the runs of commit f62cf57 the early step at ff printed ``step_early_corrects = 0``,
-although its phase error shrank from -14.0 to -2.0 ns with the right sign. The bench
-read V_ctrl's move from the step's first reference edge, which an early step's first DN
-pulse precedes. The move is now read from 1 ns before the step's first pulse (Design
-failures, note 9.2). In the runs above the late and early steps move V_ctrl by 179 and
--227 mV at tt, 183 and -208 mV at ss, and 206 and -264 mV at ff.
-
-The model's lock V_C lies 0.4 mV above the transistors' at tt, 0.1 mV below at ss and
-0.3 mV above at ff (printed by the bench). In the step runs the model leaves 7 Cs one to
-three cycles earlier than the transistors, which accounts for most of its error there.
+their first cycle as +13 ns and slipped a whole cycle (Design failures, note 7.8). In
+the runs of commit f62cf57 the early step at ff printed ``step_early_corrects = 0``,
+although its phase error shrank with the right sign. V_ctrl's move is now read from 1 ns
+before the step's first pulse (Design failures, note 9.2).
 
 4. CPU time
 -----------
