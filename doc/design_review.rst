@@ -326,8 +326,10 @@ the loop at every corner, and rows 29 to 35 from the review of the trusted runs.
        directly: the steady divided frequency at the preset against the fitted centre
        (0.00014% at ss), and the chords of the chain's tuning over the V_ctrl and V_C
        that the step runs visit against the fitted Kof and Koc (0.92 and 1.06 for Kof,
-       1.00 for Koc at ss, commit 371025d). The loop-full record is in the loop
-       document, section 4.
+       1.00 for Koc at ss, commit 371025d). At ss on commit 7ccd970 the whole loop
+       differs from the settling run by up to 29.5 ps after the first microsecond, the
+       offset of row 29, and V_ctrl and V_C agree within 0.47 and 0.025 mV at 3 us (Closed-loop
+       bench, section 4). It stays listed in ``signoff/pending``.
      - ``loop`` bench ``fit_center_error_pct`` (row ``fit_center``) and
        ``fit_k*_ratio``; ``make loop-full`` at ss; known-answer tests of the comparison
        in ``tests/test_loop_measures.py``.

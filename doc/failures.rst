@@ -536,7 +536,8 @@ them.
    only once two successive 20 ns windows agree within 0.001%, going on from the run's
    own end if they do not, and every run after the band search starts from a snapshot of
    every chain node at the end of an earlier steady run. At ss the preset error fell to
-   -0.004% and the divided frequency lies within 0.0002% of the fitted centre.
+   -0.004% and the divided frequency lies within 0.0002% of the fitted centre (loop bench
+   at ss on commit 371025d, schematic).
 
 7.10 Whole loop at rest about 20 ps from the settling run
    With the chain read once steady, the ring started from a steady snapshot and the

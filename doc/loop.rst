@@ -349,13 +349,48 @@ microsecond of the tt settling deck needs 6270 time points and 32103 Newton iter
 the default charge tolerance and 15466 and 74323 with chgtol = 1e-16 C (ngspice's own
 counts).
 
-The full transistor settling run (``make loop-full``) has not been run. In the clean-clone
-CI run of commit 7ab1bc2 on an otherwise idle machine the pilot projected it at 42 to 46
-minutes a corner (same review), in that of commit e968e06 at 248, 250 and 226 minutes at
-tt, ss and ff, in the runs of commit 2396b9b with chgtol = 1e-16 C and the cores shared
-at 376, 296 and 485 minutes, and in the runs of commit e164432 above, shared likewise, at
-238, 246 and 372 minutes. No run may take longer than about 90 minutes of one core
-(Cuplin architecture, section 4), so the 12 us run is not made, and the 3 us run that
-replaces it is not built yet. The loop benches of commit e164432 took 38.6, 38.0 and
-41.5 minutes at tt, ss and ff, their settling runs 27.1, 27.2 and 28.1 minutes, with the
-three corners sharing the cores, so these times are not records.
+``make loop-full`` runs the whole transistor loop for 3 us from the settling run's own
+start (the preset V_C, V_ctrl at V_ref and fb 1.95 ns late, as the settling deck's first
+reference edge crosses mid-supply 50 ps into its run), with the settling run beside it
+from the same state, and compares the two unmodified: the phase error of every cycle
+after the first microsecond within 10 ps, and V_ctrl and V_C within 2 mV at the quiet
+point of the last cycle. It was run once at ss on commit 7ccd970 (schematic). The table
+gives its figures, and ``doc/lock_transient_ss.png`` plots both runs, written by
+``scripts/plot_lock.py`` from the run's cycle record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Limit
+     - ss, commit 7ccd970
+   * - largest phase-error difference after 1 us (ps)
+     - at most 10
+     - 29.5, missed
+   * - cycles after 1 us beyond 10 ps
+     - 0
+     - 71 of 100
+   * - V_ctrl, transistors less settling run, at 3 us (mV)
+     - within 2
+     - 0.47
+   * - V_C, transistors less settling run, at 3 us (mV)
+     - within 2
+     - -0.025
+   * - mean phase error over the last 0.5 us, transistors and settling run (ps)
+     -
+     - 38.8 and 59.1 in magnitude
+
+Both runs start alike (1947 and 1951 ps at the first edge, 212 and 208 ps at 0.2 us),
+the settling run undershoots further (-290 against -225 ps at 0.5 us), and V_ctrl and V_C
+agree at 3 us. After 1 us the transistor loop's phase error lies 10 to 20 ps above the
+settling run's and still approaches it, which is the offset at the PFD of Design failures,
+note 7.10. The run is listed in ``signoff/pending`` with these figures.
+
+The pilot of that run projected 75 minutes, and the 3 us run itself took 78 minutes while
+the clean-clone CI run of the same commit shared the cores, so neither is a record. No
+run may take longer than about 90 minutes of one core (Cuplin architecture, section 4).
+In that CI run the loop bench took 79.7, 76.1 and 72.1 minutes at tt, ss and ff and its
+settling runs 55.0, 53.0 and 41.1 minutes, also on shared cores. The last record on an
+otherwise idle machine is that of commit 0ac637e: 46.2, 44.1 and 46.5 minutes for the
+bench and 34.1, 33.1 and 30.0 minutes for the settling run.

@@ -162,8 +162,8 @@ then bandwidth, peaking, drift cases, relock, coarse margin and cold start on th
 analysis. `make loop-full` runs the whole transistor loop for 3 us from the settling
 run's own start, beside the settling run with the fitted oscillator, compares the two
 cycle by cycle and plots both (`doc/lock_transient_ss.png`). It is kept outside CI,
-because no run may take more than about 90 minutes of one core and this one takes about
-an hour at ss (`doc/loop.rst`, section 4). `CORNER=ss` or `CORNER=ff`
+because no run may take more than about 90 minutes of one core and this one took 78
+minutes at ss on shared cores (`doc/loop.rst`, section 4). `CORNER=ss` or `CORNER=ff`
 selects another corner. `make crossings` runs every block bench once at the range
 crossings (slow and cold, fast and hot at 1.71 V, passives crossed against transistors),
 and the model bench at the first two, outside CI, and writes its summary to
