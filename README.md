@@ -149,7 +149,10 @@ make test      # the unit tests and the whole sign-off run
 90 minutes on 8 cores, so a new bench runs beside the loop bench rather than after it.
 The last clean-clone run on an otherwise idle machine, of commit 0ac637e, took 70 minutes,
 with the loop bench at 44.1 to 46.5 minutes a corner and its settling run at 30.0 to
-34.1 minutes. All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
+34.1 minutes. The clean-clone run of commit 7ccd970 exited 0 (SIGNOFF OPEN, 65 of 73 rows
+met, the other eight in `signoff/pending`, all four planted faults caught) in 114 minutes,
+but `make loop-full` and `make crossings` shared the cores, so that time is not a record.
+All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
 `signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
 `make benches`).
