@@ -369,7 +369,8 @@ class Bench:
         ic.update({node: level * self.vdd for node, level in DECISIONS_CLEAR})
         ic.update({node: self.vdd for node in PFD_IDLE})
         return self.simulate("settle.sp", name, dict(
-            F0=f0 or divide * FREF, FLOCK=divide * FREF, KOF=kof, KOC=koc, VCTRL0=self.vref, VC0=vc0,
+            F0=f0 or divide * FREF, FLOCK=divide * FREF, KOF=kof, KOC=koc, VCTRL0=self.vref,
+            VC0=vc0,
             N=divide, FREF=FREF, PHASE0=phase * FREF, REFDELAY=ref_delay,
             CPEN="{vdd}" if pump_on else "0",
             CIN_FINE="20f", CIN_COARSE="150f",
@@ -453,7 +454,6 @@ class Bench:
 
         Three pilots about the chain's hand-off V_C give a line, and each further pilot,
         at the line's root, adds a point until one lands within the tolerance."""
-        points = {}
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             futures = {vc: pool.submit(self.pilot, f"handoff_pilot{index}", band, ic, ring,
                                        vctrl, vc)
@@ -922,7 +922,7 @@ def main():
     figure("settle_deviation_ps", spread * 1e12, "settle, last 2 us")
     figure("static_phase_ps", abs(static_phase) * 1e12, "settle")
     if not settled:
-        log(f"the settling run has not settled, its static phase is given all the same")
+        log("the settling run has not settled, its static phase is given all the same")
     log(f"run settle took {settle_s / 60:.1f} min")
     # The first cycle's decisions come from the operating point, not from a pulse
     last_units = [u for u, keep in zip(units, last) if keep]
@@ -1050,9 +1050,10 @@ def main():
     figure("locked", int(locked), "settle and ten_locked")
 
     # Fitted gains against the chain over the controls that the step runs visit
-    visited = {name: [float(f(np.concatenate([results[case][1][name] for case in ("late",
-                                                                                  "early")])))
-                      for f in (np.min, np.max)] for name in ("vctrl", "vc")}
+    visited = {}
+    for node in ("vctrl", "vc"):
+        values = np.concatenate([results[case][1][node] for case in ("late", "early")])
+        visited[node] = (float(np.min(values)), float(np.max(values)))
     fit_gains(bench, band, final["vctrl"], vc_chain, ring, visited, kof, koc)
 
     # Model from the same states and reference edges
