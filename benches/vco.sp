@@ -3,137 +3,14 @@ vco bench
 * vco.sp    Band coverage, tuning gains, steadiness and power of the ring
 * ============================================================================
 
-* ----------------------------------------------------------------------------
-* Sweep parameters
-* ----------------------------------------------------------------------------
-.param code  = 0
-.param dvc   = 0
-.param dvf   = 0
-.param vfix  = 0
-.param track = 1
-.param warm  = 0
-.param bit0  = 'floor(code/1) - 2*floor(code/2)'
-.param bit1  = 'floor(code/2) - 2*floor(code/4)'
-.param bit2  = 'floor(code/4) - 2*floor(code/8)'
-.param bit3  = 'floor(code/8) - 2*floor(code/16)'
-
-* ----------------------------------------------------------------------------
-* Supply
-* ----------------------------------------------------------------------------
-vsup     sup      0        pwl(0 {warm*vdd} 1n {vdd})
-rsup     sup      vdda     0.5
-cdec     vdda     0        20p
-
-* ----------------------------------------------------------------------------
-* Fine control through the loop filter
-* ----------------------------------------------------------------------------
-vfine    fine     0        {vfix + track*(vdd/2 + dvf)}
-rfine    fine     vctrl    100k                        $ charge pump output
-c1       vctrl    0        1.4p
-r2       vctrl    c2       21.6k
-c2       c2       0        41.7p
-
-* ----------------------------------------------------------------------------
-* Coarse control through the V_C filter
-* ----------------------------------------------------------------------------
-vcoarse  coarse   0        {vdd/2 + dvc}
-rvc      coarse   vc       10k
-cvc      vc       0        50p
-
-* ----------------------------------------------------------------------------
-* Band bits
-* ----------------------------------------------------------------------------
-vb3      band3    0        {vdd*bit3}
-vb2      band2    0        {vdd*bit2}
-vb1      band1    0        {vdd*bit1}
-vb0      band0    0        {vdd*bit0}
-
-* ----------------------------------------------------------------------------
-* Device under test
-* ----------------------------------------------------------------------------
-xdut     vdda 0 vctrl vc band3 band2 band1 band0 outp outn vco
-
-* ----------------------------------------------------------------------------
-* Next stage
-* ----------------------------------------------------------------------------
-vsupb    supb     0        pwl(0 {warm*vdd} 1n {vdd})
-rsupb    supb     vddb     0.5
-cdecb    vddb     0        20p
-
-xbuf     vddb 0 outp outn clk_out clk_div buf
-cout     clk_out  0        20f                         $ serializer input
-cdiv     clk_div  0        10f                         $ prescaler input
-
-* The extra 0.5 fF on outn stands for layout mismatch. With the supply ramp
-* it moves the ring off its balanced operating point, so start-up does not
-* rest on the buffer's own asymmetry.
-cskew    outn     0        0.5f
-
-* A warm run starts from the operating point at full supply, which the kick
-* moves the ring off.
-ikick    outn     0        pulse(0 {warm*200u} 0 50p 50p 200p)
+.include vco_fixture.inc
 
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
 .control
 set noaskquit
-let flo  = vector(16)*0
-let fmid = vector(16)*0
-let fhi  = vector(16)*0
-
-* frequency of every band at the centre and edges of the window
-* Each run's step and length follow the band's expected period, taken from
-* the previous band, so that every run costs about the same number of steps.
-* Every run waits 25 ns after the supply ramp, in which the fine converter's
-* output node charges the tail gates and settles to 0.1%.
-* The first band starts from a generous guess that holds at every corner. The
-* window holds a band at 0.3 of the previous one, so bands out of order (a
-* miswired band bit) still measure and are judged rather than voided.
-let fguess = 3000
-let slow = 0.3
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach d 0 -0.15 0.15
-    if $d = 0
-      let fmax = 1.0*fguess
-      let fmin = slow*fguess
-    end
-    if $d < 0
-      let fmax = 0.8*fguess
-      let fmin = 0.25*fguess
-    end
-    if $d > 0
-      let fmax = 1.6*fguess
-      let fmin = 0.9*fguess
-    end
-    let tstep = 1/(60*fmax*1e6)
-    let tdelay = 25e-9 + 6/(fmin*1e6)
-    let tstop = tdelay + 10/(fmin*1e6)
-    set tstep = "$&tstep"
-    set tdelay = "$&tdelay"
-    set tstop = "$&tstop"
-    alterparam code = $c
-    alterparam dvc = $d
-    alterparam dvf = 0
-    reset
-    tran $tstep $tstop
-    .include measure/ring_freq.inc
-    set fv = "$&f"
-    set run = $curplot
-    setplot const
-    if $d < 0
-      let flo[$c] = $fv
-    end
-    if $d = 0
-      let fmid[$c] = $fv
-      let fguess = $fv
-    end
-    if $d > 0
-      let fhi[$c] = $fv
-    end
-    destroy $run
-  end
-end
+.include measure/band_sweep.inc
 
 * ----------------------------------------------------------------------------
 * Band figures
