@@ -9,7 +9,7 @@ PYTHON  ?= python3
 
 BLOCKS  := bias pfd cp lf vco buf presc div clkgen dly scsw ota vcwin duty
 
-.PHONY: loop loop-full linear model logic crossings requirements test unit signoff benches lock \
+.PHONY: loop loop-full linear model logic crossings layout requirements test unit signoff benches lock \
         $(addprefix bench-,$(BLOCKS))
 
 # ----------------------------------------------------------------------------
@@ -41,6 +41,12 @@ logic:
 # ----------------------------------------------------------------------------
 crossings:
 	scripts/crossings.sh
+
+# ----------------------------------------------------------------------------
+# Oscillator layout
+# ----------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/vco.py
 
 # ----------------------------------------------------------------------------
 # Block benches

@@ -20,6 +20,8 @@
 * cut off at each crossing until the capacitor drains, and the ring skips and
 * stalls. The floor resistor drains it in proportion to its charge.
 
+* Each floor resistor is written as the two straight segments that are drawn.
+
 * stage 1
 XMI1P     s1n      outn   t1   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58       $ lvt leaves headroom for the tails
 XMI1N     s1p      outp   t1   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
@@ -30,7 +32,8 @@ XMX1N     s1n      s1p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15  
 XMC1      t1       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48      $ 2x Lmin for flicker
 XMF1      t1       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64     $ 2.5 x the converter diode, wide to stay saturated on the low tail node
 XCT1      t1       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4                                                   $ 1 pF holds the tail node, so the fine tails stay saturated
-XRT1      t1       vss    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6                                                   $ 10 kohm, floor current that drains the tail cap
+XRT1A     t1       t1_mid vss       sky130_fd_pr__res_high_po  w=0.69  l=10.3                                                     $ 10 kohm, floor current that drains the tail cap
+XRT1B     t1_mid   vss    vss       sky130_fd_pr__res_high_po  w=0.69  l=10.3
 
 * stage 2
 XMI2P     s2n      s1p    t2   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
@@ -42,7 +45,8 @@ XMX2N     s2n      s2p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15  
 XMC2      t2       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48
 XMF2      t2       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64
 XCT2      t2       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
-XRT2      t2       vss    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6
+XRT2A     t2       t2_mid vss       sky130_fd_pr__res_high_po  w=0.69  l=10.3
+XRT2B     t2_mid   vss    vss       sky130_fd_pr__res_high_po  w=0.69  l=10.3
 
 * stage 3
 XMI3P     outn     s2p    t3   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
@@ -54,7 +58,8 @@ XMX3N     outn     outp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15  
 XMC3      t3       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48
 XMF3      t3       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64
 XCT3      t3       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
-XRT3      t3       vss    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6
+XRT3A     t3       t3_mid vss       sky130_fd_pr__res_high_po  w=0.69  l=10.3
+XRT3B     t3_mid   vss    vss       sky130_fd_pr__res_high_po  w=0.69  l=10.3
 
 * ----------------------------------------------------------------------------
 * Fine V-to-I converter
@@ -67,13 +72,25 @@ XRT3      t3       vss    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6
 * The copy's drain sits at fine_g while the sense drain follows V_ctrl, so the
 * copy ratio rises slightly with V_ctrl. This is deliberate: it offsets the
 * ring's df/dI, which falls as the tail current grows.
-XRVB      vdd      vi_gate  vss       sky130_fd_pr__res_high_po  w=0.69  l=206                                                    $ 100 kohm, about 4 uA through the follower
+* The bias and sense resistors are written as their drawn straight segments.
+XRVB0     vdd      vi_b1    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6                                                   $ 100 kohm, about 4 uA through the follower
+XRVB1     vi_b1    vi_b2    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6
+XRVB2     vi_b2    vi_b3    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6
+XRVB3     vi_b3    vi_b4    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6
+XRVB4     vi_b4    vi_b5    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6
+XRVB5     vi_b5    vi_b6    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6
+XRVB6     vi_b6    vi_b7    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6
+XRVB7     vi_b7    vi_b8    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6
+XRVB8     vi_b8    vi_b9    vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6
+XRVB9     vi_b9    vi_gate  vss       sky130_fd_pr__res_high_po  w=0.69  l=20.6
 XMVF      vi_gate  vctrl  vi_src  vss sky130_fd_pr__nfet_03v3_nvt w=1     l=0.9         ad=0.29   as=0.29   pd=2.58   ps=2.58       $ native, Vgs near 0.15 V
-XRVI      vi_src   vss    vss         sky130_fd_pr__res_high_po  w=0.69  l=31                                                     $ 15 kohm, sets the fine gain
+XRVI0     vi_src   vi_s1  vss         sky130_fd_pr__res_high_po  w=0.69  l=7.75                                                   $ 15 kohm, sets the fine gain
+XRVI1     vi_s1    vi_s2  vss         sky130_fd_pr__res_high_po  w=0.69  l=7.75
+XRVI2     vi_s2    vi_s3  vss         sky130_fd_pr__res_high_po  w=0.69  l=7.75
+XRVI3     vi_s3    vss    vss         sky130_fd_pr__res_high_po  w=0.69  l=7.75
 XMVS      vi_src   vi_gate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80    l=0.5   nf=8  ad=23.2   as=23.2   pd=164.64 ps=164.64     $ wide lvt keeps Vsg under 0.5 V for follower headroom
 XMVC      fine_g   vi_gate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80    l=0.5   nf=8  ad=23.2   as=23.2   pd=164.64 ps=164.64
 XMVD      fine_g   fine_g   vss   vss sky130_fd_pr__nfet_01v8_lvt w=39    l=0.5   nf=4  ad=11.31  as=11.31  pd=80.32  ps=80.32      $ ratio to the tails sets Kof near Koc/20
-CWVI      fine_g   vss    10f                                                                                                     $ wire
 
 * ----------------------------------------------------------------------------
 * Band capacitors
@@ -168,17 +185,5 @@ XMSOUTN1  outn_b1  band1  vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  
 XMKOUTN1  outn_b1  band1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 XMSOUTN0  outn_b0  band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMKOUTN0  outn_b0  band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-* About 20 um of stage-to-stage routing on every ring node.
-CWS1P    s1p      vss    4f                                                                                                       $ wire
-CWS1N    s1n      vss    4f                                                                                                       $ wire
-CWS2P    s2p      vss    4f                                                                                                       $ wire
-CWS2N    s2n      vss    4f                                                                                                       $ wire
-CWOUTP   outp     vss    4f                                                                                                       $ wire
-CWOUTN   outn     vss    4f                                                                                                       $ wire
 
 .ends vco

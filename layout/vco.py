@@ -1,0 +1,650 @@
+#!/usr/bin/env python3
+# ============================================================================
+# vco.py    Drawn three-stage ring oscillator on sky130
+# ============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "layout"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+
+LAYER = {
+    "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
+    "licon": (66, 44), "li":    (67, 20), "mcon":  (67, 44), "met1":  (68, 20),
+    "via1":  (68, 44), "met2":  (69, 20), "via2":  (69, 44), "met3":  (70, 20),
+    "via3":  (70, 44), "met4":  (71, 20), "capm":  (89, 44), "npc":   (95, 20),
+    "rpm":   (86, 20),
+}
+GRID = 0.005
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+NFET = "sky130_fd_pr__nfet_01v8"
+NLVT = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+PLVT = "sky130_fd_pr__pfet_01v8_lvt"
+NNVT = "sky130_fd_pr__nfet_03v3_nvt"
+RESP = "sky130_fd_pr__res_high_po_0p69"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# Gates are contacted on one side only, with min_allc 0 so that fingers of
+# 0.15 um are not contacted alternately; the pads are joined into one bar.
+# viagb puts a first-metal strap on the bottom of each guard ring.
+MOS = {"botc": 0, "min_allc": 0, "viagb": 100}
+
+DEVICES = {
+    # name       generator  parameters (w per finger)
+    "pair":     (NLVT, dict(w=4,    l=0.15, nf=2,  **MOS)),
+    "diode":    (PFET, dict(w=6,    l=0.15, nf=1,  glc=0, **MOS)),
+    "cross":    (PFET, dict(w=8,    l=0.15, nf=1,  **MOS)),
+    "coarse":   (NFET, dict(w=2,    l=0.3,  nf=11, **MOS)),
+    "fine":     (NLVT, dict(w=12,   l=0.5,  nf=8,  **MOS)),
+    "follower": (NNVT, dict(w=1,    l=0.9,  nf=1,  **MOS)),
+    "source":   (PLVT, dict(w=10,   l=0.5,  nf=8,  **MOS)),
+    "sink":     (NLVT, dict(w=9.75, l=0.5,  nf=4,  **MOS)),
+    "switch3":  (NFET, dict(w=4,    l=0.15, nf=1,  set_x_to_guard=0.5, **MOS)),
+    "switch2":  (NFET, dict(w=2,    l=0.15, nf=1,  set_x_to_guard=0.5, glc=0, **MOS)),
+    "switch1":  (NFET, dict(w=1,    l=0.15, nf=1,  set_x_to_guard=0.5, glc=0, **MOS)),
+    "switch0":  (NFET, dict(w=0.5,  l=0.15, nf=1,  set_x_to_guard=0.5, glc=0, **MOS)),
+    "keeper":   (PFET, dict(w=0.42, l=2,    nf=1,  **MOS)),
+    "floor":    (RESP, dict(w=0.69, l=10.3, viagb=100)),
+    "floor2":   (RESP, dict(w=0.69, l=10.3, viagb=100, glc=0)),
+    "segment":  (RESP, dict(w=0.69, l=20.6)),
+    "sense":    (RESP, dict(w=0.69, l=7.75)),
+    "tailcap":  (MIM,  dict(w=22.4, l=22.4)),
+    "band3":    (MIM,  dict(w=1.96, l=23.18)),
+    "band2":    (MIM,  dict(w=1.96, l=11.59)),
+    "band1":    (MIM,  dict(w=1.96, l=5.80)),
+    "band0":    (MIM,  dict(w=1.96, l=2.90)),
+}
+
+
+def generate(folder):
+    """Draws every device with Magic's generators, one GDS file each."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for name, (kind, params) in DEVICES.items():
+        values = " ".join(f"{key} {value}" for key, value in params.items())
+        lines += [f"load {name}", "box 0 0 0 0",
+                  f"sky130::{kind}_draw [dict merge [sky130::{kind}_defaults] {{{values}}}]",
+                  f"gds write {name}.gds"]
+    lines.append("quit -noprompt")
+    (folder / "devices.tcl").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
+                          str(PDK / "libs.tech/magic/sky130A.magicrc"), "devices.tcl"],
+                         cwd=folder, capture_output=True, text=True)
+    (folder / "devices.log").write_text(run.stdout + run.stderr)
+    missing = [name for name in DEVICES if not (folder / f"{name}.gds").exists()]
+    if run.returncode or missing:
+        sys.exit(f"magic failed on {missing or 'its script'}, see {folder}/devices.log")
+
+
+class Device:
+    """A generated cell with its terminals, in the cell's own microns."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.name = name
+        self.cell = layout.cell(name)
+        self.kind = DEVICES[name][0]
+        self.ring = self.bbox("tap")
+        if self.kind in (RESP, MIM):
+            metal = self.boxes("met1")
+            self.ends = sorted((box for box in metal if box.height() > 1), key=lambda box: box.center().y)
+            self.plate = self.bbox("met3")
+            self.implant = self.bbox("rpm")
+            self.capm = self.bbox("capm")
+            top = self.boxes("met4")
+            self.top = [box for box in top if box.overlaps(self.capm)]
+            return
+        self.diff = self.bbox("diff")
+        metal = self.boxes("met1")
+        self.strips = sorted((box for box in metal if box.overlaps(self.diff)), key=lambda box: box.left)
+        self.lis = sorted((box for box in self.boxes("li") if box.overlaps(self.diff)
+                           and box.width() < 0.5), key=lambda box: box.left)
+        pads = [box for box in metal if box.bottom > self.diff.top]
+        self.strap = [box for box in metal if box.top < self.diff.bottom][0]
+        self.gate = self.join(pads, "met1")
+        if len(pads) > 1:
+            self.join_gates()
+
+    def boxes(self, layer):
+        index = self.layout.layer(*LAYER[layer])
+        region = db.Region(self.cell.begin_shapes_rec(index)).merged()
+        return [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()]
+
+    def bbox(self, layer):
+        index = self.layout.layer(*LAYER[layer])
+        return db.Region(self.cell.begin_shapes_rec(index)).bbox().to_dtype(self.layout.dbu)
+
+    def join(self, boxes, layer):
+        box = db.DBox()
+        for part in boxes:
+            box += part
+        return box
+
+    def join_gates(self):
+        # Neighbouring pads of 0.15 um fingers sit closer than the poly, li
+        # and npc spacings, so each layer of the pad row becomes one bar.
+        row = db.DBox(self.diff.left, self.diff.top, self.diff.right, self.ring.top - 0.17)
+        cuts = [box for box in self.boxes("licon") if box.inside(row)]
+        poly = self.join(cuts, "licon").enlarged(0.08, 0.08)
+        for layer, box in (("poly", poly),
+                           ("npc", self.join([b for b in self.boxes("npc") if b.overlaps(row)], "npc")),
+                           ("li", self.join([b for b in self.boxes("li") if b.inside(row)], "li")),
+                           ("met1", self.gate)):
+            self.cell.shapes(self.layout.layer(*LAYER[layer])).insert(box)
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+R0, R90, R180, MX = db.DTrans.R0, db.DTrans.R90, db.DTrans.R180, db.DTrans.M0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(x1, y1, x2, y2):
+    return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def square(x, y, size):
+    x, y = snap(x), snap(y)
+    return db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+class Top:
+    """The vco cell and the devices it places."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.cell = layout.create_cell("vco")
+        self.devices = {name: Device(layout, name) for name in DEVICES}
+
+
+class Frame:
+    """Draws in local coordinates that a transformation maps into the vco cell."""
+
+    def __init__(self, top, trans=db.DTrans()):
+        self.top = top
+        self.trans = trans
+
+    def moved(self, x, y, orientation=R0):
+        return Frame(self.top, self.trans * db.DTrans(orientation, db.DVector(x, y)))
+
+    def rect(self, layer, shape):
+        shape = shape.transformed(self.trans)
+        shape = db.DBox(snap(shape.left), snap(shape.bottom), snap(shape.right), snap(shape.top))
+        self.top.cell.shapes(self.top.layout.layer(*LAYER[layer])).insert(shape)
+
+    def wire(self, layer, x1, y1, x2, y2, width=0.3):
+        half = width / 2
+        self.rect(layer, box(x1, y1, x2, y2).enlarged(half, half))
+
+    def path(self, layer, points, width=0.3):
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.wire(layer, x1, y1, x2, y2, width)
+
+    def via1(self, x, y):
+        self.rect("via1", square(x, y, 0.15))
+        self.rect("met1", square(x, y, 0.32))
+        self.rect("met2", square(x, y, 0.32))
+
+    def via2(self, x, y):
+        self.rect("via2", square(x, y, 0.2))
+        self.rect("met2", square(x, y, 0.4))
+        self.rect("met3", square(x, y, 0.5))
+
+    def via3(self, x, y):
+        self.rect("via3", square(x, y, 0.2))
+        self.rect("met3", square(x, y, 0.5))
+        self.rect("met4", square(x, y, 0.5))
+
+    def stack(self, x, y, upto=3, start=1):
+        """Vias from metal start up to metal upto, one above the other."""
+        for level, via in ((1, self.via1), (2, self.via2), (3, self.via3)):
+            if start <= level < upto:
+                via(x, y)
+
+    def mcon(self, x, y):
+        self.rect("mcon", square(x, y, 0.17))
+        self.rect("li", square(x, y, 0.33))
+        self.rect("met1", square(x, y, 0.3))
+
+    def label(self, layer, text, x, y, size=0.4):
+        layout, cell = self.top.layout, self.top.cell
+        point = self.trans * db.DPoint(x, y)
+        for purpose in (LABEL, PIN):
+            cell.shapes(layout.layer(*purpose[layer])).insert(db.DText(text, db.DTrans(point.x, point.y)))
+        cell.shapes(layout.layer(*PIN[layer])).insert(square(point.x, point.y, size))
+
+    def place(self, name, x, y, orientation=R0):
+        """Places a device with the lower left of its ring (or plate) at x, y."""
+        device = self.top.devices[name]
+        outline = device.ring if not device.ring.empty() else device.plate
+        moved = outline.transformed(db.DTrans(orientation))
+        local = db.DTrans(orientation, db.DVector(snap(x - moved.left), snap(y - moved.bottom)))
+        self.top.cell.insert(db.DCellInstArray(device.cell.cell_index(), self.trans * local))
+        return Placed(self, device, local)
+
+
+class Placed:
+    """A placed device, its terminals given in the frame that placed it."""
+
+    def __init__(self, frame, device, trans):
+        self.frame = frame
+        self.device = device
+        self.trans = trans
+
+    def at(self, shape):
+        return shape.transformed(self.trans)
+
+    def point(self, x, y):
+        point = self.trans * db.DPoint(x, y)
+        return point.x, point.y
+
+    @property
+    def ring(self):
+        return self.at(self.device.ring)
+
+    def strip_x(self, index):
+        return self.at(self.device.strips[index]).center().x
+
+    def strip(self, index, y):
+        """Via on a source or drain strip at the frame's height y."""
+        x = self.strip_x(index)
+        self.frame.via1(x, y)
+        return x, y
+
+    def strip_h(self, index, x):
+        """Via on a strip that runs along x after a quarter turn."""
+        strip = self.at(self.device.strips[index])
+        self.frame.via1(x, strip.center().y)
+        return x, strip.center().y
+
+    def gate(self, fraction=0.5):
+        """Via on the gate bar, its pad grown away from the diffusion."""
+        bar = self.device.gate
+        x, y = self.point(bar.left + fraction * bar.width(), bar.bottom + 0.16)
+        self.frame.via1(x, y)
+        return x, y
+
+    def grounded(self, *indices):
+        """Joins source strips to the guard ring below them on local interconnect."""
+        ring = self.device.ring
+        for index in indices:
+            strip = self.device.lis[index]
+            self.frame.rect("li", self.at(box(strip.left, ring.bottom + 0.1, strip.right, strip.bottom + 0.1)))
+
+    def end(self, index):
+        """Centre of a resistor's end pad (0 bottom, 1 top before placing)."""
+        centre = self.device.ends[index].center()
+        return self.point(centre.x, centre.y)
+
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+# Each stage is drawn in its own frame, with the ring's axis at y = 0: the n
+# output above it, the p output below it as its mirror image, and the tail
+# on the axis under the tail capacitor. The n output's band bank lies to the
+# right of the stage and the p output's bank, turned half a turn, to its left.
+
+PITCH     = 36.2      # stage to stage
+A_X       = -1.3      # p output trunk, left of the tail capacitor
+FINE_X    = 1.2       # fine tail
+FLOOR_X   = 9.6       # floor resistor, two segments
+T_X       = 14.2      # tail trunk, under the pair's source
+COARSE_X  = 15.0      # coarse tail
+B_X       = 25.3      # n output trunk, right of the tail capacitor
+CAP_X     = 0.6       # tail capacitor plate
+CAP_TAP   = 24.05     # tail capacitor's bottom plate vias, beside its capm
+
+FINE_Y    = 8.1       # fine_g line
+VC_Y      = 8.7       # vc line
+VSS_Y     = 9.425     # ground rail
+ROW_Y     = 9.5       # pair and switch rings
+S_Y       = 11.0      # pair source vias
+D_Y       = 13.5      # output drain bar
+CROSS_Y   = 10.22     # p output to the cross-coupled load above the axis
+LOAD_TOP  = 19.1      # load and keeper rings
+VDD_Y     = 19.4      # supply rail
+NEXT_Y    = (20.3, 21.0)    # p output to the next stage, by stage
+BACK_Y    = 21.7      # last stage back to the first
+BITS_Y    = (22.4, 23.1, 23.8, 24.5)
+PLATE_Y   = 26.0      # band top plates
+TAIL_Y    = 12.85     # tail capacitor top plate via
+
+BANK_X    = 28.3      # first switch column
+COLUMN    = 1.73      # switch and keeper column pitch
+KEEPER_Y  = 15.5      # keeper rings
+JOG_Y     = 15.2      # band bit jog between the rows
+SWITCH_D  = 10.3      # switch drain vias
+CAP1_X    = 25.26     # band bit 3 plate
+CAP2_X    = 29.48     # band bits 2 to 0 plates, turned so their vias face bit 3
+CAP_Y     = 0.6
+PLATE_VIA = (28.35, 30.2)   # bottom plate vias, clear of each capm
+
+
+def stage(top, index):
+    """One differential stage: its loads, tail and band banks."""
+    frame = Frame(top).moved(index * PITCH, 0)
+    upper = loads(frame, 1)
+    lower = loads(frame.moved(0, 0, MX), -1)
+    tail(frame)
+    bank(frame)
+    bank(frame.moved(A_X + B_X, 0, R180))
+
+    # p output to the load above the axis, n output to the load below it
+    frame.wire("met2", A_X, -D_Y, A_X, CROSS_Y)
+    frame.via1(A_X, CROSS_Y)
+    frame.wire("met1", A_X, CROSS_Y, upper[0].ring.center().x, CROSS_Y)
+    frame.wire("met2", B_X, D_Y, B_X, -VC_Y)
+    frame.via1(B_X, -VC_Y)
+    x, y = lower[0].gate()
+    y = -y
+    frame.wire("met1", B_X, -VC_Y, x, -VC_Y)
+    frame.via1(x, -VC_Y)
+    frame.wire("met2", x, -VC_Y, x, y)
+    return frame
+
+
+def loads(frame, side):
+    """Pair, diode and cross-coupled loads of one output, above the axis."""
+    cross = frame.place("cross", FINE_X, LOAD_TOP - 9.48, MX)
+    diode = frame.place("diode", cross.ring.right - 0.17, LOAD_TOP - 7.48, MX)
+    pair = frame.place("pair", T_X - 1.135, ROW_Y)
+    cross.grounded(1)
+    diode.grounded(1)
+
+    # drain bar, to the trunk of this output
+    end = B_X if side > 0 else A_X
+    frame.wire("met2", min(end, cross.strip_x(0)), D_Y, max(end, pair.strip_x(2)), D_Y)
+    for device, strips in ((cross, (0,)), (diode, (0,)), (pair, (0, 2))):
+        for strip in strips:
+            device.strip(strip, D_Y)
+    gate = diode.gate()
+    frame.rect("met2", box(diode.strip_x(0) - 0.16, gate[1] - 0.16, gate[0] + 0.16, D_Y + 0.16))
+
+    # pair source and gate
+    pair.strip(1, S_Y)
+    pair.gate()
+
+    # tail capacitor's bottom plate on the ground rail
+    frame.stack(CAP_TAP, VSS_Y)
+    return cross, diode, pair
+
+
+def tail(frame):
+    """Fine and coarse tails, floor resistor and tail capacitor on the axis."""
+    fine = frame.place("fine", FINE_X, -6.715)
+    floor = [frame.place("floor", FLOOR_X, -7.88), frame.place("floor2", FLOOR_X + 1.82, -7.88)]
+    coarse = frame.place("coarse", COARSE_X, -1.715)
+    frame.place("tailcap", CAP_X, -11.4)
+    implant(frame, floor)
+
+    # tail trunk and the capacitor's top plate at both ends
+    frame.wire("met2", T_X, -TAIL_Y, T_X, TAIL_Y)
+    for y in (-TAIL_Y, TAIL_Y):
+        frame.stack(T_X, y, 4, 2)
+        frame.wire("met4", T_X, y, T_X, 0, 0.5)
+
+    # fine tail: drains to the trunk, sources to the ring, gate to fine_g
+    fine.grounded(1, 3, 5, 7)
+    for strip in (0, 2, 4, 6, 8):
+        fine.strip(strip, 3.0)
+    frame.wire("met2", fine.strip_x(0), 3.0, T_X, 3.0)
+    frame.wire("met1", 5.0, 6.1, 5.0, FINE_Y)
+    for x in (3.0, 5.0, 7.5):
+        ground(frame, x, -6.63, -VSS_Y)
+
+    # coarse tail: gate to vc over the fine_g line
+    coarse.grounded(*range(1, 12, 2))
+    for strip in range(0, 12, 2):
+        coarse.strip(strip, 0.35)
+    frame.wire("met2", T_X, 0.35, coarse.strip_x(10), 0.35)
+    x, y = coarse.gate()
+    frame.wire("met2", x, y, x, VC_Y)
+    frame.via1(x, VC_Y)
+    for x in (16.5, 21.0):
+        ground(frame, x, -1.63, -VSS_Y)
+
+    # floor resistor: ground, the segments' lower ends, tail
+    x, y = floor[0].end(1)
+    ground(frame, x, y, VSS_Y)
+    (x1, y1), (x2, y2) = floor[0].end(0), floor[1].end(0)
+    frame.wire("met1", x1, y1, x2, y2)
+    x, y = floor[1].end(1)
+    frame.via1(x, y)
+    frame.wire("met2", x, y, T_X, y)
+    ground(frame, 11.5, -7.8, -VSS_Y)
+
+
+def ground(frame, x, y, rail):
+    """A first-metal ground strap taken to a ground rail on the second metal."""
+    frame.via1(x, y)
+    frame.wire("met2", x, y, x, rail)
+    frame.via1(x, rail)
+
+
+def implant(frame, segments):
+    """Fills the resistor implant between neighbouring segments."""
+    for left, right in zip(segments, segments[1:]):
+        a = left.at(left.device.implant)
+        b = right.at(right.device.implant)
+        frame.rect("rpm", box(a.right, min(a.bottom, b.bottom), b.left, max(a.top, b.top)))
+
+
+def bank(frame):
+    """Band bank of one output: switches, keepers, capacitors, top plates."""
+    for column, bit in enumerate("3210"):
+        x = BANK_X + column * COLUMN
+        switch = frame.place("switch" + bit, x - 0.95, ROW_Y)
+        keeper = frame.place("keeper", x - 0.95, KEEPER_Y, R90)
+        switch.grounded(1)
+        keeper.grounded(1)
+
+        # band bit: keeper gate, then the switch gate
+        track = BITS_Y[column]
+        gate = keeper.gate()
+        frame.wire("met2", gate[0], track, gate[0], JOG_Y)
+        frame.via1(gate[0], track)
+        xs, ys = switch.gate()
+        frame.path("met2", [(gate[0], JOG_Y), (xs, JOG_Y), (xs, ys)])
+
+        # bottom plate node: keeper drain, switch drain, then the plate's via
+        xk, yk = keeper.strip_h(0, x + 0.18)
+        line = x + 0.47
+        xd = switch.strip_x(0)
+        frame.path("met2", [(xk, yk), (line, yk), (line, SWITCH_D), (xd, SWITCH_D)])
+        switch.strip(0, SWITCH_D)
+        if bit == "3":
+            frame.path("met2", [(xd, SWITCH_D), (xd, 9.0), (PLATE_VIA[0], 9.0)])
+            frame.via2(PLATE_VIA[0], 9.0)
+        elif bit == "2":
+            frame.via2(line, 15.75)
+        else:
+            y = 7.0 if bit == "1" else 2.2
+            frame.path("met2", [(xd, SWITCH_D), (xd, y), (PLATE_VIA[1], y)])
+            frame.via2(PLATE_VIA[1], y)
+
+    # capacitors: bit 3 alone, bits 0 to 2 stacked
+    caps = [frame.place("band3", CAP1_X, CAP_Y)]
+    y = CAP_Y
+    for bit in "012":
+        caps.append(frame.place("band" + bit, CAP2_X, y, db.DTrans.M90))
+        y = caps[-1].at(caps[-1].device.plate).top + 1.2
+
+    # top plates to the output trunk
+    spine = CAP2_X + 3.82 + 0.55
+    frame.wire("met4", spine, CAP_Y + 1, spine, PLATE_Y, 0.5)
+    for cap in caps[1:]:
+        plate = cap.at(cap.device.top[0])
+        frame.wire("met4", plate.center().x, plate.center().y, spine, plate.center().y, 0.5)
+    plate = caps[0].at(caps[0].device.top[0])
+    frame.wire("met4", plate.center().x, plate.top - 1, plate.center().x, PLATE_Y, 0.5)
+    frame.wire("met4", B_X, PLATE_Y, spine, PLATE_Y, 0.5)
+    frame.wire("met2", B_X, D_Y, B_X, PLATE_Y)
+    frame.stack(B_X, PLATE_Y, 4, 2)
+
+
+def links(top):
+    """Stage outputs to the next stage's pair, and the last back to the first."""
+    frame = Frame(top)
+    for index in range(3):
+        a, b = index * PITCH + A_X, index * PITCH + B_X
+        if index < 2:
+            pair = (index + 1) * PITCH + T_X
+            frame.wire("met2", a, CROSS_Y, a, NEXT_Y[index])
+            frame.wire("met2", b, -VC_Y, b, -NEXT_Y[0])
+            ends = ((a, NEXT_Y[index], pair), (b, -NEXT_Y[0], pair))
+        else:
+            ends = ((b, BACK_Y, T_X), (a, -BACK_Y, T_X))
+        for x, y, pair in ends:
+            frame.via1(x, y)
+            frame.wire("met1", x, y, pair, y)
+            frame.via1(pair, y)
+            side = 1 if y > 0 else -1
+            frame.wire("met2", pair, y, pair, side * 14.38)
+
+
+def rails(top, left, right):
+    """Supplies, fine_g and vc along the stages, band bits at the top and bottom."""
+    frame = Frame(top)
+    frame.wire("met1", left, VDD_Y, right + 1.5, VDD_Y, 1.1)
+    frame.wire("met1", -9.6, -VDD_Y, right + 1.5, -VDD_Y, 1.1)
+    frame.wire("met1", left - 4.5, VSS_Y, right + 2.2, VSS_Y, 0.85)
+    frame.wire("met1", -30.0, -VSS_Y, right + 2.2, -VSS_Y, 0.85)
+    frame.wire("met1", left, FINE_Y, 2 * PITCH + 5.0, FINE_Y)
+    frame.wire("met1", left - 0.6, VC_Y, 2 * PITCH + COARSE_X + 4.0, VC_Y)
+    frame.label("met1", "vc", left - 0.4, VC_Y)
+
+    # supply straps at the right edge
+    for x, y, width in ((right + 0.6, VDD_Y, 0.6), (right + 1.7, VSS_Y, 0.6)):
+        frame.wire("met2", x, -y, x, y, width)
+        for side in (1, -1):
+            frame.via1(x, side * y)
+        frame.label("met2", "vdd" if y == VDD_Y else "vss", x, 0)
+
+    # band bits, joined at the right edge where their ports are
+    for column, y in enumerate(BITS_Y):
+        x = right + 2.8 + 0.7 * column
+        frame.wire("met1", A_X + B_X - BANK_X - 3 * COLUMN - 1, -y, x, -y)
+        frame.wire("met1", BANK_X - 1, y, x, y)
+        frame.wire("met2", x, -y, x, y)
+        for side in (1, -1):
+            frame.via1(x, side * y)
+        frame.label("met2", "band" + "3210"[column], x, 0)
+
+    # outputs, from the last stage's trunks
+    for name, x, y in (("outn", 2 * PITCH + B_X, BACK_Y), ("outp", 2 * PITCH + A_X, -BACK_Y)):
+        frame.wire("met1", x, y, right + 6.0, y)
+        frame.label("met1", name, right + 5.6, y)
+
+
+def vtoi(top, x0):
+    """Fine V-to-I converter: follower, sense resistor, copies and the diode."""
+    frame = Frame(top).moved(x0, 0)
+    chain = [frame.place("segment", -38.0 + 1.82 * k, -13.03) for k in range(10)]
+    source = frame.place("source", -18.8, LOAD_TOP - 11.48, MX)
+    copy = frame.place("source", source.ring.right - 0.17, LOAD_TOP - 11.48, MX)
+    sink = frame.place("sink", copy.ring.right + 0.8, ROW_Y)
+    sense = [frame.place("sense", -18.8 + 1.82 * k, -6.0) for k in range(4)]
+    follower = frame.place("follower", -10.6, 1.0)
+    implant(frame, chain)
+    implant(frame, sense)
+
+    # bias resistor: vdd at the first segment's top, vi_gate at the last's
+    for k in range(9):
+        end = 0 if k % 2 == 0 else 1
+        (x1, y1), (x2, y2) = chain[k].end(end), chain[k + 1].end(end)
+        frame.wire("met1", x1, y1, x2, y2)
+    x, y = chain[0].end(1)
+    frame.wire("met1", x, y, x, VDD_Y)
+    frame.wire("met1", x - 0.3, VDD_Y, copy.ring.right, VDD_Y, 1.1)
+    frame.via1(copy.ring.right - 0.5, VDD_Y)
+    frame.wire("met2", copy.ring.right - 0.5, VDD_Y, 2.6, VDD_Y, 0.6)
+    frame.via1(2.6, VDD_Y)
+    frame.label("met1", "vdd", x, VDD_Y)
+
+    # copies: sources to vdd, gates joined on vi_gate, drains on two bars
+    for device in (source, copy):
+        device.grounded(1, 3, 5, 7)
+    bar = source.at(source.device.gate)
+    gate = copy.at(copy.device.gate)
+    frame.wire("met1", bar.left, bar.center().y, gate.right, bar.center().y, 0.23)
+    x, y = chain[9].end(1)
+    frame.path("met1", [(x, y), (x, bar.center().y), (bar.left, bar.center().y)])
+    for strip in range(0, 9, 2):
+        source.strip(strip, 11.0)
+        copy.strip(strip, 15.0)
+    frame.wire("met2", source.strip_x(0), 11.0, source.strip_x(8), 11.0)
+
+    # diode: drain bar shared with the copy, gate bridged to the drain strips
+    sink.grounded(1, 3)
+    for strip in (0, 2, 4):
+        sink.strip(strip, 15.0)
+        x = sink.strip_x(strip)
+        frame.rect("met1", box(x - 0.115, sink.at(sink.device.diff).top - 0.1, x + 0.115,
+                               sink.at(sink.device.gate).center().y))
+    frame.wire("met2", copy.strip_x(0), 15.0, 2.0, 15.0)
+    frame.wire("met2", 2.0, 15.0, 2.0, FINE_Y)
+    frame.via1(2.0, FINE_Y)
+
+    # sense resistor: vss at the first segment's top, vi_src at the last's
+    for k in range(3):
+        end = 0 if k % 2 == 0 else 1
+        (x1, y1), (x2, y2) = sense[k].end(end), sense[k + 1].end(end)
+        frame.wire("met1", x1, y1, x2, y2)
+    x, y = sense[0].end(1)
+    ground(frame, x, y, -VSS_Y)
+    xs, ys = sense[3].end(1)
+    frame.via1(xs, ys)
+    frame.wire("met2", xs, ys, xs, 11.0)
+
+    # follower: drain on vi_gate, source on vi_src, gate is vctrl
+    xd, xf = follower.strip_x(0), follower.strip_x(1)
+    frame.via1(xd, 2.6)
+    frame.wire("met2", xd, 2.6, xd, bar.center().y)
+    frame.via1(xd, bar.center().y)
+    frame.via1(xf, 2.0)
+    frame.path("met2", [(xf, 2.0), (xf, 1.5), (xs, 1.5), (xs, ys)])
+    xg, yg = follower.gate()
+    frame.label("met1", "vctrl", xg, yg)
+    frame.mcon(chain[9].ring.right - 0.085, -VSS_Y)
+    return frame
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    cells = OUT / "devices"
+    generate(cells)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for name in DEVICES:
+        layout.read(str(cells / f"{name}.gds"))
+    top = Top(layout)
+    for index in range(3):
+        stage(top, index)
+    links(top)
+    rails(top, -9.0, 2 * PITCH + 35.0)
+    vtoi(top, -11.0)
+    layout.write(str(OUT / "vco.gds"))
+
+
+if __name__ == "__main__":
+    main()
