@@ -3,13 +3,15 @@
 # ============================================================================
 
 CONFIG  := signoff/cuplin.toml
+DRAWN   := signoff/vco.toml
 CORNER  ?= tt
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
 BLOCKS  := bias pfd cp lf vco buf presc div clkgen dly scsw ota vcwin duty
 
-.PHONY: loop loop-full linear model logic crossings layout requirements test unit signoff benches lock \
+.PHONY: loop loop-full linear model logic crossings layout layout-plot extract requirements test unit signoff \
+        benches lock \
         $(addprefix bench-,$(BLOCKS))
 
 # ----------------------------------------------------------------------------
@@ -48,6 +50,12 @@ crossings:
 layout:
 	$(PYTHON) layout/vco.py
 
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/layout/vco.gds doc/vco_layout.png
+
+extract: layout
+	$(SIGNOFF) extract $(DRAWN) vco
+
 # ----------------------------------------------------------------------------
 # Block benches
 # ----------------------------------------------------------------------------
@@ -65,12 +73,14 @@ requirements:
 unit: requirements
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(DRAWN)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-test: unit
+test: unit layout
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(SIGNOFF) run $(DRAWN) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -9,7 +9,8 @@ Each note gives the symptom, its cause and the fix. All were met on the schemati
 the typical corner unless the note names another corner. The figures in sections 1 to 6
 come from each block's own bench (``make bench-BLOCK``, decks in ``benches/``) on the
 version of the block then current; those in section 7 name the loop bench runs that made
-them.
+them. Notes 1.9 to 1.13 were met on the drawn oscillator, in its extraction and in the
+DRC and LVS checks of its analog configuration.
 
 1. Oscillator
 -------------
@@ -89,6 +90,38 @@ them.
    ss and 1.84 to 1.87 MHz at ff, and the drift cases at the high window threshold at ff
    to 1.499 MHz, just under their row (commits d921cf3 and a76c1fc, whose netlists are
    those of 273a1e2). R2 was then raised to hold the bandwidth (note 4.11).
+
+1.9 Bent resistors extracted short
+   Drawn as the kit generator's serpentine, the 206 um bias resistor extracted as
+   205.31 um and the 31 um sense resistor as 31.99 um, because the extractor counts the
+   bends (Magic extraction of the generator's cells alone). Both are drawn as straight
+   segments of equal length in series, ten of 20.6 um and four of 7.75 um, and the
+   schematic is written in the same segments.
+
+1.10 Resistor implant too close between segments
+   Segments that share a guard ring sit 1.82 um apart, which leaves their rpm implants
+   0.55 um apart against the 0.84 um of rpm.2 (the kit's KLayout deck on the first drawn
+   layout). The implant is filled between neighbouring segments, and between the two
+   rows of the bias resistor.
+
+1.11 Ground vias under the tail capacitor
+   The first drawn layout took the tail capacitor's bottom plate down to the ground
+   rails through via2 under its capm, and Magic's full rules keep every via2 0.1 um clear
+   of capm (capm.8). The plate is now taken down only in its contact strip beside the
+   capm, both output trunks run outside the plate, and the tails reach the ground rails
+   on second metal.
+
+1.12 Band capacitors too close to the tail capacitor
+   Magic's full rules keep 1.34 um between a capm and any unrelated third metal
+   (capm.11), where the kit's KLayout deck asks for 0.5 um, and plates wider than 3 um
+   need 0.4 um of third-metal spacing (m3.3cd). The band capacitors were moved away from
+   the tail capacitor, their bottom plates are taken down in their contact strips, and
+   the stage pitch rose to 36.2 um.
+
+1.13 p outputs shorted on one track
+   Each p output runs to the next stage's pair on a first-metal track above the loads.
+   The links from stages 1 and 2 overlapped by 15.5 um on the same track, and LVS found
+   s1p shorted to s2p. The two links now use separate tracks.
 
 2. Prescaler and divider
 ------------------------

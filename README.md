@@ -157,6 +157,12 @@ All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
 `make benches`).
 
+`make layout` draws the oscillator (`layout/vco.py`) into `build/layout/vco.gds`, from
+devices made by Magic's sky130 generators, and `make test` signs it off in
+`signoff/vco.toml` (DRC, LVS, extraction and its planted fault). `make extract` writes the
+extracted netlist to `build/extracted/vco.spice`, and `make layout-plot` redraws
+`doc/vco_layout.png`.
+
 The benches' measuring code in ngspice's control language is kept in `benches/measure/`
 and is run on signals with known answers by `tests/test_deck_measures.py`.
 `make model` runs the logic bench and the model bench (parameters measured at the corner,
@@ -182,6 +188,8 @@ The project needs these tools on the machine:
 | Icarus Verilog 13 | the model, the logic bench and the reset test |
 | Verilator 5 | lint of the logic |
 | Yosys with `read_slang` | synthesis check of the logic (no latch, no unknown cell) |
+| Magic 8.3 | the oscillator's device cells, and the DRC, LVS and extraction that `signoff` runs |
+| KLayout Python module | placing and wiring the oscillator, and its picture |
 | SKY130 PDK under `PDK_ROOT` | device models (`sky130A`) |
 | Python 3 with NumPy and pytest | measurement code and tests |
 
