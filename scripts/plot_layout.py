@@ -12,7 +12,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-HIDDEN = {(235, 4), (81, 4), (81, 14)}   # boundary and marker layers
+HIDDEN = {(235, 4)}   # cell boundaries
 
 
 def main():
