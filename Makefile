@@ -80,7 +80,11 @@ signoff: layout
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
+# The drawn oscillator's run is short and goes beside the loop's.
 test: unit layout
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
-	$(SIGNOFF) run $(DRAWN) || status=$$?; \
+	@status=0; \
+	$(SIGNOFF) run $(DRAWN) > build/signoff-vco.log 2>&1 & drawn=$$!; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	wait $$drawn || status=$$?; \
+	cat build/signoff-vco.log; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
