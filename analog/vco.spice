@@ -23,40 +23,40 @@
 * Each floor resistor is written as the two straight segments that are drawn.
 
 * stage 1
-XMI1P     s1n      outn   t1   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58       $ lvt leaves headroom for the tails
-XMI1N     s1p      outp   t1   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
-XMD1P     s1p      s1p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMD1N     s1n      s1n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMX1P     s1p      s1n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58       $ 4/3 of the diode for a steep tuning curve
-XMX1N     s1n      s1p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMC1      t1       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48      $ 2x Lmin for flicker
-XMF1      t1       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64     $ 2.5 x the converter diode, wide to stay saturated on the low tail node
+XMI1P     s1n      outn   t1   vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=2  ad=3.48   as=3.48   pd=12.58  ps=12.58      $ lvt leaves headroom for the tails, 1.5 x for the extracted wire load
+XMI1N     s1p      outp   t1   vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=2  ad=3.48   as=3.48   pd=12.58  ps=12.58
+XMD1P     s1p      s1p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.15  nf=2  ad=3.48   as=3.48   pd=12.58  ps=12.58      $ doubled with the tails to hold the low level
+XMD1N     s1n      s1n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.15  nf=2  ad=3.48   as=3.48   pd=12.58  ps=12.58
+XMX1P     s1p      s1n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2  ad=4.64   as=4.64   pd=16.58  ps=16.58      $ 4/3 of the diode for a steep tuning curve
+XMX1N     s1n      s1p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2  ad=4.64   as=4.64   pd=16.58  ps=16.58
+XMC1      t1       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=44    l=0.3   nf=4  ad=12.76  as=12.76  pd=45.16  ps=45.16      $ 2x Lmin for flicker, width doubled for the extracted wire load
+XMF1      t1       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=192   l=0.5   nf=16 ad=55.68  as=55.68  pd=393.28 ps=393.28     $ 4.9 x the converter diode, wide to stay saturated on the low tail node
 XCT1      t1       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4                                                   $ 1 pF holds the tail node, so the fine tails stay saturated
 XRT1A     t1       t1_mid vss       sky130_fd_pr__res_high_po  w=0.69  l=10.3                                                     $ 10 kohm, floor current that drains the tail cap
 XRT1B     t1_mid   vss    vss       sky130_fd_pr__res_high_po  w=0.69  l=10.3
 
 * stage 2
-XMI2P     s2n      s1p    t2   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
-XMI2N     s2p      s1n    t2   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
-XMD2P     s2p      s2p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMD2N     s2n      s2n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMX2P     s2p      s2n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMX2N     s2n      s2p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMC2      t2       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48
-XMF2      t2       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64
+XMI2P     s2n      s1p    t2   vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=2  ad=3.48   as=3.48   pd=12.58  ps=12.58
+XMI2N     s2p      s1n    t2   vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=2  ad=3.48   as=3.48   pd=12.58  ps=12.58
+XMD2P     s2p      s2p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.15  nf=2  ad=3.48   as=3.48   pd=12.58  ps=12.58
+XMD2N     s2n      s2n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.15  nf=2  ad=3.48   as=3.48   pd=12.58  ps=12.58
+XMX2P     s2p      s2n    vdd  vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2  ad=4.64   as=4.64   pd=16.58  ps=16.58
+XMX2N     s2n      s2p    vdd  vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2  ad=4.64   as=4.64   pd=16.58  ps=16.58
+XMC2      t2       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=44    l=0.3   nf=4  ad=12.76  as=12.76  pd=45.16  ps=45.16
+XMF2      t2       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=192   l=0.5   nf=16 ad=55.68  as=55.68  pd=393.28 ps=393.28
 XCT2      t2       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
 XRT2A     t2       t2_mid vss       sky130_fd_pr__res_high_po  w=0.69  l=10.3
 XRT2B     t2_mid   vss    vss       sky130_fd_pr__res_high_po  w=0.69  l=10.3
 
 * stage 3
-XMI3P     outn     s2p    t3   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
-XMI3N     outp     s2n    t3   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
-XMD3P     outp     outp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMD3N     outn     outn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMX3P     outp     outn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMX3N     outn     outp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMC3      t3       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=22    l=0.3   nf=11 ad=6.38   as=6.38   pd=27.48  ps=27.48
-XMF3      t3       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=96    l=0.5   nf=8  ad=27.84  as=27.84  pd=196.64 ps=196.64
+XMI3P     outn     s2p    t3   vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=2  ad=3.48   as=3.48   pd=12.58  ps=12.58
+XMI3N     outp     s2n    t3   vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=2  ad=3.48   as=3.48   pd=12.58  ps=12.58
+XMD3P     outp     outp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.15  nf=2  ad=3.48   as=3.48   pd=12.58  ps=12.58
+XMD3N     outn     outn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.15  nf=2  ad=3.48   as=3.48   pd=12.58  ps=12.58
+XMX3P     outp     outn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2  ad=4.64   as=4.64   pd=16.58  ps=16.58
+XMX3N     outn     outp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2  ad=4.64   as=4.64   pd=16.58  ps=16.58
+XMC3      t3       vc     vss  vss  sky130_fd_pr__nfet_01v8     w=44    l=0.3   nf=4  ad=12.76  as=12.76  pd=45.16  ps=45.16
+XMF3      t3       fine_g vss  vss  sky130_fd_pr__nfet_01v8_lvt w=192   l=0.5   nf=16 ad=55.68  as=55.68  pd=393.28 ps=393.28
 XCT3      t3       vss              sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4
 XRT3A     t3       t3_mid vss       sky130_fd_pr__res_high_po  w=0.69  l=10.3
 XRT3B     t3_mid   vss    vss       sky130_fd_pr__res_high_po  w=0.69  l=10.3
@@ -103,87 +103,87 @@ XMVD      fine_g   fine_g   vss   vss sky130_fd_pr__nfet_01v8_lvt w=39    l=0.5 
 * frequency by 0.2% after every band change.
 
 * s1p
-XCS1P3    s1p      s1p_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=23.18
-XCS1P2    s1p      s1p_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=11.59
-XCS1P1    s1p      s1p_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=5.80
-XCS1P0    s1p      s1p_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.90                                                    $ about 14 fF unit, sized so ff still has a band for 800 MHz near V_ref
-XMSS1P3   s1p_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58       $ Ron*C near 20 ps
+XCS1P3    s1p      s1p_b3           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=23.18
+XCS1P2    s1p      s1p_b2           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=11.59
+XCS1P1    s1p      s1p_b1           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=5.80
+XCS1P0    s1p      s1p_b0           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=2.90                                                    $ about 23 fF unit, sized so ff still has a band for 800 MHz near V_ref
+XMSS1P3   s1p_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58       $ Ron*C near 20 ps
 XMKS1P3   s1p_b3   band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSS1P2   s1p_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSS1P2   s1p_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKS1P2   s1p_b2   band2  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSS1P1   s1p_b1   band1  vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSS1P1   s1p_b1   band1  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMKS1P1   s1p_b1   band1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSS1P0   s1p_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSS1P0   s1p_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMKS1P0   s1p_b0   band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * s1n
-XCS1N3    s1n      s1n_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=23.18
-XCS1N2    s1n      s1n_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=11.59
-XCS1N1    s1n      s1n_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=5.80
-XCS1N0    s1n      s1n_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.90
-XMSS1N3   s1n_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCS1N3    s1n      s1n_b3           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=23.18
+XCS1N2    s1n      s1n_b2           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=11.59
+XCS1N1    s1n      s1n_b1           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=5.80
+XCS1N0    s1n      s1n_b0           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=2.90
+XMSS1N3   s1n_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
 XMKS1N3   s1n_b3   band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSS1N2   s1n_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSS1N2   s1n_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKS1N2   s1n_b2   band2  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSS1N1   s1n_b1   band1  vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSS1N1   s1n_b1   band1  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMKS1N1   s1n_b1   band1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSS1N0   s1n_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSS1N0   s1n_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMKS1N0   s1n_b0   band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * s2p
-XCS2P3    s2p      s2p_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=23.18
-XCS2P2    s2p      s2p_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=11.59
-XCS2P1    s2p      s2p_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=5.80
-XCS2P0    s2p      s2p_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.90
-XMSS2P3   s2p_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCS2P3    s2p      s2p_b3           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=23.18
+XCS2P2    s2p      s2p_b2           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=11.59
+XCS2P1    s2p      s2p_b1           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=5.80
+XCS2P0    s2p      s2p_b0           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=2.90
+XMSS2P3   s2p_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
 XMKS2P3   s2p_b3   band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSS2P2   s2p_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSS2P2   s2p_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKS2P2   s2p_b2   band2  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSS2P1   s2p_b1   band1  vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSS2P1   s2p_b1   band1  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMKS2P1   s2p_b1   band1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSS2P0   s2p_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSS2P0   s2p_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMKS2P0   s2p_b0   band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * s2n
-XCS2N3    s2n      s2n_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=23.18
-XCS2N2    s2n      s2n_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=11.59
-XCS2N1    s2n      s2n_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=5.80
-XCS2N0    s2n      s2n_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.90
-XMSS2N3   s2n_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCS2N3    s2n      s2n_b3           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=23.18
+XCS2N2    s2n      s2n_b2           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=11.59
+XCS2N1    s2n      s2n_b1           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=5.80
+XCS2N0    s2n      s2n_b0           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=2.90
+XMSS2N3   s2n_b3   band3  vss  vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
 XMKS2N3   s2n_b3   band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSS2N2   s2n_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSS2N2   s2n_b2   band2  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKS2N2   s2n_b2   band2  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSS2N1   s2n_b1   band1  vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSS2N1   s2n_b1   band1  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMKS2N1   s2n_b1   band1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSS2N0   s2n_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSS2N0   s2n_b0   band0  vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMKS2N0   s2n_b0   band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * outp
-XCOUTP3   outp     outp_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=23.18
-XCOUTP2   outp     outp_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=11.59
-XCOUTP1   outp     outp_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=5.80
-XCOUTP0   outp     outp_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.90
-XMSOUTP3  outp_b3  band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCOUTP3   outp     outp_b3           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=23.18
+XCOUTP2   outp     outp_b2           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=11.59
+XCOUTP1   outp     outp_b1           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=5.80
+XCOUTP0   outp     outp_b0           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=2.90
+XMSOUTP3  outp_b3  band3  vss  vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
 XMKOUTP3  outp_b3  band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSOUTP2  outp_b2  band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSOUTP2  outp_b2  band2  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKOUTP2  outp_b2  band2  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSOUTP1  outp_b1  band1  vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSOUTP1  outp_b1  band1  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMKOUTP1  outp_b1  band1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSOUTP0  outp_b0  band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSOUTP0  outp_b0  band0  vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMKOUTP0  outp_b0  band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * outn
-XCOUTN3   outn     outn_b3           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=23.18
-XCOUTN2   outn     outn_b2           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=11.59
-XCOUTN1   outn     outn_b1           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=5.80
-XCOUTN0   outn     outn_b0           sky130_fd_pr__cap_mim_m3_1  w=1.96  l=2.90
-XMSOUTN3  outn_b3  band3  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCOUTN3   outn     outn_b3           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=23.18
+XCOUTN2   outn     outn_b2           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=11.59
+XCOUTN1   outn     outn_b1           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=5.80
+XCOUTN0   outn     outn_b0           sky130_fd_pr__cap_mim_m3_1  w=3.92  l=2.90
+XMSOUTN3  outn_b3  band3  vss  vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15  nf=2  ad=2.32   as=2.32   pd=8.58   ps=8.58
 XMKOUTN3  outn_b3  band3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSOUTN2  outn_b2  band2  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSOUTN2  outn_b2  band2  vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKOUTN2  outn_b2  band2  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSOUTN1  outn_b1  band1  vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSOUTN1  outn_b1  band1  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMKOUTN1  outn_b1  band1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
-XMSOUTN0  outn_b0  band0  vss  vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15        ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSOUTN0  outn_b0  band0  vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMKOUTN0  outn_b0  band0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=2           ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 .ends vco

@@ -41,32 +41,32 @@ MIM  = "sky130_fd_pr__cap_mim_m3_1"
 MOS = {"botc": 0, "min_allc": 0, "viagb": 100}
 
 # Devices whose guard rings share a side leave out one side's contacts
-# (glc 0) where their heights differ. The switches' rings are widened to the
-# keepers' column pitch.
+# (glc 0) where their heights differ. The single-finger switches' rings are
+# widened to the keepers' column pitch.
 DEVICES = {
     # name        generator  parameters, w per finger
-    "pair":      (NLVT, dict(w=4,    l=0.15, nf=2,  **MOS)),
-    "diode":     (PFET, dict(w=6,    l=0.15, nf=1,  glc=0, **MOS)),
-    "cross":     (PFET, dict(w=8,    l=0.15, nf=1,  **MOS)),
-    "coarse":    (NFET, dict(w=2,    l=0.3,  nf=11, **MOS)),
-    "fine":      (NLVT, dict(w=12,   l=0.5,  nf=8,  **MOS)),
+    "pair":      (NLVT, dict(w=6,    l=0.15, nf=2,  **MOS)),
+    "diode":     (PFET, dict(w=6,    l=0.15, nf=2,  glc=0, **MOS)),
+    "cross":     (PFET, dict(w=8,    l=0.15, nf=2,  **MOS)),
+    "coarse":    (NFET, dict(w=11,   l=0.3,  nf=4,  **MOS)),
+    "fine":      (NLVT, dict(w=12,   l=0.5,  nf=16, **MOS)),
     "follower":  (NNVT, dict(w=1,    l=0.9,  nf=1,  **MOS)),
     "source":    (PLVT, dict(w=10,   l=0.5,  nf=8,  **MOS)),
     "sink":      (NLVT, dict(w=9.75, l=0.5,  nf=4,  **MOS)),
-    "switch3":   (NFET, dict(w=4,    l=0.15, nf=1,  set_x_to_guard=0.5, **MOS)),
-    "switch2":   (NFET, dict(w=2,    l=0.15, nf=1,  set_x_to_guard=0.5, glc=0, **MOS)),
-    "switch1":   (NFET, dict(w=1,    l=0.15, nf=1,  set_x_to_guard=0.5, glc=0, **MOS)),
-    "switch0":   (NFET, dict(w=0.5,  l=0.15, nf=1,  set_x_to_guard=0.5, glc=0, **MOS)),
+    "switch3":   (NFET, dict(w=4,    l=0.15, nf=2,  **MOS)),
+    "switch2":   (NFET, dict(w=4,    l=0.15, nf=1,  set_x_to_guard=0.5, glc=0, **MOS)),
+    "switch1":   (NFET, dict(w=2,    l=0.15, nf=1,  set_x_to_guard=0.5, glc=0, **MOS)),
+    "switch0":   (NFET, dict(w=1,    l=0.15, nf=1,  set_x_to_guard=0.5, glc=0, **MOS)),
     "keeper":    (PFET, dict(w=0.42, l=2,    nf=1,  **MOS)),
     "floor":     (RESP, dict(w=0.69, l=10.3, viagb=100)),
     "floor2":    (RESP, dict(w=0.69, l=10.3, viagb=100, glc=0)),
     "segment":   (RESP, dict(w=0.69, l=20.6)),
     "sense":     (RESP, dict(w=0.69, l=7.75)),
     "tailcap":   (MIM,  dict(w=22.4, l=22.4)),
-    "band3":     (MIM,  dict(w=1.96, l=23.18)),
-    "band2":     (MIM,  dict(w=1.96, l=11.59)),
-    "band1":     (MIM,  dict(w=1.96, l=5.80)),
-    "band0":     (MIM,  dict(w=1.96, l=2.90)),
+    "band3":     (MIM,  dict(w=3.92, l=23.18)),
+    "band2":     (MIM,  dict(w=3.92, l=11.59)),
+    "band1":     (MIM,  dict(w=3.92, l=5.80)),
+    "band0":     (MIM,  dict(w=3.92, l=2.90)),
 }
 
 
@@ -309,12 +309,12 @@ class Placed:
 # strip beside the capm, and the banks keep that distance from the tail
 # capacitors.
 
-PITCH     = 36.2      # stage to stage
+PITCH     = 40.12     # stage to stage
 A_X       = -1.3      # p output trunk, left of the tail capacitor
 FINE_X    = 1.2       # fine tail
-FLOOR_X   = 9.6       # floor resistor, two segments
+FLOOR_X   = 15.92     # floor resistor, two segments
 T_X       = 14.2      # tail trunk, under the pair's source
-COARSE_X  = 15.0      # coarse tail
+COARSE_X  = 20.5      # coarse tail
 B_X       = 25.3      # n output trunk, right of the tail capacitor
 CAP_X     = 0.6       # tail capacitor plate
 CAP_TAP   = 24.05     # tail capacitor's bottom plate vias, in its contact strip
@@ -328,25 +328,25 @@ D_Y       = 13.5      # output drain bar
 CROSS_Y   = 10.22     # p output to the cross-coupled load above the axis
 LOAD_TOP  = 19.1      # load and keeper rings
 VDD_Y     = 19.4      # supply rail
-NEXT_Y    = (20.3, 21.0)    # p output to the next stage, by stage
-BACK_Y    = 21.7      # last stage back to the first
-BITS_Y    = (22.4, 23.1, 23.8, 24.5)
+NEXT_Y    = (20.5, 21.3)    # p output to the next stage, by stage
+BACK_Y    = 22.3      # last stage back to the first
+BITS_Y    = (23.3, 24.0, 24.7, 25.4)
 PLATE_Y   = 26.0      # band top plates
 TAIL_Y    = 12.85     # tail capacitor's top plate via
 
-BANK_X    = 28.25     # first switch column
+BANK_X    = 30.21     # first switch column
 COLUMN    = 1.73      # switch and keeper pitch
 KEEPER_Y  = 15.5      # keeper rings
 JOG_Y     = 15.2      # band bit between the rows
 SWITCH_D  = 10.3      # switch drain vias
 CAP1_X    = 26.0      # band bit 3 plate
-CAP2_X    = 30.22     # band bits 0 to 2 plates
+CAP2_X    = 32.18     # band bits 0 to 2 plates
 CAP_Y     = 0.6
-PLATE_VIA = (28.9, 30.95)   # band bottom plate vias, in their contact strips
+PLATE_VIA = (30.86, 32.91)   # band bottom plate vias, in their contact strips
 
 VI_X      = -11.0     # V-to-I converter
 CHAIN_X   = -25.0     # bias resistor, in the converter's frame
-RIGHT     = 2 * PITCH + 35.0
+RIGHT     = 2 * PITCH + 38.92
 
 
 def stage(top, index):
@@ -384,7 +384,7 @@ def loads(frame, side):
     # drain bar to this output's trunk
     end = B_X if side > 0 else A_X
     frame.wire("met2", min(end, cross.strip_x(0)), D_Y, max(end, pair.strip_x(2)), D_Y)
-    for device, strips in ((cross, (0,)), (diode, (0,)), (pair, (0, 2))):
+    for device, strips in ((cross, (0, 2)), (diode, (0, 2)), (pair, (0, 2))):
         for strip in strips:
             device.strip(strip, D_Y)
     x, y = diode.gate()
@@ -402,9 +402,9 @@ def loads(frame, side):
 
 def tail(frame):
     """Fine and coarse tails, floor resistor and tail capacitor"""
-    fine = frame.place("fine", FINE_X, -6.715)
+    sink(frame, "fine", FINE_X, 3.0, FINE_Y)
+    sink(frame, "coarse", COARSE_X, 0.35, VC_Y)
     floor = [frame.place("floor", FLOOR_X, -7.88), frame.place("floor2", FLOOR_X + 1.82, -7.88)]
-    coarse = frame.place("coarse", COARSE_X, -1.715)
     frame.place("tailcap", CAP_X, -11.4)
     implant(frame, floor)
 
@@ -414,35 +414,37 @@ def tail(frame):
         frame.stack(T_X, y, 4, 2)
         frame.wire("met4", T_X, y, T_X, 0, 0.5)
 
-    # fine tail
-    fine.grounded(1, 3, 5, 7)
-    for strip in (0, 2, 4, 6, 8):
-        fine.strip(strip, 3.0)
-    frame.wire("met2", fine.strip_x(0), 3.0, T_X, 3.0)
-    frame.wire("met1", 5.0, 6.27, 5.0, FINE_Y)
-    for x in (3.0, 5.0, 7.5):
-        ground(frame, x, -6.63, -VSS_Y)
-
-    # coarse tail, its gate over the fine_g line
-    coarse.grounded(*range(1, 12, 2))
-    for strip in range(0, 12, 2):
-        coarse.strip(strip, 0.35)
-    frame.wire("met2", T_X, 0.35, coarse.strip_x(10), 0.35)
-    x, y = coarse.gate()
-    frame.wire("met2", x, y, x, VC_Y)
-    frame.via1(x, VC_Y)
-    for x in (16.5, 21.0):
-        ground(frame, x, -1.63, -VSS_Y)
-
-    # floor resistor
-    x, y = floor[0].end(1)
+    # floor resistor, the trunk end on the segment nearer the trunk
+    x, y = floor[1].end(1)
     ground(frame, x, y, VSS_Y)
     (x1, y1), (x2, y2) = floor[0].end(0), floor[1].end(0)
     frame.wire("met1", x1, y1, x2, y2)
-    x, y = floor[1].end(1)
+    x, y = floor[0].end(1)
     frame.via1(x, y)
     frame.wire("met2", x, y, T_X, y)
-    ground(frame, 11.5, -7.8, -VSS_Y)
+    ground(frame, FLOOR_X + 1.9, -7.8, -VSS_Y)
+
+
+def sink(frame, name, x, row, line):
+    """Tail on the axis, drains to the trunk along one row, gate to its line"""
+    device = frame.place(name, x, -frame.top.devices[name].ring.height() / 2)
+    count = len(device.device.strips)
+    device.grounded(*range(1, count, 2))
+    for strip in range(0, count, 2):
+        device.strip(strip, row)
+    frame.wire("met2", min(T_X, device.strip_x(0)), row, max(T_X, device.strip_x(count - 1)), row)
+
+    # gate over the lower control lines
+    x, y = device.gate()
+    frame.wire("met2", x, y, x, line)
+    frame.via1(x, line)
+
+    # ring to the lower ground rail
+    ring = device.ring
+    x = ring.left + 1.8
+    while x < ring.right - 0.6:
+        ground(frame, x, ring.bottom + 0.085, -VSS_Y)
+        x += 2.5
 
 
 def ground(frame, x, y, rail):
@@ -464,7 +466,10 @@ def bank(frame):
     """Band switches, keepers and capacitors of one output"""
     for column, bit in enumerate("3210"):
         x = BANK_X + column * COLUMN
-        switch = frame.place("switch" + bit, x - 0.95, ROW_Y)
+        # A wider switch grows to the left, so its ring still shares a
+        # side with the next column.
+        ring = frame.top.devices["switch" + bit].ring
+        switch = frame.place("switch" + bit, x + 0.95 - ring.width(), ROW_Y)
         keeper = frame.place("keeper", x - 0.95, KEEPER_Y, R90)
         switch.grounded(1)
         keeper.grounded(1)
@@ -483,6 +488,8 @@ def bank(frame):
         xd = switch.strip_x(0)
         frame.path("met2", [(xk, yk), (line, yk), (line, SWITCH_D), (xd, SWITCH_D)])
         switch.strip(0, SWITCH_D)
+        if len(switch.device.strips) > 2:
+            switch.strip(2, SWITCH_D)
         if bit == "3":
             frame.path("met2", [(xd, SWITCH_D), (xd, 9.0), (PLATE_VIA[0], 9.0)])
             frame.via2(PLATE_VIA[0], 9.0)
@@ -502,7 +509,7 @@ def bank(frame):
         y = caps[-1].at(caps[-1].device.plate).top + 1.2
 
     # top plates to the output trunk
-    spine = CAP2_X + 3.82 + 0.55
+    spine = caps[1].at(caps[1].device.plate).right + 0.55
     frame.wire("met4", spine, CAP_Y + 1, spine, PLATE_Y, 0.5)
     for cap in caps[1:]:
         plate = cap.at(cap.device.top[0])
@@ -545,8 +552,8 @@ def rails(top):
     frame.wire("met1", -28.2, -VDD_Y, RIGHT + 1.5, -VDD_Y, 1.1)
     frame.wire("met1", -10.0, VSS_Y, RIGHT + 2.2, VSS_Y, 0.85)
     frame.wire("met1", -27.0, -VSS_Y, RIGHT + 2.2, -VSS_Y, 0.85)
-    frame.wire("met1", -5.2, FINE_Y, 2 * PITCH + 5.0, FINE_Y)
-    frame.wire("met1", -5.6, VC_Y, 2 * PITCH + COARSE_X + 4.0, VC_Y)
+    frame.wire("met1", -5.2, FINE_Y, 2 * PITCH + COARSE_X + 2.5, FINE_Y)
+    frame.wire("met1", -5.6, VC_Y, 2 * PITCH + COARSE_X + 2.5, VC_Y)
     frame.label("met1", "vc", -5.4, VC_Y)
 
     # supply straps at the right edge
