@@ -326,11 +326,12 @@ ROW_Y     = 9.5       # pair and switch rings
 S_Y       = 11.0      # pair source vias
 D_Y       = 13.5      # output drain bar
 CROSS_Y   = 10.22     # p output to the cross-coupled load above the axis
+LOWER_Y   = 8.4       # n output to the cross-coupled load below, clear of the ground rail
 LOAD_TOP  = 19.1      # load and keeper rings
 VDD_Y     = 19.4      # supply rail
 NEXT_Y    = (20.5, 21.3)    # p output to the next stage, by stage
 BACK_Y    = 22.3      # last stage back to the first
-BITS_Y    = (23.3, 24.0, 24.7, 25.4)
+BITS_Y    = (23.7, 24.4, 25.1, 25.8)
 PLATE_Y   = 26.0      # band top plates
 TAIL_Y    = 12.85     # tail capacitor's top plate via
 
@@ -364,12 +365,12 @@ def stage(top, index):
     frame.wire("met1", A_X, CROSS_Y, upper["cross"], CROSS_Y)
 
     # n output to the cross load below
-    frame.wire("met2", B_X, D_Y, B_X, -VC_Y)
-    frame.via1(B_X, -VC_Y)
+    frame.wire("met2", B_X, D_Y, B_X, -LOWER_Y)
+    frame.via1(B_X, -LOWER_Y)
     x, y = lower["gate"]
-    frame.wire("met1", B_X, -VC_Y, x, -VC_Y)
-    frame.via1(x, -VC_Y)
-    frame.wire("met2", x, -VC_Y, x, -y)
+    frame.wire("met1", B_X, -LOWER_Y, x, -LOWER_Y)
+    frame.via1(x, -LOWER_Y)
+    frame.wire("met2", x, -LOWER_Y, x, -y)
     return upper["input"]
 
 
@@ -533,7 +534,7 @@ def links(top, inputs):
         if index < 2:
             pair = (index + 1) * PITCH + T_X
             frame.wire("met2", a, CROSS_Y, a, NEXT_Y[index])
-            frame.wire("met2", b, -VC_Y, b, -NEXT_Y[0])
+            frame.wire("met2", b, -LOWER_Y, b, -NEXT_Y[0])
             ends = ((a, NEXT_Y[index], pair), (b, -NEXT_Y[0], pair))
         else:
             ends = ((b, BACK_Y, T_X), (a, -BACK_Y, T_X))
