@@ -172,10 +172,16 @@ the loop at every corner, and rows 29 to 35 from the review of the trusted runs.
      - An extracted ring runs at 0.45 to 0.8 of its schematic, and the top band at ss gave
        1.28 GHz at V_ref, so a ratio below about 0.76 would leave no band for 1.0 GHz.
      - blocker
-     - The ring or its band capacitors will be re-sized after the first extraction. The
-       oscillator is not drawn yet.
-     - Model bench ``cold_locked_scaled_0p8`` and ``cold_locked_scaled_0p45`` (logged, not a
-       row); the analog configuration of the drawn oscillator is pending.
+     - The oscillator is drawn (``layout/vco.py``). Its first extraction ran at 0.53 of the
+       bare schematic on band 0 and 0.82 on band 15 at every corner, so band 0 gave only
+       808 MHz at V_ref at ss. The tails and loads were doubled, the pair widened 1.5 times
+       and the band capacitors and their switches doubled, in the schematic and the script
+       together. Band 0 then gives 1150 MHz at ss and band 15 713 MHz at ff, with at least
+       89% overlap (Design failures, notes 1.14 and on).
+     - The drawn oscillator's configuration: DRC, LVS and ``overlap_pct`` on the extracted
+       ring at every corner. Every bench of the loop configuration simulates the extracted
+       ring. Model bench ``cold_locked_scaled_0p8`` and ``cold_locked_scaled_0p45`` (logged,
+       not a row).
    * - 19
      - A model error taken over the whole settling run measures static phase differences and
        the run's length.
