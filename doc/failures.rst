@@ -9,7 +9,7 @@ Each note gives the symptom, its cause and the fix. All were met on the schemati
 the typical corner unless the note names another corner. The figures in sections 1 to 6
 come from each block's own bench (``make bench-BLOCK``, decks in ``benches/``) on the
 version of the block then current; those in section 7 name the loop bench runs that made
-them. Notes 1.9 to 1.13 were met on the drawn oscillator, in its extraction and in the
+them. Notes 1.9 to 1.14 were met on the drawn oscillator, in its extraction and in the
 DRC and LVS checks of its analog configuration.
 
 1. Oscillator
@@ -122,6 +122,76 @@ DRC and LVS checks of its analog configuration.
    Each p output runs to the next stage's pair on a first-metal track above the loads.
    The links from stages 1 and 2 overlapped by 15.5 um on the same track, and LVS found
    s1p shorted to s2p. The two links now use separate tracks.
+
+1.14 Extracted ring too slow on its top band
+   The first drawn ring ran at 0.53 of its bare schematic on band 0 and at 0.82 on band
+   15, so band 0 gave only 808 MHz at ss. Each ring node carried 41 to 53 fF of wiring:
+   about 14 fF of MIM plate fringe to the band bottom plates, 11 to 18 fF to vss, 6 to
+   11 fF to vdd, up to 8 fF to the band-bit lines and 2 to 6 fF to the other ring nodes.
+   Band centres at V_ref from the ``vco`` bench of the oscillator configuration on commit
+   68c6a52 are listed below (MHz).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Netlist
+        - Corner
+        - Band 0
+        - Band 15
+      * - schematic without wire loads
+        - ss
+        - 1531
+        - 347
+      * - extracted
+        - ss
+        - 808
+        - 288
+      * - extracted
+        - tt
+        - 1064
+        - 410
+      * - extracted
+        - ff
+        - 1514
+        - 641
+
+   With the finger widths scaled in the extracted netlist at ss and the wiring kept,
+   tails and loads at 2 x and the pair at 1.5 x gave 1223 and 538 MHz, which compresses
+   the bands so far that band 15 would rise above 800 MHz at ff. The band capacitors
+   must grow with the current. Both tails and both loads were doubled in width at their
+   own lengths, the input pair made 1.5 x, and the band MIMs (unit about 23 fF) and
+   their switches doubled, so Ron C holds. The tail capacitors, floor resistors, keepers
+   and the V-to-I converter are unchanged, so the fine tail is now 4.9 x the converter's
+   diode. The stage pitch rose from 36.2 to 40.12 um for the wider band capacitors, and
+   both tails and the floor resistor still sit under the tail capacitor (fine tail in 16
+   fingers, coarse tail in 4 fingers of 11 um). The band-bit tracks now keep 1.1 um
+   from the return link (0.4 um before), the p-output links 0.4 um from the supply rail
+   (0.2 um) and the n output's link to the lower cross load 0.45 um from the ground rail
+   (0.15 um). The block grew
+   from 7900 to 8517 um2, and the six ring nodes now carry 53 to 64 fF of wiring, 21 to
+   22 fF of it plate fringe. The ``vco`` bench on commit 85fbad2 (extracted, runs
+   ``build/runs/resize-tt``, ``resize-ss`` and ``resize-ff``) gives the band centres
+   below at V_ref (MHz), with every band target from 800 to 1000 MHz covered.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Band 0
+        - Band 15
+        - Worst overlap (%)
+      * - tt
+        - 1494
+        - 470
+        - 91.4
+      * - ss
+        - 1150
+        - 339
+        - 89.2
+      * - ff
+        - 2072
+        - 713
+        - 92.1
 
 2. Prescaler and divider
 ------------------------

@@ -403,8 +403,8 @@ def loads(frame, side):
 
 def tail(frame):
     """Fine and coarse tails, floor resistor and tail capacitor"""
-    sink(frame, "fine", FINE_X, 3.0, FINE_Y)
-    sink(frame, "coarse", COARSE_X, 0.35, VC_Y)
+    tail_device(frame, "fine", FINE_X, 3.0, FINE_Y)
+    tail_device(frame, "coarse", COARSE_X, 0.35, VC_Y)
     floor = [frame.place("floor", FLOOR_X, -7.88), frame.place("floor2", FLOOR_X + 1.82, -7.88)]
     frame.place("tailcap", CAP_X, -11.4)
     implant(frame, floor)
@@ -426,7 +426,7 @@ def tail(frame):
     ground(frame, FLOOR_X + 1.9, -7.8, -VSS_Y)
 
 
-def sink(frame, name, x, row, line):
+def tail_device(frame, name, x, row, line):
     """Tail on the axis, drains to the trunk along one row, gate to its line"""
     device = frame.place(name, x, -frame.top.devices[name].ring.height() / 2)
     count = len(device.device.strips)
