@@ -128,8 +128,8 @@ DRC and LVS checks of its analog configuration.
    15, so band 0 gave only 808 MHz at ss. Each ring node carried 41 to 53 fF of wiring:
    about 14 fF of MIM plate fringe to the band bottom plates, 11 to 18 fF to vss, 6 to
    11 fF to vdd, up to 8 fF to the band-bit lines and 2 to 6 fF to the other ring nodes.
-   Band centres at V_ref from the ``vco`` bench of the oscillator configuration on commit
-   68c6a52 are listed below (MHz).
+   Band centres at V_ref from the ``vco`` bench of the oscillator configuration on the
+   layout of commit 1b7d5ff (whose ring commit 68c6a52 keeps) are listed below (MHz).
 
    .. list-table::
       :header-rows: 1
