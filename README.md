@@ -30,7 +30,9 @@ Loop* (Wu, Hanumolu, Mayaram and Moon), Sections III and IV.B.
 ```
 
 Every block is a hand-written SPICE subcircuit in `analog/`, one block a file, on the
-kit's devices. The table lists them.
+kit's devices. The table lists them. The oscillator is also drawn (`layout/vco.py`, 8517
+µm², `doc/vco_layout.png`), and every bench simulates its extracted netlist; the other
+blocks are simulated as schematics with estimated wire loads.
 
 | Block | File | Function |
 |---|---|---|
