@@ -90,7 +90,7 @@ XRVI2     vi_s2    vi_s3  vss         sky130_fd_pr__res_high_po  w=0.69  l=7.75
 XRVI3     vi_s3    vss    vss         sky130_fd_pr__res_high_po  w=0.69  l=7.75
 XMVS      vi_src   vi_gate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80    l=0.5   nf=8  ad=23.2   as=23.2   pd=164.64 ps=164.64     $ wide lvt keeps Vsg under 0.5 V for follower headroom
 XMVC      fine_g   vi_gate  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=80    l=0.5   nf=8  ad=23.2   as=23.2   pd=164.64 ps=164.64
-XMVD      fine_g   fine_g   vss   vss sky130_fd_pr__nfet_01v8_lvt w=39    l=0.5   nf=4  ad=11.31  as=11.31  pd=80.32  ps=80.32      $ ratio to the tails sets Kof near Koc/20
+XMVD      fine_g   fine_g   vss   vss sky130_fd_pr__nfet_01v8_lvt w=25.2  l=0.5   nf=4  ad=7.308  as=7.308  pd=52.72  ps=52.72      $ tails 7.6 x this diode, for Kof on the extracted ring
 
 * ----------------------------------------------------------------------------
 * Band capacitors

@@ -52,7 +52,7 @@ DEVICES = {
     "fine":      (NLVT, dict(w=12,   l=0.5,  nf=16, **MOS)),
     "follower":  (NNVT, dict(w=1,    l=0.9,  nf=1,  **MOS)),
     "source":    (PLVT, dict(w=10,   l=0.5,  nf=8,  **MOS)),
-    "sink":      (NLVT, dict(w=9.75, l=0.5,  nf=4,  **MOS)),
+    "sink":      (NLVT, dict(w=6.3,  l=0.5,  nf=4,  **MOS)),
     "switch3":   (NFET, dict(w=4,    l=0.15, nf=2,  **MOS)),
     "switch2":   (NFET, dict(w=4,    l=0.15, nf=1,  set_x_to_guard=0.5, glc=0, **MOS)),
     "switch1":   (NFET, dict(w=2,    l=0.15, nf=1,  set_x_to_guard=0.5, glc=0, **MOS)),
