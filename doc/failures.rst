@@ -198,8 +198,7 @@ DRC and LVS checks of its analog configuration.
    at ss, 1.28 to 1.44 MHz at tt and 1.28 to 1.45 MHz at ff, against at least 1.5 MHz, and
    the loop-gain product at 0.69 to 1.14 MHz (commit 0b48b73, extracted oscillator). Kof
    at the searched V_C had fallen to 100 to 146 MHz/V at N = 20, against 147 to 186 MHz/V
-   on the schematic ring, because the fine tails were doubled with the rest of the ring
-   while the extracted wiring adds load that does not grow with them. The fine_g diode was
+   on the schematic ring. The fine_g diode was
    narrowed from 39 to 25.2 um, so the tails now carry 7.6 times its current and the fine
    gain rises by 1.55. The model bench on commit 044c829 then gives the bandwidth at 1.61
    to 1.97, 1.87 to 2.09 and 1.84 to 1.95 MHz at ss, tt and ff with at most 1.13 dB of
