@@ -136,7 +136,11 @@ the loop at every corner, and rows 29 to 35 from the review of the trusted runs.
        model bench then found 1.43 MHz at ss, N = 19, where the coarse tails left
        saturation; wider ring loads, a larger band unit and a 1:1.4 pump mirror give 1.86
        to 2.36 MHz over every N and corner with at most 1.21 dB of peaking (model bench,
-       schematic parameters, commit f62cf57).
+       schematic parameters, commit f62cf57). On the drawn ring, re-sized for its
+       extracted wiring, the fine gain was raised by 1.55 through a narrower fine_g diode:
+       1.61 to 2.09 MHz over every N and corner with at most 1.13 dB of peaking (model
+       bench, extracted oscillator, commit 044c829). The drift cases at the window's high
+       threshold give 1.39 MHz at ff, still pending (Design failures, note 1.15).
      - Model bench ``bandwidth_mhz`` and ``peaking_db`` at every N and corner, beside
        ``linear_bandwidth_mhz``; logic bench divide-change cases.
    * - 15
