@@ -61,30 +61,31 @@ Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
-The table below comes from the clean-clone CI run of commit 7ccd970, with the charge
+The table below comes from the clean-clone CI run of commit b4f03a8, with the charge
 tolerance chgtol = 1e-16 C that the sign-off configuration sets for every simulation.
-That commit holds the pump that keeps its dummy node through long pulses, width decisions
-taken from each cycle's own pulse, the ring's tail floor resistors with R2 raised to hold
-the bandwidth, and the loop bench whose whole transistor runs start from a steady chain.
-The twenty mismatch samples of the duty bench and the logic bench (which runs no
-transistor) come from the same run. Every figure comes from the schematic with estimated
-wire loads, and the loop-dynamics rows come from the model with parameters measured on
-the schematic at each corner. Nothing is extracted yet. A row that is not met or not
+In that run every bench simulates the drawn oscillator from its extracted netlist
+(capacitance only), re-sized for its wiring, and the other blocks as schematics with
+estimated wire loads. The loop-dynamics rows come from the model with parameters measured
+on those netlists at each corner. The twenty mismatch samples of the duty bench and the
+logic bench (which runs no transistor) come from the same run. The closed-loop rows (from
+the lock row to the spur row) are still those of the clean-clone run of commit 7ccd970 on
+the schematic ring with estimated wire loads, because the run of commit b4f03a8 had not
+finished its loop bench when this table was written. A row that is not met or not
 measured has its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| lowest frequency covered by the bands (MHz) | at most 800 | 237 | 181 | 363 | met |
-| highest frequency covered by the bands (MHz) | at least 1000 | 2535 | 1925 | 3483 | met |
-| worst band overlap (%) | at least 10 | 90.5 | 88.6 | 91.3 | met |
-| worst spread of 20 periods over every band and the window's corners (%) | at most 1 | 0.12 | 0.071 | 0.097 | met |
-| relock from 18 to 19, model (us) | at most 10 (stretch 5) | 2.30 | 6.12 | 0.62 | met, stretch missed at ss |
-| fine-loop bandwidth over N = 16 to 20, model (MHz) | 1.5 to 3 | 2.08 to 2.15 | 2.04 to 2.07 | 2.14 to 2.18 | met |
-| worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 0.88 | 0.80 | 1.03 | met |
-| bandwidth after drift, lock point at either window threshold or band searched at the far temperature, N = 16 and 20, model (MHz) | 1.5 to 3 | 1.87 to 2.20 | 1.93 to 2.06 | 1.73 to 2.28 | met |
-| worst peaking after drift, model (dB) | at most 1.5 | 0.93 | 0.80 | 1.18 | met |
-| Icp·R2·Kof/(2π N) at every lock point of the bandwidth and drift cases, model (MHz) | 1.03 to 1.95 | 1.24 to 1.43 | 1.25 to 1.35 | 1.18 to 1.52 | met |
-| coarse margin with Cs alone, Koc at the lock point, model | at least 1 | 3.57 | 2.89 | 4.33 | met |
+| lowest frequency covered by the bands (MHz) | at most 800 | 264 | 209 | 394 | met |
+| highest frequency covered by the bands (MHz) | at least 1000 | 1837 | 1414 | 2508 | met |
+| worst band overlap (%) | at least 10 | 89.4 | 86.5 | 90.4 | met |
+| worst spread of 20 periods over every band and the window's corners (%) | at most 1 | 0.054 | 0.093 | 0.048 | met |
+| relock from 18 to 19, model (us) | at most 10 (stretch 5) | 2.22 | 2.52 | 0.34 | met |
+| fine-loop bandwidth over N = 16 to 20, model (MHz) | 1.5 to 3 | 1.87 to 2.09 | 1.61 to 1.97 | 1.84 to 1.95 | met |
+| worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 0.94 | 0.87 | 1.13 | met |
+| bandwidth after drift, lock point at either window threshold or band searched at the far temperature, N = 16 and 20, model (MHz) | 1.5 to 3 | 1.52 to 2.28 | 1.55 to 2.05 | 1.39 to 2.40 | missed at ff |
+| worst peaking after drift, model (dB) | at most 1.5 | 1.07 | 0.89 | 1.37 | met |
+| Icp·R2·Kof/(2π N) at every lock point of the bandwidth and drift cases, model (MHz) | 1.03 to 1.95 | 1.027 to 1.49 | 1.018 to 1.33 | 0.96 to 1.59 | missed at the high window threshold |
+| coarse margin with Cs alone, Koc at the lock point, model | at least 1 | 5.07 | 4.71 | 6.33 | met |
 | cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
 | closed loop locks, transistors | at least 1 | 1 | 1 | 1 | met |
 | static phase error, settling run; ten_locked (ps) | at most 150 | 12.8; 5.0 | 19.4; 10.7 | 6.1; 2.5 | met |
@@ -120,8 +121,16 @@ measured has its reason in `signoff/pending`.
 | logic bench failures, cases, cal_fail flagged, reset unknowns | 0, at least 8, 1, 0 | 0, 16, 1, 0 | | | met |
 | setup slack, hold slack (ns), violations of the routed logic | at least 0, at least 0, 0 | | | | not built |
 
-The loop bench's own figures at each corner are recorded in `doc/loop.rst`, and the
-model bench's in `doc/model.rst`. The loop locks at every corner from the preset with a
+The oscillator is drawn and signed off in its own configuration, `signoff/vco.toml`
+(DRC, LVS, the planted missing contact, and band overlap on the extracted ring at every
+corner: SIGNOFF PASS in the run of commit b4f03a8, area 8517 µm²). Its first extraction
+ran at 0.53 of the bare schematic on its top band, so the tails and loads were doubled,
+the pair widened 1.5 times and the band capacitors doubled, and the fine gain was then
+raised by 1.55 to hold the bandwidth (Design failures, notes 1.14 and 1.15). At the
+window's high threshold the fine gain still falls further than the pump replica makes up,
+so the drift bandwidth at ff and the loop-gain product stay open. The loop bench's own
+figures at each corner are recorded in `doc/loop.rst`, and the model bench's in
+`doc/model.rst`. The loop locks at every corner from the preset with a
 2 ns phase error, settles from +-6 and +-12 ns at N = 16 and 20 at tt with PFD widths
 that follow the phase error, and the model follows its settling run and both 14 ns step
 runs within 8%. The pump current follows V_C, and the window monitor reruns the search
@@ -149,7 +158,12 @@ make test      # the unit tests and the whole sign-off run
 
 `.ci/run` installs the packages that these need and runs `make test`. It must stay under
 90 minutes on 8 cores, so a new bench runs beside the loop bench rather than after it.
-The last clean-clone run on an otherwise idle machine, of commit 0ac637e, took 70 minutes,
+It does not at present: in the clean-clone run of commit b4f03a8 the loop bench's
+model-parameter decks alone took 33 to 35 minutes at tt and ss on the re-sized extracted
+ring (against 13 minutes on the schematic ring), while a run outside CI shared the cores
+for part of the time, and the run had not finished after 65 minutes (`ci-time` in
+`signoff/pending`). The last clean-clone run on an otherwise idle machine, of commit
+0ac637e, took 70 minutes,
 with the loop bench at 44.1 to 46.5 minutes a corner and its settling run at 30.0 to
 34.1 minutes. The clean-clone run of commit 7ccd970 exited 0 (SIGNOFF OPEN, 65 of 73 rows
 met, the other eight in `signoff/pending`, all four planted faults caught) in 114 minutes,
