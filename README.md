@@ -61,17 +61,18 @@ Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
-The table below comes from the clean-clone CI run of commit b4f03a8, with the charge
-tolerance chgtol = 1e-16 C that the sign-off configuration sets for every simulation.
-In that run every bench simulates the drawn oscillator from its extracted netlist
-(capacitance only), re-sized for its wiring, and the other blocks as schematics with
-estimated wire loads. The loop-dynamics rows come from the model with parameters measured
-on those netlists at each corner. The twenty mismatch samples of the duty bench and the
-logic bench (which runs no transistor) come from the same run. The closed-loop rows (from
-the lock row to the spur row) are still those of the clean-clone run of commit 7ccd970 on
-the schematic ring with estimated wire loads, because the run of commit b4f03a8 had not
-finished its loop bench when this table was written. A row that is not met or not
-measured has its reason in `signoff/pending`.
+The oscillator, duty, model and logic rows of the table below come from the clean-clone
+CI run of commit b4f03a8, with the charge tolerance chgtol = 1e-16 C that the sign-off
+configuration sets for every simulation. In that run every bench simulates the drawn
+oscillator from its extracted netlist (capacitance only), re-sized for its wiring, and
+the other blocks as schematics with estimated wire loads. The loop-dynamics rows come
+from the model with parameters measured on those netlists at each corner. The twenty
+mismatch samples of the duty bench come from the same run. The closed-loop rows (from
+the lock row to the spur row) and the other blocks' rows are still those of the
+clean-clone run of commit 7ccd970, the closed-loop rows on the schematic ring with
+estimated wire loads, because the run of commit b4f03a8 had not finished those benches
+when this table was written; the other blocks' netlists and benches are unchanged since.
+A row that is not met or not measured has its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -97,7 +98,7 @@ measured has its reason in `signoff/pending`.
 | power at 1.0 GHz, tt (mW) | at most 14 | 5.18 | | | met |
 | reference spur at ss, schematic until extraction (dBc) | at most -35 | | -79.4 | | met on the schematic |
 | duty under mismatch, 20 samples at tt (%) | 47 to 53 | 49.0 to 50.5 | | | met |
-| duty at every corner (%) | 47 to 53 | 49.9 | 50.0 | 50.4 | met |
+| duty at every corner (%) | 47 to 53 | 49.9 | 50.1 | 50.5 | met |
 | PFD minimum pulse (ps); width slope near zero over 1 ns | at least 150; 0.9 to 1.1 | 309; 1.03 | 434; 1.04 | 227; 1.02 | met |
 | pump charge slope near zero over 1 ns | 0.9 to 1.1 | 1.060 | 1.058 | 1.051 | met |
 | pump cycles off their charge, sweep of 126 cycles over 0.03 to 18 ns at 0.5, 0.9, 1.3 V | 0 | 0 | 0 | 0 | met |
