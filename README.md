@@ -73,6 +73,12 @@ clean-clone run of commit 7ccd970, the closed-loop rows on the schematic ring wi
 estimated wire loads, because the run of commit b4f03a8 had not finished those benches
 when this table was written; the other blocks' netlists and benches are unchanged since.
 A row that is not met or not measured has its reason in `signoff/pending`.
+Before that run ended, its loop bench on the extracted ring had given these figures at tt
+and ss (ff was still running): locked 1 and 1, static phase 13.8 and 23.8 ps (settling
+run) and 5.1 and 19.3 ps (ten_locked), first locked cycle 0.99 and 3.10 ps from the settled
+static phase, drift over ten cycles 20.4 and 24.6 ps, power 9.19 mW at tt, reference spur
+-82.3 dBc at ss, model against transistors 8.2% at ss, and no failing larger-error case
+at tt.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
