@@ -53,8 +53,11 @@ layout:
 layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py build/layout/vco.gds doc/vco_layout.png
 
+# Magic's extraction, then its parallel fingers merged: the netlist that every
+# bench simulates (Drawn oscillator, section 3)
 extract: layout
-	$(SIGNOFF) extract $(DRAWN) vco
+	$(SIGNOFF) extract $(DRAWN) vco -D merged=
+	$(PYTHON) scripts/merge_parallel.py build/extracted/vco.spice build/extracted/vco_merged.spice
 
 # ----------------------------------------------------------------------------
 # Block benches
@@ -73,7 +76,7 @@ requirements:
 unit: requirements
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(DRAWN)
 
@@ -81,7 +84,7 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # The drawn oscillator's run is short and goes beside the loop's.
-test: unit layout
+test: unit extract
 	@status=0; \
 	$(SIGNOFF) run $(DRAWN) > build/signoff-vco.log 2>&1 & drawn=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=$$?; \
