@@ -8,7 +8,7 @@ CORNER  ?= tt
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-BLOCKS  := bias pfd cp lf vco buf presc div clkgen dly scsw ota vcwin duty
+BLOCKS  := bias pfd cp lf vco vco_tuning buf presc div clkgen dly scsw ota vcwin duty
 
 .PHONY: loop loop-full linear model logic crossings layout layout-plot extract requirements test unit signoff \
         benches lock \

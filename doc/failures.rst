@@ -205,7 +205,19 @@ DRC and LVS checks of its analog configuration.
    peaking, and relock within 2.52 us. The drift cases at the window's high threshold
    still fall short: there Kof drops to 0.56 to 0.58 of its value at the searched V_C at
    ff, more than the pump replica makes up, and the drift bandwidth is 1.39 MHz at ff
-   (1.52 and 1.55 MHz at tt and ss). The cause of that steeper fall is not simulated yet.
+   (1.52 and 1.55 MHz at tt and ss).
+
+   Cause, simulated afterwards on the schematic ring with its buffer at tt, band 8,
+   V_ctrl stepped from 0.89 to 0.91 V in 60 ns runs (not a bench): the tail node averages
+   0.240 V at V_C = 0.90 V and 0.194 V at 0.94 V, against a coarse-tail Vdsat of 0.190 and
+   0.209 V, so the coarse tail leaves saturation inside the window. Of the 8.1 uA that
+   the fine tail adds, the coarse tail then gives back 2.2 uA at 0.90 V and 3.5 uA at
+   0.94 V, so the net tail current rises 0.75 times as much at the higher V_C, and the
+   ring's own df/dI falls to 0.88 of its value with the larger current: Kof 149 and 98 MHz/V, a ratio of 0.66. A pair of
+   18 or 24 um instead of 12 um lifts the tail node by 44 and 70 mV and gives ratios of
+   0.72 and 0.76, with Kof at V_ref 1.29 and 1.43 times higher and the band 8 frequency
+   8 and 11% higher; that re-size, with the bands and loop gain re-centred again, is not
+   made yet.
 
 2. Prescaler and divider
 ------------------------

@@ -8,7 +8,7 @@ cd "$(dirname "$0")/.."
 
 out=build/crossings
 summary=$out/summary.txt
-benches=${*:-bias pfd cp lf vco buf presc div clkgen dly scsw ota vcwin duty model}
+benches=${*:-bias pfd cp lf vco vco_tuning buf presc div clkgen dly scsw ota vcwin duty model}
 
 # the model bench runs at the two crossings of the transistors alone
 model_crossings="ss_cold ff_hot_1v71"

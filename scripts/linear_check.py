@@ -11,7 +11,7 @@ import sys
 
 import linear
 
-BENCHES = ("cp", "lf", "vco", "scsw")
+BENCHES = ("cp", "lf", "vco_tuning", "scsw")
 DIVIDES = (16, 17, 18, 19, 20)
 SPREAD = (0.8, 1.33)
 FREF = 50e6
@@ -100,8 +100,8 @@ def loop_values(figures, integrator_text):
     c3 = mim_capacitance(mim_geometry(integrator_text, C3_PLATES),
                          get("lf", "mim_area_ff_per_um2"), get("lf", "mim_perimeter_ff_per_um"))
     cs_over_c3 = get("scsw", "step_mv_p1") * 1e-3 / SCSW_INPUT_V
-    return dict(icp=icp, kof=get("vco", "kof_mhz_per_v") * 1e6,
-                koc=get("vco", "koc_mhz_per_v") * 1e6, r2=get("lf", "r2_kohm") * 1e3,
+    return dict(icp=icp, kof=get("vco_tuning", "kof_mhz_per_v") * 1e6,
+                koc=get("vco_tuning", "koc_mhz_per_v") * 1e6, r2=get("lf", "r2_kohm") * 1e3,
                 c2=get("lf", "c2_pf") * 1e-12, c1=get("lf", "c1_pf") * 1e-12,
                 r4=get("lf", "r4_kohm") * 1e3, c4=get("lf", "c4_load_pf") * 1e-12,
                 cs=cs_over_c3 * c3, c3=c3, fref=FREF, rvc=get("lf", "rvc_kohm") * 1e3,

@@ -136,7 +136,7 @@ def bench_set(icp_up_ua=48.0, icp_dn_ua=52.0):
             "lf": {"r2_kohm": 18.0, "c2_pf": 50.0, "c1_pf": 1.7, "r4_kohm": 60.0,
                    "c4_pf": 0.15, "c4_load_pf": 0.175, "rvc_kohm": 10.0, "cvc_pf": 50.0,
                    "mim_area_ff_per_um2": 2.0, "mim_perimeter_ff_per_um": 0.0},
-            "vco": {"kof_mhz_per_v": 170.0, "koc_mhz_per_v": 3000.0},
+            "vco_tuning": {"kof_mhz_per_v": 170.0, "koc_mhz_per_v": 3000.0},
             "scsw": {"step_mv_p1": 0.005}}
 
 

@@ -1,6 +1,6 @@
-vco bench
+vco tuning bench
 * ============================================================================
-* vco.sp    Band coverage, tuning gains, steadiness and power of the ring
+* vco_tuning.sp Tuning gains, steadiness and power of the ring
 * ============================================================================
 
 .include vco_fixture.inc
@@ -10,6 +10,8 @@ vco bench
 * ----------------------------------------------------------------------------
 .control
 set noaskquit
+* The band sweep of the vco bench, run for run: the runs below take the band
+* nearest 1 GHz and their steps and lengths from it.
 .include measure/band_sweep.inc
 
 * ----------------------------------------------------------------------------
