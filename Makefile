@@ -17,22 +17,22 @@ BLOCKS  := bias pfd cp lf vco vco_tuning buf presc div clkgen dly scsw ota vcwin
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
-loop: requirements
+loop: requirements extract
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # The whole transistor run beside the settling run, 3 us from the same start
-loop-full: requirements
+loop-full: requirements extract
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER) --out build/runs/loop_full_$(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/runs/loop_full_$(CORNER)/spec/loop_full/$(CORNER)/full_compare.csv \
 	    doc/lock_transient_$(CORNER).png --title "Lock transient, $(CORNER), schematic"
 
-linear: requirements
+linear: requirements extract
 	$(PYTHON) scripts/linear_check.py --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Model and logic
 # ----------------------------------------------------------------------------
-model: logic
+model: logic extract
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 logic:
@@ -41,7 +41,7 @@ logic:
 # ----------------------------------------------------------------------------
 # Range crossings, outside CI
 # ----------------------------------------------------------------------------
-crossings:
+crossings: extract
 	scripts/crossings.sh
 
 # ----------------------------------------------------------------------------
@@ -62,7 +62,7 @@ extract: layout
 # ----------------------------------------------------------------------------
 # Block benches
 # ----------------------------------------------------------------------------
-$(addprefix bench-,$(BLOCKS)): bench-%:
+$(addprefix bench-,$(BLOCKS)): bench-%: extract
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
 benches: $(addprefix bench-,$(BLOCKS))

@@ -140,7 +140,9 @@ the loop at every corner, and rows 29 to 35 from the review of the trusted runs.
        extracted wiring, the fine gain was raised by 1.55 through a narrower fine_g diode:
        1.61 to 2.09 MHz over every N and corner with at most 1.13 dB of peaking (model
        bench, extracted oscillator, commit 044c829). The drift cases at the window's high
-       threshold give 1.39 MHz at ff, still pending (Design failures, note 1.15).
+       threshold give 1.39 MHz at ff, still pending. There the tail node falls below the
+       coarse tail's Vdsat, which then gives back part of the fine current (Design failures,
+       note 1.15).
      - Model bench ``bandwidth_mhz`` and ``peaking_db`` at every N and corner, beside
        ``linear_bandwidth_mhz``; logic bench divide-change cases.
    * - 15
@@ -184,7 +186,7 @@ the loop at every corner, and rows 29 to 35 from the review of the trusted runs.
        89% overlap (Design failures, notes 1.14 and on).
      - The drawn oscillator's configuration: DRC, LVS and ``overlap_pct`` on the extracted
        ring at every corner. Every bench of the loop configuration simulates the extracted
-       ring. Model bench ``cold_locked_scaled_0p8`` and ``cold_locked_scaled_0p45`` (logged,
+       ring, its parallel fingers merged (Design failures, note 9.5). Model bench ``cold_locked_scaled_0p8`` and ``cold_locked_scaled_0p45`` (logged,
        not a row).
    * - 19
      - A model error taken over the whole settling run measures static phase differences and

@@ -790,3 +790,21 @@ DRC and LVS checks of its analog configuration.
    anything. It now reads the figures where the bench's only complaint is missed rows,
    and still stops on a figure that was not measured, an ngspice error or a crash. Each
    bench runs in its own folder, so the corners can no longer share one.
+
+9.5 Sign-off run over its time budget on the drawn oscillator
+   The clean-clone run of commit b4f03a8 had not finished its spec phase after 115
+   minutes, and the vco bench at tt and ss passed its 60-minute guard, while other
+   simulations shared the cores for part of that time. Magic extracts every gate finger
+   as its own transistor, so the drawn ring held 171 MOSFETs against the 76 of its
+   schematic, and every deck that simulates it ran about twice as long per step. The
+   fingers that share all four nets, model, width and length are now merged into one
+   device with m equal to their count and the mean junction areas and perimeters
+   (``make extract``, Drawn oscillator, section 3), and both configurations simulate
+   that netlist, which the sign-off matches against the schematic. A 60 ns run of the
+   ring with its buffer at tt gives 720.568 MHz from either netlist in 16.9 s instead of
+   32.8 s of one core. The model bench at ss on commit 6ab43b7 printed the figures of
+   the clean-clone run of commit b4f03a8 in 7.5 minutes (13.7 minutes of CPU), and the
+   loop bench at ss on the same commit took 41 minutes (67 minutes of CPU, with other
+   benches beside it). The band sweep, which the band rows and the ``band_order`` fault
+   read, now runs alone in the vco bench (3.1 minutes at ss), and the gains, tuning
+   curve, power and steadiness grid in the ``vco_tuning`` bench beside it (11.4 minutes).

@@ -165,16 +165,11 @@ make test      # the unit tests and the whole sign-off run
 
 `.ci/run` installs the packages that these need and runs `make test`. It must stay under
 90 minutes on 8 cores, so a new bench runs beside the loop bench rather than after it.
-It does not at present: in the clean-clone run of commit b4f03a8 the loop bench's
-model-parameter decks alone took 33 to 35 minutes at tt and ss on the re-sized extracted
-ring (against 13 minutes on the schematic ring), while a run outside CI shared the cores
-for part of the time, and the run had not finished after 65 minutes (`ci-time` in
-`signoff/pending`). The last clean-clone run on an otherwise idle machine, of commit
-0ac637e, took 70 minutes,
-with the loop bench at 44.1 to 46.5 minutes a corner and its settling run at 30.0 to
-34.1 minutes. The clean-clone run of commit 7ccd970 exited 0 (SIGNOFF OPEN, 65 of 73 rows
-met, the other eight in `signoff/pending`, all four planted faults caught) in 114 minutes,
-but `make loop-full` and `make crossings` shared the cores, so that time is not a record.
+The clean-clone run of commit b4f03a8 exceeded that (its spec phase alone took 115
+minutes, partly on shared cores), because every finger of the extracted ring was
+simulated as its own transistor (Design failures, note 9.5). The ring's parallel fingers
+are now merged before any bench simulates it, and the band sweep runs apart from the
+vco bench's longer grid; @CI_TIME@
 All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
 `signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
@@ -182,9 +177,11 @@ Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, 
 
 `make layout` draws the oscillator (`layout/vco.py`) into `build/layout/vco.gds`, from
 devices made by Magic's sky130 generators, and `make test` signs it off in
-`signoff/vco.toml` (DRC, LVS, extraction and its planted fault). `make extract` writes the
-extracted netlist to `build/extracted/vco.spice`, and `make layout-plot` redraws
-`doc/vco_layout.png`.
+`signoff/vco.toml` (DRC, LVS, extraction and its planted fault). `make extract` writes
+Magic's extracted netlist to `build/extracted/vco.spice` and, with its parallel fingers
+merged into one device each (`scripts/merge_parallel.py`), the netlist that every bench
+simulates to `build/extracted/vco_merged.spice`. The bench targets run it first.
+`make layout-plot` redraws `doc/vco_layout.png`.
 
 The benches' measuring code in ngspice's control language is kept in `benches/measure/`
 and is run on signals with known answers by `tests/test_deck_measures.py`.
