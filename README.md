@@ -62,8 +62,12 @@ Icarus Verilog with no event at oscillator rate.
 ## 2. Results
 
 The oscillator, duty, model and logic rows of the table below come from the clean-clone
-CI run of commit b4f03a8, with the charge tolerance chgtol = 1e-16 C that the sign-off
-configuration sets for every simulation. In that run every bench simulates the drawn
+CI run of commit b4f03a8, except the period spread, which comes from the `vco_tuning`
+bench of the unfinished clean-clone run of commit 2eb752c. That run simulates the
+extracted ring with its parallel fingers merged and gave exactly the band, gain and model
+figures of the run of commit b4f03a8 at every corner. Both runs were made with the
+charge tolerance chgtol = 1e-16 C that the sign-off configuration sets for every
+simulation. In both runs every bench simulates the drawn
 oscillator from its extracted netlist (capacitance only), re-sized for its wiring, and
 the other blocks as schematics with estimated wire loads. The loop-dynamics rows come
 from the model with parameters measured on those netlists at each corner. The twenty
@@ -85,7 +89,7 @@ at tt.
 | lowest frequency covered by the bands (MHz) | at most 800 | 264 | 209 | 394 | met |
 | highest frequency covered by the bands (MHz) | at least 1000 | 1837 | 1414 | 2508 | met |
 | worst band overlap (%) | at least 10 | 89.4 | 86.5 | 90.4 | met |
-| worst spread of 20 periods over every band and the window's corners (%) | at most 1 | 0.054 | 0.093 | 0.048 | met |
+| worst spread of 20 periods over every band and the window's corners (%) | at most 1 | 0.056 | 0.033 | 0.048 | met |
 | relock from 18 to 19, model (us) | at most 10 (stretch 5) | 2.22 | 2.52 | 0.34 | met |
 | fine-loop bandwidth over N = 16 to 20, model (MHz) | 1.5 to 3 | 1.87 to 2.09 | 1.61 to 1.97 | 1.84 to 1.95 | met |
 | worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 0.94 | 0.87 | 1.13 | met |
@@ -169,7 +173,7 @@ The clean-clone run of commit b4f03a8 exceeded that (its spec phase alone took 1
 minutes, partly on shared cores), because every finger of the extracted ring was
 simulated as its own transistor (Design failures, note 9.5). The ring's parallel fingers
 are now merged before any bench simulates it, and the band sweep runs apart from the
-vco bench's longer grid; @CI_TIME@
+vco bench's longer grid; whether CI now stays under 90 minutes is not yet shown. The clean-clone run of commit 2eb752c, started on an otherwise idle machine, had not finished when this was written, 56 minutes in: every block bench, the vco, vco_tuning, duty, model and logic benches had ended, and the three loop benches were still in their settling runs (the fitted-oscillator run of 12 us, with 32, 32 and 53 minutes of CPU at tt, ss and ff), with the fault phase still to come (`ci-time` in `signoff/pending`).
 All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
 `signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
