@@ -77,12 +77,14 @@ clean-clone run of commit 7ccd970, the closed-loop rows on the schematic ring wi
 estimated wire loads, because the run of commit b4f03a8 had not finished those benches
 when this table was written; the other blocks' netlists and benches are unchanged since.
 A row that is not met or not measured has its reason in `signoff/pending`.
-Before that run ended, its loop bench on the extracted ring had given these figures at tt
-and ss (ff was still running): locked 1 and 1, static phase 13.8 and 23.8 ps (settling
-run) and 5.1 and 19.3 ps (ten_locked), first locked cycle 0.99 and 3.10 ps from the settled
-static phase, drift over ten cycles 20.4 and 24.6 ps, power 9.19 mW at tt, reference spur
--82.3 dBc at ss, model against transistors 8.2% at ss, and no failing larger-error case
-at tt.
+The spec phase of the clean-clone run of commit 2eb752c (extracted ring, fingers merged)
+ended with every row met or pending, and its loop bench gave at tt, ss and ff: locked 1,
+1 and 1, static phase 13.8, 23.8 and 2.8 ps (settling run) and 5.4, 19.1 and 0.4 ps
+(ten_locked), first locked cycle 0.80, 3.02 and 1.75 ps from the settled static phase,
+drift over ten cycles 19.7, 24.8 and 1.6 ps, steady divided frequency 0.00057, 0.000012
+and 0.00004% from the fitted centre, model against transistors 9.4, 8.2 and 13.1%,
+power 9.19 mW at tt, reference spur -81.5 dBc at ss, and no failing larger-error case at
+tt.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -173,7 +175,11 @@ The clean-clone run of commit b4f03a8 exceeded that (its spec phase alone took 1
 minutes, partly on shared cores), because every finger of the extracted ring was
 simulated as its own transistor (Design failures, note 9.5). The ring's parallel fingers
 are now merged before any bench simulates it, and the band sweep runs apart from the
-vco bench's longer grid; whether CI now stays under 90 minutes is not yet shown. The clean-clone run of commit 2eb752c, started on an otherwise idle machine, had not finished when this was written, 56 minutes in: every block bench, the vco, vco_tuning, duty, model and logic benches had ended, and the three loop benches were still in their settling runs (the fitted-oscillator run of 12 us, with 32, 32 and 53 minutes of CPU at tt, ss and ff), with the fault phase still to come (`ci-time` in `signoff/pending`).
+vco bench's longer grid. The clean-clone run of commit 2eb752c on an otherwise idle
+machine still took 76 minutes for its spec phase, whose loop benches ended after 72 to
+77 minutes, their settling runs (fitted oscillator, 12 us) alone taking most of that,
+and its fault phase was still running 6 minutes later, so CI still exceeds 90 minutes
+(`ci-time` in `signoff/pending`).
 All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
 `signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
