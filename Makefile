@@ -24,7 +24,7 @@ loop: requirements extract
 loop-full: requirements extract
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER) --out build/runs/loop_full_$(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/runs/loop_full_$(CORNER)/spec/loop_full/$(CORNER)/full_compare.csv \
-	    doc/lock_transient_$(CORNER).png --title "Lock transient, $(CORNER), schematic"
+	    doc/lock_transient_$(CORNER).png --title "Lock transient, $(CORNER), extracted oscillator"
 
 linear: requirements extract
 	$(PYTHON) scripts/linear_check.py --corner $(CORNER)
@@ -54,7 +54,7 @@ layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py build/layout/vco.gds doc/vco_layout.png
 
 # Magic's extraction, then its parallel fingers merged: the netlist that every
-# bench simulates (Drawn oscillator, section 3)
+# bench simulates (Design failures, note 9.5)
 extract: layout
 	$(SIGNOFF) extract $(DRAWN) vco -D merged=
 	$(PYTHON) scripts/merge_parallel.py build/extracted/vco.spice build/extracted/vco_merged.spice

@@ -799,7 +799,7 @@ DRC and LVS checks of its analog configuration.
    schematic, and every deck that simulates it ran about twice as long per step. The
    fingers that share all four nets, model, width and length are now merged into one
    device with m equal to their count and the mean junction areas and perimeters
-   (``make extract``, Drawn oscillator, section 3), and both configurations simulate
+   (``make extract``), and both configurations simulate
    that netlist, which the sign-off matches against the schematic. A 60 ns run of the
    ring with its buffer at tt gives 720.568 MHz from either netlist in 16.9 s instead of
    32.8 s of one core. The model bench at ss on commit 6ab43b7 printed the figures of

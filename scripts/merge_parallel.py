@@ -8,7 +8,7 @@ length carry the same current each, so one device with m = count carries
 their sum; the drain and source junctions are linear in area and perimeter,
 so m times the mean ad, as, pd and ps gives their summed junctions. The
 merge changes no node and no capacitor; the ring's frequency moves by under
-1e-6 and its run takes half the time (Drawn oscillator, section 3).
+1e-6 and its run takes half the time (Design failures, note 9.5).
 
 Drain and source are swapped where needed so that every finger of a group
 has the same net on the same side, with its ad/pd and as/ps swapped too.

@@ -714,7 +714,7 @@ def measure(workdir, header, netlist, vdd, corner):
 def write(values, path, corner):
     rule = "=" * 76
     model_run.write_params(values, path, header=(
-        f"{rule}\n{Path(path).name}    Cuplin model parameters at {corner}, schematic\n{rule}\n"
+        f"{rule}\n{Path(path).name}    Cuplin model parameters at {corner}, extracted oscillator\n{rule}\n"
         "Written by scripts/params.py from block decks run at this corner.\n"
         "Regenerate with python3 scripts/params.py inside the model bench, which\n"
         "writes model.params in its run folder."))
