@@ -10,8 +10,15 @@ vco tuning bench
 * ----------------------------------------------------------------------------
 .control
 set noaskquit
-* The band sweep of the vco bench, run for run: the runs below take the band
-* nearest 1 GHz and their steps and lengths from it.
+* The band sweep of the vco bench over V_ref +-150 mV: the runs below take the
+* band nearest 1 GHz and their steps and lengths from it.
+set sweep_mid = 0
+set sweep_lo  = -0.15
+set sweep_hi  = 0.15
+set lo_fmax   = 0.8
+set lo_fmin   = 0.25
+set hi_fmax   = 1.6
+set hi_fmin   = 0.9
 .include measure/band_sweep.inc
 
 * ----------------------------------------------------------------------------

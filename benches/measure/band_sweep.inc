@@ -2,11 +2,15 @@
 * band_sweep.inc Ring frequency of every band at three V_C
 * ============================================================================
 
+* The including deck sets the span: sweep_mid, sweep_lo and sweep_hi are the
+* V_C offsets from vdd/2 at V_ref and at the span's low and high ends, and
+* lo_fmax, lo_fmin, hi_fmax and hi_fmin bound the frequency at each end as a
+* share of the band's frequency at V_ref.
 let flo  = vector(16)*0
 let fmid = vector(16)*0
 let fhi  = vector(16)*0
 
-* frequency of every band at the centre and edges of the window
+* frequency of every band at V_ref (side 0) and the span's low and high ends
 * Each run's step and length follow the band's expected period, taken from
 * the previous band, so that every run costs about the same number of steps.
 * Every run waits 25 ns after the supply ramp, in which the fine converter's
@@ -17,18 +21,21 @@ let fhi  = vector(16)*0
 let fguess = 3000
 let slow = 0.3
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach d 0 -0.15 0.15
-    if $d = 0
+  foreach side 0 1 2
+    if $side = 0
+      set d = $sweep_mid
       let fmax = 1.0*fguess
       let fmin = slow*fguess
     end
-    if $d < 0
-      let fmax = 0.8*fguess
-      let fmin = 0.25*fguess
+    if $side = 1
+      set d = $sweep_lo
+      let fmax = $lo_fmax*fguess
+      let fmin = $lo_fmin*fguess
     end
-    if $d > 0
-      let fmax = 1.6*fguess
-      let fmin = 0.9*fguess
+    if $side = 2
+      set d = $sweep_hi
+      let fmax = $hi_fmax*fguess
+      let fmin = $hi_fmin*fguess
     end
     let tstep = 1/(60*fmax*1e6)
     let tdelay = 25e-9 + 6/(fmin*1e6)
@@ -45,14 +52,14 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set fv = "$&f"
     set run = $curplot
     setplot const
-    if $d < 0
+    if $side = 1
       let flo[$c] = $fv
     end
-    if $d = 0
+    if $side = 0
       let fmid[$c] = $fv
       let fguess = $fv
     end
-    if $d > 0
+    if $side = 2
       let fhi[$c] = $fv
     end
     destroy $run
