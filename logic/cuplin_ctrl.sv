@@ -35,15 +35,16 @@ module cuplin_ctrl (
     logic       vc_lo_q, vc_hi_q, perr_q;
     logic       drift, locked_now, loss, lock_enable, monitor_enable;
 
-    logic       search_start, search_finish, search_fail;
+    logic       search_start, search_cancel, search_finish, search_fail;
     logic [3:0] search_band, search_result;
 
     logic       count_start, count_busy, count_done, count_timeout;
     logic [9:0] count;
 
-    logic       table_write;
-    logic [2:0] table_ratio, read_ratio;
+    logic       table_write, table_follow, table_available;
+    logic [2:0] table_ratio, read_ratio, fail_ratio;
     logic [3:0] table_band, read_band;
+    logic [4:0] unavailable;
 
     // ------------------------------------------------------------------------
     // Comparator and phase-error flags
@@ -65,7 +66,8 @@ module cuplin_ctrl (
         .band, .locked, .lost, .cal_fail, .searching, .failed,
         .vc_lo (vc_lo_q), .vc_hi (vc_hi_q),
         .count, .timeout (count_timeout),
-        .table_ratio (read_ratio), .table_band (read_band)
+        .table_ratio (read_ratio), .table_band (read_band),
+        .unavailable, .fail_ratio
     );
 
     cuplin_sequencer sequencer (
@@ -73,15 +75,15 @@ module cuplin_ctrl (
         .run, .restart, .recal, .monitor, .divide, .divide_change,
         .override, .override_band,
         .drift, .locked_now, .loss, .lock_enable, .monitor_enable,
-        .search_start, .search_finish, .search_fail, .search_band,
-        .table_write, .table_ratio, .table_band,
+        .search_start, .search_cancel, .search_finish, .search_fail, .search_band,
+        .table_write, .table_follow, .table_ratio, .table_band, .table_available,
         .en, .cpen, .preset, .nsel, .band,
-        .locked, .lost, .cal_fail, .searching, .failed
+        .locked, .lost, .cal_fail, .searching, .failed, .fail_ratio
     );
 
     cuplin_search search (
         .clk, .rst_n,
-        .start (search_start), .tolerance,
+        .start (search_start), .cancel (search_cancel), .tolerance,
         .band (search_band), .finish (search_finish),
         .result (search_result), .fail (search_fail),
         .count_start, .count_busy, .count_done, .count
@@ -95,8 +97,9 @@ module cuplin_ctrl (
 
     cuplin_table band_table (
         .clk, .rst_n,
-        .write (table_write), .write_ratio (table_ratio), .write_band (search_result),
-        .ratio (divide), .band (table_band),
+        .write (table_write), .follow (table_follow), .write_fail (search_fail),
+        .write_ratio (table_ratio), .write_band (search_result),
+        .ratio (divide), .band (table_band), .available (table_available), .unavailable,
         .read_ratio, .read_band
     );
 

@@ -34,21 +34,24 @@ module cuplin_regs (
     input  logic [9:0] count,
     input  logic       timeout,
     output logic [2:0] table_ratio,
-    input  logic [3:0] table_band
+    input  logic [3:0] table_band,
+    input  logic [4:0] unavailable,
+    input  logic [2:0] fail_ratio
 );
 
     // ------------------------------------------------------------------------
     // Map
     // ------------------------------------------------------------------------
 
-    localparam logic [3:0] CONTROL   = 4'h0;
-    localparam logic [3:0] DIVIDE    = 4'h1;
-    localparam logic [3:0] BAND      = 4'h2;
-    localparam logic [3:0] STATUS    = 4'h3;
-    localparam logic [3:0] COUNT     = 4'h4;
-    localparam logic [3:0] COUNT_TOP = 4'h5;
-    localparam logic [3:0] TOLERANCE = 4'h6;
-    localparam logic [3:0] TABLE     = 4'h8;
+    localparam logic [3:0] CONTROL    = 4'h0;
+    localparam logic [3:0] DIVIDE     = 4'h1;
+    localparam logic [3:0] BAND       = 4'h2;
+    localparam logic [3:0] STATUS     = 4'h3;
+    localparam logic [3:0] COUNT      = 4'h4;
+    localparam logic [3:0] COUNT_TOP  = 4'h5;
+    localparam logic [3:0] TOLERANCE  = 4'h6;
+    localparam logic [3:0] CAL_STATUS = 4'h7;
+    localparam logic [3:0] TABLE      = 4'h8;
 
     logic       write_divide;
     logic [4:0] ratio;
@@ -107,15 +110,16 @@ module cuplin_regs (
         if (!rst_n)
             reg_rdata <= '0;
         else case (reg_addr)
-            CONTROL:   reg_rdata <= {6'd0, monitor, run};
-            DIVIDE:    reg_rdata <= {3'd0, 2'b10, divide};
-            BAND:      reg_rdata <= {override, 3'd0, band};
-            STATUS:    reg_rdata <= {1'b0, failed, vc_hi, vc_lo, searching, cal_fail, lost, locked};
-            COUNT:     reg_rdata <= count[7:0];
-            COUNT_TOP: reg_rdata <= {timeout, 5'd0, count[9:8]};
-            TOLERANCE: reg_rdata <= tolerance;
-            default:   reg_rdata <= (reg_addr >= TABLE && reg_addr <= TABLE + 4'd4) ?
-                                    {4'd0, table_band} : 8'd0;
+            CONTROL:    reg_rdata <= {6'd0, monitor, run};
+            DIVIDE:     reg_rdata <= {3'd0, 2'b10, divide};
+            BAND:       reg_rdata <= {override, 3'd0, band};
+            STATUS:     reg_rdata <= {1'b0, failed, vc_hi, vc_lo, searching, cal_fail, lost, locked};
+            COUNT:      reg_rdata <= count[7:0];
+            COUNT_TOP:  reg_rdata <= {timeout, 5'd0, count[9:8]};
+            TOLERANCE:  reg_rdata <= tolerance;
+            CAL_STATUS: reg_rdata <= {fail_ratio, unavailable};
+            default:    reg_rdata <= (reg_addr >= TABLE && reg_addr <= TABLE + 4'd4) ?
+                                     {4'd0, table_band} : 8'd0;
         endcase
 
 endmodule

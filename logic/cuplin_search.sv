@@ -11,6 +11,7 @@ module cuplin_search #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       cancel,
     input  logic [7:0] tolerance,
     output logic [3:0] band,
     output logic       finish,
@@ -59,7 +60,11 @@ module cuplin_search #(
             finish      <= 1'b0;
             count_start <= 1'b0;
 
-            case (state)
+            // A restart in the middle of a search drops it. The counter may
+            // still be counting, and the next search waits for it.
+            if (cancel)
+                state <= IDLE;
+            else case (state)
                 IDLE:
                     if (start) begin
                         code      <= '0;

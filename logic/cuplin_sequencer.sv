@@ -29,13 +29,16 @@ module cuplin_sequencer #(
     output logic       monitor_enable,
 
     output logic       search_start,
+    output logic       search_cancel,
     input  logic       search_finish,
     input  logic       search_fail,
     input  logic [3:0] search_band,
 
     output logic       table_write,
+    output logic       table_follow,
     output logic [2:0] table_ratio,
     input  logic [3:0] table_band,
+    input  logic       table_available,
 
     output logic       en,
     output logic       cpen,
@@ -46,11 +49,12 @@ module cuplin_sequencer #(
     output logic       lost,
     output logic       cal_fail,
     output logic       searching,
-    output logic       failed
+    output logic       failed,
+    output logic [2:0] fail_ratio
 );
 
     typedef enum logic [3:0] {
-        OFF, BIAS, PRESET, SWITCH, SEARCH, CLOSE, ACQUIRE, LOCKED, FAILED
+        OFF, BIAS, PRESET, SWITCH, SEARCH, SELECT, HOLD, CLOSE, ACQUIRE, LOCKED, FAILED
     } state_t;
 
     state_t      state;
@@ -59,14 +63,18 @@ module cuplin_sequencer #(
     logic        every_ratio;
     logic [2:0]  ratio;
     logic        in_search;
+    logic        has_band;
 
     assign in_search      = (state == SWITCH) || (state == SEARCH);
     assign lock_enable    = (state == ACQUIRE) || (state == LOCKED);
     // The monitor also watches acquisition: a band that V_C cannot reach within
     // the window loses lock first and must still lead to a new search.
     assign monitor_enable = ((state == ACQUIRE) || (state == LOCKED)) && monitor;
+    assign has_band       = table_available || override;
+    assign search_cancel  = (state != SEARCH);
     assign table_ratio    = ratio;
-    assign table_write    = (state == SEARCH) && search_finish && !search_fail;
+    assign table_write    = (state == SEARCH) && search_finish;
+    assign table_follow   = !every_ratio;
 
     // ------------------------------------------------------------------------
     // State
@@ -80,6 +88,7 @@ module cuplin_sequencer #(
             ratio        <= '0;
             search_start <= 1'b0;
             fail_flag    <= 1'b0;
+            fail_ratio   <= '0;
             lost_flag    <= 1'b0;
         end else begin
             search_start <= 1'b0;
@@ -92,13 +101,13 @@ module cuplin_sequencer #(
                 timer       <= 14'(BIAS_WAIT - 1);
                 every_ratio <= 1'b1;
                 fail_flag   <= 1'b0;
+                fail_ratio  <= '0;
                 lost_flag   <= 1'b0;
 
             end else if (recal && state != BIAS && !in_search) begin
                 state       <= PRESET;
                 timer       <= 14'(PRESET_WAIT - 1);
                 every_ratio <= 1'b0;
-                fail_flag   <= 1'b0;
 
             end else case (state)
                 BIAS:
@@ -129,18 +138,34 @@ module cuplin_sequencer #(
                         state        <= SEARCH;
                     end
 
+                // A failed search flags its ratio and the sequence goes on
                 SEARCH:
                     if (search_finish) begin
                         if (search_fail) begin
-                            fail_flag <= 1'b1;
-                            state     <= FAILED;
-                        end else if (every_ratio && ratio != 3'd4) begin
+                            fail_flag  <= 1'b1;
+                            fail_ratio <= ratio;
+                        end
+                        if (every_ratio && ratio != 3'd4) begin
                             ratio <= ratio + 3'd1;
                             timer <= 14'(SWITCH_WAIT - 1);
                             state <= SWITCH;
                         end else
-                            state <= CLOSE;
+                            state <= SELECT;
                     end
+
+                // The table takes the last result on entry, so the band is
+                // looked up one cycle later
+                SELECT:
+                    if (has_band)
+                        state <= CLOSE;
+                    else
+                        state <= HOLD;
+
+                // No band for the selected ratio: held at preset until the ratio
+                // or the override gives one
+                HOLD:
+                    if (has_band)
+                        state <= CLOSE;
 
                 CLOSE: begin
                     timer <= 14'(LOCK_WAIT - 1);
@@ -148,8 +173,10 @@ module cuplin_sequencer #(
                 end
 
                 ACQUIRE:
-                    if (divide_change)
+                    if (divide_change && has_band)
                         state <= CLOSE;
+                    else if (divide_change)
+                        state <= HOLD;
                     else if (drift) begin
                         every_ratio <= 1'b0;
                         timer       <= 14'(PRESET_WAIT - 1);
@@ -164,8 +191,10 @@ module cuplin_sequencer #(
                         timer <= timer - 14'd1;
 
                 LOCKED:
-                    if (divide_change)
+                    if (divide_change && has_band)
                         state <= CLOSE;
+                    else if (divide_change)
+                        state <= HOLD;
                     else if (loss) begin
                         lost_flag <= 1'b1;
                         timer     <= 14'(LOCK_WAIT - 1);

@@ -206,9 +206,11 @@ def bench(workdir):
             raise BenchError(f"{path.relative_to(ROOT)} is missing")
     values = model_run.read_params(PARAMS)
 
-    result = parse_bench(simulate(workdir, "nominal", "logic_tb.sv", [f"+params={PARAMS}"]))
-    cases += result["cases"]
-    failures += result["failures"]
+    for name in ("nominal", "calibration"):
+        result = parse_bench(simulate(workdir, name, "logic_tb.sv",
+                                      [f"+params={PARAMS}", f"+case={name}"]))
+        cases += result["cases"]
+        failures += result["failures"]
 
     flagged = True
     for name, scale in REACH_SCALES:

@@ -35,6 +35,12 @@ module logic_tb;
     localparam real DRIFT_STEP    = 4.0e-5;       // fscale change each reference cycle
     localparam real DRIFT_FLOOR   = 0.3;
     localparam real DRIFT_CEILING = 3.0;
+    localparam real FOLLOW_SCALE  = 0.72;         // band frequencies after a large drift
+    localparam int  FOLLOW_CYCLES = 2000;
+    localparam int  FOLLOW_BANDS  = 2;            // least move of the searched band
+    localparam real REACH_TOP     = 0.88;         // band 0 over the target of N = 20
+    localparam real REACH_FLOOR   = 0.3;          // rerun search with every band out of reach
+    localparam int  SEQUENCE_LIMIT = 6000;        // every start-up search, fb held
 
     localparam logic [3:0] CONTROL   = 4'h0;
     localparam logic [3:0] DIVIDE    = 4'h1;
@@ -43,6 +49,7 @@ module logic_tb;
     localparam logic [3:0] COUNT     = 4'h4;
     localparam logic [3:0] COUNT_TOP = 4'h5;
     localparam logic [3:0] TOLERANCE = 4'h6;
+    localparam logic [3:0] CAL_STATUS = 4'h7;
     localparam logic [3:0] TABLE     = 4'h8;
 
     // ------------------------------------------------------------------------
@@ -236,9 +243,28 @@ module logic_tb;
     // Shared checks
     // ------------------------------------------------------------------------
 
+    function automatic int followed(input int stored, input int shift);
+        if (stored + shift < 0) return 0;
+        if (stored + shift > 15) return 15;
+        return stored + shift;
+    endfunction
+
+    task automatic check_calibration(input logic [7:0] expected, input string what);
+        logic [7:0] data;
+        read_reg(CAL_STATUS, data);
+        check(data === expected, $sformatf("%s: calibration status %b, %b expected", what, data,
+                                           expected));
+    endtask
+
     task automatic check_table(input real scale);
+        check_table_of(scale, 5'b00000);
+    endtask
+
+    // Ratios in skip are out of reach and not checked
+    task automatic check_table_of(input real scale, input logic [4:0] skip);
         logic [7:0] entry;
         for (int k = 0; k < 5; k++) begin
+            if (skip[k]) continue;
             read_reg(TABLE + 4'(k), entry);
             $display("# ratio %0d: band %0d, %.2f counts off (best %.2f)", 16 + k, entry,
                      count_error(int'(entry), 16 + k, scale), best_error(16 + k, scale));
@@ -285,6 +311,7 @@ module logic_tb;
         check(nsel === 3'(divide - 16), "divider not at the written ratio");
         check_lock(divide, "cold start");
         check_table(scale);
+        check_calibration(8'h00, "cold start");
         close_case();
     endtask
 
@@ -346,10 +373,10 @@ module logic_tb;
         int         count;
         bit         searched;
         logic [7:0] invalid  [4];
-        logic [3:0] unmapped [4];
+        logic [3:0] unmapped [3];
 
         invalid  = '{8'd15, 8'd21, 8'd0, 8'h92};
-        unmapped = '{4'h7, 4'hd, 4'he, 4'hf};
+        unmapped = '{4'hd, 4'he, 4'hf};
         open_case("register_map");
 
         // Defaults and read-back
@@ -405,7 +432,7 @@ module logic_tb;
         check(band === used, "override not released");
 
         // Unmapped addresses
-        for (int i = 0; i < 4; i++) begin
+        for (int i = 0; i < 3; i++) begin
             read_reg(unmapped[i], data);
             check(data === 8'h00, $sformatf("address %h reads %h", unmapped[i], data));
         end
@@ -459,11 +486,13 @@ module logic_tb;
         `WAIT_UNTIL(cal_fail, FAIL_LIMIT)
         $display("# held low: cal_fail after %0d reference cycles", waited);
         check(cal_fail === 1'b1, "held low: cal_fail not set");
+        `WAIT_UNTIL(!searching, SEQUENCE_LIMIT)
         repeat (SETTLE) @(negedge ref_clk);
         check(searching === 1'b0 && locked === 1'b0, "held low: still searching or locked");
         check(preset === 1'b1 && cpen === 1'b0, "held low: loop not held at preset");
         read_reg(COUNT_TOP, data);
         check(data[7] === 1'b1, "held low: timeout not flagged");
+        check_calibration({3'd4, 5'b11111}, "held low");
 
         // Held high in the middle of a counting window
         fb_held = 1'b0;
@@ -474,8 +503,10 @@ module logic_tb;
         `WAIT_UNTIL(cal_fail, FAIL_LIMIT)
         $display("# held high: cal_fail after %0d reference cycles", waited);
         check(cal_fail === 1'b1, "held high: cal_fail not set");
+        `WAIT_UNTIL(!searching, SEQUENCE_LIMIT)
         repeat (SETTLE) @(negedge ref_clk);
         check(searching === 1'b0 && locked === 1'b0, "held high: still searching or locked");
+        check_calibration({3'd4, 5'b11111}, "held high");
 
         // Running again
         fb_held  = 1'b0;
@@ -485,6 +516,7 @@ module logic_tb;
         check(cal_fail === 1'b0, "restart: cal_fail set");
         check_lock(int'(nsel) + 16, "restart");
         check_table(scale);
+        check_calibration(8'h00, "restart");
         close_case();
     endtask
 
@@ -492,7 +524,7 @@ module logic_tb;
         logic [7:0] entry;
         logic [7:0] old_entry [5];
         logic [7:0] new_entry [5];
-        int         ratio, changed, length, held;
+        int         ratio, changed, length, held, shift;
         bit         flag, flag_seen;
         real        reach;
 
@@ -551,10 +583,13 @@ module logic_tb;
         if (reach > real'(entry) + 1.0) begin
             check(cal_fail === 1'b1, "no cal_fail with every band out of reach");
             check(searching === 1'b0, "search still running after cal_fail");
+            repeat (4) @(negedge ref_clk);
+            check(cpen === 1'b1 && band === old_entry[ratio][3:0], "loop not closed on the kept band");
             for (int k = 0; k < 5; k++) begin
                 read_reg(TABLE + 4'(k), entry);
                 check(entry === old_entry[k], "table changed by a failed search");
             end
+            check_calibration({3'(ratio), 5'b00000}, "failed rerun");
             close_case();
             return;
         end
@@ -570,10 +605,13 @@ module logic_tb;
         for (int k = 0; k < 5; k++) begin
             read_reg(TABLE + 4'(k), entry);
             new_entry[k] = entry;
-            if (k != ratio && new_entry[k] !== old_entry[k]) changed++;
         end
+        shift = int'(new_entry[ratio]) - int'(old_entry[ratio]);
+        for (int k = 0; k < 5; k++)
+            if (int'(new_entry[k]) != followed(int'(old_entry[k]), shift)) changed++;
+        $display("# searched band moved by %0d, %0d other entries off that move", shift, changed);
         check(new_entry[ratio] !== old_entry[ratio], "entry of the current ratio not updated");
-        check(changed == 0, "entries of other ratios changed");
+        check(changed == 0, "entries of other ratios did not follow the searched one");
         check(band === new_entry[ratio][3:0], "band is not the new entry");
         check(count_error(int'(new_entry[ratio]), ratio + 16, scale) <=
               best_error(ratio + 16, scale) + BAND_SLACK, "new band is not the nearest");
@@ -583,18 +621,213 @@ module logic_tb;
     task automatic out_of_reach();
         open_case("out_of_reach");
         start_up(20);
-        `WAIT_UNTIL(locked || cal_fail, START_LIMIT)
+        `WAIT_UNTIL(cal_fail, START_LIMIT)
         $display("# cal_fail %0b after %0d reference cycles, band %0d", cal_fail, waited, band);
         check(cal_fail === 1'b1, "cal_fail not set");
+
+        // Every ratio is searched, and none has a band
+        `WAIT_UNTIL(!searching, SEQUENCE_LIMIT)
         repeat (SETTLE) @(negedge ref_clk);
         check(searching === 1'b0 && locked === 1'b0 && cal_fail === 1'b1, "search still running");
         check(preset === 1'b1 && cpen === 1'b0, "loop not held at preset");
+        check_calibration({3'd4, 5'b11111}, "every ratio");
 
         // A restart fails again and does not hang
         restart();
         check(cal_fail === 1'b0, "restart did not clear cal_fail");
         `WAIT_UNTIL(cal_fail, START_LIMIT)
+        `WAIT_UNTIL(!searching, SEQUENCE_LIMIT)
         check(cal_fail === 1'b1 && searching === 1'b0, "second search did not end in cal_fail");
+        close_case();
+    endtask
+
+    // Band 0 below the reach of N = 20 alone: the other ratios calibrate and lock
+    task automatic one_ratio_out_of_reach();
+        logic [7:0] data;
+        bit         searched;
+
+        open_case("one_ratio_out_of_reach");
+        scale = p_fscale * REACH_TOP * 20.0 * FREF_HZ / band_hz(0, p_fscale);
+        model.fscale = scale;
+        $display("# band 0 at %.1f MHz, best count errors %.2f at N = 19 and %.2f at N = 20",
+                 band_hz(0, scale) / 1.0e6, best_error(19, scale), best_error(20, scale));
+        check(best_error(20, scale) > 7.0 && best_error(19, scale) < 5.0,
+              "the scale does not leave N = 20 alone out of reach");
+
+        start_up(18);
+        `WAIT_UNTIL(locked, START_LIMIT)
+        $display("# locked %0b, cal_fail %0b after %0d reference cycles", locked, cal_fail, waited);
+        check(cal_fail === 1'b1, "cal_fail not set");
+        check_lock(18, "one ratio out of reach");
+        check_table_of(scale, 5'b10000);
+        check_calibration({3'd4, 5'b10000}, "N = 20 out of reach");
+        read_reg(STATUS, data);
+        check(data[2] === 1'b1 && data[6] === 1'b0, $sformatf("status reads %b", data));
+
+        // A step to the ratio without a band holds the loop without a search
+        write_reg(DIVIDE, 8'd20);
+        searched = 0;
+        repeat (SETTLE) begin
+            @(negedge ref_clk);
+            searched |= searching;
+        end
+        check(!searched, "searched on a step to a ratio without a band");
+        check(locked === 1'b0 && preset === 1'b1 && cpen === 1'b0, "not held at preset at N = 20");
+
+        // and a step back to a ratio with a band locks again
+        write_reg(DIVIDE, 8'd17);
+        searched = 0;
+        waited   = 0;
+        while (!locked && waited < RELOCK_LIMIT) begin
+            @(negedge ref_clk);
+            searched |= searching;
+            waited++;
+        end
+        $display("# 20 to 17: locked after %0d reference cycles", waited);
+        check(!searched, "searched on the step back");
+        check_lock(17, "back to a ratio with a band");
+
+        // A start at the ratio without a band waits at preset
+        start_up(20);
+        `WAIT_UNTIL(cal_fail, START_LIMIT)
+        `WAIT_UNTIL(!searching, SEQUENCE_LIMIT)
+        repeat (SETTLE) @(negedge ref_clk);
+        check(locked === 1'b0 && searching === 1'b0 && preset === 1'b1, "start at N = 20 not held");
+        check_calibration({3'd4, 5'b10000}, "start at N = 20");
+        write_reg(DIVIDE, 8'd19);
+        `WAIT_UNTIL(locked, RELOCK_LIMIT)
+        check_lock(19, "start at N = 20, then 19");
+        check_table_of(scale, 5'b10000);
+
+        scale = p_fscale;
+        model.fscale = scale;
+        close_case();
+    endtask
+
+    // A large drift with the monitor off, then one search at N = 18 that
+    // moves its band by several bands: every entry must follow
+    task automatic drift_follow();
+        logic [7:0] entry;
+        logic [7:0] old_entry [5];
+        logic [7:0] new_entry [5];
+        int         shift, off, length;
+        real        start;
+        bit         searched;
+
+        open_case("drift_follow");
+        scale = p_fscale;
+        model.fscale = scale;
+        start_up(18);
+        `WAIT_UNTIL(locked || cal_fail, START_LIMIT)
+        check(locked === 1'b1 && cal_fail === 1'b0, "not locked before the drift");
+        for (int k = 0; k < 5; k++) begin
+            read_reg(TABLE + 4'(k), entry);
+            old_entry[k] = entry;
+        end
+
+        write_reg(CONTROL, 8'h01);
+        start = scale;
+        for (int k = 1; k <= FOLLOW_CYCLES; k++) begin
+            @(negedge ref_clk);
+            scale = start * (1.0 + (FOLLOW_SCALE - 1.0) * k / FOLLOW_CYCLES);
+            model.fscale = scale;
+        end
+        check(searching === 1'b0, "searched with the monitor off");
+        write_reg(CONTROL, 8'h03);
+        `WAIT_UNTIL(searching, 4 * HOLD)
+        $display("# search %0d cycles after the monitor was turned on", waited);
+        check(searching === 1'b1, "no search after the drift");
+        length = 0;
+        while (searching && length < 4 * SEARCH_ONE) begin
+            @(negedge ref_clk);
+            length++;
+        end
+        check(length < SEARCH_ONE, $sformatf("search took %0d cycles, more than one ratio", length));
+        `WAIT_UNTIL(locked || cal_fail, RELOCK_LIMIT)
+        check(cal_fail === 1'b0, "cal_fail after the drift search");
+        check_lock(18, "after the drift search");
+
+        off = 0;
+        for (int k = 0; k < 5; k++) begin
+            read_reg(TABLE + 4'(k), entry);
+            new_entry[k] = entry;
+        end
+        shift = int'(new_entry[2]) - int'(old_entry[2]);
+        for (int k = 0; k < 5; k++) begin
+            $display("# ratio %0d: band %0d before, %0d after, %0d expected", 16 + k, old_entry[k],
+                     new_entry[k], followed(int'(old_entry[k]), shift));
+            if (int'(new_entry[k]) != followed(int'(old_entry[k]), shift)) off++;
+        end
+        check(shift <= -FOLLOW_BANDS || shift >= FOLLOW_BANDS,
+              $sformatf("the drift moved the searched band by %0d only", shift));
+        check(count_error(int'(new_entry[2]), 18, scale) <= best_error(18, scale) + BAND_SLACK,
+              "searched band is not the nearest");
+        check(off == 0, $sformatf("%0d entries did not follow the searched one", off));
+        check_calibration(8'h00, "after the drift");
+
+        // The step to 19 loads the moved entry and locks without a search
+        write_reg(DIVIDE, 8'd19);
+        @(negedge ref_clk);
+        check(band === new_entry[3][3:0], $sformatf("band %0d, moved entry %0d", band, new_entry[3]));
+        `WAIT_UNTIL(!locked, 4)
+        check(locked === 1'b0, "lock detection not restarted");
+        searched = 0;
+        waited   = 0;
+        while (!locked && waited < RELOCK_LIMIT) begin
+            @(negedge ref_clk);
+            searched |= searching;
+            waited++;
+        end
+        $display("# 18 to 19 after the drift: relocked after %0d reference cycles", waited);
+        check(!searched, "searched on the step after the drift");
+        check_lock(19, "18 to 19 after the drift");
+
+        scale = p_fscale;
+        model.fscale = scale;
+        close_case();
+    endtask
+
+    // A rerun search with every band out of reach keeps the table and flags
+    task automatic rerun_out_of_reach();
+        logic [7:0] entry;
+        logic [7:0] data;
+        logic [7:0] old_entry [5];
+
+        open_case("rerun_out_of_reach");
+        scale = p_fscale;
+        model.fscale = scale;
+        start_up(18);
+        `WAIT_UNTIL(locked || cal_fail, START_LIMIT)
+        check(locked === 1'b1 && cal_fail === 1'b0, "not locked before the drift");
+        for (int k = 0; k < 5; k++) begin
+            read_reg(TABLE + 4'(k), entry);
+            old_entry[k] = entry;
+        end
+
+        scale = p_fscale * REACH_FLOOR;
+        model.fscale = scale;
+        `WAIT_UNTIL(cal_fail, DRIFT_LIMIT)
+        $display("# cal_fail after %0d reference cycles, best band %.2f counts off", waited,
+                 best_error(18, scale));
+        check(cal_fail === 1'b1, "no cal_fail from the rerun search");
+        repeat (4) @(negedge ref_clk);
+        check(searching === 1'b0 && cpen === 1'b1 && band === old_entry[2][3:0],
+              "loop not closed on the kept band");
+        for (int k = 0; k < 5; k++) begin
+            read_reg(TABLE + 4'(k), entry);
+            check(entry === old_entry[k], $sformatf("entry of ratio %0d changed", 16 + k));
+        end
+        check_calibration({3'd2, 5'b00000}, "failed rerun at N = 18");
+        read_reg(STATUS, data);
+        check(data[6] === 1'b0, "sequencer stopped");
+
+        // Back in reach, the kept band locks again
+        scale = p_fscale;
+        model.fscale = scale;
+        `WAIT_UNTIL(locked && !searching, DRIFT_LIMIT)
+        $display("# relocked after %0d reference cycles", waited);
+        check_lock(18, "back in reach");
+        check(band === old_entry[2][3:0], "band not the kept one");
         close_case();
     endtask
 
@@ -622,6 +855,10 @@ module logic_tb;
             stopped_divided_clock();
             window_drift("window_drift_low", DRIFT_STEP, 0);
             window_drift("window_drift_high", -DRIFT_STEP, 1);
+        end else if (which == "calibration") begin
+            drift_follow();
+            one_ratio_out_of_reach();
+            rerun_out_of_reach();
         end else if (which == "reach")
             out_of_reach();
         else
