@@ -47,6 +47,7 @@ module cuplin_model (
     real ctrl_axis [0:POINTS-1];
     real fctrl     [0:POINTS*POINTS-1];   // V_C row major
     real fband     [0:BANDS*POINTS-1];
+    real band_scale [0:BANDS-1];          // set by a bench to drift each band on its own
 
     // ------------------------------------------------------------------------
     // Loop state
@@ -105,6 +106,7 @@ module cuplin_model (
         foreach (vc_seen[i]) begin vc_seen[i] = 0; ctrl_seen[i] = 0; ficp_seen[i] = 0; end
         foreach (fctrl_seen[i]) fctrl_seen[i] = 0;
         fscale = 1.0;
+        foreach (band_scale[i]) band_scale[i] = 1.0;
 
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "cuplin_model: cannot open parameter file %s", path);
@@ -240,6 +242,8 @@ module cuplin_model (
                     / (vc_axis[vc_segment + 1] - vc_axis[vc_segment]);
             value = fband[base + vc_segment] + slope * (v - vc_axis[vc_segment]);
         end
+        value = value * band_scale[b];
+        slope = slope * band_scale[b];
     endtask
 
     // Bilinear V_ctrl ratio around (v_coarse, v_fine): value, slopes in V_ctrl

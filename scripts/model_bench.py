@@ -200,6 +200,32 @@ def run_model(workdir, params_path, corner, lock_path, far_columns=None):
 
     part("drift", drift)
 
+    # Cold start here, drift to each far temperature, the monitor's search, then 18 to 19
+    def drift_relock():
+        if not far_columns:
+            raise BenchError("no band table at the far end of the temperature range")
+        sources = sorted(LOGIC.glob("*.sv"))
+        if not sources:
+            raise BenchError(f"no logic sources in {LOGIC}")
+        temperatures = sorted(far_columns)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = [pool.submit(model_run.drift_relock, params_path,
+                                workdir / f"drift_relock_{index}", far_columns[temperature],
+                                sources)
+                    for index, temperature in enumerate(temperatures)]
+            results = [job.result() for job in jobs]
+        for temperature, found in zip(temperatures, results):
+            name = f"drift to {temperature:g} C"
+            log(f"{name}: band ratios at V_ref " + " ".join(f"{r:.3f}" for r in found["ratios"]))
+            for note in found["notes"]:
+                log(f"{name}: {note}")
+            log(f"{name}: relock from {model_run.DRIFT_FROM} to {model_run.DRIFT_TO} "
+                f"{found['relock_s'] * 1e6:.3g} us, up to {found['cs_max']} Cs")
+            figure("drift_relock_us", found["relock_s"] * 1e6,
+                   f"logic and model, {name}, relock {model_run.DRIFT_FROM} to {model_run.DRIFT_TO}")
+
+    part("drift relock", drift_relock)
+
     # Coarse loop
     def coarse():
         import params

@@ -45,6 +45,8 @@ RELOCK_HOLD_S    = 5e-6
 RELOCK_RUN_S     = 60e-6
 RELOCK_SETTLE_S  = 40e-6
 STEP_CYCLE       = 50
+DRIFT_FROM       = 18
+DRIFT_TO         = 19
 
 WORKERS          = 2
 _counter = itertools.count()
@@ -589,6 +591,70 @@ def relock(params_path, workdir):
     finally:
         compiled.unlink(missing_ok=True)
     return {"relock_s": max(case["relock_s"] for case in cases), "cases": cases}
+
+
+# ----------------------------------------------------------------------------
+# Relock after drift across temperature
+# ----------------------------------------------------------------------------
+
+def drift_ratios(values, column):
+    """Each band's frequency at the far temperature over its own, both at V_C = V_ctrl = V_ref.
+
+    The far column holds one frequency a band at V_ref alone. The drifted band table is
+    therefore the corner's own curve over V_C for each band, scaled by this ratio, so
+    Koc/f of every band is taken from the corner's own temperature; the fine tuning and
+    pump tables stay the corner's own as well."""
+    try:
+        column = [float(f) for f in column]
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"the far band column is not a list of numbers: {error}") from error
+    if len(column) != BANDS or not all(math.isfinite(f) and f > 0 for f in column):
+        raise ModelError(f"the far band column is not {BANDS} positive frequencies")
+    vref = values["vref"]
+    own = [float(band_frequency(values, b, vref, vref)) for b in range(BANDS)]
+    if not all(math.isfinite(f) and f > 0 for f in own):
+        raise ModelError("the band table has a band without a positive frequency at V_ref")
+    return [far / near for far, near in zip(column, own)]
+
+
+def split_step(lines):
+    """The time of the single `step t` line, and the other lines."""
+    steps, rest = [], []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0] == "step":
+            try:
+                if len(fields) != 2:
+                    raise ValueError(line)
+                steps.append(float(fields[1]))
+            except ValueError as error:
+                raise ModelError(f"garbled step line {line!r}") from error
+        else:
+            rest.append(line)
+    if len(steps) != 1 or not math.isfinite(steps[0]):
+        raise ModelError(f"the drift bench printed {len(steps)} step lines, one expected")
+    return steps[0], rest
+
+
+def drift_relock(params_path, workdir, column, logic_sources, start=DRIFT_FROM, end=DRIFT_TO):
+    """Logic and model from a cold start on the corner's tables, drifted to the far column,
+    searched again by the monitor, then stepped from start to end; relock of that step."""
+    values = read_params(params_path)
+    ratios = drift_ratios(values, column)
+    plusargs = {"divide": start, "next": end}
+    plusargs.update({f"ratio{b}": float(r) for b, r in enumerate(ratios)})
+    lines = run_tb(BENCHES / "drift.sv", params_path, workdir, plusargs, logic_sources)
+    step_time, lines = split_step(lines)
+    notes = [line[1:].strip() for line in lines if line.startswith("#")]
+    ref, fb, states = parse_edges([line for line in lines if not line.startswith("#")])
+    if states.shape[0] != ref.size or ref.size < 16:
+        raise ModelError("the drift bench printed a state for some reference edges only")
+    period = 1.0 / values["fref"]
+    errors = measure.nearest_errors(ref, fb, period)
+    frequency_errors = states[:, 4] / (end * values["fref"]) - 1
+    relock = relock_time(ref, frequency_errors, errors, step_time)
+    return {"relock_s": relock, "notes": notes, "ratios": ratios,
+            "cs_max": int(states[ref >= step_time, 5].max())}
 
 
 # ----------------------------------------------------------------------------

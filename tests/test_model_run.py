@@ -472,3 +472,89 @@ def test_coarse_margin_falls_as_the_local_koc_rises():
 def test_coarse_margin_refuses_a_bad_koc(koc):
     with pytest.raises(model_run.ModelError):
         model_run.coarse_margin(model_run.read_params(TYPICAL), koc)
+
+
+# ----------------------------------------------------------------------------
+# Relock after drift
+# ----------------------------------------------------------------------------
+
+def test_drift_ratios_are_far_over_own_at_vref():
+    values = model_run.read_params(TYPICAL)
+    vref = values["vref"]
+    own = [model_run.band_frequency(values, b, vref, vref) for b in range(model_run.BANDS)]
+    far = [f * (0.7 + 0.05 * b) for b, f in enumerate(own)]
+    ratios = model_run.drift_ratios(values, far)
+    assert ratios == pytest.approx([0.7 + 0.05 * b for b in range(model_run.BANDS)], rel=1e-12)
+
+
+def test_drift_ratios_follow_the_band_scale():
+    values = model_run.read_params(TYPICAL)
+    vref = values["vref"]
+    own = [model_run.band_frequency(values, b, vref, vref) for b in range(model_run.BANDS)]
+    ratios = model_run.drift_ratios(dict(values, fscale=2.0), own)
+    assert ratios == pytest.approx([0.5] * model_run.BANDS, rel=1e-12)
+
+
+@pytest.mark.parametrize("column", [
+    [1e9] * 15,
+    [1e9] * 17,
+    [1e9] * 15 + [0.0],
+    [1e9] * 15 + [-1e9],
+    [1e9] * 15 + [math.nan],
+    [1e9] * 15 + ["fast"],
+    None,
+])
+def test_garbled_far_column_fails(column):
+    values = model_run.read_params(TYPICAL)
+    with pytest.raises(model_run.ModelError):
+        model_run.drift_ratios(values, column)
+
+
+def test_step_line_is_split_from_the_records():
+    lines = ["# cold start", "ref 2e-08", "step 4.000000000000000e-08", "ref 4e-08", "done"]
+    step, rest = model_run.split_step(lines)
+    assert step == 4e-8
+    assert rest == ["# cold start", "ref 2e-08", "ref 4e-08", "done"]
+
+
+@pytest.mark.parametrize("lines", [
+    ["ref 2e-08", "done"],
+    ["step 2e-08", "step 4e-08", "done"],
+    ["step 2.0x-08", "done"],
+    ["step", "done"],
+    ["step 2e-08 4e-08", "done"],
+    ["step inf", "done"],
+])
+def test_missing_or_garbled_step_fails(lines):
+    with pytest.raises(model_run.ModelError):
+        model_run.split_step(lines)
+
+
+SCALE_TB = """
+module scale_tb;
+    logic       ref_clk = 0, en = 1, cpen = 0, preset = 0;
+    logic [2:0] nsel = 4;
+    logic [3:0] band = 0;
+    logic       fb, up, dn, perr, vc_lo, vc_hi;
+    cuplin_model dut (.*);
+    initial begin
+        band = 5;
+        #10 $display("freq %.12e", dut.freq_hz);
+        dut.band_scale[5] = 0.8;
+        dut.band_scale[6] = 3.0;
+        band = 6;
+        #10 band = 5;
+        #10 $display("freq %.12e", dut.freq_hz);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_model_band_scale_moves_its_own_band_alone(tmp_path):
+    tb = tmp_path / "scale_tb.sv"
+    tb.write_text(SCALE_TB)
+    lines = model_run.run_tb(tb, TYPICAL, tmp_path, {"vc0": 0.93, "vc_int0": 0.93})
+    found = [float(line.split()[1]) for line in lines if line.startswith("freq ")]
+    assert len(found) == 2
+    assert found[1] == pytest.approx(0.8 * found[0], rel=1e-9)

@@ -64,21 +64,22 @@ module cold;
         @(negedge ref_clk);
         reg_we = 1'b0;
 
-        // Search and lock
+        // Search and lock. A ratio out of reach flags cal_fail while the others
+        // calibrate, so the run stops early only where the selected ratio has no band.
         cycles = 0;
-        while (!locked && !cal_fail && cycles < LOCK_CYCLES) begin
+        while (!locked && ctrl.sequencer.state != ctrl.sequencer.HOLD && cycles < LOCK_CYCLES) begin
             @(negedge ref_clk);
             cycles++;
         end
-        $display("# divide %0d: band %0d, locked %0b, cal_fail %0b after %0d reference cycles",
-                 divide, band, locked, cal_fail, cycles);
+        $display("# divide %0d: band %0d, locked %0b, cal_fail %0b, ratios without a band %b after %0d reference cycles",
+                 divide, band, locked, cal_fail, ctrl.band_table.unavailable, cycles);
 
         // Held lock and frequency
         repeat (HOLD_CYCLES) @(negedge ref_clk);
         error = model.freq_hz / (divide * FREF_HZ) - 1.0;
         $display("# after %0d more cycles: locked %0b, lost %0b, frequency error %.2e, vc %.4f V, %0d count time-outs",
                  HOLD_CYCLES, locked, lost, error, model.vc, timeouts);
-        pass = locked && !lost && !cal_fail && error < FREQ_TOL && error > -FREQ_TOL && timeouts == 0;
+        pass = locked && !lost && error < FREQ_TOL && error > -FREQ_TOL && timeouts == 0;
         $display("cold_locked = %0d", pass);
         $finish(0);
     end
