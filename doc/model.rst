@@ -94,6 +94,19 @@ lock V_C, Kof, Icp and Icp·Kof in the log.
   lock outside the window, the search is run again on the corner's tables and the case
   is taken on the new band, as the monitor would do.
 
+The relock after drift (``drift_relock_us``) follows a cold start with the drift of
+Cuplin architecture, section 7. The logic and the model cold-start at N = 18 on the
+corner's own band table, so the table holds the bands of the corner's temperature.
+Every band then moves over 1000 reference cycles, geometrically, to its frequency at
+the far end of the temperature range, the window monitor searches N = 18 again
+wherever V_C leaves the window, and once the loop has stayed locked for 2000 cycles
+without a search (at most 8000 cycles) the divide ratio is written from 18 to 19.
+The relock is measured from the reference edge at which the divider takes 19, as the
+relock figure is. The far temperature's column gives each band at V_C = V_ctrl =
+V_ref alone, so each band's curve over V_C is the corner's own, scaled by the ratio
+of the two columns at V_ref, and the fine tuning and pump tables stay the corner's
+own. The case is run once for each far temperature (two at tt).
+
 The ``logic`` bench runs the logic's self-checking testbench around the model on
 ``model/typical.params``, which was written by ``scripts/params.py`` at tt.
 

@@ -61,6 +61,11 @@ The map is given in the table below.
      - read, write
      - 6
      - Largest accepted distance of the best band from the target count
+   * - 0x7
+     - ``CAL_STATUS``
+     - read
+     - 0x00
+     - Ratios without a band and the ratio of the last failed search
    * - 0x8 to 0xC
      - ``TABLE16`` to ``TABLE20``
      - read
@@ -94,14 +99,16 @@ The map is given in the table below.
           divide ratio.
       * - 3
         - ``recal``
-        - Writing 1 reruns the search for the current ratio alone and updates its
-          table entry. It is ignored during the bias wait and while a search runs.
+        - Writing 1 reruns the search for the current ratio alone. The table is
+          then updated as after a search by the window monitor (section 2.8). It
+          is ignored during the bias wait and while a search runs.
 
 2.2 DIVIDE
    Bits 4 to 0 hold N, and ``nsel`` is N − 16. A write outside 16 to 20 is
    ignored. A change while the loop is closed loads the stored band of the new
-   ratio without a search and restarts lock detection. A change during a search
-   takes effect when the loop is closed.
+   ratio without a search and restarts lock detection. A change to a ratio
+   without a band opens the loop and holds it at preset until a ratio with a band
+   is written. A change during a search takes effect when the loop is closed.
 
 2.3 BAND
    A write sets the override. Bit 7 enables it and bits 3 to 0 give its band.
@@ -128,8 +135,9 @@ The map is given in the table below.
         - Lock lost and not yet regained, or not reached within the lock wait
       * - 2
         - ``cal_fail``
-        - The last search ended with its best band more than ``TOLERANCE`` counts
-          from the target, or the divided clock gave no count
+        - A search since the last start-up ended with its best band more than
+          ``TOLERANCE`` counts from the target, or the divided clock gave no count.
+          It is cleared by a restart alone.
       * - 3
         - ``searching``
         - A band search is running
@@ -141,7 +149,8 @@ The map is given in the table below.
         - Integrator output above the high window threshold
       * - 6
         - ``failed``
-        - The sequencer has stopped with the loop held at preset
+        - No lock within the lock wait. The sequencer has stopped with the loop
+          held at preset until a restart.
 
 2.5 COUNT and COUNT_TOP
    ``COUNT`` and bits 1 to 0 of ``COUNT_TOP`` hold the last count of
@@ -153,10 +162,34 @@ The map is given in the table below.
    value. The reset value of 6 counts is about 9% of frequency, a little over one
    band step.
 
-2.7 TABLE16 to TABLE20
-   Bits 3 to 0 hold the band found for each ratio at start-up, or by the last
-   rerun of the search at that ratio. A search that fails leaves its entry
-   unchanged.
+2.7 CAL_STATUS
+   The fields are listed below. Both are cleared by a restart.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 10 16 74
+
+      * - Bit
+        - Name
+        - Meaning
+      * - 4 to 0
+        - ``unavailable``
+        - Bit k is set when the start-up search for N = 16 + k failed, so that
+          ratio has no band
+      * - 7 to 5
+        - ``fail_ratio``
+        - N − 16 of the last search that failed, valid while ``cal_fail`` is set
+
+2.8 TABLE16 to TABLE20
+   Bits 3 to 0 hold the band stored for each ratio. The start-up search writes
+   every entry. A later search at one ratio, by the window monitor or by
+   ``recal``, writes its own entry and moves every other entry that has a band by
+   the same number of bands, clamped to 0 and 15, because drift moves the whole
+   ring. For example, entries 8, 7, 6, 6 and 5 become 5, 4, 3, 3 and 2 when a
+   search at N = 18 finds band 3. A search that gives a band to a ratio that had
+   none moves no other entry. A failed start-up search leaves its entry
+   unchanged and marks the ratio unavailable. A failed later search leaves the
+   whole table unchanged, and the loop closes again on the last good band.
 
 3. Sequence and timing
 ----------------------
@@ -167,8 +200,14 @@ the ratio in ``DIVIDE`` and waits for lock. Each search is binary over the four
 band bits, where a higher code gives a lower frequency. It counts divided-clock
 edges over 64 reference cycles at each trial band and then compares the final
 code with its untried neighbour, keeping the closer. A loss of lock waits for
-relock on the same band. V_C held outside its window while locked reruns the
-search at the current ratio.
+relock on the same band. V_C held outside its window while the loop is closed
+reruns the search at the current ratio.
+
+A search that fails sets ``cal_fail`` and does not stop the sequence. At
+start-up the remaining ratios are still searched, and the loop is closed at the
+selected ratio if that ratio has a band. Otherwise the loop is held at preset, and
+it is closed as soon as a ratio with a band is written to ``DIVIDE`` or the band
+override is enabled. A restart during a search drops that search.
 
 The counts of reference cycles that set the sequence are given in the table below.
 
@@ -211,7 +250,7 @@ The counts of reference cycles that set the sequence are given in the table belo
      -
    * - Lock wait after closing the loop
      - 8192
-     - Then ``lost`` is set and the sequencer fails
+     - Then ``lost`` and ``failed`` are set
 
 The divided clock reaches only the frequency counter. The counting window crosses
 into the divided-clock domain as a level through two flip-flops, and a done toggle

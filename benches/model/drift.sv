@@ -84,8 +84,9 @@ module drift;
             text = {text, $sformatf(" %0d", entry)};
         end
         read_reg(4'h7, status);
-        $display("# %s: bands for N = 16 to 20:%s, unavailable %b, cal_fail %0b, last failed N %0d",
-                 when, text, status[4:0], cal_fail, 16 + status[7:5]);
+        if (cal_fail)
+            text = {text, $sformatf(", cal_fail from N %0d", 16 + status[7:5])};
+        $display("# %s: bands for N 16 to 20:%s, ratios without a band %b", when, text, status[4:0]);
     endtask
 
     // ------------------------------------------------------------------------
