@@ -219,10 +219,16 @@ def run_model(workdir, params_path, corner, lock_path, far_columns=None):
             log(f"{name}: band ratios at V_ref " + " ".join(f"{r:.3f}" for r in found["ratios"]))
             for note in found["notes"]:
                 log(f"{name}: {note}")
+            run = f"logic and model, {name}, relock {model_run.DRIFT_FROM} to {model_run.DRIFT_TO}"
             log(f"{name}: relock from {model_run.DRIFT_FROM} to {model_run.DRIFT_TO} "
                 f"{found['relock_s'] * 1e6:.3g} us, up to {found['cs_max']} Cs")
-            figure("drift_relock_us", found["relock_s"] * 1e6,
-                   f"logic and model, {name}, relock {model_run.DRIFT_FROM} to {model_run.DRIFT_TO}")
+            # A run that never relocks prints its record's length, a bound that fails the row
+            if math.isfinite(found["relock_s"]):
+                figure("drift_relock_us", found["relock_s"] * 1e6, run)
+            else:
+                log(f"{name}: no relock within the {found['record_s'] * 1e6:.3g} us after the step, "
+                    "so the record's length is printed as a lower bound")
+                figure("drift_relock_us", found["record_s"] * 1e6, run + ", not relocked, bound")
 
     part("drift relock", drift_relock)
 

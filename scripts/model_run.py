@@ -653,8 +653,8 @@ def drift_relock(params_path, workdir, column, logic_sources, start=DRIFT_FROM, 
     errors = measure.nearest_errors(ref, fb, period)
     frequency_errors = states[:, 4] / (end * values["fref"]) - 1
     relock = relock_time(ref, frequency_errors, errors, step_time)
-    return {"relock_s": relock, "notes": notes, "ratios": ratios,
-            "cs_max": int(states[ref >= step_time, 5].max())}
+    return {"relock_s": relock, "record_s": float(ref[-1] - step_time), "notes": notes,
+            "ratios": ratios, "cs_max": int(states[ref >= step_time, 5].max())}
 
 
 # ----------------------------------------------------------------------------
