@@ -78,7 +78,8 @@ them. Relock is the worse of a divide step from 18 to 19 and of a start at 17 wi
 to 18 and 19, each on the band stored for its ratio, to 0.1% of frequency and 1 ns of
 phase. The coarse margin and the damping of the coarse pole pair with 1, 3, 5 and 7 Cs
 come from the linear loop. ``cold_locked`` is the logic and the model from reset at every
-N. The same runs with every band frequency scaled by 0.8 and 0.45, as an extracted ring
+N, and counts a lock at the selected ratio even where another ratio is out of reach and
+sets ``cal_fail``. The same runs with every band frequency scaled by 0.8 and 0.45, as an extracted ring
 may run, are logged but judge no row.
 
 The drift cases hold bandwidth and peaking where temperature and supply can take the lock
@@ -228,6 +229,59 @@ flag's flip-flop to the scsw block, schematic).
    * - ff
      - 2.32 to 1.81 MHz, 1.27 dB, 4.30
      - 2.62 to 2.04 MHz, 1.18 dB, 4.70
+
+The relock after drift was run by ``signoff sim`` at tt on commit ba26614 and at ss and ff
+on commit ff237e6 (extracted oscillator, other blocks schematic), and once outside CI at
+ss and -40 C on commit ff237e6. The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 22 16 22
+
+   * - Corner, drift
+     - Monitor searches
+     - Band at N = 18, before and after
+     - Band at N = 19
+     - Relock (us)
+   * - tt, to -40 C
+     - 1
+     - 5, 4
+     - 4
+     - 2.0
+   * - tt, to 125 C
+     - 0
+     - 5, 5
+     - 5
+     - 1.7
+   * - ss, to -40 C
+     - 1
+     - 2, 0
+     - 0
+     - none in 60 us
+   * - ff, to 125 C
+     - 0
+     - 11, 11
+     - 10
+     - 0.3
+   * - ss at -40 C, to 125 C
+     - 1
+     - 0, 2
+     - none
+     - none in 60 us
+
+At tt and ff the drift to 125 C leaves V_C inside the window (0.860 V at tt, on the low
+threshold), so the monitor does not search. At ss the drift to -40 C takes band 0 to
+847.6 MHz at V_ref and about 910 MHz at the window's high threshold, so after the step
+N = 19 (950 MHz) has no band within the window, the monitor searches four times in the
+60 us and each search fails (Design review, finding 36). At ss and -40 C the start-up
+searches for N = 19 and 20 fail, so those ratios have no band, and the step to 19
+holds the loop at preset. A ratio without a band is searched again only by a restart
+or by ``recal`` at that ratio.
+
+The same case with the earlier band table, in which a rerun search updated only its own
+entry, took 19.3 us at tt to -40 C (logic of commit a02f1fe with the model parameters of
+the tt run above): the step loaded band 5, stored at 27 C, and the monitor searched
+N = 19 again and found band 3.
 
 5. Loop gain product
 --------------------

@@ -40,17 +40,17 @@ module logic_tb;
     localparam int  FOLLOW_BANDS  = 2;            // least move of the searched band
     localparam real REACH_TOP     = 0.88;         // band 0 over the target of N = 20
     localparam real REACH_FLOOR   = 0.3;          // rerun search with every band out of reach
-    localparam int  SEQUENCE_LIMIT = 6000;        // every start-up search, fb held
+    localparam int  ALL_LIMIT     = 6000;         // every start-up search, fb held
 
-    localparam logic [3:0] CONTROL   = 4'h0;
-    localparam logic [3:0] DIVIDE    = 4'h1;
-    localparam logic [3:0] BAND      = 4'h2;
-    localparam logic [3:0] STATUS    = 4'h3;
-    localparam logic [3:0] COUNT     = 4'h4;
-    localparam logic [3:0] COUNT_TOP = 4'h5;
-    localparam logic [3:0] TOLERANCE = 4'h6;
+    localparam logic [3:0] CONTROL    = 4'h0;
+    localparam logic [3:0] DIVIDE     = 4'h1;
+    localparam logic [3:0] BAND       = 4'h2;
+    localparam logic [3:0] STATUS     = 4'h3;
+    localparam logic [3:0] COUNT      = 4'h4;
+    localparam logic [3:0] COUNT_TOP  = 4'h5;
+    localparam logic [3:0] TOLERANCE  = 4'h6;
     localparam logic [3:0] CAL_STATUS = 4'h7;
-    localparam logic [3:0] TABLE     = 4'h8;
+    localparam logic [3:0] TABLE      = 4'h8;
 
     // ------------------------------------------------------------------------
     // Reference with an optional stretch of its low phase
@@ -486,7 +486,7 @@ module logic_tb;
         `WAIT_UNTIL(cal_fail, FAIL_LIMIT)
         $display("# held low: cal_fail after %0d reference cycles", waited);
         check(cal_fail === 1'b1, "held low: cal_fail not set");
-        `WAIT_UNTIL(!searching, SEQUENCE_LIMIT)
+        `WAIT_UNTIL(!searching, ALL_LIMIT)
         repeat (SETTLE) @(negedge ref_clk);
         check(searching === 1'b0 && locked === 1'b0, "held low: still searching or locked");
         check(preset === 1'b1 && cpen === 1'b0, "held low: loop not held at preset");
@@ -503,7 +503,7 @@ module logic_tb;
         `WAIT_UNTIL(cal_fail, FAIL_LIMIT)
         $display("# held high: cal_fail after %0d reference cycles", waited);
         check(cal_fail === 1'b1, "held high: cal_fail not set");
-        `WAIT_UNTIL(!searching, SEQUENCE_LIMIT)
+        `WAIT_UNTIL(!searching, ALL_LIMIT)
         repeat (SETTLE) @(negedge ref_clk);
         check(searching === 1'b0 && locked === 1'b0, "held high: still searching or locked");
         check_calibration({3'd4, 5'b11111}, "held high");
@@ -626,7 +626,7 @@ module logic_tb;
         check(cal_fail === 1'b1, "cal_fail not set");
 
         // Every ratio is searched, and none has a band
-        `WAIT_UNTIL(!searching, SEQUENCE_LIMIT)
+        `WAIT_UNTIL(!searching, ALL_LIMIT)
         repeat (SETTLE) @(negedge ref_clk);
         check(searching === 1'b0 && locked === 1'b0 && cal_fail === 1'b1, "search still running");
         check(preset === 1'b1 && cpen === 1'b0, "loop not held at preset");
@@ -636,7 +636,7 @@ module logic_tb;
         restart();
         check(cal_fail === 1'b0, "restart did not clear cal_fail");
         `WAIT_UNTIL(cal_fail, START_LIMIT)
-        `WAIT_UNTIL(!searching, SEQUENCE_LIMIT)
+        `WAIT_UNTIL(!searching, ALL_LIMIT)
         check(cal_fail === 1'b1 && searching === 1'b0, "second search did not end in cal_fail");
         close_case();
     endtask
@@ -690,7 +690,7 @@ module logic_tb;
         // A start at the ratio without a band waits at preset
         start_up(20);
         `WAIT_UNTIL(cal_fail, START_LIMIT)
-        `WAIT_UNTIL(!searching, SEQUENCE_LIMIT)
+        `WAIT_UNTIL(!searching, ALL_LIMIT)
         repeat (SETTLE) @(negedge ref_clk);
         check(locked === 1'b0 && searching === 1'b0 && preset === 1'b1, "start at N = 20 not held");
         check_calibration({3'd4, 5'b10000}, "start at N = 20");
