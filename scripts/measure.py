@@ -390,6 +390,20 @@ def settle_error(times, transistor, model, window, final):
     return relative_rms(transistor[early], model[early])
 
 
+def tracked_model_error(ref, fb, model_ref, model_fb, start_error, window, final):
+    """Transistor and model phase errors, both tracked from the start error, and the
+    model's relative rms error over the first `window` seconds, each less its final mean.
+
+    Tracking keeps a start beyond half a period on the edge it was started on, so
+    either sign pairs the edges as the PFD does."""
+    transistor = tracked_errors(ref, fb, start_error)
+    model = tracked_errors(model_ref, model_fb, transistor[0])
+    if model.size != transistor.size:
+        raise MeasureError(f"{model.size} model cycles against {transistor.size}")
+    return transistor, model, settle_error(edge_times(ref, "reference"), transistor, model,
+                                           window, final)
+
+
 def unwrap_errors(errors, period, first_near):
     """Phase errors moved by whole periods to run on from `first_near` without a jump."""
     unwrapped = []

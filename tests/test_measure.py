@@ -244,6 +244,69 @@ def test_tracked_errors_need_edges():
         measure.tracked_errors([20e-9, float("nan")], [21e-9], 0.0)
 
 
+# ----------------------------------------------------------------------------
+# Model against a larger-error run
+# ----------------------------------------------------------------------------
+
+PERIOD = 20e-9
+
+
+def ramp_run(start_error, first_edge, bump=0.0, cycles=100):
+    """Reference edges and fb edges whose error falls linearly from the start to zero in
+    20 cycles, with `bump` added in cycle 5."""
+    ref = first_edge + PERIOD * np.arange(cycles)
+    errors = start_error * np.clip(1 - np.arange(cycles) / 20, 0.0, None)
+    errors[5] += bump
+    return ref, ref + errors
+
+
+# rms of the 20-cycle ramp over 100 cycles is |e0| sqrt(7.175 / 100), one bump of e0/10
+RAMP_ANSWER = 0.1 / math.sqrt(7.175)
+
+
+@pytest.mark.parametrize("start, first_edge", [(12e-9, 0.05e-9), (-12e-9, 20.05e-9),
+                                               (6e-9, 0.05e-9), (-6e-9, 20.05e-9)])
+def test_model_against_a_case_pairs_either_sign(start, first_edge):
+    ref, fb = ramp_run(start, first_edge)
+    model_ref, model_fb = ramp_run(start, PERIOD, bump=start / 10)
+    transistor, model, error = measure.tracked_model_error(ref, fb, model_ref, model_fb,
+                                                           start, 2e-6, 0.5e-6)
+    assert transistor[0] == pytest.approx(start, abs=1e-15)
+    assert model[0] == pytest.approx(start, abs=1e-15)
+    assert model[5] - transistor[5] == pytest.approx(start / 10, abs=1e-15)
+    assert error == pytest.approx(RAMP_ANSWER, rel=1e-9)
+
+
+def test_model_against_a_case_sees_a_doubled_error():
+    ref, fb = ramp_run(-12e-9, 20.05e-9)
+    model_ref, model_fb = ramp_run(-12e-9, PERIOD, bump=-2.4e-9)
+    _, _, error = measure.tracked_model_error(ref, fb, model_ref, model_fb, -12e-9, 2e-6,
+                                              0.5e-6)
+    assert error == pytest.approx(2 * RAMP_ANSWER, rel=1e-9)
+
+
+def test_model_against_a_case_needs_equal_runs():
+    ref, fb = ramp_run(12e-9, 0.05e-9)
+    model_ref, model_fb = ramp_run(12e-9, PERIOD, cycles=90)
+    with pytest.raises(measure.MeasureError):
+        measure.tracked_model_error(ref, fb, model_ref, model_fb, 12e-9, 2e-6, 0.5e-6)
+
+
+@pytest.mark.parametrize("garble", ["text", "nan", "empty"])
+def test_model_against_a_case_refuses_garbled_edges(garble):
+    ref, fb = ramp_run(12e-9, 0.05e-9)
+    model_ref, model_fb = ramp_run(12e-9, PERIOD)
+    model_fb = list(model_fb)
+    if garble == "text":
+        model_fb[3] = "1.2e-8 ns"
+    elif garble == "nan":
+        model_fb[3] = float("nan")
+    else:
+        model_fb = []
+    with pytest.raises(measure.MeasureError):
+        measure.tracked_model_error(ref, fb, model_ref, model_fb, 12e-9, 2e-6, 0.5e-6)
+
+
 def test_pulse_widths_from_area():
     time = np.linspace(0.0, 40e-9, 4001)
     value = np.where((time >= 5e-9) & (time < 8e-9), 1.8, 0.0)
