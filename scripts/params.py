@@ -3,6 +3,7 @@
 # params.py    Model parameters from block decks at one corner
 # ============================================================================
 
+import contextlib
 import os
 import re
 import subprocess
@@ -23,6 +24,11 @@ FREF = 50e6
 TARGET_HZ = 1.0e9
 BANDS = 16
 WORKERS = 2
+
+# The band table and V_ctrl sweeps run in parts side by side
+BAND_PARTS = 4
+CTRL_PARTS = 3
+DECKS_AT_ONCE = 4
 
 # Oscillator tables, denser near V_ref where the loop locks
 VC_OFFSETS_V = (-0.15, -0.075, -0.04, 0.0, 0.04, 0.075, 0.15)
@@ -268,8 +274,9 @@ def ctrl_axis(vref):
 # ----------------------------------------------------------------------------
 
 class Decks:
-    def __init__(self, workdir, header, netlist, fields=None):
+    def __init__(self, workdir, header, netlist, fields=None, slots=None):
         self.dir = Path(workdir)
+        self.slots = slots
         self.dir.mkdir(parents=True, exist_ok=True)
         self.header = header
         self.netlist = netlist
@@ -288,9 +295,12 @@ class Decks:
         deck = self.dir / f"{name}.sp"
         deck.write_text(text)
 
-        start = time.monotonic()
-        result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", deck.name], cwd=self.dir,
-                                stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+        # A caller's run slots, shared with its own decks
+        with self.slots.hold() if self.slots else contextlib.nullcontext():
+            start = time.monotonic()
+            result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", deck.name],
+                                    cwd=self.dir, stdout=subprocess.DEVNULL,
+                                    stderr=subprocess.STDOUT)
         log_text = (self.dir / f"{name}.log").read_text(errors="replace")
         errors = [line for line in log_text.splitlines()
                   if ("rror" in line or "aborted" in line)
@@ -354,13 +364,22 @@ def band_points(bands, vc_axis, vref):
     return points
 
 
+def split(items, parts):
+    """Consecutive parts of nearly equal length, the longer ones first."""
+    items = list(items)
+    if not 0 < parts <= len(items):
+        raise ParamsError(f"{len(items)} items cannot be split in {parts} parts")
+    size, extra = divmod(len(items), parts)
+    bounds = np.cumsum([0] + [size + (index < extra) for index in range(parts)])
+    return [items[start:stop] for start, stop in zip(bounds[:-1], bounds[1:])]
+
+
 def band_table(decks, vref, vdd):
     vc_axis = [vref + offset for offset in VC_OFFSETS_V]
-    halves = (range(0, BANDS // 2), range(BANDS // 2, BANDS))
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=DECKS_AT_ONCE) as pool:
         jobs = [pool.submit(oscillator_points, decks, f"bands{index}",
-                            band_points(list(half), vc_axis, vref), vdd)
-                for index, half in enumerate(halves)]
+                            band_points(part, vc_axis, vref), vdd)
+                for index, part in enumerate(split(range(BANDS), BAND_PARTS))]
         frequencies = [f for job in jobs for f in job.result()]
     table = np.array(frequencies).reshape(BANDS, len(vc_axis))
     return vc_axis, table
@@ -661,12 +680,12 @@ def wire_fields():
     return wires
 
 
-def measure(workdir, header, netlist, vdd, corner):
+def measure(workdir, header, netlist, vdd, corner, slots=None):
     """Every key of the model's parameter file, from decks run at this corner."""
     started = time.monotonic()
     scsw_lines = subcircuit(Path(netlist).read_text(), "scsw")
     scint_lines = subcircuit((ROOT / "analog" / "scint.spice").read_text(), "scint")
-    decks = Decks(workdir, header, netlist, wire_fields())
+    decks = Decks(workdir, header, netlist, wire_fields(), slots)
 
     values = {"fref": FREF, "vdd": vdd}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -687,18 +706,14 @@ def measure(workdir, header, netlist, vdd, corner):
         found.update(filter_values(decks))
         return found, gain_check(decks, vc_axis, table, vref, vdd)
 
-    # The first half of the V_ctrl table runs beside the block decks and the
-    # second half follows whichever finishes first.
+    # The V_ctrl table's parts run beside the block decks
     ctrl_v = ctrl_axis(vref)
-    rows = list(range(len(vc_axis)))
-    halves = (rows[:(len(rows) + 1) // 2], rows[(len(rows) + 1) // 2:])
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        first = pool.submit(ctrl_sweeps, decks, "ctrl0", ctrl_band, vc_axis, halves[0], ctrl_v,
-                            table[ctrl_band], vref, vdd)
+    with ThreadPoolExecutor(max_workers=DECKS_AT_ONCE) as pool:
         found = pool.submit(blocks)
-        second = pool.submit(ctrl_sweeps, decks, "ctrl1", ctrl_band, vc_axis, halves[1], ctrl_v,
-                             table[ctrl_band], vref, vdd)
-        fctrl = first.result() + second.result()
+        parts = [pool.submit(ctrl_sweeps, decks, f"ctrl{index}", ctrl_band, vc_axis, rows,
+                             ctrl_v, table[ctrl_band], vref, vdd)
+                 for index, rows in enumerate(split(range(len(vc_axis)), CTRL_PARTS))]
+        fctrl = [row for part in parts for row in part.result()]
         block_values, (direct, lock) = found.result()
         values.update(block_values)
 
