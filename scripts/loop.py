@@ -3,12 +3,15 @@
 # loop.py    Closed-loop bench: preset, settle, ten-cycle runs
 # ============================================================================
 
+import copy
 import os
 import re
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +27,12 @@ DIVIDE = 20
 TARGET = DIVIDE * FREF
 WINDOW_V = 0.15
 WORKERS = 3
+
+# Runs at once, and the nice step of the critical path's runs over side work.
+# Neither changes a figure.
+RUNS = 4
+URGENT_NICE = 10
+BAND_PROBES = 3
 
 # Open-loop chain. A frequency is read once two successive 20 ns windows agree.
 CHAIN_START_S = 15e-9
@@ -152,6 +161,39 @@ def initial_solution(text):
     return nodes
 
 
+class Slots:
+    """At most `count` ngspice runs at once; a waiting critical-path run is served first."""
+
+    def __init__(self, count):
+        self.free = count
+        self.urgent = 0
+        self.condition = threading.Condition()
+
+    @contextmanager
+    def hold(self, urgent=False):
+        with self.condition:
+            self.urgent += int(urgent)
+            while self.free == 0 or (not urgent and self.urgent):
+                self.condition.wait()
+            self.urgent -= int(urgent)
+            self.free -= 1
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+
+def raise_priority(pid, step):
+    """Lower a child's nice value by `step` where this process may; otherwise leave it."""
+    try:
+        os.setpriority(os.PRIO_PROCESS, pid, os.getpriority(os.PRIO_PROCESS, 0) - step)
+        return True
+    except OSError:
+        return False
+
+
 class Bench:
     def __init__(self):
         self.dir = Path(os.environ["SIGNOFF_DIR"])
@@ -162,9 +204,19 @@ class Bench:
         self.vref = self.vdd / 2
         self.runs = 0
         self.at_vref = {}
+        self.band_jobs = {}
+        self.band_lock = threading.Lock()
         self.nodes = None
+        self.slots = Slots(RUNS)
+        self.urgent = True
         (self.dir / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+    def aside(self):
+        """The same bench for work off the critical path: normal priority, served last."""
+        other = copy.copy(self)
+        other.urgent = False
+        return other
 
     # ------------------------------------------------------------------------
     # Simulation
@@ -185,20 +237,24 @@ class Bench:
         # The log is watched so that a run which cannot converge stops at once
         log_path = self.dir / f"{name}.log"
         log_path.unlink(missing_ok=True)
-        start = time.monotonic()
-        process = subprocess.Popen(["ngspice", "-b", "-o", log_path.name, deck.name],
-                                   cwd=self.dir, stdout=subprocess.DEVNULL,
-                                   stderr=subprocess.STDOUT)
-        failure = None
-        while process.poll() is None:
-            time.sleep(1.0)
-            if log_path.exists():
-                failure = fatal_line(log_path.read_text(errors="replace"))
-                if failure:
-                    process.kill()
-                    break
-        process.wait()
-        seconds = time.monotonic() - start
+        with self.slots.hold(self.urgent):
+            start = time.monotonic()
+            process = subprocess.Popen(["ngspice", "-b", "-o", log_path.name, deck.name],
+                                       cwd=self.dir, stdout=subprocess.DEVNULL,
+                                       stderr=subprocess.STDOUT)
+            if self.urgent:
+                raise_priority(process.pid, URGENT_NICE)
+            failure = None
+            while process.poll() is None:
+                time.sleep(1.0)
+                if log_path.exists():
+                    failure = fatal_line(log_path.read_text(errors="replace"))
+                    if failure:
+                        process.kill()
+                        break
+            process.wait()
+            seconds = time.monotonic() - start
+        log(f"run {name} took {seconds:.0f} s{'' if self.urgent else ' (side)'}")
         log_text = log_path.read_text(errors="replace") if log_path.exists() else ""
         failure = failure or fatal_line(log_text)
         if failure:
@@ -286,24 +342,31 @@ class Bench:
             return f, start
         raise RuntimeError(f"{name}: the chain is not steady after {CHAIN_RUNS} runs")
 
+    def band_at_vref(self, band):
+        """The band's chain run at V_C = V_ref, made once for every search that asks."""
+        with self.band_lock:
+            job = self.band_jobs.get(band)
+            owner = job is None
+            if owner:
+                job = self.band_jobs[band] = Future()
+        if owner:
+            try:
+                result = self.chain(f"band{band:02d}", band, self.vref)
+            except BaseException as error:
+                job.set_exception(error)
+                raise
+            self.at_vref[band] = result
+            log(f"band {band}: {result[0] / 1e6:.4f} MHz at V_C = V_ref")
+            job.set_result(result)
+        return job.result()[0]
+
     def band_search(self, target=TARGET):
-        cache = self.at_vref
-
-        def at(band):
-            if band not in cache:
-                cache[band] = self.chain(f"band{band:02d}", band, self.vref)
-                log(f"band {band}: {cache[band][0] / 1e6:.4f} MHz at V_C = V_ref")
-            return cache[band][0]
-
-        low, high = 0, 15
-        while low < high:
-            middle = (low + high) // 2
-            if at(middle) > target:
-                low = middle + 1
-            else:
-                high = middle
+        """The band nearest the target at V_ref; frequency falls as the code rises."""
+        with ThreadPoolExecutor(max_workers=BAND_PROBES) as pool:
+            low, high = band_bounds(lambda bands: list(pool.map(self.band_at_vref, bands)),
+                                    target)
         choices = [band for band in (low - 1, low) if 0 <= band <= 15]
-        return min(choices, key=lambda band: abs(at(band) - target))
+        return min(choices, key=lambda band: abs(self.band_at_vref(band) - target))
 
     def bisect_vc(self, band, target=TARGET, prefix=""):
         """V_C for the target, its frequency and end state, from the band's run at V_ref."""
@@ -336,14 +399,24 @@ class Bench:
         """V_C for 1.0 GHz on the open-loop chain at the settled V_ctrl, and its end state."""
         steps = iter(range(100))
         states = {}
+        found = {}
 
-        def at(vc):
-            f, states[vc] = self.chain(f"handoff{next(steps):02d}", band, vc, vctrl, start)
+        def run(vc, name):
+            f, states[vc] = self.chain(name, band, vc, vctrl, start)
             log(f"chain hand-off V_C {vc:.5f} V: {f / 1e6:.4f} MHz")
             return f
 
+        def at(vc):
+            if vc not in found:
+                found[vc] = run(vc, f"handoff{next(steps):02d}")
+            return found[vc]
+
+        # Both ends of the bracket run at once, and the search reads them back
         low = max(guess - HANDOFF_BRACKET_V, self.vref - WINDOW_V)
         high = min(guess + HANDOFF_BRACKET_V, self.vref + WINDOW_V)
+        names = [f"handoff{next(steps):02d}" for _ in range(2)]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            found.update(zip((low, high), pool.map(run, (low, high), names)))
         try:
             vc, f = measure.regula_falsi(at, low, high, TARGET, HANDOFF_TOLERANCE * TARGET)
         except measure.MeasureError as error:
@@ -363,15 +436,19 @@ class Bench:
         return {"vctrl": self.vref, "cp_out": self.vref, "c2": self.vref,
                 "vc_int": vc0, "vc": vc0, "xscint.vg": vg}
 
-    def settle_deck(self, name, band, vc0, kof, koc, vg, pump_on, phase, stop,
-                    divide=DIVIDE, ref_delay=0.0, f0=None):
+    def settle_deck(self, name, band, vc0, kof, koc, vg, pump_on, error, stop,
+                    divide=DIVIDE, f0=None):
+        """A run of the fitted oscillator and divider from a start error (fb late > 0).
+
+        An early fb must reach the PFD before the reference does, so the reference
+        starts one period late for a negative error and the PFD pairs the edges as meant."""
         ic = self.preset_state(vc0, vg)
         ic.update({node: level * self.vdd for node, level in DECISIONS_CLEAR})
         ic.update({node: self.vdd for node in PFD_IDLE})
         return self.simulate("settle.sp", name, dict(
             F0=f0 or divide * FREF, FLOCK=divide * FREF, KOF=kof, KOC=koc, VCTRL0=self.vref,
             VC0=vc0,
-            N=divide, FREF=FREF, PHASE0=phase * FREF, REFDELAY=ref_delay,
+            N=divide, FREF=FREF, PHASE0=0.0 - error * FREF, REFDELAY=reference_delay(error),
             CPEN="{vdd}" if pump_on else "0",
             CIN_FINE="20f", CIN_COARSE="150f",
             IC=" ".join(f"v({node})={value:.6f}" for node, value in ic.items()),
@@ -393,7 +470,7 @@ class Bench:
 
     def settle(self, band, vc0, kof, koc, vg, f0, stop=SETTLE_STOP_S, name="settle"):
         path, seconds = self.settle_deck(name, band, vc0, kof, koc, vg, True,
-                                         -PHASE_ERROR_S, stop, f0=f0)
+                                         PHASE_ERROR_S, stop, f0=f0)
         t, v = measure.read_wrdata(path, SETTLE_VECTORS)
         ref = measure.crossings(t, v["ref"], self.vref)
         fb = measure.crossings(t, v["fb"], self.vref)
@@ -472,6 +549,36 @@ class Bench:
                 return vc, offset, points[vc]
         raise RuntimeError(f"no closed-loop hand-off V_C within {CHAIN_TOLERANCE:.0e} after "
                            f"{HANDOFF_ROUNDS} pilots")
+
+
+def band_probes(low, high, count=BAND_PROBES):
+    """Bands that split [low, high] into count + 1 parts, each probed at once."""
+    return sorted({low + (high - low) * index // (count + 1) for index in range(1, count + 1)})
+
+
+def band_bounds(frequencies, target, bands=16):
+    """The first band at or below the target, the last one if none is.
+
+    `frequencies` runs a list of bands at once. Each stage narrows the span as a
+    binary search would in log2(BAND_PROBES + 1) stages."""
+    low, high = 0, bands - 1
+    while low < high:
+        probes = band_probes(low, high)
+        found = frequencies(probes)
+        if len(found) != len(probes):
+            raise RuntimeError(f"{len(found)} frequencies for {len(probes)} bands")
+        for band, f in zip(probes, found):
+            if f > target:
+                low = band + 1
+            else:
+                high = band
+                break
+    return low, high
+
+
+def reference_delay(error):
+    """Start of the settling deck's reference for a start error (fb late > 0)."""
+    return PERIOD if error < 0 else 0.0
 
 
 def cs_states(t, v, ref_edges, vref):
@@ -572,29 +679,30 @@ def gains(bench, band, vc0, start, prefix=""):
     return kof, koc
 
 
-def preset(bench):
-    """Band, V_C, centre frequency and gains of the fitted oscillator, and the chain's
-    state at the preset."""
-    band = bench.band_search()
+def preset(bench, band):
+    """V_C, centre frequency and gains of the fitted oscillator in the searched band, and
+    the chain's state at the preset."""
     vc0, f0, start = bench.bisect_vc(band)
     log(f"preset band {band}, V_C {vc0:.4f} V, {f0 / 1e6:.4f} MHz (run bisect)")
     figure("preset_band", band, "band search")
     figure("preset_vc_v", vc0, "bisect")
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        divided = pool.submit(bench.chain, "divided", band, vc0, None, start, True,
-                              CHAIN_DIVIDED_S)
-        kof, koc = gains(bench, band, vc0, start)
-        f_divided, state = divided.result()
+    kof, koc = gains(bench, band, vc0, start)
     figure("kof_mhz_per_v", kof / 1e6, "kof_up and kof_down")
     figure("koc_mhz_per_v", koc / 1e6, "koc_up and koc_down")
+    return vc0, f0, kof, koc, start
+
+
+def divided_check(bench, band, vc0, f0, start):
+    """The divider's output at the preset, and the chain's state at its end."""
+    f_divided, state = bench.chain("divided", band, vc0, None, start, True, CHAIN_DIVIDED_S)
     preset_error = 100 * (f_divided - TARGET) / TARGET
     figure("preset_error_pct", preset_error, "divided (divider output)")
 
     # The fitted oscillator runs at the chain's own steady frequency at the preset
     figure("fit_center_error_pct", abs(100 * (f_divided - f0) / f0),
            "divided against the fitted centre from bisect")
-    return band, vc0, f0, kof, koc, preset_error, state
+    return preset_error, state
 
 
 def alignment(t, v, vref, name):
@@ -618,9 +726,9 @@ def reference_edges(fb, anchor_fb, offset, count):
     return edges + [anchor_fb - offset + index * PERIOD for index in range(count)]
 
 
-def fit_gains(bench, band, vctrl, vc, start, visited, kof, koc):
+def fit_gains(bench, band, vctrl, vc, start, visited, kof, koc, centre):
     """Chords of the chain's tuning from the lock point to each end of the visited V_ctrl
-    and V_C, over the fitted Kof and Koc."""
+    and V_C, over the fitted Kof and Koc. `centre` is the lock point's own run."""
     low, high = visited["vctrl"]
     coarse_low, coarse_high = visited["vc"]
     coarse_low = min(coarse_low, vc - FIT_VC_SPAN_V)
@@ -629,10 +737,11 @@ def fit_gains(bench, band, vctrl, vc, start, visited, kof, koc):
         f"{visited['vc'][1]:.5f} V; chords to V_C {coarse_low:.5f} and {coarse_high:.5f} V")
     points = {"centre": (vctrl, vc), "kof_low": (low, vc), "kof_high": (high, vc),
               "koc_low": (vctrl, coarse_low), "koc_high": (vctrl, coarse_high)}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=RUNS) as pool:
         futures = {name: pool.submit(bench.chain, f"fit_{name}", band, point[1], point[0], start)
-                   for name, point in points.items()}
+                   for name, point in points.items() if name != "centre"}
         f = {name: future.result()[0] for name, future in futures.items()}
+    f["centre"] = centre.result()[0]
     for name, fitted, index in (("kof", kof, 0), ("koc", koc, 1)):
         for side in ("low", "high"):
             key = f"{name}_{side}"
@@ -644,15 +753,24 @@ def case_tag(divide, error):
     return f"n{divide}_{'p' if error > 0 else 'm'}{abs(error) * 1e9:.0f}"
 
 
+def ratio_preset(bench, divide):
+    """Band, V_C, centre frequency and gains of the fitted oscillator at another ratio."""
+    target = divide * FREF
+    band = bench.band_search(target)
+    vc0, f0, start = bench.bisect_vc(band, target, f"n{divide}_")
+    kof, koc = gains(bench, band, vc0, start, f"n{divide}_")
+    log(f"N {divide}: band {band}, V_C {vc0:.4f} V, {f0 / 1e6:.2f} MHz, Kof "
+        f"{kof / 1e6:.0f} MHz/V, Koc {koc / 1e6:.0f} MHz/V (runs n{divide}_*)")
+    return band, vc0, f0, kof, koc
+
+
 def large_error_case(bench, divide, band, vc0, kof, koc, vg, error, f0):
     """One settling run from a large phase error: PFD widths and convergence.
 
-    An early fb (error < 0) must reach the PFD before the reference does, so the
-    reference starts one period late there."""
+    Returns the verdict and the run's reference and divided edges."""
     name = f"case_{case_tag(divide, error)}"
-    ref_delay = PERIOD if error < 0 else 0.0
-    path, _ = bench.settle_deck(name, band, vc0, kof, koc, vg, True, -error, CASE_STOP_S,
-                                divide, ref_delay, f0)
+    path, _ = bench.settle_deck(name, band, vc0, kof, koc, vg, True, error, CASE_STOP_S,
+                                divide, f0)
     t, v = measure.read_wrdata(path, SETTLE_VECTORS)
     ref = measure.crossings(t, v["ref"], bench.vref)
     fb = measure.crossings(t, v["fb"], bench.vref)
@@ -676,35 +794,95 @@ def large_error_case(bench, divide, band, vc0, kof, koc, vg, error, f0):
         f"final error {final * 1e9:.2f} ns, largest beyond the start {overshoot * 1e9:.2f} ns")
     log(f"{name} (N {divide}, initial error {error * 1e9:+.0f} ns) {verdict}; "
         f"final error {final * 1e12:.0f} ps after {CASE_STOP_S * 1e6:.0f} us")
-    return passes
+    return passes, ref, fb
 
 
-def large_error_cases(bench, preset_20):
-    """Settling runs from +-6 and +-12 ns at N = 16 and N = 20; failures are counted."""
-    failures = []
-    for divide in CASE_DIVIDES:
-        if divide == DIVIDE:
-            band, vc0, f0, kof, koc = preset_20
-        else:
-            target = divide * FREF
-            band = bench.band_search(target)
-            vc0, f0, start = bench.bisect_vc(band, target, f"n{divide}_")
-            kof, koc = gains(bench, band, vc0, start, f"n{divide}_")
-            log(f"N {divide}: band {band}, V_C {vc0:.4f} V, {f0 / 1e6:.2f} MHz, Kof "
-                f"{kof / 1e6:.0f} MHz/V, Koc {koc / 1e6:.0f} MHz/V (runs n{divide}_*)")
-        vg = bench.integrator_vg(band, vc0, kof, koc, divide, f"n{divide}_integrator", f0)
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            results = {error: pool.submit(large_error_case, bench, divide, band, vc0, kof, koc,
-                                          vg, error, f0) for error in CASE_ERRORS_S}
-            failures += [case_tag(divide, error) for error, result in results.items()
-                         if not result.result()]
+def large_error_cases(bench, presets, parameters):
+    """Settling runs from +-6 and +-12 ns at N = 16 and N = 20, failures counted, then the
+    model against each run. `presets` and `parameters` may still be running."""
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for divide in sorted(CASE_DIVIDES, reverse=True):
+            preset = presets[divide]
+            band, vc0, f0, kof, koc = preset.result() if isinstance(preset, Future) else preset
+            vg = bench.integrator_vg(band, vc0, kof, koc, divide, f"n{divide}_integrator", f0)
+            for error in CASE_ERRORS_S:
+                jobs[case_tag(divide, error)] = (divide, band, vc0, vg, error, pool.submit(
+                    large_error_case, bench, divide, band, vc0, kof, koc, vg, error, f0))
+        runs = {tag: job[:5] + job[5].result()[1:] for tag, job in jobs.items()}
+        failures = [tag for tag, job in jobs.items() if not job[5].result()[0]]
     log(f"large-error cases failing: {failures if failures else 'none'}")
     figure("large_error_failures", len(failures), "case_*")
+
+    params_path = parameters.result()
+    errors = {}
+    for tag, (divide, band, vc0, vg, error, ref, fb) in runs.items():
+        errors[f"case_{tag}"] = case_against_model(bench, params_path, tag, divide, band, vc0,
+                                                   vg, error, ref, fb)
+    return errors
+
+
+def model_edges(params_path, workdir, initial, ref_edges, divide, band, name):
+    """Reference and divided edges of the model fed the given reference edges."""
+    import model_run
+
+    workdir.mkdir(parents=True, exist_ok=True)
+    edges = measure.edge_times(ref_edges, "reference")
+    edge_file = workdir / f"edges_{name}.txt"
+    edge_file.write_text("".join(f"{edge:.15e}\n" for edge in edges))
+    names = {"vctrl": "vctrl0", "c2": "c20", "cp_out": "cp_out0", "vc_int": "vc_int0",
+             "vc": "vc0", "phase0_s": "phase0_s"}
+    plusargs = {names[key]: float(value) for key, value in initial.items()}
+    plusargs.update({"divide": divide, "band": band, "edges": edge_file.name,
+                     "count": edges.size})
+    try:
+        lines = model_run.run_tb(model_run.BENCHES / "step.sv", params_path, workdir, plusargs)
+    finally:
+        edge_file.unlink(missing_ok=True)
+    ref, fb, _ = model_run.parse_edges(lines)
+    if ref.size != edges.size:
+        raise RuntimeError(f"model {name}: {ref.size} of {edges.size} reference edges")
+    return ref, fb
+
+
+def case_against_model(bench, params_path, tag, divide, band, vc0, vg, error, ref, fb):
+    """The model from a larger-error run's start and reference edges, both runs' phase
+    errors tracked from the start error; the relative rms error over the run."""
+    import model_run
+
+    values = model_run.read_params(params_path)
+    vc = model_run.lock_vc(values, band, divide * FREF, bench.vref)
+    initial = dict(bench.preset_state(vc0, vg), vc=vc, vc_int=vc)
+    del initial["xscint.vg"]
+    transistor = measure.tracked_errors(ref, fb, error)
+    initial["phase0_s"] = float(transistor[0])
+    model_ref, model_fb = model_edges(params_path, bench.dir / "model_runs", initial,
+                                      ref + (PERIOD - ref[0]), divide, band, f"case_{tag}")
+    transistor, model, relative = measure.tracked_model_error(
+        ref, fb, model_ref, model_fb, error, CASE_STOP_S, SETTLE_WINDOW_S)
+    log(f"case_{tag} phase errors in ns, first {CASE_CYCLES} cycles: transistors "
+        + " ".join(f"{e * 1e9:.2f}" for e in transistor[:CASE_CYCLES]) + ", model "
+        + " ".join(f"{e * 1e9:.2f}" for e in model[:CASE_CYCLES]))
+    figure("model_error_pct", 100 * relative, f"case_{tag} against the model")
+    return relative
+
+
+def worst_comparison(errors):
+    """The comparison with the largest error, and its error."""
+    if not errors:
+        raise RuntimeError("no model comparison to pick from")
+    for name, value in errors.items():
+        if not np.isfinite(value):
+            raise RuntimeError(f"model against {name} gives {value}")
+    name = max(errors, key=errors.get)
+    return name, errors[name]
 
 
 def full(bench):
     """The whole transistor loop and the settling run from the same start, compared."""
-    band, vc0, f0, kof, koc, _, ring = preset(bench)
+    band = bench.band_search()
+    vc0, f0, kof, koc, start = preset(bench, band)
+    _, ring = divided_check(bench, band, vc0, f0, start)
     vg = bench.integrator_vg(band, vc0, kof, koc, f0=f0)
     figure("integrator_offset_mv", (vg - bench.vref) * 1e3, "integrator")
     ic = bench.preset_state(vc0, vg)
@@ -795,7 +973,7 @@ def model_parameters(bench):
     import params
 
     values, lock = params.measure(bench.dir, bench.header, bench.netlist, bench.vdd,
-                                  bench.corner)
+                                  bench.corner, bench.slots)
     path = bench.dir / "model.params"
     params.write(values, path, bench.corner)
     params.write_lock(lock, bench.dir / "lock.params", bench.corner)
@@ -828,44 +1006,58 @@ def finite_or_fail(values, run):
     return values
 
 
-def model_comparison(bench, params_path, band, settle_run, steps):
-    """model_error_pct and model_cs_mismatches against the settling and step runs."""
+def model_at_lock(values, band, state, run):
+    """The state with V_C and vc_int moved to where the model's tables give 1.0 GHz.
+
+    The tables are read at a few V_C points, so the model's lock V_C differs from the
+    transistors' by about a millivolt, which alone would pull the frequency."""
+    import model_run
+
+    vc = model_run.lock_vc(values, band, TARGET, state["vctrl"])
+    log(f"model lock V_C {vc:.5f} V against {state['vc']:.5f} V on the transistors "
+        f"(run {run})")
+    return dict(state, vc=vc, vc_int=vc)
+
+
+def settle_against_model(bench, parameters, band, settle_run):
+    """model_error_pct against the settling run, once the parameters are there."""
+    import model_run
+
+    params_path = parameters.result()
+    values = model_run.read_params(params_path)
+
+    # Same start, same reference edges moved to start one period in
+    times, transistor, initial = settle_run
+    shift = PERIOD - times[0]
+    records = model_run.step_run(params_path, bench.dir / "model_runs",
+                                 dict(model_at_lock(values, band, initial, "settle"),
+                                      phase0_s=transistor[0]),
+                                 list(times + shift), DIVIDE, band)
+    model = finite_or_fail([record["error_s"] for record in records], "settle (model)")
+    transistor = finite_or_fail(transistor, "settle (transistors)")
+    if len(model) != len(transistor):
+        raise RuntimeError(f"the model gave {len(model)} of {len(transistor)} settling cycles")
+    error = measure.settle_error(times, transistor, model, COMPARE_WINDOW_S, SETTLE_WINDOW_S)
+    figure("model_error_pct", 100 * error, "settle against the model")
+    return error
+
+
+def model_comparison(bench, params_path, band, steps, others):
+    """model_error_pct and model_cs_mismatches against the step runs. `others` holds the
+    comparisons already made and printed."""
     import model_run
 
     workdir = bench.dir / "model_runs"
     values = model_run.read_params(params_path)
     errors = {}
 
-    def at_lock(state, run):
-        """The state with V_C and vc_int moved to where the model's tables give 1.0 GHz.
-
-        The tables are read at a few V_C points, so the model's lock V_C differs from the
-        transistors' by about a millivolt, which alone would pull the frequency."""
-        vc = model_run.lock_vc(values, band, TARGET, state["vctrl"])
-        log(f"model lock V_C {vc:.5f} V against {state['vc']:.5f} V on the transistors "
-            f"(run {run})")
-        return dict(state, vc=vc, vc_int=vc)
-
-    # Settling run: same start, same reference edges moved to start one period in
-    times, transistor, initial = settle_run
-    shift = PERIOD - times[0]
-    records = model_run.step_run(params_path, workdir,
-                                 dict(at_lock(initial, "settle"), phase0_s=transistor[0]),
-                                 list(times + shift), DIVIDE, band)
-    model = finite_or_fail([record["error_s"] for record in records], "settle (model)")
-    transistor = finite_or_fail(transistor, "settle (transistors)")
-    if len(model) != len(transistor):
-        raise RuntimeError(f"the model gave {len(model)} of {len(transistor)} settling cycles")
-    errors["settle"] = measure.settle_error(times, transistor, model, COMPARE_WINDOW_S,
-                                            SETTLE_WINDOW_S)
-    log(f"model against settle: {100 * errors['settle']:.1f}%")
-
     # Step runs: raw over their ten cycles, from the same state and edges
     mismatches = 0
     for case, (edges, anchor_fb, phase0, step_errors, used, state) in steps.items():
         shift = PERIOD - anchor_fb
         records = model_run.step_run(params_path, workdir,
-                                     dict(at_lock(state, f"ten_{case}"), phase0_s=phase0),
+                                     dict(model_at_lock(values, band, state, f"ten_{case}"),
+                                          phase0_s=phase0),
                                      [edge + shift for edge in edges], DIVIDE, band,
                                      paired=True)
         picked = records[1:1 + len(step_errors)]
@@ -875,16 +1067,18 @@ def model_comparison(bench, params_path, band, settle_run, steps):
         model = measure.unwrap_errors(
             finite_or_fail([record["error_s"] for record in picked], f"ten_{case} (model)"),
             PERIOD, step_errors[0])
-        errors[case] = measure.relative_rms(step_errors, model)
+        errors[f"ten_{case}"] = measure.relative_rms(step_errors, model)
         units = [record["cs_units"] for record in picked]
         mismatches += sum(1 for a, b in zip(used, units) if a != b)
         log(f"model {case} step phase errors in ps: " + " ".join(f"{e * 1e12:.0f}" for e in model))
         log(f"model {case} step sampling capacitance in Cs: {units}, transistors {used}")
-        log(f"model against ten_{case}: {100 * errors[case]:.1f}%")
 
-    worst = max(errors, key=errors.get)
-    figure("model_error_pct", 100 * errors[worst], f"{worst} against the model")
+    for name, error in errors.items():
+        figure("model_error_pct", 100 * error, f"{name} against the model")
     figure("model_cs_mismatches", mismatches, "ten_late and ten_early against the model")
+    worst, error = worst_comparison(dict(others, **errors))
+    log(f"model comparisons made: {len(others) + len(errors)}, worst {worst} at "
+        f"{100 * error:.1f}%")
 
 
 # ----------------------------------------------------------------------------
@@ -900,20 +1094,32 @@ def main():
     if "--model" in sys.argv[1:]:
         return model_only(bench)
 
-    band, vc0, f0, kof, koc, preset_error, preset_chain = preset(bench)
+    # Side work: the model's parameters, the other ratio's preset for the larger-error
+    # cases, the divided run. The critical path's runs take the cores first.
+    bench.chain_nodes()
+    aside = bench.aside()
+    side = ThreadPoolExecutor(max_workers=4)
+    parameters = side.submit(model_parameters, aside)
+    typical = bench.corner == "tt"
+
+    # The other ratio's search follows this one's, so that no band run that this
+    # search waits for runs at side priority
+    band = bench.band_search()
+    presets = {divide: side.submit(ratio_preset, aside, divide)
+               for divide in CASE_DIVIDES if typical and divide != DIVIDE}
+    vc0, f0, kof, koc, preset_start = preset(bench, band)
+    divided = side.submit(divided_check, aside, band, vc0, f0, preset_start)
     vg = bench.integrator_vg(band, vc0, kof, koc, f0=f0)
     figure("integrator_offset_mv", (vg - bench.vref) * 1e3, "integrator")
-
-    # The model's parameters are measured beside the transistor runs
-    side = ThreadPoolExecutor(max_workers=2)
-    parameters = side.submit(model_parameters, bench)
-    large_cases = side.submit(large_error_cases, bench, (band, vc0, f0, kof, koc)) \
-        if bench.corner == "tt" else None
+    presets[DIVIDE] = (band, vc0, f0, kof, koc)
+    large_cases = side.submit(large_error_cases, aside, presets, parameters) if typical else None
 
     # Settling run, fitted oscillator and divider
     start = bench.preset_state(vc0, vg)
     del start["xscint.vg"]
     times, errors, final, units, settle_s = bench.settle(band, vc0, kof, koc, vg, f0)
+    settle_model = side.submit(settle_against_model, aside, parameters, band,
+                               (times, errors, start))
     drift, spread, settled = measure.settles(times, errors, SETTLE_WINDOW_S,
                                              SETTLE_DEVIATION_WINDOW_S, SETTLE_DRIFT_S)
     last = times >= times[-1] - SETTLE_WINDOW_S
@@ -934,8 +1140,13 @@ def main():
 
     # Hand-off: V_C for 1.0 GHz at the settled V_ctrl, first on the chain, then on the
     # whole loop held open, which also gives the reference edges
+    preset_error, preset_chain = divided.result()
     vc_chain, _, ring = bench.handoff_vc(band, final["vctrl"], final["vc"], preset_chain)
     figure("chain_handoff_vc_v", vc_chain, "handoff")
+
+    # The fit's own lock point runs beside the pilots
+    beside = ThreadPoolExecutor(max_workers=1)
+    centre = beside.submit(bench.chain, "fit_centre", band, vc_chain, final["vctrl"], ring)
     # vc_int keeps its settled distance from V_C, which the integrator's kick-back holds
     ripple = final["vc_int"] - final["vc"]
     ic = dict(final, vc=vc_chain, vc_int=vc_chain + ripple)
@@ -1054,14 +1265,15 @@ def main():
     for node in ("vctrl", "vc"):
         values = np.concatenate([results[case][1][node] for case in ("late", "early")])
         visited[node] = (float(np.min(values)), float(np.max(values)))
-    fit_gains(bench, band, final["vctrl"], vc_chain, ring, visited, kof, koc)
+    fit_gains(bench, band, final["vctrl"], vc_chain, ring, visited, kof, koc, centre)
+    beside.shutdown()
 
     # Model from the same states and reference edges
     params_path = parameters.result()
-    if large_cases is not None:
-        large_cases.result()
+    others = large_cases.result() if large_cases is not None else {}
+    others["settle"] = settle_model.result()
     side.shutdown()
-    model_comparison(bench, params_path, band, (times, errors, start), steps)
+    model_comparison(bench, params_path, band, steps, others)
     log(f"bench took {(time.monotonic() - started) / 60:.1f} min")
     return 0
 

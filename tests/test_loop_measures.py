@@ -340,3 +340,90 @@ def test_snapshot_read_back(tmp_path):
 def test_snapshot_missing_or_garbled_fails(tmp_path, text):
     with pytest.raises(RuntimeError):
         snapshot_bench(tmp_path, text).read_snapshot("run")
+
+
+# ----------------------------------------------------------------------------
+# Band search, reference start, model comparisons
+# ----------------------------------------------------------------------------
+
+def falling_bands(top=1.3e9, step=0.93):
+    return [top * step ** band for band in range(16)]
+
+
+def binary_search(frequencies, target):
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high) // 2
+        if frequencies[middle] > target:
+            low = middle + 1
+        else:
+            high = middle
+    return low
+
+
+@pytest.mark.parametrize("target", [1.4e9, 1.3e9, 1.0e9, 0.8e9, 0.5e9, 0.3e9])
+def test_band_bounds_match_a_binary_search_in_two_stages(target):
+    frequencies = falling_bands()
+    stages = []
+
+    def run(bands):
+        stages.append(list(bands))
+        return [frequencies[band] for band in bands]
+
+    low, high = loop.band_bounds(run, target)
+    assert low == high == binary_search(frequencies, target)
+    assert len(stages) <= 2
+    assert all(len(stage) <= loop.BAND_PROBES for stage in stages)
+
+
+def test_band_bounds_refuse_a_short_answer():
+    with pytest.raises(RuntimeError):
+        loop.band_bounds(lambda bands: [1.0e9], 1.0e9)
+
+
+def test_band_probes_split_the_span():
+    assert loop.band_probes(0, 15) == [3, 7, 11]
+    assert loop.band_probes(4, 7) == [4, 5, 6]
+    assert loop.band_probes(0, 1) == [0]
+
+
+def test_reference_starts_a_period_late_for_an_early_fb():
+    assert loop.reference_delay(-6e-9) == PERIOD
+    assert loop.reference_delay(-0.1e-9) == PERIOD
+    assert loop.reference_delay(2e-9) == 0.0
+    assert loop.reference_delay(0.0) == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_comparison_in_either_order(order):
+    errors = dict(list({"settle": 0.094, "case_n16_m12": 0.31, "ten_late": 0.062}.items())[::order])
+    assert loop.worst_comparison(errors) == ("case_n16_m12", 0.31)
+
+
+@pytest.mark.parametrize("errors", [{}, {"settle": 0.1, "case_n20_p6": float("nan")}])
+def test_worst_comparison_refuses_nothing_or_not_a_number(errors):
+    with pytest.raises(RuntimeError):
+        loop.worst_comparison(errors)
+
+
+def test_slots_serve_the_critical_path_first():
+    import threading
+
+    slots = loop.Slots(1)
+    order = []
+
+    def take(name, urgent):
+        with slots.hold(urgent):
+            order.append(name)
+
+    with slots.hold(True):
+        side = threading.Thread(target=take, args=("side", False))
+        side.start()
+        urgent = threading.Thread(target=take, args=("urgent", True))
+        urgent.start()
+        # The urgent run is queued before the slot is given back
+        while slots.urgent == 0:
+            threading.Event().wait(0.001)
+    side.join()
+    urgent.join()
+    assert order == ["urgent", "side"]
