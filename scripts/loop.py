@@ -162,26 +162,44 @@ def initial_solution(text):
 
 
 class Slots:
-    """At most `count` ngspice runs at once; a waiting critical-path run is served first."""
+    """Runs at once: `count` on the critical path, which never waits for side work, and
+    side runs only once `open` is called, while fewer than `count` run in all and no
+    critical-path run waits.
+
+    The critical path opens the side work when it reaches its one long run, so side
+    work never holds the slots that its short parallel stages need."""
 
     def __init__(self, count):
-        self.free = count
+        self.count = count
+        self.running = {True: 0, False: 0}
         self.urgent = 0
+        self.side_open = False
         self.condition = threading.Condition()
+
+    def open(self):
+        with self.condition:
+            self.side_open = True
+            self.condition.notify_all()
+
+    def _blocked(self, urgent):
+        if urgent:
+            return self.running[True] >= self.count
+        return (not self.side_open or self.urgent
+                or self.running[True] + self.running[False] >= self.count)
 
     @contextmanager
     def hold(self, urgent=False):
         with self.condition:
             self.urgent += int(urgent)
-            while self.free == 0 or (not urgent and self.urgent):
+            while self._blocked(urgent):
                 self.condition.wait()
             self.urgent -= int(urgent)
-            self.free -= 1
+            self.running[urgent] += 1
         try:
             yield
         finally:
             with self.condition:
-                self.free += 1
+                self.running[urgent] -= 1
                 self.condition.notify_all()
 
 
@@ -1095,7 +1113,7 @@ def main():
         return model_only(bench)
 
     # Side work: the model's parameters, the other ratio's preset for the larger-error
-    # cases, the divided run. The critical path's runs take the cores first.
+    # cases, the divided run. It starts with the settling run.
     bench.chain_nodes()
     aside = bench.aside()
     side = ThreadPoolExecutor(max_workers=4)
@@ -1114,9 +1132,10 @@ def main():
     presets[DIVIDE] = (band, vc0, f0, kof, koc)
     large_cases = side.submit(large_error_cases, aside, presets, parameters) if typical else None
 
-    # Settling run, fitted oscillator and divider
+    # Settling run, fitted oscillator and divider, with the side work beside it
     start = bench.preset_state(vc0, vg)
     del start["xscint.vg"]
+    bench.slots.open()
     times, errors, final, units, settle_s = bench.settle(band, vc0, kof, koc, vg, f0)
     settle_model = side.submit(settle_against_model, aside, parameters, band,
                                (times, errors, start))

@@ -410,6 +410,7 @@ def test_slots_serve_the_critical_path_first():
     import threading
 
     slots = loop.Slots(1)
+    slots.open()
     order = []
 
     def take(name, urgent):
@@ -426,4 +427,31 @@ def test_slots_serve_the_critical_path_first():
             threading.Event().wait(0.001)
     side.join()
     urgent.join()
+    assert order == ["urgent", "side"]
+
+
+def test_critical_path_does_not_wait_for_side_work():
+    slots = loop.Slots(1)
+    slots.open()
+    with slots.hold(False):
+        with slots.hold(True):
+            assert slots.running == {True: 1, False: 1}
+
+
+def test_side_runs_wait_until_opened():
+    import threading
+
+    slots = loop.Slots(2)
+    order = []
+
+    def take(name, urgent):
+        with slots.hold(urgent):
+            order.append(name)
+
+    side = threading.Thread(target=take, args=("side", False))
+    side.start()
+    take("urgent", True)
+    assert order == ["urgent"]
+    slots.open()
+    side.join()
     assert order == ["urgent", "side"]
