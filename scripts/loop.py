@@ -122,12 +122,11 @@ FATAL = ("source stepping failed", "Transient op started", "imestep too small",
 
 def log(text):
     # Log lines carry no '=' because signoff reads 'name = number' as figures
-    print(f"# {text}", flush=True)
+    measure.emit(f"# {text}")
 
 
 def figure(name, value, run):
-    print(f"{name} = {value:.6g}", flush=True)
-    log(f"{name} from run {run}")
+    measure.emit(f"{name} = {value:.6g}", f"# {name} from run {run}")
 
 
 def fatal_line(text):

@@ -3,12 +3,27 @@
 # ============================================================================
 
 import math
+import sys
+import threading
 
 import numpy as np
+
+_OUTPUT = threading.Lock()
 
 
 class MeasureError(ValueError):
     pass
+
+
+def emit(*lines, stream=None):
+    """Whole lines to standard output, never interleaved with another thread's.
+
+    print writes the text and its newline apart, so two threads can splice a log
+    line into a figure line, which then no longer reads as a figure."""
+    stream = stream or sys.stdout
+    with _OUTPUT:
+        stream.write("".join(f"{line}\n" for line in lines))
+        stream.flush()
 
 
 # ----------------------------------------------------------------------------

@@ -83,7 +83,7 @@ class ParamsError(RuntimeError):
 
 def log(text):
     # Log lines carry no '=' because signoff reads 'name = number' as figures
-    print(f"# {text}", flush=True)
+    waveform.emit(f"# {text}")
 
 
 # ----------------------------------------------------------------------------
@@ -795,7 +795,7 @@ def report(values):
         "cs_extra_ff": values["cs_extra"] * 1e15, "c3_pf": values["c3"] * 1e12,
     }
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+        waveform.emit(f"{name} = {value:.6g}")
 
 
 def main():

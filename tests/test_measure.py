@@ -628,3 +628,45 @@ def test_steady_frequency_fails_on_a_stalled_clock():
 def test_steady_frequency_refuses_bad_input(edges, tolerance):
     with pytest.raises(measure.MeasureError):
         measure.steady_frequency(edges, 15e-9, 20e-9, tolerance)
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+class SlowStream:
+    """A stream that yields to other threads between every character it takes."""
+
+    def __init__(self):
+        self.text = []
+
+    def write(self, text):
+        import time
+
+        for character in text:
+            self.text.append(character)
+            time.sleep(0)
+
+    def flush(self):
+        pass
+
+
+def test_lines_from_threads_stay_whole():
+    import threading
+
+    stream = SlowStream()
+
+    def speak(name):
+        for index in range(50):
+            measure.emit(f"# {name} log line {index}", f"{name}_{index} = {index}", stream=stream)
+
+    threads = [threading.Thread(target=speak, args=(name,)) for name in ("settle", "case")]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    lines = "".join(stream.text).splitlines()
+    assert len(lines) == 200
+    figures = [line for line in lines if " = " in line]
+    assert len(figures) == 100
+    assert all(not line.startswith("#") for line in figures)
