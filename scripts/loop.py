@@ -1003,6 +1003,9 @@ def model_only(bench):
     import model_run
     import params
 
+    # The parameter decks are the whole bench here, so they need not wait for a
+    # critical path
+    bench.slots.open()
     path = model_parameters(bench)
     values = model_run.read_params(path)
     params.report(values)
