@@ -455,3 +455,18 @@ def test_side_runs_wait_until_opened():
     slots.open()
     side.join()
     assert order == ["urgent", "side"]
+
+
+def test_model_bench_opens_its_run_slots(monkeypatch):
+    bench = object.__new__(loop.Bench)
+    bench.slots = loop.Slots(loop.RUNS)
+    seen = []
+
+    def parameters(given):
+        seen.append(given.slots.side_open)
+        raise RuntimeError("stop after the parameters")
+
+    monkeypatch.setattr(loop, "model_parameters", parameters)
+    with pytest.raises(RuntimeError, match="stop after"):
+        loop.model_only(bench)
+    assert seen == [True]
