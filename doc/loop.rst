@@ -22,7 +22,9 @@ state. Every figure names its run in the bench's log. The runs are these.
      - What it does
    * - ``band*``
      - Open-loop chain (oscillator, buffer, prescaler, divider) at V_C = V_ctrl = V_ref, in a
-       binary search for the band nearest 1.0 GHz (N = 20). Each starts from the operating
+       search for the band nearest 1.0 GHz (N = 20) that runs three bands at once, so the
+       16 bands take two stages (bands 3, 7 and 11, then three of the four left) and
+       give the band that a binary search gives. Each starts from the operating
        point with the ring nodes apart and runs 140 ns. Every chain frequency is read once
        two successive 20 ns windows from 15 ns agree within 0.001%, over the edges from
        the later of the two to the end. A run whose windows never agree goes on from its
@@ -57,13 +59,15 @@ state. Every figure names its run in the bench's log. The runs are these.
    * - ``case_*``
      - At tt only, the ``settle`` deck for 2 us from initial phase errors of +6, -6, +12
        and -12 ns, at N = 16 (its own band search, preset and gains, runs ``n16_*``) and
-       N = 20. An early fb starts one reference period ahead of the first reference
-       edge, so the PFD sees it first. Each case logs its first five cycles' UP and DN
-       widths beside that cycle's phase error.
+       N = 20. For any negative start error, here and in ``settle``, the deck's reference
+       starts one period late, so the early fb reaches the PFD first and is paired with
+       the reference edge that follows it. Each case logs its first five cycles' UP and
+       DN widths beside that cycle's phase error.
    * - ``handoff*``
      - The chain at the settled V_ctrl, searching V_C by false position from ±10 mV
        around the settled V_C (the whole window if that misses) for 1.0 GHz within
-       0.005% (50 kHz). The last run's end state starts every whole-loop run below.
+       0.005% (50 kHz). Both ends of the bracket run at once. The last run's end state
+       starts every whole-loop run below.
    * - ``handoff_pilot*``, ``pilot*``
      - The whole transistor loop held open for 100 ns from the settled state: reference
        held low, pump off, and V_ctrl and V_C held by sources at the settled V_ctrl and
@@ -82,12 +86,15 @@ state. Every figure names its run in the bench's log. The runs are these.
      - The chain at the settled V_ctrl and the chain's hand-off V_C, and at each end of
        the V_ctrl and V_C that the two step runs visit (V_C at least 2 mV either side).
        The chords from the centre to each end, over the fitted Kof and Koc, check the
-       fitted oscillator over the step runs' range.
+       fitted oscillator over the step runs' range. The centre runs beside the pilots.
    * - model runs
-     - The model parameters are measured at the corner beside the transistor runs. The
-       real-number model is then run from the start of ``settle`` and of the two step
-       runs, fed the same reference edges, with V_C and vc_int moved to where the model's
-       own tables give 1.0 GHz at the run's V_ctrl.
+     - The model parameters are measured at the corner beside the settling run. The
+       real-number model is then run from the start of ``settle``, of the two step runs
+       and, at tt, of every ``case_*`` run, fed the same reference edges, with V_C and
+       vc_int moved to where the model's own tables give the run's target frequency at
+       its V_ctrl. The phase errors of a case and of its model run are both tracked from
+       the case's start error, fb edge to fb edge, so that a start beyond half a period
+       keeps the pairing that the PFD makes.
 
 Every run of the whole loop starts from the same initial conditions: V_ctrl, the pump
 output, C2 and the virtual ground at their settled values, V_C at the hand-off value and
@@ -190,12 +197,14 @@ transistors (``make loop-full``).
        cycle's decisions, so it follows an early divided edge by one reference edge and a
        late one by two
    * - ``model_error_pct``
-     - ``settle``, ``ten_late``, ``ten_early``, model runs
-     - the worst of three relative errors, each the rms difference of the model's and the
-       transistors' phase-error sequences over the rms of the transistors', cycle by cycle.
-       For ``settle`` each sequence is first taken less its own mean over its last 0.5 us
-       and the first 3 us are compared, so static phase and run length do not enter. The
-       step runs are compared raw over their ten cycles.
+     - ``settle``, ``ten_late``, ``ten_early``, ``case_*``, model runs
+     - printed once for each comparison, so the worst holds the row: the rms difference
+       of the model's and the transistors' phase-error sequences over the rms of the
+       transistors', cycle by cycle. For ``settle`` and each ``case_*`` run each sequence
+       is first taken less its own mean over its last 0.5 us, and the first 3 us of
+       ``settle`` and the whole 2 us of a case are compared, so static phase and run
+       length do not enter. The step runs are compared raw over their ten cycles. The
+       log names the worst comparison.
    * - ``model_cs_mismatches``
      - ``ten_late``, ``ten_early``, model runs
      - cycles of the two step runs whose sampling capacitance differs from the model's
@@ -311,6 +320,32 @@ every corner but drifts by 12.6 to 27.6 ps over its ten cycles (Design failures,
 The row of the V_ctrl source gives the current that the loop's own nodes push into V_ctrl
 with the pump off. In lock the pump's static phase returns it.
 
+The model was first compared with every larger-error case in a loop bench run at tt on
+commit cb3d72e (extracted oscillator, cores shared with other runs). The table gives
+each comparison over the case's 2 us, with both runs tracked from the start error. All
+eight lie within the 20% of the row, and the settling run (9.4%) stays the worst of the
+eleven comparisons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - ``model_error_pct`` (%)
+     - +6 ns
+     - -6 ns
+     - +12 ns
+     - -12 ns
+   * - N = 16
+     - 6.7
+     - 4.5
+     - 9.2
+     - 4.4
+   * - N = 20
+     - 4.5
+     - 3.9
+     - 6.0
+     - 3.1
+
 The larger-error cases at tt give UP-minus-DN widths that follow each cycle's phase error
 in all five cycles logged and no slip. The phase error after 2 us is -91 and 211 ps from
 +6 and -6 ns, and -275 and 450 ps from +12 and -12 ns at N = 16; -89, 195, -317 and
@@ -338,9 +373,59 @@ before the step's first pulse (Design failures, note 9.2).
 4. CPU time
 -----------
 
-The bench measures the model's whole parameter set beside its transistor runs, although
-the comparison needs only the preset band, and the 12 us settling run, the pilot and the
-ten-cycle runs follow one another. On an otherwise idle machine it took 7 minutes a
+The bench's length is that of its critical path: band search, bisection, gains,
+``integrator``, the 12 us ``settle`` run, the hand-off, the pilots, the ten-cycle runs and
+the ``fit_*`` runs, each needing the one before. Everything else is side work that starts
+with ``settle`` and runs beside it: the model's parameter decks, the ``divided`` run, the
+N = 16 preset, the larger-error cases and the model runs against them and against
+``settle``. The settle test at tt is first met at 9 to 10 us, so the run keeps its
+12 us. The bench runs at most four ngspice runs at once. A critical-path run never waits
+for side work and is started at a nice value 10 below the bench's own where the process
+may set one (root may), while side work keeps the bench's own, so on shared cores the
+critical path is served first. Neither the limit nor the priority changes a figure. The
+model's parameter decks run the band table in four parts and the V_ctrl sweeps in three,
+side by side, which also shortens the ``model`` bench.
+
+The bench was run once at tt in this form (commit cb3d72e, extracted oscillator) while
+other simulations shared the cores, so its times are not records. It took 53.6
+minutes, against about 80 minutes for the same bench in the clean-clone CI run of commit
+a4aa7b0. The table gives each phase, read from the run times in the bench's log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Phase
+     - Minutes
+     - Runs
+   * - preset
+     - 2.9
+     - ``chain_nodes``, ``band*`` in two stages of three, two ``bisect*``, four gain
+       runs at once, ``integrator``
+   * - ``settle``
+     - 33.3
+     - 12 us; beside it the side work, done 24.8 minutes in (eight ``case_*`` runs of
+       5.9 to 7.2 minutes, three at a time)
+   * - hand-off on the chain
+     - 1.7
+     - six ``handoff*`` runs, the first two at once
+   * - pilots
+     - 6.0
+     - three ``handoff_pilot*`` at once (2.8 to 3.0 minutes each), one ``pilot0``, with
+       ``fit_centre`` beside them
+   * - ten-cycle runs
+     - 8.9
+     - ``ten_locked``, ``ten_late``, ``ten_early`` at once (8.2 to 8.9 minutes each)
+   * - fit and model
+     - 0.7
+     - four ``fit_*`` runs at once, model runs of the step runs
+
+The ``model`` bench at tt took 10.9 minutes before its parameter decks ran in parts (6.3
+minutes of parameters, commit a02f1fe) and 6.4 minutes after (3.7 minutes), both on
+shared cores. Its figures moved by at most 0.05%, from the first guesses of the parts'
+first points, which set their time steps, and no row changed its verdict.
+
+On an otherwise idle machine the bench took 7 minutes a
 corner in the clean-clone CI run of commit 7ab1bc2 (Design review of the Cuplin plan,
 review of the loop at every corner), and 25.1, 23.6 and 27.3 minutes at tt, ss and ff in
 that of commit e968e06, at the default charge tolerance, whose settling runs took 13.9,
