@@ -3,12 +3,27 @@
 # ============================================================================
 
 import math
+import sys
+import threading
 
 import numpy as np
+
+_OUTPUT = threading.Lock()
 
 
 class MeasureError(ValueError):
     pass
+
+
+def emit(*lines, stream=None):
+    """Whole lines to standard output, never interleaved with another thread's.
+
+    print writes the text and its newline apart, so two threads can splice a log
+    line into a figure line, which then no longer reads as a figure."""
+    stream = stream or sys.stdout
+    with _OUTPUT:
+        stream.write("".join(f"{line}\n" for line in lines))
+        stream.flush()
 
 
 # ----------------------------------------------------------------------------
@@ -388,6 +403,20 @@ def settle_error(times, transistor, model, window, final):
     model = less_final_mean(times, model, final)
     early = times < times[0] + window
     return relative_rms(transistor[early], model[early])
+
+
+def tracked_model_error(ref, fb, model_ref, model_fb, start_error, window, final):
+    """Transistor and model phase errors, both tracked from the start error, and the
+    model's relative rms error over the first `window` seconds, each less its final mean.
+
+    Tracking keeps a start beyond half a period on the edge it was started on, so
+    either sign pairs the edges as the PFD does."""
+    transistor = tracked_errors(ref, fb, start_error)
+    model = tracked_errors(model_ref, model_fb, transistor[0])
+    if model.size != transistor.size:
+        raise MeasureError(f"{model.size} model cycles against {transistor.size}")
+    return transistor, model, settle_error(edge_times(ref, "reference"), transistor, model,
+                                           window, final)
 
 
 def unwrap_errors(errors, period, first_near):
