@@ -14,7 +14,7 @@ the fix taken into the design and the test or run that covers it. Rows 1 to 7 co
 the first review, rows 8 to 11 from the second, rows 12 to 22 from the review of the
 first transistor loop, made from its netlists, its benches and the waveforms of a
 clean-clone sign-off run (schematic, every corner), rows 23 to 28 from the review of
-the loop at every corner, and rows 29 to 35 from the review of the trusted runs. A row whose fix has not been built says so in its last column.
+the loop at every corner, rows 29 to 35 from the review of the trusted runs, and rows 36 to 43 from the review of the drawn oscillator. A row whose fix has not been built says so in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -401,3 +401,55 @@ the loop at every corner, and rows 29 to 35 from the review of the trusted runs.
        distance from the settled static phase as well as by the drift.
      - ``loop`` bench ``static_phase_ps`` (two values), ``locked_start_ps`` and
        ``locked_drift_ps`` at tt, ss and ff.
+   * - 36
+     - The band rows were measured over V_ref ± 150 mV and at each corner's own temperature,
+       while the monitor keeps V_C within V_ref ± vdd/45. At ss, -40 C and 1.71 V the fastest
+       band gives 812.8 MHz at V_C = V_ref, so the search cannot find a band for N = 19 and
+       20 there. The coarse tail's gate sits at V_ref, below its zero-temperature-coefficient
+       point, and V_ref follows the supply.
+     - blocker
+     - The vco bench now measures every band at V_ref and at the two window thresholds, read
+       from the bias block's own ladder at each corner (±38.6 to 41.4 mV), and the band rows
+       are judged at -40, 27 and 125 C at every corner's supply (commit d5ad3e1, extracted
+       oscillator). Over that window the bands still cover 800 to 1000 MHz everywhere: band 0
+       at ss and -40 C gives 814.3 MHz at V_ref and 1031.0 MHz at the high threshold, since
+       the tuning curve bends upwards there. The overlap misses at ff and 125 C (-6.3%, at
+       the binary carries of the top bands). Band 0 at V_ref still lies 19% below 1.0 GHz at
+       ss and -40 C, so the search's one-band-step rule fails there. The cure, a coarse
+       current on V_C - V_ref with a reference current shaped for a flat band table, is
+       not built yet (Cuplin architecture, section 3).
+     - ``vco`` bench ``cover_lo_mhz``, ``cover_hi_mhz`` and ``overlap_pct`` (rows
+       ``band_low``, ``band_high`` and ``band_overlap``) at tt, ss and ff, each at -40, 27
+       and 125 C; ``band_overlap`` pending.
+   * - 38
+     - Neither cure of the first plan works: a source-degenerated converter from V_C keeps its
+       own V_GS in the lock point (47 to 81 mV of lock-point move against a ±38 mV window),
+       and a gate level shift to the zero-temperature-coefficient point pushes the tail into
+       triode.
+     - blocker
+     - Both dropped from the plan. The coarse path becomes a transconductor on V_C - V_ref
+       mirrored into the coarse tails, plus a shaped reference current I0. Not built yet.
+     - ``vco`` bench at both temperature ends (rows ``band_low``, ``band_high``,
+       ``band_overlap``); the lock-point V_C over temperature in the model bench's drift
+       cases, once the coarse path is built.
+   * - 39
+     - A band table that moves less than the window holds is not enough: an 11% drift plus a
+       4% trim residual of the same sign needs 15% against 14.7%, and the window is not
+       symmetric (band 15 at ff, 125 C and 1.71 V rises 12.4% over the whole +150 mV).
+     - major
+     - The drift that the window must hold is set per side from each side's measured Koc, the
+       window less half a band step less the comparators' resolution, and the model bench's
+       drift cases take a worst-sign trim residual. Not built yet: it goes with the coarse
+       path of row 38.
+     - Model bench drift cases at every corner, once the coarse path is built.
+   * - 40
+     - The band range budget does not close: divide ratios 1.25 × spare × temperature 1.33 ×
+       process 1.59 × supply 1.3 is about 4.0 against a measured band range of 2.76 to 3.39,
+       and the binding pair (band 0 at ss, -40 C, 1.71 V and band 15 at ff, -40 C, 1.89 V)
+       is not a temperature pair.
+     - major
+     - The budget is to be written as that product with each term measured, the supply term
+       removed by the coarse current on V_C - V_ref, and band steps near 10%. The vco bench
+       now prints the band steps at every corner and temperature (4.1 to 15.8%, commit
+       d5ad3e1). Not built yet.
+     - ``vco`` bench coverage and ``band_step_pct_max`` at every corner and temperature end.
