@@ -456,6 +456,56 @@ a899a15 and 316 MHz/V at 986 MHz on commit 273a1e2, a fall of 18% in Kof/f. At
 ``ff_hot_1v71`` Kof at N = 20 was 197 MHz/V on commit f899e11, before the floor
 resistors, and is 166 MHz/V now.
 
+The model bench was run once more at ss, -40 C and the corner's 1.71 V on the extracted
+oscillator (``signoff sim signoff/cuplin.toml model --corner ss --at temp=-40``, commit
+ff237e6), after the band table was made to follow a rerun search and a ratio out of reach
+was made to stop no other. The model takes its parameters from the extracted ring at
+that crossing. The table gives its cold start at every N.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 14 20 18
+
+   * - N
+     - Cold start
+     - Band
+     - Frequency error
+     - V_C (V)
+   * - 16
+     - locked
+     - 0
+     - +2.0e-5
+     - 0.8465
+   * - 17
+     - locked
+     - 0
+     - -2.0e-6
+     - 0.8561
+   * - 18
+     - locked
+     - 0
+     - -7.7e-5
+     - 0.8657
+   * - 19
+     - no band, held at preset
+     -
+     - -63%
+     -
+   * - 20
+     - no band, held at preset
+     -
+     - -65%
+     -
+
+The searches for N = 19 and 20 fail because band 0 gives 814 MHz at V_C = V_ref there,
+more than a band step below 950 and 1000 MHz (vco bench on commit d5ad3e1), so cal_fail
+is set with the unavailable mask 11000 and the loop locks at N = 16 to 18. Before that
+change the first failing search stopped the sequencer, and cold start failed at every N
+(commit a4aa7b0). In the same run relock from 18 to 19 took 5.24 us, and the drift case
+(Cuplin architecture, section 7) never relocks, since N = 19 has no band from the start.
+With the bands scaled by 0.8 and 0.45 no ratio has a band. The loop gain product there
+is 1.128 MHz, inside its row.
+
 5. Figures outside their budgets
 --------------------------------
 

@@ -421,6 +421,23 @@ the loop at every corner, rows 29 to 35 from the review of the trusted runs, and
      - ``vco`` bench ``cover_lo_mhz``, ``cover_hi_mhz`` and ``overlap_pct`` (rows
        ``band_low``, ``band_high`` and ``band_overlap``) at tt, ss and ff, each at -40, 27
        and 125 C; ``band_overlap`` pending.
+   * - 37
+     - CI had no room for the specification's last benches: the clean-clone run of commit
+       a4aa7b0 took 97 minutes (spec phase 80, fault phase 17) before the noise and flow
+       benches exist, with the loop bench's settling run as its critical path and the
+       cores half idle for its last 40 minutes.
+     - major
+     - The loop bench runs its critical path at a raised scheduling priority, its side
+       work (parameter decks, larger-error cases, the N = 16 preset and the model runs)
+       beside the settling run, and the band search in two stages of three. The clean-clone
+       run of commit 9983895 took 94.4 minutes: spec phase 69.8 minutes with six more band
+       sweeps in, loop benches 60.4, 46.7 and 52.5 minutes, fault phase 23.8 minutes, most
+       of it the ``band_order`` fault's nine sweeps, which could not catch on a row that
+       already misses (Design failures, note 9.8). That fault is now judged in the drawn
+       oscillator's configuration beside the main run. The 75-minute target is not shown
+       yet, and ``ci-time`` stays pending.
+     - Clean-clone CI time on an idle machine, each phase and each loop bench recorded
+       (``doc/loop.rst``, section 4).
    * - 38
      - Neither cure of the first plan works: a source-degenerated converter from V_C keeps its
        own V_GS in the lock point (47 to 81 mV of lock-point move against a ±38 mV window),
@@ -453,3 +470,41 @@ the loop at every corner, rows 29 to 35 from the review of the trusted runs, and
        now prints the band steps at every corner and temperature (4.1 to 15.8%, commit
        d5ad3e1). Not built yet.
      - ``vco`` bench coverage and ``band_step_pct_max`` at every corner and temperature end.
+   * - 41
+     - A search rerun by the window monitor updated one stored band, so a divide change after
+       drift loaded a stale band: bands stored at 125 C, cooled to -40 C at N = 18, the step
+       to 19 loaded the band stored at 125 C and took 10.24 us before the loop began to
+       lock.
+     - major
+     - A rerun search now moves every available entry of the band table by the same number
+       of bands as the searched entry, clamped to the band range. In the logic bench's
+       ``drift_follow`` case the search at N = 18 moves 6 to 3 and every ratio follows
+       (8 7 6 6 5 to 5 4 3 3 2), and the step to 19 relocks with no search. The model
+       bench's drift case relocks from 18 to 19 in 2.0 and 1.7 us at tt (to -40 and to
+       125 C) and 0.3 us at ff, against 19.3 us with the old table at tt (commit ff237e6).
+       At ss the drift to -40 C leaves no band for N = 19 (row 36), and the row is pending.
+     - ``model`` bench ``drift_relock_us`` (row ``relock_after_drift``) at tt, ss and ff;
+       logic bench case ``drift_follow``.
+   * - 42
+     - A ratio out of reach stopped every ratio: the first failing search put the
+       sequencer in FAILED, so at ss, -40 C and 1.71 V cold start failed at every N.
+     - major
+     - A failed search marks its ratio unavailable and sets cal_fail with the ratio in the
+       new ``CAL_STATUS`` register, and the other ratios still calibrate. The loop locks at
+       the selected ratio when it has a band and is held at preset otherwise. A failed rerun
+       keeps the last good band. The model bench at ss, -40 C now locks at N = 16 to 18 and
+       holds N = 19 and 20 at preset with cal_fail (Range crossings, section 4).
+     - Logic bench cases ``one_ratio_out_of_reach``, ``rerun_out_of_reach`` and
+       ``out_of_reach`` (figure ``cal_fail_flagged``); model bench at ss, -40 C, outside CI.
+   * - 43
+     - The settling deck could not start from a negative phase error, and the model was
+       compared with one start alone: at ss with N = 17 and -9 ns the comparison read 157%
+       because the two sides paired the first edges differently.
+     - minor
+     - The settling deck starts its reference one period late for a negative start error,
+       as the larger-error cases do, and the model is compared with every larger-error run
+       at tt over its 2 us with both sides tracked from the start error. At tt the eight
+       cases give 3.1 to 9.2% and ``model_error_pct`` takes the worst of all eleven
+       comparisons (loop bench at tt, commit cb3d72e). The ss case with N = 17 and -9 ns was
+       not rerun.
+     - ``loop`` bench ``model_error_pct`` (row ``model_agreement``) at tt, ss and ff.

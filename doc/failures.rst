@@ -219,6 +219,17 @@ DRC and LVS checks of its analog configuration.
    8 and 11% higher; that re-size, with the bands and loop gain re-centred again, is not
    made yet.
 
+1.16 Band gaps over the monitor's window at ff and 125 C
+   Judged over the window that the monitor keeps (V_ref and its thresholds, +-38.6 to
+   41.4 mV from the bias block's ladder) at -40, 27 and 125 C, the extracted ring covers
+   800 to 1000 MHz at every corner and temperature, but at ff, 125 C and 1.89 V three
+   pairs of bands leave gaps: -6.3% between bands 1 and 2, -4.7% between 7 and 8 and
+   -3.4% between 3 and 4 (vco bench, commit d5ad3e1). These are the binary carries, where
+   the band step reaches 10.6%, while the ring there moves only -4.9 to +3.4% over the
+   window. The bands that serve 800 to 1000 MHz overlap by 31% or more. The cure is the
+   re-designed coarse path with band steps near 10% (Cuplin architecture, section 3), so
+   the ring is not re-sized here and ``band_overlap`` stays pending.
+
 2. Prescaler and divider
 ------------------------
 
@@ -753,6 +764,19 @@ DRC and LVS checks of its analog configuration.
    starts after 42036 cycles at a scale of 2.68 and ends in cal_fail, since every band is
    out of reach (logic bench on the tt parameters of the repaired ring).
 
+8.9 Restart during a search finished into the new sequence
+   Once a failed search no longer stopped the sequencer, the logic bench's restart case
+   showed a search that was still running at the restart finish into the new sequence and
+   write a wrong band. The search block now takes a cancel input, held while the
+   sequencer is outside its search state, so a restart drops a running search. The next
+   search waits for the frequency counter to finish.
+
+8.10 Drift relock that never came read as not measured
+   The model bench's drift case at ss found no band for N = 19 after the drift to -40 C
+   and printed a relock time of infinity, which the sign-off reads as a figure not
+   measured. A run that does not relock now prints the 59.98 us recorded after the step
+   as a bound, with a log line that says so, and the row fails on it.
+
 9. Measurement code
 -------------------
 
@@ -808,3 +832,25 @@ DRC and LVS checks of its analog configuration.
    benches beside it). The band sweep, which the band rows and the ``band_order`` fault
    read, now runs alone in the vco bench (3.1 minutes at ss), and the gains, tuning
    curve, power and steadiness grid in the ``vco_tuning`` bench beside it (11.4 minutes).
+
+9.6 A figure swallowed by a side thread's log line
+   Once the loop bench ran its side work beside the settling run, a log line from a side
+   thread was written into the middle of the line ``settle_cs_extra_cycles = 0`` (loop
+   bench at tt, commit cb3d72e), so that figure was lost. No row reads it. Every output
+   line of the bench is now written whole under one lock.
+
+9.7 Model bench waited for run slots that never opened
+   The loop bench's run slots hold side work back until the critical path reaches its
+   settling run. The model bench shares the parameter decks but has no settling run, so on
+   its first run with the slots it waited and made no progress until it was stopped. It
+   now opens its slots at the start.
+
+9.8 Band-order fault on a row that already missed
+   The clean-clone run of commit 9983895 failed its fault phase: the ``band_order`` fault
+   was judged on the main configuration's ``band_overlap`` row, which now runs at -40, 27
+   and 125 C and already misses at ff and 125 C (note 1.16), so the fault could catch
+   nothing. It also took most of the 23.8-minute fault phase, since its nine band sweeps
+   ran corner after corner. The fault is now judged in the drawn oscillator's own
+   configuration, on its band overlap at each corner's own temperature, where every
+   corner passes without the fault, and that run goes beside the main one.
+

@@ -439,43 +439,56 @@ start (the preset V_C, V_ctrl at V_ref and fb 1.95 ns late, as the settling deck
 reference edge crosses mid-supply 50 ps into its run), with the settling run beside it
 from the same state, and compares the two unmodified: the phase error of every cycle
 after the first microsecond within 10 ps, and V_ctrl and V_C within 2 mV at the quiet
-point of the last cycle. It was run once at ss on commit 7ccd970 (schematic). The table
-gives its figures, and ``doc/lock_transient_ss.png`` plots both runs, written by
-``scripts/plot_lock.py`` from the run's cycle record.
+point of the last cycle. It was run at ss on commit 7ccd970 (schematic) and at tt on
+commit a02f1fe (extracted oscillator). The table gives their figures, and
+``doc/lock_transient_tt.png`` and ``doc/lock_transient_ss.png`` plot both runs of each,
+written by ``scripts/plot_lock.py`` from the run's cycle record.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 46 18 18 18
 
    * - Figure
      - Limit
-     - ss, commit 7ccd970
+     - tt, commit a02f1fe, extracted
+     - ss, commit 7ccd970, schematic
    * - largest phase-error difference after 1 us (ps)
      - at most 10
+     - 53.4, missed
      - 29.5, missed
    * - cycles after 1 us beyond 10 ps
      - 0
+     - 81 of 100
      - 71 of 100
    * - V_ctrl, transistors less settling run, at 3 us (mV)
      - within 2
+     - 0.39
      - 0.47
    * - V_C, transistors less settling run, at 3 us (mV)
      - within 2
+     - -0.031
      - -0.025
    * - mean phase error over the last 0.5 us, transistors and settling run (ps)
      -
+     - 14.5 and 32.1 in magnitude
      - 38.8 and 59.1 in magnitude
 
-Both runs start alike (1947 and 1951 ps at the first edge, 212 and 208 ps at 0.2 us),
-the settling run undershoots further (-290 against -225 ps at 0.5 us), and V_ctrl and V_C
-agree at 3 us. After 1 us the transistor loop's phase error lies 10 to 20 ps above the
-settling run's and still approaches it, which is the offset at the PFD of Design failures,
-note 7.10. The run is listed in ``signoff/pending`` with these figures.
+At tt both runs start alike (1948 and 1949 ps at the first edge, 140 and 138 ps at
+0.2 us). The settling run then undershoots less (-165 against -235 ps at 0.5 us), and its
+V_ctrl shows small steps between 0.3 and 1 us that the transistor loop's does not, so the
+difference reaches -70 ps at 0.5 us and -53 ps just after 1 us. From 1.5 us the
+transistor loop's phase error lies above the settling run's and the difference settles at
+17 to 19 ps over the last 0.5 us, while V_ctrl and V_C agree within 0.4 and 0.03 mV. At
+ss the transistor loop's phase error lay 10 to 20 ps above the settling run's after 1 us.
+Both offsets have the sign and size of the PFD offset of Design failures, note 7.10. The
+run is listed in ``signoff/pending`` with these figures.
 
-The pilot of that run projected 75 minutes, and the 3 us run itself took 78 minutes while
-the clean-clone CI run of the same commit shared the cores, so neither is a record. No
-run may take longer than about 90 minutes of one core (Cuplin architecture, section 4).
-In that CI run the loop bench took 79.7, 76.1 and 72.1 minutes at tt, ss and ff and its
-settling runs 55.0, 53.0 and 41.1 minutes, also on shared cores. The last record on an
-otherwise idle machine is that of commit 0ac637e: 46.2, 44.1 and 46.5 minutes for the
-bench and 34.1, 33.1 and 30.0 minutes for the settling run.
+The tt run's 3 us took 84.5 minutes of one core, and the whole target 90 minutes, while
+other simulations shared the cores, so the run stays outside CI. At ss the pilot
+projected 75 minutes, and the 3 us run itself took 78 minutes while the clean-clone CI
+run of the same commit shared the cores, so neither is a record. No run may take longer
+than about 90 minutes of one core (Cuplin architecture, section 4). In that CI run the
+loop bench took 79.7, 76.1 and 72.1 minutes at tt, ss and ff and its settling runs 55.0,
+53.0 and 41.1 minutes, also on shared cores. The last record on an otherwise idle
+machine is that of commit 0ac637e: 46.2, 44.1 and 46.5 minutes for the bench and 34.1,
+33.1 and 30.0 minutes for the settling run.

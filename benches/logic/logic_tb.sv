@@ -315,6 +315,17 @@ module logic_tb;
         close_case();
     endtask
 
+    // Cycles to lock in waited, and whether a search ran meanwhile
+    task automatic wait_for_lock(input int limit, output bit searched);
+        searched = 0;
+        waited   = 0;
+        while (!locked && waited < limit) begin
+            @(negedge ref_clk);
+            searched |= searching;
+            waited++;
+        end
+    endtask
+
     task automatic divide_step(input string name, input int from, input int to);
         logic [7:0] stored;
         bit         searched;
@@ -329,13 +340,7 @@ module logic_tb;
         `WAIT_UNTIL(!locked, 4)
         check(locked === 1'b0, "lock detection not restarted");
 
-        searched = 0;
-        waited   = 0;
-        while (!locked && waited < RELOCK_LIMIT) begin
-            @(negedge ref_clk);
-            searched |= searching;
-            waited++;
-        end
+        wait_for_lock(RELOCK_LIMIT, searched);
         $display("# %0d to %0d: relocked after %0d reference cycles", from, to, waited);
         check(!searched, "searched on a divide change");
         check_lock(to, "after the divide change");
@@ -352,13 +357,7 @@ module logic_tb;
         `WAIT_UNTIL(lost, LOSS_LIMIT)
         check(lost === 1'b1 && locked === 1'b0, "loss of lock not flagged");
 
-        searched = 0;
-        waited   = 0;
-        while (!locked && waited < RELOCK_LIMIT) begin
-            @(negedge ref_clk);
-            searched |= searching;
-            waited++;
-        end
+        wait_for_lock(RELOCK_LIMIT, searched);
         $display("# relocked after %0d reference cycles", waited);
         check(!searched, "searched on a loss of lock");
         check(band === held_band, "band changed");
@@ -451,13 +450,7 @@ module logic_tb;
         used = band;
         write_reg(BAND, 8'h80 | 8'(used));
         restart();
-        searched = 0;
-        waited   = 0;
-        while (!locked && waited < START_LIMIT) begin
-            @(negedge ref_clk);
-            searched |= searching;
-            waited++;
-        end
+        wait_for_lock(START_LIMIT, searched);
         check(!searched, "searched under override");
         check(band === used, "override band not in use");
         check_lock(int'(nsel) + 16, "restart under override");
@@ -676,13 +669,7 @@ module logic_tb;
 
         // and a step back to a ratio with a band locks again
         write_reg(DIVIDE, 8'd17);
-        searched = 0;
-        waited   = 0;
-        while (!locked && waited < RELOCK_LIMIT) begin
-            @(negedge ref_clk);
-            searched |= searching;
-            waited++;
-        end
+        wait_for_lock(RELOCK_LIMIT, searched);
         $display("# 20 to 17: locked after %0d reference cycles", waited);
         check(!searched, "searched on the step back");
         check_lock(17, "back to a ratio with a band");
@@ -771,13 +758,7 @@ module logic_tb;
         check(band === new_entry[3][3:0], $sformatf("band %0d, moved entry %0d", band, new_entry[3]));
         `WAIT_UNTIL(!locked, 4)
         check(locked === 1'b0, "lock detection not restarted");
-        searched = 0;
-        waited   = 0;
-        while (!locked && waited < RELOCK_LIMIT) begin
-            @(negedge ref_clk);
-            searched |= searching;
-            waited++;
-        end
+        wait_for_lock(RELOCK_LIMIT, searched);
         $display("# 18 to 19 after the drift: relocked after %0d reference cycles", waited);
         check(!searched, "searched on the step after the drift");
         check_lock(19, "18 to 19 after the drift");

@@ -61,55 +61,43 @@ Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
-The oscillator, duty, model and logic rows of the table below come from the clean-clone
-CI run of commit b4f03a8, except the period spread, which comes from the `vco_tuning`
-bench of the unfinished clean-clone run of commit 2eb752c. That run simulates the
-extracted ring with its parallel fingers merged and gave exactly the band, gain and model
-figures of the run of commit b4f03a8 at every corner. Both runs were made with the
-charge tolerance chgtol = 1e-16 C that the sign-off configuration sets for every
-simulation. In both runs every bench simulates the drawn
-oscillator from its extracted netlist (capacitance only), re-sized for its wiring, and
-the other blocks as schematics with estimated wire loads. The loop-dynamics rows come
-from the model with parameters measured on those netlists at each corner. The twenty
-mismatch samples of the duty bench come from the same run. The closed-loop rows (from
-the lock row to the spur row) and the other blocks' rows are still those of the
-clean-clone run of commit 7ccd970, the closed-loop rows on the schematic ring with
-estimated wire loads, because the run of commit b4f03a8 had not finished those benches
-when this table was written; the other blocks' netlists and benches are unchanged since.
-A row that is not met or not measured has its reason in `signoff/pending`.
-The spec phase of the clean-clone run of commit 2eb752c (extracted ring, fingers merged)
-ended with every row met or pending, and its loop bench gave at tt, ss and ff: locked 1,
-1 and 1, static phase 13.8, 23.8 and 2.8 ps (settling run) and 5.4, 19.1 and 0.4 ps
-(ten_locked), first locked cycle 0.80, 3.02 and 1.75 ps from the settled static phase,
-drift over ten cycles 19.7, 24.8 and 1.6 ps, steady divided frequency 0.00057, 0.000012
-and 0.00004% from the fitted centre, model against transistors 9.4, 8.2 and 13.1%,
-power 9.19 mW at tt, reference spur -81.5 dBc at ss, and no failing larger-error case at
-tt.
+Every row of the table below comes from the clean-clone CI run of commit 9983895, made
+with the charge tolerance chgtol = 1e-16 C that the sign-off configuration sets for every
+simulation. Every bench simulates the drawn oscillator from its extracted netlist
+(capacitance only, parallel fingers merged), and the other blocks as schematics with
+estimated wire loads. The loop-dynamics rows come from the model with parameters measured
+on those netlists at each corner, and the closed-loop rows from the transistor runs of the
+loop bench (settling run with the fitted oscillator, ten-cycle runs with every block on
+transistors). The band rows are judged over the window that the monitor keeps, V_ref and
+its thresholds read from the bias block's own ladder (±38.6 to 41.4 mV), at -40, 27 and
+125 C at each corner's supply. A row that is not met or not measured has its reason in
+`signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| lowest frequency covered by the bands (MHz) | at most 800 | 264 | 209 | 394 | met |
-| highest frequency covered by the bands (MHz) | at least 1000 | 1837 | 1414 | 2508 | met |
-| worst band overlap (%) | at least 10 | 89.4 | 86.5 | 90.4 | met |
-| worst spread of 20 periods over every band and the window's corners (%) | at most 1 | 0.056 | 0.033 | 0.048 | met |
+| lowest frequency covered over the window at -40, 27, 125 C (MHz) | at most 800 | 361, 435, 510 | 178, 245, 322 | 650, 714, 778 | met |
+| highest frequency covered over the window at -40, 27, 125 C (MHz) | at least 1000 | 1613, 1684, 1753 | 1031, 1173, 1291 | 2324, 2334, 2341 | met |
+| worst band overlap over the window at -40, 27, 125 C (%) | at least 10 | 65.5, 46.4, 13.1 | 73.2, 59.7, 32.9 | 52.6, 31.4, -6.3 | missed at ff, 125 C |
+| worst spread of 20 periods over every band and the control range's corners (%) | at most 1 | 0.056 | 0.033 | 0.048 | met |
 | relock from 18 to 19, model (us) | at most 10 (stretch 5) | 2.22 | 2.52 | 0.34 | met |
-| fine-loop bandwidth over N = 16 to 20, model (MHz) | 1.5 to 3 | 1.87 to 2.09 | 1.61 to 1.97 | 1.84 to 1.95 | met |
-| worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 0.94 | 0.87 | 1.13 | met |
+| relock from 18 to 19 after drift to the far temperature, model (us) | at most 10 | 1.98, 1.70 | none within 60 | 0.30 | missed at ss |
+| fine-loop bandwidth over N = 16 to 20, model (MHz) | 1.5 to 3 | 1.87 to 2.09 | 1.61 to 1.97 | 1.84 to 1.94 | met |
+| worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 0.94 | 0.87 | 1.14 | met |
 | bandwidth after drift, lock point at either window threshold or band searched at the far temperature, N = 16 and 20, model (MHz) | 1.5 to 3 | 1.52 to 2.28 | 1.55 to 2.05 | 1.39 to 2.40 | missed at ff |
 | worst peaking after drift, model (dB) | at most 1.5 | 1.07 | 0.89 | 1.37 | met |
-| Icp·R2·Kof/(2π N) at every lock point of the bandwidth and drift cases, model (MHz) | 1.03 to 1.95 | 1.027 to 1.49 | 1.018 to 1.33 | 0.96 to 1.59 | missed at the high window threshold |
-| coarse margin with Cs alone, Koc at the lock point, model | at least 1 | 5.07 | 4.71 | 6.33 | met |
+| Icp·R2·Kof/(2π N) at every lock point of the bandwidth and drift cases, model (MHz) | 1.03 to 1.95 | 1.027 to 1.49 | 1.018 to 1.34 | 0.961 to 1.59 | missed at the high window threshold |
+| coarse margin with Cs alone, Koc at the lock point, model | at least 1 | 5.07 | 4.71 | 6.32 | met |
 | cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
 | closed loop locks, transistors | at least 1 | 1 | 1 | 1 | met |
-| static phase error, settling run; ten_locked (ps) | at most 150 | 12.8; 5.0 | 19.4; 10.7 | 6.1; 2.5 | met |
-| ten_locked: first cycle from the settled static phase; drift over ten cycles (ps) | at most 5; at most 5 | 1.8; 20.6 | 1.7; 27.6 | 2.1; 12.6 | start met, drift missed |
-| steady divided frequency at the preset against the fitted centre (%) | at most 0.001 | 0.00048 | 0.00002 | 0.00006 | met |
+| static phase error, settling run; ten_locked (ps) | at most 150 | 13.8; 5.4 | 23.8; 19.1 | 5.7; 2.2 | met |
+| ten_locked: first cycle from the settled static phase; drift over ten cycles (ps) | at most 5; at most 5 | 0.80; 19.7 | 3.02; 24.8 | 1.45; 10.2 | start met, drift missed |
+| steady divided frequency at the preset against the fitted centre (%) | at most 0.001 | 0.00057 | 0.00001 | 0.00004 | met |
 | phase-error flag high in ten_locked; step cycles whose flag differs from its pulse width | 0; 0 | 0; 0 | 0; 0 | 0; 0 | met |
 | larger-error settling cases failing, of 8 (tt) | 0 | 0 | | | met |
-| model against transistors (%) | at most 20 | 7.9 | 7.1 | 14.9 | met |
-| power at 1.0 GHz, tt (mW) | at most 14 | 5.18 | | | met |
-| reference spur at ss, schematic until extraction (dBc) | at most -35 | | -79.4 | | met on the schematic |
-| duty under mismatch, 20 samples at tt (%) | 47 to 53 | 49.0 to 50.5 | | | met |
+| model against transistors, worst of the settling, step and larger-error runs (%) | at most 20 | 9.4 | 8.2 | 13.1 | met |
+| power at 1.0 GHz, tt (mW) | at most 14 | 9.19 | | | met |
+| reference spur at ss, extracted oscillator (dBc) | at most -35 | | -81.5 | | met |
+| duty under mismatch, 20 samples at tt (%) | 47 to 53 | 48.9 to 50.3 | | | met |
 | duty at every corner (%) | 47 to 53 | 49.9 | 50.1 | 50.5 | met |
 | PFD minimum pulse (ps); width slope near zero over 1 ns | at least 150; 0.9 to 1.1 | 309; 1.03 | 434; 1.04 | 227; 1.02 | met |
 | pump charge slope near zero over 1 ns | 0.9 to 1.1 | 1.060 | 1.058 | 1.051 | met |
@@ -121,7 +109,7 @@ tt.
 | third pole (MHz); C2 over C1 | at least 30; 27 to 33 | 14.7; 29.2 | 11.0; 29.0 | 19.7; 29.4 | third pole missed |
 | prescaler top input rate (GHz) | at least 1.3 | 4.5 | 4.5 | 4.5 | met |
 | divider: ratios 16 to 20 exact, wrong cycles over the ratio steps | exact, 0 | exact, 0 | exact, 0 | exact, 0 | met |
-| one width delay cell, rise and fall; two and four cells (ns) | 1.75 to 3.25; 3.5 to 6.5, 7 to 13 | 2.41, 2.44; 4.93, 9.91 | 2.88, 2.92; 5.87, 11.79 | 2.00, 2.04; 4.10, 8.26 | met |
+| one width delay cell, rise and fall; two and four cells (ns) | 1.75 to 3.25; 3.5 to 6.5, 7 to 13 | 2.41, 2.45; 4.93, 9.91 | 2.88, 2.92; 5.87, 11.79 | 2.00, 2.04; 4.10, 8.26 | met |
 | integrator amplifier gain at V_ref (dB) and span at 60 dB (V) | at least 60; 0.5 to 1.3 | 69.5; 0.35 to 1.52 | 70.0; 0.43 to 1.39 | 69.1; 0.30 to 1.64 | met |
 | integrator amplifier input noise at 1 MHz (nV/rtHz) | at most 10 | 7.96 | 9.14 | 6.93 | met |
 | integrator amplifier flicker corner (MHz) | at most 1 | 0.105 | 0.074 | 0.148 | met |
@@ -131,12 +119,13 @@ tt.
 | cycles in which an extra capacitor samples or dumps alone; cycles with more extra capacitors than their own pulse calls for | 0; 0 | 0; 0 | 0; 0 | 0; 0 | met |
 | window comparator resolution (mV); kickback (fC) | at most 10; at most 50 | 1; 0.88 | 1; 0.81 | 1; 0.92 | met |
 | jitter from the noise budget (ps) | at most 12 (stretch 10) | | | | not built |
-| logic bench failures, cases, cal_fail flagged, reset unknowns | 0, at least 8, 1, 0 | 0, 16, 1, 0 | | | met |
+| logic bench failures, cases, cal_fail flagged, reset unknowns | 0, at least 8, 1, 0 | 0, 19, 1, 0 | | | met |
 | setup slack, hold slack (ns), violations of the routed logic | at least 0, at least 0, 0 | | | | not built |
 
 The oscillator is drawn and signed off in its own configuration, `signoff/vco.toml`
-(DRC, LVS, the planted missing contact, and band overlap on the extracted ring at every
-corner: SIGNOFF PASS in the run of commit b4f03a8, area 8517 µm²). Its first extraction
+(DRC, LVS, the planted missing contact and reversed band bits, and band overlap over the
+monitor's window on the extracted ring at every corner: SIGNOFF PASS in the run of
+commit 9983895, before the band-order fault moved there, area 8517 µm²). Its first extraction
 ran at 0.53 of the bare schematic on its top band, so the tails and loads were doubled,
 the pair widened 1.5 times and the band capacitors doubled, and the fine gain was then
 raised by 1.55 to hold the bandwidth (Design failures, notes 1.14 and 1.15). At the
@@ -145,13 +134,20 @@ so the drift bandwidth at ff and the loop-gain product stay open. The loop bench
 figures at each corner are recorded in `doc/loop.rst`, and the model bench's in
 `doc/model.rst`. The loop locks at every corner from the preset with a
 2 ns phase error, settles from +-6 and +-12 ns at N = 16 and 20 at tt with PFD widths
-that follow the phase error, and the model follows its settling run and both 14 ns step
-runs within 8%. The pump current follows V_C, and the window monitor reruns the search
-beyond V_ref ± vdd/45, so bandwidth and peaking hold wherever drift takes the lock point
-before that (Design failures, note 4.10). Every chain frequency is now read once the ring
+that follow the phase error, and the model follows the settling run, both 14 ns step
+runs and every larger-error run within 13.1%. The pump current follows V_C, and the
+window monitor reruns the search beyond V_ref ± vdd/45, so bandwidth and peaking hold
+wherever drift takes the lock point before that (Design failures, note 4.10). A rerun
+search moves every stored band by the same number of bands, so a divide change after
+drift loads a band that fits, and a ratio whose search fails is flagged in `CAL_STATUS`
+while the other ratios still calibrate and lock (`doc/registers.rst`). Over temperature
+the band table still moves further than the window holds: at ss the drift from 125 to
+-40 C leaves no band for N = 19, and at ff and 125 C three pairs of the faster bands leave
+gaps over the window (Design failures, note 1.16). Both wait for the re-designed coarse
+path (Design review, rows 36 to 40). Every chain frequency is now read once the ring
 is steady, and the whole transistor runs start from a snapshot of a steady chain with the
 hand-off V_C found on the whole loop held open, so the locked ten-cycle run starts within
-2 ps of the settled static phase. It still drifts by 21 to 28 ps over its ten cycles,
+3.1 ps of the settled static phase. It still drifts by 10 to 25 ps over its ten cycles,
 because the PFD reads the divider's own fb edge about 20 ps differently from the settling
 deck's fitted edge (Design failures, note 7.10), so `locked_drift` stays open. The pump
 holds its dummy node through long pulses (notes 3.7 to 3.9), each width decision follows
@@ -171,15 +167,15 @@ make test      # the unit tests and the whole sign-off run
 
 `.ci/run` installs the packages that these need and runs `make test`. It must stay under
 90 minutes on 8 cores, so a new bench runs beside the loop bench rather than after it.
-The clean-clone run of commit b4f03a8 exceeded that (its spec phase alone took 115
-minutes, partly on shared cores), because every finger of the extracted ring was
-simulated as its own transistor (Design failures, note 9.5). The ring's parallel fingers
-are now merged before any bench simulates it, and the band sweep runs apart from the
-vco bench's longer grid. The clean-clone run of commit 2eb752c on an otherwise idle
-machine still took 76 minutes for its spec phase, whose loop benches ended after 72 to
-77 minutes, their settling runs (fitted oscillator, 12 us) alone taking most of that,
-and its fault phase was still running 6 minutes later, so CI still exceeds 90 minutes
-(`ci-time` in `signoff/pending`).
+The loop bench runs its critical path (band search, bisection, gains, the settling run,
+hand-off, pilots and ten-cycle runs) at a higher scheduling priority than its side work,
+which runs beside the settling run (`doc/loop.rst`, section 4). The clean-clone run of
+commit 9983895 on an otherwise idle machine took 94.4 minutes: spec phase 69.8 minutes,
+its loop benches 60.4, 46.7 and 52.5 minutes at tt, ss and ff, and fault phase 23.8
+minutes, most of it the band-order fault's nine band sweeps, which moreover could not
+catch on a row that already misses (Design failures, note 9.8). That fault is now judged
+in the drawn oscillator's configuration, beside the main run. CI is still over the 75
+minutes that leave room for the noise and flow benches (`ci-time` in `signoff/pending`).
 All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
 `signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
@@ -187,7 +183,7 @@ Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, 
 
 `make layout` draws the oscillator (`layout/vco.py`) into `build/layout/vco.gds`, from
 devices made by Magic's sky130 generators, and `make test` signs it off in
-`signoff/vco.toml` (DRC, LVS, extraction and its planted fault). `make extract` writes
+`signoff/vco.toml` (DRC, LVS, extraction and its two planted faults). `make extract` writes
 Magic's extracted netlist to `build/extracted/vco.spice` and, with its parallel fingers
 merged into one device each (`scripts/merge_parallel.py`), the netlist that every bench
 simulates to `build/extracted/vco_merged.spice`. The bench targets run it first.
@@ -200,9 +196,12 @@ then bandwidth, peaking, drift cases, relock, coarse margin and cold start on th
 `make linear` gives the loop's bandwidth and peaking from the block benches by linear
 analysis. `make loop-full` runs the whole transistor loop for 3 us from the settling
 run's own start, beside the settling run with the fitted oscillator, compares the two
-cycle by cycle and plots both (`doc/lock_transient_ss.png`). It is kept outside CI,
-because no run may take more than about 90 minutes of one core and this one took 78
-minutes at ss on shared cores (`doc/loop.rst`, section 4). `CORNER=ss` or `CORNER=ff`
+cycle by cycle and plots both (`doc/lock_transient_tt.png` on the extracted oscillator,
+`doc/lock_transient_ss.png` on the schematic). It is kept outside CI, because no run may
+take more than about 90 minutes of one core and this one took 84.5 minutes at tt on
+shared cores. At tt it differs from the settling run by up to 53 ps after the first
+microsecond and by 17 to 19 ps over its last 0.5 us, while V_ctrl and V_C agree within
+0.4 mV (`doc/loop.rst`, section 4, and `loop-full` in `signoff/pending`). `CORNER=ss` or `CORNER=ff`
 selects another corner. `make crossings` runs every block bench once at the range
 crossings (slow and cold, fast and hot at 1.71 V, passives crossed against transistors),
 and the model bench at the first two, outside CI, and writes its summary to
