@@ -434,8 +434,9 @@ the loop at every corner, rows 29 to 35 from the review of the trusted runs, and
        sweeps in, loop benches 60.4, 46.7 and 52.5 minutes, fault phase 23.8 minutes, most
        of it the ``band_order`` fault's nine sweeps, which could not catch on a row that
        already misses (Design failures, note 9.8). That fault is now judged in the drawn
-       oscillator's configuration beside the main run. The 75-minute target is not shown
-       yet, and ``ci-time`` stays pending.
+       oscillator's configuration beside the main run, and the clean-clone run of commit
+       ab6e3f3 exited 0 in 82.1 minutes (spec phase 65.0, fault phase 16.4). The 75-minute
+       target is not met yet, and ``ci-time`` stays pending with two attempts.
      - Clean-clone CI time on an idle machine, each phase and each loop bench recorded
        (``doc/loop.rst``, section 4).
    * - 38

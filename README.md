@@ -124,8 +124,8 @@ its thresholds read from the bias block's own ladder (±38.6 to 41.4 mV), at -40
 
 The oscillator is drawn and signed off in its own configuration, `signoff/vco.toml`
 (DRC, LVS, the planted missing contact and reversed band bits, and band overlap over the
-monitor's window on the extracted ring at every corner: SIGNOFF PASS in the run of
-commit 9983895, before the band-order fault moved there, area 8517 µm²). Its first extraction
+monitor's window on the extracted ring at every corner: SIGNOFF PASS in the clean-clone
+run of commit ab6e3f3, area 8517 µm²). Its first extraction
 ran at 0.53 of the bare schematic on its top band, so the tails and loads were doubled,
 the pair widened 1.5 times and the band capacitors doubled, and the fine gain was then
 raised by 1.55 to hold the bandwidth (Design failures, notes 1.14 and 1.15). At the
@@ -174,8 +174,10 @@ commit 9983895 on an otherwise idle machine took 94.4 minutes: spec phase 69.8 m
 its loop benches 60.4, 46.7 and 52.5 minutes at tt, ss and ff, and fault phase 23.8
 minutes, most of it the band-order fault's nine band sweeps, which moreover could not
 catch on a row that already misses (Design failures, note 9.8). That fault is now judged
-in the drawn oscillator's configuration, beside the main run. CI is still over the 75
-minutes that leave room for the noise and flow benches (`ci-time` in `signoff/pending`).
+in the drawn oscillator's configuration, beside the main run, and the clean-clone run of
+commit ab6e3f3 passed in 82.1 minutes (spec phase 65.0, loop benches 56.2, 40.6 and 47.0
+minutes, fault phase 16.4). CI is still over the 75 minutes that leave room for the
+noise and flow benches (`ci-time` in `signoff/pending`).
 All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
 `signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
