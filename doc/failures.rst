@@ -854,3 +854,14 @@ DRC and LVS checks of its analog configuration.
    configuration, on its band overlap at each corner's own temperature, where every
    corner passes without the fault, and that run goes beside the main one.
 
+
+9.9 Shared parameter store keyed on a comment
+   The loop and model benches of one run now share one measurement of the model's
+   parameters at each corner, under a digest of its inputs. In the first run with the
+   store (both benches at tt in one run, before this fix, extracted oscillator) the two
+   benches made different digests and each measured the parameters again: sign-off
+   writes the bench's name into the first line of each bench's netlist, a comment. The
+   digest now leaves out whole-line comments of the header and netlist, which no
+   simulation reads; a unit test holds that a comment does not move it and a device does.
+   The run's figures, loop and model, were identical to those of the clean-clone run of
+   commit ab6e3f3.

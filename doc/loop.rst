@@ -376,15 +376,30 @@ before the step's first pulse (Design failures, note 9.2).
 The bench's length is that of its critical path: band search, bisection, gains,
 ``integrator``, the 12 us ``settle`` run, the hand-off, the pilots, the ten-cycle runs and
 the ``fit_*`` runs, each needing the one before. Everything else is side work that starts
-with ``settle`` and runs beside it: the model's parameter decks, the ``divided`` run, the
-N = 16 preset, the larger-error cases and the model runs against them and against
-``settle``. The settle test at tt is first met at 9 to 10 us, so the run keeps its
-12 us. The bench runs at most four ngspice runs at once. A critical-path run never waits
+with ``settle`` and runs beside it: the model's parameters, the ``divided`` run, the
+larger-error cases and the model runs against them and against ``settle``. The N = 16
+preset of the larger-error cases (band search, bisection, gains and its ``integrator``
+run) runs at the critical path's priority beside this ratio's, so that its cases start
+with ``settle``; the N = 20 cases start from the settling run's own preset and
+``integrator`` run, the same deck as their own. The settle test at tt is first met at 9
+to 10 us, so the run keeps its 12 us.
+
+The loop and ``model`` benches of one sign-off run need the same model parameters at each
+corner, from the same header, netlist, decks and scripts. They share one measurement: a
+store in the run's own folder, beside the benches' folders, holds an entry for each
+digest of those inputs (the header and netlist less their whole-line comments, which name
+the bench, the size and time of each kit file, the decks, the scripts, the simulator's
+version, the supply and the corner). The first bench to reach it takes the entry's lock
+and measures; the other waits for the lock and copies ``model.params`` and
+``lock.params``, and its log names the entry. A changed input makes a new entry, and
+every run empties its folder first, so no run reads another's parameters. The bench runs at most four ngspice runs at once. A critical-path run never waits
 for side work and is started at a nice value 10 below the bench's own where the process
 may set one (root may), while side work keeps the bench's own, so on shared cores the
 critical path is served first. Neither the limit nor the priority changes a figure. The
 model's parameter decks run the band table in four parts and the V_ctrl sweeps in three,
-side by side, which also shortens the ``model`` bench.
+side by side, which also shortens the ``model`` bench. That bench runs its own parts three
+at a time (cold starts, the five transfers, relock, coarse loop, drift, drift relock),
+the far band columns beside the parts that do not need them.
 
 The bench was run once at tt in this form (commit cb3d72e, extracted oscillator) while
 other simulations shared the cores, so its times are not records. It took 53.6

@@ -34,6 +34,9 @@ RUNS = 4
 URGENT_NICE = 10
 BAND_PROBES = 3
 
+# The run's store of model parameters, beside the benches' folders (bench/corner)
+PARAMS_STORE = "model_params"
+
 # Open-loop chain. A frequency is read once two successive 20 ns windows agree.
 CHAIN_START_S = 15e-9
 CHAIN_WINDOW_S = 20e-9
@@ -771,14 +774,16 @@ def case_tag(divide, error):
 
 
 def ratio_preset(bench, divide):
-    """Band, V_C, centre frequency and gains of the fitted oscillator at another ratio."""
+    """Band, V_C, centre frequency, gains and integrator input of the fitted oscillator
+    at another ratio."""
     target = divide * FREF
     band = bench.band_search(target)
     vc0, f0, start = bench.bisect_vc(band, target, f"n{divide}_")
     kof, koc = gains(bench, band, vc0, start, f"n{divide}_")
     log(f"N {divide}: band {band}, V_C {vc0:.4f} V, {f0 / 1e6:.2f} MHz, Kof "
         f"{kof / 1e6:.0f} MHz/V, Koc {koc / 1e6:.0f} MHz/V (runs n{divide}_*)")
-    return band, vc0, f0, kof, koc
+    vg = bench.integrator_vg(band, vc0, kof, koc, divide, f"n{divide}_integrator", f0)
+    return band, vc0, f0, kof, koc, vg
 
 
 def large_error_case(bench, divide, band, vc0, kof, koc, vg, error, f0):
@@ -821,8 +826,8 @@ def large_error_cases(bench, presets, parameters):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for divide in sorted(CASE_DIVIDES, reverse=True):
             preset = presets[divide]
-            band, vc0, f0, kof, koc = preset.result() if isinstance(preset, Future) else preset
-            vg = bench.integrator_vg(band, vc0, kof, koc, divide, f"n{divide}_integrator", f0)
+            band, vc0, f0, kof, koc, vg = (preset.result() if isinstance(preset, Future)
+                                           else preset)
             for error in CASE_ERRORS_S:
                 jobs[case_tag(divide, error)] = (divide, band, vc0, vg, error, pool.submit(
                     large_error_case, bench, divide, band, vc0, kof, koc, vg, error, f0))
@@ -986,14 +991,30 @@ def compare_runs(times, errors, other_times, other_errors, after):
 # ----------------------------------------------------------------------------
 
 def model_parameters(bench):
-    """Model parameters measured at this corner, written to the run folder."""
+    """Model parameters measured at this corner, written to the run folder.
+
+    The loop and model benches of one sign-off run need the same parameters at each
+    corner. Their store lies beside the benches' folders in the run's own folder,
+    which every run empties first: the first bench measures, the other takes its files
+    (params.py, One measurement a corner)."""
     import params
 
-    values, lock = params.measure(bench.dir, bench.header, bench.netlist, bench.vdd,
-                                  bench.corner, bench.slots)
     path = bench.dir / "model.params"
-    params.write(values, path, bench.corner)
-    params.write_lock(lock, bench.dir / "lock.params", bench.corner)
+    key = params.inputs_key(bench.header, bench.netlist, bench.vdd, bench.corner,
+                            params.simulator_version())
+    with params.store_entry(bench.dir.parents[1] / PARAMS_STORE, key) as entry:
+        if params.stored(entry):
+            params.take(entry, bench.dir)
+            log(f"model parameters taken from {entry}, measured by the other bench of this "
+                f"run at this corner from the same inputs (key {key}); its decks and logs "
+                "are in that bench's folder")
+        else:
+            values, lock = params.measure(bench.dir, bench.header, bench.netlist, bench.vdd,
+                                          bench.corner, bench.slots)
+            params.write(values, path, bench.corner)
+            params.write_lock(lock, bench.dir / "lock.params", bench.corner)
+            params.put(bench.dir, entry)
+            log(f"model parameters measured here and stored as {entry} (key {key})")
     log(f"model parameters in {path.name}, lock-point gains in lock.params")
     return path
 
@@ -1009,11 +1030,19 @@ def model_only(bench):
     path = model_parameters(bench)
     values = model_run.read_params(path)
     params.report(values)
-    temperature, far = params.far_band_columns(bench.dir, bench.header, bench.netlist, bench.vdd,
-                                               values["vref"])
-    log(f"band search at the far ends of the temperature range from {temperature:g} C: "
-        + ", ".join(f"{t:g} C" for t in far))
-    return model_bench.run_model(bench.dir, path, bench.corner, bench.dir / "lock.params", far)
+
+    def far_columns():
+        temperature, far = params.far_band_columns(bench.dir, bench.header, bench.netlist,
+                                                   bench.vdd, values["vref"])
+        log(f"band search at the far ends of the temperature range from {temperature:g} C: "
+            + ", ".join(f"{t:g} C" for t in far))
+        return far
+
+    # The far columns run beside the model's parts that do not need them
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        far = beside.submit(far_columns)
+        return model_bench.run_model(bench.dir, path, bench.corner, bench.dir / "lock.params",
+                                     far)
 
 
 def finite_or_fail(values, run):
@@ -1122,16 +1151,17 @@ def main():
     parameters = side.submit(model_parameters, aside)
     typical = bench.corner == "tt"
 
-    # The other ratio's search follows this one's, so that no band run that this
-    # search waits for runs at side priority
+    # The other ratio's preset runs on the critical path's priority, so that its
+    # larger-error cases start beside the settling run; its search follows this one's
     band = bench.band_search()
-    presets = {divide: side.submit(ratio_preset, aside, divide)
+    presets = {divide: side.submit(ratio_preset, bench, divide)
                for divide in CASE_DIVIDES if typical and divide != DIVIDE}
     vc0, f0, kof, koc, preset_start = preset(bench, band)
     divided = side.submit(divided_check, aside, band, vc0, f0, preset_start)
     vg = bench.integrator_vg(band, vc0, kof, koc, f0=f0)
     figure("integrator_offset_mv", (vg - bench.vref) * 1e3, "integrator")
-    presets[DIVIDE] = (band, vc0, f0, kof, koc)
+    # This ratio's cases start from the settling run's own preset and integrator input
+    presets[DIVIDE] = (band, vc0, f0, kof, koc, vg)
     large_cases = side.submit(large_error_cases, aside, presets, parameters) if typical else None
 
     # Settling run, fitted oscillator and divider, with the side work beside it

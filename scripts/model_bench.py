@@ -5,11 +5,13 @@
 
 import math
 import re
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import linear
+import measure
 import model_run
 from model_run import scaled_params
 
@@ -23,6 +25,8 @@ DRIFT_DIVIDES = (16, 20)
 SCALED = (("0p8", 0.8), ("0p45", 0.45))
 SCALED_DIVIDES = (16, 20)
 WORKERS = 2
+# Parts of the bench that run side by side; each runs its own simulations two at a time
+PARTS_AT_ONCE = 3
 
 
 class BenchError(RuntimeError):
@@ -31,12 +35,12 @@ class BenchError(RuntimeError):
 
 def log(text):
     # Log lines carry no '=' because signoff reads 'name = number' as figures
-    print(f"# {text}".replace("=", " "), flush=True)
+    measure.emit(f"# {text}".replace("=", " "))
 
 
 def figure(name, value, run):
-    print(f"{name} = {value:.6g}", flush=True)
-    log(f"{name} from {run}")
+    # The figure and its note as one write, so that parts side by side do not split them
+    measure.emit(f"{name} = {value:.6g}", f"# {name} from {run}".replace("=", " "))
 
 
 def loop_gain(loop):
@@ -110,21 +114,33 @@ def drift_cases(values, far_columns, workdir):
 
 
 def run_model(workdir, params_path, corner, lock_path, far_columns=None):
-    """Print the model bench figures; raise after printing if any part failed."""
+    """Print the model bench figures; raise after printing if any part failed.
+
+    The parts run side by side, each in its own folder. `far_columns` may be a
+    Future still running; the parts that need it wait for it."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     values = model_run.read_params(params_path)
     failures = []
+    failures_lock = threading.Lock()
+    parts = []
 
     def part(name, action):
+        parts.append((name, action))
+
+    def run_part(name, action):
         started = time.monotonic()
         try:
             action()
         except (model_run.ModelError, linear.LinearError, BenchError, OSError,
                 ValueError, RuntimeError) as error:
-            failures.append(name)
+            with failures_lock:
+                failures.append(name)
             log(f"{name} failed: {error}")
         log(f"{name} took {time.monotonic() - started:.0f} s")
+
+    def far():
+        return far_columns.result() if isinstance(far_columns, Future) else far_columns
 
     log(f"model bench at {corner} from {Path(params_path).name}")
 
@@ -184,7 +200,7 @@ def run_model(workdir, params_path, corner, lock_path, far_columns=None):
         for divide in DRIFT_DIVIDES:
             loop = model_run.linear_values(values, divide)
             nominal[divide] = loop["icp"] * loop["kof"]
-        for name, path, divide, band in drift_cases(values, far_columns, workdir):
+        for name, path, divide, band in drift_cases(values, far(), workdir):
             path = params_path if path is None else path
             case = model_run.read_params(path)
             loop = model_run.linear_values(case, divide, band=band)
@@ -202,15 +218,16 @@ def run_model(workdir, params_path, corner, lock_path, far_columns=None):
 
     # Cold start here, drift to each far temperature, the monitor's search, then 18 to 19
     def drift_relock():
-        if not far_columns:
+        columns = far()
+        if not columns:
             raise BenchError("no band table at the far end of the temperature range")
         sources = sorted(LOGIC.glob("*.sv"))
         if not sources:
             raise BenchError(f"no logic sources in {LOGIC}")
-        temperatures = sorted(far_columns)
+        temperatures = sorted(columns)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             jobs = [pool.submit(model_run.drift_relock, params_path,
-                                workdir / f"drift_relock_{index}", far_columns[temperature],
+                                workdir / f"drift_relock_{index}", columns[temperature],
                                 sources)
                     for index, temperature in enumerate(temperatures)]
             results = [job.result() for job in jobs]
@@ -261,6 +278,14 @@ def run_model(workdir, params_path, corner, lock_path, far_columns=None):
             figure(name, result, f"cold start N {divide} ({Path(path).name})")
 
     part("cold start", cold)
+
+    # The longest part that needs no far column first, those that need one last
+    order = ("cold start", "transfer", "relock", "coarse loop", "drift", "drift relock")
+    parts.sort(key=lambda item: max(index for index, prefix in enumerate(order)
+                                    if item[0].startswith(prefix)))
+    with ThreadPoolExecutor(max_workers=PARTS_AT_ONCE) as pool:
+        for future in [pool.submit(run_part, name, action) for name, action in parts]:
+            future.result()
 
     if failures:
         raise BenchError(f"model bench parts failed: {', '.join(failures)}")

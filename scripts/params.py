@@ -4,6 +4,8 @@
 # ============================================================================
 
 import contextlib
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -724,6 +726,99 @@ def measure(workdir, header, netlist, vdd, corner, slots=None):
             f"{100 * (model / kof - 1):+.1f}% against the transistors")
     log(f"parameters at {corner} measured in {(time.monotonic() - started) / 60:.1f} min")
     return values, lock
+
+
+# ----------------------------------------------------------------------------
+# One measurement a corner for the benches of one sign-off run
+# ----------------------------------------------------------------------------
+# The loop and model benches run the same parameter decks at each corner from
+# the same header and netlist. The first bench to reach them measures; the other
+# waits on the entry's lock and takes the files. An entry is named by a digest of
+# every input of the measurement, so a changed netlist, deck or script never
+# meets an entry made from the old one.
+
+STORED = ("model.params", "lock.params")
+SCRIPTS = ROOT / "scripts"
+INCLUDE = re.compile(r"^\s*\.(?:include|lib)\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+
+
+def included_files(header):
+    """The files that a header's .include and .lib lines name, each as given."""
+    return [Path(name.strip("'\"")) for name in INCLUDE.findall(Path(header).read_text())]
+
+
+def without_comment_lines(text):
+    """A SPICE file's lines less its whole-line comments, which no simulation reads; the
+    benches' netlists differ only in such a line, which names the bench."""
+    return "\n".join(line for line in text.splitlines()
+                     if not line.lstrip().startswith("*")).encode()
+
+
+def inputs_key(header, netlist, vdd, corner, version):
+    """Digest of all that the parameter decks read: header and netlist text less whole-line
+    comments, the size and time of each kit file that the header includes, the deck
+    templates, the analog files that give the wire loads, the scripts, the simulator's
+    version, the supply and the corner. A missing file raises."""
+    digest = hashlib.sha256()
+
+    def add(label, data):
+        digest.update(f"{label}\0{len(data)}\0".encode())
+        digest.update(data)
+
+    add("header", without_comment_lines(Path(header).read_text()))
+    add("netlist", without_comment_lines(Path(netlist).read_text()))
+    for path in included_files(header):
+        status = path.stat()
+        add(f"kit {path}", f"{status.st_size} {status.st_mtime_ns}".encode())
+    for path in (sorted(DECKS.glob("*.sp")) + [ROOT / "analog" / "scint.spice",
+                                                ROOT / "analog" / "cuplin.spice"]
+                 + sorted(SCRIPTS.glob("*.py"))):
+        add(str(path.relative_to(ROOT)), path.read_bytes())
+    add("version", version.encode())
+    add("supply and corner", f"{float(vdd)!r} {corner}".encode())
+    return digest.hexdigest()[:20]
+
+
+def simulator_version():
+    """ngspice's version line; a simulator that does not answer raises."""
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=True)
+    lines = [line.strip() for line in result.stdout.splitlines() if "ngspice" in line.lower()]
+    if not lines:
+        raise ParamsError("ngspice -v printed no version line")
+    return lines[0]
+
+
+@contextlib.contextmanager
+def store_entry(store, key):
+    """The entry's folder, held under an exclusive lock for the block's length."""
+    folder = Path(store) / key
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield folder
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def stored(folder):
+    """True once every stored file is in the entry."""
+    return all((Path(folder) / name).is_file() for name in STORED)
+
+
+def put(source_dir, folder):
+    """Copy the measured files into the entry, each whole before it appears."""
+    for name in STORED:
+        data = (Path(source_dir) / name).read_bytes()
+        partial = Path(folder) / f".{name}.partial"
+        partial.write_bytes(data)
+        os.replace(partial, Path(folder) / name)
+
+
+def take(folder, target_dir):
+    """Copy the entry's files into a bench's own folder."""
+    for name in STORED:
+        (Path(target_dir) / name).write_bytes((Path(folder) / name).read_bytes())
 
 
 def write(values, path, corner):

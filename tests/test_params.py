@@ -561,3 +561,111 @@ def test_loop_gain_of_known_loop():
     loop = {"icp": 40e-6, "r2": 20e3, "kof": 200e6, "divide": 20}
     assert model_bench.loop_gain(loop) == pytest.approx(1.2732e6, rel=1e-4)
     assert model_bench.loop_gain(dict(loop, divide=16)) == pytest.approx(1.5915e6, rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# One measurement a corner: the store shared by the loop and model benches
+# ----------------------------------------------------------------------------
+
+def store_inputs(folder, netlist_text="* cells\n.subckt vco a b\n.ends\n"):
+    kit = folder / "kit.spice"
+    kit.write_text("* kit model\n")
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.include {kit}\n.temp 27\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text(netlist_text)
+    return header, netlist, kit
+
+
+def test_key_is_the_same_for_the_same_inputs_and_moves_with_each(tmp_path):
+    header, netlist, kit = store_inputs(tmp_path)
+    key = params.inputs_key(header, netlist, 1.8, "tt", "ngspice-45")
+    assert key == params.inputs_key(header, netlist, 1.8, "tt", "ngspice-45")
+    assert key != params.inputs_key(header, netlist, 1.71, "tt", "ngspice-45")
+    assert key != params.inputs_key(header, netlist, 1.8, "ss", "ngspice-45")
+    assert key != params.inputs_key(header, netlist, 1.8, "tt", "ngspice-44")
+    netlist.write_text(netlist.read_text() + "R9 a b 1k\n")
+    moved = params.inputs_key(header, netlist, 1.8, "tt", "ngspice-45")
+    assert moved != key
+    kit.write_text("* kit model, another release\n")
+    assert params.inputs_key(header, netlist, 1.8, "tt", "ngspice-45") != moved
+
+
+def test_key_ignores_whole_line_comments_but_not_devices(tmp_path):
+    header, netlist, _ = store_inputs(tmp_path, "* The cells of bench loop\nR1 a b 1k\n")
+    key = params.inputs_key(header, netlist, 1.8, "tt", "ngspice-45")
+    netlist.write_text("* The cells of bench model\nR1 a b 1k\n")
+    assert params.inputs_key(header, netlist, 1.8, "tt", "ngspice-45") == key
+    netlist.write_text("* The cells of bench model\nR1 a b 2k\n")
+    assert params.inputs_key(header, netlist, 1.8, "tt", "ngspice-45") != key
+    netlist.write_text("* The cells of bench model\n*R1 a b 1k\n")
+    assert params.inputs_key(header, netlist, 1.8, "tt", "ngspice-45") != key
+
+
+def test_key_fails_on_a_missing_input(tmp_path):
+    header, netlist, kit = store_inputs(tmp_path)
+    kit.unlink()
+    with pytest.raises(OSError):
+        params.inputs_key(header, netlist, 1.8, "tt", "ngspice-45")
+    with pytest.raises(OSError):
+        params.inputs_key(header, tmp_path / "nothing.spice", 1.8, "tt", "ngspice-45")
+
+
+def test_store_gives_the_first_bench_s_files_to_the_second(tmp_path):
+    first, second = tmp_path / "loop", tmp_path / "model"
+    first.mkdir()
+    second.mkdir()
+    with params.store_entry(tmp_path / "store", "k1") as entry:
+        assert not params.stored(entry)
+        (first / "model.params").write_text("vref 0.9\n")
+        (first / "lock.params").write_text("band 11\n")
+        params.put(first, entry)
+    with params.store_entry(tmp_path / "store", "k1") as entry:
+        assert params.stored(entry)
+        params.take(entry, second)
+    assert (second / "model.params").read_text() == "vref 0.9\n"
+    assert (second / "lock.params").read_text() == "band 11\n"
+    with params.store_entry(tmp_path / "store", "k2") as entry:
+        assert not params.stored(entry)
+
+
+def test_store_with_one_file_missing_is_not_stored(tmp_path):
+    with params.store_entry(tmp_path / "store", "k") as entry:
+        (entry / "model.params").write_text("vref 0.9\n")
+        assert not params.stored(entry)
+    source = tmp_path / "bench"
+    source.mkdir()
+    (source / "model.params").write_text("vref 0.9\n")
+    with pytest.raises(OSError):
+        params.put(source, tmp_path / "store" / "k")
+
+
+def test_second_bench_waits_for_the_first_to_store(tmp_path):
+    import threading
+    import time
+
+    source = tmp_path / "loop"
+    source.mkdir()
+    order = []
+    held = threading.Event()
+
+    def first():
+        with params.store_entry(tmp_path / "store", "k") as entry:
+            held.set()
+            time.sleep(0.3)
+            for name in params.STORED:
+                (source / name).write_text(name)
+            params.put(source, entry)
+            order.append("stored")
+
+    def second():
+        held.wait()
+        with params.store_entry(tmp_path / "store", "k") as entry:
+            order.append("taken" if params.stored(entry) else "measured again")
+
+    threads = [threading.Thread(target=first), threading.Thread(target=second)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert order == ["stored", "taken"]
