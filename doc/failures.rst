@@ -865,3 +865,16 @@ DRC and LVS checks of its analog configuration.
    simulation reads; a unit test holds that a comment does not move it and a device does.
    The run's figures, loop and model, were identical to those of the clean-clone run of
    commit ab6e3f3.
+
+9.10 Sampling-capacitor bench stopped by the 30-minute time-out
+   The clean-clone run of commit 5eece3b ended its spec phase with an error: the ``scsw``
+   bench at tt had not finished when sign-off's 30-minute ngspice time-out stopped it.
+   That commit started the sampling-capacitor rows before the short block benches, so
+   the bench began 48 minutes into the phase, while the three loop benches' critical
+   paths held three cores at a raised priority and a dozen other runs shared the rest;
+   it ran at about a third of a core (9.5 minutes of CPU in 28.6). The ``pfd`` bench at
+   ff took 28.0 minutes the same way. The whole run was slower than the one before: the
+   band sweeps that open it, the same work in both, took 6.0 to 10.1 minutes against 4.4
+   to 8.4, and the settling runs 39.8, 36.7 and 40.0 minutes against 26.1, 24.8 and 26.0.
+   The rows are back in their block order, which runs these benches once most loop work
+   is done, and both benches have a 60-minute time-out, as the oscillator benches have.
