@@ -435,8 +435,13 @@ the loop at every corner, rows 29 to 35 from the review of the trusted runs, and
        of it the ``band_order`` fault's nine sweeps, which could not catch on a row that
        already misses (Design failures, note 9.8). That fault is now judged in the drawn
        oscillator's configuration beside the main run, and the clean-clone run of commit
-       ab6e3f3 exited 0 in 82.1 minutes (spec phase 65.0, fault phase 16.4). The 75-minute
-       target is not met yet, and ``ci-time`` stays pending with two attempts.
+       ab6e3f3 exited 0 in 82.1 minutes (spec phase 65.0, fault phase 16.4). The loop and
+       model benches now share one measurement of the model parameters a corner, the N = 16
+       preset runs at the critical path's priority and the model bench's parts run side by
+       side: the clean-clone run of commit c9ca55c exited 0 in 82.2 minutes (spec phase
+       67.6, fault phase 13.9); its first run, of commit 5eece3b, stopped the
+       sampling-capacitor bench at its time-out (Design failures, note 9.10). The 75-minute
+       target is not met, and ``ci-time`` stays pending with three attempts.
      - Clean-clone CI time on an idle machine, each phase and each loop bench recorded
        (``doc/loop.rst``, section 4).
    * - 38

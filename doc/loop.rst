@@ -449,6 +449,57 @@ microsecond of the tt settling deck needs 6270 time points and 32103 Newton iter
 the default charge tolerance and 15466 and 74323 with chgtol = 1e-16 C (ngspice's own
 counts).
 
+Clean-clone CI runs (empty HOME, CI=true, a copy of the shared folder beside the clone,
+no other work on the machine) give the times below, read from the runs' folders and the
+loop benches' logs. Both benches at tt in one ``signoff sim`` run (before note 9.9's fix,
+so each measured its own parameters) took 46.6 and 6.3 minutes, the settling run 27.2,
+with every loop and model figure equal to that of the run of commit ab6e3f3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 22 22 10 12
+
+   * - Commit
+     - Whole run
+     - Spec phase
+     - Loop benches tt, ss, ff
+     - Settling runs tt, ss, ff
+     - Fault phase
+     - Exit
+   * - ab6e3f3
+     - 82.1
+     - 65.0
+     - 56.2, 40.6, 47.0
+     - 26.1, 24.8, 26.0
+     - 16.4
+     - 0
+   * - 5eece3b
+     - stopped
+     - 87.6
+     - 74.5, 59.5, 70.8
+     - 39.8, 36.7, 40.0
+     - stopped at 15.7
+     - error (note 9.10)
+   * - c9ca55c
+     - 82.2
+     - 67.6
+     - 55.0, 44.1, 52.7
+     - 27.9, 26.3, 28.4
+     - 13.9
+     - 0
+
+In the run of commit c9ca55c the model benches took 20.7 to 22.6 minutes (23.8 to 25.8
+in that of ab6e3f3), and each loop bench took its parameters from the model bench of its
+corner. The spec phase ends on the tt loop bench, 60.6 minutes in, whose last
+larger-error cases run at side priority, and on the sampling-capacitor benches, which
+start 59 minutes in and take 7 to 8 minutes. The fault phase is the ``tail_swap`` and
+``replica_gate`` faults, each rerunning the model bench at every corner two corners at a
+time (13.5 and 13.9 minutes). The run of commit 5eece3b met cores that ran the same work
+1.3 to 1.5 times slower (the opening band sweeps 6.0 to 10.1 minutes against 4.4 to 8.4,
+the unit tests 51.5 s against 38.2 s), so its times are not compared. With CI at 82
+minutes, the noise and flow benches have 8 minutes under the 90-minute bound unless they
+run beside the loop benches without holding their cores.
+
 ``make loop-full`` runs the whole transistor loop for 3 us from the settling run's own
 start (the preset V_C, V_ctrl at V_ref and fb 1.95 ns late, as the settling deck's first
 reference edge crosses mid-supply 50 ps into its run), with the settling run beside it

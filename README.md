@@ -61,7 +61,7 @@ Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
-Every row of the table below comes from the clean-clone CI run of commit 9983895, made
+Every row of the table below comes from the clean-clone CI run of commit c9ca55c, made
 with the charge tolerance chgtol = 1e-16 C that the sign-off configuration sets for every
 simulation. Every bench simulates the drawn oscillator from its extracted netlist
 (capacitance only, parallel fingers merged), and the other blocks as schematics with
@@ -125,7 +125,7 @@ its thresholds read from the bias block's own ladder (±38.6 to 41.4 mV), at -40
 The oscillator is drawn and signed off in its own configuration, `signoff/vco.toml`
 (DRC, LVS, the planted missing contact and reversed band bits, and band overlap over the
 monitor's window on the extracted ring at every corner: SIGNOFF PASS in the clean-clone
-run of commit ab6e3f3, area 8517 µm²). Its first extraction
+run of commit c9ca55c, area 8517 µm²). Its first extraction
 ran at 0.53 of the bare schematic on its top band, so the tails and loads were doubled,
 the pair widened 1.5 times and the band capacitors doubled, and the fine gain was then
 raised by 1.55 to hold the bandwidth (Design failures, notes 1.14 and 1.15). At the
@@ -176,8 +176,12 @@ minutes, most of it the band-order fault's nine band sweeps, which moreover coul
 catch on a row that already misses (Design failures, note 9.8). That fault is now judged
 in the drawn oscillator's configuration, beside the main run, and the clean-clone run of
 commit ab6e3f3 passed in 82.1 minutes (spec phase 65.0, loop benches 56.2, 40.6 and 47.0
-minutes, fault phase 16.4). CI is still over the 75 minutes that leave room for the
-noise and flow benches (`ci-time` in `signoff/pending`).
+minutes, fault phase 16.4). The loop and model benches of a run now share one
+measurement of the model parameters at each corner, and the model bench runs its parts
+side by side: the clean-clone run of commit c9ca55c passed in 82.2 minutes (spec phase
+67.6, loop benches 55.0, 44.1 and 52.7 minutes, fault phase 13.9). CI is still over the 75
+minutes that leave room for the noise and flow benches (`ci-time` in `signoff/pending`,
+three attempts).
 All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
 `signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
