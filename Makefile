@@ -11,7 +11,7 @@ PYTHON  ?= python3
 BLOCKS  := bias pfd cp lf vco vco_tuning buf presc div clkgen dly scsw ota vcwin duty
 
 .PHONY: loop loop-full linear model logic crossings layout layout-plot extract requirements test unit signoff \
-        benches lock \
+        benches lock datasheet \
         $(addprefix bench-,$(BLOCKS))
 
 # ----------------------------------------------------------------------------
@@ -82,6 +82,16 @@ signoff: extract
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# ----------------------------------------------------------------------------
+# Datasheet from a finished sign-off run
+# ----------------------------------------------------------------------------
+RUN     ?= build/signoff/cuplin
+VCO_RUN ?= $(dir $(patsubst %/,%,$(RUN)))vco
+
+datasheet:
+	$(PYTHON) scripts/plot_tuning.py $(RUN) doc/tuning_curves.png
+	$(PYTHON) scripts/datasheet.py $(RUN) doc/datasheet.rst --vco-run $(VCO_RUN) $(if $(COMMIT),--commit $(COMMIT))
 
 # The drawn oscillator's run is short and goes beside the loop's.
 test: unit extract

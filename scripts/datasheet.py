@@ -314,7 +314,7 @@ def corner_cell(spec, values):
         return ""
     low, high = min(values), max(values)
     if "min" in spec and "max" in spec:
-        text = number(low) if low == high else f"{number(low)} to {number(high)}"
+        text = number(low) if number(low) == number(high) else f"{number(low)} to {number(high)}"
     elif "max" in spec:
         text = number(high)
     else:
@@ -346,8 +346,15 @@ def electrical_rows(specs, values, statuses, sources):
             for corner in CORNERS:
                 picked = [r[3] for r in own if r[1] == corner and r[2] == condition]
                 cells.append(corner_cell(spec, picked) if picked else "")
+
+            # A row missed at one temperature is met at the others
+            status = statuses[name]
+            held = [r[3] for r in own if r[2] == condition]
+            if len(conditions) > 1 and status.startswith("missed"):
+                if not any(outside(spec, value) for value in held):
+                    status = "met"
             rows.append([label, limit_text(spec), spec.get("unit", ""), *cells,
-                         statuses[name], sources[name]])
+                         status, sources[name]])
     return rows
 
 
@@ -584,9 +591,9 @@ def generate(run, out, commit=None, vco_run=None, root=None):
     if not run.is_dir():
         raise DatasheetError(f"{run}: no such run folder")
     found_root = project_root(run)
-    root = Path(root) if root else found_root
-    if root is None:
-        raise DatasheetError(f"{run}: not inside a project; give --root")
+    if found_root is None and commit is None:
+        raise DatasheetError(f"{run}: not inside a git project, so its commit must be given")
+    root = Path(root) if root else found_root or Path.cwd()
     commit = commit or run_commit(root)
     vco_run = Path(vco_run) if vco_run else run.parent / "vco"
     try:
@@ -769,8 +776,10 @@ def generate(run, out, commit=None, vco_run=None, root=None):
         lines += paragraph("The entries of the sign-off pending list (``signoff/pending``) "
                            "are named below. Each has its reason in that list, and no release "
                            "is cut while one stands.")
-        lines += table(["Entry", "Kind"],
-                       [[f"``{key}``", pending_kind(key)] for key in pending], [40, 60])
+        specs_by_name = {spec["name"]: spec for spec in specs}
+        lines += table(["Entry", "In this run"],
+                       [[f"``{key}``", pending_state(key, name, specs_by_name, values)]
+                        for key in pending], [40, 60])
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -790,9 +799,26 @@ def jitter_section(noise):
                           for source, jitter, share in noise], [50, 25, 25])
 
 
-def pending_kind(key):
-    if ":spec:" in key:
-        return "row not met or not measured"
+def pending_state(key, config_name, specs, values):
+    """What the run shows for one entry of the pending list."""
+    prefix = f"{config_name}:spec:"
+    if key.startswith(prefix):
+        row = key[len(prefix):]
+        if row not in specs:
+            return "no such row in the configuration"
+        own = [record for record in values if record[0] == row]
+        if not own:
+            return "row not measured"
+        places = []
+        for _, corner, condition, value, _ in own:
+            if outside(specs[row], value):
+                place = f"{corner} at {condition}" if condition and condition != "samples" else corner
+                if place not in places:
+                    places.append(place)
+        if not places:
+            return "row met"
+        return "row missed at " + (places[0] if len(places) == 1 else
+                                   ", ".join(places[:-1]) + " and " + places[-1])
     if ":faults:" in key:
         return "planted fault not yet caught"
     return "part or record not finished"

@@ -1,0 +1,3 @@
+vco case deck
+.include fixture.inc
+.end
