@@ -187,7 +187,7 @@ def read_pending(path):
     pending = {}
     path = Path(path)
     if not path.is_file():
-        return pending
+        raise DatasheetError(f"{path}: no pending list")
     for line in path.read_text().splitlines():
         if line.strip() and not line.startswith("#"):
             key, _, reason = line.strip().partition(" ")
@@ -197,7 +197,10 @@ def read_pending(path):
 
 def row_statuses(report, specs, values, pending, name):
     """met, missed or not measured for every row, and pending where listed."""
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    try:
+        items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    except (KeyError, TypeError):
+        raise DatasheetError("the run's report has no spec items") from None
     stretch = {}
     for note in report["checks"]["spec"].get("notes", []):
         found = re.match(r"stretch row (\w+), ([^:]+):", note)
@@ -244,8 +247,11 @@ def deck_cells(deck, root, library, seen=None):
         text = raw.split("$", 1)[0].strip()
         if text.lower().startswith(".include"):
             target = text.split(None, 1)[1].strip().strip("\"'")
-            if (deck.parent / target).is_file():
-                cells |= deck_cells(deck.parent / target, root, library, seen)
+            found = [place / target for place in (deck.parent, Path(root))
+                     if (place / target).is_file()]
+            if not found:
+                raise DatasheetError(f"{deck}: include {target} not found")
+            cells |= deck_cells(found[0], root, library, seen)
         elif text[:1] in ("x", "X"):
             names = [token for token in text.split()[1:] if "=" not in token]
             model = names[-1] if names else ""
@@ -382,13 +388,14 @@ def sv_ports(path, module):
     found = re.search(rf"\bmodule\s+{module}\s*\((.*?)\);", text, re.S)
     if not found:
         raise DatasheetError(f"{path}: no module {module}")
+    pattern = re.compile(r"\s*(input|output|inout)\s+(?:logic|wire)?\s*(\[[^\]]+\])?\s*(\w+)\s*$")
     ports = []
     for part in found.group(1).split(","):
-        declared = re.match(r"\s*(input|output|inout)\s+(?:logic|wire)?\s*(\[[^\]]+\])?\s*(\w+)\s*$",
-                            part)
+        declared = pattern.match(part)
         if not declared:
             raise DatasheetError(f"{path}: port declaration {part.strip()!r} not understood")
-        ports.append((declared.group(3), declared.group(1), (declared.group(2) or "").replace(" ", "")))
+        width = (declared.group(2) or "").replace(" ", "")
+        ports.append((declared.group(3), declared.group(1), width))
     return ports
 
 
@@ -431,7 +438,7 @@ def bench_log(run, bench, corner="tt"):
 
 def power_figure(log):
     figures = log_figures(log)
-    found = [value for value in figures.get("power_mw", [])]
+    found = list(figures.get("power_mw", []))
     found += [value / 1000 for value in figures.get("power_uw", [])]
     if len(found) > 1:
         raise DatasheetError(f"{log}: {len(found)} power figures, not one")
@@ -611,8 +618,9 @@ def generate(run, out, commit=None, vco_run=None, root=None):
     statuses = row_statuses(report, specs, values, pending, name)
     sources = {spec["name"]: row_source(spec, config, root) for spec in specs}
 
-    analog_pins = pin_rows([(port, "", "") for port in spice_ports(root / "analog" / "cuplin.spice", "cuplin")],
-                           ANALOG_PINS, "analog/cuplin.spice")
+    analog_ports = spice_ports(root / "analog" / "cuplin.spice", "cuplin")
+    analog_pins = pin_rows([(port, "", "") for port in analog_ports], ANALOG_PINS,
+                           "analog/cuplin.spice")
     logic_pins = pin_rows(sv_ports(root / "logic" / "cuplin_ctrl.sv", "cuplin_ctrl"),
                           LOGIC_PINS, "logic/cuplin_ctrl.sv")
 
@@ -698,10 +706,10 @@ def generate(run, out, commit=None, vco_run=None, root=None):
     # ---- Power -----------------------------------------------------------------
     lines += section(5, "Power")
     lines += paragraph(
-        "The supply power by block at tt is given in the table below. Each figure is the one "
-        "that the block's own bench prints, times the number of instances in the loop. The ring "
-        "is measured alone on the band nearest 1 GHz, and the delay cells give their static "
-        "power.")
+        "The supply power by block at tt is given in the table below. Each block figure is "
+        "printed by that block's bench in the same sign-off run and is multiplied by the number "
+        "of instances in the loop. The ring is measured alone on the band nearest 1 GHz, and "
+        "the delay cell gives its static power. The whole loop is measured in lock at 1.0 GHz.")
     power_table = powers + [
         ["sum of the blocks", "", f"{power_sum:.3f}", ""],
         ["whole loop", "1", f"{loop_power:.3f}", f"loop bench, run {loop_run}, tt, N = 20"],
@@ -738,7 +746,8 @@ def generate(run, out, commit=None, vco_run=None, root=None):
     lines += paragraph(
         "The tuning curves of every band, frequency against V_C at V_ctrl = V_ref at each "
         "corner from the model bench's band measurement on the extracted oscillator, are shown "
-        "below with the window thresholds.")
+        "below. The dashed lines are the window thresholds either side of V_ref (solid), and "
+        "the shaded span is the output range.")
     lines += tuning
     plots = [
         ("lock_transient_tt.png", "Lock transient at tt",
@@ -812,7 +821,9 @@ def pending_state(key, config_name, specs, values):
         places = []
         for _, corner, condition, value, _ in own:
             if outside(specs[row], value):
-                place = f"{corner} at {condition}" if condition and condition != "samples" else corner
+                place = corner
+                if condition and condition != "samples":
+                    place += f" at {condition}"
                 if place not in places:
                     places.append(place)
         if not places:

@@ -45,9 +45,10 @@ def test_worst_is_picked_in_either_order():
     upper = {"max": 150}
     lower = {"min": 1000}
     both = {"min": 1.5, "max": 3.0}
-    assert datasheet.corner_cell(upper, [10.0, 12.0]) == datasheet.corner_cell(upper, [12.0, 10.0]) == "12"
-    assert datasheet.corner_cell(lower, [1100.0, 1050.0]) == datasheet.corner_cell(lower, [1050.0, 1100.0]) == "1050"
-    assert datasheet.corner_cell(both, [2.5, 1.6]) == datasheet.corner_cell(both, [1.6, 2.5]) == "1.6 to 2.5"
+    cell = datasheet.corner_cell
+    assert cell(upper, [10.0, 12.0]) == cell(upper, [12.0, 10.0]) == "12"
+    assert cell(lower, [1100.0, 1050.0]) == cell(lower, [1050.0, 1100.0]) == "1050"
+    assert cell(both, [2.5, 1.6]) == cell(both, [1.6, 2.5]) == "1.6 to 2.5"
     assert datasheet.corner_cell(both, [1.4, 2.0]) == "**1.4 to 2**"
 
 
@@ -202,7 +203,8 @@ def test_tuning_curves_in_mhz(tmp_path):
 
 def test_missed_only_where_a_temperature_misses():
     spec = {"name": "band_overlap", "min": 10}
-    values = [("band_overlap", "ff", "-40 C", 52.0, "%"), ("band_overlap", "ff", "125 C", -6.3, "%")]
+    values = [("band_overlap", "ff", "-40 C", 52.0, "%"),
+              ("band_overlap", "ff", "125 C", -6.3, "%")]
     rows = datasheet.electrical_rows([spec], values, {"band_overlap": "missed, pending"},
                                      {"band_overlap": "transistors, extracted oscillator"})
     assert [row[6] for row in rows] == ["met", "missed, pending"]
@@ -212,7 +214,10 @@ def test_missed_only_where_a_temperature_misses():
 def test_pending_entries_against_the_run(config):
     specs = {spec["name"]: spec for spec in config["all_specs"]}
     values = datasheet.read_values(CASES / "values_three_corners.csv", config["all_specs"])
-    assert datasheet.pending_state("cuplin:spec:band_high", "cuplin", specs, values) == "row missed at ff"
-    assert datasheet.pending_state("cuplin:spec:static_phase", "cuplin", specs, values) == "row met"
-    assert datasheet.pending_state("cuplin:spec:bandwidth", "cuplin", specs, values) == "row not measured"
-    assert datasheet.pending_state("noise", "cuplin", specs, values) == "part or record not finished"
+    def state(key):
+        return datasheet.pending_state(key, "cuplin", specs, values)
+
+    assert state("cuplin:spec:band_high") == "row missed at ff"
+    assert state("cuplin:spec:static_phase") == "row met"
+    assert state("cuplin:spec:bandwidth") == "row not measured"
+    assert state("noise") == "part or record not finished"
