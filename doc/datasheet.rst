@@ -194,11 +194,11 @@ the clock on which a pin is sampled or driven.
    * - ``lost``
      - output
      - clk
-     - Lock lost since the last lock
+     - Lock lost and not regained, or not reached in the lock wait
    * - ``cal_fail``
      - output
      - clk
-     - A band search failed for some ratio
+     - A band search since start-up failed, cleared by a restart
    * - ``searching``
      - output
      - clk

@@ -67,8 +67,8 @@ LOGIC_PINS = {
     "nsel":      ("output", "clk", "Divide ratio select to the analog top"),
     "band":      ("output", "clk", "Oscillator band to the analog top"),
     "locked":    ("output", "clk", "Loop in lock"),
-    "lost":      ("output", "clk", "Lock lost since the last lock"),
-    "cal_fail":  ("output", "clk", "A band search failed for some ratio"),
+    "lost":      ("output", "clk", "Lock lost and not regained, or not reached in the lock wait"),
+    "cal_fail":  ("output", "clk", "A band search since start-up failed, cleared by a restart"),
     "searching": ("output", "clk", "Band search in progress"),
 }
 
