@@ -13,6 +13,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,13 +30,16 @@ DECKS = ROOT / "benches" / "noise"
 
 TARGET_HZ = 1.0e9
 STEPS_PER_CYCLE = 200
-WARM_CYCLES = 60
+# The period still drifts by about 0.05 ps over the first 110 cycles from the
+# start, which a kick placed earlier reads as a shift of up to 2 mrad.
+WARM_CYCLES = 160
 SETTLE_CYCLES = 38
 FIT_CYCLES = 10
 GUARD_CYCLES = 2
 SLOT_CYCLES = SETTLE_CYCLES + FIT_CYCLES + GUARD_CYCLES
 TAIL_CYCLES = 3
 PARTS = 2
+NULL_SHARE = 0.05
 
 # The settling gap is 38 cycles because a kick also moves the tail nodes,
 # whose 1 pF capacitors recover through the 10 kohm floor resistors (10 ns).
@@ -81,13 +85,16 @@ class RingNoiseError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def kick_plan():
-    """(node, charge scale, planned phase) a slot; a node of None is a null slot."""
-    plan = [("outp", 1.0, k / 20) for k in range(20)]
+    """(node, charge scale, planned phase) a slot; a node of None is a null slot.
+
+    The null slots come first, so each part reads its floor where the start
+    drift is largest."""
+    plan = [(None, 0.0, 0.5), (None, 0.0, 0.0)]
+    plan += [("outp", 1.0, k / 20) for k in range(20)]
     plan += [("s1p", 1.0, (k + 0.5) / 10) for k in range(10)]
     plan += [("t1", 1.0, k / 8) for k in range(8)]
     plan += [("s2p", 1.0, (k + 0.25) / 4) for k in range(4)]
     plan += [("outp", -2.0, (k + 0.1) / 4) for k in range(4)]
-    plan += [(None, 0.0, 0.5), (None, 0.0, 0.0)]
     return plan
 
 
@@ -332,9 +339,7 @@ def spot_dbc(white, flicker, offset_hz=OFFSET_HZ):
 # ----------------------------------------------------------------------------
 
 def isf_run(workdir, fields, frequency, slots):
-    """Run both halves of the kick plan side by side; the kick records and window."""
-    from concurrent.futures import ThreadPoolExecutor
-
+    """Kick records of both halves of the plan, run side by side, and the window."""
     plan = kick_plan()
     parts = [plan[index::PARTS] for index in range(PARTS)]
     tstep = 1 / (STEPS_PER_CYCLE * frequency)
@@ -381,7 +386,8 @@ def isf_run(workdir, fields, frequency, slots):
 
 def diff_step(time_s, diff, centre, period, margin=4e-12):
     """Jump of outp - outn across a kick, less the same span one period earlier."""
-    before, after = centre - KICK_FLAT_S / 2 - KICK_RISE_S - margin, centre + KICK_FLAT_S / 2 + KICK_RISE_S + margin
+    half = KICK_FLAT_S / 2 + KICK_RISE_S + margin
+    before, after = centre - half, centre + half
     at = np.interp([before - period, after - period, before, after], time_s, diff)
     return float((at[3] - at[2]) - (at[1] - at[0]))
 
@@ -432,9 +438,16 @@ def noise_run(workdir, fields, voltages, slots):
 
 
 def measure(workdir, header, netlist, vdd, band, vc, vctrl, slots=None):
-    """Free-running ring phase noise at its lock point, from kicks and .noise."""
-    workdir = Path(workdir)
+    """Free-running ring phase noise at its lock point, from kicks and .noise.
+
+    The method is the linear time-variant model of A General Theory of Phase
+    Noise in Electrical Oscillators (Hajimiri and Lee, 1998). white is in
+    rad^2 Hz and flicker in rad^2 Hz^2, isf_rms and isf_dc are the ISF of outp
+    in rad/C, and gamma_rms and gamma_dc the same over outp's C_node V_swing.
+    isf.csv, node_noise.csv and node_share.csv are written in workdir."""
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
     (workdir / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     for path in (header, netlist):
@@ -459,12 +472,21 @@ def measure(workdir, header, netlist, vdd, band, vc, vctrl, slots=None):
         isf[node] = (np.array([r["phase"] for r in rows]),
                      np.array([r["shift_rad"] / r["charge_c"] for r in rows]))
 
+    # The s2p kicks check the inner nodes' symmetry and then join the s1p set
+    combined = dict(isf)
+    s2p_phases, s2p_values = isf["s2p"]
+    combined["s1p"] = (np.r_[isf["s1p"][0], s2p_phases - delays["s2p"][0]],
+                       np.r_[isf["s1p"][1], s2p_values])
+
     # Node noise
     densities = noise_run(workdir, fields, voltages, slots)
     bias_phase = np.arange(BIAS_POINTS) / BIAS_POINTS
     fitted = {key: separate_flicker(*value) for key, value in densities.items()}
 
     # Combination
+    # Each node is summed alone. A device between two ring nodes (a pair
+    # transistor from s1p to t1) drives both with one current, and that
+    # correlation is left out.
     white_total, flicker_total, per_node = 0.0, 0.0, {}
     for node in RING_NODES:
         reference = REFERENCE[node]
@@ -473,7 +495,7 @@ def measure(workdir, header, netlist, vdd, band, vc, vctrl, slots=None):
             delay = (delays[node][0] - delays["t1"][0]) % 1.0
         white = np.array([fitted[p, node][0] for p in range(BIAS_POINTS)])
         flicker = np.array([fitted[p, node][1] for p in range(BIAS_POINTS)])
-        phases, values = isf[reference]
+        phases, values = combined[reference]
         node_white, node_flicker = combine(phases, values, bias_phase, white, flicker, delay)
         per_node[node] = dict(delay=delay, misfit=delays[node][1],
                               white=node_white, flicker=node_flicker)
@@ -506,6 +528,10 @@ def summary(records, isf, waves, period, per_node, white, flicker):
     measured = np.array([r["shift_rad"] / r["charge_c"] for r in doubles])
     scale = float(np.max(np.abs(h)))
     nulls = [abs(r["shift_rad"]) for r in records if r["node"] == "none"]
+    kicked = np.sqrt(np.mean([r["shift_rad"] ** 2 for r in outp_kicks]))
+    if not nulls or max(nulls) > NULL_SHARE * kicked:
+        raise RingNoiseError(f"null slots read {max(nulls, default=math.nan):.3g} rad "
+                             f"against {kicked:.3g} rad rms from the kicks")
 
     # Second inner node against the first, delayed by its own measured shift
     checks = [r for r in records if r["node"] == "s2p"]
@@ -525,7 +551,7 @@ def summary(records, isf, waves, period, per_node, white, flicker):
         linearity_error=float(np.max(np.abs(measured - expected)) / scale),
         symmetry_error=float(np.max(np.abs(observed - predicted))
                              / np.max(np.abs(s_h))),
-        null_shift_rad=float(max(nulls)) if nulls else math.nan,
+        null_shift_rad=float(max(nulls)),
         flicker_corner_hz=flicker / white if white > 0 else math.inf,
         per_node=per_node, period_s=period)
 
