@@ -570,8 +570,8 @@ def write_tables(workdir, records, densities, fitted, voltages, per_node):
     with open(workdir / "node_noise.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["point", "phase", "node", "voltage_v", "white_a2_hz",
-                         "flicker_1hz_a2", "fit_misfit", "density_1khz_a2_hz",
-                         "density_1mhz_a2_hz", "density_1ghz_a2_hz"])
+                         "flicker_1hz_a2", "flicker_exponent", "fit_misfit",
+                         "density_1khz_a2_hz", "density_1mhz_a2_hz", "density_1ghz_a2_hz"])
         for point in range(BIAS_POINTS):
             for node in RING_NODES:
                 frequency, density = densities[point, node]

@@ -67,6 +67,24 @@ def test_node_shift_reads_a_delay_not_an_advance():
     assert residual < 1e-2
 
 
+def test_diff_step_reads_the_jump_across_a_kick():
+    time_s = np.arange(0, 10e-9, PERIOD / 400)
+    diff = np.sin(2 * math.pi * time_s / PERIOD) + np.where(time_s > 5.3e-9, 0.01, 0.0)
+    assert ring_noise.diff_step(time_s, diff, 5.3e-9, PERIOD) == pytest.approx(0.01, rel=1e-3)
+
+
+def test_bias_points_start_on_a_rising_crossing():
+    time_s = np.arange(0, 6e-9, PERIOD / 400)
+    wave = 0.6 * np.sin(2 * math.pi * time_s / PERIOD)
+    nodes = {node: 1.0 + wave for node in ring_noise.RING_NODES}
+    nodes["outn"] = 1.0 - wave
+    voltages, waves, period = ring_noise.bias_points(time_s, nodes)
+    phases = np.arange(ring_noise.BIAS_POINTS) / ring_noise.BIAS_POINTS
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert np.max(np.abs(voltages["outp"] - 1.0 - 0.6 * np.sin(2 * math.pi * phases))) < 1e-4
+    assert len(waves["t1"]) == ring_noise.PHASE_GRID
+
+
 # ----------------------------------------------------------------------------
 # Combination
 # ----------------------------------------------------------------------------
