@@ -47,8 +47,8 @@ NULL_SHARE = 0.05
 KICK_RISE_S = 1e-12
 KICK_FLAT_S = 2e-12
 
-# About 1% of C_node times the node swing (about 180 fF and 1.25 V on the
-# signal nodes, 1 pF and a few tens of mV on the tail nodes)
+# About 1% of C_node times the swing on the signal nodes (190 fF, 1.3 V) and
+# 0.5% on the tail nodes (1 pF, 0.1 V)
 KICK_CHARGE_C = {"outp": 2e-15, "s1p": 2e-15, "s2p": 2e-15, "t1": 0.5e-15}
 
 RING_NODES = ("outp", "outn", "s1p", "s1n", "s2p", "s2n", "t1", "t2", "t3")
