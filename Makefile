@@ -10,7 +10,7 @@ PYTHON  ?= python3
 
 BLOCKS  := bias pfd cp lf vco vco_tuning buf presc div clkgen dly scsw ota vcwin duty
 
-.PHONY: loop loop-full linear model logic crossings layout layout-plot extract requirements test unit signoff \
+.PHONY: loop loop-full linear model logic flow crossings layout layout-plot extract requirements test unit signoff \
         benches lock \
         $(addprefix bench-,$(BLOCKS))
 
@@ -37,6 +37,9 @@ model: logic extract
 
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --out build/runs/flow
 
 # ----------------------------------------------------------------------------
 # Range crossings, outside CI
