@@ -92,7 +92,7 @@ lock:
 RUN     ?= build/signoff/cuplin
 VCO_RUN ?= $(dir $(patsubst %/,%,$(RUN)))vco
 
-datasheet:
+datasheet: requirements
 	$(PYTHON) scripts/plot_tuning.py $(RUN) doc/tuning_curves.png
 	$(PYTHON) scripts/datasheet.py $(RUN) doc/datasheet.rst --vco-run $(VCO_RUN) $(if $(COMMIT),--commit $(COMMIT))
 

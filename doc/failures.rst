@@ -455,6 +455,26 @@ DRC and LVS checks of its analog configuration.
    1.18 dB. The fine zero fell with it to 155, 117 and 207 kHz (lf bench). Relock at ss
    rose from 5.50 to 6.12 us, still inside its row and outside its stretch.
 
+4.12 Filter poles, zero and drift bandwidth re-balanced
+   The rows of note 4.9 still missed, and at the window's high threshold the model's
+   bandwidth fell to 1.386 MHz at ff and Icp R2 Kof/(2 pi N) to 0.961 MHz, because Kof
+   falls there faster than the pump replica raises Icp (note 1.15). The three misses and
+   the low loop gain have one cure in the filter. R2 was raised by 15% to 28.5 kohm
+   (l = 58.9 um), which lifts the loop gain at every lock point, with C1 and C2 5% larger
+   (1.47 and 43.8 pF), so the zero falls by 1.21. R4 was cut to 20 kohm (l = 42.1 um),
+   which moves the third pole past 10 fc at ss and costs about 8 dB of the 50 MHz
+   attenuation on V_ctrl, and C_vc was raised to 60 pF to bring the V_C pole under fc/4
+   at ff. The linear loop on the model parameters of the clean-clone run of commit
+   c9ca55c chose the values. The lf bench on commit 265223c gives the zero at 129, 97
+   and 172 kHz, the third pole at 44.2, 33.2 and 59.1 MHz and the V_C pole at 265, 200
+   and 354 kHz at tt, ss and ff (schematic). The model bench on the same commit gives
+   bandwidth 2.07 to 2.30, 1.76 to 2.12 and 2.07 to 2.19 MHz, after drift 1.71 to 2.50,
+   1.70 to 2.20 and 1.56 to 2.69 MHz, peaking at most 0.82, 0.76 and 1.05 dB, Icp R2
+   Kof/(2 pi N) 1.18 to 1.71, 1.17 to 1.53 and 1.10 to 1.83 MHz, coarse margin 4.21, 3.90
+   and 5.24, and relock 1.64, 2.2 and 0.34 us (extracted oscillator, other blocks
+   schematic). With the replica's gate on V_ref the same bench at ff gives 1.19 to 3.66
+   MHz after drift, so the replica_gate fault is now caught.
+
 5. Output buffer
 ----------------
 
