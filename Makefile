@@ -10,7 +10,7 @@ PYTHON  ?= python3
 
 BLOCKS  := bias pfd cp lf vco vco_tuning buf presc div clkgen dly scsw ota vcwin duty
 
-.PHONY: loop loop-full linear model logic crossings layout layout-plot extract requirements test unit signoff \
+.PHONY: loop loop-full linear model noise logic crossings layout layout-plot extract requirements test unit signoff \
         benches lock \
         $(addprefix bench-,$(BLOCKS))
 
@@ -34,6 +34,11 @@ linear: requirements extract
 # ----------------------------------------------------------------------------
 model: logic extract
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# Jitter budget at the typical corner, with its phase-noise plot
+noise: requirements extract
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out build/runs/noise
+	$(PYTHON) scripts/plot_noise.py build/runs/noise/spec/noise/tt/phase_noise.csv doc/phase_noise.png
 
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic
