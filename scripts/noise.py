@@ -6,8 +6,8 @@
 import argparse
 import csv
 import math
-import os
 import re
+import resource
 import shutil
 import sys
 import time
@@ -192,6 +192,11 @@ def check_ring(result):
     return result
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def loop_only(loop, values, spectra):
     """Log the loop's own sources when the ring's part cannot give its noise."""
     found = sources(values, loop, spectra, {"white": 1.0, "flicker": 0.0})
@@ -242,6 +247,7 @@ def main():
 
     # Ring and loop decks, two runs at once
     decks_started = time.monotonic()
+    cpu_started = child_cpu()
     with ThreadPoolExecutor(max_workers=RUNS) as pool:
         ring = pool.submit(ring_noise, bench, band, vc)
         runs = {name: pool.submit(run_deck, bench, name, values, vc)
@@ -267,7 +273,8 @@ def main():
     log(f"worst source {budget.worst(result)}")
     write_files(result, bench.dir)
     log(f"parameters took {parameters_s / 60:.1f} min, noise decks and ring "
-        f"{(time.monotonic() - decks_started) / 60:.1f} min")
+        f"{(time.monotonic() - decks_started) / 60:.1f} min on {RUNS} runs at once, "
+        f"{(child_cpu() - cpu_started) / 60:.1f} min of ngspice CPU")
     return 0
 
 

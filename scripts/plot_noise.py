@@ -44,7 +44,7 @@ def main():
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title("Output phase noise at 1.0 GHz by source, tt")
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, ncol=3, loc="upper right")
+    axes.legend(fontsize=7, ncol=3, loc="lower left")
     figure.tight_layout()
     figure.savefig(Path(sys.argv[2]))
     return 0

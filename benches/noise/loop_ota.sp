@@ -18,7 +18,7 @@ cwn      ibias    0  60f
 * ----------------------------------------------------------------------------
 * OTA as a follower into the V_C filter
 * ----------------------------------------------------------------------------
-* C3 (112 pF) outweighs the capacitance on vg by over 3000 times, so the
+* C3 (112 pF) outweighs the capacitance on vg by about 1000 times, so the
 * integrator's noise gain is 1 and a follower gives the same output noise. The
 * input is a fixed source at V_ref, so the tap's own noise is left out here.
 vin      vin      0  dc {vdd/2} ac 1
