@@ -164,7 +164,7 @@ def write_files(result, directory):
 # Bench
 # ----------------------------------------------------------------------------
 
-def run_deck(bench, name, values, vc):
+def run_deck(bench, name, vc):
     fields = dict(VC=f"{vc:.6g}", POINTS=POINTS_PER_DECADE, FSTART=f"{SWEEP_LOW_HZ:g}",
                   FSTOP=f"{SWEEP_HIGH_HZ:g}")
     data, seconds = bench.simulate(str(DECKS / f"loop_{name}.sp"), f"loop_{name}", fields)
@@ -250,12 +250,11 @@ def main():
     cpu_started = child_cpu()
     with ThreadPoolExecutor(max_workers=RUNS) as pool:
         ring = pool.submit(ring_noise, bench, band, vc)
-        runs = {name: pool.submit(run_deck, bench, name, values, vc)
+        runs = {name: pool.submit(run_deck, bench, name, vc)
                 for name in ("pump", "ota", "vref")}
         spectra = {}
         for name, future in runs.items():
-            spectrum, text, seconds = future.result()
-            spectra[name] = spectrum
+            spectra[name] = future.result()[0]
         log(f"pump current with UP and DN on {read_echo(runs['pump'].result()[1], 'icp_both_ua'):.3f} "
             "uA (mismatch)")
         try:
