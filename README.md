@@ -214,6 +214,13 @@ and the model bench at the first two, outside CI, and writes its summary to
 `build/crossings/summary.txt`. Its results are
 recorded in `doc/crossings.rst`.
 
+`make flow` takes the control logic through the stock OpenROAD flow on sky130hd at its
+slow and fast corners and prints the worst setup and hold slack and the routing and
+antenna violations (`doc/flow.rst`). `make noise` runs the noise budget at tt: the ring's
+impulse sensitivity function and node noise, the loop's own sources from `.noise`, and the
+jitter from 10 kHz to 25 MHz at 1.0 GHz (`doc/noise.rst`). `make datasheet RUN=folder`
+writes `doc/datasheet.rst` from a finished sign-off run.
+
 The project needs these tools on the machine:
 
 | Tool | Use |
