@@ -34,6 +34,10 @@ module cuplin_counter #(
     logic       done_meta, done_ref, done_last;
 
     assign busy     = (state != IDLE);
+
+    // The clear is released on the reference clock, not synchronised to fb.
+    // The window is low whenever it is released, so every divided-clock flop
+    // already loads its reset value and a late release cannot change a state.
     assign fb_rst_n = rst_n & ~fb_clear;
 
     // ------------------------------------------------------------------------
