@@ -898,3 +898,16 @@ DRC and LVS checks of its analog configuration.
    to 8.4, and the settling runs 39.8, 36.7 and 40.0 minutes against 26.1, 24.8 and 26.0.
    The rows are back in their block order, which runs these benches once most loop work
    is done, and both benches have a 60-minute time-out, as the oscillator benches have.
+
+9.11 Gain chord at the lowest visited V_ctrl never steady
+   The clean-clone run of commit 91b5470 stopped the loop bench at ff in its last step,
+   the chords of the chain's tuning over the controls that the step runs visit, so no
+   loop row at ff had a value. With R2 at 28.5 kohm (note 4.12) the early step takes
+   V_ctrl down to 0.151 V at ff, where the fine converter's follower is off and the ring
+   runs on the coarse tails and the leakage of the fine mirror. From the lock point's
+   state the chain there drifted from 936 to 919.5 MHz, and its last two windows after
+   three 80 ns runs still differed by 3.1e-5 against 1e-5. A fourth run of the same deck
+   from the third's end, outside the bench, gave 2.6e-5 and then 1.2e-5, and a fifth
+   5.2e-6 between its first two windows, which reads 919.38 MHz. A chain may now go on
+   six times from its own end. The bound is a count, and a run that settled before
+   settles as it did.

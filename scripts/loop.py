@@ -44,7 +44,9 @@ CHAIN_TOLERANCE = 1e-5
 CHAIN_COLD_S = 140e-9
 CHAIN_WARM_S = 80e-9
 CHAIN_DIVIDED_S = 140e-9
-CHAIN_RUNS = 3
+# At ff the step runs visit V_ctrl near 0.15 V, where the fine path is off and the
+# chain settles over about 400 ns (Design failures, note 9.11).
+CHAIN_RUNS = 6
 COLD_START = "v(outp)=1.3 v(outn)=0.5"
 CHAIN_CONTROLS = {"vdd", "vctrl", "vc"} | {f"band{bit}" for bit in range(4)} \
     | {f"nsel{bit}" for bit in range(3)}
