@@ -40,8 +40,11 @@ the loop at every corner, rows 29 to 35 from the review of the trusted runs, and
        took the jitter to 9 to 14 ps against 12 ps.
      - major
      - RC low-pass (R_vc, C_vc, pole near 0.3 MHz) between the integrator and the coarse tails,
-       and V_ref on its own tap with 100 pF or more.
-     - Noise bench with the OTA, R_vc and V_ref as separate sources (not built yet, pending).
+       and V_ref on its own tap with 100 pF or more. The noise bench gives 5.39 ps at tt,
+       of which R_vc 2.10, the OTA 1.48 and V_ref 0.92 ps (clean-clone run of commit
+       18930f0, schematic blocks with the extracted oscillator; Jitter budget, section 3).
+     - ``noise`` bench ``jitter_ps`` with the OTA, R_vc and V_ref as separate sources (rows
+       ``jitter`` and ``jitter_stretch``) at tt.
    * - 3
      - Clocked window comparators on V_C kick 5 to 10 fC a cycle, leaving a -22 dBc spur against
        -35 dBc.
@@ -140,9 +143,10 @@ the loop at every corner, rows 29 to 35 from the review of the trusted runs, and
        extracted wiring, the fine gain was raised by 1.55 through a narrower fine_g diode:
        1.61 to 2.09 MHz over every N and corner with at most 1.13 dB of peaking (model
        bench, extracted oscillator, commit 044c829). The drift cases at the window's high
-       threshold give 1.39 MHz at ff, still pending. There the tail node falls below the
-       coarse tail's Vdsat, which then gives back part of the fine current (Design failures,
-       note 1.15).
+       threshold gave 1.39 MHz at ff, where the tail node falls below the coarse tail's
+       Vdsat, which then gives back part of the fine current (Design failures, note 1.15).
+       With R2 raised to 28.5 kohm (note 4.12) the drift cases give at least 1.71, 1.70 and
+       1.56 MHz at tt, ss and ff (clean-clone run of commit 18930f0).
      - Model bench ``bandwidth_mhz`` and ``peaking_db`` at every N and corner, beside
        ``linear_bandwidth_mhz``; logic bench divide-change cases.
    * - 15
