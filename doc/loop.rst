@@ -487,6 +487,13 @@ with every loop and model figure equal to that of the run of commit ab6e3f3.
      - 27.9, 26.3, 28.4
      - 13.9
      - 0
+   * - 91b5470
+     - 107.3
+     - 85.9
+     - 71.3, 55.5, stopped at 65.0
+     - 34.6, 31.6, 32.5
+     - 20.3
+     - 2 (Design failures, note 9.11)
 
 In the run of commit c9ca55c the model benches took 20.7 to 22.6 minutes (23.8 to 25.8
 in that of ab6e3f3), and each loop bench took its parameters from the model bench of its
@@ -499,6 +506,17 @@ time (13.5 and 13.9 minutes). The run of commit 5eece3b met cores that ran the s
 the unit tests 51.5 s against 38.2 s), so its times are not compared. With CI at 82
 minutes, the noise and flow benches have 8 minutes under the 90-minute bound unless they
 run beside the loop benches without holding their cores.
+
+The run of commit 91b5470 is the first with the noise and flow benches. Both start
+about 32 minutes in, once the duty samples are done, and take 10.1 and 10.5 minutes, the
+noise bench with two ngspice runs at once and the flow with two threads on one of
+sign-off's slots. The load average stayed near 16 on the 8 cores while the loop benches'
+side work ran, the settling runs took 31.6 to 34.6 minutes against 26.3 to 28.4, and the
+block benches that follow the loop rows in the configuration started late: the
+sampling-capacitor benches began 76 minutes in and closed the spec phase at 85.9
+minutes. The fault phase took 20.3 minutes, of which about 2.5 shared the cores with a
+short chain run and the unit tests made to study the ff stop, so that figure is not a
+record.
 
 ``make loop-full`` runs the whole transistor loop for 3 us from the settling run's own
 start (the preset V_C, V_ctrl at V_ref and fb 1.95 ns late, as the settling deck's first
