@@ -106,39 +106,42 @@ section 5. The total is the root of the summed variances.
      - Jitter (ps rms)
      - Share of variance (%)
    * - ``ring``
-     - 5.13
-     - 65.1
+     - 4.37
+     - 65.8
    * - ``pump``
-     - 1.28
-     - 4.0
+     - 1.31
+     - 5.9
    * - ``r2``
-     - 0.61
-     - 0.9
+     - 0.60
+     - 1.2
    * - ``r4``
-     - 1.08
-     - 2.9
+     - 0.60
+     - 1.2
    * - ``ota``
-     - 1.77
-     - 7.8
+     - 1.48
+     - 7.5
    * - ``rvc``
-     - 2.59
-     - 16.6
+     - 2.10
+     - 15.2
    * - ``vref``
-     - 1.02
-     - 2.6
+     - 0.92
+     - 2.9
    * - ``reference``
-     - 0.22
-     - 0.1
+     - 0.23
+     - 0.2
    * - Total
-     - 6.36
+     - 5.39
      - 100.0
 
 The specification's limit is 12 ps and its stretch goal is 10 ps, and the estimate of
-6.36 ps meets both. The ring gives 65% of the variance, which is more than the 2.5 ps
-that Cuplin architecture, section 4, allots to the oscillator. The coarse path (OTA, R_vc
-and V_ref) gives 3.3 ps against its 4.5 ps, and the pump and filter give 1.8 ps against
-1.5 ps. The free-running ring gives -95.9 dBc/Hz at 1 MHz from 1000.4 MHz, which can be
-held against published rings of similar power and frequency.
+5.39 ps meets both. The ring gives 66% of the variance, 4.37 ps against the 2.5 ps that
+Cuplin architecture, section 4, allots to the oscillator. The coarse path (OTA, R_vc and
+V_ref) gives 2.73 ps against its 4.5 ps, and the pump and filter give 1.56 ps against
+1.5 ps. The free-running ring gives -96.6 dBc/Hz at 1 MHz from 1000.5 MHz, which can be
+held against published rings of similar power and frequency. Before the filter was
+re-balanced (Design failures, note 4.12) the same bench gave 6.36 ps at commit 8f7cdbe,
+with R4 at 1.08 ps and R_vc at 2.59 ps: the lower R4 and the larger C_vc of the present
+filter lower both lines, and the wider loop filters more of the ring.
 
 The output phase noise of each source is plotted below (``make noise`` writes the plot
 from the run's ``phase_noise.csv``).
@@ -163,9 +166,9 @@ The following are not in the budget:
 5. Run
 ------
 
-The figures of section 3 come from ``signoff sim signoff/cuplin.toml noise --corner tt``
-at commit 8f7cdbe, with the schematic blocks and the extracted oscillator. The model
-parameters were measured in that run (6.7 minutes on two runs at once), and the noise
-decks and the ring's runs took 4.7 minutes, or 9.1 minutes of ngspice CPU, on a machine
-shared with other simulations. The run was made at tt alone. No other corner or
-temperature was run, since the specification gives the jitter at the typical corner only.
+The figures of section 3 come from the ``noise`` bench at tt in the clean-clone CI run of
+commit 18930f0, with the schematic blocks and the extracted oscillator. The bench took
+the model parameters from the run's store, which the loop and model benches at tt had
+filled, and its noise decks and the ring's runs took 10.1 minutes, two ngspice runs at
+once, beside the run's other benches. The jitter is judged at the typical corner only, as
+the specification gives it, and no other corner or temperature was run.

@@ -79,14 +79,14 @@ its thresholds read from the bias block's own ladder (±38.6 to 41.4 mV), at -40
 | highest frequency covered over the window at -40, 27, 125 C (MHz) | at least 1000 | 1613, 1684, 1753 | 1031, 1173, 1291 | 2324, 2334, 2341 | met |
 | worst band overlap over the window at -40, 27, 125 C (%) | at least 10 | 65.5, 46.4, 13.1 | 73.2, 59.7, 32.9 | 52.6, 31.4, -6.3 | missed at ff, 125 C |
 | worst spread of 20 periods over every band and the control range's corners (%) | at most 1 | 0.056 | 0.033 | 0.048 | met |
-| relock from 18 to 19, model (us) | at most 10 (stretch 5) | 2.22 | 2.52 | 0.34 | met |
-| relock from 18 to 19 after drift to the far temperature, model (us) | at most 10 | 1.98, 1.70 | none within 60 | 0.30 | missed at ss |
-| fine-loop bandwidth over N = 16 to 20, model (MHz) | 1.5 to 3 | 1.87 to 2.09 | 1.61 to 1.97 | 1.84 to 1.94 | met |
-| worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 0.94 | 0.87 | 1.14 | met |
-| bandwidth after drift, lock point at either window threshold or band searched at the far temperature, N = 16 and 20, model (MHz) | 1.5 to 3 | 1.52 to 2.28 | 1.55 to 2.05 | 1.39 to 2.40 | missed at ff |
-| worst peaking after drift, model (dB) | at most 1.5 | 1.07 | 0.89 | 1.37 | met |
-| Icp·R2·Kof/(2π N) at every lock point of the bandwidth and drift cases, model (MHz) | 1.03 to 1.95 | 1.027 to 1.49 | 1.018 to 1.34 | 0.961 to 1.59 | missed at the high window threshold |
-| coarse margin with Cs alone, Koc at the lock point, model | at least 1 | 5.07 | 4.71 | 6.32 | met |
+| relock from 18 to 19, model (us) | at most 10 (stretch 5) | 1.64 | 2.2 | 0.34 | met |
+| relock from 18 to 19 after drift to the far temperature, model (us) | at most 10 | 1.64, 1.74 | none within 60 | 0.30 | missed at ss |
+| fine-loop bandwidth over N = 16 to 20, model (MHz) | 1.5 to 3 | 2.07 to 2.30 | 1.76 to 2.12 | 2.07 to 2.19 | met |
+| worst peaking over N = 16 to 20, model (dB) | at most 1.5 | 0.73 | 0.72 | 0.87 | met |
+| bandwidth after drift, lock point at either window threshold or band searched at the far temperature, N = 16 and 20, model (MHz) | 1.5 to 3 | 1.71 to 2.50 | 1.70 to 2.20 | 1.56 to 2.69 | met |
+| worst peaking after drift, model (dB) | at most 1.5 | 0.82 | 0.76 | 1.05 | met |
+| Icp·R2·Kof/(2π N) at every lock point of the bandwidth and drift cases, model (MHz) | 1.03 to 1.95 | 1.18 to 1.71 | 1.17 to 1.53 | 1.10 to 1.83 | met |
+| coarse margin with Cs alone, Koc at the lock point, model | at least 1 | 4.21 | 3.90 | 5.24 | met |
 | cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
 | closed loop locks, transistors | at least 1 | 1 | 1 | 1 | met |
 | static phase error, settling run; ten_locked (ps) | at most 150 | 13.8; 5.4 | 23.8; 19.1 | 5.7; 2.2 | met |
@@ -96,7 +96,7 @@ its thresholds read from the bias block's own ladder (±38.6 to 41.4 mV), at -40
 | larger-error settling cases failing, of 8 (tt) | 0 | 0 | | | met |
 | model against transistors, worst of the settling, step and larger-error runs (%) | at most 20 | 9.4 | 8.2 | 13.1 | met |
 | power at 1.0 GHz, tt (mW) | at most 14 | 9.19 | | | met |
-| reference spur at ss, extracted oscillator (dBc) | at most -35 | | -81.5 | | met |
+| reference spur at ss, extracted oscillator (dBc) | at most -35 | | -74.4 | | met |
 | duty under mismatch, 20 samples at tt (%) | 47 to 53 | 48.9 to 50.3 | | | met |
 | duty at every corner (%) | 47 to 53 | 49.9 | 50.1 | 50.5 | met |
 | PFD minimum pulse (ps); width slope near zero over 1 ns | at least 150; 0.9 to 1.1 | 309; 1.03 | 434; 1.04 | 227; 1.02 | met |
@@ -105,8 +105,8 @@ its thresholds read from the bias block's own ladder (±38.6 to 41.4 mV), at -40
 | bias start-up from a 0 V ramp (us); V_ref pole (kHz) | at most 2.56; at most 200 | 0.84; 88.6 | 0.85; 76.8 | 0.84; 103 | met |
 | pump UP/DN mismatch over 0.5 to 1.3 V (%) | at most 3 | 0.54 | 1.22 | 0.46 | met |
 | pump UP/DN charge mismatch, 1 and 18 ns pulses at 0.5, 0.9, 1.3 V (%) | at most 3 | 1.30 | 2.44 | 1.08 | met |
-| fine zero; V_C pole (kHz) | at most 187.5; at most 375 | 155; 318 | 117; 240 | 207; 425 | missed at ff |
-| third pole (MHz); C2 over C1 | at least 30; 27 to 33 | 14.7; 29.2 | 11.0; 29.0 | 19.7; 29.4 | third pole missed |
+| fine zero; V_C pole (kHz) | at most 187.5; at most 375 | 129; 265 | 97; 200 | 172; 354 | met |
+| third pole (MHz); C2 over C1 | at least 30; 27 to 33 | 44.2; 29.2 | 33.2; 29.0 | 59.1; 29.4 | met |
 | prescaler top input rate (GHz) | at least 1.3 | 4.5 | 4.5 | 4.5 | met |
 | divider: ratios 16 to 20 exact, wrong cycles over the ratio steps | exact, 0 | exact, 0 | exact, 0 | exact, 0 | met |
 | one width delay cell, rise and fall; two and four cells (ns) | 1.75 to 3.25; 3.5 to 6.5, 7 to 13 | 2.41, 2.45; 4.93, 9.91 | 2.88, 2.92; 5.87, 11.79 | 2.00, 2.04; 4.10, 8.26 | met |
@@ -118,9 +118,9 @@ its thresholds read from the bias block's own ladder (±38.6 to 41.4 mV), at -40
 | effective sampling capacitance, 3, 5 and 7 Cs states (Cs) | 2.85 to 3.15, 4.75 to 5.25, 6.65 to 7.35 | 2.97, 4.93, 6.90 | 2.93, 4.84 to 4.85, 6.75 to 6.76 | 3.00, 4.99 to 5.00, 7.00 to 7.01 | met |
 | cycles in which an extra capacitor samples or dumps alone; cycles with more extra capacitors than their own pulse calls for | 0; 0 | 0; 0 | 0; 0 | 0; 0 | met |
 | window comparator resolution (mV); kickback (fC) | at most 10; at most 50 | 1; 0.88 | 1; 0.81 | 1; 0.92 | met |
-| jitter from the noise budget (ps) | at most 12 (stretch 10) | | | | not built |
+| jitter from 10 kHz to 25 MHz at 1.0 GHz, noise budget (ps) | at most 12 (stretch 10) | 5.39 | | | met |
 | logic bench failures, cases, cal_fail flagged, reset unknowns | 0, at least 8, 1, 0 | 0, 19, 1, 0 | | | met |
-| setup slack, hold slack (ns), violations of the routed logic | at least 0, at least 0, 0 | | | | not built |
+| setup slack, hold slack (ns), violations of the routed logic, slow and fast corners, 5% derate | at least 0, at least 0, 0 | 0.673, 0.055, 0 | | | met |
 
 The oscillator is drawn and signed off in its own configuration, `signoff/vco.toml`
 (DRC, LVS, the planted missing contact and reversed band bits, and band overlap over the
@@ -130,7 +130,9 @@ ran at 0.53 of the bare schematic on its top band, so the tails and loads were d
 the pair widened 1.5 times and the band capacitors doubled, and the fine gain was then
 raised by 1.55 to hold the bandwidth (Design failures, notes 1.14 and 1.15). At the
 window's high threshold the fine gain still falls further than the pump replica makes up,
-so the drift bandwidth at ff and the loop-gain product stay open. The loop bench's own
+so R2 was raised to 28.5 kohm, with C1, C2, R4 and C_vc re-balanced around it, which
+holds the drift bandwidth and the loop-gain product at every corner and keeps the
+filter's zero and poles in their rows (note 4.12). The loop bench's own
 figures at each corner are recorded in `doc/loop.rst`, and the model bench's in
 `doc/model.rst`. The loop locks at every corner from the preset with a
 2 ns phase error, settles from +-6 and +-12 ns at N = 16 and 20 at tt with PFD widths
