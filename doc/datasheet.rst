@@ -1,7 +1,7 @@
 .. ============================================================================
 .. datasheet.rst    Cuplin datasheet, generated
 .. ============================================================================
-.. Written by scripts/datasheet.py from the sign-off run build/signoff/cuplin of commit c9ca55c.
+.. Written by scripts/datasheet.py from the sign-off run build/signoff/cuplin of commit 18930f0.
 .. Edit the generator, not this file.
 
 Cuplin datasheet
@@ -302,57 +302,57 @@ or the noise budget.
    * - ``relock``
      - at most 10
      - us
-     - 2.22
-     - 2.52
+     - 1.64
+     - 2.2
      - 0.34
      - met
      - model
    * - ``relock_stretch``
      - at most 5 (stretch)
      - us
-     - 2.22
-     - 2.52
+     - 1.64
+     - 2.2
      - 0.34
      - met (stretch)
      - model
    * - ``bandwidth``
      - 1.5 to 3
      - MHz
-     - 1.871 to 2.087
-     - 1.61 to 1.974
-     - 1.839 to 1.942
+     - 2.073 to 2.296
+     - 1.762 to 2.125
+     - 2.074 to 2.191
      - met
      - model
    * - ``peaking``
      - at most 1.5
      - dB
-     - 0.9398
-     - 0.8705
-     - 1.135
+     - 0.7258
+     - 0.7209
+     - 0.87
      - met
      - model
    * - ``bandwidth_drift``
      - 1.5 to 3
      - MHz
-     - 1.521 to 2.284
-     - 1.549 to 2.048
-     - **1.386 to 2.405**
-     - missed, pending
+     - 1.706 to 2.499
+     - 1.704 to 2.197
+     - 1.557 to 2.686
+     - met
      - model
    * - ``peaking_drift``
      - at most 1.5
      - dB
-     - 1.067
-     - 0.887
-     - 1.365
+     - 0.8177
+     - 0.7601
+     - 1.052
      - met
      - model
    * - ``coarse_margin``
      - at least 1
      -
-     - 5.068
-     - 4.706
-     - 6.316
+     - 4.205
+     - 3.905
+     - 5.241
      - met
      - model
    * - ``cold_start``
@@ -382,17 +382,17 @@ or the noise budget.
    * - ``static_phase``
      - at most 150
      - ps
-     - 13.76
-     - 23.83
-     - 5.665
+     - 13.82
+     - 24.16
+     - 5.367
      - met
      - transistors, extracted oscillator
    * - ``model_agreement``
      - at most 20
      - %
-     - 9.415
-     - 8.192
-     - 13.14
+     - 9.027
+     - 8.853
+     - 15.75
      - met
      - transistors, extracted oscillator
    * - ``power``
@@ -407,7 +407,7 @@ or the noise budget.
      - at most -35
      - dBc
      -
-     - -81.49
+     - -74.35
      -
      - met
      - transistors, extracted oscillator
@@ -430,18 +430,18 @@ or the noise budget.
    * - ``jitter``
      - at most 12
      - ps
+     - 5.39
      -
      -
-     -
-     - not measured, pending
+     - met
      - noise budget
    * - ``jitter_stretch``
      - at most 10 (stretch)
      - ps
+     - 5.39
      -
      -
-     -
-     - not measured (stretch)
+     - met (stretch)
      - noise budget
    * - ``logic_bench``
      - at most 0
@@ -478,31 +478,31 @@ or the noise budget.
    * - ``setup_slack``
      - at least 0
      - ns
+     - 0.6725
      -
      -
-     -
-     - not measured, pending
+     - met
      - flow
    * - ``hold_slack``
      - at least 0
      - ns
+     - 0.0547
      -
      -
-     -
-     - not measured, pending
+     - met
      - flow
    * - ``route_violations``
      - at most 0
      -
+     - 0
      -
      -
-     -
-     - not measured, pending
+     - met
      - flow
    * - ``relock_after_drift``
      - at most 10
      - us
-     - 1.98
+     - 1.74
      - **59.98**
      - 0.3
      - missed, pending
@@ -518,17 +518,17 @@ or the noise budget.
    * - ``locked_drift``
      - at most 5
      - ps
-     - **19.74**
-     - **24.75**
-     - **10.2**
+     - **19.41**
+     - **22.7**
+     - **9.93**
      - missed, pending
      - transistors, extracted oscillator
    * - ``locked_start``
      - at most 5
      - ps
-     - 0.7955
-     - 3.024
-     - 1.449
+     - 1.871
+     - 4.26
+     - 2.13
      - met
      - transistors, extracted oscillator
    * - ``fit_center``
@@ -622,10 +622,10 @@ or the noise budget.
    * - ``bias_icp_r2``
      - 1.03 to 1.95
      - MHz
-     - **1.027 to 1.491**
-     - **1.018 to 1.335**
-     - **0.9613 to 1.591**
-     - missed, pending
+     - 1.178 to 1.71
+     - 1.168 to 1.532
+     - 1.103 to 1.825
+     - met
      - model
    * - ``cp_match``
      - at most 3
@@ -646,41 +646,41 @@ or the noise budget.
    * - ``lf_zero``
      - at most 187.5
      - kHz
-     - 155
-     - 116.8
-     - **207.1**
-     - missed, pending
+     - 128.6
+     - 96.94
+     - 171.8
+     - met
      - schematic
    * - ``lf_c1_share``
      - 27 to 33
      -
-     - 29.19
+     - 29.18
      - 29.01
-     - 29.37
+     - 29.35
      - met
      - schematic
    * - ``lf_third_pole``
      - at least 30
      - MHz
-     - **14.73**
-     - **11.04**
-     - **19.74**
-     - missed, pending
+     - 44.18
+     - 33.2
+     - 59.05
+     - met
      - schematic
    * - ``lf_vc_pole_high``
      - at most 375
      - kHz
-     - 318.4
-     - 240.4
-     - **424.8**
-     - missed, pending
+     - 265.3
+     - 200.4
+     - 353.9
+     - met
      - schematic
    * - ``lf_vc_pole_low``
      - at least 1.715
      -
-     - 2.054
-     - 2.058
-     - 2.051
+     - 2.063
+     - 2.067
+     - 2.06
      - met
      - schematic
    * - ``presc_speed``
@@ -1139,9 +1139,44 @@ Each row is defined in the table below.
 4. Jitter budget by source
 --------------------------
 
-This run has no noise bench, so no jitter figure is given. The jitter is to be estimated
-from simulated sensitivities and device noise, because ngspice has no periodic noise
-analysis and its devices are silent in transient.
+The integrated jitter from 10 kHz to 25 MHz at 1.0 GHz, typical corner, is an estimate
+from the impulse sensitivity function of the extracted ring and the devices' noise from
+``.noise``. Its share by source is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Source
+     - Jitter (ps rms)
+     - Share (%)
+   * - ring
+     - 4.37
+     - 65.8
+   * - pump
+     - 1.31
+     - 5.92
+   * - r2
+     - 0.6
+     - 1.24
+   * - r4
+     - 0.599
+     - 1.24
+   * - ota
+     - 1.48
+     - 7.53
+   * - rvc
+     - 2.1
+     - 15.2
+   * - vref
+     - 0.92
+     - 2.91
+   * - reference
+     - 0.231
+     - 0.184
+   * - total
+     - 5.39
+     - 100
 
 5. Power
 --------
@@ -1267,9 +1302,9 @@ The area by block is given in the table below.
      - estimate
    * - lf
      - 1
-     - 137
-     - 46532
-     - 47079
+     - 84
+     - 52621
+     - 52956
      - estimate
    * - vco
      - 1
@@ -1341,10 +1376,10 @@ The area by block is given in the table below.
      -
      -
      -
-     - 149289
+     - 155166
      - estimate
 
-The logic's area is not given, because this run has no flow bench.
+The routed logic occupies 14494 µm² (flow bench).
 
 7. Plots
 --------
@@ -1363,7 +1398,10 @@ same start, is shown below.
 .. image:: lock_transient_tt.png
    :alt: Lock transient at tt
 
-No plot of phase noise by source is available yet.
+The phase noise by source at tt is shown below.
+
+.. image:: phase_noise.png
+   :alt: Phase noise by source
 
 The drawn oscillator is shown below.
 
@@ -1401,7 +1439,7 @@ The corners are given in the table below.
      - low R, low C
 
 Every simulation runs with method=trap chgtol=1e-16, so the charge tolerance is 1e-16 C.
-The figures come from the sign-off run ``build/signoff/cuplin`` of commit c9ca55c, with
+The figures come from the sign-off run ``build/signoff/cuplin`` of commit 18930f0, with
 the drawn oscillator's run in ``vco`` beside it.
 
 The entries of the sign-off pending list (``signoff/pending``) are named below. Each has
@@ -1413,40 +1451,14 @@ its reason in that list, and no release is cut while one stands.
 
    * - Entry
      - In this run
-   * - ``cuplin:spec:jitter``
-     - row not measured
-   * - ``cuplin:spec:setup_slack``
-     - row not measured
-   * - ``cuplin:spec:hold_slack``
-     - row not measured
-   * - ``cuplin:spec:route_violations``
-     - row not measured
-   * - ``cuplin:spec:lf_zero``
-     - row missed at ff
-   * - ``cuplin:spec:lf_third_pole``
-     - row missed at tt, ss and ff
-   * - ``cuplin:spec:lf_vc_pole_high``
-     - row missed at ff
-   * - ``noise``
-     - part or record not finished
-   * - ``flow``
-     - part or record not finished
-   * - ``datasheet``
-     - part or record not finished
    * - ``crossings``
      - part or record not finished
    * - ``loop-full``
      - part or record not finished
    * - ``cuplin:spec:locked_drift``
      - row missed at tt, ss and ff
-   * - ``cuplin:spec:bandwidth_drift``
-     - row missed at ff
-   * - ``cuplin:spec:bias_icp_r2``
-     - row missed at tt, ss and ff
    * - ``ci-time``
      - part or record not finished
-   * - ``cuplin:faults:replica_gate``
-     - planted fault not yet caught
    * - ``cuplin:spec:band_overlap``
      - row missed at ff at 125 C
    * - ``cuplin:spec:relock_after_drift``

@@ -494,6 +494,13 @@ with every loop and model figure equal to that of the run of commit ab6e3f3.
      - 34.6, 31.6, 32.5
      - 20.3
      - 2 (Design failures, note 9.11)
+   * - 18930f0
+     - 104.0
+     - 83.5
+     - 66.4, 51.9, 64.4
+     - 32.3, 31.2, 35.2
+     - 19.5
+     - 0
 
 In the run of commit c9ca55c the model benches took 20.7 to 22.6 minutes (23.8 to 25.8
 in that of ab6e3f3), and each loop bench took its parameters from the model bench of its
@@ -517,6 +524,12 @@ sampling-capacitor benches began 76 minutes in and closed the spec phase at 85.9
 minutes. The fault phase took 20.3 minutes, of which about 2.5 shared the cores with a
 short chain run and the unit tests made to study the ff stop, so that figure is not a
 record.
+The run of commit 18930f0, with the chain's longer bound of Design failures, note 9.11,
+exited 0 in 104.0 minutes on an otherwise idle machine, the noise and flow benches again
+started 32 minutes in beside the loop benches, and the sampling-capacitor benches closed
+the spec phase at 83.5 minutes. The fault phase, whose ``tail_swap`` and ``replica_gate``
+faults rerun the model bench at every corner beside the drawn oscillator's own run, took
+19.5 minutes. CI is 14 minutes over the 90-minute bound, and ``ci-time`` stays pending.
 
 ``make loop-full`` runs the whole transistor loop for 3 us from the settling run's own
 start (the preset V_C, V_ctrl at V_ref and fb 1.95 ns late, as the settling deck's first

@@ -61,7 +61,7 @@ Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
-Every row of the table below comes from the clean-clone CI run of commit c9ca55c, made
+Every row of the table below comes from the clean-clone CI run of commit 18930f0, made
 with the charge tolerance chgtol = 1e-16 C that the sign-off configuration sets for every
 simulation. Every bench simulates the drawn oscillator from its extracted netlist
 (capacitance only, parallel fingers merged), and the other blocks as schematics with
@@ -89,12 +89,12 @@ its thresholds read from the bias block's own ladder (±38.6 to 41.4 mV), at -40
 | coarse margin with Cs alone, Koc at the lock point, model | at least 1 | 4.21 | 3.90 | 5.24 | met |
 | cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
 | closed loop locks, transistors | at least 1 | 1 | 1 | 1 | met |
-| static phase error, settling run; ten_locked (ps) | at most 150 | 13.8; 5.4 | 23.8; 19.1 | 5.7; 2.2 | met |
-| ten_locked: first cycle from the settled static phase; drift over ten cycles (ps) | at most 5; at most 5 | 0.80; 19.7 | 3.02; 24.8 | 1.45; 10.2 | start met, drift missed |
+| static phase error, settling run; ten_locked (ps) | at most 150 | 13.8; 6.6 | 24.2; 20.4 | 5.4; 2.1 | met |
+| ten_locked: first cycle from the settled static phase; drift over ten cycles (ps) | at most 5; at most 5 | 1.87; 19.4 | 4.26; 22.7 | 2.13; 9.93 | start met, drift missed |
 | steady divided frequency at the preset against the fitted centre (%) | at most 0.001 | 0.00057 | 0.00001 | 0.00004 | met |
 | phase-error flag high in ten_locked; step cycles whose flag differs from its pulse width | 0; 0 | 0; 0 | 0; 0 | 0; 0 | met |
 | larger-error settling cases failing, of 8 (tt) | 0 | 0 | | | met |
-| model against transistors, worst of the settling, step and larger-error runs (%) | at most 20 | 9.4 | 8.2 | 13.1 | met |
+| model against transistors, worst of the settling, step and larger-error runs (%) | at most 20 | 9.0 | 8.9 | 15.8 | met |
 | power at 1.0 GHz, tt (mW) | at most 14 | 9.19 | | | met |
 | reference spur at ss, extracted oscillator (dBc) | at most -35 | | -74.4 | | met |
 | duty under mismatch, 20 samples at tt (%) | 47 to 53 | 48.9 to 50.3 | | | met |
@@ -137,7 +137,7 @@ figures at each corner are recorded in `doc/loop.rst`, and the model bench's in
 `doc/model.rst`. The loop locks at every corner from the preset with a
 2 ns phase error, settles from +-6 and +-12 ns at N = 16 and 20 at tt with PFD widths
 that follow the phase error, and the model follows the settling run, both 14 ns step
-runs and every larger-error run within 13.1%. The pump current follows V_C, and the
+runs and every larger-error run within 15.8%. The pump current follows V_C, and the
 window monitor reruns the search beyond V_ref ± vdd/45, so bandwidth and peaking hold
 wherever drift takes the lock point before that (Design failures, note 4.10). A rerun
 search moves every stored band by the same number of bands, so a divide change after
@@ -149,7 +149,7 @@ gaps over the window (Design failures, note 1.16). Both wait for the re-designed
 path (Design review, rows 36 to 40). Every chain frequency is now read once the ring
 is steady, and the whole transistor runs start from a snapshot of a steady chain with the
 hand-off V_C found on the whole loop held open, so the locked ten-cycle run starts within
-3.1 ps of the settled static phase. It still drifts by 10 to 25 ps over its ten cycles,
+4.3 ps of the settled static phase. It still drifts by 10 to 23 ps over its ten cycles,
 because the PFD reads the divider's own fb edge about 20 ps differently from the settling
 deck's fitted edge (Design failures, note 7.10), so `locked_drift` stays open. The pump
 holds its dummy node through long pulses (notes 3.7 to 3.9), each width decision follows
@@ -181,9 +181,10 @@ commit ab6e3f3 passed in 82.1 minutes (spec phase 65.0, loop benches 56.2, 40.6 
 minutes, fault phase 16.4). The loop and model benches of a run now share one
 measurement of the model parameters at each corner, and the model bench runs its parts
 side by side: the clean-clone run of commit c9ca55c passed in 82.2 minutes (spec phase
-67.6, loop benches 55.0, 44.1 and 52.7 minutes, fault phase 13.9). CI is still over the 75
-minutes that leave room for the noise and flow benches (`ci-time` in `signoff/pending`,
-three attempts).
+67.6, loop benches 55.0, 44.1 and 52.7 minutes, fault phase 13.9). With the noise and
+flow benches in, the clean-clone run of commit 18930f0 passed in 104.0 minutes (spec
+phase 83.5, loop benches 66.4, 51.9 and 64.4 minutes, fault phase 19.5), which is over
+the 90-minute bound (`ci-time` in `signoff/pending`).
 All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
 `signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
