@@ -900,9 +900,9 @@ DRC and LVS checks of its analog configuration.
    is done, and both benches have a 60-minute time-out, as the oscillator benches have.
 
 9.11 Gain chord at the lowest visited V_ctrl never steady
-   The clean-clone run of commit 91b5470 stopped the loop bench at ff in its last step,
-   the chords of the chain's tuning over the controls that the step runs visit, so no
-   loop row at ff had a value. With R2 at 28.5 kohm (note 4.12) the early step takes
+   The clean-clone run of commit 91b5470 (schematic blocks, extracted oscillator) stopped
+   the loop bench at ff in its last step, the chords of the chain's tuning over the
+   controls that the step runs visit, so no loop row at ff had a value. With R2 at 28.5 kohm (note 4.12) the early step takes
    V_ctrl down to 0.151 V at ff, where the fine converter's follower is off and the ring
    runs on the coarse tails and the leakage of the fine mirror. From the lock point's
    state the chain there drifted from 936 to 919.5 MHz, and its last two windows after
