@@ -50,6 +50,23 @@ module cuplin_model (
     real band_scale [0:BANDS-1];          // set by a bench to drift each band on its own
 
     // ------------------------------------------------------------------------
+    // Preset levels after en rises, optional
+    // ------------------------------------------------------------------------
+    // Deviations from the settled levels over the time since en rose, as the
+    // analog top gives them: V_ref, its two thresholds, then cp_out, c2, vctrl,
+    // vc_int and vc as the preset holds them. Without a table every level sits
+    // at its settled value from time zero.
+    localparam int LEVELS    = 8;
+    localparam int START_MAX = 8192;
+    integer start_rows;
+    real    start_time  [0:START_MAX-1];
+    real    start_level [0:START_MAX*LEVELS-1];
+    real    en_rise_s;
+    integer start_row;
+    real    level_now   [0:LEVELS-1];
+    real    vref_now, vc_lo_now, vc_hi_now;
+
+    // ------------------------------------------------------------------------
     // Loop state
     // ------------------------------------------------------------------------
     real    theta;                      // oscillator cycles since the last fb rising edge
@@ -220,6 +237,60 @@ module cuplin_model (
         if (cap1 <= 0 || cap2 <= 0 || cap4 <= 0 || cap3 <= 0 || cap_vc <= 0 || res2 <= 0
                 || res4 <= 0 || res_vc <= 0 || fref <= 0 || cp_lo <= 0 || cp_hi >= vdd)
             $fatal(1, "cuplin_model: %s: a filter value, fref or the pump compliance is out of range", path);
+    endtask
+
+    // Rows of `time d0 .. d7`, the first at time zero, times ascending
+    task automatic load_start(input string path);
+        integer fd, fields;
+        string  line, rest;
+        real    t, d [0:LEVELS-1];
+
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "cuplin_model: cannot open preset table %s", path);
+        start_rows = 0;
+        while (!$feof(fd)) begin
+            line = "";
+            void'($fgets(line, fd));
+            line = strip_comment(line);
+            fields = $sscanf(line, "%g %g %g %g %g %g %g %g %g %s", t, d[0], d[1], d[2], d[3],
+                             d[4], d[5], d[6], d[7], rest);
+            if (fields <= 0) continue;
+            if (fields != LEVELS + 1)
+                $fatal(1, "cuplin_model: %s: expected a time and %0d levels in line '%s'",
+                       path, LEVELS, line);
+            if (start_rows == START_MAX)
+                $fatal(1, "cuplin_model: %s: more than %0d rows", path, START_MAX);
+            if (start_rows == 0 && t != 0.0)
+                $fatal(1, "cuplin_model: %s: the first row is not at time zero", path);
+            if (start_rows > 0 && t <= start_time[start_rows - 1])
+                $fatal(1, "cuplin_model: %s: times not ascending at row %0d", path, start_rows + 1);
+            start_time[start_rows] = t;
+            for (int k = 0; k < LEVELS; k++) start_level[start_rows * LEVELS + k] = d[k];
+            start_rows++;
+        end
+        $fclose(fd);
+        if (start_rows < 2) $fatal(1, "cuplin_model: %s holds fewer than two rows", path);
+    endtask
+
+    // Levels `since` seconds after en rose: the first row while en is low, the
+    // last row's settled values past the table's end
+    task levels_at(input real since);
+        real u;
+        if (start_rows == 0 || since >= start_time[start_rows - 1]) begin
+            foreach (level_now[k]) level_now[k] = 0.0;
+        end else if (since <= 0.0) begin
+            foreach (level_now[k]) level_now[k] = start_level[k];
+        end else begin
+            while (start_row > 0 && since < start_time[start_row]) start_row--;
+            while (start_row < start_rows - 2 && since >= start_time[start_row + 1]) start_row++;
+            u = (since - start_time[start_row]) / (start_time[start_row + 1] - start_time[start_row]);
+            foreach (level_now[k])
+                level_now[k] = (1.0 - u) * start_level[start_row * LEVELS + k]
+                               + u * start_level[(start_row + 1) * LEVELS + k];
+        end
+        vref_now  = vref + level_now[0];
+        vc_lo_now = vc_lo_th + level_now[1];
+        vc_hi_now = vc_hi_th + level_now[2];
     endtask
 
     // ------------------------------------------------------------------------
@@ -553,22 +624,24 @@ module cuplin_model (
             fb = 0;
             theta = divide / 2.0;
         end
+        if (en_seen !== 1'b1 && en === 1'b1) en_rise_s = now;
         en_seen = en;
+        levels_at(en === 1'b1 ? now - en_rise_s : 0.0);
 
         // preset holds the fine filter and shorts C3
         if (preset === 1'b1) begin
-            cp_out = vref;
-            c2     = vref;
-            vctrl  = vref;
-            vc_int = vref;
+            cp_out = vref + level_now[3];
+            c2     = vref + level_now[4];
+            vctrl  = vref + level_now[5];
+            vc_int = vref + level_now[6];
         end
 
         // reference edges: PFD, decisions, comparators, then the integrator
         if (ref_clk === 1'b1 && ref_seen !== 1'b1) begin
             pfd_edge(1, now);
             latch_decisions(now);
-            vc_lo = vc_int < vc_lo_th;
-            vc_hi = vc_int > vc_hi_th;
+            vc_lo = vc_int < vc_lo_now;
+            vc_hi = vc_int > vc_hi_now;
         end
         // The flag reloads as the reference falls, as in scsw, so it holds still
         // across the rising edge at which the logic registers it.
@@ -576,7 +649,7 @@ module cuplin_model (
 
         // C2 node sampled in phase 1 and dumped onto C3 as phase 2 starts
         if (ref_clk === 1'b0 && ref_seen === 1'b1 && preset !== 1'b1) begin
-            vc_int = vc_int + cs_in_use / cap3 * (c2 - vref);
+            vc_int = vc_int + cs_in_use / cap3 * (c2 - vref_now);
             if (vc_int < 0.0) vc_int = 0.0;
             if (vc_int > vdd) vc_int = vdd;
         end
@@ -616,6 +689,11 @@ module cuplin_model (
         timer_gen = 0;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "cuplin_model: +params=FILE is required");
         load_params(path);
+        start_rows = 0;
+        start_row = 0;
+        en_rise_s = 0.0;
+        if ($value$plusargs("preset_start=%s", path)) load_start(path);
+        levels_at(0.0);
 
         // sub-step half the fastest filter time constant, at most 5 ns
         rate_r2c1 = 1.0 / (res2 * cap1);
@@ -628,7 +706,8 @@ module cuplin_model (
         predicted_time = NEVER;
 
         // initial state, cp_out following V_ctrl unless given
-        vctrl = vref; c2 = vref; cp_out = vref; vc_int = vref; vc = vref;
+        vctrl = vref + level_now[5]; c2 = vref + level_now[4]; cp_out = vref + level_now[3];
+        vc_int = vref + level_now[6]; vc = vref + level_now[7];
         if ($value$plusargs("vctrl0=%f", value)) begin vctrl = value; cp_out = value; end
         if ($value$plusargs("c20=%f", value)) c2 = value;
         if ($value$plusargs("cp_out0=%f", value)) cp_out = value;

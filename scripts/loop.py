@@ -1040,11 +1040,17 @@ def model_only(bench):
             + ", ".join(f"{t:g} C" for t in far))
         return far
 
-    # The far columns run beside the model's parts that do not need them
-    with ThreadPoolExecutor(max_workers=1) as beside:
+    def preset_levels():
+        return params.preset_levels(bench.dir, bench.header, bench.netlist, bench.vdd,
+                                    bench.corner, bench.dir / "preset_start.table")
+
+    # The far columns and the preset levels run beside the model's parts that do not
+    # need them
+    with ThreadPoolExecutor(max_workers=2) as beside:
         far = beside.submit(far_columns)
+        levels = beside.submit(preset_levels)
         return model_bench.run_model(bench.dir, path, bench.corner, bench.dir / "lock.params",
-                                     far)
+                                     far, levels)
 
 
 def finite_or_fail(values, run):

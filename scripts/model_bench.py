@@ -25,6 +25,10 @@ DRIFT_DIVIDES = (16, 20)
 SCALED = (("0p8", 0.8), ("0p45", 0.45))
 SCALED_DIVIDES = (16, 20)
 WORKERS = 2
+# Cold start with the preset levels of the analog top, against one with them settled
+START_DIVIDE = 16
+START_HOLD = 2048
+COUNT_TARGET = 64
 # Parts of the bench that run side by side; each runs its own simulations two at a time
 PARTS_AT_ONCE = 3
 
@@ -55,6 +59,52 @@ def cold_result(lines):
     if len(found) != 1:
         raise BenchError(f"the cold-start bench printed {len(found)} results, one expected")
     return int(found[0].group(1))
+
+
+def start_result(lines):
+    """Stored bands for N = 16 to 20 and the searches after the first lock, of a cold start
+    held after its lock; the run must have locked."""
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0] in ("stored_bands", "searches_after_lock", "cold_locked"):
+            if fields[0] in found:
+                raise BenchError(f"the cold-start bench printed {fields[0]} twice")
+            found[fields[0]] = fields[1:]
+    if set(found) != {"stored_bands", "searches_after_lock", "cold_locked"}:
+        raise BenchError("the cold-start bench did not print its stored bands, searches and lock")
+    if len(found["searches_after_lock"]) != 1:
+        raise BenchError("garbled count of searches after the first lock")
+    try:
+        bands = [int(field) for field in found["stored_bands"]]
+        searches = int(found["searches_after_lock"][0])
+    except ValueError as error:
+        raise BenchError(f"garbled cold-start result: {error}") from error
+    if len(bands) != len(DIVIDES) or not all(0 <= band < model_run.BANDS for band in bands):
+        raise BenchError(f"stored bands {bands} are not {len(DIVIDES)} bands")
+    if searches < 0:
+        raise BenchError("a negative count of searches")
+    if found["cold_locked"] != ["=", "1"]:
+        raise BenchError("the cold start did not lock and hold")
+    return {"bands": bands, "searches": searches}
+
+
+def band_counts(values, bands):
+    """Divided-clock edges in the counting window of each stored band at V_C = V_ctrl = V_ref,
+    N = 16 to 20 in turn."""
+    if len(bands) != len(DIVIDES):
+        raise BenchError(f"{len(bands)} stored bands, {len(DIVIDES)} expected")
+    vref = values["vref"]
+    return [COUNT_TARGET * model_run.band_frequency(values, band, vref, vref)
+            / (divide * values["fref"]) for band, divide in zip(bands, DIVIDES)]
+
+
+def count_excess(values, settled, start):
+    """Worst distance of a start-up band's count from the target beyond that of the band
+    stored with V_ref settled, in counts."""
+    distances = [[abs(count - COUNT_TARGET) for count in band_counts(values, bands)]
+                 for bands in (settled, start)]
+    return max(own - reference for reference, own in zip(*distances))
 
 
 def cold_start(params_path, workdir, divide):
@@ -113,11 +163,11 @@ def drift_cases(values, far_columns, workdir):
     return cases
 
 
-def run_model(workdir, params_path, corner, lock_path, far_columns=None):
+def run_model(workdir, params_path, corner, lock_path, far_columns=None, preset_table=None):
     """Print the model bench figures; raise after printing if any part failed.
 
-    The parts run side by side, each in its own folder. `far_columns` may be a
-    Future still running; the parts that need it wait for it."""
+    The parts run side by side, each in its own folder. `far_columns` and
+    `preset_table` may be Futures still running; the parts that need them wait."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     values = model_run.read_params(params_path)
@@ -141,6 +191,9 @@ def run_model(workdir, params_path, corner, lock_path, far_columns=None):
 
     def far():
         return far_columns.result() if isinstance(far_columns, Future) else far_columns
+
+    def levels():
+        return preset_table.result() if isinstance(preset_table, Future) else preset_table
 
     log(f"model bench at {corner} from {Path(params_path).name}")
 
@@ -279,8 +332,44 @@ def run_model(workdir, params_path, corner, lock_path, far_columns=None):
 
     part("cold start", cold)
 
+    # Cold start at N = 16 with the analog top's preset levels after en rises, against
+    # the same start with every level settled from time zero
+    def preset_start():
+        table = levels()
+        if table is None:
+            raise BenchError("no preset levels from the analog top")
+        sources = sorted(LOGIC.glob("*.sv"))
+        if not sources:
+            raise BenchError(f"no logic sources in {LOGIC}")
+        cases = (("settled", {}), ("top", {"preset_start": str(Path(table).resolve())}))
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = [pool.submit(model_run.run_tb, COLD_BENCH, params_path,
+                                workdir / f"preset_{name}",
+                                dict(extra, divide=START_DIVIDE, hold=START_HOLD), sources)
+                    for name, extra in cases]
+            runs = [job.result() for job in jobs]
+        results = {}
+        for (name, _), lines in zip(cases, runs):
+            for line in lines:
+                if line.startswith("#"):
+                    log(f"cold start, preset levels {name}: {line[1:].strip()}")
+            results[name] = start_result(lines)
+            counts = band_counts(values, results[name]["bands"])
+            log(f"cold start, preset levels {name}: stored bands for N 16 to 20 "
+                + " ".join(str(band) for band in results[name]["bands"]) + ", counts at V_ref "
+                + " ".join(f"{count:.1f}" for count in counts) + f", "
+                f"{results[name]['searches']} searches in the {START_HOLD} cycles after the first lock")
+        run = f"logic and model, cold start at N {START_DIVIDE} with the top's preset levels"
+        figure("start_band_excess_counts",
+               count_excess(values, results["settled"]["bands"], results["top"]["bands"]),
+               run + " against the same with them settled")
+        figure("start_searches_after_lock", results["top"]["searches"], run)
+
+    part("preset start", preset_start)
+
     # The longest part that needs no far column first, those that need one last
-    order = ("cold start", "transfer", "relock", "coarse loop", "drift", "drift relock")
+    order = ("cold start", "transfer", "relock", "coarse loop", "preset start", "drift",
+             "drift relock")
     parts.sort(key=lambda item: max(index for index, prefix in enumerate(order)
                                     if item[0].startswith(prefix)))
     with ThreadPoolExecutor(max_workers=PARTS_AT_ONCE) as pool:

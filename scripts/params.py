@@ -72,6 +72,18 @@ SAMPLING_PLATES = (("b0", "a0"),)
 EXTRA_PLATES = (("b1", "a1"), ("b2", "a2"), ("b3", "a3"))
 INTEGRATING_PLATES = (("vg", "vc_int"),)
 
+# Preset levels after en rises, on the analog top less its ring chain
+RING_CHAIN = ("vco", "buf", "presc", "div")
+CORE_PORTS = ("vdd", "vss", "ref", "en", "cpen", "preset", "fb")
+RING_GATES = (("vctrl", "20f"), ("vc", "150f"))    # the ring's tail gates, as in the settling run
+PRESET_LEVELS = ("vref", "vc_lo_th", "vc_hi_th", "cp_out", "c2", "vctrl", "vc_int", "vc")
+PRESET_EN_S = 100e-9
+PRESET_RECORD_S = 80e-6
+PRESET_MAXSTEP_S = 20e-9
+PRESET_SAMPLE_S = 50e-9
+PRESET_STILL_S = 20e-6
+PRESET_STILL_V = 0.1e-3
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -102,18 +114,20 @@ def spice_number(text):
 
 def subcircuit(text, name):
     """Lines of one .subckt, continuation lines joined and comments dropped."""
-    lines, inside, found = [], False, False
+    lines, inside, found, in_header = [], False, False, False
     for raw in text.splitlines():
         line = raw.split("$", 1)[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
+        if line.startswith("+") and (in_header or lines):
+            if not in_header:
+                lines[-1] += " " + line[1:].strip()
             continue
+        in_header = False
         fields = line.split()
         if not fields or line.lstrip().startswith("*"):
             continue
         keyword = fields[0].lower()
         if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
-            inside = found = True
+            inside = found = in_header = True
             continue
         if keyword == ".ends" and inside:
             inside = False
@@ -640,6 +654,91 @@ def capacitors(decks, scsw_lines, scint_lines):
     return {"cs": sum(read[f"cs_{k}"] for k in range(len(groups["cs"]))),
             "cs_extra": float(np.mean(extra)),
             "c3": sum(read[f"c3_{k}"] for k in range(len(groups["c3"])))}
+
+
+def preset_core(top_text, name="preset_core"):
+    """The analog top as a subcircuit without its ring chain.
+
+    The ports are CORE_PORTS, the divided clock among them, and every other net
+    of the top is internal. Wire capacitors left on a net of the chain alone go
+    with it, and the ring's tail gates stay on V_ctrl and V_C."""
+    lines = subcircuit(top_text, "cuplin")
+    kept, dropped = [], set()
+    for line in lines:
+        fields = line.split()
+        if fields[0][0] in "xX" and fields[-1].lower() in RING_CHAIN:
+            dropped.add(fields[-1].lower())
+        else:
+            kept.append(fields)
+    missing = [block for block in RING_CHAIN if block not in dropped]
+    if missing:
+        raise ParamsError(f"the top has no {', '.join(missing)} instance")
+
+    used = {node for fields in kept if fields[0][0] not in "cC"
+            for node in fields[1:] if "=" not in node}
+    body = [" ".join(fields) for fields in kept
+            if fields[0][0] not in "cC"
+            or all(node in used for node in fields[1:3] if node not in ("0", "vss"))]
+    for node, value in RING_GATES:
+        if node not in used:
+            raise ParamsError(f"the top has no {node} net for the ring's gates")
+        body.append(f"cring_{node} {node} vss {value}")
+    return "\n".join([f".subckt {name} {' '.join(CORE_PORTS)}"] + body + [f".ends {name}"])
+
+
+def preset_table(time_s, levels, start_s, sample_s=PRESET_SAMPLE_S, still_s=PRESET_STILL_S,
+                 still_v=PRESET_STILL_V):
+    """Times from `start_s` and each level less its final value, sampled every `sample_s`.
+
+    Every level must have come to rest: over the last `still_s` of the record it
+    stays within `still_v` of its final value."""
+    time_s = np.asarray(time_s, dtype=float)
+    if time_s.size < 2 or time_s[0] > start_s or np.any(np.diff(time_s) <= 0):
+        raise ParamsError("the preset record must rise in time from before en rises")
+    if time_s[-1] - start_s < 2 * still_s:
+        raise ParamsError("the preset record is too short to show the levels at rest")
+    grid = np.arange(0.0, time_s[-1] - start_s, sample_s)
+    columns = []
+    for name in PRESET_LEVELS:
+        value = np.asarray(levels[name], dtype=float)
+        if value.shape != time_s.shape or not np.all(np.isfinite(value)):
+            raise ParamsError(f"{name}: one finite value per time point is needed")
+        final = value[-1]
+        last = time_s >= time_s[-1] - still_s
+        moved = float(np.max(np.abs(value[last] - final)))
+        if moved > still_v:
+            raise ParamsError(f"{name} still moves {moved * 1e3:.3f} mV over the last "
+                              f"{still_s * 1e6:.0f} us of the preset record")
+        columns.append(np.interp(start_s + grid, time_s, value) - final)
+    return grid, np.column_stack(columns)
+
+
+def write_preset_table(path, grid, table, corner):
+    rule = "=" * 76
+    lines = [f"# {rule}", f"# {Path(path).name}    Preset levels after en rises, {corner}",
+             f"# {rule}", "# Written by scripts/params.py from benches/model/preset.sp at this corner.",
+             "# time_s " + " ".join(PRESET_LEVELS) + ", each less its settled value in volts"]
+    lines += [f"{t:.6e} " + " ".join(f"{v:.6e}" for v in row) for t, row in zip(grid, table)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def preset_levels(workdir, header, netlist, vdd, corner, path):
+    """Preset levels over the time since en rose, from the analog top at this corner,
+    written to `path` for the model."""
+    decks = Decks(workdir, header, netlist, {"ROOT": str(ROOT)})
+    core = preset_core((ROOT / "analog" / "cuplin.spice").read_text())
+    decks.run("preset.sp", "preset", dict(
+        CORE=core, T_EN=f"{PRESET_EN_S:.4e}", T_EN_END=f"{PRESET_EN_S + 100e-12:.4e}",
+        STOP=f"{PRESET_EN_S + PRESET_RECORD_S:.4e}", MAXSTEP=f"{PRESET_MAXSTEP_S:.4e}"))
+    time_s, levels = waveform.read_wrdata(decks.dir / "preset", PRESET_LEVELS)
+    grid, table = preset_table(time_s, levels, PRESET_EN_S)
+    write_preset_table(path, grid, table, corner)
+    for limit in (10e-3, 1e-3, 0.25e-3):
+        outside = np.nonzero(np.any(np.abs(table[:, :3]) > limit, axis=1))[0]
+        last = grid[outside[-1]] + PRESET_SAMPLE_S if outside.size else 0.0
+        log(f"V_ref and its thresholds within {limit * 1e3:g} mV of their settled values "
+            f"{last * 1e6:.2f} us after en rises")
+    return path
 
 
 # ----------------------------------------------------------------------------

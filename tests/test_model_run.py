@@ -558,3 +558,97 @@ def test_model_band_scale_moves_its_own_band_alone(tmp_path):
     found = [float(line.split()[1]) for line in lines if line.startswith("freq ")]
     assert len(found) == 2
     assert found[1] == pytest.approx(0.8 * found[0], rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Preset levels after en rises
+# ----------------------------------------------------------------------------
+
+PRESET_TB = """
+module preset_tb;
+    logic       ref_clk = 0, en = 0, cpen = 0, preset = 1;
+    logic [2:0] nsel = 4;
+    logic [3:0] band = 0;
+    logic       fb, up, dn, perr, vc_lo, vc_hi;
+    cuplin_model dut (.*);
+    always #10000 ref_clk = ~ref_clk;
+
+    task show(input string name);
+        $display("%s %.9f %.9f %.9f %.9f %.9f %.9f %.9f", name, dut.vref_now, dut.vc_lo_now,
+                 dut.vc_hi_now, dut.cp_out, dut.c2, dut.vctrl, dut.vc_int);
+    endtask
+
+    initial begin
+        $display("start_vc %.9f", dut.vc);
+        #101000 show("low");
+        #99000 en = 1;
+        #501000 show("half");
+        #1000000 show("later");
+        #2000000 show("after");
+        $finish;
+    end
+endmodule
+"""
+
+# Row times and a base deviation; level k deviates by (k + 1) times the base
+PRESET_ROWS = ((0.0, 0.4), (1e-6, 0.16), (2e-6, 0.04))
+
+
+def preset_file(path, rows=PRESET_ROWS, levels=8):
+    path.write_text("# time and eight levels\n" + "".join(
+        f"{t:.6e} " + " ".join(f"{base * (k + 1):.6e}" for k in range(levels)) + "\n"
+        for t, base in rows))
+    return path
+
+
+def test_model_preset_levels_follow_the_table(tmp_path):
+    values = model_run.read_params(TYPICAL)
+    tb = tmp_path / "preset_tb.sv"
+    tb.write_text(PRESET_TB)
+    table = preset_file(tmp_path / "preset.table")
+    lines = model_run.run_tb(tb, TYPICAL, tmp_path, {"preset_start": str(table)})
+    found = {line.split()[0]: [float(x) for x in line.split()[1:]] for line in lines
+             if line.split() and line.split()[0] in ("start_vc", "low", "half", "later", "after")}
+    settled = [values["vref"], values["vc_lo_th"], values["vc_hi_th"]] + [values["vref"]] * 4
+
+    def expected(base):
+        return [level + base * (k + 1) for k, level in enumerate(settled)]
+
+    assert found["start_vc"][0] == pytest.approx(values["vref"] + 0.4 * 8, abs=1e-9)
+    # en low holds the first row; 0.5 us and 1.5 us after en interpolate; past the end, settled
+    assert found["low"] == pytest.approx(expected(0.4), abs=1e-6)
+    assert found["half"] == pytest.approx(expected(0.28), abs=1e-6)
+    assert found["later"] == pytest.approx(expected(0.10), abs=1e-6)
+    assert found["after"] == pytest.approx(settled, abs=1e-9)
+
+
+def test_model_without_a_preset_table_starts_settled(tmp_path):
+    values = model_run.read_params(TYPICAL)
+    tb = tmp_path / "preset_tb.sv"
+    tb.write_text(PRESET_TB)
+    lines = model_run.run_tb(tb, TYPICAL, tmp_path)
+    low = [float(x) for x in next(line for line in lines if line.startswith("low")).split()[1:]]
+    assert low == pytest.approx([values["vref"], values["vc_lo_th"], values["vc_hi_th"]]
+                                + [values["vref"]] * 4, abs=1e-9)
+
+
+@pytest.mark.parametrize("rows, levels", [
+    (((1e-7, 0.4), (1e-6, 0.1)), 8),             # first row not at time zero
+    (((0.0, 0.4), (1e-6, 0.1), (1e-6, 0.0)), 8),  # times not ascending
+    (((0.0, 0.4),), 8),                           # one row
+    (PRESET_ROWS, 7),                             # a level missing
+    (PRESET_ROWS, 9),                             # a level too many
+])
+def test_garbled_preset_table_fails(tmp_path, rows, levels):
+    tb = tmp_path / "preset_tb.sv"
+    tb.write_text(PRESET_TB)
+    table = preset_file(tmp_path / "preset.table", rows, levels)
+    with pytest.raises(model_run.ModelError):
+        model_run.run_tb(tb, TYPICAL, tmp_path, {"preset_start": str(table)})
+
+
+def test_missing_preset_table_fails(tmp_path):
+    tb = tmp_path / "preset_tb.sv"
+    tb.write_text(PRESET_TB)
+    with pytest.raises(model_run.ModelError):
+        model_run.run_tb(tb, TYPICAL, tmp_path, {"preset_start": str(tmp_path / "none.table")})

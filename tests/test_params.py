@@ -77,6 +77,95 @@ def test_subcircuit_joins_continuations_and_drops_comments():
     assert not any("comment" in line or "XC9" in line for line in lines)
 
 
+def test_subcircuit_header_continuation_is_no_body_line():
+    text = ".subckt top a b\n+ c d\nR1 a b 1k\n.ends top\n"
+    assert params.subcircuit(text, "top") == ["R1 a b 1k"]
+
+
+TOP = """\
+.subckt cuplin vdd vss ref en cpen preset nsel0 band0
++ clk_out fb_out
+xbias   vdd vss en vc vref bias
+xpfd    vdd vss ref fb up dn pfd
+xlf     vss cp_out c2 vctrl vref preset vc_int vc   lf
+xvco    vdd vss vctrl vc band0 outp outn   vco
+xbuf    vdd vss outp outn clk_out clk_div  buf
+xpresc  vdd vss clk_div mc presc_out       presc
+xdiv    vdd vss presc_out nsel0 mc fb      div
+XMFB    fb_out fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+cw_fb    fb       vss  8f
+cw_div   clk_div  vss  4f    $ chain only
+cw_vc    vc       vss  10f
+cw_vctrl vctrl    vss  10f
+.ends cuplin
+"""
+
+
+def test_preset_core_drops_the_ring_chain_and_its_wires():
+    text = params.preset_core(TOP)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt preset_core vdd vss ref en cpen preset fb"
+    assert lines[-1] == ".ends preset_core"
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert names == ["xbias", "xpfd", "xlf", "XMFB", "cw_fb", "cw_vc", "cw_vctrl",
+                     "cring_vctrl", "cring_vc"]
+    assert "cring_vc vc vss 150f" in lines
+
+
+@pytest.mark.parametrize("drop", ["xvco", "xdiv"])
+def test_preset_core_needs_every_chain_block(drop):
+    text = "\n".join(line for line in TOP.splitlines() if not line.startswith(drop))
+    with pytest.raises(params.ParamsError):
+        params.preset_core(text)
+
+
+def settling_record(tau=4e-6, start=1e-7, stop=60e-6, step=10e-9, offset=0.0):
+    """Levels that fall exponentially from 1 V above their final values after `start`."""
+    time = np.arange(0.0, stop, step)
+    fall = np.where(time < start, 1.0, np.exp(-(time - start) / tau))
+    levels = {name: 0.9 + (index + 1) * 0.01 + fall + offset * time
+              for index, name in enumerate(params.PRESET_LEVELS)}
+    return time, levels
+
+
+def test_preset_table_of_a_known_settling():
+    time, levels = settling_record()
+    grid, table = params.preset_table(time, levels, 1e-7, sample_s=50e-9, still_s=20e-6)
+    assert grid[0] == 0.0 and grid[1] == pytest.approx(50e-9)
+    assert table.shape == (grid.size, len(params.PRESET_LEVELS))
+    # one time constant after en: e^-1 above the final value, itself e^-15 above the rest
+    row = int(round(4e-6 / 50e-9))
+    final = np.exp(-(time[-1] - 1e-7) / 4e-6)
+    assert table[row] == pytest.approx(np.full(len(params.PRESET_LEVELS), np.exp(-1) - final),
+                                       rel=1e-3)
+    assert table[0] == pytest.approx(np.full(len(params.PRESET_LEVELS), 1 - final), rel=1e-6)
+
+
+def test_preset_table_refuses_levels_still_moving():
+    time, levels = settling_record(tau=15e-6)
+    with pytest.raises(params.ParamsError, match="still moves"):
+        params.preset_table(time, levels, 1e-7)
+    time, levels = settling_record(offset=20.0)     # 0.4 mV over the last 20 us
+    with pytest.raises(params.ParamsError, match="still moves"):
+        params.preset_table(time, levels, 1e-7)
+
+
+def test_preset_table_refuses_a_bad_record():
+    time, levels = settling_record()
+    with pytest.raises(params.ParamsError):
+        params.preset_table(time, levels, time[0] - 1e-9)       # en before the record
+    with pytest.raises(params.ParamsError):
+        params.preset_table(time[:3000], {k: v[:3000] for k, v in levels.items()}, 1e-7)
+    broken = dict(levels, c2=levels["c2"][:-1])
+    with pytest.raises(params.ParamsError):
+        params.preset_table(time, broken, 1e-7)
+    broken = dict(levels, vc=np.where(time > 30e-6, np.nan, levels["vc"]))
+    with pytest.raises(params.ParamsError):
+        params.preset_table(time, broken, 1e-7)
+    with pytest.raises(KeyError):
+        params.preset_table(time, {k: v for k, v in levels.items() if k != "vref"}, 1e-7)
+
+
 def test_missing_subcircuit_fails():
     with pytest.raises(params.ParamsError):
         params.subcircuit(NETLIST, "scint")
@@ -465,6 +554,75 @@ def test_cold_result_read_once():
 def test_bad_cold_result_fails(lines):
     with pytest.raises(model_bench.BenchError):
         model_bench.cold_result(lines)
+
+
+START_LINES = ["# divide 16: band 7", "stored_bands 7 6 5 5 4", "searches_after_lock 0",
+               "cold_locked = 1"]
+
+
+def test_start_result_read_once():
+    assert model_bench.start_result(START_LINES) == {"bands": [7, 6, 5, 5, 4], "searches": 0}
+    lines = START_LINES[:2] + ["searches_after_lock 2"] + START_LINES[3:]
+    assert model_bench.start_result(lines)["searches"] == 2
+
+
+@pytest.mark.parametrize("lines", [
+    START_LINES[:1],
+    START_LINES[:2] + START_LINES[3:],
+    START_LINES + ["stored_bands 7 6 5 5 4"],
+    START_LINES[:1] + ["stored_bands 7 6 5 5"] + START_LINES[2:],
+    START_LINES[:1] + ["stored_bands 7 6 5 5 16"] + START_LINES[2:],
+    START_LINES[:1] + ["stored_bands 7 six 5 5 4"] + START_LINES[2:],
+    START_LINES[:2] + ["searches_after_lock"] + START_LINES[3:],
+    START_LINES[:2] + ["searches_after_lock -1"] + START_LINES[3:],
+    START_LINES[:3] + ["cold_locked = 0"],
+])
+def test_bad_start_result_fails(lines):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.start_result(lines)
+
+
+def start_values():
+    """Band b runs at 1.55 GHz less 50 MHz a band at V_ref, flat in V_C and V_ctrl."""
+    values = params.assemble(block_values(), *tables(), 6)
+    for band in range(params.BANDS):
+        for k in range(int(values["vc_points"])):
+            values[f"fband_{band}_{k}"] = 1.55e9 - 50e6 * band
+    for key in [key for key in values if key.startswith("fctrl_")]:
+        values[key] = 1.0
+    return values
+
+
+def test_band_counts_of_known_bands():
+    values = start_values()
+    bands = [12, 11, 10, 9, 8]
+    counts = model_bench.band_counts(values, bands)
+    expected = [64 * (1.55e9 - 50e6 * b) / (50e6 * n) for b, n in zip(bands, range(16, 21))]
+    assert counts == pytest.approx(expected)
+    assert counts[0] == pytest.approx(64 * 0.95e9 / 0.8e9)
+
+
+def test_count_excess_in_both_orders():
+    values = start_values()
+    settled = [15, 14, 13, 12, 11]           # 0.8 to 1.0 GHz: every count on 64
+    start = [15, 14, 12, 12, 11]             # N = 18 one band fast: 64 * 0.95 / 0.9
+    fast = 64 * (0.95e9 / 0.9e9) - 64
+    assert model_bench.count_excess(values, settled, start) == pytest.approx(fast)
+    assert model_bench.count_excess(values, start, settled) == 0.0
+    assert model_bench.count_excess(values, settled, settled) == 0.0
+
+    # the worst ratio is taken, wherever it lies: N = 16 one band fast against N = 18
+    other = [14, 14, 13, 12, 11]
+    first = 64 * (0.85e9 / 0.8e9) - 64
+    assert first > fast
+    assert model_bench.count_excess(values, start, other) == pytest.approx(first)
+    assert model_bench.count_excess(values, other, start) == pytest.approx(fast)
+
+
+def test_count_excess_needs_a_band_a_ratio():
+    values = start_values()
+    with pytest.raises(model_bench.BenchError):
+        model_bench.count_excess(values, [15, 14, 13, 12], [15, 14, 13, 12, 11])
 
 
 def test_scaled_parameters_carry_the_scale(tmp_path):

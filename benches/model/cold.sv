@@ -42,14 +42,22 @@ module cold;
     always @(posedge ctrl.count_done)
         if (ctrl.count_timeout && en) timeouts++;
 
+    // Searches after the first lock, which no drift calls for here
+    bit was_locked = 1'b0;
+    int searches_after_lock = 0;
+    always @(posedge locked) was_locked = 1'b1;
+    always @(posedge searching) if (was_locked) searches_after_lock++;
+
     initial begin
         int  divide;
         int  cycles;
+        int  hold;
         real error;
         bit  pass;
 
         if (!$value$plusargs("divide=%d", divide) || divide < 16 || divide > 20)
             $fatal(1, "cold: +divide=N with N from 16 to 20 is required");
+        if (!$value$plusargs("hold=%d", hold)) hold = HOLD_CYCLES;
 
         // Reset, then the divide ratio
         // The reset must fall here, after time zero: the divided-clock flip-flops
@@ -75,10 +83,14 @@ module cold;
                  divide, band, locked, cal_fail, ctrl.band_table.unavailable, cycles);
 
         // Held lock and frequency
-        repeat (HOLD_CYCLES) @(negedge ref_clk);
+        repeat (hold) @(negedge ref_clk);
         error = model.freq_hz / (divide * FREF_HZ) - 1.0;
         $display("# after %0d more cycles: locked %0b, lost %0b, frequency error %.2e, vc %.4f V, %0d count time-outs",
-                 HOLD_CYCLES, locked, lost, error, model.vc, timeouts);
+                 hold, locked, lost, error, model.vc, timeouts);
+        $display("stored_bands %0d %0d %0d %0d %0d", ctrl.band_table.entry[0],
+                 ctrl.band_table.entry[1], ctrl.band_table.entry[2], ctrl.band_table.entry[3],
+                 ctrl.band_table.entry[4]);
+        $display("searches_after_lock %0d", searches_after_lock);
         pass = locked && !lost && error < FREQ_TOL && error > -FREQ_TOL && timeouts == 0;
         $display("cold_locked = %0d", pass);
         $finish(0);
