@@ -4,8 +4,12 @@
 
 `timescale 1ps/1fs
 
+// While en is low V_ref and the preset filter sit near the supply, and they
+// settle through the reference ladder. The bias wait is sized for that, not
+// for the bias current, so the first count sees V_ref within a tenth of a
+// count of its settled value at every corner.
 module cuplin_sequencer #(
-    parameter int BIAS_WAIT   = 128,
+    parameter int BIAS_WAIT   = 2048,
     parameter int PRESET_WAIT = 32,
     parameter int SWITCH_WAIT = 16,
     parameter int LOCK_WAIT   = 8192
