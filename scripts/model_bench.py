@@ -354,11 +354,11 @@ def run_model(workdir, params_path, corner, lock_path, far_columns=None, preset_
                 if line.startswith("#"):
                     log(f"cold start, preset levels {name}: {line[1:].strip()}")
             results[name] = start_result(lines)
-            counts = band_counts(values, results[name]["bands"])
-            log(f"cold start, preset levels {name}: stored bands for N 16 to 20 "
-                + " ".join(str(band) for band in results[name]["bands"]) + ", counts at V_ref "
-                + " ".join(f"{count:.1f}" for count in counts) + f", "
-                f"{results[name]['searches']} searches in the {START_HOLD} cycles after the first lock")
+            bands = " ".join(str(band) for band in results[name]["bands"])
+            counts = " ".join(f"{count:.1f}" for count in band_counts(values, results[name]["bands"]))
+            log(f"cold start, preset levels {name}: stored bands for N 16 to 20 {bands}, counts "
+                f"at V_ref {counts}, {results[name]['searches']} searches in the {START_HOLD} "
+                "cycles after the first lock")
         run = f"logic and model, cold start at N {START_DIVIDE} with the top's preset levels"
         figure("start_band_excess_counts",
                count_excess(values, results["settled"]["bands"], results["top"]["bands"]),

@@ -700,6 +700,8 @@ def preset_table(time_s, levels, start_s, sample_s=PRESET_SAMPLE_S, still_s=PRES
     grid = np.arange(0.0, time_s[-1] - start_s, sample_s)
     columns = []
     for name in PRESET_LEVELS:
+        if name not in levels:
+            raise ParamsError(f"the preset record holds no {name}")
         value = np.asarray(levels[name], dtype=float)
         if value.shape != time_s.shape or not np.all(np.isfinite(value)):
             raise ParamsError(f"{name}: one finite value per time point is needed")
@@ -711,6 +713,22 @@ def preset_table(time_s, levels, start_s, sample_s=PRESET_SAMPLE_S, still_s=PRES
                               f"{still_s * 1e6:.0f} us of the preset record")
         columns.append(np.interp(start_s + grid, time_s, value) - final)
     return grid, np.column_stack(columns)
+
+
+def time_within(grid, table, limit):
+    """Time from which every column of the table stays within `limit` of zero: the end
+    of the last sample outside, or zero where none is."""
+    grid = np.asarray(grid, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if grid.size < 2 or table.ndim != 2 or table.shape[0] != grid.size \
+            or not np.all(np.isfinite(table)):
+        raise ParamsError("a settling time needs a finite table row for each of two or more times")
+    outside = np.nonzero(np.any(np.abs(table) > limit, axis=1))[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == grid.size - 1:
+        raise ParamsError(f"the table is still outside {limit:g} at its end")
+    return float(grid[outside[-1] + 1])
 
 
 def write_preset_table(path, grid, table, corner):
@@ -734,10 +752,8 @@ def preset_levels(workdir, header, netlist, vdd, corner, path):
     grid, table = preset_table(time_s, levels, PRESET_EN_S)
     write_preset_table(path, grid, table, corner)
     for limit in (10e-3, 1e-3, 0.25e-3):
-        outside = np.nonzero(np.any(np.abs(table[:, :3]) > limit, axis=1))[0]
-        last = grid[outside[-1]] + PRESET_SAMPLE_S if outside.size else 0.0
         log(f"V_ref and its thresholds within {limit * 1e3:g} mV of their settled values "
-            f"{last * 1e6:.2f} us after en rises")
+            f"{time_within(grid, table[:, :3], limit) * 1e6:.2f} us after en rises")
     return path
 
 

@@ -162,8 +162,31 @@ def test_preset_table_refuses_a_bad_record():
     broken = dict(levels, vc=np.where(time > 30e-6, np.nan, levels["vc"]))
     with pytest.raises(params.ParamsError):
         params.preset_table(time, broken, 1e-7)
-    with pytest.raises(KeyError):
+    with pytest.raises(params.ParamsError):
         params.preset_table(time, {k: v for k, v in levels.items() if k != "vref"}, 1e-7)
+
+
+def test_time_within_of_a_known_settling_in_both_orders():
+    grid = np.arange(0, 2000) * 50e-9
+    fast = 0.9 * np.exp(-grid / 2e-6)
+    slow = -0.9 * np.exp(-grid / 6e-6)
+    # the slow column decides, in either place: 6 us times ln(900) for 1 mV
+    expected = 6e-6 * np.log(900)
+    for table in (np.column_stack([fast, slow]), np.column_stack([slow, fast])):
+        assert params.time_within(grid, table, 1e-3) == pytest.approx(expected, abs=50e-9)
+    assert params.time_within(grid, np.column_stack([fast]), 1e-3) == pytest.approx(
+        2e-6 * np.log(900), abs=50e-9)
+    assert params.time_within(grid, np.zeros((grid.size, 2)), 1e-3) == 0.0
+
+
+def test_time_within_refuses_a_bad_table():
+    grid = np.arange(0, 100) * 50e-9
+    with pytest.raises(params.ParamsError):
+        params.time_within(grid, np.ones((99, 2)) * 1e-4, 1e-3)
+    with pytest.raises(params.ParamsError):
+        params.time_within(grid, np.full((100, 2), np.nan), 1e-3)
+    with pytest.raises(params.ParamsError):       # never inside
+        params.time_within(grid, np.ones((100, 2)), 1e-3)
 
 
 def test_missing_subcircuit_fails():
