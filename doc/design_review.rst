@@ -14,7 +14,7 @@ the fix taken into the design and the test or run that covers it. Rows 1 to 7 co
 the first review, rows 8 to 11 from the second, rows 12 to 22 from the review of the
 first transistor loop, made from its netlists, its benches and the waveforms of a
 clean-clone sign-off run (schematic, every corner), rows 23 to 28 from the review of
-the loop at every corner, rows 29 to 35 from the review of the trusted runs, and rows 36 to 43 from the review of the drawn oscillator. A row whose fix has not been built says so in its last column.
+the loop at every corner, rows 29 to 35 from the review of the trusted runs, rows 36 to 43 from the review of the drawn oscillator, and row 44 from a check of the start-up sequence on the analog top. A row whose fix has not been built says so in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -520,3 +520,9 @@ the loop at every corner, rows 29 to 35 from the review of the trusted runs, and
        comparisons (loop bench at tt, commit cb3d72e). The ss case with N = 17 and -9 ns was
        not rerun.
      - ``loop`` bench ``model_error_pct`` (row ``model_agreement``) at tt, ss and ff.
+   * - 44
+     - The first band count opened 3.8 us after en, with V_ref still settling from the
+       supply. At tt N = 16 stored band 8, not 7, and the monitor reran the search.
+     - minor
+     - Bias wait of 2048 cycles.
+     - ``model`` bench rows ``start_bands`` and ``start_searches``.

@@ -797,6 +797,25 @@ DRC and LVS checks of its analog configuration.
    measured. A run that does not relock now prints the 59.98 us recorded after the step
    as a bound, with a log line that says so, and the row fails on it.
 
+8.11 Band search counted before V_ref had settled
+   The sequencer's bias wait of 128 reference cycles covered the bias current's start-up
+   alone. While en is low the reference ladder's foot is off, so V_ref sits at the
+   supply, and the preset switches hold the fine filter a threshold below it or higher.
+   Once en rises, V_ref falls through the ladder's 15 kohm into its 120 pF, and C2
+   discharges into it through R2 and the preset switch, so V_ref came within 1 mV of its
+   settled value only 27.3, 35.9 and 19.8 us after en at tt, ss and ff (preset deck of
+   the model bench, schematic top), while the first count opened at 3.8 us. The model
+   held V_ref at its settled value from time zero, so no bench saw it. With the top's
+   preset levels in the model, the cold start at N = 16 on the logic of commit a54a25c
+   stored band 8 for N = 16 at tt, the window monitor reran the search after the first
+   lock, and the table ended 7 5 4 4 3 against 7 6 5 5 4 (model bench at tt, commit
+   9828f32). The bias wait is now 2048 cycles, so the first count opens about 42 us
+   after en, when V_ref lies within 0.25 mV of its settled value at ss. The same cold
+   start then stores the table found with the levels settled at tt and ff, and one band
+   apart at N = 20 at ss, 0.33 counts further from the target, where two bands lie about
+   4 counts either side. No search runs after the first lock at any corner (model bench
+   at tt, ss and ff, commit 6e191f0).
+
 9. Measurement code
 -------------------
 
@@ -911,3 +930,19 @@ DRC and LVS checks of its analog configuration.
    5.2e-6 between its first two windows, which reads 919.38 MHz. A chain may now go on
    six times from its own end. The bound is a count, and a run that settled before
    settles as it did.
+
+9.12 Preset deck with the clocks running too long for CI
+   The preset deck that gives the model V_ref's settling after en rises first ran the
+   analog top less its ring chain with the reference at 50 MHz and a divided clock at
+   62.5 MHz, as they run during the preset. The PFD, the pump's steering and the
+   integrator's switches then cost about 3.3 minutes of one core per simulated
+   microsecond, over 4 hours for the deck's 80 us at each corner. The deck now holds both
+   clocks. Runs of 16 us with them running, outside CI with the filter from the supply,
+   show what that leaves out. The pump's switching and the integrator's extra capacitors
+   carry C2's charge to V_ref sooner, so V_ref stood further out at first (210 mV against
+   121 mV held at 3.84 us at tt, 246 mV against 148 mV at ss) but settled sooner: at
+   15.9 us it lay 17 and 36 mV from its settled value against 28 and 45 mV held, with C2
+   at 29 and 67 mV against 75 and 254 mV (schematic top on the corners' headers). From
+   about 12 us at tt and 15 us at ss the held deck lies further out, so it gives the later
+   settling, which sets the bias wait.
+

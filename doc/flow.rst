@@ -63,9 +63,9 @@ defaults.
 
 The PDK has no standard-cell view at 125 C or at 1.71 V. Both views are therefore at a
 supply outside the 1.71 to 1.89 V range, on the pessimistic side. At 1.60 V the cold slow
-view is slower than the 100 C one. The routed block of the run in section 4, timed again
-with ``ss_100C_1v60`` in a separate OpenSTA session outside the bench, had a worst setup
-slack of 1.159 ns against 0.672 ns with the cold view.
+view is slower than the 100 C one. The routed block of the flow bench's run on commit
+8c5e10e, timed again with ``ss_100C_1v60`` in a separate OpenSTA session outside the
+bench, had a worst setup slack of 1.159 ns against 0.672 ns with the cold view.
 
 The half-adder map builds the 10-bit divided-clock counter as a ripple carry. With it,
 the counter missed its 5 ns period by 0.23 ns at the cold slow corner after routing, and
@@ -141,7 +141,7 @@ schematic and the sign-off DRC deck are not run on this block.
 ----------
 
 The figures below come from ``signoff sim signoff/cuplin.toml flow --out
-build/runs/flow`` on commit 8c5e10e. The slack is taken after routing, from the flow's
+build/runs/flow`` on commit 6e191f0. The slack is taken after routing, from the flow's
 final timing session with the extracted parasitics, and the worst of the two corners is
 judged. The violations are the detailed router's DRC count after its last iteration plus
 the nets that the final antenna check flags after the router's antenna repair.
@@ -154,16 +154,16 @@ the nets that the final antenna check flags after the router's antenna repair.
      - Value
      - Limit
    * - Setup slack, slow corner (ns)
-     - 0.672
+     - 0.612
      - at least 0
    * - Setup slack, fast corner (ns)
-     - 3.682
+     - 3.650
      - at least 0
    * - Hold slack, slow corner (ns)
-     - 0.278
+     - 0.335
      - at least 0
    * - Hold slack, fast corner (ns)
-     - 0.055
+     - 0.070
      - at least 0
    * - Routing DRC violations
      - 0
@@ -172,15 +172,15 @@ the nets that the final antenna check flags after the router's antenna repair.
      - 0
      - 0
    * - Standard cells, tap cells included
-     - 1939
+     - 1926
      -
    * - Standard-cell area (um²)
-     - 14494
+     - 14568
      -
 
-The cell count contains 396 tap cells, 201 flip-flops, 20 clock buffers, 15 clock
-inverters and 134 buffers from timing repair. The 2827 fill cells are not counted. The
-core is 30830 um², filled to 47%.
+The cell count contains 402 tap cells, 201 flip-flops, 20 clock buffers, 16 clock
+inverters and 127 buffers from timing repair. The 2934 fill cells are not counted. The
+core is 31474 um², filled to 46%.
 
-The run took 5.5 minutes of wall time and 7.7 minutes of CPU time, with two threads,
-while the machine was shared with other simulations (load average 15 to 25 on 8 cores).
+The run took 4.2 minutes of wall time with two threads, while the model bench and one
+other simulation shared the machine.

@@ -398,8 +398,9 @@ may set one (root may), while side work keeps the bench's own, so on shared core
 critical path is served first. Neither the limit nor the priority changes a figure. The
 model's parameter decks run the band table in four parts and the V_ctrl sweeps in three,
 side by side, which also shortens the ``model`` bench. That bench runs its own parts three
-at a time (cold starts, the five transfers, relock, coarse loop, drift, drift relock),
-the far band columns beside the parts that do not need them.
+at a time (cold starts, the five transfers, relock, coarse loop, preset start, drift,
+drift relock), the far band columns and the preset deck beside the parts that do not
+need them.
 
 The bench was run once at tt in this form (commit cb3d72e, extracted oscillator) while
 other simulations shared the cores, so its times are not records. It took 53.6

@@ -82,6 +82,21 @@ N, and counts a lock at the selected ratio even where another ratio is out of re
 sets ``cal_fail``. The same runs with every band frequency scaled by 0.8 and 0.45, as an extracted ring
 may run, are logged but judge no row.
 
+The preset start runs the logic and the model from reset at N = 16 twice, each held for
+2048 reference cycles after its first lock: once with every level settled from time
+zero, and once with V_ref, its thresholds and the preset's filter levels following the
+analog top after ``en`` rises. Those levels come from ``benches/model/preset.sp``, run at
+the corner on the analog top less its oscillator, buffer, prescaler and divider, which
+``scripts/params.py`` takes from ``analog/cuplin.spice`` as it stands, with the ring's
+tail gates as capacitors. The filter starts from the supply, the most charge that the
+preset switches can leave on it, and the reference and divided clock are held, so the
+PFD, the pump and the integrator's switches stand still (Design failures, note 9.12). The
+model holds the table's first row while ``en`` is low and the settled values past its
+80 us. ``start_band_excess_counts`` is the worst distance over N = 16 to 20 of a stored
+band's count at the settled V_ref from the target of 64, beyond that of the band stored
+with the levels settled, and ``start_searches_after_lock`` counts the searches that start
+after the first lock.
+
 The drift cases hold bandwidth and peaking where temperature and supply can take the lock
 point after the band trim, before the monitor reruns the search. Each is run at N = 16
 and 20 and printed as ``drift_bandwidth_mhz`` and ``drift_peaking_db``, with its band,
@@ -282,6 +297,47 @@ The same case with the earlier band table, in which a rerun search updated only 
 entry, took 19.3 us at tt to -40 C (logic of commit a02f1fe with the model parameters of
 the tt run above): the step loaded band 5, stored at 27 C, and the monitor searched
 N = 19 again and found band 3.
+
+The preset start was run by ``signoff sim`` at tt on commit 9828f32, whose bias wait was
+128 cycles, and at tt, ss and ff on commit 6e191f0, with 2048 (model parameters from the
+extracted oscillator and schematic blocks, preset levels from the schematic top). The
+results are given in the table below, with the table stored for N = 16 to 20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 26 12 12
+
+   * - Corner, bias wait
+     - Levels settled: table, lock (cycles)
+     - Top's levels: table, lock (cycles)
+     - Excess (counts)
+     - Searches after lock
+   * - tt, 128
+     - 7 6 5 5 4, 2530
+     - 7 5 4 4 3, 2785
+     - 7.24
+     - 1
+   * - tt, 2048
+     - 7 6 5 5 4, 4439
+     - 7 6 5 5 4, 4446
+     - 0
+     - 0
+   * - ss, 2048
+     - 4 3 2 2 2, 4519
+     - 4 3 2 2 1, 4514
+     - 0.33
+     - 0
+   * - ff, 2048
+     - 13 12 11 10 9, 4490
+     - 13 12 11 10 9, 4495
+     - 0
+     - 0
+
+With the old wait the search at tt first stored band 8 for N = 16, 6.3 counts slow at the
+settled V_ref. V_C then stayed outside the window for the monitor's 256 cycles, and its
+search at N = 16 moved every other entry by one band. At ss the two bands nearest N = 20
+lie 4.1 counts below and 4.4 counts above the target, so the count's quantisation
+decides between them.
 
 5. Loop gain product
 --------------------

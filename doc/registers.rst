@@ -203,6 +203,16 @@ code with its untried neighbour, keeping the closer. A loss of lock waits for
 relock on the same band. V_C held outside its window while the loop is closed
 reruns the search at the current ratio.
 
+While ``en`` is low the reference ladder's foot is off, so V_ref and the preset
+filter start near the supply and settle through the ladder once ``en`` rises. The
+bias wait is set by that settling, not by the bias current. V_ref comes within
+0.25 mV of its settled value 31.8, 41.9 and 23.2 us after ``en`` rises at tt, ss
+and ff (the model bench's preset deck on the schematic top), and the first count
+opens 2113 cycles (42.3 us) after ``en`` rises. A cold start at N = 16 locks
+about 4440 reference cycles (89 us) after reset at tt (model, parameters from the
+extracted oscillator and schematic blocks). Both come from the model bench on
+commit 6e191f0. The same wait follows ``run`` set again and a restart.
+
 A search that fails sets ``cal_fail`` and does not stop the sequence. At
 start-up the remaining ratios are still searched, and the loop is closed at the
 selected ratio if that ratio has a band. Otherwise the loop is held at preset, and
@@ -219,8 +229,8 @@ The counts of reference cycles that set the sequence are given in the table belo
      - Cycles
      - Note
    * - Bias wait
-     - 128
-     -
+     - 2048
+     - V_ref within 0.25 mV of its settled value at the first count
    * - Preset before the first search
      - 32
      -

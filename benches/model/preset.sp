@@ -16,7 +16,7 @@ Cuplin preset levels after the bias is enabled
 * Supply and controls
 * ----------------------------------------------------------------------------
 * The held reference and divided clock leave the PFD idle, so the pump and the
-* integrator's extra capacitors stay still.
+* integrator's extra capacitors stay still (Design failures, note 9.12).
 vsup     vdd      0  {vdd}
 ven      en       0  pwl(0 0 @T_EN@ 0 @T_EN_END@ {vdd})
 vcpen    cpen     0  0

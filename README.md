@@ -201,7 +201,8 @@ simulates to `build/extracted/vco_merged.spice`. The bench targets run it first.
 The benches' measuring code in ngspice's control language is kept in `benches/measure/`
 and is run on signals with known answers by `tests/test_deck_measures.py`.
 `make model` runs the logic bench and the model bench (parameters measured at the corner,
-then bandwidth, peaking, drift cases, relock, coarse margin and cold start on the model).
+then bandwidth, peaking, drift cases, relock, coarse margin and cold start on the model,
+and a cold start on the analog top's preset levels after `en` rises).
 `make linear` gives the loop's bandwidth and peaking from the block benches by linear
 analysis. `make loop-full` runs the whole transistor loop for 3 us from the settling
 run's own start, beside the settling run with the fitted oscillator, compares the two
