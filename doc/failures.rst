@@ -946,3 +946,13 @@ DRC and LVS checks of its analog configuration.
    about 12 us at tt and 15 us at ss the held deck lies further out, so it gives the later
    settling, which sets the bias wait.
 
+9.13 Preset deck read a half-written start-up file
+   In the clean-clone run of commit a4a8f98 the preset deck at ss ran without the
+   folder's ngspice start-up file (its log names no compatibility mode), so without its
+   one-thread and hsa settings. The deck started beside the far band columns, whose deck
+   set rewrote the same folder's ``.spiceinit`` as the deck's ngspice read it. V_ref came
+   within 0.25 mV of its settled value 41.40 us after en against 41.85 us with the file
+   (model bench at ss on commit 6e191f0), and both start rows held. The preset deck now
+   runs in a folder of its own, and a deck set replaces its start-up file whole. No other
+   deck of that run's model and loop benches missed the file.
+

@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -297,8 +298,12 @@ class Decks:
         self.header = header
         self.netlist = netlist
         self.fields = dict(fields or {})
-        (self.dir / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+        # Decks of another worker may be starting in the same folder, and ngspice
+        # reads a start-up file caught half written as empty, so it is replaced whole.
+        partial = self.dir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        partial.write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        os.replace(partial, self.dir / ".spiceinit")
 
     def run(self, template, name, values, tolerated=None):
         text = (DECKS / template).read_text()
@@ -742,8 +747,8 @@ def write_preset_table(path, grid, table, corner):
 
 def preset_levels(workdir, header, netlist, vdd, corner, path):
     """Preset levels over the time since en rose, from the analog top at this corner,
-    written to `path` for the model."""
-    decks = Decks(workdir, header, netlist, {"ROOT": str(ROOT)})
+    written to `path` for the model. The deck runs in a folder of its own below `workdir`."""
+    decks = Decks(Path(workdir) / "preset_levels", header, netlist, {"ROOT": str(ROOT)})
     core = preset_core((ROOT / "analog" / "cuplin.spice").read_text())
     decks.run("preset.sp", "preset", dict(
         CORE=core, T_EN=f"{PRESET_EN_S:.4e}", T_EN_END=f"{PRESET_EN_S + 100e-12:.4e}",

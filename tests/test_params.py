@@ -850,3 +850,11 @@ def test_second_bench_waits_for_the_first_to_store(tmp_path):
     for thread in threads:
         thread.join()
     assert order == ["stored", "taken"]
+
+
+def test_decks_start_up_file_is_whole_and_alone(tmp_path):
+    (tmp_path / ".spiceinit").write_text("stale\n")
+    params.Decks(tmp_path, "header.spice", "netlist.spice")
+    assert (tmp_path / ".spiceinit").read_text() == (
+        "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
