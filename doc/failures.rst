@@ -956,3 +956,11 @@ DRC and LVS checks of its analog configuration.
    runs in a folder of its own, and a deck set replaces its start-up file whole. No other
    deck of that run's model and loop benches missed the file.
 
+9.14 Tail-swap fault read as a crash in the preset start
+   The clean-clone run of commit a4a8f98 failed its fault phase: under the ``tail_swap``
+   fault the loop no longer held lock in the preset start's cold starts, that part of the
+   model bench stopped with an error at every corner, and the bench's exit voided the
+   bandwidth row that the fault must fail. A preset start that does not lock and hold now
+   prints every search of its run as the searches after the lock, a bound that fails its
+   row, and the bench goes on.
+

@@ -95,7 +95,8 @@ model holds the table's first row while ``en`` is low and the settled values pas
 80 us. ``start_band_excess_counts`` is the worst distance over N = 16 to 20 of a stored
 band's count at the settled V_ref from the target of 64, beyond that of the band stored
 with the levels settled, and ``start_searches_after_lock`` counts the searches that start
-after the first lock.
+after the first lock. A start that does not lock and hold prints every search of its run
+instead, so the row fails, while the bench goes on (Design failures, note 9.14).
 
 The drift cases hold bandwidth and peaking where temperature and supply can take the lock
 point after the band trim, before the monitor reruns the search. Each is run at N = 16

@@ -62,31 +62,32 @@ def cold_result(lines):
 
 
 def start_result(lines):
-    """Stored bands for N = 16 to 20 and the searches after the first lock, of a cold start
-    held after its lock; the run must have locked."""
+    """Stored bands for N = 16 to 20, the searches of the run and those after its first lock,
+    and whether it locked and held, from a cold start held after its lock."""
     found = {}
     for line in lines:
         fields = line.split()
-        if fields and fields[0] in ("stored_bands", "searches_after_lock", "cold_locked"):
+        if fields and fields[0] in ("stored_bands", "searches", "cold_locked"):
             if fields[0] in found:
                 raise BenchError(f"the cold-start bench printed {fields[0]} twice")
             found[fields[0]] = fields[1:]
-    if set(found) != {"stored_bands", "searches_after_lock", "cold_locked"}:
+    if set(found) != {"stored_bands", "searches", "cold_locked"}:
         raise BenchError("the cold-start bench did not print its stored bands, searches and lock")
-    if len(found["searches_after_lock"]) != 1:
-        raise BenchError("garbled count of searches after the first lock")
+    searched = found["searches"]
+    if len(searched) != 3 or searched[1] != "after_lock" or found["cold_locked"] not in (
+            ["=", "0"], ["=", "1"]):
+        raise BenchError("garbled count of searches or lock")
     try:
         bands = [int(field) for field in found["stored_bands"]]
-        searches = int(found["searches_after_lock"][0])
+        searches, after_lock = int(searched[0]), int(searched[2])
     except ValueError as error:
         raise BenchError(f"garbled cold-start result: {error}") from error
     if len(bands) != len(DIVIDES) or not all(0 <= band < model_run.BANDS for band in bands):
         raise BenchError(f"stored bands {bands} are not {len(DIVIDES)} bands")
-    if searches < 0:
-        raise BenchError("a negative count of searches")
-    if found["cold_locked"] != ["=", "1"]:
-        raise BenchError("the cold start did not lock and hold")
-    return {"bands": bands, "searches": searches}
+    if not 0 <= after_lock <= searches:
+        raise BenchError(f"{after_lock} searches after the lock of {searches} in the run")
+    return {"bands": bands, "searches": searches, "after_lock": after_lock,
+            "held": found["cold_locked"][1] == "1"}
 
 
 def band_counts(values, bands):
@@ -357,13 +358,21 @@ def run_model(workdir, params_path, corner, lock_path, far_columns=None, preset_
             bands = " ".join(str(band) for band in results[name]["bands"])
             counts = " ".join(f"{count:.1f}" for count in band_counts(values, results[name]["bands"]))
             log(f"cold start, preset levels {name}: stored bands for N 16 to 20 {bands}, counts "
-                f"at V_ref {counts}, {results[name]['searches']} searches in the {START_HOLD} "
-                "cycles after the first lock")
+                f"at V_ref {counts}, {results[name]['after_lock']} of {results[name]['searches']} "
+                f"searches in the {START_HOLD} cycles after the first lock")
         run = f"logic and model, cold start at N {START_DIVIDE} with the top's preset levels"
         figure("start_band_excess_counts",
                count_excess(values, results["settled"]["bands"], results["top"]["bands"]),
                run + " against the same with them settled")
-        figure("start_searches_after_lock", results["top"]["searches"], run)
+        # A start that does not lock and hold has no clean lock to count from, so every
+        # search of its run is printed, a bound that fails the row.
+        top = results["top"]
+        if top["held"]:
+            figure("start_searches_after_lock", top["after_lock"], run)
+        else:
+            log("cold start, preset levels top: no lock held, so every search of the run is "
+                "printed as the searches after the lock")
+            figure("start_searches_after_lock", top["searches"], run + ", no lock held, bound")
 
     part("preset start", preset_start)
 

@@ -579,14 +579,16 @@ def test_bad_cold_result_fails(lines):
         model_bench.cold_result(lines)
 
 
-START_LINES = ["# divide 16: band 7", "stored_bands 7 6 5 5 4", "searches_after_lock 0",
+START_LINES = ["# divide 16: band 7", "stored_bands 7 6 5 5 4", "searches 5 after_lock 0",
                "cold_locked = 1"]
 
 
 def test_start_result_read_once():
-    assert model_bench.start_result(START_LINES) == {"bands": [7, 6, 5, 5, 4], "searches": 0}
-    lines = START_LINES[:2] + ["searches_after_lock 2"] + START_LINES[3:]
-    assert model_bench.start_result(lines)["searches"] == 2
+    assert model_bench.start_result(START_LINES) == {
+        "bands": [7, 6, 5, 5, 4], "searches": 5, "after_lock": 0, "held": True}
+    lines = START_LINES[:2] + ["searches 6 after_lock 1", "cold_locked = 0"]
+    assert model_bench.start_result(lines) == {
+        "bands": [7, 6, 5, 5, 4], "searches": 6, "after_lock": 1, "held": False}
 
 
 @pytest.mark.parametrize("lines", [
@@ -596,9 +598,11 @@ def test_start_result_read_once():
     START_LINES[:1] + ["stored_bands 7 6 5 5"] + START_LINES[2:],
     START_LINES[:1] + ["stored_bands 7 6 5 5 16"] + START_LINES[2:],
     START_LINES[:1] + ["stored_bands 7 six 5 5 4"] + START_LINES[2:],
-    START_LINES[:2] + ["searches_after_lock"] + START_LINES[3:],
-    START_LINES[:2] + ["searches_after_lock -1"] + START_LINES[3:],
-    START_LINES[:3] + ["cold_locked = 0"],
+    START_LINES[:2] + ["searches 5"] + START_LINES[3:],
+    START_LINES[:2] + ["searches 5 before_lock 0"] + START_LINES[3:],
+    START_LINES[:2] + ["searches 5 after_lock -1"] + START_LINES[3:],
+    START_LINES[:2] + ["searches 5 after_lock 6"] + START_LINES[3:],
+    START_LINES[:3] + ["cold_locked = yes"],
 ])
 def test_bad_start_result_fails(lines):
     with pytest.raises(model_bench.BenchError):

@@ -44,9 +44,13 @@ module cold;
 
     // Searches after the first lock, which no drift calls for here
     bit was_locked = 1'b0;
+    int searches = 0;
     int searches_after_lock = 0;
     always @(posedge locked) was_locked = 1'b1;
-    always @(posedge searching) if (was_locked) searches_after_lock++;
+    always @(posedge searching) begin
+        searches++;
+        if (was_locked) searches_after_lock++;
+    end
 
     initial begin
         int  divide;
@@ -90,7 +94,7 @@ module cold;
         $display("stored_bands %0d %0d %0d %0d %0d", ctrl.band_table.entry[0],
                  ctrl.band_table.entry[1], ctrl.band_table.entry[2], ctrl.band_table.entry[3],
                  ctrl.band_table.entry[4]);
-        $display("searches_after_lock %0d", searches_after_lock);
+        $display("searches %0d after_lock %0d", searches, searches_after_lock);
         pass = locked && !lost && error < FREQ_TOL && error > -FREQ_TOL && timeouts == 0;
         $display("cold_locked = %0d", pass);
         $finish(0);
