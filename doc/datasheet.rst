@@ -1,7 +1,7 @@
 .. ============================================================================
 .. datasheet.rst    Cuplin datasheet, generated
 .. ============================================================================
-.. Written by scripts/datasheet.py from the sign-off run build/signoff/cuplin of commit 18930f0.
+.. Written by scripts/datasheet.py from the sign-off run build/signoff/cuplin of commit f0df873.
 .. Edit the generator, not this file.
 
 Cuplin datasheet
@@ -478,7 +478,7 @@ or the noise budget.
    * - ``setup_slack``
      - at least 0
      - ns
-     - 0.6725
+     - 0.612
      -
      -
      - met
@@ -486,7 +486,7 @@ or the noise budget.
    * - ``hold_slack``
      - at least 0
      - ns
-     - 0.0547
+     - 0.0695
      -
      -
      - met
@@ -506,6 +506,22 @@ or the noise budget.
      - **59.98**
      - 0.3
      - missed, pending
+     - model
+   * - ``start_bands``
+     - at most 1
+     - counts
+     - 0
+     - 0.3279
+     - 0
+     - met
+     - model
+   * - ``start_searches``
+     - at most 0
+     - searches
+     - 0
+     - 0
+     - 0
+     - met
      - model
    * - ``large_error_settling``
      - at most 0
@@ -971,6 +987,18 @@ Each row is defined in the table below.
        monitor has searched N = 18 again; a run that does not relock within the 60 us
        recorded after the step prints that length (logic and model, far band column
        from the oscillator at that temperature)
+   * - ``start_bands``
+     - cold start at N = 16 with V_ref, its thresholds and the preset filter levels
+       following the analog top's own settling after en rises (preset deck on the top
+       less its ring chain, filter from the supply, reference held): worst distance
+       over N = 16 to 20 of a stored band's count from the target of 64 at the settled
+       V_ref, beyond that of the band that the same logic stores with every level
+       settled from time zero (logic and model, preset levels from transistors)
+   * - ``start_searches``
+     - band searches started in the 2048 reference cycles after the first lock of the
+       same cold start, where no drift calls for one; a start that does not lock and
+       hold prints every search of its run (logic and model, preset levels from
+       transistors)
    * - ``large_error_settling``
      - settling runs from +-6 and +-12 ns at N = 16 and 20 whose PFD widths miss the
        phase error in the first five cycles, or that slip or do not settle within 1 ns
@@ -1019,7 +1047,8 @@ Each row is defined in the table below.
        switch fully (pfd bench, transistors)
    * - ``bias_startup``
      - bias current within 5% of its final value, timed from the start of a 1 us ramp
-       from 0 V, against the sequencer's bias wait of 128 reference cycles (bias bench,
+       from 0 V, within 128 reference cycles; the sequencer's bias wait of 2048 cycles
+       is set by V_ref's settling, which the start_bands row judges (bias bench,
        transistors)
    * - ``bias_started``
      - beta-multiplier branch current from 19 to 20 us after the ramp starts, at least
@@ -1379,7 +1408,7 @@ The area by block is given in the table below.
      - 155166
      - estimate
 
-The routed logic occupies 14494 µm² (flow bench).
+The routed logic occupies 14568 µm² (flow bench).
 
 7. Plots
 --------
@@ -1439,7 +1468,7 @@ The corners are given in the table below.
      - low R, low C
 
 Every simulation runs with method=trap chgtol=1e-16, so the charge tolerance is 1e-16 C.
-The figures come from the sign-off run ``build/signoff/cuplin`` of commit 18930f0, with
+The figures come from the sign-off run ``build/signoff/cuplin`` of commit f0df873, with
 the drawn oscillator's run in ``vco`` beside it.
 
 The entries of the sign-off pending list (``signoff/pending``) are named below. Each has

@@ -502,6 +502,13 @@ with every loop and model figure equal to that of the run of commit ab6e3f3.
      - 32.3, 31.2, 35.2
      - 19.5
      - 0
+   * - f0df873
+     - 91.5
+     - 73.1
+     - 58.8, 45.6, 55.0
+     - 29.5, 28.7, 29.2
+     - 17.4
+     - 0
 
 In the run of commit c9ca55c the model benches took 20.7 to 22.6 minutes (23.8 to 25.8
 in that of ab6e3f3), and each loop bench took its parameters from the model bench of its
@@ -531,6 +538,12 @@ started 32 minutes in beside the loop benches, and the sampling-capacitor benche
 the spec phase at 83.5 minutes. The fault phase, whose ``tail_swap`` and ``replica_gate``
 faults rerun the model bench at every corner beside the drawn oscillator's own run, took
 19.5 minutes. CI is 14 minutes over the 90-minute bound, and ``ci-time`` stays pending.
+The run of commit f0df873, which adds the model bench's preset deck and its two cold
+starts beside the model bench's other parts, exited 0 in 91.5 minutes on an otherwise idle
+machine, spec phase 73.1 and fault phase 17.4 minutes. CI is 1.5 minutes over the
+90-minute bound, and ``ci-time`` stays pending. An earlier run of the same work, commit
+a4a8f98, ended its fault phase with an error after 83.6 minutes (Design failures, note
+9.14).
 
 ``make loop-full`` runs the whole transistor loop for 3 us from the settling run's own
 start (the preset V_C, V_ctrl at V_ref and fb 1.95 ns late, as the settling deck's first

@@ -61,7 +61,7 @@ Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
-Every row of the table below comes from the clean-clone CI run of commit 18930f0, made
+Every row of the table below comes from the clean-clone CI run of commit f0df873, made
 with the charge tolerance chgtol = 1e-16 C that the sign-off configuration sets for every
 simulation. Every bench simulates the drawn oscillator from its extracted netlist
 (capacitance only, parallel fingers merged), and the other blocks as schematics with
@@ -88,6 +88,8 @@ its thresholds read from the bias block's own ladder (±38.6 to 41.4 mV), at -40
 | Icp·R2·Kof/(2π N) at every lock point of the bandwidth and drift cases, model (MHz) | 1.03 to 1.95 | 1.18 to 1.71 | 1.17 to 1.53 | 1.10 to 1.83 | met |
 | coarse margin with Cs alone, Koc at the lock point, model | at least 1 | 4.21 | 3.90 | 5.24 | met |
 | cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
+| cold start at N = 16 on the analog top's preset levels: stored band's excess distance from the count target over N = 16 to 20, against the same start with every level settled (counts) | at most 1 | 0 | 0.33 | 0 | met |
+| band searches after the first lock of that cold start, with no drift | 0 | 0 | 0 | 0 | met |
 | closed loop locks, transistors | at least 1 | 1 | 1 | 1 | met |
 | static phase error, settling run; ten_locked (ps) | at most 150 | 13.8; 6.6 | 24.2; 20.4 | 5.4; 2.1 | met |
 | ten_locked: first cycle from the settled static phase; drift over ten cycles (ps) | at most 5; at most 5 | 1.87; 19.4 | 4.26; 22.7 | 2.13; 9.93 | start met, drift missed |
@@ -120,7 +122,7 @@ its thresholds read from the bias block's own ladder (±38.6 to 41.4 mV), at -40
 | window comparator resolution (mV); kickback (fC) | at most 10; at most 50 | 1; 0.88 | 1; 0.81 | 1; 0.92 | met |
 | jitter from 10 kHz to 25 MHz at 1.0 GHz, noise budget (ps) | at most 12 (stretch 10) | 5.39 | | | met |
 | logic bench failures, cases, cal_fail flagged, reset unknowns | 0, at least 8, 1, 0 | 0, 19, 1, 0 | | | met |
-| setup slack, hold slack (ns), violations of the routed logic, slow and fast corners, 5% derate | at least 0, at least 0, 0 | 0.673, 0.055, 0 | | | met |
+| setup slack, hold slack (ns), violations of the routed logic, slow and fast corners, 5% derate | at least 0, at least 0, 0 | 0.612, 0.070, 0 | | | met |
 
 The oscillator is drawn and signed off in its own configuration, `signoff/vco.toml`
 (DRC, LVS, the planted missing contact and reversed band bits, and band overlap over the
@@ -183,8 +185,10 @@ measurement of the model parameters at each corner, and the model bench runs its
 side by side: the clean-clone run of commit c9ca55c passed in 82.2 minutes (spec phase
 67.6, loop benches 55.0, 44.1 and 52.7 minutes, fault phase 13.9). With the noise and
 flow benches in, the clean-clone run of commit 18930f0 passed in 104.0 minutes (spec
-phase 83.5, loop benches 66.4, 51.9 and 64.4 minutes, fault phase 19.5), which is over
-the 90-minute bound (`ci-time` in `signoff/pending`).
+phase 83.5, loop benches 66.4, 51.9 and 64.4 minutes, fault phase 19.5), and that of
+commit f0df873, with the preset start in the model bench, in 91.5 minutes (spec phase
+73.1, loop benches 58.8, 45.6 and 55.0 minutes, fault phase 17.4), which is over the
+90-minute bound (`ci-time` in `signoff/pending`).
 All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
 `signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
