@@ -541,9 +541,9 @@ faults rerun the model bench at every corner beside the drawn oscillator's own r
 The run of commit f0df873, which adds the model bench's preset deck and its two cold
 starts beside the model bench's other parts, exited 0 in 91.5 minutes on an otherwise idle
 machine, spec phase 73.1 and fault phase 17.4 minutes. CI is 1.5 minutes over the
-90-minute bound, and ``ci-time`` stays pending. An earlier run of the same work, commit
-a4a8f98, ended its fault phase with an error after 83.6 minutes (Design failures, note
-9.14).
+90-minute bound, and ``ci-time`` stays pending. The clean-clone run of commit a4a8f98,
+before the fixes of Design failures, notes 9.13 and 9.14, exited 2: its ``tail_swap``
+fault stopped the model bench. Its time is not a record.
 
 ``make loop-full`` runs the whole transistor loop for 3 us from the settling run's own
 start (the preset V_C, V_ctrl at V_ref and fb 1.95 ns late, as the settling deck's first

@@ -1041,8 +1041,8 @@ def model_only(bench):
         return far
 
     def preset_levels():
-        return params.preset_levels(bench.dir, bench.header, bench.netlist, bench.vdd,
-                                    bench.corner, bench.dir / "preset_start.table")
+        return params.preset_levels(bench.dir, bench.header, bench.netlist, bench.corner,
+                                    bench.dir / "preset_start.table")
 
     # The far columns and the preset levels run beside the model's parts that do not
     # need them

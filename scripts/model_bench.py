@@ -108,15 +108,21 @@ def count_excess(values, settled, start):
     return max(own - reference for reference, own in zip(*distances))
 
 
-def cold_start(params_path, workdir, divide):
+def cold_lines(params_path, workdir, plusargs, label):
+    """Lines that the cold-start bench prints around the logic, its comments logged."""
     sources = sorted(LOGIC.glob("*.sv"))
     if not sources:
         raise BenchError(f"no logic sources in {LOGIC}")
-    lines = model_run.run_tb(COLD_BENCH, params_path, workdir, {"divide": divide}, sources)
+    lines = model_run.run_tb(COLD_BENCH, params_path, workdir, plusargs, sources)
     for line in lines:
         if line.startswith("#"):
-            log(f"cold start N {divide} ({Path(params_path).name}): {line[1:].strip()}")
-    return cold_result(lines)
+            log(f"{label}: {line[1:].strip()}")
+    return lines
+
+
+def cold_start(params_path, workdir, divide):
+    return cold_result(cold_lines(params_path, workdir, {"divide": divide},
+                                  f"cold start N {divide} ({Path(params_path).name})"))
 
 
 # ----------------------------------------------------------------------------
@@ -339,21 +345,15 @@ def run_model(workdir, params_path, corner, lock_path, far_columns=None, preset_
         table = levels()
         if table is None:
             raise BenchError("no preset levels from the analog top")
-        sources = sorted(LOGIC.glob("*.sv"))
-        if not sources:
-            raise BenchError(f"no logic sources in {LOGIC}")
         cases = (("settled", {}), ("top", {"preset_start": str(Path(table).resolve())}))
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            jobs = [pool.submit(model_run.run_tb, COLD_BENCH, params_path,
-                                workdir / f"preset_{name}",
-                                dict(extra, divide=START_DIVIDE, hold=START_HOLD), sources)
+            jobs = [pool.submit(cold_lines, params_path, workdir / f"preset_{name}",
+                                dict(extra, divide=START_DIVIDE, hold=START_HOLD),
+                                f"cold start, preset levels {name}")
                     for name, extra in cases]
             runs = [job.result() for job in jobs]
         results = {}
         for (name, _), lines in zip(cases, runs):
-            for line in lines:
-                if line.startswith("#"):
-                    log(f"cold start, preset levels {name}: {line[1:].strip()}")
             results[name] = start_result(lines)
             bands = " ".join(str(band) for band in results[name]["bands"])
             counts = " ".join(f"{count:.1f}" for count in band_counts(values, results[name]["bands"]))

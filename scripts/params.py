@@ -745,7 +745,7 @@ def write_preset_table(path, grid, table, corner):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def preset_levels(workdir, header, netlist, vdd, corner, path):
+def preset_levels(workdir, header, netlist, corner, path):
     """Preset levels over the time since en rose, from the analog top at this corner,
     written to `path` for the model. The deck runs in a folder of its own below `workdir`."""
     decks = Decks(Path(workdir) / "preset_levels", header, netlist, {"ROOT": str(ROOT)})

@@ -88,8 +88,8 @@ its thresholds read from the bias block's own ladder (±38.6 to 41.4 mV), at -40
 | Icp·R2·Kof/(2π N) at every lock point of the bandwidth and drift cases, model (MHz) | 1.03 to 1.95 | 1.18 to 1.71 | 1.17 to 1.53 | 1.10 to 1.83 | met |
 | coarse margin with Cs alone, Koc at the lock point, model | at least 1 | 4.21 | 3.90 | 5.24 | met |
 | cold start at every N, logic around the model | at least 1 | 1 | 1 | 1 | met |
-| cold start at N = 16 on the analog top's preset levels: stored band's excess distance from the count target over N = 16 to 20, against the same start with every level settled (counts) | at most 1 | 0 | 0.33 | 0 | met |
-| band searches after the first lock of that cold start, with no drift | 0 | 0 | 0 | 0 | met |
+| cold start at N = 16 on the analog top's preset levels: stored band's excess distance from the count target over N = 16 to 20, against the same start with every level settled, logic around the model, preset levels from transistors (counts) | at most 1 | 0 | 0.33 | 0 | met |
+| band searches after the first lock of that cold start, with no drift, logic around the model | 0 | 0 | 0 | 0 | met |
 | closed loop locks, transistors | at least 1 | 1 | 1 | 1 | met |
 | static phase error, settling run; ten_locked (ps) | at most 150 | 13.8; 6.6 | 24.2; 20.4 | 5.4; 2.1 | met |
 | ten_locked: first cycle from the settled static phase; drift over ten cycles (ps) | at most 5; at most 5 | 1.87; 19.4 | 4.26; 22.7 | 2.13; 9.93 | start met, drift missed |
