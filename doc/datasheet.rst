@@ -1,7 +1,7 @@
 .. ============================================================================
 .. datasheet.rst    Cuplin datasheet, generated
 .. ============================================================================
-.. Written by scripts/datasheet.py from the sign-off run build/signoff/cuplin of commit f0df873.
+.. Written by scripts/datasheet.py from the sign-off run build/signoff/cuplin of commit 64a113e.
 .. Edit the generator, not this file.
 
 Cuplin datasheet
@@ -1468,7 +1468,7 @@ The corners are given in the table below.
      - low R, low C
 
 Every simulation runs with method=trap chgtol=1e-16, so the charge tolerance is 1e-16 C.
-The figures come from the sign-off run ``build/signoff/cuplin`` of commit f0df873, with
+The figures come from the sign-off run ``build/signoff/cuplin`` of commit 64a113e, with
 the drawn oscillator's run in ``vco`` beside it.
 
 The entries of the sign-off pending list (``signoff/pending``) are named below. Each has

@@ -61,7 +61,7 @@ Icarus Verilog with no event at oscillator rate.
 
 ## 2. Results
 
-Every row of the table below comes from the clean-clone CI run of commit f0df873, made
+Every row of the table below comes from the clean-clone CI run of commit 64a113e, made
 with the charge tolerance chgtol = 1e-16 C that the sign-off configuration sets for every
 simulation. Every bench simulates the drawn oscillator from its extracted netlist
 (capacitance only, parallel fingers merged), and the other blocks as schematics with
@@ -187,8 +187,12 @@ side by side: the clean-clone run of commit c9ca55c passed in 82.2 minutes (spec
 flow benches in, the clean-clone run of commit 18930f0 passed in 104.0 minutes (spec
 phase 83.5, loop benches 66.4, 51.9 and 64.4 minutes, fault phase 19.5), and that of
 commit f0df873, with the preset start in the model bench, in 91.5 minutes (spec phase
-73.1, loop benches 58.8, 45.6 and 55.0 minutes, fault phase 17.4), which is over the
-90-minute bound (`ci-time` in `signoff/pending`).
+73.1, loop benches 58.8, 45.6 and 55.0 minutes, fault phase 17.4), over the 90-minute
+bound. The run of commit 64a113e, the same benches, passed in 81.9 minutes (spec phase
+63.6, loop benches 49.9, 38.8 and 46.1 minutes, fault phase 17.3), its settling runs
+taking 22.6 to 23.6 minutes against 28.7 to 29.5, so the same work moves by about 10
+minutes from run to run, and the 75-minute target of `ci-time` in `signoff/pending` is
+not met.
 All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
 `signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
