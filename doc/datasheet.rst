@@ -194,7 +194,8 @@ the clock on which a pin is sampled or driven.
    * - ``lost``
      - output
      - clk
-     - Lock lost and not regained, or not reached in the lock wait
+     - Lock lost and not regained, or the lock wait ran out with V_C inside the window
+       or the monitor off
    * - ``cal_fail``
      - output
      - clk

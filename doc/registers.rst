@@ -88,11 +88,14 @@ The map is given in the table below.
         - Function
       * - 0
         - ``run``
-        - 1 runs the sequencer. 0 stops the oscillator and pump (``en`` low) and
-          holds the sequencer idle. Setting it again starts a full start-up.
+        - 1 runs the sequencer. 0 turns the bias and pump off (``en`` low) and
+          holds the sequencer idle. The oscillator keeps running, because
+          ``preset`` then holds V_ctrl near the supply. Setting it again starts a
+          full start-up.
       * - 1
         - ``monitor``
-        - 1 enables the V_C window monitor while locked.
+        - 1 enables the V_C window monitor while the loop is closed, in lock and
+          while acquiring it.
       * - 2
         - ``restart``
         - Writing 1 starts a full start-up: bias wait, preset and a search at every
@@ -132,7 +135,7 @@ The map is given in the table below.
         - Lock detected, same as the ``locked`` output
       * - 1
         - ``lost``
-        - Lock lost and not yet regained, or not reached within the lock wait
+        - Lock lost and not yet regained, or set with ``failed``
       * - 2
         - ``cal_fail``
         - A search since the last start-up ended with its best band more than
@@ -149,8 +152,10 @@ The map is given in the table below.
         - Integrator output above the high window threshold
       * - 6
         - ``failed``
-        - No lock within the lock wait. The sequencer has stopped with the loop
-          held at preset until a restart.
+        - No lock within the lock wait while V_C stayed inside the window, or
+          with the window monitor off. The sequencer has stopped with the loop
+          held at preset until a restart or a recalibration, or until ``run`` is
+          cleared.
 
 2.5 COUNT and COUNT_TOP
    ``COUNT`` and bits 1 to 0 of ``COUNT_TOP`` hold the last count of
@@ -260,7 +265,9 @@ The counts of reference cycles that set the sequence are given in the table belo
      -
    * - Lock wait after closing the loop
      - 8192
-     - Then ``lost`` and ``failed`` are set
+     - Then ``lost`` and ``failed`` are set. With the window monitor on, V_C
+       held outside the window returns the loop to preset first, which restarts
+       this wait.
 
 The divided clock reaches only the frequency counter. The counting window crosses
 into the divided-clock domain as a level through two flip-flops, and a done toggle

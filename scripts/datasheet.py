@@ -67,7 +67,7 @@ LOGIC_PINS = {
     "nsel":      ("output", "clk", "Divide ratio select to the analog top"),
     "band":      ("output", "clk", "Oscillator band to the analog top"),
     "locked":    ("output", "clk", "Loop in lock"),
-    "lost":      ("output", "clk", "Lock lost and not regained, or not reached in the lock wait"),
+    "lost":      ("output", "clk", "Lock lost and not regained, or the lock wait ran out with V_C inside the window or the monitor off"),
     "cal_fail":  ("output", "clk", "A band search since start-up failed, cleared by a restart"),
     "searching": ("output", "clk", "Band search in progress"),
 }
