@@ -516,6 +516,13 @@ with every loop and model figure equal to that of the run of commit ab6e3f3.
      - 22.6, 22.8, 23.6
      - 17.3
      - 0
+   * - 8b10068
+     - 87.0
+     - 68.2
+     - 53.8, 40.7, 48.6
+     - 26.4, 23.1, 24.7
+     - 18.0
+     - 0
 
 In the run of commit c9ca55c the model benches took 20.7 to 22.6 minutes (23.8 to 25.8
 in that of ab6e3f3), and each loop bench took its parameters from the model bench of its
@@ -551,12 +558,12 @@ machine, spec phase 73.1 and fault phase 17.4 minutes. CI is 1.5 minutes over th
 90-minute bound, and ``ci-time`` stays pending. The clean-clone run of commit a4a8f98,
 before the fixes of Design failures, notes 9.13 and 9.14, exited 2: its ``tail_swap``
 fault stopped the model bench. Its time is not a record.
-The run of commit 64a113e, whose benches are those of commit f0df873, exited 0 in 81.9
-minutes on an otherwise idle machine, spec phase 63.6 and fault phase 17.3 minutes. Its
-settling runs took 22.6 to 23.6 minutes against 28.7 to 29.5 in the run of commit
-f0df873 (179605 time points at tt in both), so the same work on this machine moves by about 10
-minutes from one idle run to the next. It is under the 90-minute bound, but not within
-the 75 minutes that ``ci-time`` asks, which stays pending.
+The runs of commits 64a113e and 8b10068 have the benches of commit f0df873 (8b10068
+changes documents alone), and both exited 0 on an otherwise idle machine. The settling run
+at tt takes 179605 time points in all three, yet the three runs span 81.9 to 91.5 minutes
+in the table above, so the same work on this machine moves by about 10 minutes from one
+idle run to the next. The last two are under the 90-minute bound, but not within the 75
+minutes that ``ci-time`` asks, which stays pending.
 
 ``make loop-full`` runs the whole transistor loop for 3 us from the settling run's own
 start (the preset V_C, V_ctrl at V_ref and fb 1.95 ns late, as the settling deck's first

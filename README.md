@@ -173,26 +173,12 @@ make test      # the unit tests and the whole sign-off run
 90 minutes on 8 cores, so a new bench runs beside the loop bench rather than after it.
 The loop bench runs its critical path (band search, bisection, gains, the settling run,
 hand-off, pilots and ten-cycle runs) at a higher scheduling priority than its side work,
-which runs beside the settling run (`doc/loop.rst`, section 4). The clean-clone run of
-commit 9983895 on an otherwise idle machine took 94.4 minutes: spec phase 69.8 minutes,
-its loop benches 60.4, 46.7 and 52.5 minutes at tt, ss and ff, and fault phase 23.8
-minutes, most of it the band-order fault's nine band sweeps, which moreover could not
-catch on a row that already misses (Design failures, note 9.8). That fault is now judged
-in the drawn oscillator's configuration, beside the main run, and the clean-clone run of
-commit ab6e3f3 passed in 82.1 minutes (spec phase 65.0, loop benches 56.2, 40.6 and 47.0
-minutes, fault phase 16.4). The loop and model benches of a run now share one
-measurement of the model parameters at each corner, and the model bench runs its parts
-side by side: the clean-clone run of commit c9ca55c passed in 82.2 minutes (spec phase
-67.6, loop benches 55.0, 44.1 and 52.7 minutes, fault phase 13.9). With the noise and
-flow benches in, the clean-clone run of commit 18930f0 passed in 104.0 minutes (spec
-phase 83.5, loop benches 66.4, 51.9 and 64.4 minutes, fault phase 19.5), and that of
-commit f0df873, with the preset start in the model bench, in 91.5 minutes (spec phase
-73.1, loop benches 58.8, 45.6 and 55.0 minutes, fault phase 17.4), over the 90-minute
-bound. The run of commit 64a113e, the same benches, passed in 81.9 minutes (spec phase
-63.6, loop benches 49.9, 38.8 and 46.1 minutes, fault phase 17.3), its settling runs
-taking 22.6 to 23.6 minutes against 28.7 to 29.5, so the same work moves by about 10
-minutes from run to run, and the 75-minute target of `ci-time` in `signoff/pending` is
-not met.
+which runs beside the settling run (`doc/loop.rst`, section 4, which also lists the time
+and phases of every clean-clone run). The clean-clone run of commit 8b10068 on an
+otherwise idle machine passed in 87.0 minutes (spec phase 68.2, loop benches 53.8, 40.7
+and 48.6 minutes at tt, ss and ff, fault phase 18.0), and that of commit 64a113e, the
+same benches, in 81.9 minutes. The same work moves by about 10 minutes from one idle run
+to the next, and the 75-minute target of `ci-time` in `signoff/pending` is not met.
 All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
 `signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
