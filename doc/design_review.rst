@@ -448,8 +448,9 @@ the loop at every corner, rows 29 to 35 from the review of the trusted runs, row
        and flow benches in, the clean-clone run of commit 18930f0 exited 0 in 104.0 minutes
        (spec phase 83.5, fault phase 19.5), that of commit f0df873 in 91.5 minutes (spec
        phase 73.1, fault phase 17.4) and that of commit 64a113e, the same benches, in 81.9
-       minutes (spec phase 63.6, fault phase 17.3). The 75-minute target is not met, and
-       ``ci-time`` stays pending.
+       minutes (spec phase 63.6, fault phase 17.3); two later runs on the same benches took
+       87.0 and 91.4 minutes. The 75-minute target is not met, nor the 90-minute bound in
+       every run, and ``ci-time`` stays pending.
      - Clean-clone CI time on an idle machine, each phase and each loop bench recorded
        (``doc/loop.rst``, section 4).
    * - 38

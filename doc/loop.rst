@@ -523,6 +523,13 @@ with every loop and model figure equal to that of the run of commit ab6e3f3.
      - 26.4, 23.1, 24.7
      - 18.0
      - 0
+   * - 4c22098
+     - 91.4
+     - 70.4
+     - 55.6, 42.9, 51.3
+     - 26.8, 25.8, 26.4
+     - 20.2
+     - 0
 
 In the run of commit c9ca55c the model benches took 20.7 to 22.6 minutes (23.8 to 25.8
 in that of ab6e3f3), and each loop bench took its parameters from the model bench of its
@@ -558,12 +565,12 @@ machine, spec phase 73.1 and fault phase 17.4 minutes. CI is 1.5 minutes over th
 90-minute bound, and ``ci-time`` stays pending. The clean-clone run of commit a4a8f98,
 before the fixes of Design failures, notes 9.13 and 9.14, exited 2: its ``tail_swap``
 fault stopped the model bench. Its time is not a record.
-The runs of commits 64a113e and 8b10068 have the benches of commit f0df873 (8b10068
-changes documents alone), and both exited 0 on an otherwise idle machine. The settling run
-at tt takes 179605 time points in all three, yet the three runs span 81.9 to 91.5 minutes
-in the table above, so the same work on this machine moves by about 10 minutes from one
-idle run to the next. The last two are under the 90-minute bound, but not within the 75
-minutes that ``ci-time`` asks, which stays pending.
+The runs of commits 64a113e, 8b10068 and 4c22098 have the benches of commit f0df873
+(the last two change documents alone), and all exited 0 on an otherwise idle machine.
+The settling run at tt takes 179605 time points in all four, yet the four runs span 81.9
+to 91.5 minutes in the table above, so the same work on this machine moves by about 10
+minutes from one idle run to the next. Two of the four are over the 90-minute bound and
+none is within the 75 minutes that ``ci-time`` asks, which stays pending.
 
 ``make loop-full`` runs the whole transistor loop for 3 us from the settling run's own
 start (the preset V_C, V_ctrl at V_ref and fb 1.95 ns late, as the settling deck's first

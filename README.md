@@ -174,11 +174,12 @@ make test      # the unit tests and the whole sign-off run
 The loop bench runs its critical path (band search, bisection, gains, the settling run,
 hand-off, pilots and ten-cycle runs) at a higher scheduling priority than its side work,
 which runs beside the settling run (`doc/loop.rst`, section 4, which also lists the time
-and phases of every clean-clone run). The clean-clone run of commit 8b10068 on an
-otherwise idle machine passed in 87.0 minutes (spec phase 68.2, loop benches 53.8, 40.7
-and 48.6 minutes at tt, ss and ff, fault phase 18.0), and that of commit 64a113e, the
-same benches, in 81.9 minutes. The same work moves by about 10 minutes from one idle run
-to the next, and the 75-minute target of `ci-time` in `signoff/pending` is not met.
+and phases of every clean-clone run). The clean-clone run of commit 4c22098 on an
+otherwise idle machine passed in 91.4 minutes (spec phase 70.4, loop benches 55.6, 42.9
+and 51.3 minutes at tt, ss and ff, fault phase 20.2), over the 90-minute bound, and those
+of commits 8b10068 and 64a113e, the same benches, in 87.0 and 81.9 minutes. The same work
+moves by about 10 minutes from one idle run to the next, and neither the 75-minute target
+of `ci-time` in `signoff/pending` nor, in every run, the 90-minute bound is met.
 All simulations use chgtol = 1e-16 C, set once in the `[spice]` options of
 `signoff/cuplin.toml`.
 Each block's own testbench is a make target (`make bench-vco`, `make bench-cp`, ..., or
